@@ -1,0 +1,41 @@
+# smitick: benches, tests and sign-off
+
+CONFIG := signoff/smitick.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: lock ring monitor test ci signoff behavioural plots blocks clean
+
+# the main job: the transistor lock run at one corner
+lock:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+ring:
+	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+monitor:
+	signoff sim $(CONFIG) monitor --corner $(CORNER)
+
+# the project's unit tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+behavioural:
+	mkdir -p build/behavioural && cd build/behavioural && ngspice -b ../../benches/behavioural/loop.sp
+
+signoff:
+	signoff run $(CONFIG)
+
+# fresh-machine run: installs, tests, signs off
+ci:
+	.ci/run
+
+# block benches, at one corner: make blocks BLOCK=cp
+blocks:
+	signoff sim benches/blocks/blocks.toml $(BLOCK) --corner $(CORNER)
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,186 @@
+charge pump block bench
+* pump into the loop filter, vctrl held by a source through rhold; up and dn through kit inverters
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vh=0.75 rh=1m
+.param upon=0 uppulse=0 dnon=0 dnpulse=0
+.param c0=0 c1=1 c2=1 c3=1 c4=1 c5=0
+.param calon=0 h0=0 h1=0 h1step=0
+.param tw=200p tedge=50p tref=20n
+
+* supplies: pump, bias, drivers
+Vcp vddc 0 {vdd}
+Vbias vddb 0 {vdd}
+Vdrv vddd 0 {vdd}
+
+Xbias vddb 0 vddb ib_cp ib_reg ib_buf bias
+XMureg ib_reg ib_reg vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=2 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMubuf ib_buf ib_buf vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* up and dn: each rail and its complement through two inverters, as from the detector
+Vup pu 0 pulse({vdd*upon} {vdd*uppulse} 2n {tedge} {tedge} {tw} {tref})
+Vupb pub 0 pulse({vdd*(1-upon)} {vdd*(1-uppulse)} 2n {tedge} {tedge} {tw} {tref})
+Vdn pd 0 pulse({vdd*dnon} {vdd*dnpulse} 2n {tedge} {tedge} {tw} {tref})
+Vdnb pdb 0 pulse({vdd*(1-dnon)} {vdd*(1-dnpulse)} 2n {tedge} {tedge} {tw} {tref})
+Xd1 pu 0 0 vddd vddd pu1 sky130_fd_sc_hd__inv_2
+Xd2 pu1 0 0 vddd vddd up sky130_fd_sc_hd__inv_2
+Xd3 pub 0 0 vddd vddd pub1 sky130_fd_sc_hd__inv_2
+Xd4 pub1 0 0 vddd vddd upb sky130_fd_sc_hd__inv_2
+Xd5 pd 0 0 vddd vddd pd1 sky130_fd_sc_hd__inv_2
+Xd6 pd1 0 0 vddd vddd dn sky130_fd_sc_hd__inv_2
+Xd7 pdb 0 0 vddd vddd pdb1 sky130_fd_sc_hd__inv_2
+Xd8 pdb1 0 0 vddd vddd dnb sky130_fd_sc_hd__inv_2
+
+* static controls
+Vc0 code0 0 {vdd*c0}
+Vc1 code1 0 {vdd*c1}
+Vc2 code2 0 {vdd*c2}
+Vc3 code3 0 {vdd*c3}
+Vc4 code4 0 {vdd*c4}
+Vc5 code5 0 {vdd*c5}
+Vcal cal 0 {vdd*calon}
+Vh0 hold0 0 {vdd*h0}
+Vh1 hold1 0 pwl(0 {vdd*h1} 1u {vdd*h1} 1.01u {vdd*h1step})
+
+Xcp vddc 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal vctrl cp
+Xlf vctrl 0 lf
+Rhold vctrl vhold {rh}
+Vhold vhold 0 {vh}
+
+* filter copy for its resistance
+Vac rtest 0 dc 0 ac 1
+Xlfr rtest 0 lf
+
+.option method=trap reltol=1e-4 chgtol=1e-17
+.control
+
+* code 30, up then down, over the window
+alterparam upon=1
+reset
+dc Vhold 0.55 0.95 0.01
+let iup = i(Vhold)
+alterparam upon=0
+alterparam dnon=1
+reset
+dc Vhold 0.55 0.95 0.01
+let idn = -i(Vhold)
+let iup = dc1.iup
+let icp_up = iup[20]*1e6
+let icp_dn = idn[20]*1e6
+let mismatch = vecmax(abs(iup - idn)/(0.5*(iup + idn)))*100
+let icp_avg = 0.5*(iup[20] + idn[20])
+set icp_up_ua = $&icp_up
+set icp_dn_ua = $&icp_dn
+set mismatch_pct = $&mismatch
+set icp_avg = $&icp_avg
+let iup_lo = iup[0]*1e6
+let idn_lo = idn[0]*1e6
+let iup_hi = iup[40]*1e6
+let idn_hi = idn[40]*1e6
+set icp_up_lo_ua = $&iup_lo
+set icp_dn_lo_ua = $&idn_lo
+set icp_up_hi_ua = $&iup_hi
+set icp_dn_hi_ua = $&idn_hi
+
+* unit: code 1
+alterparam c1=0
+alterparam c2=0
+alterparam c3=0
+alterparam c4=0
+alterparam c0=1
+alterparam dnon=0
+alterparam upon=1
+reset
+op
+let unit_up = i(Vhold)
+set unit_up = $&unit_up
+alterparam upon=0
+alterparam dnon=1
+reset
+op
+let unit = 0.5*($unit_up - i(Vhold))*1e6
+set unit_ua = $&unit
+
+* filter resistance, then Icp x R at code 30
+alterparam c0=0
+alterparam c1=1
+alterparam c2=1
+alterparam c3=1
+alterparam c4=1
+alterparam dnon=0
+reset
+ac lin 1 100meg 100meg
+let rlf = 1/real(-i(Vac))
+let rk = rlf/1000
+let icpr = $icp_avg*rlf
+set r_kohm = $&rk
+set icp_r_v = $&icpr
+
+* idle: supply current, and what reaches out at the window ends
+op
+let isup = -i(Vcp)*1e6
+set icp_supply_ua = $&isup
+dc Vhold 0.55 0.95 0.4
+let leak = vecmax(abs(i(Vhold)))*1e12
+set ileak_pa = $&leak
+
+* residue: up and dn pulsed together for tw each reference cycle
+alterparam uppulse=1
+alterparam dnpulse=1
+reset
+tran 1p 62n 0 2p
+meas tran qcycle integ i(Vhold) from=41n to=61n
+let residue = abs(qcycle)*1e15
+set residue_fc = $&residue
+
+* hold taps: cal high, filter left to the follower
+alterparam uppulse=0
+alterparam dnpulse=0
+alterparam calon=1
+alterparam rh=1e12
+reset
+op
+let v0 = v(vctrl)
+set vhold0_v = $&v0
+alterparam h0=1
+reset
+op
+let v1 = v(vctrl)
+set vhold1_v = $&v1
+alterparam h0=0
+alterparam h1=1
+reset
+op
+let v2 = v(vctrl)
+set vhold2_v = $&v2
+
+* hold step from tap 0 to tap 2, settled within 2 mV
+alterparam h1=0
+alterparam h1step=1
+reset
+tran 10n 25u
+meas tran vend find v(vctrl) at=25u
+let vnear = vend - 0.002
+meas tran tnear when v(vctrl)=$&vnear rise=1
+let tsettle = (tnear - 1u)*1e6
+set thold_us = $&tsettle
+
+echo unit_ua = $unit_ua
+echo icp_up_ua = $icp_up_ua
+echo icp_dn_ua = $icp_dn_ua
+echo icp_up_lo_ua = $icp_up_lo_ua
+echo icp_dn_lo_ua = $icp_dn_lo_ua
+echo icp_up_hi_ua = $icp_up_hi_ua
+echo icp_dn_hi_ua = $icp_dn_hi_ua
+echo mismatch_pct = $mismatch_pct
+echo r_kohm = $r_kohm
+echo icp_r_v = $icp_r_v
+echo icp_supply_ua = $icp_supply_ua
+echo ileak_pa = $ileak_pa
+echo residue_fc = $residue_fc
+echo vhold0_v = $vhold0_v
+echo vhold1_v = $vhold1_v
+echo vhold2_v = $vhold2_v
+echo thold_us = $thold_us
+.endc
+.end

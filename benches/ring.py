@@ -1,0 +1,468 @@
+#!/usr/bin/env python3
+"""Ring bench: regulator, ring and buffer over the control window in all eight bands."""
+
+import csv
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import bands, measure, spice  # noqa: E402
+
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+VCTRL_LOW, VCTRL_HIGH, VMID = 0.55, 0.95, 0.75
+VCTRL_POINTS = tuple(np.round(np.linspace(VCTRL_LOW, VCTRL_HIGH, 9), 3))
+GAIN_STEP = 0.05
+REGULATOR_GAIN = 1.4
+REFERENCE = 50e6
+DIVIDERS = range(9, 19)
+BANDS = range(8)
+IB_SINK = 10e-6
+
+# regulator DC transfer: its load stands in for the ring (vreg moves 0.35 mV from
+# 0.1 to 1.5 mA at tt), and the staircase may lag it by no more than MAX_LAG
+RING_LOAD = 0.7e-3
+TRANSFER_STEP = 0.005
+MAX_LAG = 0.02
+
+# transient pacing; the power point waits out the regulator's tail after the ring starts
+FIRST_SETTLE = 80e-9
+POWER_SETTLE = 150e-9
+SETTLE = 20e-9
+RAMP = 1e-9
+CYCLES = 8
+POINTS_PER_CYCLE = 50
+
+# Measuring windows and time steps come from a rough map of the ring, wide enough
+# for the corners: band 7 runs from above 0.4 GHz at the window bottom to below
+# 3 GHz at the top, every band at least doubles over the window, and each step
+# down the bank adds about 0.45 of band 7's node capacitance.
+TOP_BAND_LOWEST = 0.4e9
+TOP_BAND_HIGHEST = 3e9
+LEAST_GROWTH = 2.0
+UNIT_SHARE = 0.45
+
+
+def band_pins(band):
+    """Pin levels for a band code: a high pin connects its unit, code 7 connects none."""
+    if band not in BANDS:
+        raise ValueError(f"band {band} is not one of 0 to 7")
+    return [1 - ((band >> bit) & 1) for bit in range(3)]
+
+
+def band_pacing(band, vctrl):
+    """Measuring window at vctrl and largest time step for one band."""
+    scale = 1 / (1 + UNIT_SHARE * (7 - band))
+    lowest = TOP_BAND_LOWEST * scale * np.exp(LEAST_GROWTH * (vctrl - VCTRL_LOW))
+    step = 1 / (POINTS_PER_CYCLE * TOP_BAND_HIGHEST * scale)
+    return CYCLES / lowest, step
+
+
+def regulator_lines(regulator):
+    if regulator == "cell":
+        return "xreg vdd_reg 0 en vctrl vreg_out ib reg\nIib ib 0 {}".format(IB_SINK)
+    if regulator == "ideal":
+        # for characterising the ring alone; never used by the bench's own figures
+        return f"Ereg vreg_out 0 vctrl 0 {REGULATOR_GAIN}"
+    raise ValueError(f"unknown regulator {regulator!r}")
+
+
+def check_netlist(regulator):
+    spice.signoff_includes()
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+    needed = ["ring", "buf"] + (["reg"] if regulator == "cell" else [])
+    missing = [cell for cell in needed if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE)]
+    if missing:
+        raise spice.SimulationError(f"$SIGNOFF_NETLIST holds no subcircuit for {', '.join(missing)}")
+
+
+def circuit(vdd, band, vctrl_source, regulator, root_cell=True):
+    """Regulator, ring and buffer with their loads; vctrl comes from vctrl_source.
+
+    Without root_cell the clock root is its input capacitance alone, which leaves
+    the frequency as it is and saves a third of the run time.
+    """
+    pins = band_pins(band)
+    controls = [f"Vband{bit} band{bit}_drive 0 {vdd * level}\nRband{bit} band{bit}_drive band{bit} 100"
+                for bit, level in enumerate(pins)]
+    root = ("xroot clk_out 0 0 vdd_clk vdd_clk root_out sky130_fd_sc_hd__clkbuf_16" if root_cell
+            else "Croot_input_estimate clk_out 0 7f")
+    return f"""{spice.signoff_includes()}.include {STANDARD_CELLS}
+
+* supplies: the regulator and the buffer are booked apart
+Vdd_reg vdd_reg 0 {vdd}
+Vdd_clk vdd_clk 0 {vdd}
+Ven en_drive 0 {vdd}
+Ren en_drive en 100
+{chr(10).join(controls)}
+
+{vctrl_source}
+{regulator_lines(regulator)}
+* ring current sense
+Vring vreg_out vreg 0
+
+xring vreg 0 band0 band1 band2 rout ring
+xbuf vdd_clk 0 en rout clk_hs clk_out buf
+
+* loads: clk_hs estimate until presc23 and div8 are listed (16 fF from their
+* schematics), clock root on clk_out
+Cclk_hs_estimate clk_hs 0 16f
+{root}
+Croot_wire clk_out 0 50f
+
+* wire loads as in the analog level
+Ccw_vreg vreg 0 4f
+Ccw_rout rout 0 1f
+Ccw_clk_hs clk_hs 0 6f
+"""
+
+
+def curve_deck(vdd, band, points, regulator):
+    """A staircase of vctrl, one settling time and one measuring window a step."""
+    _, step = band_pacing(band, points[0])
+    pwl = [(0.0, points[0])]
+    spans = []
+    time = 0.0
+    for index, level in enumerate(points):
+        window, _ = band_pacing(band, level)
+        if index:
+            pwl += [(time, points[index - 1]), (time + RAMP, level)]
+            time += RAMP
+        settle = FIRST_SETTLE if index == 0 else SETTLE
+        spans.append((time + settle, time + settle + window))
+        time += settle + window
+    source = "Vctrl vctrl 0 pwl(" + " ".join(f"{t:.7g} {v:.4g}" for t, v in pwl) + ")"
+    deck = f"""ring tuning curve, band {band}
+{circuit(vdd, band, source, regulator, root_cell=False)}
+.ic v(rout)=0
+.options method=trap
+.tran {step / 4:.3g} {time:.6g} 0 {step:.3g}
+.control
+set filetype=binary
+save v(clk_hs) v(rout) v(vreg)
+run
+write band{band}.raw
+.endc
+.end
+"""
+    return deck, spans
+
+
+def edges_in(time, wave, level, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return measure.crossings(time[inside], wave[inside], level)
+
+
+def read_windows(folder, band, points, spans, vdd):
+    """Frequency and mean vreg in each window, with the ring's own frequency and a drift check."""
+    waves = spice.read_raw(Path(folder) / f"band{band}.raw")
+    time = waves["time"]
+    rows = []
+    for level, (start, stop) in zip(points, spans):
+        edges = edges_in(time, waves["v(clk_hs)"], vdd / 2, start, stop)
+        if edges.size < 5:
+            raise spice.SimulationError(f"band {band}, vctrl {level}: {edges.size} clk_hs edges in the window")
+        vreg = measure.mean_power(time, waves["v(vreg)"], 1.0, edges[0], edges[-1])
+        ring_edges = edges_in(time, waves["v(rout)"], vreg / 2, start, stop)
+        half = edges.size // 2
+        rows.append({
+            "vctrl": level,
+            "vreg": vreg,
+            "f": measure.mean_frequency(edges),
+            "f_ring": measure.mean_frequency(ring_edges),
+            "drift": abs(measure.mean_frequency(edges[half:]) / measure.mean_frequency(edges[:half + 1]) - 1),
+        })
+    return rows
+
+
+def transfer_deck(vdd):
+    return f"""regulator DC transfer
+{spice.signoff_includes()}
+Vdd_reg vdd_reg 0 {vdd}
+Ven en 0 {vdd}
+Iib ib 0 {IB_SINK}
+Vctrl vctrl 0 {VMID}
+xreg vdd_reg 0 en vctrl vreg ib reg
+Iring_estimate vreg 0 {RING_LOAD}
+.control
+dc Vctrl {VCTRL_LOW - TRANSFER_STEP} {VCTRL_HIGH + TRANSFER_STEP} {TRANSFER_STEP}
+wrdata transfer.txt v(vreg)
+.endc
+.end
+"""
+
+
+def regulator_transfer(folder, regulator):
+    """vreg against vctrl at DC: [vctrl], [vreg]."""
+    vctrl = np.round(np.arange(VCTRL_LOW - TRANSFER_STEP, VCTRL_HIGH + 1.5 * TRANSFER_STEP, TRANSFER_STEP), 4)
+    if regulator == "ideal":
+        return vctrl, REGULATOR_GAIN * vctrl
+    spice.run(transfer_deck(corner_vdd()), Path(folder), "transfer")
+    table = np.loadtxt(Path(folder) / "transfer.txt")
+    if table.ndim != 2 or table.shape[0] != vctrl.size:
+        raise spice.SimulationError("regulator DC transfer has the wrong number of points")
+    vreg = table[:, 1]
+    if np.any(np.diff(vreg) <= 0):
+        raise spice.SimulationError("regulator DC transfer is not monotonic over the window")
+    return table[:, 0], vreg
+
+
+def settled_curve(rows, transfer):
+    """Frequency at each vctrl of the staircase once vreg has settled.
+
+    The ring's frequency follows vreg at once, but the regulator leaves a slow tail
+    after each step, so the staircase's own vreg lags the DC value by a few mV.
+    Each point is read from the measured frequency against vreg at the DC vreg of
+    its vctrl; the lag is at most one step, so the ends extrapolate over a few mV.
+    """
+    vreg = np.array([row["vreg"] for row in rows])
+    frequency = np.array([row["f"] for row in rows])
+    if np.any(np.diff(vreg) <= 0):
+        raise spice.SimulationError("vreg does not rise through the staircase")
+    settled = []
+    for row in rows:
+        target = float(np.interp(row["vctrl"], *transfer))
+        lag = target - row["vreg"]
+        if abs(lag) > MAX_LAG:
+            raise spice.SimulationError(f"vreg lags its DC value by {lag * 1e3:.1f} mV at vctrl {row['vctrl']}")
+        index = int(np.clip(np.searchsorted(vreg, target) - 1, 0, vreg.size - 2))
+        slope = (frequency[index + 1] - frequency[index]) / (vreg[index + 1] - vreg[index])
+        settled.append(dict(row, f_window=row["f"], f=float(frequency[index] + slope * (target - vreg[index])), lag=lag))
+    return settled
+
+
+def corner_vdd():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def curve_job(folder, band, points, regulator):
+    deck, spans = curve_deck(corner_vdd(), band, points, regulator)
+    return (deck, Path(folder), f"band{band}"), spans
+
+
+def measure_curves(folder, band_list, points=VCTRL_POINTS, regulator="cell"):
+    """Settled tuning curves of several bands, two simulations at a time."""
+    check_netlist(regulator)
+    points = tuple(float(point) for point in points)
+    transfer = regulator_transfer(folder, regulator)
+    jobs, spans = zip(*(curve_job(folder, band, points, regulator) for band in band_list))
+    spice.run_many(list(jobs), workers=2)
+    return {band: settled_curve(read_windows(folder, band, points, span, corner_vdd()), transfer)
+            for band, span in zip(band_list, spans)}
+
+
+def tuning_curve(folder, band, vctrl_points, regulator="cell"):
+    """One band's tuning curve at this corner: [(vctrl, f_hz), ...]."""
+    rows = measure_curves(folder, [band], vctrl_points, regulator)[band]
+    return [(row["vctrl"], row["f"]) for row in rows]
+
+
+def as_curves(measured):
+    return {band: ([row["vctrl"] for row in rows], [row["f"] for row in rows])
+            for band, rows in measured.items()}
+
+
+def lock_preset(folder, target_hz, regulator="cell"):
+    """Band, vctrl and gain for target_hz from all eight bands at this corner."""
+    curves = as_curves(measure_curves(folder, list(BANDS), VCTRL_POINTS, regulator))
+    entry = bands.lock_table(curves, [target_hz], VMID, GAIN_STEP)[target_hz]
+    if entry is None:
+        raise spice.SimulationError(f"no band reaches {target_hz / 1e6:.0f} MHz inside the window")
+    return entry
+
+
+def ring_device(kind):
+    """Name and width of one stage-1 device of the given kit model, from the netlist."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    body = re.search(r"^\s*\.subckt\s+ring\s.*?^\s*\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise spice.SimulationError("no ring subcircuit in $SIGNOFF_NETLIST")
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[5] == f"sky130_fd_pr__{kind}" and "out" in (fields[1], fields[3]):
+            width = re.search(r"\bw=([0-9.eE+-]+)", line)
+            if width is None:
+                raise spice.SimulationError(f"no width on {fields[0]}")
+            return fields[0].lower(), float(width.group(1))
+    raise spice.SimulationError(f"no {kind} drives the ring's out node")
+
+
+def operating_point_deck(vdd, kind, name, force, regulator):
+    """The ring held static with out forced, so the stage-1 device under test conducts."""
+    model = f"sky130_fd_pr__{kind}"
+    device = f"@m.xring.{name}.m{model}"
+    return f"""ring operating point, {kind}
+{circuit(vdd, 7, f"Vctrl vctrl 0 {VCTRL_LOW}", regulator, root_cell=False)}
+{force}
+.control
+op
+let vth = abs({device}[vth])
+let id = abs({device}[id])
+let vreg = v(vreg)
+echo "vth = $&vth"
+echo "id = $&id"
+echo "vreg = $&vreg"
+.endc
+.end
+"""
+
+
+def operating_points(folder, regulator="cell"):
+    """vth and drain current per um of one stage-1 pfet and nfet at the window bottom."""
+    vdd = corner_vdd()
+    cases = {
+        # out held low: stage 1's input n3 is low, so its pfet drives out
+        "pmos": ("pfet_01v8_lvt", "Vforce rout 0 0"),
+        # out held at vreg: its nfet drives out
+        "nmos": ("nfet_01v8_lvt", "Eforce rout 0 vreg 0 1"),
+    }
+    jobs, widths = [], {}
+    for label, (kind, force) in cases.items():
+        name, width = ring_device(kind)
+        widths[label] = width
+        jobs.append((operating_point_deck(vdd, kind, name, force, regulator), Path(folder), f"op_{label}"))
+    logs = spice.run_many(jobs, workers=2)
+    figures = {}
+    for label, log in zip(cases, logs):
+        values = parse_echo(log)
+        figures[f"r1_{label}_vth_v"] = values["vth"]
+        figures[f"r1_{label}_ua_per_um"] = values["id"] * 1e6 / widths[label]
+        figures["r1_vreg_v"] = values["vreg"]
+    return figures
+
+
+def parse_echo(log):
+    values = {}
+    for line in log.splitlines():
+        found = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if found:
+            values[found.group(1)] = float(found.group(2))
+    for key in ("vth", "id", "vreg"):
+        if key not in values:
+            raise spice.SimulationError(f"operating point printed no {key}")
+    return values
+
+
+def power_deck(vdd, band, vctrl, regulator):
+    window, step = band_pacing(band, vctrl)
+    stop = POWER_SETTLE + 2 * window
+    deck = f"""ring power point, band {band}
+{circuit(vdd, band, f"Vctrl vctrl 0 {vctrl}", regulator)}
+.ic v(rout)=0
+.options method=trap
+.tran {step / 4:.3g} {stop:.6g} 0 {step:.3g}
+.control
+set filetype=binary
+save v(clk_hs) i(vdd_reg) i(vdd_clk) i(vring)
+run
+write power.raw
+.endc
+.end
+"""
+    return deck, (POWER_SETTLE, stop)
+
+
+def power_point(folder, band, vctrl, regulator="cell"):
+    """Frequency and supply currents with vctrl held."""
+    vdd = corner_vdd()
+    deck, (start, stop) = power_deck(vdd, band, vctrl, regulator)
+    spice.run(deck, Path(folder), "power")
+    waves = spice.read_raw(Path(folder) / "power.raw")
+    time = waves["time"]
+    edges = edges_in(time, waves["v(clk_hs)"], vdd / 2, start, stop)
+    # average over whole cycles
+    start, stop = edges[0], edges[-1]
+
+    def mean_current(vector):
+        return measure.mean_power(time, waves[vector], 1.0, start, stop)
+
+    # a source's current is positive from its + node through it, so supplies read negative
+    return {
+        "f": measure.mean_frequency(edges),
+        "ivdd_reg": -mean_current("i(vdd_reg)"),
+        "ivdd_clk": -mean_current("i(vdd_clk)"),
+        "ivreg": mean_current("i(vring)"),
+    }
+
+
+def write_table(path, measured):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl", "f_mhz"])
+        for band in sorted(measured):
+            for row in measured[band]:
+                writer.writerow([band, f"{row['vctrl']:.3f}", f"{row['f'] / 1e6:.2f}"])
+
+
+def main(regulator="cell"):
+    check_netlist(regulator)
+    folder = spice.work_folder()
+    cpu_start = spice.child_cpu_seconds()
+    vdd = corner_vdd()
+
+    measured = measure_curves(folder, list(BANDS), VCTRL_POINTS, regulator)
+    write_table(folder / "tuning.csv", measured)
+    curves = as_curves(measured)
+
+    figures = {}
+    overlap, _ = bands.least_overlap(curves)
+    low, high = bands.frequency_range(curves)
+    figures["overlap_min_pct"] = overlap
+    figures["f_low_mhz"] = low / 1e6
+    figures["f_high_mhz"] = high / 1e6
+    for band in BANDS:
+        figures[f"f_vmid_b{band}_mhz"] = bands.frequency_at(*curves[band], VMID) / 1e6
+
+    # lock points
+    targets = {n: n * REFERENCE for n in DIVIDERS}
+    table = bands.lock_table(curves, list(targets.values()), VMID, GAIN_STEP)
+    unreached = 0
+    for n, target in targets.items():
+        entry = table[target]
+        if entry is None:
+            unreached += 1
+            continue
+        figures[f"band_n{n}"] = entry["band"]
+        figures[f"vlock_n{n}_v"] = entry["vctrl"]
+        figures[f"kvco_n{n}_mhz_per_v"] = entry["kvco"] / 1e6
+    figures["lock_unreached"] = unreached
+
+    # checks on the measurement itself
+    rows = [row for band_rows in measured.values() for row in band_rows]
+    figures["settle_drift_max_pct"] = 100 * max(row["drift"] for row in rows)
+    figures["ring_to_clk_hs_max_pct"] = 100 * max(abs(row["f_window"] / row["f_ring"] - 1) for row in rows)
+    figures["vreg_lag_max_mv"] = 1e3 * max(abs(row["lag"]) for row in rows)
+
+    # 900 MHz point
+    top = table[targets[max(DIVIDERS)]]
+    if top is not None:
+        power = power_point(folder, top["band"], top["vctrl"], regulator)
+        figures["f_power_point_mhz"] = power["f"] / 1e6
+        figures["ivdd_ma"] = (power["ivdd_reg"] + power["ivdd_clk"]) * 1e3
+        figures["ivdd_reg_ma"] = power["ivdd_reg"] * 1e3
+        figures["ivdd_buf_ma"] = power["ivdd_clk"] * 1e3
+        figures["ivreg_ma"] = power["ivreg"] * 1e3
+        figures["pbuf_mw"] = power["ivdd_clk"] * vdd * 1e3
+
+    figures.update(operating_points(folder, regulator))
+    figures["cpu_s"] = spice.child_cpu_seconds() - cpu_start
+
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,153 @@
+"""Edge times, frequency, phase, power and spur from simulated waveforms."""
+
+import numpy as np
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError("time and value must be one-dimensional and of equal length")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds non-finite values")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time must not run backwards")
+    return t, v
+
+
+def crossings(t, v, level, direction="rise"):
+    """Times at which v crosses level, linearly interpolated.
+
+    direction is "rise", "fall" or "both".
+    """
+    t, v = _checked(t, v)
+    above = v >= level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    elif direction == "both":
+        index = np.nonzero(above[:-1] != above[1:])[0]
+    else:
+        raise ValueError(f"unknown direction {direction!r}")
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError("a period needs at least two edges")
+    return np.diff(edges)
+
+
+def mean_frequency(edges):
+    """Mean frequency over the span of the edges, in Hz."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError("a frequency needs at least two edges")
+    span = edges[-1] - edges[0]
+    if span <= 0:
+        raise ValueError("edges must increase")
+    return (edges.size - 1) / span
+
+
+def ppm_error(frequency, target):
+    if target <= 0:
+        raise ValueError("target frequency must be positive")
+    return (frequency - target) / target * 1e6
+
+
+def phase_offsets(reference, feedback):
+    """Feedback edge minus its nearest reference edge, for each reference edge.
+
+    Positive means the feedback edge comes late.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise ValueError("both edge lists must hold edges")
+    index = np.searchsorted(feedback, reference)
+    before = feedback[np.clip(index - 1, 0, feedback.size - 1)]
+    after = feedback[np.clip(index, 0, feedback.size - 1)]
+    nearest = np.where(np.abs(after - reference) < np.abs(before - reference), after, before)
+    return nearest - reference
+
+
+def largest_magnitude(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to judge")
+    return float(np.max(np.abs(values)))
+
+
+def mean_power(t, current, voltage, start, stop):
+    """Mean of voltage x current between start and stop (trapezoid rule).
+
+    current is the current delivered by the supply, positive out of it.
+    """
+    t, current = _checked(t, current)
+    voltage = np.broadcast_to(np.asarray(voltage, dtype=float), t.shape)
+    if not np.all(np.isfinite(voltage)):
+        raise ValueError("voltage holds non-finite values")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("averaging window lies outside the waveform")
+    power = voltage * current
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def spur_below_carrier_db(edges, spur_frequency):
+    """Carrier over the sideband at spur_frequency, in dB, from rising edge times.
+
+    The timing error of each edge against the best straight line is fitted with a
+    sinusoid at spur_frequency; a peak timing error A at carrier f0 is a phase
+    modulation of 2 pi f0 A radians, whose sidebands each lie 20 log10(beta / 2)
+    below the carrier.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 8 or not np.all(np.isfinite(edges)):
+        raise ValueError("too few edges for a spur")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must increase")
+    if spur_frequency <= 0:
+        raise ValueError("spur frequency must be positive")
+    count = np.arange(edges.size)
+    slope, intercept = np.polyfit(count, edges, 1)
+    error = edges - (intercept + slope * count)
+    carrier = 1.0 / slope
+    span = edges[-1] - edges[0]
+    if span * spur_frequency < 1:
+        raise ValueError("edges span less than one spur period")
+    angle = 2 * np.pi * spur_frequency * edges
+    basis = np.column_stack((np.cos(angle), np.sin(angle), np.ones_like(angle)))
+    (a, b, _), *_ = np.linalg.lstsq(basis, error, rcond=None)
+    peak = np.hypot(a, b)
+    beta = 2 * np.pi * carrier * peak
+    if beta == 0:
+        return float("inf")
+    return float(-20 * np.log10(beta / 2))
+
+
+def settle_time(reference, offsets, bound):
+    """First reference edge from which every later offset stays within bound.
+
+    Raises ValueError if the last offset is outside the bound.
+    """
+    reference = np.asarray(reference, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if reference.size == 0 or reference.shape != offsets.shape:
+        raise ValueError("one offset is needed for each reference edge")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets hold non-finite values")
+    outside = np.nonzero(np.abs(offsets) > bound)[0]
+    if outside.size == 0:
+        return float(reference[0])
+    if outside[-1] == offsets.size - 1:
+        raise ValueError("the phase has not settled by the last edge")
+    return float(reference[outside[-1] + 1])

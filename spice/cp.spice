@@ -1,0 +1,278 @@
+.subckt cp vdd vss up upb dn dnb ib code0 code1 code2 code3 code4 code5 hold0 hold1 cal out
+
+* bias input
+XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA from the bias block, 1 uA a unit
+XMtail1 tail1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+XMfeed vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
+
+* cascode gates
+XMbn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow: down source vds near 0.3 V
+XMbps vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA, as Mbn
+XMbp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ up source vsd near 0.2 V
+
+* supply divider, 9, 1, 1 and 13 units from vss, 1.4 uA
+* res_high_po rather than xhigh_po: the xhigh_po model's voltage terms let a cold
+* operating point settle on a false solution with a negative tap.
+XRdiv0 dv1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv1 dv2 dv1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv2 dv3 dv2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv3 dv4 dv3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv4 dv5 dv4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv5 dv6 dv5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv6 dv7 dv6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv7 dv8 dv7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv8 tlo dv8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv9 vmid tlo vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv10 thi vmid vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv11 dv12 thi vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv12 dv13 dv12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv13 dv14 dv13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv14 dv15 dv14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv15 dv16 dv15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv16 dv17 dv16 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv17 dv18 dv17 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv18 dv19 dv18 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv19 dv20 dv19 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv20 dv21 dv20 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv21 dv22 dv21 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv22 dv23 dv22 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv23 vdd dv23 vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+* replica of the filter resistor, 15 units in series, 5 uA at vmid
+XRrep0 rtop rr1 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep1 rr1 rr2 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep2 rr2 rr3 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep3 rr3 rr4 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep4 rr4 rr5 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep5 rr5 rr6 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep6 rr6 rr7 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep7 rr7 rr8 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep8 rr8 rr9 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep9 rr9 rr10 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep10 rr10 rr11 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep11 rr11 rr12 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep12 rr12 rr13 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep13 rr13 rr14 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRrep14 rr14 vss vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XMrep prep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 up units
+XMreps prepc vss prep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the leg switch
+XMrepc rtop vcp prepc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica amplifier
+XMa1p a1d rtop tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMa1m vbp vmid tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMa1d a1d a1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa1o vbp a1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* down reference, 2 uA
+XMnrp nrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 up units
+XMnrps nrpc vss nrp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnrpc vbn vcp nrpc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnrc vbn vcn nrs vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 down units
+XMnrs nrd vdd nrs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the leg switch
+XMnr nrd vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* code inverters
+XMcodeb0_n codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcodeb0_p codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcodeb1_n codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcodeb1_p codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcodeb2_n codeb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcodeb2_p codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcodeb3_n codeb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcodeb3_p codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcodeb4_n codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcodeb4_p codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcodeb5_n codeb5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcodeb5_p codeb5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Legs repeat one unit with m. A wider w or nf moves the kit model to another
+* bin and shifts the current per unit by up to 30%. Leg switches use l = 0.5,
+* because at 0.15 the 62 idle units leak 70 nA into code 1 at 125 C.
+* leg 0, 1 unit
+XMu0 pu0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMus0 pc0 codeb0 pu0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMuc0 nup vcp pc0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdc0 ndn vcn nc0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds0 nc0 code0 nd0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd0 nd0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* leg 1, 2 units
+XMu1 pu1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMus1 pc1 codeb1 pu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMuc1 nup vcp pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdc1 ndn vcn nc1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds1 nc1 code1 nd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd1 nd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* leg 2, 4 units
+XMu2 pu2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMus2 pc2 codeb2 pu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMuc2 nup vcp pc2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdc2 ndn vcn nc2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds2 nc2 code2 nd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2 nd2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* leg 3, 8 units
+XMu3 pu3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMus3 pc3 codeb3 pu3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMuc3 nup vcp pc3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdc3 ndn vcn nc3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds3 nc3 code3 nd3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd3 nd3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* leg 4, 16 units
+XMu4 pu4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMus4 pc4 codeb4 pu4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMuc4 nup vcp pc4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdc4 ndn vcn nc4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds4 nc4 code4 nd4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd4 nd4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* leg 5, 32 units
+XMu5 pu5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMus5 pc5 codeb5 pu5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMuc5 nup vcp pc5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdc5 ndn vcn nc5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds5 nc5 code5 nd5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd5 nd5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steering gates, out side held off while cal is high
+* The NAND and NOR pairs are cross-coupled so the switch being turned on leads
+* the one being turned off. Both gates conduct through every edge, so nup and ndn
+* never float, which would otherwise cost 0.7 fC a cycle.
+XMcalb_n calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcalb_p calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMua_n1 ua up ua_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMua_n2 ua_x calb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMua_p1 ua up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMua_p2 ua calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMub_p1 ub_x upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMub_p2 ub cal ub_x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMub_n1 ub upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMub_n2 ub cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnuo_n1 nuo ua nuo_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnuo_n2 nuo_x nud vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnuo_p1 nuo ua vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnuo_p2 nuo nud vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnud_n1 nud ub nud_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnud_n2 nud_x nuo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnud_p1 nud ub vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnud_p2 nud nuo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpuo_p1 puo_x ub vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMpuo_p2 puo pud puo_x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMpuo_n1 puo ub vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpuo_n2 puo pud vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpud_p1 pud_x ua vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMpud_p2 pud puo pud_x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMpud_n1 pud ua vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpud_n2 pud puo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMda_n1 da dn da_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMda_n2 da_x calb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMda_p1 da dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMda_p2 da calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdb_p1 db_x dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMdb_p2 db cal db_x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMdb_n1 db dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdb_n2 db cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMndo_n1 ndo da ndo_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMndo_n2 ndo_x ndd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMndo_p1 ndo da vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMndo_p2 ndo ndd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMndd_n1 ndd db ndd_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMndd_n2 ndd_x ndo vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMndd_p1 ndd db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMndd_p2 ndd ndo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpdo_p1 pdo_x db vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMpdo_p2 pdo pdd pdo_x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMpdo_n1 pdo db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpdo_n2 pdo pdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpdd_p1 pdd_x da vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMpdd_p2 pdd pdo pdd_x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMpdd_n1 pdd da vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpdd_n2 pdd pdo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* steering gates, lvt so they conduct over the whole window at 1.71 V
+XMuon nup nuo out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 mV at 15 uA
+XMuop nup puo out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMudn nup nud dummy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMudp nup pud dummy vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdon out ndo ndn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdop out pdo ndn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMddn dummy ndd ndn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMddp dummy pdd ndn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy switches on out
+XMuxn out nud out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half size, cancels Muon
+XMuxp out pud out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half size, cancels Muop
+XMdxn out ndd out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half size, cancels Mdon
+XMdxp out pdd out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half size, cancels Mdop
+
+* follower: holds dummy at out, or out at a tap while cal is high
+* Folded cascode for gain. Each mV between dummy and out costs about 0.1 fC a
+* cycle, from the charge on nup and ndn.
+XMftail ftail ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 uA
+XMfinp fnm sense ftail ftail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for gm
+XMfinm fnp dummy ftail ftail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMfsinkp fnp vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 uA, 2 uA folded
+XMfsinkm fnm vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfcasp dummy vcn fnp vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfcasm fmir vcn fnm vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfldp fldp fmir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA load, up unit size
+XMfldm fldm fmir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMflcp dummy vcp fldp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMflcm fmir vcp fldm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbff vbf ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
+XMbf vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, compensates the follower
+
+* tap select: hold 0 tlo, 1 and 3 vmid, 2 thi
+XMh0b_n h0b hold0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMh0b_p h0b hold0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMh1b_n h1b hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMh1b_p h1b hold1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMselmid_n selmid h0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMselmid_p selmid h0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsellob_n1 sellob h0b sellob_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsellob_n2 sellob_x h1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsellob_p1 sellob h0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsellob_p2 sellob h1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsello_n sello sellob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsello_p sello sellob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMselhib_n1 selhib h0b selhib_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMselhib_n2 selhib_x hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMselhib_p1 selhib h0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMselhib_p2 selhib hold1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMselhi_n selhi selhib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMselhi_p selhi selhib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTlo_n tlo sello tsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTlo_p tlo sellob tsel vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTmid_n vmid selmid tsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTmid_p vmid h0b tsel vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMThi_n thi selhi tsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMThi_p thi selhib tsel vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* follower input and output
+XMTcal_n tsel cal sense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTcal_p tsel calb sense vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTout_n out calb sense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTout_p out cal sense vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMThold_n dummy cal out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMThold_p dummy calb out vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wire loads
+Ccw_out out vss 5f
+Ccw_dummy dummy vss 3f
+Ccw_nup nup vss 3f
+Ccw_ndn ndn vss 3f
+Ccw_vbp vbp vss 5f
+Ccw_vbn vbn vss 4f
+Ccw_vcp vcp vss 3f
+Ccw_vcn vcn vss 3f
+Ccw_nuo nuo vss 2f
+Ccw_nud nud vss 2f
+Ccw_ndo ndo vss 2f
+Ccw_ndd ndd vss 2f
+Ccw_puo puo vss 2f
+Ccw_pud pud vss 2f
+Ccw_pdo pdo vss 2f
+Ccw_pdd pdd vss 2f
+Ccw_sense sense vss 2f
+Ccw_tsel tsel vss 2f
+Ccw_fmir fmir vss 2f
+Ccw_rtop rtop vss 2f
+Ccw_vmid vmid vss 2f
+.ends

@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+from model import measure
+
+
+def clock(frequency, duration, points_per_cycle=400):
+    t = np.linspace(0, duration, int(duration * frequency * points_per_cycle) + 1)
+    return t, 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)
+
+
+def test_crossings_rise_and_fall_of_a_ramp():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([1.75])
+    assert measure.crossings(t, v, 0.25, "both") == pytest.approx([0.25, 1.75, 2.25])
+
+
+def test_crossings_refuse_garbled_waveforms():
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1, 0.5], [0, 1, 0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1], [0, np.nan], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1], [0, 1, 2], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_mean_frequency_of_a_900mhz_clock():
+    t, v = clock(900e6, 50e-9)
+    edges = measure.crossings(t, v, 0.9)
+    assert measure.mean_frequency(edges) == pytest.approx(900e6, rel=1e-4)
+    assert measure.periods(edges) == pytest.approx(np.full(edges.size - 1, 1 / 900e6), rel=1e-3)
+
+
+def test_frequency_needs_two_edges():
+    with pytest.raises(ValueError):
+        measure.mean_frequency([1e-9])
+    with pytest.raises(ValueError):
+        measure.mean_frequency([2e-9, 1e-9])
+
+
+def test_ppm_sign():
+    assert measure.ppm_error(900.9e6, 900e6) == pytest.approx(1000)
+    assert measure.ppm_error(899.1e6, 900e6) == pytest.approx(-1000)
+
+
+def test_phase_offsets_late_feedback_is_positive():
+    reference = np.arange(10) * 20e-9
+    assert measure.phase_offsets(reference, reference + 150e-12) == pytest.approx(150e-12)
+    assert measure.phase_offsets(reference, reference - 80e-12) == pytest.approx(-80e-12)
+
+
+def test_phase_offsets_pick_the_nearest_edge():
+    reference = np.array([0.0, 20e-9, 40e-9])
+    feedback = np.array([-19e-9, 1e-9, 19.5e-9, 41e-9])
+    assert measure.phase_offsets(reference, feedback) == pytest.approx([1e-9, -0.5e-9, 1e-9])
+
+
+def test_largest_magnitude_in_both_orders():
+    assert measure.largest_magnitude([30e-12, -90e-12]) == pytest.approx(90e-12)
+    assert measure.largest_magnitude([-90e-12, 30e-12]) == pytest.approx(90e-12)
+    assert measure.largest_magnitude([90e-12, -30e-12]) == pytest.approx(90e-12)
+    with pytest.raises(ValueError):
+        measure.largest_magnitude([])
+
+
+def test_mean_power_of_a_half_duty_current():
+    t = np.array([0, 1, 1, 2, 2, 3, 3, 4], dtype=float) * 1e-9
+    current = np.array([2, 2, 0, 0, 2, 2, 0, 0], dtype=float) * 1e-3
+    assert measure.mean_power(t, current, 1.8, 0, 4e-9) == pytest.approx(1.8e-3)
+    assert measure.mean_power(t, current, 1.8, 0, 0.9e-9) == pytest.approx(3.6e-3)
+    with pytest.raises(ValueError):
+        measure.mean_power(t, current, 1.8, 0, 5e-9)
+
+
+def test_spur_of_a_known_sinusoidal_timing_error():
+    carrier, reference = 900e6, 50e6
+    count = np.arange(4000)
+    ideal = count / carrier
+    edges = ideal + 1e-12 * np.sin(2 * np.pi * reference * ideal)
+    beta = 2 * np.pi * carrier * 1e-12
+    expected = -20 * np.log10(beta / 2)
+    assert measure.spur_below_carrier_db(edges, reference) == pytest.approx(expected, abs=0.05)
+    bigger = ideal + 2e-12 * np.sin(2 * np.pi * reference * ideal)
+    assert measure.spur_below_carrier_db(bigger, reference) == pytest.approx(expected - 6.02, abs=0.05)
+
+
+def test_spur_ignores_other_frequencies():
+    carrier = 900e6
+    ideal = np.arange(4000) / carrier
+    edges = ideal + 5e-12 * np.sin(2 * np.pi * 7e6 * ideal)
+    assert measure.spur_below_carrier_db(edges, 50e6) > 80
+
+
+def test_spur_refuses_short_or_garbled_input():
+    with pytest.raises(ValueError):
+        measure.spur_below_carrier_db([0, 1e-9, 2e-9], 50e6)
+    with pytest.raises(ValueError):
+        measure.spur_below_carrier_db(np.arange(100)[::-1] * 1e-9, 50e6)
+
+
+def test_settle_time_is_the_edge_after_the_last_excursion():
+    reference = np.arange(6) * 20e-9
+    offsets = np.array([2e-9, -300e-12, 150e-12, -40e-12, 20e-12, 5e-12])
+    assert measure.settle_time(reference, offsets, 100e-12) == pytest.approx(60e-9)
+    assert measure.settle_time(reference, -offsets, 100e-12) == pytest.approx(60e-9)
+    assert measure.settle_time(reference, offsets, 1e-6) == pytest.approx(0)
+
+
+def test_settle_time_refuses_an_unsettled_run():
+    reference = np.arange(3) * 20e-9
+    with pytest.raises(ValueError):
+        measure.settle_time(reference, np.array([0, 0, 200e-12]), 100e-12)
+    with pytest.raises(ValueError):
+        measure.settle_time(reference, np.array([0, 0]), 100e-12)

@@ -1,0 +1,72 @@
+import struct
+
+import numpy as np
+import pytest
+
+from model import spice
+
+def write_binary_raw(path, names, rows):
+    header = ["Title: case", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    body = b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\n").encode() + body)
+
+
+def test_read_binary_raw(tmp_path):
+    write_binary_raw(tmp_path / "a.raw", ["time", "v(out)"], [(0, 0.1), (1e-9, 0.9), (2e-9, 1.7)])
+    data = spice.read_raw(tmp_path / "a.raw")
+    assert data["time"] == pytest.approx([0, 1e-9, 2e-9])
+    assert data["v(out)"] == pytest.approx([0.1, 0.9, 1.7])
+
+
+def test_read_raw_refuses_short_or_missing_files(tmp_path):
+    write_binary_raw(tmp_path / "a.raw", ["time", "v(out)"], [(0, 0.1), (1e-9, 0.9)])
+    (tmp_path / "b.raw").write_bytes((tmp_path / "a.raw").read_bytes()[:-8])
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "b.raw")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "none.raw")
+    (tmp_path / "c.raw").write_text("Title: x\nNo. Points: 2\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "c.raw")
+
+
+def test_includes_need_the_signoff_environment(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.signoff_includes()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(spice.SimulationError):
+        spice.signoff_includes()
+    (tmp_path / "header.spice").write_text("* h\n")
+    (tmp_path / "cells.spice").write_text("* c\n")
+    assert spice.signoff_includes().count(".include") == 2
+
+
+def test_run_reads_back_an_rc_step(tmp_path):
+    deck = """rc step
+V1 in 0 pwl(0 0 1p 1)
+R1 in out 1k
+C1 out 0 1n
+.tran 10n 3u
+.control
+set filetype=binary
+run
+write rc.raw v(out)
+.endc
+.end
+"""
+    spice.run(deck, tmp_path, "rc")
+    data = spice.read_raw(tmp_path / "rc.raw")
+    at_tau = np.interp(1e-6, data["time"], data["v(out)"])
+    assert at_tau == pytest.approx(1 - np.exp(-1), abs=0.01)
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    deck = "broken\nX1 a b nosuchcell\n.tran 1n 10n\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "broken")

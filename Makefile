@@ -4,11 +4,15 @@ CONFIG := signoff/smitick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lock ring monitor test ci signoff behavioural plots blocks clean
+.PHONY: lock lock-whole ring monitor test ci signoff behavioural plots blocks clean
 
-# the main job: the transistor lock run at one corner
+# the main job: the lock bench at one corner (settling run, then ten cycles on transistors)
 lock:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole transistor lock, over 30 minutes a corner; its result is recorded
+lock-whole:
+	signoff sim benches/blocks/blocks.toml loop_whole --corner $(CORNER)
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)

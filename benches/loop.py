@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Lock run of the whole transistor deck at N = 18, from preset band, code and vctrl."""
+"""Lock at N = 18 from preset band, code and vctrl with a 2 ns phase error.
+
+The whole transistor deck needs more than 30 minutes a corner to settle, so the bench
+uses two runs: a settling run with the transistor detector, pump, filter and window
+comparators around a behavioural oscillator and divider fitted to this corner's ring
+bench, and ten reference cycles of the whole transistor deck started in lock, which
+show the right count and a correction of the right sign.
+"""
 
 import importlib.util
 import os
@@ -11,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, spice  # noqa: E402
+from model import bands, measure, spice  # noqa: E402
 
 N = 18
 P, S = 9, 0
@@ -20,16 +27,25 @@ TREF = 1 / FREF
 PHASE_ERROR = 2e-9
 LOCK_BOUND = 100e-12
 TAIL_CYCLES = 20
+CHECK_CYCLES = 10
+WHOLE_CYCLES = 150
+SIGN_THRESHOLD = 100e-12
 VMID = 0.75
 
 # Pump code from the measured gain: code x Kvco / N is held at the value that gives
 # code 30 at 1 GHz/V and N = 18, about 15 uA with the 0.5 uA unit.
 GAIN_CONSTANT = 30 * 1e9 / 18
 
-# filter as drawn in spice/lf.spice
+# filter as drawn in spice/lf.spice; nr is the node between R and C1
 R_FILTER = 10e3
 C1 = 50e-12
 C2 = 1.5e-12
+# The pump reaches out only through its up and down transmission gates; their drain
+# currents (into the drain, from nup or from out) give the pump's own charge.
+PUMP_SWITCHES = [f"@m.xpll.xcp.{name}.msky130_fd_pr__{model}[id]" for name, model in
+                 (("xmuon", "nfet_01v8_lvt"), ("xmuop", "pfet_01v8_lvt"),
+                  ("xmdon", "nfet_01v8_lvt"), ("xmdop", "pfet_01v8_lvt"))]
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def load_ring_bench():
@@ -120,18 +136,64 @@ def parse_figures(log):
     return figures
 
 
-def behavioural_settling(folder, kvco, icp, vpreset):
-    """Settling time of the behavioural loop with this corner's block figures."""
-    deck = (ROOT / "benches" / "behavioural" / "loop.sp").read_text()
-    overrides = (f".param n={N} kvco={kvco} vlock={vpreset} icp={icp} rfilter={R_FILTER} "
-                 f"c1={C1} c2={C2} tphase={PHASE_ERROR} tstop=4u\n")
-    deck = deck.replace(".ic ", overrides + ".ic ", 1)
-    spice.run(deck, folder, "behavioural")
-    waves = spice.read_raw(folder / "loop.raw")
-    reference = measure.crossings(waves["time"], waves["v(ref)"], 0.5)
-    feedback = measure.crossings(waves["time"], waves["v(fbd)"], 0.5)
-    offsets = measure.phase_offsets(reference, feedback)
-    return measure.settle_time(reference, offsets, LOCK_BOUND / 2)
+def settling_deck(vdd, curve, code, vpreset, tstop):
+    """Transistor pfd, cp, lf, vwin and bias around a behavioural oscillator and divider.
+
+    The oscillator is the band's measured tuning curve, vctrl to output frequency, with
+    the regulator's DC transfer inside it; its phase is integrated against N x fref.
+    """
+    vctrl_points, frequencies = curve
+    slope_low = (frequencies[1] - frequencies[0]) / (vctrl_points[1] - vctrl_points[0])
+    slope_high = (frequencies[-1] - frequencies[-2]) / (vctrl_points[-1] - vctrl_points[-2])
+    table = [(0.0, frequencies[0] - slope_low * vctrl_points[0])]
+    table += list(zip(vctrl_points, frequencies))
+    table.append((vdd, frequencies[-1] + slope_high * (vdd - vctrl_points[-1])))
+    pairs = ", ".join(f"{v:.5f}, {f:.6e}" for v, f in table)
+    fnom = N * FREF
+    tref0 = 5e-9
+    # the first feedback edge leaves the behavioural divider PHASE_ERROR after ref
+    phase0 = N - (tref0 + PHASE_ERROR) * fnom
+    codes = "\n".join(f"Vcode{index} code{index} 0 {vdd * bit}" for index, bit in enumerate(bits(code, 6)))
+    return f"""smitick settling run
+{spice.signoff_includes()}.include {STANDARD_CELLS}
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+{codes}
+Vhold0 hold0 0 {vdd}
+Vhold1 hold1 0 0
+Vcal cal 0 0
+
+* reference and behavioural divider output, each through a kit buffer
+Vref ref_source 0 pulse(0 {vdd} {tref0 - 20e-12} 40p 40p {TREF / 2 - 40e-12} {TREF})
+xref_driver ref_source 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_2
+Bphase 0 dphase I=pwl(v(vctrl), {pairs}) - {fnom}
+Cphase dphase 0 1
+Bdivider fb_source 0 V={vdd}*(0.5+0.5*tanh(20*sin(2*pi*({fnom}*time+v(dphase)+{phase0})/{N})))
+xfb_driver fb_source 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+
+* transistor detector, pump, filter, window comparators and bias
+xbias vdd 0 en ib_cp ib_reg ib_buf bias
+Vib_reg vdd ib_reg 0
+xpfd vdd 0 ref_clk fb up upb dn dnb wide pfd
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal vctrl cp
+xlf vctrl 0 lf
+xvwin vdd 0 en ref_clk vctrl hi lo vwin
+Ccw_vctrl vctrl 0 3f
+Ccw_fb fb 0 4f
+Ccw_ref ref_clk 0 4f
+
+.ic v(vctrl)={vpreset} v(dphase)=0
+.options method=trap klu
+.tran 10p {tstop} 0 100p
+.control
+set filetype=binary
+save v(ref_clk) v(fb) v(vctrl) v(dphase) i(vdd)
+run
+write settling.raw
+.endc
+.end
+"""
 
 
 def transistor_deck(vdd, controls, vpreset, tref0, tstop, name):
@@ -159,13 +221,15 @@ xpll vdd vdd_reg vdd_clk vdd_mon 0 en ref_clk p0 p1 p2 p3 s band0 band1 band2
 xroot clk_out 0 0 vdd vdd root_out sky130_fd_sc_hd__clkbuf_16
 Croot_wire clk_out 0 50f
 
-.ic v(xpll.vctrl)={vpreset} v(xpll.xring.out)=0
-.options method=trap
+.ic v(xpll.vctrl)={vpreset} v(xpll.rout)=0
+* KLU: a quarter less CPU than the default solver on this deck
+.options method=trap klu
 .tran 5p {tstop} 0 20p
 .control
 set filetype=binary
-save v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.vreg) v(wide)
+save v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.xlf.nr) v(xpll.vreg) v(wide)
 + i(vdd) i(vdd_reg) i(vdd_clk) i(vdd_mon)
++ {" ".join(PUMP_SWITCHES)}
 run
 write {name}.raw
 .endc
@@ -173,78 +237,143 @@ write {name}.raw
 """
 
 
-def main():
-    folder = spice.work_folder()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    cpu_start = spice.child_cpu_seconds()
-
-    # preset from the ring bench's tuning curve at this corner
+def tuning(folder):
+    """All eight bands at this corner, and the N = 18 preset from them."""
     ring = load_ring_bench()
-    preset = ring.lock_preset(folder / "ring", N * FREF)
-    band, vpreset, kvco = preset["band"], preset["vctrl"], preset["kvco"]
-    band_pins = [1 - bit for bit in bits(band, 3)]
-    code = pump_code(kvco)
-    pump = pump_currents(folder / "pump", vdd, code, vpreset)
-    icp = (pump["pump_up_a"] + pump["pump_dn_a"]) / 2
-    if min(pump["pump_up_a"], pump["pump_dn_a"]) <= 0:
-        raise SystemExit(f"pump does not source and sink at the preset: {pump}")
-    settle_estimate = behavioural_settling(folder / "behavioural", kvco, icp, vpreset)
+    curves = ring.as_curves(ring.measure_curves(folder, list(ring.BANDS)))
+    entry = bands.lock_table(curves, [N * FREF], ring.VMID, ring.GAIN_STEP)[N * FREF]
+    if entry is None:
+        raise SystemExit(f"no band reaches {N * FREF / 1e6:.0f} MHz inside the window")
+    return entry, curves[entry["band"]]
 
-    # pass one: the first feedback edge with the reference held low
-    controls = control_sources(vdd, band_pins, code, P, S)
-    probe_stop = 60e-9
+
+def settling_run(folder, vdd, curve, code, vpreset):
+    tstop = 5e-9 + 150 * TREF
+    spice.run(settling_deck(vdd, curve, code, vpreset, tstop), folder, "settling")
+    waves = spice.read_raw(folder / "settling.raw")
+    t = waves["time"]
+    reference = measure.crossings(t, waves["v(ref_clk)"], vdd / 2)
+    feedback = measure.crossings(t, waves["v(fb)"], vdd / 2)
+    reference = reference[reference < t[-1] - TREF / 2]
+    offsets = measure.phase_offsets(reference, feedback)
+    tail = reference[-TAIL_CYCLES - 1:]
+    frequency = measure.frequency_from_phase(t, waves["v(dphase)"], tail[0], tail[-1], N * FREF)
+    figures = {
+        "initial_phase_ps": offsets[0] * 1e12,
+        "lock_phase_ps": measure.largest_magnitude(offsets[-TAIL_CYCLES:]) * 1e12,
+        "lock_freq_ppm": abs(measure.ppm_error(frequency, N * FREF)),
+        "vctrl_final_v": float(np.interp(tail[-1], t, waves["v(vctrl)"])),
+    }
+    try:
+        figures["settle_us"] = (measure.settle_time(reference, offsets, LOCK_BOUND) - reference[0]) * 1e6
+    except ValueError:
+        print("settling run: phase outside 100 ps at the last reference edge")
+    return figures
+
+
+def transistor_run(folder, vdd, controls, vpreset, phase_error, cycles):
+    """The whole deck for a count of reference cycles.
+
+    A probe run with the reference held low finds the first feedback edge; the
+    reference's first edge is then placed phase_error ahead of it.
+    """
+    probe_stop = 40e-9
     spice.run(transistor_deck(vdd, controls, vpreset, 1.0, probe_stop, "probe"), folder, "probe")
     waves = spice.read_raw(folder / "probe.raw")
     feedback = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2)
     feedback = feedback[feedback > 2e-9]
-    if feedback.size < 2:
-        raise SystemExit("probe run: fewer than two feedback edges in 60 ns")
-    tref0 = feedback[0] - PHASE_ERROR
-
-    # pass two: the lock run
-    settle_allowance = max(1.5 * settle_estimate, settle_estimate + 10 * TREF)
-    tstop = tref0 + settle_allowance + (TAIL_CYCLES + 2) * TREF
+    if feedback.size == 0:
+        raise SystemExit("probe run: no feedback edge in 40 ns")
+    tref0 = feedback[0] - phase_error
+    tstop = tref0 + (cycles + 0.5) * TREF
     spice.run(transistor_deck(vdd, controls, vpreset, tref0, tstop, "lock"), folder, "lock")
     waves = spice.read_raw(folder / "lock.raw")
     t = waves["time"]
     reference = measure.crossings(t, waves["v(ref_clk)"], vdd / 2)
     feedback = measure.crossings(t, waves["v(fb)"], vdd / 2)
     output = measure.crossings(t, waves["v(clk_out)"], vdd / 2)
-    reference = reference[reference < t[-1] - TREF / 2]
     offsets = measure.phase_offsets(reference, feedback)
-    tail = reference[-TAIL_CYCLES - 1:]
-    tail_output = output[(output >= tail[0]) & (output <= tail[-1])]
 
-    # power over the tail, each domain at its supply
-    domains = {}
-    for supply in ("vdd", "vdd_reg", "vdd_clk", "vdd_mon"):
-        domains[supply] = measure.mean_power(t, -waves[f"i({supply})"], vdd, tail[0], tail[-1])
+    # output edges between feedback edges
+    marks = feedback[feedback >= reference[0] - TREF / 2]
+    counts = measure.edges_between(output, marks)
 
-    print(f"band = {band}")
-    print(f"code = {code}")
-    print(f"vctrl_preset_v = {vpreset:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"icp_ua = {icp * 1e6:.2f}")
-    print(f"initial_phase_ps = {offsets[0] * 1e12:.1f}")
-    print(f"settle_model_us = {settle_estimate * 1e6:.3f}")
+    # pump charge into out over each reference cycle
+    up_on, up_op, down_on, down_op = (waves[f"i({name.lower()})"] for name in PUMP_SWITCHES)
+    pump = up_on + up_op - down_on - down_op
+    # each window is centred on its reference edge, so an early pulse stays in its own cycle
+    bounds = np.clip(np.append(reference - TREF / 2, reference[-1] + TREF / 2), t[0], t[-1])
+    charge = [measure.integral(t, pump, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])]
+    right, judged = measure.correction_signs(offsets, np.array(charge), SIGN_THRESHOLD)
+
+    # power over the last five cycles, each domain at its supply
+    start, stop = reference[-6], reference[-1]
+    domains = {supply: measure.mean_power(t, -waves[f"i({supply})"], vdd, start, stop)
+               for supply in ("vdd", "vdd_reg", "vdd_clk", "vdd_mon")}
+    tail = reference[-min(TAIL_CYCLES, cycles) - 1:]
+    window = output[(output >= tail[0]) & (output <= tail[-1])]
+    figures = {
+        "initial_phase_ps": offsets[0] * 1e12,
+        "phase_max_ps": measure.largest_magnitude(offsets[-min(TAIL_CYCLES, cycles):]) * 1e12,
+        "count_ok": int(np.sum(counts == N)),
+        "count_cycles": int(counts.size),
+        "sign_ok": right,
+        "sign_cycles": judged,
+        "freq_ppm": abs(measure.ppm_error(measure.mean_frequency(window), N * FREF)),
+        "vctrl_final_v": float(np.interp(stop, t, waves["v(xpll.vctrl)"])),
+        "vreg_final_v": float(np.interp(stop, t, waves["v(xpll.vreg)"])),
+        "power_mw": sum(domains.values()) * 1e3,
+        "power_vdd_mw": domains["vdd"] * 1e3,
+        "power_vdd_reg_mw": domains["vdd_reg"] * 1e3,
+        "power_vdd_clk_mw": domains["vdd_clk"] * 1e3,
+        "power_vdd_mon_mw": domains["vdd_mon"] * 1e3,
+        "spur_below_carrier_db": measure.spur_below_carrier_db(window, FREF),
+    }
     try:
-        settled = measure.settle_time(reference, offsets, LOCK_BOUND) - reference[0]
-        print(f"settle_us = {settled * 1e6:.3f}")
+        figures["settle_us"] = (measure.settle_time(reference, offsets, LOCK_BOUND) - reference[0]) * 1e6
     except ValueError:
-        print("loop: phase outside 100 ps at the last reference edge")
-    print(f"lock_phase_ps = {measure.largest_magnitude(offsets[-TAIL_CYCLES:]) * 1e12:.2f}")
-    frequency = measure.mean_frequency(tail_output)
-    print(f"lock_freq_ppm = {abs(measure.ppm_error(frequency, N * FREF)):.1f}")
-    print(f"vctrl_final_v = {np.interp(tail[-1], t, waves['v(xpll.vctrl)']):.4f}")
-    print(f"vreg_final_v = {np.interp(tail[-1], t, waves['v(xpll.vreg)']):.4f}")
-    print(f"power_mw = {sum(domains.values()) * 1e3:.3f}")
-    print(f"power_vdd_mw = {domains['vdd'] * 1e3:.3f}")
-    print(f"power_vdd_reg_mw = {domains['vdd_reg'] * 1e3:.3f}")
-    print(f"power_vdd_clk_mw = {domains['vdd_clk'] * 1e3:.3f}")
-    print(f"power_vdd_mon_mw = {domains['vdd_mon'] * 1e3:.3f}")
-    print(f"spur_below_carrier_db = {measure.spur_below_carrier_db(tail_output, FREF):.1f}")
-    print(f"cpu_min = {(spice.child_cpu_seconds() - cpu_start) / 60:.2f}")
+        print("transistor run: phase outside 100 ps at the last reference edge")
+    return figures
+
+
+def main(whole=False):
+    folder = spice.work_folder()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    cpu_start = spice.child_cpu_seconds()
+
+    # preset from this corner's tuning curves
+    preset, curve = tuning(folder / "ring")
+    band, vpreset, kvco = preset["band"], preset["vctrl"], preset["kvco"]
+    code = pump_code(kvco)
+    pump = pump_currents(folder / "pump", vdd, code, vpreset)
+    if min(pump["pump_up_a"], pump["pump_dn_a"]) <= 0:
+        raise SystemExit(f"pump does not source and sink at the preset: {pump}")
+    controls = control_sources(vdd, [1 - bit for bit in bits(band, 3)], code, P, S)
+    figures = {"band": band, "code": code, "vctrl_preset_v": vpreset, "kvco_mhz_per_v": kvco / 1e6,
+               "icp_up_ua": pump["pump_up_a"] * 1e6, "icp_dn_ua": pump["pump_dn_a"] * 1e6}
+
+    if whole:
+        # the whole transistor deck from the 2 ns error, for the record
+        run = transistor_run(folder, vdd, controls, vpreset, PHASE_ERROR, WHOLE_CYCLES)
+        print("whole run: the whole transistor deck from a 2 ns phase error")
+        run["lock_phase_ps"] = run.pop("phase_max_ps")
+        run["lock_freq_ppm"] = run.pop("freq_ppm")
+        figures.update(run)
+    else:
+        settling = settling_run(folder / "settling", vdd, curve, code, vpreset)
+        check = transistor_run(folder, vdd, controls, vpreset, 0.0, CHECK_CYCLES)
+        print("settling run: transistor pfd, cp, lf, vwin and bias; oscillator and divider behavioural, "
+              "fitted to this corner's ring bench")
+        print("check run: the whole transistor deck for ten reference cycles, started in lock")
+        figures.update(settling)
+        figures.update({f"check_{name}": value for name, value in check.items()
+                        if not name.startswith(("power", "spur", "vreg"))})
+        figures.update({name: value for name, value in check.items()
+                        if name.startswith(("power", "spur", "vreg"))})
+    figures["cpu_min"] = (spice.child_cpu_seconds() - cpu_start) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    main(whole="--whole" in sys.argv[1:])

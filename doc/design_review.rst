@@ -76,14 +76,19 @@ margin* (a row can be met, but with less margin than the plan claims).
        device.
      - erodes margin
      - Ring booked at vdd; buffer at its real load.
-     - ``loop`` bench prints power by supply domain, each at vdd.
+     - ``loop`` bench prints power by supply domain, each at vdd, from the
+       ten-cycle transistor run.
    * - R8
      - CPU: the monitor and the loop bench, as planned, ran past the run limit
        and near five hours in all.
      - blocks rows
      - The first loop measures its own lock run; the monitor runs each beat
        edge as its own short run over the cores.
-     - ``loop`` bench prints its CPU minutes; CI's wall time is in the README.
+     - ``loop`` bench prints its CPU minutes. The whole transistor lock passed
+       30 minutes a corner, so the bench uses the two runs (settling run and
+       ten cycles on transistors started in lock); the whole lock is
+       ``make lock-whole``, recorded in the README. CI's wall time is in the
+       README.
    * - R9
      - Counting statistics alone give 7.2% (1 sd) at 5 ps on 16 edges, about
        half the 15% linearity row.
@@ -108,8 +113,11 @@ margin* (a row can be met, but with less margin than the plan claims).
      - blocks rows
      - vreg clamped at the window top; the prescaler counts the fastest band
        at the clamp with 10% to spare.
-     - Regulator block bench prints the clamp; divider block bench counts at
-       2 GHz. Loop run from above the window at ss: not built yet.
+     - Regulator block bench prints the clamp (1.435 V at tt, up to 1.52 V
+       slow and cold, run outside CI); divider block bench counts at 2 GHz
+       (4.25 GHz at tt, 3.0 GHz slow and cold, run outside CI). The top band's
+       frequency at the clamp and the loop run from above the window: not
+       built yet.
    * - R13
      - Below about 1.6 V the kit's gates are slower cold than hot, so the slow
        corner for the ring is the cold one.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots for the README from the ring and lock runs (`make ring lock plots`).
+"""Plots for the README from the ring and loop benches (`make ring lock plots`).
 
 Writes doc/tuning_tt.png and doc/lock_tt.png; both are generated files.
 """
@@ -43,16 +43,17 @@ def tuning(folder, out):
 
 
 def lock(folder, out):
-    waves = spice.read_raw(folder / "lock.raw")
+    waves = spice.read_raw(folder / "settling" / "settling.raw")
     t = waves["time"]
     vdd = float(np.max(waves["v(ref_clk)"]))
     reference = measure.crossings(t, waves["v(ref_clk)"], vdd / 2)
     feedback = measure.crossings(t, waves["v(fb)"], vdd / 2)
     offsets = measure.phase_offsets(reference, feedback)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
-    top.plot(t * 1e6, waves["v(xpll.vctrl)"], linewidth=0.8)
+    top.plot(t * 1e6, waves["v(vctrl)"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title("Lock at N = 18 from a 2 ns phase error, schematic, tt (loop bench)", fontsize=9)
+    top.set_title("Lock at N = 18 from a 2 ns phase error, schematic, tt\n"
+                  "(loop bench settling run: transistor pfd, cp, lf; fitted oscillator)", fontsize=8)
     bottom.plot(reference * 1e6, offsets * 1e12, marker=".", linewidth=0.8)
     bottom.axhspan(-100, 100, color="green", alpha=0.1)
     bottom.set_ylabel("fb - ref (ps)")

@@ -84,6 +84,17 @@ def largest_magnitude(values):
     return float(np.max(np.abs(values)))
 
 
+def integral(t, value, start, stop):
+    """Integral of value between start and stop (trapezoid rule)."""
+    t, value = _checked(t, value)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("window lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, value)], value[inside], [np.interp(stop, t, value)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
+
+
 def mean_power(t, current, voltage, start, stop):
     """Mean of voltage x current between start and stop (trapezoid rule).
 
@@ -93,13 +104,7 @@ def mean_power(t, current, voltage, start, stop):
     voltage = np.broadcast_to(np.asarray(voltage, dtype=float), t.shape)
     if not np.all(np.isfinite(voltage)):
         raise ValueError("voltage holds non-finite values")
-    if not (t[0] <= start < stop <= t[-1]):
-        raise ValueError("averaging window lies outside the waveform")
-    power = voltage * current
-    inside = (t > start) & (t < stop)
-    grid = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]))
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+    return integral(t, voltage * current, start, stop) / (stop - start)
 
 
 def spur_below_carrier_db(edges, spur_frequency):
@@ -151,3 +156,38 @@ def settle_time(reference, offsets, bound):
     if outside[-1] == offsets.size - 1:
         raise ValueError("the phase has not settled by the last edge")
     return float(reference[outside[-1] + 1])
+
+
+def edges_between(edges, marks):
+    """Number of edges in each interval [marks[i], marks[i + 1])."""
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2 or np.any(np.diff(marks) <= 0):
+        raise ValueError("marks must be at least two increasing times")
+    return np.diff(np.searchsorted(edges, marks, side="left"))
+
+
+def frequency_from_phase(t, phase, start, stop, nominal):
+    """Mean frequency between start and stop from a phase in cycles relative to nominal."""
+    t, phase = _checked(t, phase)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("window lies outside the waveform")
+    advance = np.interp(stop, t, phase) - np.interp(start, t, phase)
+    return nominal + advance / (stop - start)
+
+
+def correction_signs(offsets, charges, threshold):
+    """Cycles whose pump charge has the sign that corrects the phase offset.
+
+    A late feedback edge (positive offset) must be met by positive charge into
+    the filter. Returns (right, judged) over cycles with |offset| > threshold.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.size == 0:
+        raise ValueError("one charge is needed for each offset")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("non-finite offsets or charges")
+    judged = np.abs(offsets) > threshold
+    right = judged & (np.sign(offsets) == np.sign(charges))
+    return int(np.sum(right)), int(np.sum(judged))

@@ -116,3 +116,39 @@ def test_settle_time_refuses_an_unsettled_run():
         measure.settle_time(reference, np.array([0, 0, 200e-12]), 100e-12)
     with pytest.raises(ValueError):
         measure.settle_time(reference, np.array([0, 0]), 100e-12)
+
+
+def test_edges_between_counts_eighteen_a_period():
+    output = np.arange(0, 100) / 900e6
+    marks = np.array([0, 18, 36, 54]) / 900e6
+    assert list(measure.edges_between(output, marks)) == [18, 18, 18]
+    assert list(measure.edges_between(output[::2], marks)) == [9, 9, 9]
+    with pytest.raises(ValueError):
+        measure.edges_between(output, [1e-9, 0.5e-9])
+
+
+def test_frequency_from_phase_sign_and_scale():
+    t = np.linspace(0, 1e-6, 101)
+    fast = 0.9 * t * 1e6
+    assert measure.frequency_from_phase(t, fast, 0, 1e-6, 900e6) == pytest.approx(900.9e6)
+    assert measure.frequency_from_phase(t, -fast, 0, 1e-6, 900e6) == pytest.approx(899.1e6)
+    with pytest.raises(ValueError):
+        measure.frequency_from_phase(t, fast, 0, 2e-6, 900e6)
+
+
+def test_correction_signs_late_feedback_needs_positive_charge():
+    offsets = np.array([300e-12, -250e-12, 5e-12, 400e-12])
+    assert measure.correction_signs(offsets, np.array([1e-15, -1e-15, -1e-15, 2e-15]), 20e-12) == (3, 3)
+    assert measure.correction_signs(offsets, np.array([-1e-15, 1e-15, 1e-15, 2e-15]), 20e-12) == (1, 3)
+    with pytest.raises(ValueError):
+        measure.correction_signs(offsets, np.zeros(3), 20e-12)
+
+
+def test_integral_of_a_pulse_and_its_sign():
+    t = np.array([0, 1, 1, 3, 3, 5], dtype=float) * 1e-9
+    up = np.array([0, 0, 5, 5, 0, 0], dtype=float) * 1e-6
+    assert measure.integral(t, up, 0, 5e-9) == pytest.approx(10e-15)
+    assert measure.integral(t, -up, 0, 5e-9) == pytest.approx(-10e-15)
+    assert measure.integral(t, up, 0, 2e-9) == pytest.approx(5e-15)
+    with pytest.raises(ValueError):
+        measure.integral(t, up, 0, 6e-9)

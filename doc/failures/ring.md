@@ -1,0 +1,36 @@
+# Ring and buffer: failures met while designing
+
+## Multi-finger kit devices binned on their total width
+Cause: ngspice picks the kit's BSIM4 bin from the total width, not the finger width. A
+switch written as nfet_01v8 w=6 nf=4 (1.5 um fingers) stopped at tt with negative u0
+and pclm in bin 16 (5 to 7 um); w=6 nf=2 stopped the same way at ff; nfet_01v8_lvt
+w=20 nf=4 gave 7% more current than four w=5 devices.
+Fix: single-finger devices, repeated as separate instances (ring 10 um fingers, bank
+switches 3 um), checked at tt, ss and ff.
+
+## Starving raised or kept the ring's gain
+Cause: a ring starved through mirrors from a resistor-referenced bias (I = (vreg - Vgs)/R)
+had a higher fractional gain than the bare ring at vmid (2.42 against 2.32 per volt of
+vreg), because the headers and footers take headroom from the inverters. Poly source
+resistors lowered it only 11% for 18% of top-band speed (12/6 um ring, 145 ohm).
+Fix: unstarved inverters; the top band needs its speed for the extraction allowance.
+The gain stays high: about 3 GHz/V at N = 18, three times the plan (ring bench, schematic, tt).
+
+## First ring bench took 570 s of CPU at tt
+Cause: the sky130_fd_sc_hd__clkbuf_16 load was 40% of every time step, the nonlinear
+res_xhigh_po bias resistors (buffer and dummies) another 24%, and every vctrl step had
+a fixed 40 ns settle and a window sized for the band's slowest point.
+Fix: the clock root is its 7 fF input charge in the sweeps (the real cell stays at the
+900 MHz power point), res_high_po bias resistors with a 53 fF coupling MIM, 20 ns
+settling (drift check printed), windows scaled with the expected frequency, 9 points
+a band. 142 s at tt with the ideal regulator.
+
+## Staircase read 1% fast against vctrl with the regulator in place
+Cause: after each vctrl step the regulator settles to about 2.5% of the step within
+10 ns and leaves the rest as a tail of roughly 130 ns (tt). With 20 ns steps the tails
+add up and vreg ran up to 8 mV below its DC value, so the ring at vctrl = 0.7336 V
+held still ran 910 MHz where the staircase promised 900 MHz.
+Fix: each window's frequency is read against its own mean vreg and referred to vctrl
+through the regulator's DC transfer (one .dc with a 0.7 mA load); the power point waits
+150 ns. The held 900 MHz point now reads 899.5 MHz. The tail itself belongs to the
+regulator and also enters the loop's step response.

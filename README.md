@@ -37,9 +37,9 @@ unless the row says otherwise, from the run named beside them. A row marked
 
 | row | figure at tt | limit | run | status |
 |---|---|---|---|---|
-| band_overlap | 81.9% | at least 10% | ring bench, schematic | met at tt |
-| range_low | 121 MHz | at most 450 MHz | ring bench, schematic | met at tt |
-| range_high | 2171 MHz | at least 900 MHz | ring bench, schematic | met at tt |
+| band_overlap | 81.9% (ss 77.8, ff 84.7) | at least 10% | ring bench, schematic (CI run) | met |
+| range_low | 121 MHz (ss 104, ff 156) | at most 450 MHz | ring bench, schematic (CI run) | met |
+| range_high | 2171 MHz (ss 1668, ff 2789) | at least 900 MHz | ring bench, schematic (CI run) | met |
 | supply_ripple | none | at most 0.3% | ripple bench | pending: not built |
 | static_phase_error | none | within 100 ps (3 sigma) | pfdcp bench | pending: not built |
 | bandwidth_min, bandwidth_max | none | 1.5 to 3 MHz | model | pending: not built |
@@ -48,10 +48,11 @@ unless the row says otherwise, from the run named beside them. A row marked
 | jitter | none | at most 15 ps rms | model | pending: not built |
 | lock_typical | 4.5 ps | at most 100 ps | loop bench, settling run, schematic | met |
 | lock_freq_typical | 4.3 ppm | at most 1000 ppm | loop bench, settling run, schematic | met |
-| lock_corners, lock_freq_corners | as above at tt | as above | loop bench at every corner | CORNER_LOCK |
+| lock_corners | tt 4.5, ss 9.9, ff 16.4 ps | at most 100 ps | loop bench settling run at each corner, schematic (CI run) | met |
+| lock_freq_corners | tt 4.3, ss 9.8, ff 10.7 ppm | at most 1000 ppm | as above | met |
 | power | 2.33 mW | at most 9 mW | loop bench, ten-cycle transistor run, schematic | met |
 | model_agreement | none | at most 20% | model against the loop bench | pending: not built |
-| monitor_linearity | 8.3% (ideal comparator 8.5%) | at most 15% | monitor bench, schematic | met at tt |
+| monitor_linearity | 8.3% (ss 7.6, ff 7.4; ideal comparator 8.5% on the same edges) | at most 15% | monitor bench, schematic (CI run) | met |
 | logic_bench, logic_reset | none | 0 | logic bench | pending: not built |
 | flow rows (slack, derate, route) | none | as locked | flow script | pending: not built |
 | spur_stretch (stretch) | 21.8 dB | at least 35 dB | ten-cycle transistor run, not settled | printed, gates nothing |
@@ -75,7 +76,16 @@ up to 6 ns in those ten cycles, so its spur figure is not a settled one. The
 settling run leaves out the divider's 0.22 ns delay (1% of a reference period) and
 the regulator's dynamics beyond its DC transfer.
 
-The whole transistor lock is `make lock-whole`. LOCK_WHOLE
+The whole transistor lock is `make lock-whole` (20 ps step ceiling), which was not
+run to its end in this revision. A copy of the first whole-deck run at tt, with the KLU
+solver and a 50 ps step ceiling, and with the ring's start kick ignored by a wrong
+node name, did lock: the start transient took the phase through one cycle slip, the
+phase stayed within 100 ps from 1.7 us, and the last 20 reference cycles held
+11.3 ps, 15 ppm and a spur 33.8 dB below the carrier (schematic, 18 CPU minutes).
+
+At ss the check run's vdd domain (bias, detector, pump and window comparators) draws
+4.84 mW against 0.31 mW at tt. The power row is judged at tt only, but the cause is
+not found yet, so it stands in `signoff/pending`.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -104,7 +114,11 @@ benches at tt, `make behavioural` runs the behavioural loop, `make blocks BLOCK=
 runs a block bench (bias, cp, reg, pfd, vwin, divider, div8), and `make plots` redraws
 the figures below from the last `make ring` and `make lock`.
 
-CI_TIME
+`.ci/run` on a fresh clone with an empty HOME took 21 minutes of wall time (139 CPU
+minutes) on the 8-core design machine and ended `SIGNOFF OPEN`: 9 of the 25 rows met
+and every other row on the pending list. signoff runs the benches and corners side by
+side; the monitor bench is the longest, about 29 CPU minutes a corner, then the loop
+bench at 12 to 14.
 
 ## Operating plan
 
@@ -145,6 +159,10 @@ supply pins (vdd, vdd_reg, vdd_clk, vdd_mon) so that a bench can book each domai
 | div8 | spice/div8.spice | gated input, three TSPC toggle stages | 8.889 ns out at 900 MHz, 44.8 uA on, 2.2 nA off |
 | mlatch | spice/mlatch.spice | StrongARM with precharged inner nodes, NOR latch | slowest decision 674 ps after the strobe (monitor bench) |
 | edet | spice/edet.spice | master-slave flip-flop and XNOR | no missed edge (monitor bench) |
+
+The pump and the bias block put `m=` on kit devices (never on a subcircuit of the
+project's own): the same pump written as repeated instances gave the same currents
+and made the whole loop deck 50% slower (`doc/failures/loop.md`).
 
 The bias block also has an `ib_buf` output, which nothing uses in this revision: the
 buffer's restorer is self-biased.

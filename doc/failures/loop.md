@@ -34,3 +34,11 @@ calibration (cal held) would avoid it in the product.
 Cause: the bench read the pump's up current as -i(vout), but a current into the
 node flows through the probe source from plus to minus, so up read -5 uA.
 Fix: up is i(vout) and down is -i(vout); the bench stops if either is not positive.
+
+## Repeated pump devices slowed the deck
+Cause: the pump's unit legs were first rewritten as repeated kit instances, 589
+transistors in all, to keep m= out of the netlist. Its currents were unchanged
+(unit 0.5001 uA, mismatch 0.046%), but 60 ns of the whole deck took 113 s against
+74 s.
+Fix: the pump and bias keep m= on kit devices only; no subcircuit of the project's
+own carries it.

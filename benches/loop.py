@@ -4,8 +4,9 @@
 The whole transistor deck needs more than 30 minutes a corner to settle, so the bench
 uses two runs: a settling run with the transistor detector, pump, filter and window
 comparators around a behavioural oscillator and divider fitted to this corner's ring
-bench, and ten reference cycles of the whole transistor deck started in lock, which
-show the right count and a correction of the right sign.
+bench, and ten reference cycles of the whole transistor deck with the reference aligned
+to the first feedback edge, which show the right count and a correction of the right
+sign.
 """
 
 import importlib.util
@@ -30,16 +31,11 @@ TAIL_CYCLES = 20
 CHECK_CYCLES = 10
 WHOLE_CYCLES = 150
 SIGN_THRESHOLD = 100e-12
-VMID = 0.75
 
 # Pump code from the measured gain: code x Kvco / N is held at the value that gives
 # code 30 at 1 GHz/V and N = 18, about 15 uA with the 0.5 uA unit.
 GAIN_CONSTANT = 30 * 1e9 / 18
 
-# filter as drawn in spice/lf.spice; nr is the node between R and C1
-R_FILTER = 10e3
-C1 = 50e-12
-C2 = 1.5e-12
 # The pump reaches out only through its up and down transmission gates; their drain
 # currents (into the drain, from nup or from out) give the pump's own charge.
 PUMP_SWITCHES = [f"@m.xpll.xcp.{name}.msky130_fd_pr__{model}[id]" for name, model in
@@ -79,12 +75,11 @@ def control_sources(vdd, band_pins, code, p, s):
     return "\n".join(lines)
 
 
-def pump_currents(folder, vdd, code, vctrl):
+def pump_currents(folder, vdd, controls, vctrl):
     """Up and down pump current at vctrl, from a DC run of bias and cp."""
     deck = f"""pump current at the preset
 {spice.signoff_includes()}
 Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
 xbias vdd 0 en ib_cp ib_reg ib_buf bias
 Vload_reg vdd ib_reg 0
 Vload_buf vdd ib_buf 0
@@ -93,10 +88,7 @@ Vupb upb 0 {{vdd - upv}}
 Vdn dn 0 {{dnv}}
 Vdnb dnb 0 {{vdd - dnv}}
 .param upv=0 dnv=0
-{chr(10).join(f"Vcode{index} code{index} 0 {vdd * bit}" for index, bit in enumerate(bits(code, 6)))}
-Vhold0 hold0 0 {vdd}
-Vhold1 hold1 0 0
-Vcal cal 0 0
+{controls}
 xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal out cp
 Vout out 0 {vctrl}
 .control
@@ -120,23 +112,10 @@ echo "pump_leak_a = $&ileak"
 .end
 """
     log = spice.run(deck, folder, "pump")
-    return {key: float(value) for key, value in parse_figures(log).items()}
+    return spice.echoed(log, ("pump_up_a", "pump_dn_a", "pump_leak_a"))
 
 
-def parse_figures(log):
-    figures = {}
-    for line in log.splitlines():
-        if " = " in line:
-            key, _, value = line.partition(" = ")
-            key = key.strip()
-            try:
-                figures[key] = float(value.split()[0])
-            except (ValueError, IndexError):
-                continue
-    return figures
-
-
-def settling_deck(vdd, curve, code, vpreset, tstop):
+def settling_deck(vdd, curve, controls, vpreset, tstop):
     """Transistor pfd, cp, lf, vwin and bias around a behavioural oscillator and divider.
 
     The oscillator is the band's measured tuning curve, vctrl to output frequency, with
@@ -153,16 +132,11 @@ def settling_deck(vdd, curve, code, vpreset, tstop):
     tref0 = 5e-9
     # the first feedback edge leaves the behavioural divider PHASE_ERROR after ref
     phase0 = N - (tref0 + PHASE_ERROR) * fnom
-    codes = "\n".join(f"Vcode{index} code{index} 0 {vdd * bit}" for index, bit in enumerate(bits(code, 6)))
     return f"""smitick settling run
 {spice.signoff_includes()}.include {STANDARD_CELLS}
 
 Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-{codes}
-Vhold0 hold0 0 {vdd}
-Vhold1 hold1 0 0
-Vcal cal 0 0
+{controls}
 
 * reference and behavioural divider output, each through a kit buffer
 Vref ref_source 0 pulse(0 {vdd} {tref0 - 20e-12} 40p 40p {TREF / 2 - 40e-12} {TREF})
@@ -237,9 +211,8 @@ write {name}.raw
 """
 
 
-def tuning(folder):
+def tuning(ring, folder):
     """All eight bands at this corner, and the N = 18 preset from them."""
-    ring = load_ring_bench()
     curves = ring.as_curves(ring.measure_curves(folder, list(ring.BANDS)))
     entry = bands.lock_table(curves, [N * FREF], ring.VMID, ring.GAIN_STEP)[N * FREF]
     if entry is None:
@@ -247,9 +220,9 @@ def tuning(folder):
     return entry, curves[entry["band"]]
 
 
-def settling_run(folder, vdd, curve, code, vpreset):
+def settling_run(folder, vdd, curve, controls, vpreset):
     tstop = 5e-9 + 150 * TREF
-    spice.run(settling_deck(vdd, curve, code, vpreset, tstop), folder, "settling")
+    spice.run(settling_deck(vdd, curve, controls, vpreset, tstop), folder, "settling")
     waves = spice.read_raw(folder / "settling.raw")
     t = waves["time"]
     reference = measure.crossings(t, waves["v(ref_clk)"], vdd / 2)
@@ -342,13 +315,14 @@ def main(whole=False):
     cpu_start = spice.child_cpu_seconds()
 
     # preset from this corner's tuning curves
-    preset, curve = tuning(folder / "ring")
+    ring = load_ring_bench()
+    preset, curve = tuning(ring, folder / "ring")
     band, vpreset, kvco = preset["band"], preset["vctrl"], preset["kvco"]
     code = pump_code(kvco)
-    pump = pump_currents(folder / "pump", vdd, code, vpreset)
+    controls = control_sources(vdd, ring.band_pins(band), code, P, S)
+    pump = pump_currents(folder / "pump", vdd, controls, vpreset)
     if min(pump["pump_up_a"], pump["pump_dn_a"]) <= 0:
         raise SystemExit(f"pump does not source and sink at the preset: {pump}")
-    controls = control_sources(vdd, [1 - bit for bit in bits(band, 3)], code, P, S)
     figures = {"band": band, "code": code, "vctrl_preset_v": vpreset, "kvco_mhz_per_v": kvco / 1e6,
                "icp_up_ua": pump["pump_up_a"] * 1e6, "icp_dn_ua": pump["pump_dn_a"] * 1e6}
 
@@ -360,11 +334,12 @@ def main(whole=False):
         run["lock_freq_ppm"] = run.pop("freq_ppm")
         figures.update(run)
     else:
-        settling = settling_run(folder / "settling", vdd, curve, code, vpreset)
+        settling = settling_run(folder / "settling", vdd, curve, controls, vpreset)
         check = transistor_run(folder, vdd, controls, vpreset, 0.0, CHECK_CYCLES)
         print("settling run: transistor pfd, cp, lf, vwin and bias; oscillator and divider behavioural, "
               "fitted to this corner's ring bench")
-        print("check run: the whole transistor deck for ten reference cycles, started in lock")
+        print("check run: the whole transistor deck for ten reference cycles from the preset, "
+              "reference aligned to the first feedback edge")
         figures.update(settling)
         figures.update({f"check_{name}": value for name, value in check.items()
                         if not name.startswith(("power", "spur", "vreg"))})

@@ -330,23 +330,11 @@ def operating_points(folder, regulator="cell"):
     logs = spice.run_many(jobs, workers=2)
     figures = {}
     for label, log in zip(cases, logs):
-        values = parse_echo(log)
+        values = spice.echoed(log, ("vth", "id", "vreg"))
         figures[f"r1_{label}_vth_v"] = values["vth"]
         figures[f"r1_{label}_ua_per_um"] = values["id"] * 1e6 / widths[label]
         figures["r1_vreg_v"] = values["vreg"]
     return figures
-
-
-def parse_echo(log):
-    values = {}
-    for line in log.splitlines():
-        found = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    for key in ("vth", "id", "vreg"):
-        if key not in values:
-            raise spice.SimulationError(f"operating point printed no {key}")
-    return values
 
 
 def power_deck(vdd, band, vctrl, regulator):

@@ -17,6 +17,11 @@ def _checked(t, v):
     return t, v
 
 
+def _inside(t, start, stop):
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError("window lies outside the waveform")
+
+
 def crossings(t, v, level, direction="rise"):
     """Times at which v crosses level, linearly interpolated.
 
@@ -87,8 +92,7 @@ def largest_magnitude(values):
 def integral(t, value, start, stop):
     """Integral of value between start and stop (trapezoid rule)."""
     t, value = _checked(t, value)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise ValueError("window lies outside the waveform")
+    _inside(t, start, stop)
     inside = (t > start) & (t < stop)
     grid = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, value)], value[inside], [np.interp(stop, t, value)]))
@@ -170,8 +174,7 @@ def edges_between(edges, marks):
 def frequency_from_phase(t, phase, start, stop, nominal):
     """Mean frequency between start and stop from a phase in cycles relative to nominal."""
     t, phase = _checked(t, phase)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise ValueError("window lies outside the waveform")
+    _inside(t, start, stop)
     advance = np.interp(stop, t, phase) - np.interp(start, t, phase)
     return nominal + advance / (stop - start)
 

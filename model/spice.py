@@ -72,6 +72,22 @@ def run(deck, folder, name):
     return log
 
 
+ECHOED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def echoed(log, required):
+    """Figures a deck printed as `name = number`; every required name must be there."""
+    values = {}
+    for line in log.splitlines():
+        found = ECHOED.match(line)
+        if found:
+            values[found.group(1)] = float(found.group(2))
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise SimulationError(f"the run printed no {', '.join(missing)}")
+    return values
+
+
 def run_many(jobs, workers=None):
     """Run (deck, folder, name) jobs over a small pool; logs in job order."""
     if workers is None:

@@ -70,3 +70,13 @@ def test_run_fails_on_a_broken_deck(tmp_path):
     deck = "broken\nX1 a b nosuchcell\n.tran 1n 10n\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path, "broken")
+
+
+def test_echoed_reads_figures_and_needs_the_required_ones():
+    log = "Circuit: x\npump_up_a = 4.99939E-06\npump_dn_a = -5e-06\nnote = none\n"
+    values = spice.echoed(log, ("pump_up_a", "pump_dn_a"))
+    assert values["pump_up_a"] == pytest.approx(4.99939e-6)
+    assert values["pump_dn_a"] == pytest.approx(-5e-6)
+    assert "note" not in values
+    with pytest.raises(spice.SimulationError):
+        spice.echoed(log, ("pump_up_a", "pump_leak_a"))

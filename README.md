@@ -160,9 +160,9 @@ supply pins (vdd, vdd_reg, vdd_clk, vdd_mon) so that a bench can book each domai
 | mlatch | spice/mlatch.spice | StrongARM with precharged inner nodes, NOR latch | slowest decision 674 ps after the strobe (monitor bench) |
 | edet | spice/edet.spice | master-slave flip-flop and XNOR | no missed edge (monitor bench) |
 
-The pump and the bias block put `m=` on kit devices (never on a subcircuit of the
-project's own): the same pump written as repeated instances gave the same currents
-and made the whole loop deck 50% slower (`doc/failures/loop.md`).
+The pump puts `m=` on kit devices (never on a subcircuit of the project's own): the
+same pump written as repeated instances gave the same currents and made the whole
+loop deck 50% slower (`doc/failures/loop.md`). Every other block repeats its devices.
 
 The bias block also has an `ib_buf` output, which nothing uses in this revision: the
 buffer's restorer is self-biased.

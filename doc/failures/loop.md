@@ -40,5 +40,5 @@ Cause: the pump's unit legs were first rewritten as repeated kit instances, 589
 transistors in all, to keep m= out of the netlist. Its currents were unchanged
 (unit 0.5001 uA, mismatch 0.046%), but 60 ns of the whole deck took 113 s against
 74 s.
-Fix: the pump and bias keep m= on kit devices only; no subcircuit of the project's
-own carries it.
+Fix: the pump keeps m= on kit devices only; no subcircuit of the project's own
+carries it, and the bias block repeats its devices (same currents, 5.03 and 10.06 uA).

@@ -19,8 +19,9 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure, spice  # noqa: E402
 
-RING_RUN = ROOT / "build/signoff/smitick.sim.ring/spec/ring/tt"
-LOCK_RUN = ROOT / "build/signoff/smitick.sim.loop/spec/loop/tt"
+# `make ring lock` runs by default; `doc/plots.py build/signoff/smitick/spec` takes a
+# whole `signoff run` instead
+SIM_RUNS = {"ring": ROOT / "build/signoff/smitick.sim.ring/spec", "loop": ROOT / "build/signoff/smitick.sim.loop/spec"}
 
 
 def tuning(folder, out):
@@ -65,5 +66,9 @@ def lock(folder, out):
 
 
 if __name__ == "__main__":
-    tuning(RING_RUN, ROOT / "doc" / "tuning_tt.png")
-    lock(LOCK_RUN, ROOT / "doc" / "lock_tt.png")
+    if len(sys.argv) > 1:
+        runs = {bench: Path(sys.argv[1]) for bench in ("ring", "loop")}
+    else:
+        runs = SIM_RUNS
+    tuning(runs["ring"] / "ring" / "tt", ROOT / "doc" / "tuning_tt.png")
+    lock(runs["loop"] / "loop" / "tt", ROOT / "doc" / "lock_tt.png")

@@ -42,3 +42,12 @@ transistors in all, to keep m= out of the netlist. Its currents were unchanged
 74 s.
 Fix: the pump keeps m= on kit devices only; no subcircuit of the project's own
 carries it, and the bias block repeats its devices (same currents, 5.03 and 10.06 uA).
+
+## Excess current at ss with m= in the bias block
+Cause: in the check run at ss (1.71 V, 125 C) the vdd domain (bias, detector, pump,
+window comparators) drew 4.84 mW against 0.31 mW at tt, with the bias block's kit
+devices written with m=. Written as repeated instances, with nothing else in that
+deck changed, it drew 0.29 mW; the bias bench at tt gave the same currents both ways.
+The mechanism inside ngspice was not traced.
+Fix: the bias block repeats its devices. The pump still uses m= and is listed for
+the same check at ss.

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from measurement import spice  # noqa: E402
 
 CONFIG = "benches/blocks/crossings.toml"
-BLOCKS = ("bias", "cp", "reg", "pfd", "vwin", "divider", "div8")
+BLOCKS = ("bias", "cp", "reg", "pfd", "vwin", "divider", "div8", "buf", "ring")
 REFERENCE = "tt"
 CROSSINGS = {
     "slow_cold": "ss, 1.71 V, -40 C, R and C high",
@@ -31,7 +31,10 @@ FACTOR = 2.0
 
 def read_run(block, corner):
     """Figures a run printed, and what went wrong with it (empty when nothing did)."""
-    log_path = OUT / "spec" / block / corner / "run.log"
+    folder = OUT / "spec" / block / corner
+    log_path = folder / "run.log"
+    if not log_path.is_file():
+        log_path = folder / "command.log"
     if not log_path.is_file():
         return {}, "no run log"
     log = log_path.read_text(errors="replace")
@@ -63,14 +66,14 @@ def flags(figures, reference):
     return found
 
 
-def command(jobs):
+def command(jobs, blocks=BLOCKS):
     corners = ",".join((REFERENCE, *CROSSINGS))
-    return ["signoff", "sim", CONFIG, *BLOCKS, "--corner", corners, "-j", str(jobs),
+    return ["signoff", "sim", CONFIG, *blocks, "--corner", corners, "-j", str(jobs),
             "--out", str(OUT.relative_to(ROOT))]
 
 
-def simulate(jobs):
-    result = subprocess.run(command(jobs), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+def simulate(jobs, blocks):
+    result = subprocess.run(command(jobs, blocks), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (OUT.parent / "crossings.log").write_text(result.stdout)
     return result.returncode
 
@@ -114,12 +117,19 @@ def format_figures(figures):
 
 def main():
     jobs = int(os.environ.get("SMITICK_JOBS", "2"))
-    # --table rewrites the table from the last run's logs
-    if "--table" in sys.argv[1:]:
+    # --table rewrites the table from the last run's logs; --blocks a,b reruns those alone
+    arguments = sys.argv[1:]
+    blocks = BLOCKS
+    if "--blocks" in arguments:
+        blocks = tuple(arguments[arguments.index("--blocks") + 1].split(","))
+        unknown = set(blocks) - set(BLOCKS)
+        if unknown:
+            sys.exit(f"crossings: no bench for {', '.join(sorted(unknown))}")
+    if "--table" in arguments:
         returncode = 0
     else:
-        returncode = simulate(jobs)
-    text, failures = table(" ".join(command(jobs)))
+        returncode = simulate(jobs, blocks)
+    text, failures = table(" ".join(command(jobs, blocks)))
     TABLE.write_text(text)
     print(text)
     if returncode != 0 or failures:

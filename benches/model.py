@@ -99,20 +99,18 @@ def temperature(folder, temp, corner_temp):
 def predicted_curves(measured):
     """Every band's curve from two or more measured ones.
 
-    Each band code connects 7 - band MIM units, so at a given vctrl 1/f is close to
-    linear in that count. Only used to choose which bands to measure.
+    The bank's groups are geometric, so at a given vctrl each band code runs a near
+    constant ratio faster than the one below it, and log f is close to linear in
+    the code. Only used to choose which bands to measure.
     """
     known = sorted(measured)
+    if len(known) < 2:
+        raise ValueError("two measured bands at least are needed to predict the others")
     points = np.asarray(measured[known[0]][0], dtype=float)
-    units = np.array([7 - band for band in known], dtype=float)
-    inverse = np.array([1 / np.asarray(measured[band][1], dtype=float) for band in known])
-    slope, offset = np.polyfit(units, inverse, 1)
-    predicted = {}
-    for band in range(8):
-        level = offset + slope * (7 - band)
-        if np.all(level > 0):
-            predicted[band] = (list(points), list(1 / level))
-    return predicted
+    codes = np.array(known, dtype=float)
+    logs = np.array([np.log(np.asarray(measured[band][1], dtype=float)) for band in known])
+    slope, offset = np.polyfit(codes, logs, 1)
+    return {band: (list(points), list(np.exp(offset + slope * band))) for band in range(8)}
 
 
 def bands_used(curves, dividers):

@@ -148,8 +148,8 @@ module smitick_top (
         .p, .s, .band_out(band_code), .code_out(code), .cal, .hold, .closed(loop_closed)
     );
 
-    // A high band pin connects its unit, so the pins carry the band code inverted.
-    assign band = ~band_code;
+    // The ring decodes the pins to its thermometer bank, so they carry the band code as it is.
+    assign band = band_code;
 
     // lock detector
     smitick_lockdet lockdet (

@@ -94,7 +94,7 @@ class Bench:
 
     def outputs(self):
         dut = self.dut
-        return {"p": value(dut.p), "s": value(dut.s), "band": 7 - value(dut.band),
+        return {"p": value(dut.p), "s": value(dut.s), "band": value(dut.band),
                 "code": value(dut.code), "cal": value(dut.cal), "hold": value(dut.hold)}
 
     async def step(self):

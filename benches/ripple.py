@@ -31,7 +31,11 @@ PERIODS = 2
 CLEAN_START = 150e-9
 RIPPLE_START = 250e-9
 TAIL = 5e-9
-POINTS_PER_CYCLE = 50
+# Time steps a cycle at 900 MHz. At tt the deviation read 0.0340% at 40, 0.0342% at
+# 50 and 0.0344% at 100, and the mean frequency 0.11% and 0.06% below the run at 100
+# (one deck each, schematic, run outside CI; KLU and the default solver gave the same
+# figures at 50). 40 keeps a corner near 3 CPU minutes.
+POINTS_PER_CYCLE = 40
 
 # supplies that must carry the ripple
 SUPPLIES = ("vdd", "vdd_reg", "vdd_clk", "vdd_bias")
@@ -87,7 +91,9 @@ def rippled(text, vdd):
 
 
 def deck(ring, vdd, band, vctrl):
-    circuit, nodes = rippled(ring.circuit(vdd, band, f"Vctrl vctrl 0 {vctrl}"), vdd)
+    # The clock root stands in by its input capacitance: the deviation read the same
+    # to 0.4% with the root cell, which costs a third more time.
+    circuit, nodes = rippled(ring.circuit(vdd, band, f"Vctrl vctrl 0 {vctrl}", root_cell=False), vdd)
     missing = [supply for supply in SUPPLIES if supply not in nodes]
     if missing:
         raise spice.SimulationError(f"no source at vdd on {', '.join(missing)} to carry the ripple")
@@ -96,7 +102,7 @@ def deck(ring, vdd, band, vctrl):
     text = f"""ring under supply ripple, band {band}, vctrl {vctrl:.4f}
 {circuit}
 .ic v(rout)=0
-.options method=trap
+.options klu method=trap
 .tran {step / 4:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set filetype=binary

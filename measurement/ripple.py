@@ -8,6 +8,8 @@ HARMONICS = 3
 LEAST_PERIODS = 2
 # points a ripple period on which the fitted waveform's peaks are read
 GRID = 3600
+# a cycle this far from the median period is a missing or an extra edge
+GLITCH = 1.5
 
 
 def cycle_frequencies(edges):
@@ -39,7 +41,7 @@ def cycle_means(time, wave, edges):
 
 
 def whole_periods(first, last, ripple_frequency, start, least_periods):
-    """Stop of the longest run of whole ripple periods from start that ends by last."""
+    """Count and stop of the whole ripple periods from start that end by last."""
     if not (np.isfinite(ripple_frequency) and ripple_frequency > 0):
         raise ValueError("ripple frequency must be positive and finite")
     if not np.isfinite(start) or start < first:
@@ -115,6 +117,10 @@ def frequency_deviation(edges, ripple_frequency, start=None, harmonics=HARMONICS
 
     middle, frequency = cycle_frequencies(edges)
     inside = (edges[:-1] >= start) & (edges[1:] <= stop)
+    typical = np.median(frequency[inside]) if inside.any() else np.nan
+    if np.any(frequency[inside] > GLITCH * typical) or np.any(frequency[inside] < typical / GLITCH):
+        raise ValueError("a cycle departs from the median period by more than "
+                         f"{GLITCH:g} times: an edge is missing or extra")
     fit = periodic_fit(middle[inside], frequency[inside], ripple_frequency, start, stop, harmonics)
     mean = fit["constant"]
     if not mean > 0:

@@ -158,6 +158,14 @@ def test_swapped_edges_raise():
         ripple.frequency_deviation(edges, RIPPLE)
 
 
+@pytest.mark.parametrize("change", ["drop", "add"])
+def test_missing_or_extra_edge_raises(change):
+    edges = fm_edges([(0.0, 0.9e6)])
+    edges = np.delete(edges, 700) if change == "drop" else np.insert(edges, 700, edges[699] + 0.3e-9)
+    with pytest.raises(ValueError, match="missing or extra"):
+        ripple.frequency_deviation(edges, RIPPLE)
+
+
 def test_not_a_number_raises():
     edges = fm_edges([(0.0, 0.9e6)])
     edges[500] = np.nan

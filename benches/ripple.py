@@ -27,14 +27,14 @@ RIPPLE_PP = 50e-3
 PERIODS = 2
 
 # The ring bench's power point settles in 150 ns; the unrippled frequency is read over
-# the 100 ns before the ripple starts.
+# the 50 ns before the ripple starts.
 CLEAN_START = 150e-9
-RIPPLE_START = 250e-9
+RIPPLE_START = 200e-9
 TAIL = 5e-9
-# Time steps a cycle at 900 MHz. At tt the deviation read 0.0340% at 40, 0.0342% at
-# 50 and 0.0344% at 100, and the mean frequency 0.11% and 0.06% below the run at 100
-# (one deck each, schematic, run outside CI; KLU and the default solver gave the same
-# figures at 50). 40 keeps a corner near 3 CPU minutes.
+# Time steps a cycle at 900 MHz. Against a run at 100, the deviation read 1.2% low at
+# 40 at tt and within 0.1% at ff, 35 read 8% high at ff and 25 9% high at tt; the
+# mean frequency reads 0.11% low at 40 (one deck each, schematic, run outside CI).
+# KLU gave the same figures as the default solver in a fifth less time.
 POINTS_PER_CYCLE = 40
 
 # supplies that must carry the ripple

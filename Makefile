@@ -4,7 +4,7 @@ CONFIG := signoff/smitick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lock lock-whole ring monitor model logic pfdcp params crossings test ci signoff behavioural plots blocks clean
+.PHONY: lock lock-whole ring ripple monitor model logic pfdcp params crossings test ci signoff behavioural plots blocks clean
 
 # the lock bench at one corner: settling run, then the whole transistor deck started in lock
 lock:
@@ -16,6 +16,10 @@ lock-whole:
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# 50 mVpp, 1 MHz on vdd at 900 MHz, vctrl held
+ripple:
+	signoff sim $(CONFIG) ripple --corner $(CORNER)
 
 monitor:
 	signoff sim $(CONFIG) monitor --corner $(CORNER)

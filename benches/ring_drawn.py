@@ -15,9 +15,9 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.re
 BUFFER = ROOT / "spice" / "buf.spice"
 
 # regulator design values (spice/reg.spice): vreg = V0 + G x vctrl, V0 rising with temperature
-V0_27C = 0.35
-V0_SLOPE = 0.9e-3
-GAIN = 1.2
+V0_27C = 0.39
+V0_SLOPE = 0.75e-3
+GAIN = 1.1
 VCTRL_TOP = 0.95
 
 # band 7 runs below 3 GHz at the top of the window at every corner

@@ -42,22 +42,28 @@ CYCLES = 8
 # (one deck, schematic, run outside CI).
 POINTS_PER_CYCLE = 25
 
-# Measuring windows and time steps come from a rough map of the ring, wide enough
-# for the corners: band 7 runs from above 0.4 GHz at the window bottom to below
-# 3 GHz at the top, every band at least doubles over the window, and each step
-# down the bank adds about 0.45 of band 7's node capacitance.
-TOP_BAND_LOWEST = 0.4e9
-TOP_BAND_HIGHEST = 3e9
-LEAST_GROWTH = 2.0
-UNIT_SHARE = 0.45
+# Measuring windows and time steps come from a rough map of the ring against vreg,
+# wide enough for the corners and for either regulator: band 7 runs near
+# TOP_BAND_PER_VOLT x (vreg - TOP_BAND_KNEE) at tt, the corners and the wire loads
+# keep it within SLOWEST_SHARE to FASTEST_SHARE of that, and each band lies one
+# BAND_STEP below the next.
+TOP_BAND_PER_VOLT = 2.0e9
+TOP_BAND_KNEE = 0.58
+SLOWEST_SHARE = 0.45
+FASTEST_SHARE = 1.5
+BAND_STEP = 1.27
 
 
-def band_pacing(band, vctrl):
-    """Measuring window at vctrl and largest time step for one band."""
-    scale = 1 / (1 + UNIT_SHARE * (7 - band))
-    lowest = TOP_BAND_LOWEST * scale * np.exp(LEAST_GROWTH * (vctrl - VCTRL_LOW))
-    step = 1 / (POINTS_PER_CYCLE * TOP_BAND_HIGHEST * scale)
-    return CYCLES / lowest, step
+def expected_frequency(band, vreg):
+    """Rough tt frequency of one band at vreg, from the map above."""
+    return TOP_BAND_PER_VOLT * max(vreg - TOP_BAND_KNEE, 0.1) / BAND_STEP ** (7 - band)
+
+
+def band_pacing(band, vreg_low, vreg_high):
+    """Measuring window at vreg_low and largest time step at vreg_high for one band."""
+    window = CYCLES / (SLOWEST_SHARE * expected_frequency(band, vreg_low))
+    step = 1 / (POINTS_PER_CYCLE * FASTEST_SHARE * expected_frequency(band, vreg_high))
+    return window, step
 
 
 def bias_lines(vdd):
@@ -133,14 +139,17 @@ Ccw_clk_hs clk_hs 0 6f
 """
 
 
-def curve_deck(vdd, band, points):
-    """A staircase of vctrl, one settling time and one measuring window a step."""
-    _, step = band_pacing(band, points[0])
+def curve_deck(vdd, band, points, vregs):
+    """A staircase of vctrl, one settling time and one measuring window a step.
+
+    vregs holds the regulator's DC vreg at each step, which sets the pacing.
+    """
+    _, step = band_pacing(band, min(vregs), max(vregs))
     pwl = [(0.0, points[0])]
     spans = []
     time = 0.0
-    for index, level in enumerate(points):
-        window, _ = band_pacing(band, level)
+    for index, (level, vreg) in enumerate(zip(points, vregs)):
+        window, _ = band_pacing(band, vreg, vreg)
         if index:
             pwl += [(time, points[index - 1]), (time + RAMP, level)]
             time += RAMP
@@ -250,8 +259,13 @@ def corner_vdd():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
-def curve_job(folder, band, points):
-    deck, spans = curve_deck(corner_vdd(), band, points)
+def pacing_vreg(transfer, points):
+    """DC vreg at each staircase step at the lightest listed load, for the pacing only."""
+    return [tuning.dc_vreg(transfer[RING_LOADS[0]], point) for point in points]
+
+
+def curve_job(folder, band, points, vregs):
+    deck, spans = curve_deck(corner_vdd(), band, points, vregs)
     return (deck, Path(folder), f"band{band}"), spans
 
 
@@ -260,7 +274,8 @@ def measure_curves(folder, band_list, points=VCTRL_POINTS):
     check_netlist()
     points = tuple(float(point) for point in points)
     transfer, _ = regulator_transfer(folder)
-    jobs, spans = zip(*(curve_job(folder, band, points) for band in band_list))
+    vregs = pacing_vreg(transfer, points)
+    jobs, spans = zip(*(curve_job(folder, band, points, vregs) for band in band_list))
     spice.run_many(list(jobs))
     return {band: settled_curve(read_windows(folder, band, points, span, corner_vdd()), transfer)
             for band, span in zip(band_list, spans)}
@@ -329,8 +344,8 @@ def operating_points(folder):
     return figures
 
 
-def power_deck(vdd, band, vctrl):
-    window, step = band_pacing(band, vctrl)
+def power_deck(vdd, band, vctrl, vreg):
+    window, step = band_pacing(band, vreg, vreg)
     stop = POWER_SETTLE + 2 * window
     deck = f"""ring power point, band {band}
 {circuit(vdd, band, f"Vctrl vctrl 0 {vctrl}")}
@@ -348,10 +363,11 @@ write power.raw
     return deck, (POWER_SETTLE, stop)
 
 
-def power_point(folder, band, vctrl):
-    """Frequency, supply currents and the bias block's currents with vctrl held."""
+def power_point(folder, band, vctrl, vreg):
+    """Frequency, supply currents and the bias block's currents with vctrl held;
+    vreg is the expected DC vreg, for the pacing."""
     vdd = corner_vdd()
-    deck, (start, stop) = power_deck(vdd, band, vctrl)
+    deck, (start, stop) = power_deck(vdd, band, vctrl, vreg)
     spice.run(deck, Path(folder), "power")
     waves = spice.read_raw(Path(folder) / "power.raw")
     time = waves["time"]
@@ -400,10 +416,15 @@ def main():
     figures["f_high_mhz"] = high / 1e6
     for band in BANDS:
         figures[f"f_vmid_b{band}_mhz"] = bands.frequency_at(*curves[band], VMID) / 1e6
+    for band, step in enumerate(bands.band_steps(curves, VMID)):
+        figures[f"step_b{band}_b{band + 1}"] = step
+    for band in (0, 7):
+        figures[f"f_low_b{band}_mhz"] = bands.frequency_at(*curves[band], VCTRL_LOW) / 1e6
+        figures[f"f_high_b{band}_mhz"] = bands.frequency_at(*curves[band], VCTRL_HIGH) / 1e6
 
-    # lock points
+    # lock points in the bands that the calibration stores
     targets = {n: n * REFERENCE for n in DIVIDERS}
-    table = bands.lock_table(curves, list(targets.values()), VMID, GAIN_STEP)
+    table = bands.calibration_table(curves, list(targets.values()), VMID, GAIN_STEP)
     unreached = 0
     for n, target in targets.items():
         entry = table[target]
@@ -424,7 +445,9 @@ def main():
     # 900 MHz point
     top = table[targets[max(DIVIDERS)]]
     if top is not None:
-        power = power_point(folder, top["band"], top["vctrl"])
+        steps = measured[top["band"]]
+        vreg = float(np.interp(top["vctrl"], [row["vctrl"] for row in steps], [row["vreg"] for row in steps]))
+        power = power_point(folder, top["band"], top["vctrl"], vreg)
         figures["f_power_point_mhz"] = power["f"] / 1e6
         figures["ivdd_ma"] = (power["ivdd_reg"] + power["ivdd_clk"]) * 1e3
         figures["ivdd_reg_ma"] = power["ivdd_reg"] * 1e3

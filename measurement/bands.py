@@ -136,3 +136,54 @@ def lock_table(curves, targets, vmid, step):
         table[target] = {"band": band, "vctrl": point,
                          "kvco": centred_gain(*curves[band], point, step)}
     return table
+
+
+def band_steps(curves, point):
+    """Ratio of each band's frequency at point to the band below it, from band 0 up."""
+    curves = checked_curves(curves)
+    bands = sorted(curves)
+    if len(bands) < 2:
+        raise ValueError("a band step needs two bands")
+    at = [frequency_at(*curves[band], point) for band in bands]
+    return [high / low for low, high in zip(at, at[1:])]
+
+
+def calibrated_band(curves, target, vmid):
+    """The band that the calibration stores for target.
+
+    The calibration searches for the lowest band that reaches target at vmid and
+    keeps it or the band below, whichever lies nearer in frequency at vmid, the
+    upper one on a tie. With no band reaching target it keeps the top band, and
+    with every band above target the bottom one.
+    """
+    curves = checked_curves(curves)
+    bands = sorted(curves)
+    at = {band: frequency_at(*curves[band], vmid) for band in bands}
+    if any(upper <= lower for lower, upper in zip([at[b] for b in bands], [at[b] for b in bands[1:]])):
+        raise ValueError("bands must run faster from each band to the next at vmid")
+    reaching = [band for band in bands if at[band] >= target]
+    if not reaching:
+        return bands[-1]
+    high = reaching[0]
+    if high == bands[0]:
+        return high
+    return high if at[high] - target <= target - at[high - 1] else high - 1
+
+
+def calibration_table(curves, targets, vmid, step):
+    """For each target, the calibrated band, its lock point and the gain there.
+
+    The lock point is the band's crossing of target nearest vmid. A target whose
+    calibrated band does not reach it inside the curve gives None.
+    """
+    curves = checked_curves(curves)
+    table = {}
+    for target in targets:
+        band = calibrated_band(curves, target, vmid)
+        points = crossings(*curves[band], target)
+        if not points:
+            table[target] = None
+            continue
+        point = min(points, key=lambda value: abs(value - vmid))
+        table[target] = {"band": band, "vctrl": point, "kvco": centred_gain(*curves[band], point, step)}
+    return table

@@ -8,15 +8,29 @@ BANDS = range(8)
 MAX_LAG = 0.02
 
 
-def band_pins(band):
-    """Pin levels for bits 0 to 2 of a band code.
+GROUPS = range(1, 8)
 
-    Code 0 is the slowest band and 7 the fastest. A high pin connects its MIM unit
-    and slows the ring, so the pins carry the code inverted and code 7 connects none.
-    """
+
+def checked_band(band):
     if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or band not in BANDS:
         raise ValueError(f"band {band!r} is not one of 0 to 7")
-    return [1 - ((band >> bit) & 1) for bit in range(3)]
+    return int(band)
+
+
+def band_pins(band):
+    """Pin levels for bits 0 to 2 of a band code, which the pins carry as it is."""
+    band = checked_band(band)
+    return [(band >> bit) & 1 for bit in range(3)]
+
+
+def groups_in(band):
+    """MIM groups that the ring's decoder switches in for a band code.
+
+    Group k is in while the code lies below k, so code 7 (the fastest) has none
+    and code 0 all seven.
+    """
+    band = checked_band(band)
+    return [group for group in GROUPS if band < group]
 
 
 def transfer_curve(vctrl, vreg):

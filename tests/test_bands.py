@@ -106,3 +106,55 @@ def test_missing_or_garbled_tables_raise():
         bands.overlap_pct(line(100, 200), (V, np.full(V.size, 150.0)))
     with pytest.raises(ValueError):
         bands.centred_gain(*line(100, 200), 0.75, 0)
+
+
+def test_band_steps_are_upper_over_lower_at_the_point():
+    curves = {0: line(100, 200), 1: line(150, 250), 2: line(240, 360)}
+    # at 0.75 V: 150, 200 and 300
+    assert bands.band_steps(curves, 0.75) == [pytest.approx(200 / 150), pytest.approx(1.5)]
+    with pytest.raises(ValueError):
+        bands.band_steps({0: line(100, 200)}, 0.75)
+    with pytest.raises(ValueError):
+        bands.band_steps(curves, 1.2)
+
+
+def test_calibrated_band_keeps_the_nearer_of_the_two_around_the_target():
+    # at vmid 0.75 V the bands run 150, 200 and 300
+    curves = {0: line(100, 200), 1: line(150, 250), 2: line(240, 360)}
+    assert bands.calibrated_band(curves, 240, 0.75) == 1
+    assert bands.calibrated_band(curves, 260, 0.75) == 2
+    # a tie keeps the upper band
+    assert bands.calibrated_band(curves, 250, 0.75) == 2
+    assert bands.calibrated_band(curves, 170, 0.75) == 0
+    assert bands.calibrated_band(curves, 180, 0.75) == 1
+    # nothing reaches the target, or everything lies above it
+    assert bands.calibrated_band(curves, 500, 0.75) == 2
+    assert bands.calibrated_band(curves, 50, 0.75) == 0
+
+
+def test_calibrated_band_is_not_the_crossing_nearest_vmid():
+    # at vmid band 1 runs 200 and band 2 240; band 1 crosses 225 at 0.8125 V and
+    # band 2 at 0.5625 V, but the calibration compares frequencies at vmid
+    curves = {0: line(100, 200), 1: line(100, 300), 2: line(220, 260)}
+    assert bands.lock_point(curves, 225, 0.75)[0] == 1
+    assert bands.calibrated_band(curves, 225, 0.75) == 2
+    assert bands.calibrated_band(curves, 215, 0.75) == 1
+
+
+def test_calibrated_band_refuses_bands_out_of_order():
+    with pytest.raises(ValueError):
+        bands.calibrated_band({0: line(150, 250), 1: line(100, 200)}, 180, 0.75)
+    with pytest.raises(ValueError):
+        bands.calibrated_band({}, 180, 0.75)
+
+
+def test_calibration_table():
+    curves = {0: line(100, 200), 1: line(150, 250), 2: line(240, 360)}
+    table = bands.calibration_table(curves, [120, 240, 355, 500], 0.75, 0.05)
+    assert table[120] == {"band": 0, "vctrl": pytest.approx(0.6), "kvco": pytest.approx(200)}
+    assert table[240] == {"band": 1, "vctrl": pytest.approx(0.95), "kvco": pytest.approx(200)}
+    assert table[355]["band"] == 2
+    assert table[355]["vctrl"] == pytest.approx(0.5 + 115 / 240)
+    assert table[355]["kvco"] == pytest.approx(240)
+    # band 2 is kept for 500 but never reaches it
+    assert table[500] is None

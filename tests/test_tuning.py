@@ -6,26 +6,30 @@ from measurement import tuning
 
 # band pins
 
-def test_band_pins_carry_the_code_inverted():
-    assert tuning.band_pins(0) == [1, 1, 1]
-    assert tuning.band_pins(7) == [0, 0, 0]
-    # bit 0 first: code 1 frees the unit on band0, code 4 the one on band2
-    assert tuning.band_pins(1) == [0, 1, 1]
-    assert tuning.band_pins(4) == [1, 1, 0]
-    assert tuning.band_pins(6) == [1, 0, 0]
-    assert tuning.band_pins(np.int64(3)) == [0, 0, 1]
+def test_band_pins_carry_the_code():
+    assert tuning.band_pins(0) == [0, 0, 0]
+    assert tuning.band_pins(7) == [1, 1, 1]
+    # bit 0 first
+    assert tuning.band_pins(1) == [1, 0, 0]
+    assert tuning.band_pins(4) == [0, 0, 1]
+    assert tuning.band_pins(6) == [0, 1, 1]
+    assert tuning.band_pins(np.int64(3)) == [1, 1, 0]
 
 
-def test_band_pins_connect_fewer_units_for_faster_bands():
-    connected = [sum(weight * pin for weight, pin in zip((1, 2, 4), tuning.band_pins(band)))
-                 for band in tuning.BANDS]
-    assert connected == [7, 6, 5, 4, 3, 2, 1, 0]
+def test_faster_bands_switch_in_fewer_groups():
+    assert tuning.groups_in(0) == [1, 2, 3, 4, 5, 6, 7]
+    assert tuning.groups_in(7) == []
+    assert tuning.groups_in(2) == [3, 4, 5, 6, 7]
+    assert tuning.groups_in(np.int64(6)) == [7]
+    assert [len(tuning.groups_in(band)) for band in tuning.BANDS] == [7, 6, 5, 4, 3, 2, 1, 0]
 
 
 @pytest.mark.parametrize("band", [-1, 8, 2.0, "3", None, True])
 def test_band_pins_refuse_a_bad_code(band):
     with pytest.raises(ValueError):
         tuning.band_pins(band)
+    with pytest.raises(ValueError):
+        tuning.groups_in(band)
 
 
 # settled curve

@@ -67,3 +67,40 @@ ss (overlap 77.7%, 104.1 to 1668.9 MHz, 12.9 CPU minutes on a loaded machine).
 Fix: the margin repair is taken out of the regulator (`doc/failures/reg.md`), so the
 staircase keeps its 20 ns a step. The load-tracking transfer stays, since it is the
 right reference either way.
+
+## Ring devices at twice the minimum length were too slow
+The ring was first tried at L = 0.7 um, twice the lvt pfet's minimum, for its flicker
+noise. With 4 x 10 um pfets and 2 x 10 um nfets a stage and no bank beyond seven 2 um
+MIMs a node, it ran 620 MHz at tt on an ideal 1.25 V vreg and 606 MHz at ss on 1.45 V.
+At L = 0.5 um the same deck ran 1124 and 1084 MHz, which leaves nothing for the wire
+loads and the off bank once band 7 must pass 900 MHz at ss. At L = 0.35 um it ran 2037
+and 1932 MHz, so the ring devices stay at 0.35 um (sizing decks on an ideal vreg
+source, schematic, run outside the repository).
+
+## A foot in each stage raised the noise
+One lvt nfet foot a stage (4 x 8 um, L = 0.35 um, gate on vreg) under the 2 x 8 um
+nfets cost band 7 13% at ss on 1.5 V (1378 to 1197 MHz). For noise we compared one
+stage at its switching point (input and output at vreg / 2, tt, .noise) at equal ring
+frequency, near 1.15 GHz: without the foot on 1.15 V the output noise current at 10 kHz
+was 37.9 pA/rtHz, with the foot on 1.25 V 50.7 pA/rtHz. For each volt of swing that is
+23% more with the foot, so the ring has no foot. This is a one-stage comparison, not
+the jitter bench.
+
+## Too little gain from vctrl to vreg at ss
+With vreg = 0.65 V + 0.8 x vctrl (+0.95 mV/K on V0) and the wire loads estimated at
+30 fF a node, the bands spanned only 1.47:1 over the window at ss, and the lock point
+of one N in the band that the calibration keeps lay 0.134 V from vmid. The calibration
+fails an N whose lock point lies more than 0.1 V away. With G = 1.1 and V0 = 0.39 V
+(+0.75 mV/K) and the measured wire loads, the largest distance is 0.087 V at ss and
+0.075 V or less at every other corner and crossing, and every band spans 1.66:1 or
+more. Both figures come from sizing decks on an ideal vreg source (schematic, run
+outside the repository); the second uses the ring of commit 51fe39c.
+
+## One temperature coefficient does not suit every band
+On a fixed 1.25 V at tt, band 7 runs 1.26 times as fast at -40 C as at 125 C but band 0
+only 1.12 times, so the V0 coefficient that holds band 7 (+0.95 mV/K, 1.4% at vmid)
+lets band 0 drift 18% at vmid. The cause is not found. V0 takes +0.75 mV/K, which holds
+every band within 11.6% at vmid, 10.8% at vmid + 0.1 V and 25.8% at vmid - 0.1 V from
+-40 to 125 C. A table calibrated at either extreme still finds every N at the other,
+within 0.146 V of vmid (ss devices), inside the window comparators' thresholds (same
+sizing decks).

@@ -1,4 +1,44 @@
-* reg: supply regulator for the ring, vreg = 1.4 x vctrl
+* reg: supply regulator for the ring, vreg = V0 + G x vctrl
+
+.subckt reg_offset vdd vss pbias en en_b fb
+
+* Offset current I0 out of fb, about 2.7 uA, so V0 = I0 x R2 = 0.39 V. The source mirrors the
+* bias line, whose current rises with temperature. Of the two sinks on the filtered gate, the
+* standard one follows the diode and the lvt one rises less with temperature, so the lvt
+* sink's share (its source resistor) sets V0's coefficient and the source's width sets V0.
+XMi0_src i0_diode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ 2.4 uA, sets V0
+XMi0_diode i0_diode i0_diode i0_diode_s vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long for flicker
+XRi0_diode i0_diode_s vss vss sky130_fd_pr__res_high_po w=0.5 l=91 $ 60 kohm
+XMi0_sink fb i0_gate i0_sink_s vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the diode
+XRi0_sink i0_sink_s vss vss sky130_fd_pr__res_high_po w=0.5 l=182 $ 120 kohm, degenerated for its own noise
+XMi0_lvt fb i0_gate i0_lvt_s vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low threshold: most of its current is above the diode's
+XRi0_lvt i0_lvt_s vss vss sky130_fd_pr__res_high_po w=0.5 l=136 $ 90 kohm, sets the coefficient
+
+* Gate filter, near 40 kHz. It keeps the source, the diode and the bias line out of I0 at 1 MHz.
+XRi0_filter i0_diode i0_gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=320 $ 2 Mohm
+XCi0_filter i0_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+XMi0_off i0_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch
+
+* The filter is shorted for about 2.5 us after en rises, so that the gate follows the diode
+* while the bias comes up and only the divider's own time constant is left to settle.
+XRdelay en delay vss sky130_fd_pr__res_xhigh_po w=0.35 l=320 $ 2 Mohm
+XCdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+XMlate_bp late_b delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: slow input edge
+XMlate_bn late_b delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: slow input edge
+XMlate_p late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMlate_n late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfast_p1 fast_p en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor of en_b and late
+XMfast_p2 fast late fast_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMfast_n1 fast en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfast_n2 fast late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbypass i0_diode fast i0_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ filter short
+
+* wire loads
+Ccw_i0_gate i0_gate vss 2f
+Ccw_i0_diode i0_diode vss 2f
+Ccw_fb_offset fb vss 1f
+Ccw_delay delay vss 1f
+.ends reg_offset
 
 .subckt reg_core vdd vss en vctrl vreg sense ib
 
@@ -42,7 +82,7 @@ XMstage1_off stage1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 
 * Integrator with its zero. The zero resistor is a triode nmos driven by stage1,
 * so it falls as the drive transistor's gm rises with load and the crossover stays put.
-XCcomp stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF
+XCcomp stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=38 $ 2.3 pF
 XRzero comp zero vss sky130_fd_pr__res_high_po w=1 l=7.1 $ 2.7 kohm floor at heavy load
 XMzero zero stage1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ tracks the drive transistor
 
@@ -53,35 +93,77 @@ XMpass vreg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.2 nf=15 ad=23.2 as=2
 XMpass_off pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XMdischarge vreg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the decoupling when off
 
-* Divider of 21 equal units: fb at 15 units from vss (G = 21/15), clamp tap at 13.
-XRdiv1 sense div1 vss sky130_fd_pr__res_high_po w=1 l=8 $ 3 kohm units, 63 kohm in all
-XRdiv2 div1 div2 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv3 div2 div3 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv4 div3 div4 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv5 div4 div5 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv6 div5 fb vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv7 fb div7 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv8 div7 clamp_tap vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv9 clamp_tap div9 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv10 div9 div10 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv11 div10 div11 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv12 div11 div12 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv13 div12 div13 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv14 div13 div14 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv15 div14 div15 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv16 div15 div16 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv17 div16 div17 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv18 div17 div18 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv19 div18 div19 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv20 div19 div20 vss sky130_fd_pr__res_high_po w=1 l=8
-XRdiv21 div20 vss vss sky130_fd_pr__res_high_po w=1 l=8
+* Divider of 28 kohm units: R2 of 5 units from sense to fb, R1 of 50 from fb to vss,
+* so G = 1 + R2/R1 = 1.1. I0 out of fb adds V0 = I0 x R2.
+* The clamp tap sits 44 units up R1, so the clamp holds fb at clamp_ref x 50/44.
+XRtop1 sense top1 vss sky130_fd_pr__res_high_po w=1 l=87 $ 28 kohm unit
+XRtop2 top1 top2 vss sky130_fd_pr__res_high_po w=1 l=87
+XRtop3 top2 top3 vss sky130_fd_pr__res_high_po w=1 l=87
+XRtop4 top3 top4 vss sky130_fd_pr__res_high_po w=1 l=87
+XRtop5 top4 fb vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot1 fb bot49 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot2 bot49 bot48 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot3 bot48 bot47 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot4 bot47 bot46 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot5 bot46 bot45 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot6 bot45 clamp_tap vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot7 clamp_tap bot43 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot8 bot43 bot42 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot9 bot42 bot41 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot10 bot41 bot40 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot11 bot40 bot39 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot12 bot39 bot38 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot13 bot38 bot37 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot14 bot37 bot36 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot15 bot36 bot35 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot16 bot35 bot34 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot17 bot34 bot33 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot18 bot33 bot32 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot19 bot32 bot31 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot20 bot31 bot30 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot21 bot30 bot29 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot22 bot29 bot28 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot23 bot28 bot27 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot24 bot27 bot26 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot25 bot26 bot25 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot26 bot25 bot24 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot27 bot24 bot23 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot28 bot23 bot22 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot29 bot22 bot21 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot30 bot21 bot20 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot31 bot20 bot19 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot32 bot19 bot18 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot33 bot18 bot17 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot34 bot17 bot16 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot35 bot16 bot15 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot36 bot15 bot14 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot37 bot14 bot13 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot38 bot13 bot12 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot39 bot12 bot11 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot40 bot11 bot10 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot41 bot10 bot9 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot42 bot9 bot8 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot43 bot8 bot7 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot44 bot7 bot6 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot45 bot6 bot5 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot46 bot5 bot4 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot47 bot4 bot3 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot48 bot3 bot2 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot49 bot2 bot1 vss sky130_fd_pr__res_high_po w=1 l=87
+XRbot50 bot1 vss vss sky130_fd_pr__res_high_po w=1 l=87
 
-* The divider is also split capacitively in the same 1.4 ratio (input pair gates included).
-* That removes the pole at fb and filters the divider's noise above about 2 MHz.
-XCtop1 sense fb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 5.5 pF over the top 6 units
+* The divider is split capacitively in the same ratio, input pair gates included. That
+* removes the pole at fb and filters the divider's and I0's noise above about 120 kHz.
+XCtop1 sense fb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 9.1 pF across R2
 XCtop2 sense fb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCtop3 sense fb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCbottom fb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF plus 0.3 pF of gates
+XCtop4 sense fb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCtop5 sense fb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbottom fb vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF plus 0.3 pF of gates
+XCclamp_tap fb clamp_tap sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, takes out the tap's pole (the clamp loop rang)
+
+* V0 current
+Xoffset vdd vss pbias en en_b fb reg_offset
 
 * Decoupling, 40 pF as m3_2 stacked over m3_1 (11 sites of 30 x 30 um).
 * It is the loop's dominant pole and holds +-1 mA of 900 MHz switching current to 14 mVpp.

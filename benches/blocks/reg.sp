@@ -1,6 +1,17 @@
 reg block bench
 Xreg vdd 0 en vctrl vreg ib reg
 
+* V0 noise copy: a second offset current on the regulator's own bias line, held at fb's
+* level on a quiet supply, read as a voltage of 1 V per A
+Vddo vddo 0 {vdd}
+Xoffset_copy vddo 0 xreg.xcore.pbias en xreg.xcore.en_b offset_out reg_offset
+Voffset offset_out offset_hold 0
+Vhold offset_hold 0 0.75
+Hoffset offset_noise 0 Voffset 1
+
+* unit current into fb for V0's transfer to vreg
+Ifb 0 xreg.xcore.fb dc 0 ac 0
+
 * supply
 Vdd vdd 0 {vdd} ac 0
 
@@ -31,11 +42,12 @@ XMubuf_loop ib_buf_loop ib_buf_loop vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=2 m=
 Rring_loop vreg_loop 0 985
 Cring_loop vreg_loop 0 200f
 
-* Ring stand-in: 985 ohm draws 1.35 mA at the window top, 200 fF of ring capacitance,
-* and a zero-mean 900 MHz square of 1 mA peak that is switched on for the ripple run.
+* Ring stand-in: 985 ohm draws 1.27 mA at vmid, 200 fF of ring capacitance, and a zero-mean
+* 900 MHz square of 1 mA peak for the ripple run. Outside that run the square is empty and
+* slowed to 10 MHz, because its edges would otherwise set a breakpoint every 0.55 ns of every run.
 Rring vreg 0 985
 Cring vreg 0 200f
-Iring vreg 0 dc 0 pulse(0 0 0 20p 20p 535.6p 1.1111n)
+Iring vreg 0 dc 0 pulse(0 0 0 20p 20p 50n 100n)
 
 .control
 set noaskquit
@@ -46,35 +58,84 @@ set vdd_nominal = "$&vdd_value"
 let vdd_value = v(vdd) - 0.025
 set vdd_trough = "$&vdd_value"
 
-* follow error and quiescent current, 0.2 and 1.4 mA at three window points
-set err_max = 0
+* targets, used to size the loads and judge the clamp
+set gain = 1.1
+set offset = 0.39
+
+* Transfer: G and V0 fitted over the window at 1.4 mA, then the worst error from that line
+* over the window at 0.2, 1.4 and 2.7 mA. Loads are resistors sized for each point.
+set sum_y = 0
+set sum_xy = 0
+foreach point 0.55 0.65 0.75 0.85 0.95
+  alter Vctrl dc = $point
+  let rload = ($offset + $gain * $point) / 1.4e-3
+  alter Rring = $&rload
+  op
+  let sum_y = $sum_y + v(vreg)
+  let sum_xy = $sum_xy + $point * v(vreg)
+  set sum_y = "$&sum_y"
+  set sum_xy = "$&sum_xy"
+end
+* five points, mean 0.75 V, spread sum 0.1 V^2
+let g = ($sum_xy - 0.75 * $sum_y) / 0.1
+let v0 = $sum_y / 5 - g * 0.75
+let v0_mv = v0 * 1e3
+let g_error_pct = (g / $gain - 1) * 100
+set g_fit = "$&g"
+set v0_fit = "$&v0"
+print g v0_mv g_error_pct
+
+* quiescent current at 0.2 and 1.4 mA; the drive branch grows with load, so 2.7 mA is apart
 set iq_max = 0
-foreach point 0.55 0.75 0.95
-  foreach load 0.2e-3 1.4e-3
+set iq_heavy = 0
+set err_max = 0
+foreach load 0.2e-3 1.4e-3 2.7e-3
+  set err_load = 0
+  foreach point 0.55 0.65 0.75 0.85 0.95
     alter Vctrl dc = $point
-    let rload = 1.4 * $point / $load
+    let rload = ($offset + $gain * $point) / $load
     set rload = "$&rload"
     alter Rring = $rload
     op
-    let err = abs(v(vreg) - 1.4 * $point) * 1e3
+    let err = abs(v(vreg) - $v0_fit - $g_fit * $point) * 1e3
     let iq = (-i(Vdd) - v(vreg) / $rload) * 1e6
-    if err gt $err_max
-      set err_max = "$&err"
+    if err gt $err_load
+      set err_load = "$&err"
     end
-    if iq gt $iq_max
-      set iq_max = "$&iq"
+    if $load lt 2e-3
+      if iq gt $iq_max
+        set iq_max = "$&iq"
+      end
+    else
+      if iq gt $iq_heavy
+        set iq_heavy = "$&iq"
+      end
     end
+  end
+  let err = $err_load
+  if $load = 0.2e-3
+    echo "err_0p2ma_mv = $&err"
+  end
+  if $load = 1.4e-3
+    echo "err_1p4ma_mv = $&err"
+  end
+  if $load = 2.7e-3
+    echo "err_2p7ma_mv = $&err"
+  end
+  if err gt $err_max
+    set err_max = "$&err"
   end
 end
 let err_max_mv = $err_max
 let iq_ua = $iq_max
+let iq_2p7ma_ua = $iq_heavy
 let ib_ua = i(Vmib) * 1e6
-print err_max_mv iq_ua ib_ua
+print err_max_mv iq_ua iq_2p7ma_ua ib_ua
 
-* follow range: vctrl swept at the ring stand-in, 10 mV limit
+* follow range: vctrl swept at the ring stand-in, 10 mV from the fitted line
 alter Rring = 985
 dc Vctrl 0.3 1.1 0.005
-let follow_ok = abs(v(vreg) - 1.4 * v(vctrl)) lt 0.01
+let follow_ok = abs(v(vreg) - $v0_fit - $g_fit * v(vctrl)) lt 0.01
 let follow_low_v = vecmin(v(vctrl) + 10 * (1 - follow_ok))
 let follow_high_v = vecmax(v(vctrl) - 10 * (1 - follow_ok))
 print follow_low_v follow_high_v
@@ -82,10 +143,10 @@ print follow_low_v follow_high_v
 * window top at the trough of 50 mVpp supply ripple
 alter Vdd dc = $vdd_trough
 alter Vctrl dc = 0.95
-let rload = 1.33 / 1.4e-3
+let rload = ($offset + $gain * 0.95) / 1.4e-3
 alter Rring = $&rload
 op
-let err_trough_mv = abs(v(vreg) - 1.33) * 1e3
+let err_trough_mv = abs(v(vreg) - $v0_fit - $g_fit * 0.95) * 1e3
 print err_trough_mv
 
 * clamp with vctrl above the window
@@ -94,8 +155,9 @@ alter Vctrl dc = 1.1
 alter Rring = 985
 op
 let vclamp_v = v(vreg)
+let clamp_margin_mv = (v(vreg) - $v0_fit - $g_fit * 0.95) * 1e3
 let iq_clamped_ua = (-i(Vdd) - v(vreg) / 985) * 1e6
-print vclamp_v iq_clamped_ua
+print vclamp_v clamp_margin_mv iq_clamped_ua
 
 * bandwidth from vctrl, lowest over the window at each load
 alter @Vctrl[acmag] = 1
@@ -104,7 +166,7 @@ set bw_heavy = 1e12
 foreach point 0.55 0.75 0.95
   alter Vctrl dc = $point
   foreach load 0.2e-3 1.4e-3
-    let rload = 1.4 * $point / $load
+    let rload = ($offset + $gain * $point) / $load
     alter Rring = $&rload
     ac dec 40 10k 1g
     let half = vm(vreg)[0] / sqrt(2)
@@ -128,7 +190,7 @@ print bw_mhz_light bw_mhz_heavy
 set bw_top = 1e12
 foreach point 0.55 0.75 0.95
   alter Vctrl dc = $point
-  let rload = 1.4 * $point / 2.7e-3
+  let rload = ($offset + $gain * $point) / 2.7e-3
   alter Rring = $&rload
   ac dec 40 10k 1g
   let half = vm(vreg)[0] / sqrt(2)
@@ -151,7 +213,7 @@ foreach load 0.2e-3 0.7e-3 1.4e-3 2.7e-3
   set fc_load = 1e12
   foreach point 0.55 0.75 0.95
     alter Vctrl dc = $point
-    let rload = 1.4 * $point / $load
+    let rload = ($offset + $gain * $point) / $load
     alter Rring_loop = $&rload
     alter @Vprobe[acmag] = 1
     ac dec 40 10k 2g
@@ -207,7 +269,7 @@ alter @Vdd[acmag] = 1
 set psrr_min = 1e3
 foreach point 0.55 0.75 0.95
   alter Vctrl dc = $point
-  let rload = 1.4 * $point / 1.4e-3
+  let rload = ($offset + $gain * $point) / 1.4e-3
   alter Rring = $&rload
   ac lin 1 1meg 1meg
   let psrr = -vdb(vreg)
@@ -233,8 +295,22 @@ print noise_uv_rms
 * density at 1 MHz from a 10 kHz band around it
 noise v(vreg) Vctrl lin 2 0.995meg 1.005meg
 let noise_1mhz_nv = onoise_total / sqrt(10k) * 1e9
-print noise_1mhz_nv
+set noise_total = "$&noise_1mhz_nv"
 alter @Vctrl[acmag] = 0
+
+* V0's share: the copy's current noise at 1 MHz through fb's transfer to vreg
+noise v(offset_noise) Vctrl lin 2 0.995meg 1.005meg
+let offset_current_pa = onoise_total / sqrt(10k) * 1e12
+set offset_current = "$&offset_current_pa"
+alter @Ifb[acmag] = 1
+ac lin 1 1meg 1meg
+let fb_transfer_kohm = vm(vreg) / 1e3
+alter @Ifb[acmag] = 0
+let noise_1mhz_nv = $noise_total
+let offset_current_pa = $offset_current
+let noise_v0_nv = offset_current_pa * fb_transfer_kohm
+let noise_rest_nv = sqrt(noise_1mhz_nv * noise_1mhz_nv - noise_v0_nv * noise_v0_nv)
+print noise_1mhz_nv offset_current_pa fb_transfer_kohm noise_v0_nv noise_rest_nv
 
 * 20 mV steps of vctrl at the ring stand-in, kept for the loop model
 alter Rring = 985
@@ -252,17 +328,14 @@ foreach point 0.6 0.75 0.9
   if $point = 0.6
     echo "rise_0p6_ns = $&rise_ns"
     echo "overshoot_0p6_pct = $&overshoot"
-    wrdata step_0p6 v(vreg)
   end
   if $point = 0.75
     echo "rise_0p75_ns = $&rise_ns"
     echo "overshoot_0p75_pct = $&overshoot"
-    wrdata step_0p75 v(vreg)
   end
   if $point = 0.9
     echo "rise_0p9_ns = $&rise_ns"
     echo "overshoot_0p9_pct = $&overshoot"
-    wrdata step_0p9 v(vreg)
   end
 end
 
@@ -272,7 +345,7 @@ foreach load 0.2e-3 0.7e-3 1.4e-3 2.7e-3
   set overshoot_load = 0
   foreach point 0.6 0.9
     alter Vctrl dc = $point
-    let rload = 1.4 * $point / $load
+    let rload = ($offset + $gain * $point) / $load
     alter Rring = $&rload
     alter @Vstep[pwl] = [ 0 0 20n 0 20.05n 0.02 1 0.02 ]
     tran 20p 120n 0 20p
@@ -330,7 +403,7 @@ meas tran ripple_max max v(vreg) from=50n to=60n
 meas tran ripple_min min v(vreg) from=50n to=60n
 let ripple_mvpp = (ripple_max - ripple_min) * 1e3
 print ripple_mvpp
-alter @Iring[pulse] = [ 0 0 0 20p 20p 535.6p 1.1111n ]
+alter @Iring[pulse] = [ 0 0 0 20p 20p 50n 100n ]
 
 * clamp entered from below at 1 V/us, faster than the pump moves vctrl
 alter Vctrl dc = 0.9
@@ -350,15 +423,19 @@ op
 let vreg_off_mv = v(vreg) * 1e3
 let iq_off_ua = -i(Vdd) * 1e6
 print vreg_off_mv iq_off_ua
+* V0 settles through the divider's capacitors and the offset filter, so start-up runs 12 us
 alter @Ven[pwl] = [ 0 0 10n 0 10.1n $vdd_nominal 1 $vdd_nominal ]
-tran 50p 1u 0 50p
-meas tran on_final avg v(vreg) from=0.9u to=1u
+tran 5n 12u 0 10n
+meas tran on_final avg v(vreg) from=11.5u to=12u
 let on_low = on_final * 0.99
+let on_near = on_final - 2e-3
 meas tran t_on when v(vreg)=$&on_low rise=1
-meas tran on_peak max v(vreg) from=10n to=1u
+meas tran t_near when v(vreg)=$&on_near rise=last
+meas tran on_peak max v(vreg) from=10n to=12u
 let t_on_ns = (t_on - 10n) * 1e9
+let t_2mv_us = (t_near - 10n) * 1e6
 let start_overshoot_mv = (on_peak - on_final) * 1e3
-print t_on_ns start_overshoot_mv
+print t_on_ns t_2mv_us start_overshoot_mv
 * quiescent current hot: the bias block and the regulator at 125 C, 1.4 mA at the window top
 option temp=125
 alter Ven dc = $vdd_nominal
@@ -369,5 +446,38 @@ op
 let iq_125c_ua = (-i(Vdd) - v(vreg) / 950) * 1e6
 let ib_125c_ua = i(Vmib) * 1e6
 print iq_125c_ua ib_125c_ua
+
+* V0 and G over temperature at this corner's process and supply, 1.4 mA
+foreach temperature -40 27 125
+  option temp=$temperature
+  alter Vctrl dc = 0.55
+  let rload = ($offset + $gain * 0.55) / 1.4e-3
+  alter Rring = $&rload
+  op
+  let low_v = v(vreg)
+  set low = "$&low_v"
+  alter Vctrl dc = 0.95
+  let rload = ($offset + $gain * 0.95) / 1.4e-3
+  alter Rring = $&rload
+  op
+  let g_t = (v(vreg) - $low) / 0.4
+  let v0_t = ($low - 0.55 * g_t) * 1e3
+  if $temperature = -40
+    echo "v0_m40c_mv = $&v0_t"
+    echo "g_m40c = $&g_t"
+    set v0_cold = "$&v0_t"
+  end
+  if $temperature = 27
+    echo "v0_27c_mv = $&v0_t"
+    echo "g_27c = $&g_t"
+  end
+  if $temperature = 125
+    echo "v0_125c_mv = $&v0_t"
+    echo "g_125c = $&g_t"
+    set v0_hot = "$&v0_t"
+  end
+end
+let v0_coefficient_mv_per_k = ($v0_hot - $v0_cold) / 165
+print v0_coefficient_mv_per_k
 .endc
 .end

@@ -82,7 +82,7 @@ XMstage1_off stage1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 
 * Integrator with its zero. The zero resistor is a triode nmos driven by stage1,
 * so it falls as the drive transistor's gm rises with load and the crossover stays put.
-XCcomp stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=38 $ 2.3 pF
+XCcomp stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=46 $ 2.8 pF
 XRzero comp zero vss sky130_fd_pr__res_high_po w=1 l=7.1 $ 2.7 kohm floor at heavy load
 XMzero zero stage1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ tracks the drive transistor
 

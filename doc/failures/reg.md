@@ -114,3 +114,50 @@ With 28 kohm units the clamp tap sits behind 170 kohm, and on a 1 V/us ramp of v
 into the clamp vreg swung between 1.40 and 1.60 V at about 3.5 MHz (block bench, tt,
 clamp_pp_mv = 208.7). A 0.2 pF MIM from fb to the tap held it at 1.504 V, and the
 same deck without it rang again, so the tap's pole is the cause.
+
+### Phase margin at light load, again (review row L9)
+The offset raises the feedback factor from 0.71 (G = 1.4) to 0.83 at G = 1.2 and 0.91 at
+G = 1.1, so the loop crosses higher. With the first cut's 1.82 pF plate the margin at
+0.2 mA fell to 44.3 deg at tt (block bench, G = 1.2). Split at 20 MHz (tt, 0.2 mA,
+bottom of the window), the input stage with its zero leads its integrator by 64 deg and
+the pass-gate pole, near 55 MHz, costs 20 deg. Margins at 0.2 mA from the bench's
+loop-gain block, with the rejection at 1 MHz and 1.4 mA:
+
+| change from the first cut, G = 1.2 | margin tt / ss / ff | rejection tt |
+|---|---|---|
+| none | 44.3 / 45.7 / 41.5 deg | 42.8 dB |
+| 10 pF more on vreg | 45.9 deg at tt | |
+| diode w=3.5, mirror 1:43 | 49.5 deg at tt | |
+| pass w=110, diode 1.72 | 47.9 deg at tt | 40.7 dB |
+| plate 2.3 pF | 47.8 / 48.8 / 45.2 deg | 40.8 dB |
+| plate 2.8 pF | 50.2 / 50.8 / 47.8 deg | 39.2 dB |
+| two plates, 3.6 pF | 52.9 / 53.1 / 50.6 deg | 37.0 dB |
+| two plates and diode w=3.5 | 60.9 deg at tt | 34.5 dB |
+
+| plate, G = 1.1 | margin tt / ss / ff | rejection tt / ss / ff |
+|---|---|---|
+| 2.3 pF | 46.0 / 46.4 / 43.5 deg | 44.0 / 25.8 / 49.2 dB |
+| 2.8 pF (taken) | 48.1 / 48.2 / 45.8 deg | 42.4 / 24.3 / 47.5 dB |
+| 3.5 pF | 50.6 / 50.3 / 48.4 deg | 40.2 / 22.2 / 45.2 dB |
+
+Every step that adds margin takes rejection at 1 MHz, because the zero moves down and
+the loop gain at 1 MHz falls with it. We took 2.8 pF, which keeps the margin above the
+first cut's 45.3 deg at tt and the rejection above 40 dB at tt and ff. At ff the margin
+stays below the first cut's 48.9 deg (at G = 1.4), and the 55 deg row is not met.
+
+### Rejection and the window top at ss
+V0 rises to 0.42 to 0.46 V at 125 C, so at ss the window top asks for 1.48 to 1.51 V
+from 1.71 V. There the pass device is nearly out of saturation: at 1.4 mA the rejection
+at 1 MHz is 39.1 dB at vmid and 24.3 to 25.8 dB at the top (vreg 1.48 V), and at 2.7 mA
+the top is 8.9 mV off the line, with a -3 dB of 3.7 MHz. At G = 1.2 and V0 = 0.35 V the
+top was 1.56 V and 52.6 mV off at 2.7 mA. A wider pass device (w=200) bought 0.6 to
+2 dB and cost 4.6 deg of margin at ss. This is not met; the window top at ss wants either
+a lower V0 at 125 C or more supply.
+
+### Slow start
+V0 settles through R2 and the 9.1 pF across it (about 1.3 us). The gate filter of the
+offset (2 Mohm, 2 pF) is shorted by a pulse derived from en, first about 1 us long: the
+diode was still rising when the pulse ended, and vreg came within 2 mV of its final value
+10.9 us after en (block bench, tt, t_2mv_us). With the pulse lengthened to about 2.5 us
+it is 7.9 us at tt and 10.4 us at ss. The sequencer waits 32 reference cycles for the
+regulator, which V0 does not meet.

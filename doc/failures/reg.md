@@ -161,3 +161,29 @@ diode was still rising when the pulse ended, and vreg came within 2 mV of its fi
 10.9 us after en (block bench, tt, t_2mv_us). With the pulse lengthened to about 2.5 us
 it is 7.9 us at tt and 10.4 us at ss. The sequencer waits 32 reference cycles for the
 regulator, which V0 does not meet.
+
+### Where the offset regulator stands
+Block bench at commit c186166 (`signoff sim benches/blocks/blocks.toml reg --corner tt`,
+ss, ff; schematic). G and V0 are fitted over the window at 1.4 mA, and the error is the
+worst distance from that line over the window at 0.2, 1.4 and 2.7 mA. V0 over
+temperature is read at each corner's process and supply.
+
+| figure | wanted | tt | ss | ff |
+|---|---|---|---|---|
+| G | 1.10 | 1.108 | 1.112 | 1.108 |
+| V0 at the corner's temperature | | 383.8 mV | 424.7 mV | 373.4 mV |
+| worst error from the line | 10 mV | 0.41 mV | 8.94 mV | 0.24 mV |
+| V0 at -40, 27, 125 C | 340, 390, 464 mV | 340.4, 383.5, 457.6 mV | 307.9, 348.9, 423.2 mV | 373.2, 419.9, 488.1 mV |
+| V0's coefficient | +0.75 mV/K | +0.71 mV/K | +0.70 mV/K | +0.70 mV/K |
+| margin at 0.2 mA, worst load | 55 deg | 48.1 deg | 48.2 deg | 45.8 deg |
+| overshoot on a 20 mV step, worst load | | 19.9 % | 18.1 % | 23.5 % |
+| -3 dB, 0.2 / 1.4 / 2.7 mA | 30 MHz | 43.7 / 67.5 / 63.0 MHz | 36.9 / 21.3 / 3.0 MHz | 55.6 / 94.0 / 98.6 MHz |
+| rejection at 1 MHz, 1.4 mA, worst point | 40 dB | 42.4 dB | 24.3 dB | 47.5 dB |
+| noise at 1 MHz: all, V0, the rest | V0 10 nV/rtHz | 21.5, 8.2, 19.9 nV/rtHz | 25.7, 7.6, 24.5 nV/rtHz | 19.0, 9.3, 16.5 nV/rtHz |
+| quiescent at 0.2 and 1.4 mA; at 2.7 mA | 150 uA | 119.6; 145.9 uA | 123.4; 161.9 uA | 125.7; 151.2 uA |
+| clamp, vctrl at 1.1 V | above the top | 1.505 V | 1.597 V | 1.469 V |
+| within 2 mV after en | | 7.9 us | 10.4 us | 5.9 us |
+
+G rises to 1.121 at 125 C at tt and to 1.137 with ff devices at 125 C, because I0 grows
+with fb through the sinks' output conductance. That hot G error is not repaired. The ss
+misses at the window top are the headroom note above.

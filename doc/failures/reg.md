@@ -95,9 +95,9 @@ R2 doubled, 0.12 to 0.15 V on the degeneration and 2 Mohm in the filter: 0.49 pA
 One matched mirror of the bias line gave +1.13 mV/K at V0 = 357 mV with 5 uA and
 30 kohm, and +0.85 mV/K at 358 mV with 2 uA and 60 kohm (0.32 and 0.24 %/K, op runs at
 -40, 27 and 125 C, tt), against the ring's 0.19 %/K. An lvt sink on the same gate rises
-less (0.11 %/K alone, and bent: most of its rise is above 27 C). Half the diode's current
-now goes through a standard sink and the rest through an lvt sink, whose source resistor
-sets its share:
+less (0.11 %/K alone, and bent: most of its rise is above 27 C). A standard sink of half
+the diode's size now carries about 1.2 uA, and an lvt sink beside it carries the rest of
+I0 (about 1.5 uA). The lvt sink's source resistor sets its share:
 
 | lvt sink resistor, source width | V0 at 27 C | coefficient, -40 to 125 C |
 |---|---|---|
@@ -147,12 +147,14 @@ stays below the first cut's 48.9 deg (at G = 1.4), and the 55 deg row is not met
 
 ### Rejection and the window top at ss
 V0 rises to 0.42 to 0.46 V at 125 C, so at ss the window top asks for 1.48 to 1.51 V
-from 1.71 V. There the pass device is nearly out of saturation: at 1.4 mA the rejection
-at 1 MHz is 39.1 dB at vmid and 24.3 to 25.8 dB at the top (vreg 1.48 V), and at 2.7 mA
-the top is 8.9 mV off the line, with a -3 dB of 3.7 MHz. At G = 1.2 and V0 = 0.35 V the
-top was 1.56 V and 52.6 mV off at 2.7 mA. A wider pass device (w=200) bought 0.6 to
-2 dB and cost 4.6 deg of margin at ss. This is not met; the window top at ss wants either
-a lower V0 at 125 C or more supply.
+from 1.71 V. With the 2.8 pF plate the rejection at 1 MHz and 1.4 mA is 39.1 dB at the
+bottom of the window, 37.9 dB at vmid and 24.3 dB at the top (vreg 1.48 V), against
+40.3, 39.1 and 25.8 dB with 2.3 pF (the bench's rejection block on a scratch deck). At
+2.7 mA the top is 8.9 mV off the line, with a -3 dB of 3.0 MHz. At G = 1.2 and
+V0 = 0.35 V the top was 1.56 V and 52.6 mV off at 2.7 mA. A wider pass device (w=200)
+bought 0.2 to 2.2 dB and cost 4.5 deg of margin at ss. The cause is not shown; the
+suspect is the pass device's headroom. This is not met, and the window top at ss wants
+either a lower V0 at 125 C or more supply.
 
 ### Slow start
 V0 settles through R2 and the 9.1 pF across it (about 1.3 us). The gate filter of the
@@ -184,6 +186,7 @@ temperature is read at each corner's process and supply.
 | clamp, vctrl at 1.1 V | above the top | 1.505 V | 1.597 V | 1.469 V |
 | within 2 mV after en | | 7.9 us | 10.4 us | 5.9 us |
 
-G rises to 1.121 at 125 C at tt and to 1.137 with ff devices at 125 C, because I0 grows
-with fb through the sinks' output conductance. That hot G error is not repaired. The ss
+G rises to 1.121 at 125 C at tt and to 1.137 with ff devices at 125 C. The cause is not
+found; the suspect is I0 growing with fb through the sinks' output conductance. That hot
+G error is not repaired. The ss
 misses at the window top are the headroom note above.

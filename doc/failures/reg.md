@@ -95,9 +95,9 @@ R2 doubled, 0.12 to 0.15 V on the degeneration and 2 Mohm in the filter: 0.49 pA
 One matched mirror of the bias line gave +1.13 mV/K at V0 = 357 mV with 5 uA and
 30 kohm, and +0.85 mV/K at 358 mV with 2 uA and 60 kohm (0.32 and 0.24 %/K, op runs at
 -40, 27 and 125 C, tt), against the ring's 0.19 %/K. An lvt sink on the same gate rises
-less (0.11 %/K alone, and bent: most of its rise is above 27 C). Half the diode's current
-now goes through a standard sink and the rest through an lvt sink, whose source resistor
-sets its share:
+less (0.11 %/K alone, and bent: most of its rise is above 27 C). A standard sink of half
+the diode's size now carries about 1.2 uA, and an lvt sink beside it carries the rest of
+I0 (about 1.5 uA). The lvt sink's source resistor sets its share:
 
 | lvt sink resistor, source width | V0 at 27 C | coefficient, -40 to 125 C |
 |---|---|---|
@@ -147,12 +147,14 @@ stays below the first cut's 48.9 deg (at G = 1.4), and the 55 deg row is not met
 
 ### Rejection and the window top at ss
 V0 rises to 0.42 to 0.46 V at 125 C, so at ss the window top asks for 1.48 to 1.51 V
-from 1.71 V. There the pass device is nearly out of saturation: at 1.4 mA the rejection
-at 1 MHz is 39.1 dB at vmid and 24.3 to 25.8 dB at the top (vreg 1.48 V), and at 2.7 mA
-the top is 8.9 mV off the line, with a -3 dB of 3.7 MHz. At G = 1.2 and V0 = 0.35 V the
-top was 1.56 V and 52.6 mV off at 2.7 mA. A wider pass device (w=200) bought 0.6 to
-2 dB and cost 4.6 deg of margin at ss. This is not met; the window top at ss wants either
-a lower V0 at 125 C or more supply.
+from 1.71 V. With the 2.8 pF plate the rejection at 1 MHz and 1.4 mA is 39.1 dB at the
+bottom of the window, 37.9 dB at vmid and 24.3 dB at the top (vreg 1.48 V), against
+40.3, 39.1 and 25.8 dB with 2.3 pF (the bench's rejection block on a scratch deck). At
+2.7 mA the top is 8.9 mV off the line, with a -3 dB of 3.0 MHz. At G = 1.2 and
+V0 = 0.35 V the top was 1.56 V and 52.6 mV off at 2.7 mA. A wider pass device (w=200)
+bought 0.2 to 2.2 dB and cost 4.5 deg of margin at ss. The cause is not shown; the
+suspect is the pass device's headroom. This is not met, and the window top at ss wants
+either a lower V0 at 125 C or more supply.
 
 ### Slow start
 V0 settles through R2 and the 9.1 pF across it (about 1.3 us). The gate filter of the
@@ -161,3 +163,30 @@ diode was still rising when the pulse ended, and vreg came within 2 mV of its fi
 10.9 us after en (block bench, tt, t_2mv_us). With the pulse lengthened to about 2.5 us
 it is 7.9 us at tt and 10.4 us at ss. The sequencer waits 32 reference cycles for the
 regulator, which V0 does not meet.
+
+### Where the offset regulator stands
+Block bench at commit c186166 (`signoff sim benches/blocks/blocks.toml reg --corner tt`,
+ss, ff; schematic). G and V0 are fitted over the window at 1.4 mA, and the error is the
+worst distance from that line over the window at 0.2, 1.4 and 2.7 mA. V0 over
+temperature is read at each corner's process and supply.
+
+| figure | wanted | tt | ss | ff |
+|---|---|---|---|---|
+| G | 1.10 | 1.108 | 1.112 | 1.108 |
+| V0 at the corner's temperature | | 383.8 mV | 424.7 mV | 373.4 mV |
+| worst error from the line | 10 mV | 0.41 mV | 8.94 mV | 0.24 mV |
+| V0 at -40, 27, 125 C | 340, 390, 464 mV | 340.4, 383.5, 457.6 mV | 307.9, 348.9, 423.2 mV | 373.2, 419.9, 488.1 mV |
+| V0's coefficient | +0.75 mV/K | +0.71 mV/K | +0.70 mV/K | +0.70 mV/K |
+| margin at 0.2 mA, worst load | 55 deg | 48.1 deg | 48.2 deg | 45.8 deg |
+| overshoot on a 20 mV step, worst load | | 19.9 % | 18.1 % | 23.5 % |
+| -3 dB, 0.2 / 1.4 / 2.7 mA | 30 MHz | 43.7 / 67.5 / 63.0 MHz | 36.9 / 21.3 / 3.0 MHz | 55.6 / 94.0 / 98.6 MHz |
+| rejection at 1 MHz, 1.4 mA, worst point | 40 dB | 42.4 dB | 24.3 dB | 47.5 dB |
+| noise at 1 MHz: all, V0, the rest | V0 10 nV/rtHz | 21.5, 8.2, 19.9 nV/rtHz | 25.7, 7.6, 24.5 nV/rtHz | 19.0, 9.3, 16.5 nV/rtHz |
+| quiescent at 0.2 and 1.4 mA; at 2.7 mA | 150 uA | 119.6; 145.9 uA | 123.4; 161.9 uA | 125.7; 151.2 uA |
+| clamp, vctrl at 1.1 V | above the top | 1.505 V | 1.597 V | 1.469 V |
+| within 2 mV after en | | 7.9 us | 10.4 us | 5.9 us |
+
+G rises to 1.121 at 125 C at tt and to 1.137 with ff devices at 125 C. The cause is not
+found; the suspect is I0 growing with fb through the sinks' output conductance. That hot
+G error is not repaired. The ss
+misses at the window top are the headroom note above.

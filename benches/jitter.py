@@ -53,7 +53,7 @@ RESET_PULSE = 280e-12
 REFERENCE_FLOOR_DBC = -150.0
 DIVIDER_EDGE_JITTER = 100e-15
 
-VCO_SIDE = ("ring", "regulator", "filter_resistor")
+VCO_SIDE = ("ring", "regulator", "v0", "filter_resistor")
 REFERENCE_SIDE = ("pump", "divider", "reference")
 
 
@@ -259,6 +259,12 @@ def device_noise(folder, bias, frequency):
 # regulator, pump and filter
 
 def regulator_deck(vdd, load):
+    """The regulator's output noise, and V0's share of it.
+
+    A copy of the offset current source sits on the regulator's own bias line and is
+    held at fb's level; its current noise, taken through fb's transfer to vreg, is
+    V0's share. The regulator's own source stays in, so the total is unchanged.
+    """
     return f"""regulator output noise with the bias block and a ring load
 {spice.signoff_includes()}
 Vdd vdd 0 {vdd}
@@ -271,17 +277,35 @@ XMbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 a
 Vctrl vctrl 0 {VCTRL} ac 1
 * the ring as its mean current, noiseless
 Rring vreg 0 {load:.4g} noisy=0
+
+* V0's copy, read as 1 V per A, and a unit current into fb for its transfer
+Vddo vddo 0 {vdd}
+xoffset_copy vddo 0 xreg.xcore.pbias en xreg.xcore.en_b offset_out reg_offset
+Voffset offset_out offset_hold 0
+Voffset_hold offset_hold 0 {VCTRL}
+Hoffset offset_noise 0 Voffset 1
+Ifb 0 xreg.xcore.fb dc 0 ac 0
 .control
 op
 let vreg_op = v(vreg)
 let ib_ua = -i(Vdd) * 1e6
 echo "vreg_op = $&vreg_op"
+let fb_op = v(xreg.xcore.fb)
+echo "fb_op = $&fb_op"
 dc Vctrl {VCTRL - GAIN_STEP} {VCTRL + GAIN_STEP} {GAIN_STEP}
 let regulator_gain = (v(vreg)[2] - v(vreg)[0]) / {2 * GAIN_STEP}
 echo "regulator_gain = $&regulator_gain"
 noise v(vreg) Vctrl {NOISE_SWEEP}
 setplot previous
 wrdata regulator_noise.txt onoise_spectrum
+noise v(offset_noise) Vctrl {NOISE_SWEEP}
+setplot previous
+wrdata offset_noise.txt onoise_spectrum
+alter @Vctrl[acmag] = 0
+alter @Ifb[acmag] = 1
+ac {NOISE_SWEEP}
+let fb_transfer = vm(vreg)
+wrdata fb_transfer.txt fb_transfer
 .endc
 .end
 """
@@ -378,9 +402,15 @@ def estimate(folder, vdd, transfer):
     # regulator into vreg
     load = kicks["vreg"] / kicks["ring_current"]
     log = spice.run(regulator_deck(vdd, load), folder, "regulator")
-    regulator = spice.echoed(log, ("vreg_op", "regulator_gain"))
+    regulator = spice.echoed(log, ("vreg_op", "fb_op", "regulator_gain"))
+    regulator_density = on_grid(folder / "regulator_noise.txt", frequency)
+    v0_density = (on_grid(folder / "offset_noise.txt", frequency)
+                  * on_grid(folder / "fb_transfer.txt", frequency))
+    if np.any(v0_density > 1.01 * regulator_density):
+        raise spice.SimulationError("V0's share of the regulator noise exceeds the whole")
     free["regulator"] = noise.voltage_phase_noise(
-        frequency, on_grid(folder / "regulator_noise.txt", frequency), kicks["gain_vreg"])
+        frequency, np.maximum(regulator_density - v0_density, 1e-40), kicks["gain_vreg"])
+    free["v0"] = noise.voltage_phase_noise(frequency, v0_density, kicks["gain_vreg"])
 
     # filter resistor on vctrl, through the regulator
     spice.run(filter_deck(), folder, "filter")
@@ -424,6 +454,8 @@ def estimate(folder, vdd, transfer):
         "gain_vreg_mhz_per_v": kicks["gain_vreg"] / 1e6,
         "kvco_mhz_per_v": kvco / 1e6,
         "regulator_gain": regulator["regulator_gain"],
+        "regulator_noise_1mhz_nv": float(np.sqrt(np.interp(1e6, frequency, regulator_density))) * 1e9,
+        "v0_noise_1mhz_nv": float(np.sqrt(np.interp(1e6, frequency, v0_density))) * 1e9,
         "filter_noise_10khz_nv": float(np.sqrt(filter_density[0])) * 1e9,
         "resistor_4ktr_nv": float(np.sqrt(noise.resistor_density(FILTER_RESISTOR, temperature))) * 1e9,
         "icp_ua": icp * 1e6,

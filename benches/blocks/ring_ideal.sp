@@ -26,6 +26,7 @@ Croot_input_estimate clk_out 0 7f
 Croot_wire clk_out 0 50f
 Ccw_rout rout 0 1f
 Ccw_clk_hs clk_hs 0 6f
+.ic v(rout)=0
 
 .control
 let half = supply / 2
@@ -33,7 +34,7 @@ let half = supply / 2
 foreach band 7 0
   if $band = 7
     let level = supply
-    set stop = 60n
+    set stop = 100n
     set step = 10p
   else
     let level = 0

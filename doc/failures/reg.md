@@ -190,3 +190,10 @@ G rises to 1.121 at 125 C at tt and to 1.137 with ff devices at 125 C. The cause
 found; the suspect is I0 growing with fb through the sinks' output conductance. That hot
 G error is not repaired. The ss
 misses at the window top are the headroom note above.
+
+At two crossings (`signoff sim benches/blocks/crossings.toml reg --corner slow_cold`,
+fast_hot; commit c186166, schematic), slow and cold gives a margin of 54.4 deg, 40.6 dB
+of rejection and 0.24 mV of error, but only 25.9 MHz of -3 dB at 0.2 mA. Fast and hot
+at 1.71 V is the worst case of the headroom note: V0 = 480 mV and G = 1.126, the top is
+26.7 mV off the line at 2.7 mA, the rejection is 19.4 dB, the margin 41.8 deg, V0's
+noise 11.1 nV/rtHz and the quiescent current 171 uA at 1.4 mA.

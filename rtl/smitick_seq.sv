@@ -6,7 +6,8 @@
 // the start of any calibration until lock is claimed.
 module smitick_seq #(
     parameter int BIAS_CYCLES      = 32,
-    parameter int REGULATOR_CYCLES = 32
+    // V0 settles through the divider's filter in about 10 us after en
+    parameter int REGULATOR_CYCLES = 512
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -40,7 +41,7 @@ module smitick_seq #(
     typedef enum logic [2:0] {OFF, BIAS, REGULATOR, CALIBRATE, CLOSE, HOPPING, RUN, PARK} state_t;
 
     state_t     state;
-    logic [5:0] timer;
+    logic [9:0] timer;
     logic       hop_pending;
     logic       recal_pending;
     logic [4:0] target;
@@ -76,12 +77,12 @@ module smitick_seq #(
             case (state)
                 OFF: begin
                     enable <= 1'b1;
-                    timer  <= 6'(BIAS_CYCLES - 1);
+                    timer  <= 10'(BIAS_CYCLES - 1);
                     state  <= BIAS;
                 end
 
                 BIAS: if (timer == 0) begin
-                    timer <= 6'(REGULATOR_CYCLES - 1);
+                    timer <= 10'(REGULATOR_CYCLES - 1);
                     state <= REGULATOR;
                 end else begin
                     timer <= timer - 1'b1;

@@ -20,9 +20,10 @@ from model import noise  # noqa: E402
 DIVIDE = 18
 CARRIER = 900e6
 REFERENCE = 50e6
-BAND = 6
-VCTRL = 0.730
-CODE = 10
+# lock point at N = 18 when run alone (tt, ring bench); the model bench sets its own table's
+BAND = 5
+VCTRL = 0.774
+CODE = 19
 
 # Kicks: 5 fC each, 2% of the node's charge swing, one every 5 cycles at phases
 # spread by a stride of 7 over 30 slots, so neighbouring phases are far apart in time.
@@ -375,6 +376,14 @@ def on_grid(path, frequency):
 
 # estimate
 
+def set_lock_point(band, vctrl, code):
+    """Band, vctrl and pump code of the N = 18 lock point that the estimate runs at."""
+    global BAND, VCTRL, CODE
+    if band not in range(8) or not 0.3 < vctrl < 1.2 or code not in range(1, 64):
+        raise ValueError(f"lock point band {band}, vctrl {vctrl}, code {code} is out of range")
+    BAND, VCTRL, CODE = int(band), float(vctrl), int(code)
+
+
 def estimate(folder, vdd, transfer):
     """transfer(f) -> (h_ref, h_vco), complex arrays, at 900 MHz, N = 18.
     Returns {"jitter_ps": total, "sources": {name: ps rms}, "frequency": f, "psd": {name: L(f) in dBc/Hz}}."""
@@ -450,6 +459,9 @@ def estimate(folder, vdd, transfer):
         "ring_frequency_mhz": kicks["frequency"] / 1e6,
         "pre_kick_delay_ps": kicks["pre_kick_delay"] * 1e12,
         "ring_current_ma": kicks["ring_current"] * 1e3,
+        "band": BAND,
+        "vctrl_v": VCTRL,
+        "code": CODE,
         "vreg_v": kicks["vreg"],
         "gain_vreg_mhz_per_v": kicks["gain_vreg"] / 1e6,
         "kvco_mhz_per_v": kvco / 1e6,

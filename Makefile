@@ -4,7 +4,7 @@ CONFIG := signoff/smitick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lock lock-whole ring monitor model logic pfdcp params crossings test ci signoff behavioural plots blocks clean
+.PHONY: lock lock-whole ring monitor model logic pfdcp params crossings test ci signoff behavioural plots blocks clean layout
 
 # the lock bench at one corner: settling run, then the whole transistor deck started in lock
 lock:
@@ -63,6 +63,10 @@ blocks:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# the ring's layout from the PDK's device generators: build/layout/ring.gds and .mag
+layout:
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl
 
 clean:
 	rm -rf build spec

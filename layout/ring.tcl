@@ -265,8 +265,9 @@ proc bank_unit {name k x0 y0 spine_x} {
     rect metal3 [expr {$vx - 0.2}] [expr {min($by, $my) - 0.2}] $mx [expr {max($by, $my) + 0.2}]
     rect metal4 [expr {$mx + 0.73}] [expr {$my - 0.4}] [expr {$spine_x + 0.3}] [expr {$my + 0.4}]
 
+    # the next row's m3 stays 1.34 um from this capm (Magic's capm.11)
     dict create gate_y $gate_y mim_y $my bank_x $vx \
-        top [expr {max($my + $half_y + 0.1, [top_of $s], [top_of $h])}] \
+        top [expr {max($my + $half_y + 0.7, [top_of $s], [top_of $h])}] \
         right [expr {max([right_of $h], $mx + $half_x)}]
 }
 
@@ -308,7 +309,7 @@ proc dummy_unit {name x0 y0 spine_x} {
     rect metal4 [expr {$mx + 0.73}] [expr {$my - 0.4}] [expr {$spine_x + 0.3}] [expr {$my + 0.4}]
 
     dict create node_x $vx node_y $gate_y mim_y $my \
-        top [expr {max($my + $half_y + 0.1, [top_of $n], [top_of $p])}]
+        top [expr {max($my + $half_y + 0.7, [top_of $n], [top_of $p])}]
 }
 
 # Decoder gate in the row at y0: nf=1 devices side by side with their gate

@@ -113,6 +113,10 @@ proc mos_params {w l gate args} {
 # (pfet) away from the pad side. Returns the contact strips, channel edges,
 # pad height and cell box.
 proc mos {type name x bottom w l nf gate args} {
+    # below l = 0.26 the generator alternates the pads of neighbouring fingers
+    if {$nf > 1 && $l < 0.26} {
+        error "$name: $nf fingers of l = $l would get gate pads on both sides; draw them one finger each"
+    }
     set params [list w $w l $l nf $nf topc [expr {$gate eq "top"}] \
         botc [expr {$gate eq "bottom"}] {*}$args]
     set y [expr {$bottom - [lindex [extent $type $params] 1]}]
@@ -211,8 +215,7 @@ proc inverter {name out_x y0} {
 
     dict create in_x [expr {$left + 0.3}] in_y $in_y left $left \
         out_bottom $out_bottom out_top $out_top \
-        vss_y [dict get $n ring_bottom] vreg_y [dict get $p ring_top] \
-        bottom [lindex [dict get $n box] 1] top [top_of $p]
+        vss_y [dict get $n ring_bottom] vreg_y [dict get $p ring_top] top [top_of $p]
 }
 
 # Bank unit of group k in the row at y0, from x0 to the spine at spine_x:
@@ -267,8 +270,7 @@ proc bank_unit {name k x0 y0 spine_x} {
 
     # the next row's m3 stays 1.34 um from this capm (Magic's capm.11)
     dict create gate_y $gate_y mim_y $my bank_x $vx \
-        top [expr {max($my + $half_y + 0.7, [top_of $s], [top_of $h])}] \
-        right [expr {max([right_of $h], $mx + $half_x)}]
+        top [expr {max($my + $half_y + 0.7, [top_of $s], [top_of $h])}]
 }
 
 # Buffer input copy: restorer nfet and pfet with their gates on one m1 bar
@@ -313,7 +315,7 @@ proc dummy_unit {name x0 y0 spine_x} {
 }
 
 # Decoder gate in the row at y0: nf=1 devices side by side with their gate
-# pads below, each listed as {n|p gate left right}. The inputs run on m2
+# pads below, each listed as {n|p gate left right ?w?}. The inputs run on m2
 # tracks under the devices, every other net on an m2 track above them
 # (vss lowest, vreg highest), each strip rising to its own net's track.
 set input_tracks {band0 band1 band2}
@@ -328,16 +330,7 @@ proc decoder_gate {name x0 y0 devices} {
     set placed {}
     set index 0
     foreach device $devices {
-        lassign $device kind gate left right
-        if {$kind eq "n"} {
-            set type sky130_fd_pr__nfet_01v8_lvt
-            set w $dec_nfet_w
-            set l $dec_nfet_l
-        } else {
-            set type sky130_fd_pr__pfet_01v8_lvt
-            set w $dec_pfet_w
-            set l $dec_pfet_l
-        }
+        lassign [decoder_device $device] kind gate left right type w l
         # an nwell edge needs room from the nfets; cells of one kind abut
         if {$last ne "" && $last ne $kind} {set x [expr {$x + 0.4}]}
         set params [mos_params $w $l bottom viagl 100]
@@ -424,6 +417,18 @@ proc decoder_gate {name x0 y0 devices} {
         input_y $input_y top [expr {[dict get $track_y vreg] + 0.35}]
 }
 
+# kind, nets, generator and size of one decoder entry
+proc decoder_device {device} {
+    global dec_nfet_w dec_nfet_l dec_pfet_w dec_pfet_l
+    lassign $device kind gate left right w
+    if {$kind eq "n"} {
+        if {$w eq ""} {set w $dec_nfet_w}
+        return [list $kind $gate $left $right sky130_fd_pr__nfet_01v8_lvt $w $dec_nfet_l]
+    }
+    if {$w eq ""} {set w $dec_pfet_w}
+    list $kind $gate $left $right sky130_fd_pr__pfet_01v8_lvt $w $dec_pfet_l
+}
+
 # t1 .. t7 as spice/ring.spice builds them
 set decoder {
     1 {{n band0 t1 vss} {n band1 vss t1} {n band2 t1 vss}
@@ -460,7 +465,7 @@ proc column_width {} {
 
 # the block
 proc draw_ring {} {
-    global decoder input_tracks dummy_res_w dummy_res_l dec_nfet_w dec_nfet_l dec_pfet_w dec_pfet_l
+    global decoder input_tracks dummy_res_w dummy_res_l
 
     set column [column_width]
 
@@ -474,9 +479,8 @@ proc draw_ring {} {
         set w 0
         set last ""
         foreach device $devices {
-            set type [expr {[lindex $device 0] eq "n" ? "sky130_fd_pr__nfet_01v8_lvt" : "sky130_fd_pr__pfet_01v8_lvt"}]
-            set params [expr {[lindex $device 0] eq "n" ? [mos_params $dec_nfet_w $dec_nfet_l bottom viagl 100] : [mos_params $dec_pfet_w $dec_pfet_l bottom viagl 100]}]
-            set b [extent $type $params]
+            lassign [decoder_device $device] kind gate left right type dw dl
+            set b [extent $type [mos_params $dw $dl bottom viagl 100]]
             set w [expr {$w + [lindex $b 2] - [lindex $b 0]}]
             if {$last ne "" && $last ne [lindex $device 0]} {set w [expr {$w + 0.4}]}
             set last [lindex $device 0]

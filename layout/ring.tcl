@@ -321,7 +321,7 @@ proc dummy_unit {name x0 y0 spine_x} {
 set input_tracks {band0 band1 band2}
 
 proc decoder_gate {name x0 y0 devices} {
-    global dec_nfet_w dec_nfet_l dec_pfet_w dec_pfet_l input_tracks
+    global input_tracks
     set input_y [expr {$y0 + 1.6}]
     set bottom [expr {$input_y + 0.6 * [llength $input_tracks] + 0.1}]
 

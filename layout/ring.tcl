@@ -8,6 +8,9 @@ set inv_nfet_w 10
 set inv_nfet_l 0.35
 set inv_nfet_count 2
 
+# wider ring devices are drawn as equal fingers of at most this width
+set finger_max 10
+
 # bank groups 1 to 7
 set mim_side {4.29 3.78 3.34 2.94 2.59 2.28 2.0}
 set switch_w {3 3 3 3 3 3 3}
@@ -169,20 +172,30 @@ proc gate_bar {f} {
     rect metal1 [expr {[strip $f 0] + 0.1}] [expr {$y - 0.115}] [expr {[strip $f end] - 0.1}] [expr {$y + 0.115}]
 }
 
+# finger width and count of the inverter's nfet or pfet
+proc fingers {kind} {
+    global finger_max inv_${kind}_w inv_${kind}_count
+    set w [set inv_${kind}_w]
+    set split [expr {int(ceil($w / double($finger_max) - 1e-9))}]
+    list [expr {double($w) / $split}] [expr {[set inv_${kind}_count] * $split}]
+}
+
 # Ring inverter, nfet below pfet, bottom edge at y0 and output line at
 # out_x. Sources run into the guard rings, drains onto m2 bars, and the
 # gate pads of both devices meet in one m1 plate between them.
 proc inverter {name out_x y0} {
-    global inv_pfet_w inv_pfet_l inv_pfet_count inv_nfet_w inv_nfet_l inv_nfet_count
+    global inv_pfet_l inv_nfet_l
+    lassign [fingers nfet] nfet_w nfet_count
+    lassign [fingers pfet] pfet_w pfet_count
     set pfet_half [expr {[lindex [extent sky130_fd_pr__pfet_01v8_lvt \
-        [list w $inv_pfet_w l $inv_pfet_l nf $inv_pfet_count topc 0 botc 1 viagt 100]] 2]}]
+        [list w $pfet_w l $inv_pfet_l nf $pfet_count topc 0 botc 1 viagt 100]] 2]}]
     set x [expr {$out_x - 0.4 - $pfet_half}]
-    set n [mos sky130_fd_pr__nfet_01v8_lvt ${name}n $x $y0 $inv_nfet_w $inv_nfet_l $inv_nfet_count top viagb 100]
+    set n [mos sky130_fd_pr__nfet_01v8_lvt ${name}n $x $y0 $nfet_w $inv_nfet_l $nfet_count top viagb 100]
     set p [mos sky130_fd_pr__pfet_01v8_lvt ${name}p $x [expr {[top_of $n] + 0.3}] \
-        $inv_pfet_w $inv_pfet_l $inv_pfet_count bottom viagt 100]
+        $pfet_w $inv_pfet_l $pfet_count bottom viagt 100]
 
     set bars {}
-    foreach f [list $n $p] count [list $inv_nfet_count $inv_pfet_count] side {bottom top} {
+    foreach f [list $n $p] count [list $nfet_count $pfet_count] side {bottom top} {
         set sources {}
         set drains {}
         for {set i 0} {$i <= $count} {incr i} {
@@ -448,8 +461,7 @@ set decoder {
 
 # column width: the widest of the bank units, their MIMs and the inverter
 proc column_width {} {
-    global mim_side switch_w switch_l holder_w holder_l dummy_mim_side
-    global inv_pfet_w inv_pfet_l inv_pfet_count
+    global mim_side switch_w switch_l holder_w holder_l dummy_mim_side inv_pfet_l
     set widest 0
     foreach k {1 2 3 4 5 6 7} {
         set sw [lindex $switch_w [expr {$k - 1}]]
@@ -459,7 +471,8 @@ proc column_width {} {
         set widest [expr {max($widest, $devices, [lindex $mim_side [expr {$k - 1}]] + 3.56)}]
     }
     set widest [expr {max($widest, $dummy_mim_side + 3.56)}]
-    set pbox [extent sky130_fd_pr__pfet_01v8_lvt [list w $inv_pfet_w l $inv_pfet_l nf $inv_pfet_count topc 0 botc 1 viagt 100]]
+    lassign [fingers pfet] pfet_w pfet_count
+    set pbox [extent sky130_fd_pr__pfet_01v8_lvt [list w $pfet_w l $inv_pfet_l nf $pfet_count topc 0 botc 1 viagt 100]]
     expr {max($widest, [lindex $pbox 2] - [lindex $pbox 0] + 2.6)}
 }
 

@@ -195,6 +195,7 @@ proc inverter {name out_x y0} {
         $pfet_w $inv_pfet_l $pfet_count bottom viagt 100]
 
     set bars {}
+    set rail_x {}
     foreach f [list $n $p] count [list $nfet_count $pfet_count] side {bottom top} {
         set sources {}
         set drains {}
@@ -202,6 +203,7 @@ proc inverter {name out_x y0} {
             if {$i % 2} {lappend drains $i} else {lappend sources $i}
         }
         strips_to_ring $f $sources $side
+        lappend rail_x [lmap i $sources {strip $f $i}]
 
         # drain bars every 2.5 um or so
         set span [expr {[dict get $f top] - [dict get $f bottom]}]
@@ -228,7 +230,8 @@ proc inverter {name out_x y0} {
 
     dict create in_x [expr {$left + 0.3}] in_y $in_y left $left \
         out_bottom $out_bottom out_top $out_top \
-        vss_y [dict get $n ring_bottom] vreg_y [dict get $p ring_top] top [top_of $p]
+        vss_y [dict get $n ring_bottom] vreg_y [dict get $p ring_top] top [top_of $p] \
+        vss_x [lindex $rail_x 0] vreg_x [lindex $rail_x 1]
 }
 
 # Bank unit of group k in the row at y0, from x0 to the spine at spine_x:
@@ -482,9 +485,10 @@ proc draw_ring {} {
 
     set column [column_width]
 
-    # vertical lines on m3 at the left: vss, vreg, band0, band1, band2
-    set line_x [dict create vss 0.5 vreg 1.3 band0 2.1 band1 2.9 band2 3.7]
-    set decoder_x 4.5
+    # vertical lines on m3 at the left: vss, vreg (2 um wide, for the ring's
+    # current), band0, band1, band2
+    set line_x [dict create vss 1.25 vreg 3.75 band0 5.5 band1 6.3 band2 7.1]
+    set decoder_x 7.9
 
     # decoder width from its widest gate, drawn later row by row
     set decoder_w 0
@@ -526,18 +530,24 @@ proc draw_ring {} {
     set inv0 [lindex $inverters 0]
     set inv2 [lindex $inverters 2]
     set last_spine [lindex $spines 2]
-    rect metal2 [expr {$last_spine - 0.2}] [expr {$feedback_y - 0.2}] [expr {$last_spine + 0.2}] [dict get $inv2 out_bottom]
-    cut via2 $last_spine $feedback_y
+    set drop_y [expr {[dict get $inv2 out_bottom] + 0.2}]
+    cut via2 $last_spine $drop_y
+    wire metal3 0.4 $last_spine $drop_y $last_spine $feedback_y
     wire metal3 0.4 $feedback_x $feedback_y $last_spine $feedback_y
     wire metal3 0.4 $feedback_x $feedback_y $feedback_x [dict get $inv0 in_y]
     cut via2 $feedback_x [dict get $inv0 in_y]
     wire metal2 0.36 $feedback_x [dict get $inv0 in_y] [dict get $inv0 in_x] [dict get $inv0 in_y]
 
-    # inverter rails: the guard ring lines, out to the straps
+    # inverter rails: 1 um of m2 over the guard rings, a via1 where each
+    # source strip meets its ring, three via2s onto the strap
     foreach net {vss vreg} {
         set y [dict get $inv0 ${net}_y]
-        wire metal1 0.23 [dict get $line_x $net] $y $t_end $y
-        stack [dict get $line_x $net] $y 1 3
+        set x [dict get $line_x $net]
+        wire metal2 1.0 [expr {$x - 0.5}] $y $t_end $y
+        foreach inv $inverters {
+            foreach sx [dict get $inv ${net}_x] {cut via1 $sx $y}
+        }
+        foreach dx {-0.6 0 0.6} {cut via2 [expr {$x + $dx}] $y}
     }
 
     # bank rows, group 1 at the bottom
@@ -628,7 +638,8 @@ proc draw_ring {} {
     # vertical lines and pins
     set top_y [expr {$top_y + 0.3}]
     dict for {net x} $line_x {
-        wire metal3 0.4 $x 0.3 $x $top_y
+        set half [expr {$net in {vss vreg} ? 1.0 : 0.2}]
+        rect metal3 [expr {$x - $half}] 0.1 [expr {$x + $half}] $top_y
         pin $net metal3 $x 0.5
     }
     pin out metal4 [lindex $spines 0] [expr {[dict get $inv0 out_top] + 1}]

@@ -452,10 +452,10 @@ set decoder {
     2 {{n band1 t2 vss} {n band2 vss t2}
        {p band1 vreg d2p0} {p band2 d2p0 t2}}
     3 {{n band2 t3 vss} {n band1 t3 d3n} {n band0 d3n vss}
-       {p band1 d3p vreg} {p band0 vreg d3p} {p band2 d3p t3}}
+       {p band2 vreg d3p} {p band1 d3p t3} {p band0 t3 d3p}}
     4 {{n band2 t4 vss} {p band2 vreg t4}}
     5 {{n band2 t5 d5n} {n band1 d5n vss} {n band0 vss d5n}
-       {p band2 t5 vreg} {p band0 vreg d5p} {p band1 d5p t5}}
+       {p band2 t5 vreg} {p band1 vreg d5p} {p band0 d5p t5}}
     6 {{n band2 t6 d6n} {n band1 d6n vss}
        {p band2 t6 vreg} {p band1 vreg t6}}
     7 {{n band2 t7 d7n0} {n band1 d7n0 d7n1} {n band0 d7n1 vss}

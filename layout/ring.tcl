@@ -1,10 +1,10 @@
 # smitick ring, drawn with the PDK's Magic device generators
 
 # sizes in um, as spice/ring.spice has them
-set inv_pfet_w 10
+set inv_pfet_w 8
 set inv_pfet_l 0.35
 set inv_pfet_count 3
-set inv_nfet_w 10
+set inv_nfet_w 8
 set inv_nfet_l 0.35
 set inv_nfet_count 2
 
@@ -12,8 +12,8 @@ set inv_nfet_count 2
 set finger_max 10
 
 # bank groups 1 to 7
-set mim_side {4.29 3.78 3.34 2.94 2.59 2.28 2.0}
-set switch_w {3 3 3 3 3 3 3}
+set mim_side {10.62 9.45 8.44 7.55 6.79 6.24 6.06}
+set switch_w {7.73 6.14 4.91 3.95 3.21 2.72 2.57}
 set switch_l 0.15
 set holder_w 0.42
 set holder_l 2
@@ -28,9 +28,9 @@ set dummy_res_w 0.35
 set dummy_res_l 50
 
 # decoder
-set dec_nfet_w 1
+set dec_nfet_w 0.42
 set dec_nfet_l 0.15
-set dec_pfet_w 1
+set dec_pfet_w 0.84
 set dec_pfet_l 0.35
 
 # RING_PART=stage draws one inverter with one bank unit instead

@@ -158,31 +158,4 @@ XMDP3 vreg dummy3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XMDN3 vss dummy3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRD3 dummy3 vreg vss sky130_fd_pr__res_high_po w=0.35 l=50
 
-* Wire loads measured on the extracted stage (one inverter, one bank unit with its
-* switch and holder, layout/ring.tcl at commit 3eb77c5, Magic, tt): 13.3 fF on a
-* ring node and 4 fF on a bank node. They go once the whole ring is drawn.
-Ccw_out out vss 13.3f
-Ccw_n2 n2 vss 13.3f
-Ccw_n3 n3 vss 13.3f
-Ccw_bo_1 bo_1 vss 4f
-Ccw_bo_2 bo_2 vss 4f
-Ccw_bo_3 bo_3 vss 4f
-Ccw_bo_4 bo_4 vss 4f
-Ccw_bo_5 bo_5 vss 4f
-Ccw_bo_6 bo_6 vss 4f
-Ccw_bo_7 bo_7 vss 4f
-Ccw_b2_1 b2_1 vss 4f
-Ccw_b2_2 b2_2 vss 4f
-Ccw_b2_3 b2_3 vss 4f
-Ccw_b2_4 b2_4 vss 4f
-Ccw_b2_5 b2_5 vss 4f
-Ccw_b2_6 b2_6 vss 4f
-Ccw_b2_7 b2_7 vss 4f
-Ccw_b3_1 b3_1 vss 4f
-Ccw_b3_2 b3_2 vss 4f
-Ccw_b3_3 b3_3 vss 4f
-Ccw_b3_4 b3_4 vss 4f
-Ccw_b3_5 b3_5 vss 4f
-Ccw_b3_6 b3_6 vss 4f
-Ccw_b3_7 b3_7 vss 4f
 .ends ring

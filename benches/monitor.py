@@ -19,10 +19,11 @@ EDGES = 16
 SEED = 1
 RAMP = 60e-12
 
-# Each beat edge's strobes span 4 sigma and this margin either side of the latch's
-# threshold. The ideal count over 4 sigma falls short of the unbounded one by less
-# than 1e-5 of itself at every level, and a fifth sigma would cost a fifth more CPU.
-SIGMAS = 4
+# Each beat edge's strobes span 3 sigma and this margin either side of the latch's
+# threshold. The expected count over 3 sigma falls short of the unbounded one by
+# 5.3e-4 of itself at 40 ps and less at the other levels (7.9e-6 over 4 sigma), and
+# the fourth sigma cost a fifth more CPU.
+SIGMAS = 3
 MARGIN = 10e-12
 
 # Only the strobes that can toggle are simulated. A strobe more than MARGIN before

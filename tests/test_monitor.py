@@ -257,18 +257,18 @@ def _crossing_times(times, values, rising):
     return (times[steps] + times[steps + 1]) / 2
 
 
-def test_bench_strobes_step_half_a_picosecond_and_cover_four_sigma():
+def test_bench_strobes_step_half_a_picosecond_and_cover_three_sigma():
     bench = _bench()
     runs = bench.beat_edges({True: -50e-12, False: -100e-12})
     assert len(runs) == 64
     first = runs[0]
     assert np.diff(first["strobes"]) == pytest.approx(8 / 900e6 + 0.5e-12, abs=1e-16)
-    assert first["sweep"][0] == pytest.approx(-30e-12)
-    assert first["sweep"][-1] == pytest.approx(30e-12)
+    assert first["sweep"][0] == pytest.approx(-25e-12)
+    assert first["sweep"][-1] == pytest.approx(25e-12)
     assert first["offsets"] == pytest.approx(-50e-12 + first["sweep"][first["span"]], abs=1e-18)
     assert runs[1]["offsets"] == pytest.approx(-100e-12 + runs[1]["sweep"][runs[1]["span"]], abs=1e-18)
     assert [run["rising"] for run in runs[:4]] == [True, False, True, False]
-    assert [run["sweep"].size for run in runs[::16]] == [121, 201, 361, 681]
+    assert [run["sweep"].size for run in runs[::16]] == [101, 161, 281, 521]
 
 
 def test_bench_jitter_comes_from_seed_one_in_a_fixed_order():

@@ -20,10 +20,10 @@ from model import noise  # noqa: E402
 DIVIDE = 18
 CARRIER = 900e6
 REFERENCE = 50e6
-# lock point at N = 18 when run alone (tt, ring bench); the model bench sets its own table's
-BAND = 5
-VCTRL = 0.774
-CODE = 19
+# lock point at N = 18 when run alone (tt, model/params); the model bench sets its own table's
+BAND = 6
+VCTRL = 0.724
+CODE = 18
 
 # Kicks: 5 fC each, 2% of the node's charge swing, one every 5 cycles at phases
 # spread by a stride of 7 over 30 slots, so neighbouring phases are far apart in time.

@@ -32,8 +32,10 @@ DOMAINS = ("vdd", "vdd_reg", "vdd_clk", "vdd_mon")
 
 # The ring is kicked at t = 0 with the pump code at 0 and the reference held low, so
 # vctrl and C1 keep their preset while the regulator recovers from the ring's start.
-# The output frequency settles with about an 11 ns time constant from 10% high.
-WARM_UP = 140e-9
+# With the offset regulator the output frequency settles from about 3.5% high with a
+# time constant near 35 ns at ss (20 ns at tt): at 135 ns it still fell 0.3 MHz in
+# 15 ns at ss, and the check run that followed a 140 ns warm-up started 1077 ppm off.
+WARM_UP = 250e-9
 # output edges over this span before the last feedback edge give the free-running frequency
 FREQUENCY_SPAN = 20e-9
 

@@ -235,14 +235,24 @@ against the files before it was kept.
      - Range set by vctrl, not bands: Kvco 2.98 GHz/V at N = 18, filter
        resistor and regulator noise above their budget lines.
      - erodes margin
-     - The oscillator revision (vreg = V0 + G x vctrl, thermometer bank).
-     - Pending (oscillator revision). The jitter estimate prints each source.
+     - The oscillator revision: vreg = V0 + G x vctrl with G = 1.1 and a
+       thermometer bank of seven geometric groups, so the bands set the range.
+       Kvco at N = 18 is 1.70 GHz/V at tt, 1.49 at ss and 1.91 at ff.
+     - ``ring`` bench prints Kvco at every N and corner (commit 6b4e1e2,
+       extracted ring). ``model`` bench jitter by source at tt: regulator 7.40
+       ps, V0 5.87 ps, filter resistor 4.54 ps, 10.65 ps in all; the budget
+       lines stay pending (``jitter-budget-lines``).
    * - L7
      - Ring wire loads are far below a drawn ring's; the top band at ss falls
        short once extracted.
      - blocks rows after extraction
-     - Wire estimates from a floorplan, then the ring drawn and extracted.
-     - Pending (ring layout).
+     - One stage drawn and extracted first (6.5 fF more a ring node), then the
+       whole ring drawn (``layout/ring.tcl``) and every bench run on its
+       extraction.
+     - ``ring_drawn`` row in ``signoff/ring.toml``: band 7 at the window top
+       1578, 1307 and 1910 MHz at tt, ss and ff, extracted (commit 75f505a);
+       ``ring`` bench range and overlap on the extracted ring at every
+       corner.
    * - L8
      - The pump's follower was out of headroom slow and cold, could move only
        2 to 4 uA, and the clamp its note described was not in the netlist.
@@ -270,8 +280,12 @@ against the files before it was kept.
    * - L10
      - Switched-off bank nodes float and conduct below -Vth.
      - erodes margin
-     - Off nodes held to a rail (oscillator revision).
-     - Pending (oscillator revision).
+     - Each off bank node is held at vreg by a 0.42/2 um lvt PMOS, so it never
+       falls below vss and the switch cannot conduct.
+     - Ring sizing decks: off nodes swing 0.70 to 2.27 V at ss; the holder's
+       drain junction is forward-biased by up to 0.76 V at the peak, its current
+       not measured (pending ``bank-holder-junction``). ``ring`` bench over the
+       corners' temperatures.
    * - L11
      - The beta multiplier was said to run 35% high at ss, 125 C.
      - erodes margin
@@ -315,18 +329,27 @@ Review of the oscillator revision
      - The ring's speed at a fixed vreg spreads 2:1 over the corners, which a
        binary bank with a 30% top step cannot span.
      - blocks rows
-     - Thermometer bank of seven geometric MIM groups.
-     - Pending (oscillator revision).
+     - The 3-bit code is decoded in the ring to a thermometer of seven geometric
+       MIM groups (232 down to 77 fF a node), steps 1.22 to 1.27.
+     - ``ring`` bench at tt, ss and ff on the extracted ring: overlap 76.6, 70.1
+       and 79.5%, 150 to 1580, 129 to 1272 and 199 to 1999 MHz (commit 6b4e1e2);
+       the crossings in ``doc/crossings.md``.
    * - O2
      - A band drifts 28% from -40 to 125 C at a fixed vreg.
      - blocks rows
-     - V0 with a temperature coefficient matched to the ring.
-     - Pending (oscillator revision).
+     - V0 rises +0.71 mV/K (a filtered offset current out of the regulator's
+       divider), G = 1.1.
+     - Ring sizing decks: a band drifts up to 11.6% at vmid (pending
+       ``band-drift``); ``model`` bench hop and bandwidth rows with tables from
+       the opposite temperature extreme (``hop_max_drift_us``,
+       ``bw_drift_*``).
    * - O3
      - Extraction down to 0.45 of the bare ring cannot be recovered.
      - blocks rows after extraction
-     - One stage drawn and extracted first.
-     - Pending (ring layout).
+     - One stage with one bank unit drawn and extracted first; the bank sized
+       with its loads, then the whole ring drawn.
+     - ``ring_drawn`` row: the drawn ring runs at 0.69 to 0.70 of the bare
+       schematic and band 7 reaches 1307 MHz at ss (commit 75f505a).
    * - O4
      - With 30% steps a hop starts far off frequency and misses 2 us.
      - erodes margin, likely blocks
@@ -340,5 +363,6 @@ Review of the oscillator revision
        5 ps line; V0 had no line.
      - erodes margin
      - Regulator and V0 budgeted together at 8 ps.
-     - ``model`` bench jitter by source at tt; V0 pending (oscillator
-       revision).
+     - ``model`` bench jitter by source at tt, with V0 as its own line: V0
+       8.2 nV/rtHz at 1 MHz, regulator and V0 together 9.4 ps against 8 (pending
+       ``jitter-budget-lines``), 10.65 ps in all (commit 6b4e1e2).

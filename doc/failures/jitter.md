@@ -81,3 +81,20 @@ The first pump deck printed -5.0 uA for up and down alike, because a source's cu
 is positive from its + node through it and the sense source runs from the pump's output
 to the held node. Fix: up is +i(Vsense) and down is -i(Vsense); both read 5.00 uA at
 code 10, and a pump current that is not positive stops the estimate.
+
+### The estimate ran at the first loop's lock point
+The bench kept its N = 18 lock point as constants (band 6, vctrl 0.730 V, code 10), so
+after the oscillator revision the model bench's first run at tt (before commit f20a7c5)
+kicked the ring and biased the regulator and pump at that old point, which is no longer
+where the loop locks, and printed 12.42 ps. Fix: the model bench hands the estimate its
+own table's N = 18 entry (`set_lock_point`); at commit 6b4e1e2 that is band 6, vctrl
+0.724 V and code 18 at tt, where the ring ran 902 MHz in the kick run and the estimate
+gave 10.65 ps. Run alone (`jitter_dev`), the bench starts from that tt entry.
+
+### V0's share of the regulator's noise
+The regulator's V0 comes from an offset current out of its divider's middle node, and
+its noise had no line of its own. The estimate now runs a copy of the offset source on
+the regulator's own bias line, held at fb's level, and takes its current noise through
+fb's transfer to vreg; V0's line is that density, and the regulator's line the rest.
+At tt (commit 6b4e1e2) V0 gives 8.2 nV/rtHz at 1 MHz and 5.87 ps, the rest of the
+regulator 7.40 ps.

@@ -276,7 +276,9 @@ against the files before it was kept.
      - ``reg`` block bench prints margin and overshoot at 0.2, 0.7, 1.4 and
        2.7 mA (loop broken by Tian's method); on the first cut in ``make
        crossings`` (commit a456ab8) 45.3 deg and 24% at tt, 35.6 deg at worst;
-       pending rows ``reg-margin`` and ``crossings-reg``.
+       the offset regulator of the oscillator revision reaches 48.1, 48.2 and
+       45.8 deg at tt, ss and ff (commit c186166), every larger plate costing
+       rejection at 1 MHz; pending row ``reg-margin``.
    * - L10
      - Switched-off bank nodes float and conduct below -Vth.
      - erodes margin

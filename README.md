@@ -109,7 +109,7 @@ are judged.
   integrated as a phase, divided by 18). It starts from the N = 18 preset of the
   corner's ring bench with the feedback 2.05 ns late and runs 100 reference cycles;
   lock_phase_ps, lock_freq_ppm and settle_us come from its last 20.
-- The check run is the whole transistor deck, started in lock. A warm-up run of 140 ns
+- The check run is the whole transistor deck, started in lock. A warm-up run of 250 ns
   at the preset, with the pump code at 0 and the reference held low, keeps vctrl and
   the filter's C1 node at the preset while the ring and regulator settle, and reads the
   output frequency. vctrl then moves by one Newton step onto N x 50 MHz; the check run
@@ -127,11 +127,12 @@ are judged.
   has the correcting sign; a check that starts within 100 ps judges nothing and fails.
 
 The whole transistor lock stays a make target (`make lock-whole CORNER=X`: ring warmed
-up, feedback 2 ns late, 90 reference cycles). It ran at tt and ss on the netlists of
-the commits named below: tt and ss on netlists that differ from this revision's only in
-the detector's ramp resistor (res_xhigh_po then, with the ramp started empty), ff on
-this revision's netlists. It locked at all three. It does not fit 30 minutes a corner,
-so it does not replace the two runs.
+up, feedback 2 ns late, 90 reference cycles). It ran on the first oscillator (vreg =
+1.4 x vctrl, binary bank, schematic ring) at the commits named below, and was not run
+on the revised oscillator: tt and ss on netlists that also differ in the detector's
+ramp resistor (res_xhigh_po then, with the ramp started empty), ff on the netlists of
+the first oscillator's last revision. It locked at all three. It does not fit 30
+minutes a corner, so it does not replace the two runs.
 
 | corner (commit) | lock phase, last 20 cycles | frequency error | settled by | counts | power (vdd, vdd_reg, vdd_clk, vdd_mon) | spur below carrier | CPU |
 |---|---|---|---|---|---|---|---|
@@ -139,9 +140,9 @@ so it does not replace the two runs.
 | ss (bec56c2) | 66.0 ps | 77.4 ppm | 1.16 us | 90 of 90 | 2.34 mW (0.170, 1.634, 0.531, 0.0001) | 36.0 dB | 42.4 min |
 | ff (7b148f7) | 17.5 ps | 18.2 ppm | 0.94 us | 90 of 90 | 2.67 mW (0.191, 1.838, 0.638, 0.000002) | 29.0 dB | 55.9 min |
 
-The model against these runs (`python3 benches/loop/agree_whole.py RUN_FOLDER
-model/params/CORNER.json`, with the parameters generated at commit 979722f, outside
-CI): from each run's preset and first offset, the largest difference in phase error
+The first oscillator's model against these runs (`python3 benches/loop/agree_whole.py
+RUN_FOLDER model/params/CORNER.json`, with the parameters generated at commit 979722f,
+outside CI): from each run's preset and first offset, the largest difference in phase error
 over its 90 reference cycles, as a share of the 2 ns step, is 14.1% at tt, 20.0% at
 ss and 10.0% at ff.
 
@@ -350,17 +351,22 @@ to 25 MHz at 900 MHz.
 
 `make crossings` runs each block bench at slow and cold (ss, 1.71 V, -40 C), fast and
 hot (ff, 1.71 V, 125 C) and passives against transistors (ss with R and C low, ff with
-R and C high), and writes `doc/crossings.md`. It ran at commit a456ab8 on this
-revision's block netlists (the cp rows again at 986dcf6, once the cp bench read the
-single-pair follower and ran its one-side test at the run's own temperature). Every
-block ran at every crossing except the window comparator slow and cold, whose lo
-threshold never trips (its measure fails). What missed there is in `signoff/pending`:
+R and C high), and writes `doc/crossings.md`. The regulator, the buffer and the ring
+(its extraction, through the whole `ring` bench) ran again on the revised oscillator
+(netlists of commit 6b4e1e2); the other blocks' rows are from commit a456ab8 (cp from
+986dcf6). What missed is in `signoff/pending`:
 
-- regulator: phase margin at 0.2 mA 45.3 deg at tt, 49.1 slow and cold, 38.8 fast and
-  hot, 35.6 with ss devices and R and C low (against 55); step overshoot up to 24% at
-  tt and 33% at the crossings (against 10%); rejection at 1 MHz 37.9 dB fast and hot
-  and 33.6 dB with R and C low (against 40); quiescent current up to 172 uA (against
-  150); clamp up to 1.535 V.
+- ring: fast and hot the bench stopped, because vreg lags its DC value by 20.3 mV at
+  vctrl 0.95 V. At the other crossings the eight bands cover 67.8 to 1387 MHz (slow
+  and cold), 164.8 to 1306 MHz and 158.2 to 1942 MHz with 73 to 83% overlap, and
+  every N calibrates.
+- regulator: fast and hot its window top fails (26.7 mV error at 2.7 mA, 19.4 dB
+  rejection at 1 MHz, 41.8 deg margin, 171 uA quiescent, and the loop-gain bench's
+  crossover measure found no crossing); with ss devices and R and C low, 19.1 mV error,
+  36.5 deg, 25.1 dB and 164 uA; slow and cold it meets its plan but 54.4 deg of
+  margin. V0's noise at 1 MHz rises to 11.0 to 11.1 nV/rtHz hot (8.2 at tt).
+- buffer: it counts 450 MHz, 900 MHz and 2 GHz at every crossing; its disabled
+  current rises to 548 nA fast and hot.
 - pump: up to down mismatch 4.0% fast and hot at code 30 (0.047% at tt); with one side
   on at code 63 the hold follower lets dummy part from vctrl by about 1.1 V at every
   crossing, and its tail keeps 79 mV of headroom slow and cold.
@@ -376,16 +382,15 @@ threshold never trips (its measure fails). What missed there is in `signoff/pend
   single-pair follower. The one-side-on and static phase error figures quoted in that
   note were made with the class AB follower; the crossings and the pfdcp bench have
   since run on the single-pair follower.
-- The regulator's margin repair (review row L9) was built and met 55 deg at every load
-  and corner, but slowed large steps tenfold, which stopped the ring bench at ss and the
-  loop's check at tt, so the regulator is back on its first cut (`doc/failures/reg.md`).
-- The whole transistor lock (`make lock-whole`) ran at tt and ss with the detector's
-  old ramp resistor and was not rerun there on this revision's netlists; at ff it ran
-  on them.
-- No layout and no extraction: every figure is from the schematic or the model.
-- The OpenROAD flow, the ripple bench, the datasheet and the monitor's 20-seed spread
-  are not built.
-- The bandwidth rows were not run with tables from the opposite temperature extreme.
+- The regulator's margin repair of the first cut (review row L9) met 55 deg but slowed
+  large steps tenfold and was taken out; the revised regulator reaches 45.8 to 48.2 deg
+  (`doc/failures/reg.md`).
+- The whole transistor lock (`make lock-whole`) was not rerun on the revised oscillator;
+  its figures below come from the first oscillator.
+- No transistor run starts the regulator from `en`: the benches start from its DC
+  solution, so V0's 6 to 10 us settling after `en` is seen only on the `reg` block bench.
+- Only the ring is drawn; every other block is simulated from its schematic.
+- The OpenROAD flow, the datasheet and the monitor's 20-seed spread are not built.
 
 ## Documents
 

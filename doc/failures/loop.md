@@ -152,3 +152,15 @@ off, for 4% less CPU (36.7 against 38.3 CPU minutes of lock runs). The ceiling s
 at 20 ps. A 140 ns warm-up deck at ff took 245 CPU seconds with the defaults, 227
 with reltol 2e-3, 230 with reltol 3e-3 and 249 with gear integration (run outside
 CI), so the tolerances stay as they are too.
+
+## Check run not in lock at ss with the offset regulator
+With the revised oscillator and the extracted ring, the check run at ss started
+1077 ppm off and its power window held offsets up to 332 ps, so the bench failed
+(`signoff sim signoff/smitick.toml loop --corner ss`, commit 6b4e1e2). At tt it passed,
+but the Newton step moved the check's start only from 291 to 274 ppm. The warm-up run
+shows why: with vctrl held within 0.3 mV, vreg was still falling at 140 ns (1193.5 mV
+at 100 ns, 1192.3 mV at 135 ns at ss) and the output with it (901.19, 900.26 and
+899.94 MHz at 100, 120 and 135 ns), a time constant near 35 ns against the first
+regulator's 11 ns; at tt it had settled by 120 ns. The frequency the Newton step reads
+over the warm-up's last 20 ns was therefore not the free-running one.
+Fix: a 250 ns warm-up.

@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_RUN = ROOT / "build/signoff/blocks.sim.jitter_dev/spec/jitter_dev/tt"
-SOURCES = ("ring", "regulator", "filter_resistor", "pump", "divider", "reference")
+SOURCES = ("ring", "regulator", "v0", "filter_resistor", "pump", "divider", "reference")
 RING_BUDGET_DBC = -95.0
 
 
@@ -51,7 +51,7 @@ def plot(columns, out, source):
     axes.set_ylim(-175, -75)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at 900 MHz (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, estimate from schematic noise and the model, tt\n({source})", fontsize=8)
+    axes.set_title(f"Phase noise by source, estimate from .noise on the extracted ring and schematic blocks\nthrough the model, tt ({source})", fontsize=8)
     axes.legend(fontsize=6.5, ncol=2, loc="lower left")
     axes.grid(alpha=0.3, which="both", linewidth=0.4)
     figure.tight_layout()

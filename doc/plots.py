@@ -36,7 +36,7 @@ def tuning(folder, out):
         axes.axhline(target, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("output frequency (MHz)")
-    axes.set_title("Tuning curves, schematic, tt (ring bench)", fontsize=9)
+    axes.set_title("Tuning curves, tt (ring bench: extracted ring,\nschematic regulator and buffer)", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -53,8 +53,9 @@ def lock(folder, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
     top.plot(t * 1e6, waves["v(vctrl)"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title("Lock at N = 18 from a 2 ns phase error, schematic, tt\n"
-                  "(loop bench settling run: transistor pfd, cp, lf; fitted oscillator)", fontsize=8)
+    top.set_title("Lock at N = 18 from a 2 ns phase error, tt\n"
+                  "(loop bench settling run: schematic pfd, cp, lf; oscillator fitted to the extracted ring)",
+                  fontsize=8)
     bottom.plot(reference * 1e6, offsets * 1e12, marker=".", linewidth=0.8)
     bottom.axhspan(-100, 100, color="green", alpha=0.1)
     bottom.set_ylabel("fb - ref (ps)")

@@ -22,11 +22,11 @@ CORNERS = ("tt", "ss", "ff")
 
 # what each bench's figure is made from
 SOURCES = {
-    "ring": "schematic",
-    "ripple": "schematic",
+    "ring": "extracted ring, schematic regulator and buffer",
+    "ripple": "extracted ring, schematic regulator, bias and buffer",
     "pfdcp": "schematic, 20 mismatch samples",
-    "model": "model fitted to schematic block benches",
-    "loop": "schematic (settling run and whole-deck check)",
+    "model": "model fitted to block benches (ring extracted, the others schematic)",
+    "loop": "extracted ring, the other blocks schematic (settling run and whole-deck check)",
     "monitor": "schematic",
     "logic": "RTL (Icarus)",
     "flow": "OpenROAD flow",

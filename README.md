@@ -250,7 +250,8 @@ the top and right. The six ports are labelled on metal in the top cell, and ever
 is a Tcl variable at the top of the script that follows `spice/ring.spice`.
 
 Before the bank was sized, one stage with one bank unit was drawn and extracted
-(`RING_PART=stage`, Magic, tt). The drawing added about 6.5 fF to the ring node (13.3 fF
+(`RING_PART=stage make layout` at commit 3eb77c5, Magic extraction compared with the
+schematic's own devices by .ac at 1 GHz, tt). The drawing added about 6.5 fF to the ring node (13.3 fF
 of wiring, less the drain junctions that shared diffusions save) and 3 to 4 fF to the
 bank node, and a 10 fF unit switched only 5.5 fF, because an off unit still loads the
 node through its bank node's own 8 to 9 fF. The bank was sized with those loads in the

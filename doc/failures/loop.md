@@ -164,3 +164,10 @@ at 100 ns, 1192.3 mV at 135 ns at ss) and the output with it (901.19, 900.26 and
 regulator's 11 ns; at tt it had settled by 120 ns. The frequency the Newton step reads
 over the warm-up's last 20 ns was therefore not the free-running one.
 Fix: a 250 ns warm-up.
+With the 250 ns warm-up the ss check run started 26 ppm off (the Newton step now
+lands), but it failed on two other counts: over the late check the feedback drifted
+from 247 to 313 ps late while the filter's net charge was -2.94 fC, the wrong sign for
+a late feedback, and the power window held offsets up to 143 ps with the carrier
+drifting 434 ppm (`signoff sim signoff/smitick.toml loop --corner ss`, commit 721b745).
+The settling run at ss, with the same detector, pump and filter, locks to 28.9 ps. The
+cause is not found, and the ss lock rows are listed.

@@ -1,0 +1,412 @@
+# smitick datasheet
+
+smitick is a per-tile clock generator for SKY130 at 1.8 V. It is an integer-N,
+supply-regulated ring PLL that makes N x 50 MHz from a 50 MHz reference for N = 9 to 18,
+so 450 to 900 MHz in 50 MHz steps. A three-stage inverter ring runs from a regulated
+supply, vreg = V0 + G x vctrl, and a 3-bit band code switches MIM capacitance onto its
+nodes, so the bands set the range and vctrl only trims within a band. At start-up the
+logic calibrates a band, a pump code and a preset tap for each of the ten N and stores
+them, so a tile can hop between frequencies without searching again. An
+under-sampling monitor measures the output's high-frequency jitter on chip, using a
+strobe supplied by the tester.
+
+The IP is delivered as:
+
+- The analog block `smitick_analog` (`spice/smitick_analog.spice`), a transistor
+  netlist of thirteen leaf subcircuits in `spice/`. The ring and its band bank are drawn
+  (`layout/ring.tcl`, `make layout`).
+- The logic `smitick_top` (`rtl/`, SystemVerilog), clocked by the reference.
+- The loop model (`model/`), an edge-by-edge model fitted to the block benches, which
+  the logic's testbench runs against.
+
+```
+            +-----+ up/upb +-----------+ out  +----+ vctrl +-----+ vreg +-------------+ rout +-----+ clk_out
+ ref_clk -->| pfd |------->| cp        |----->| lf |--+--->| reg |----->| ring        |----->| buf |-------->
+       +--->|     | dn/dnb | code[5:0] |      +----+  |    +-----+      | band[2:0]   |      |     |
+       |    +--+--+        | hold[1:0] |              +--> vwin (hi, lo)+-------------+      +--+--+
+       | fb    | wide      +-----------+                                                        | clk_hs
+       |    +----------+   mc   +---------+                                                     |
+       +----| pcount   |<-------| presc23 |<--------------------------------------------------+--+
+            | p[3:0], s|------->|         |                                                  |
+            +----------+  pclk  +---------+       strobe --+                                 |
+                                                           v                                 |
+ bias: ib_cp, ib_reg, ib_buf              edge <-- edet <-- mlatch <-- div8 (mon_en) <-------+
+ logic (rtl/): sequencer, band calibration and table, hop timing, lock detector, registers, monitor counter
+```
+
+Every figure in this datasheet names the run that made it and whether it comes from the
+model, the schematic or the extracted layout. Where a run names commit cc6e0df, it is the
+CI run of that commit (`signoff run signoff/smitick.toml`), whose `loop` bench did not
+finish. The figures quoted from it come from its `ring`, `model` and `monitor` benches and
+from `signoff/ring.toml`, and that commit has the same netlists, benches and model as
+commit c3f836f.
+
+## Operating conditions
+
+| parameter | min | typical | max | unit | notes |
+|---|---|---|---|---|---|
+| supply (vdd, vdd_reg, vdd_clk, vdd_mon) | 1.71 | 1.8 | 1.89 | V | all four at the same voltage |
+| temperature | -40 | 27 | 125 | C | |
+| reference frequency | | 50 | | MHz | CMOS edges from a kit cell |
+| divide ratio N | 9 | | 18 | | N = 2P + s, with P = 4 to 9 |
+| output frequency | 450 | | 900 | MHz | N x reference |
+| clk_out load | | | | | one sky130_fd_sc_hd__clkbuf_16 input plus 50 fF |
+| monitor strobe period | | 8 / f_out + 0.5 ps | | | 8.8894 ns at 900 MHz |
+
+The four supply pins are separate so that each domain's current can be measured, and
+every testbench drives them from one source. The specification is judged at three
+corners (`signoff/smitick.limits.toml`):
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss | slow | 1.71 V | 125 C | high |
+| ff | fast | 1.89 V | -40 C | low |
+
+Each block bench was also run once at the crossings that these ranges allow (slow and
+cold, fast and hot at 1.71 V, and passives against transistors), and those results are
+in `doc/crossings.md`. Note that fast and hot at 1.71 V (ff, 125 C) the regulator cannot
+supply the top of the control window, so the ring bench stops there (`make crossings`,
+ring extracted, netlists of commit 6b4e1e2).
+
+## Pins
+
+### Analog block
+
+`smitick_analog` in `spice/smitick_analog.spice`. Digital pins swing between vss and the
+1.8 V supply.
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | bias, phase detector, charge pump, window comparators |
+| vdd_reg | supply | regulator, and through vreg the ring and its band decoder |
+| vdd_clk | supply | output buffer, prescaler (presc23) and counter (pcount) |
+| vdd_mon | supply | jitter monitor (div8, mlatch, edet) |
+| vss | ground | |
+| en | input | enables bias, regulator, window comparators and output buffer |
+| ref_clk | input | 50 MHz reference, also the clock of the window comparators |
+| p0 to p3 | input | counter load P (4 to 9), loaded at the counter's terminal count. Any other value runs as 4 or 9. |
+| s | input | swallow, so N = 2P + s |
+| band0 to band2 | input | band code, 0 slowest and 7 fastest, decoded in the ring |
+| code0 to code5 | input | pump code, Icp = code x unit, with a unit of 0.5 uA at tt |
+| hold0, hold1 | input | tap for the hold follower: 0 selects vmid - 0.075 V, 1 and 3 select vmid, 2 selects vmid + 0.075 V (the taps scale with vdd) |
+| cal | input | high idles the pump and holds vctrl at the selected tap |
+| mon_en | input | enables the monitor's divide-by-8, which draws only leakage while low |
+| strobe | input | the monitor's sampling strobe, from the tester |
+| clk_out | output | the tile clock |
+| fb | output | divided feedback, 50 MHz in lock |
+| wide | output | high for a reference cycle in which up or down lasted longer than about 2 ns |
+| hi, lo | output | vctrl above or below the window's inner margin, sampled on ref_clk |
+| edge | output | high for the strobe cycle after the monitor's latch changes state |
+
+### Logic
+
+`smitick_top` in `rtl/smitick_top.sv`. Outputs p, s, band, code, hold, cal, en and
+mon_en go to the analog pins of the same names (bit k to pin k), and fb, wide, hi, lo and
+edge (as `edge_pulse`, since `edge` is a keyword) come back from it. The strobe goes to
+both.
+
+| pin | direction | width | function |
+|---|---|---|---|
+| ref_clk | input | 1 | clock of the register port and of every module outside the fb and strobe domains |
+| rst_n | input | 1 | asynchronous reset, active low, synchronised into each clock domain |
+| psel, penable, pwrite | input | 1 each | APB-style port, a write takes effect when all three are high |
+| paddr | input | 8 | byte address, bits 1 and 0 ignored |
+| pwdata | input | 16 | write data |
+| prdata | output | 16 | read data, valid while psel is high |
+| pready | output | 1 | tied high |
+| fb, wide, hi, lo | input | 1 each | from the analog block |
+| strobe | input | 1 | monitor strobe, also the clock of the monitor's counter |
+| edge_pulse | input | 1 | from the analog block's edge pin |
+| p, s | output | 4, 1 | divide ratio |
+| band, code, hold | output | 3, 6, 2 | band code, pump code and hold tap |
+| cal, en, mon_en | output | 1 each | to the analog pins of the same names |
+| clk_gate | output | 1 | high when clk_out may be used. It is low from reset until the first lock and during every calibration. |
+
+The analog block has no pin for clk_gate. The tile gates its own clock root with it.
+
+## Operation
+
+After rst_n is released, the sequencer asserts en, waits 32 reference cycles for the
+bias and 512 more (10.24 us) for the regulator, whose V0 settles through a filter in
+about 10 us. It then calibrates all ten N with the loop held open. For each N, a binary
+search at the vmid tap finds the band whose frequency lies nearest N x 50 MHz, and Kvco
+is measured from feedback counts at the two outer taps. The pump code, the tap nearest
+the lock point and a fail bit are stored in the band table. An N whose lock point lies
+more than 0.1 V from vmid is marked failed. The sequencer then hops to the N in the N
+register (18 after reset) and raises clk_gate once lock is claimed.
+
+A write of a legal N starts a hop. The new p and s are applied just after an fb edge, and
+band and code one fb edge later, when the counter starts its first count at the new N.
+For 8 reference cycles the hold follower presets vctrl to the stored tap, and then the
+loop closes. clk_gate stays high through a hop. Lock is claimed once a whole 2048-cycle
+window passes with no wide cycle and a feedback count within one of 2048, and it is lost
+on four wide cycles in a row or a count off by two. hop_done is set 100 reference cycles
+after a hop, once the latest 16 cycles were not wide.
+
+The loop opens for calibration only at start-up and when CONTROL.recal is written, and
+clk_gate is low from then until lock. The window comparators never trigger calibration
+by themselves. They only set the sticky win_hi and win_lo flags while the loop is
+locked, so software can decide when to recalibrate. If the requested N has its fail bit
+set, the sequencer parks with the loop open and clk_gate low.
+
+## Registers
+
+Every register is 16 bits wide at a word address (`rtl/smitick_regs.sv`). W1C marks a
+sticky flag that is cleared by writing 1.
+
+| address | field | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | recal | 0 | W, reads 0 | 0 | 1 recalibrates all ten N |
+| 0x00 | mon_en | 1 | RW | 0 | drives the analog mon_en pin |
+| 0x00 | mon_start | 2 | W, reads 0 | 0 | 1 starts a monitor measurement |
+| 0x04 | n | 4:0 | RW | 18 | requested N. A write of 9 to 18 hops to it, and any other value leaves N unchanged and sets illegal_n. |
+| 0x08 | locked | 0 | R | 0 | loop in lock |
+| 0x08 | lost | 1 | R, W1C | 0 | lock was lost. Writing 1 clears it unless loss is still reported. |
+| 0x08 | cal_fail | 2 | R | 0 | some table entry has its fail bit set |
+| 0x08 | cal_done | 3 | R | 0 | calibration finished |
+| 0x08 | hop_done | 4 | R | 0 | the last hop has settled |
+| 0x08 | win_hi | 5 | R, W1C | 0 | vctrl went above the window's inner margin while locked |
+| 0x08 | win_lo | 6 | R, W1C | 0 | vctrl went below the window's inner margin while locked |
+| 0x08 | illegal_n | 7 | R, W1C | 0 | an N outside 9 to 18 was written |
+| 0x0C | threshold | 7:0 | RW | 0 | monitor threshold per burst |
+| 0x10 | total | 11:0 | R | 0 | monitor toggle total over 16 bursts, saturating at 4095 |
+| 0x10 | done | 12 | R | 0 | monitor measurement finished |
+| 0x10 | pass | 13 | R | 0 | total <= 16 x threshold |
+| 0x14 | count | 11:0 | R | 0 | live monitor count |
+| 0x20 + 4 x (N - 9) | band | 2:0 | RW | 4 | band of this N |
+| 0x20 + 4 x (N - 9) | code | 8:3 | RW | 10 | pump code of this N |
+| 0x20 + 4 x (N - 9) | tap | 10:9 | RW | 1 | preset tap, encoded as the hold pins |
+| 0x20 + 4 x (N - 9) | fail | 11 | RW | 0 | calibration found no band for this N |
+
+Note that a write to CONTROL sets all three of its bits, so a measurement is started
+with 0x6 to keep mon_en high. A table entry reads 0x254 after reset. Calibration wins
+over a software write to the same entry in the same cycle.
+
+## Loop design values
+
+The loop is a type-II, third-order charge-pump loop. The pump's unit current is vmid / R,
+taken from a replica of the filter resistor, so Icp x R holds against the resistor's
+corner and temperature. The pump code is code = round(1.667e9 x N / Kvco), which keeps
+Icp x Kvco / N and with it the bandwidth nearly constant over N. The plan asks for 1.85
+to 2.5 MHz of closed-loop bandwidth and at least 57 deg of margin over N and corners,
+inside the specification's 1.5 to 3 MHz and 55 deg.
+
+The values below come from two sources. The block values are in the model parameters
+`model/params/CORNER.json`, written by the `model` bench (`signoff sim
+signoff/smitick.toml model --corner X`) at commit 6b4e1e2 from the corner's block
+benches, with the ring extracted and every other block schematic. The `model` bench of
+commit cc6e0df rebuilt identical parameters. Bandwidth, margin, crossover and peaking are
+the model's figures printed by that same `model` bench at commit cc6e0df. The regulator's
+figures are from the `reg` block bench at commit c186166 (schematic, tt).
+
+| quantity | tt | ss | ff |
+|---|---|---|---|
+| filter R | 10.00 kohm | 11.86 kohm | 8.43 kohm |
+| filter C1 | 50.0 pF | 55.8 pF | 44.4 pF |
+| filter C2 | 1.50 pF | 1.69 pF | 1.33 pF |
+| pump unit current | 0.500 uA | 0.402 uA | 0.622 uA |
+| calibration taps (vmid - 0.075, vmid, vmid + 0.075 V, scaled with vdd) | 0.675, 0.750, 0.825 V | 0.641, 0.712, 0.784 V | 0.709, 0.787, 0.866 V |
+| window comparator thresholds, hi and lo | 0.925, 0.581 V | 0.878, 0.559 V | 0.973, 0.609 V |
+| detector reset pulse | 281 ps | 395 ps | 202 ps |
+| feedback divider delay | 220 ps | 291 ps | 172 ps |
+| N = 18 lock point: band, vctrl, Kvco, code | 6, 0.724 V, 1.70 GHz/V, 18 | 7, 0.689 V, 1.49 GHz/V, 20 | 5, 0.708 V, 1.91 GHz/V, 16 |
+| closed-loop bandwidth over N = 9 to 18 | 2.01 to 2.13 MHz | 1.93 to 2.04 MHz | 2.12 to 2.25 MHz |
+| least phase margin over N | 63.1 deg | 63.4 deg | 61.3 deg |
+| open-loop crossover at N = 18 | 1.35 MHz | 1.23 MHz | 1.43 MHz |
+| largest closed-loop peaking | 1.53 dB | 1.30 dB | 1.84 dB |
+
+The regulator maps vreg = V0 + G x vctrl with G = 1.108 and V0 = 383.8 mV at tt, and V0
+rises by 0.71 mV/K so that a band keeps its frequency over temperature. The control
+window is 0.55 to 0.95 V at 1.8 V with vmid = 0.75 V, and all three scale with vdd.
+
+The band table that the model computes for each corner is what calibration stores. At
+tt it reads as follows (model parameters above, with bandwidth and margin from the `model`
+bench at commit cc6e0df).
+
+| N | output | band | lock vctrl | Kvco | code | Icp | tap | bandwidth | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| 9 | 450 MHz | 3 | 0.712 V | 0.931 GHz/V | 16 | 8.0 uA | vmid - 0.075 V | 2.05 MHz | 63.1 deg |
+| 10 | 500 MHz | 3 | 0.766 V | 0.929 GHz/V | 18 | 9.0 uA | vmid | 2.06 MHz | 63.2 deg |
+| 11 | 550 MHz | 4 | 0.700 V | 1.153 GHz/V | 16 | 8.0 uA | vmid - 0.075 V | 2.07 MHz | 63.1 deg |
+| 12 | 600 MHz | 4 | 0.744 V | 1.153 GHz/V | 17 | 8.5 uA | vmid | 2.01 MHz | 63.2 deg |
+| 13 | 650 MHz | 4 | 0.787 V | 1.149 GHz/V | 19 | 9.5 uA | vmid | 2.08 MHz | 63.2 deg |
+| 14 | 700 MHz | 5 | 0.709 V | 1.413 GHz/V | 17 | 8.5 uA | vmid - 0.075 V | 2.13 MHz | 63.1 deg |
+| 15 | 750 MHz | 5 | 0.744 V | 1.412 GHz/V | 18 | 9.0 uA | vmid | 2.10 MHz | 63.2 deg |
+| 16 | 800 MHz | 5 | 0.780 V | 1.407 GHz/V | 19 | 9.5 uA | vmid | 2.07 MHz | 63.2 deg |
+| 17 | 850 MHz | 6 | 0.695 V | 1.704 GHz/V | 17 | 8.5 uA | vmid - 0.075 V | 2.11 MHz | 63.1 deg |
+| 18 | 900 MHz | 6 | 0.724 V | 1.704 GHz/V | 18 | 9.0 uA | vmid | 2.11 MHz | 63.1 deg |
+
+At the other corners the table shifts by one or two bands, because the ring's speed at a
+fixed vreg moves with process and temperature. For example, N = 9 takes band 4 and code
+19 at ss and band 1 and code 18 at ff. Both tables are in `model/params`.
+
+In the `ring` bench at tt of commit cc6e0df (extracted ring, schematic regulator and
+buffer) the eight bands run at 244.6, 307.6, 386.8, 485.4, 607.5, 758.0, 944.5 and
+1183 MHz at vmid, steps of 1.246 to 1.258 between neighbours. Band 0 reaches down to
+150.4 MHz and band 7 up to 1580 MHz over the window. Near 900 MHz (898.6 MHz) the ring
+draws 0.924 mA from vreg.
+
+## Specification results
+
+These rows are every row of the specification's locked limits. The `loop` rows come
+from two runs, because the whole transistor loop takes over 30 CPU minutes a corner to
+settle. The settling run keeps the transistor detector, pump, filter, window
+comparators and bias, with a behavioural oscillator and divider fitted to the corner's
+ring bench, and starts from the N = 18 preset with the feedback 2.05 ns late. The check
+run is the whole transistor deck started in lock. It must show ten correct counts and a
+correction of the right sign for a 300 ps offset either way, and power and spur are read
+from it. The pending rows, with their figures and reasons, are listed in
+`signoff/pending`.
+
+<!-- rows: generated by doc/datasheet.py -->
+Not yet generated. No whole `signoff run signoff/smitick.toml` has finished on these
+netlists, so the rows are not yet measured by CI. `python3 doc/datasheet.py
+build/signoff/smitick/spec/values.csv COMMIT` writes this table from the next one.
+<!-- rows end -->
+
+## Power
+
+Power is booked per supply domain in the `loop` bench's check run at N = 18, with the
+monitor idle. The tile's clock root and the reference driver are on bench supplies
+outside the IP's four domains, so they are shown but not counted. The plan's budget is
+4.5 mW at tt, against the specification's 9 mW (6 mW stretch).
+
+<!-- power: generated by doc/datasheet.py -->
+Not yet generated. The power by domain is not yet measured by a whole CI run, and
+`doc/datasheet.py` writes it from the `loop` bench's command logs of the next one.
+<!-- power end -->
+
+The logic's area and power are not yet measured, because its OpenROAD flow is not built
+in this revision. They will be reported from that flow.
+
+## Jitter budget
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+jitter below is an estimate and never a measurement. The ring's impulse sensitivity comes
+from 30 charge kicks of 5 fC in one transient, and its devices' noise from .noise at 32
+bias points of the cycle. The regulator's, pump's and filter's output noise comes from
+.noise of their schematics, with V0's share of the regulator's noise taken as its own
+line. The divider (100 fs an edge) and the reference (-150 dBc/Hz floor) are
+assumptions. Each source is shaped by the model's closed-loop transfers at the N = 18
+lock point and integrated from 10 kHz to 25 MHz at 900 MHz. The detector's and the
+buffer's own edge noise, the band switches and noise on vdd are not counted.
+
+<!-- jitter: generated by doc/datasheet.py -->
+Not yet generated. The estimate is not yet taken from a whole CI run, and
+`doc/datasheet.py` writes it from the `model` bench's command log at tt of the next one.
+<!-- jitter end -->
+
+![Phase noise by source at tt](phase_noise_tt.png)
+
+The plot shows the estimate's phase noise by source at the output, drawn by
+`doc/phase_noise.py` from the `model` bench's jitter run at tt at commit 6b4e1e2 (ring
+extracted, the other blocks schematic).
+
+## Jitter monitor
+
+The monitor divides the output by 8 (div8), samples it with the tester's strobe in a
+StrongARM latch (mlatch) and flags each change of the sampled value (edet). The strobe's
+period is longer than 8 output periods by a small step, 0.5 ps in the characterisation,
+so the sampling point walks through the divided clock's edges and the sampled value
+beats at the difference frequency. Gaussian jitter of sigma on the sampled edges makes
+the latch toggle back and forth near each beat edge, on average 2 sigma / (sqrt(pi) x
+step) times, so at a 0.5 ps step sigma is about 0.443 ps times the toggles per edge.
+The counter in the logic sums the edge pulses over 16 bursts (a burst ends after 256
+strobe cycles without an edge) and passes when the total is at most 16 x threshold. For
+example, a limit of 10 ps rms at a 0.5 ps step is 22.6 toggles an edge, so a threshold
+of 22 passes up to about 9.75 ps.
+
+To run a measurement, set mon_en, start the strobe, write 0x6 to CONTROL and poll
+RESULT.done.
+
+### Characterisation
+
+The `monitor` bench feeds the schematic mlatch and edet with a 112.5 MHz source through
+a kit inverter, with Gaussian jitter injected on its edges at 5, 10, 20 and 40 ps rms,
+16 beat edges a level, a 0.5 ps strobe step and seed 1. It counts the circuit's toggles
+per beat edge, and beside them those of an ideal comparator on the same jittered edges
+and the expected count for the sweep. The divide-by-8 is not in this bench. The figures
+are from the `monitor` bench of commit cc6e0df at each corner (schematic).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| toggles per beat edge at 5 ps rms | 11.25 | 11.00 | 11.13 |
+| at 10 ps rms | 22.13 | 21.88 | 22.00 |
+| at 20 ps rms | 44.00 | 43.63 | 43.88 |
+| at 40 ps rms | 92.81 | 92.94 | 92.69 |
+| largest departure from the line through zero (monitor_linearity) | 4.00% | 4.70% | 4.09% |
+| latch threshold, strobe against a rising data edge | -52.27 ps | -67.43 ps | -43.59 ps |
+| latch threshold, falling edge | -100.21 ps | -123.27 ps | -87.69 ps |
+| threshold flicker | 0.10 ps | 0.34 ps | 0.02 ps |
+| slowest decision after the strobe | 701.5 ps | 858.4 ps | 500.6 ps |
+| samples that differ from the ideal comparator | 11 | 14 | 5 |
+| toggles missed by the edge detector | 0 | 0 | 0 |
+
+The ideal comparator counts 11.00, 21.88, 43.88 and 92.69 toggles at the four levels at
+every corner, because the injected jitter is the same draw, and its own departure from a
+line is 4.33%. The expected counts are 11.31, 22.58, 45.13 and 90.22. The circuit
+follows the comparator to within a quarter toggle a beat edge at every corner, so most
+of its departure from a line comes from the sample of 16 edges and not from the latch.
+
+### Spread over seeds
+
+The monitor's spread over 20 seeds is not yet measured. It will be recorded in
+`doc/monitor_seeds.md`.
+
+## Layout
+
+Only the ring and its band bank are drawn. `layout/ring.tcl` runs in Magic, places the
+kit's device generators at fixed coordinates and writes `build/layout/ring.gds` (`make
+layout`). The decoder is
+at the left, each ring node has a column with its inverter at the bottom and its seven
+bank rows above, and the copies of the buffer's input load sit at the top and right.
+Every other block is simulated from its schematic, with estimated wire loads.
+
+The drawn ring is signed off alone by `signoff/ring.toml` (DRC in the kit's KLayout deck
+and in Magic's full rules, LVS against `spice/ring.spice`, capacitance extraction and the
+`ring_drawn` bench, which runs band 7 of the extracted ring at the top of its supply
+window). In the CI run of commit cc6e0df, `signoff run signoff/ring.toml` passed every
+check (SIGNOFF PASS) with an area of 7233 um2, and the `ring_drawn` bench gave 1578, 1307
+and 1910 MHz at tt, ss and ff (extracted ring).
+
+![Drawn ring](ring_layout.png)
+
+The plot is drawn by `doc/layout.py` from `build/layout/ring.gds` (commit 75f505a).
+
+The logic maps to 2925 generic cells, 572 of them flip-flops, in Yosys (`yosys -p
+"read_slang rtl/*.sv; synth -top smitick_top; stat"` at commit c3f836f). This is a cell
+count and not an area. The placed and routed area is not yet measured.
+
+## Plots
+
+![Tuning curves at tt](tuning_tt.png)
+
+Tuning curves of the eight bands over the control window, from the `ring` bench at tt at
+commit 6b4e1e2 (extracted ring, schematic regulator and buffer), drawn by `doc/plots.py`.
+The dashed lines mark 450 and 900 MHz.
+
+![Lock at tt](lock_tt.png)
+
+Lock at N = 18 from a 2 ns phase error, from the `loop` bench's settling run at tt at
+commit 6b4e1e2 (schematic detector, pump and filter around an oscillator fitted to the
+extracted ring), drawn by `doc/plots.py`. The shaded band is the 100 ps lock limit.
+
+## Known limitations
+
+The rows that are not met stand in `signoff/pending` with their figures, and the
+generated table above marks them. In short:
+
+- Static phase error before trim exceeds 100 ps at every corner. The pump's hold
+  follower sets it, and the class AB follower that halved it kept the loop from locking.
+- The longest hop at ss exceeds 2 us, most of all with tables calibrated at the opposite
+  temperature extreme, because the hold preset moves vctrl but not the filter's C1 node.
+- At ss the whole transistor check run fails its late check, so the lock, lock frequency
+  and model agreement rows have no figure there. The settling run at ss locks. The cause
+  is not found.
+- The logic's OpenROAD flow is not built, so its timing rows have no figure.
+- The regulator's phase margin at light load is below its plan of 55 deg, and its supply
+  rejection at ss at the top of the window is below 40 dB.
+- A table calibrated at one temperature extreme gives a bandwidth outside 1.5 to 3 MHz
+  at the other (printed by the `model` bench, not judged by a row), so a tile that sees a
+  large temperature change should recalibrate.

@@ -51,10 +51,10 @@ commit c3f836f.
 | divide ratio N | 9 | | 18 | | N = 2P + s, with P = 4 to 9 |
 | output frequency | 450 | | 900 | MHz | N x reference |
 | clk_out load | | | | | one sky130_fd_sc_hd__clkbuf_16 input plus 50 fF |
-| monitor strobe period | | 8 / f_out + 0.5 ps | | | 8.8894 ns at 900 MHz |
+| monitor strobe period | | 8 / f_out + step | | | 8.8894 ns at 900 MHz with the characterised 0.5 ps step |
 
 The four supply pins are separate so that each domain's current can be measured, and
-every testbench drives them from one source. The specification is judged at three
+every testbench drives them at the same voltage. The specification is judged at three
 corners (`signoff/smitick.limits.toml`):
 
 | corner | process | supply | temperature | resistors and capacitors |
@@ -216,9 +216,10 @@ figures are from the `reg` block bench at commit c186166 (schematic, tt).
 | open-loop crossover at N = 18 | 1.35 MHz | 1.23 MHz | 1.43 MHz |
 | largest closed-loop peaking | 1.53 dB | 1.30 dB | 1.84 dB |
 
-The regulator maps vreg = V0 + G x vctrl with G = 1.108 and V0 = 383.8 mV at tt, and V0
-rises by 0.71 mV/K so that a band keeps its frequency over temperature. The control
-window is 0.55 to 0.95 V at 1.8 V with vmid = 0.75 V, and all three scale with vdd.
+The regulator maps vreg = V0 + G x vctrl with G = 1.108 and V0 = 383.8 mV at tt. V0
+rises by 0.71 mV/K, so that a band calibrated at one temperature extreme still reaches
+its N at the other. The control window is 0.55 to 0.95 V with vmid = 0.75 V at 1.8 V,
+and the calibration taps scale with vdd.
 
 The band table that the model computes for each corner is what calibration stores. At
 tt it reads as follows (model parameters above, with bandwidth and margin from the `model`

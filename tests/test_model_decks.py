@@ -89,7 +89,8 @@ def detector_waves(reset, ramp, offsets=decks.PFD_OFFSETS):
     waves = {"time": t, "v(up)": 0 * t, "v(dn)": 0 * t}
     for name, pulses in (("v(up)", up), ("v(dn)", dn)):
         for start, width in pulses:
-            waves[name] = np.maximum(waves[name], square(t, [start], width))
+            if width > 0:
+                waves[name] = np.maximum(waves[name], square(t, [start], width))
     waves["v(xdut.seen)"] = square(t, seen, 3e-9)
     return waves
 
@@ -104,6 +105,50 @@ def test_detector_reset_and_wide(tmp_path):
 
 def test_detector_without_a_trip_fails(tmp_path):
     write_raw(tmp_path / "pfd.raw", detector_waves(280e-12, 9e-9))
+    with pytest.raises(spice.SimulationError):
+        decks.read_pfd(tmp_path, VDD)
+
+
+def cycle_window(t, k):
+    start = 5e-9 + k * 20e-9
+    return (t > start - 10e-9) & (t < start + 10e-9)
+
+
+def test_detector_without_reset_pulses(tmp_path):
+    write_raw(tmp_path / "pfd.raw", detector_waves(0.0, 2.3e-9))
+    reset, wide_up, wide_down = decks.read_pfd(tmp_path, VDD)
+    assert reset == 0.0
+    assert wide_up == pytest.approx(2.3e-9, abs=5e-12)
+    assert wide_down == pytest.approx(2.3e-9, abs=5e-12)
+
+
+def test_detector_missing_one_output_counts_zero(tmp_path):
+    for name in ("v(up)", "v(dn)"):
+        waves = detector_waves(280e-12, 2.3e-9)
+        waves[name][cycle_window(waves["time"], 3)] = 0.0
+        write_raw(tmp_path / "pfd.raw", waves)
+        reset, _, _ = decks.read_pfd(tmp_path, VDD)
+        assert reset == pytest.approx(280e-12 * 5 / 6, abs=2e-12)
+
+
+def test_detector_without_a_leading_pulse_fails(tmp_path):
+    for k, name in ((2, "v(up)"), (4, "v(dn)")):
+        waves = detector_waves(280e-12, 2.3e-9)
+        waves[name][cycle_window(waves["time"], k)] = 0.0
+        write_raw(tmp_path / "pfd.raw", waves)
+        with pytest.raises(spice.SimulationError):
+            decks.read_pfd(tmp_path, VDD)
+
+
+def test_detector_with_two_pulses_in_a_cycle_fails(tmp_path):
+    waves = detector_waves(280e-12, 2.3e-9)
+    waves["v(dn)"] = np.maximum(waves["v(dn)"], square(waves["time"], [27e-9], 280e-12))
+    write_raw(tmp_path / "pfd.raw", waves)
+    with pytest.raises(spice.SimulationError):
+        decks.read_pfd(tmp_path, VDD)
+
+
+def test_detector_without_a_raw_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         decks.read_pfd(tmp_path, VDD)
 

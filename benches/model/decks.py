@@ -276,6 +276,11 @@ def read_pfd(folder, vdd, offsets=PFD_OFFSETS):
     The long-pulse latch (seen) rises once the ramp timer has run its threshold from
     the start of a pump pulse; that time less the reset width is the offset beyond
     which a cycle counts as wide. Returns (reset, wide with ref ahead, wide with fb ahead).
+
+    An output that stays below half supply in an aligned cycle counts as zero width
+    there, because a reset too short to pass the output stages leaves no pulse at all.
+    The leading pulse of each long cycle must still be there, to show that the
+    outputs switch.
     """
     waves = spice.read_raw(Path(folder) / "pfd.raw")
     t = waves["time"]
@@ -290,12 +295,15 @@ def read_pfd(folder, vdd, offsets=PFD_OFFSETS):
         lo, hi = start + k * period - period / 2, start + (k + 1) * period - period / 2
         cycle_up = up[(up[:, 0] > lo) & (up[:, 0] < hi)] if up.size else up
         cycle_dn = dn[(dn[:, 0] > lo) & (dn[:, 0] < hi)] if dn.size else dn
-        if len(cycle_up) != 1 or len(cycle_dn) != 1:
+        if len(cycle_up) > 1 or len(cycle_dn) > 1:
             raise spice.SimulationError(f"detector cycle {k}: {len(cycle_up)} up and {len(cycle_dn)} dn pulses")
         if offset == 0 and k > 0:
-            widths += [cycle_up[0, 1] - cycle_up[0, 0], cycle_dn[0, 1] - cycle_dn[0, 0]]
+            widths += [pulse[0, 1] - pulse[0, 0] if len(pulse) else 0.0 for pulse in (cycle_up, cycle_dn)]
         if offset != 0:
-            leader = cycle_up[0] if offset > 0 else cycle_dn[0]
+            leading = cycle_up if offset > 0 else cycle_dn
+            if len(leading) != 1:
+                raise spice.SimulationError(f"detector cycle {k}: the leading input gave no pulse")
+            leader = leading[0]
             trips = seen[(seen > leader[0]) & (seen < leader[1] + 0.2e-9)]
             if trips.size == 0:
                 raise spice.SimulationError(f"detector cycle {k}: a {offset * 1e9:.1f} ns pulse did not set wide")

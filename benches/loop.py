@@ -300,30 +300,43 @@ def window_figures(waves, vdd, reference, offsets, output, prefix):
 
 
 def check_edges(feedback):
-    """Reference edges of the check run.
+    """Reference edges of the check run, from the feedback edges predicted at vlock.
 
-    Late check: the reference runs 300 ps before the warm-up's feedback edges, so
-    the feedback starts 300 ps late, for ten judged cycles. The reference keeps that
-    timeline for ten cycles of recovery and twenty more, over which power and spur
-    are read in lock. Early check: the reference then steps 300 ps later, so the
-    feedback starts 300 ps early, for ten judged cycles.
+    Through the warm-up the reference sits on every predicted feedback edge, so the
+    loop runs in lock with its pump code written from the start. Late check: the
+    reference then runs 300 ps before the feedback's timeline, so the feedback starts
+    300 ps late, for ten judged cycles. The reference keeps that timeline for ten
+    cycles of recovery and twenty more, over which power and spur are read in lock.
+    Early check: the reference then steps 300 ps later, so the feedback starts 300 ps
+    early, for ten judged cycles.
     """
     late = feedback[-1] - CHECK_OFFSET + TREF * np.arange(CHECK_CYCLES + RECOVERY_CYCLES + TAIL_CYCLES + 1)
     early = late[-1] + TREF + CHECK_OFFSET + TREF * np.arange(CHECK_CYCLES + 1)
-    return [clearing_edge(feedback)] + list(late) + list(early)
+    return list(feedback[:-1]) + list(late) + list(early)
 
 
-def check_figures(folder, vdd, code_from):
-    waves, reference, offsets, output, counts = read_transistor_run(folder, vdd, "check", code_from)
+def check_job(folder, vdd, band_pins, code, vlock, feedback, name):
+    """The whole deck at vlock, pump code set from the start, reference from check_edges.
+
+    Returns the job and the time just before the late check's first reference edge.
+    """
+    edges = check_edges(feedback)
+    controls = lock.control_sources(vdd, band_pins, code, P, S)
+    tstop = edges[-1] + 2e-9
+    start = feedback[-1] - CHECK_OFFSET - TREF / 2
+    return (transistor_deck(vdd, controls, vlock, edges, tstop, name), folder, name), start
+
+
+def check_figures(folder, vdd, start):
+    waves, reference, offsets, output, counts = read_transistor_run(folder, vdd, "check", start)
     window_start = CHECK_CYCLES + RECOVERY_CYCLES
     early_start = window_start + TAIL_CYCLES + 1
     expected = early_start + CHECK_CYCLES + 1
     if reference.size != expected:
         raise spice.SimulationError(f"check run: {reference.size} reference edges, {expected} placed")
     figures, failures = {}, []
-    # output frequency at vlock over the warm-up's last 20 ns before the clearing edge
-    clear = code_from - 1e-9
-    warm = output[(output >= clear - FREQUENCY_SPAN) & (output <= clear)]
+    # output frequency in lock over the warm-up's last 20 ns
+    warm = output[(output >= start - FREQUENCY_SPAN) & (output <= start)]
     figures["check_freq_ppm"] = measure.ppm_error(measure.mean_frequency(warm), N * FREF)
     for name, first, side in (("late", 0, 1), ("early", early_start, -1)):
         if np.sign(offsets[first]) != side:
@@ -374,13 +387,16 @@ def lock_runs(folder, vdd, preset, curve):
     # warm-up is deterministic, and at vlock its edges land where the preset run's
     # do with every time scaled by the period: a warm-up run at vlock put its last
     # feedback edge 4 ps (ff) and 2 ps (tt) from that prediction, so the check run
-    # repeats the warm-up at vlock and places its reference on the predicted edges.
+    # repeats the warm-up at vlock with its reference on the predicted edges. The
+    # pump code is written from the start: written just before the check, the new
+    # legs pulled the pump's dummy node 20 mV below vctrl for about ten cycles, and
+    # the charge that this shared onto vctrl outweighed a 250 ps phase error at ss.
     vlock = vpreset + (N * FREF - frequency) / kvco
     figures.update({"preset_freq_ppm": measure.ppm_error(frequency, N * FREF), "check_vctrl_v": vlock})
     predicted = feedback * frequency / (N * FREF)
-    job, code_from = transistor_job(folder / "check", vdd, band_pins, code, vlock, check_edges(predicted), "check")
+    job, start = check_job(folder / "check", vdd, band_pins, code, vlock, predicted, "check")
     spice.run(*job)
-    found, missed = check_figures(folder / "check", vdd, code_from)
+    found, missed = check_figures(folder / "check", vdd, start)
     figures.update(found)
     failures += missed
     figures["cpu_min"] = (spice.child_cpu_seconds() - cpu_start) / 60

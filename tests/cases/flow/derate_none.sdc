@@ -1,0 +1,1 @@
+set_load -pin_load 0.0100 [get_ports {cal}]

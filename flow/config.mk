@@ -18,6 +18,10 @@ export SMITICK_SDC = $(SMITICK_FLOW)/smitick_top.sdc
 # The SDC sets its periods from variables, so synthesis gets the fb period here.
 export ABC_CLOCK_PERIOD_IN_PS = 4500
 
+# The kit's adder map builds the fb count's incrementer as a ripple of half adders,
+# 14 deep and 1 ns too slow at ss for fb. Left to ABC, it is mapped for the period.
+export ADDER_MAP_FILE :=
+
 # corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SMITICK_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -152,8 +152,8 @@ def main():
         run = subprocess.run([str(ROOT / "flow" / "run.sh"), str(work)], stdout=log,
                              stderr=subprocess.STDOUT)
     children = os.times()
-    print(f"flow wall_seconds = {time.time() - started:.1f}")
-    print(f"flow cpu_seconds = {children.children_user + children.children_system:.1f}")
+    print(f"wall_seconds = {time.time() - started:.1f}")
+    print(f"cpu_seconds = {children.children_user + children.children_system:.1f}")
     if run.returncode != 0:
         sys.exit(f"the flow failed (exit {run.returncode}); see {work / 'flow.log'}")
 

@@ -103,3 +103,26 @@ def test_cells_from_the_finish_metrics():
     cells = flow.parse_cells(metrics)
     assert cells["cells"] == 3276
     assert cells["flops"] == 572
+
+
+# bench
+class Finished:
+    def __init__(self, returncode):
+        self.returncode = returncode
+
+
+def test_bench_fails_when_the_flow_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: Finished(2))
+    with pytest.raises(SystemExit) as stopped:
+        flow.main()
+    assert stopped.value.code not in (0, None)
+    assert "_slack_" not in capsys.readouterr().out
+
+
+def test_bench_fails_without_reports(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: Finished(0))
+    with pytest.raises(FileNotFoundError):
+        flow.main()
+    assert "_slack_" not in capsys.readouterr().out

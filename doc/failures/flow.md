@@ -18,7 +18,7 @@ at ss with ideal clocks, and the repair after the tree only brought it to -0.94 
 Fix: `ADDER_MAP_FILE` is left empty in `flow/config.mk`, so ABC maps the incrementer
 itself, with wider AND gates (eight levels on that path instead of 14 half adders). The
 synthesized netlist then gave -0.56 ns on the same path at ss with ideal clocks, and the
-repair after the tree closed it. In `signoff sim signoff/smitick.toml flow --corner tt`
+flow's own repair closed it. In `signoff sim signoff/smitick.toml flow --corner tt`
 at commit ba19004 (the flow's own timing of its routed layout, OpenRCX parasitics) every
 flow row was met:
 

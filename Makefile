@@ -4,7 +4,7 @@ CONFIG := signoff/smitick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lock lock-whole ring ripple monitor model logic pfdcp params crossings test ci signoff behavioural plots blocks clean layout
+.PHONY: lock lock-whole ring ripple monitor model logic flow pfdcp params crossings test ci signoff behavioural plots blocks clean layout
 
 # the lock bench at one corner: settling run, then the whole transistor deck started in lock
 lock:
@@ -31,6 +31,10 @@ model:
 # the logic's cocotb bench around the model, and its reset test (no corners)
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# the logic through the stock OpenROAD flow on sky130hd, both corners in one run
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 # static phase error, 20 mismatch samples
 pfdcp:

@@ -90,3 +90,17 @@ Fix: the headroom is read from the single-pair follower's tail alone, and the
 one-side test runs at the run's own temperature, so the slow-cold and fast-hot
 crossings are the two cases it is meant for (commit 986dcf6; figures in
 doc/crossings.md and signoff/pending).
+
+## A code write pulls the dummy node away from vctrl
+Cause: when the pump code is written, the legs that turn on pull the dummy node off
+vctrl for about ten reference cycles, and at each switch event the up and down
+sources' drain nodes carry that difference onto vctrl. In a scratch deck of the
+pfdcp bench's circuit (bias, pfd, cp, lf, nominal ss models, vctrl 0.689 V, ref and
+fb aligned, commit c3f836f), writing code 20 from 0 at 10 ns sent dummy 12.6 mV above
+vctrl in the first cycle and then 19.9 mV below it by the fifth, with a net charge of
+-3.3 fC a cycle there; dummy came back within 1 mV after 20 cycles (400 ns). With the
+code set from the start, the same deck holds dummy within 0.1 mV and a feedback 250
+ps late gives +1.6 fC a cycle, the right sign. The same dip, 21 mV at the fifth cycle,
+was seen in the loop's ss check run, whose code was written 14 ns before the late check.
+Fix: none in the pump yet. A hop writes a new code, so it meets the same transient;
+the loop's check run now writes the code from the start. Listed as pump-code-write.

@@ -117,12 +117,15 @@ are judged.
 - The check run is the whole transistor deck, started in lock. A warm-up run of 250 ns
   at the preset, with the pump code at 0 and the reference held low, keeps vctrl and
   the filter's C1 node at the preset while the ring and regulator settle, and reads the
-  output frequency. vctrl then moves by one Newton step onto N x 50 MHz; the check run
-  repeats the warm-up there, one reference edge clears the detector and the pump code
-  is written. The warm-up is deterministic, and its feedback edges at the new vctrl are
-  the preset run's with every time scaled by the period (a separate warm-up run at the
-  new vctrl put its last feedback edge 4 ps from that prediction at ff and 2 ps at tt,
-  commit f42ff58). The reference runs 300 ps before those edges (the feedback late)
+  output frequency. vctrl then moves by one Newton step onto N x 50 MHz, and the check
+  run repeats the warm-up there with the pump code set from the start and the
+  reference on every feedback edge, so the loop runs in lock through it. The warm-up
+  is deterministic, and its feedback edges at the new vctrl are the preset run's with
+  every time scaled by the period (a separate warm-up run at the new vctrl put its last
+  feedback edge 4 ps from that prediction at ff and 2 ps at tt, commit f42ff58). The
+  code is not written just before the check, because a code write pulls the pump's
+  dummy node off vctrl for about ten cycles (doc/failures/pump.md). After the warm-up
+  the reference runs 300 ps before the feedback's timeline (the feedback late)
   for the ten cycles of the late check, keeps that timeline for ten cycles of recovery
   and 20 more, over which power and spur are read, and then steps 300 ps later (the
   feedback early) for the ten cycles of the early check. Every offset in the power
@@ -179,6 +182,7 @@ make ci       # the check that CI runs (.ci/run): installs, unit tests, then sig
 `make layout` draws the ring into `build/layout/ring.gds`, which signoff reads.
 `make ring`, `make ripple`, `make monitor`, `make model`, `make lock` and `make pfdcp`
 run those benches at one corner (`CORNER=tt` by default), `make logic` runs the logic bench,
+`make flow` takes the logic through the stock OpenROAD flow (`$FLOW_HOME`),
 `make params` regenerates the model parameters that the logic bench reads,
 `make lock-whole` runs the whole transistor lock, `make crossings` runs the block
 benches at the crossings, and `make blocks BLOCK=cp` runs one block bench (bias, cp,
@@ -282,9 +286,15 @@ The plot is made by `$PYTHON_EXE doc/layout.py` from `build/layout/ring.gds`.
 
 The SystemVerilog in `rtl/` is one module a file, clocked by `ref_clk`, with the
 feedback (`fb`) and `strobe` domains crossing through two-flop synchronisers, a
-Gray-coded feedback count and a handshake. Yosys maps it to 2878 cells, 567 of them
-flops (`yosys -p "read_slang rtl/*.sv; synth -top smitick_top; stat"`); the stock
-OpenROAD flow is not built yet.
+Gray-coded feedback count and a handshake. `make flow` (`flow/run.sh`, the `flow`
+bench) takes it through the stock OpenROAD flow on sky130hd with both Liberty corners
+(ss_100C_1v60 and ff_n40C_1v95) in one run and a 5% derate, under the clocks and port
+budgets of `flow/smitick_top.sdc`: 3577 cells, 572 flip-flops, 35198 um2 of cells,
+routed with no violation, slack 0.19 ns setup and 0.36 ns hold slow, 2.36 and 0.10 ns
+fast (commit ba19004, the flow's own extraction of the routed layout). The fb clock is
+constrained at 4.5 ns, the ring's fastest measured output (1999 MHz at ff) divided by
+N = 9, which covers calibration; in lock it runs at 50 MHz. The flow takes about 34 CPU
+minutes with two cores.
 
 | module | function |
 |---|---|
@@ -352,6 +362,7 @@ to 25 MHz at 900 MHz.
 | pump_unit_half | `tests/faults/pump_unit_half.patch`: leg 4 of the pump carries 8 units instead of 16 | the model's bandwidth_min row |
 | logic_hop_same_edge | `tests/faults/logic_hop_same_edge.patch`: band and code change on the same fb edge as p and s | the logic bench |
 | ring_band_cap_open (`signoff/ring.toml`) | `tests/faults/ring_band_cap_open.patch`: the drawing script leaves out the via2 under group 1's MIM on out, so its bottom plate joins nothing; rebuilt by `make layout` | LVS of the drawn ring |
+| pfd_reset_removed | `tests/faults/pfd_reset_removed.patch`: the detector's hold and output gates reset from reset_n, ahead of the reset delay | the model bench's pfd_reset row (the detector's reset width, at least 150 ps; 281, 395 and 202 ps at tt, ss and ff at commit ef3c74f, schematic); under the fault no up or dn pulse reaches half supply with aligned edges |
 
 ## Crossings
 
@@ -396,7 +407,8 @@ R and C high), and writes `doc/crossings.md`. The regulator, the buffer and the 
 - No transistor run starts the regulator from `en`: the benches start from its DC
   solution, so V0's 6 to 10 us settling after `en` is seen only on the `reg` block bench.
 - Only the ring is drawn; every other block is simulated from its schematic.
-- The OpenROAD flow, the datasheet and the monitor's 20-seed spread are not built.
+- The flow's GDS is not checked by DRC or LVS; only the router's violation count is
+  judged.
 
 ## Documents
 
@@ -404,6 +416,9 @@ R and C high), and writes `doc/crossings.md`. The regulator, the buffer and the 
   and O1 to O5, each with the run or test that covers it.
 - `doc/failures/`: each design failure met, with its cause and fix, and each attempt
   at a missed row.
+- `doc/datasheet.md`: the IP's datasheet (pins, registers, operating conditions, loop
+  design values, rows by corner, power by domain, the monitor's characterisation and
+  the jitter budget); its generated sections come from a CI run by `doc/datasheet.py`.
 - `doc/crossings.md`: the crossings table (generated by `benches/crossings.py`).
 - `doc/ring_layout.png`: the drawn ring (generated by `doc/layout.py` from the GDS that
   `make layout` writes).

@@ -278,8 +278,11 @@ Not yet generated. The power by domain is not yet measured by a whole CI run, an
 `doc/datasheet.py` writes it from the `loop` bench's command logs of the next one.
 <!-- power end -->
 
-The logic's area and power are not yet measured, because its OpenROAD flow is not built
-in this revision. They will be reported from that flow.
+The logic's power from the stock OpenROAD flow is 4.59 mW at ss_100C_1v60 and 6.63 mW at
+ff_n40C_1v95 (`signoff sim signoff/smitick.toml flow --corner tt`, commit ba19004, routed
+netlist). This is OpenSTA's estimate at its default switching activity with fb timed at
+222 MHz, not a simulation of the logic in use, so it is likely high. The logic runs from
+the tile's digital supply and is not counted in the IP's four domains.
 
 ## Jitter budget
 
@@ -375,9 +378,12 @@ and 1910 MHz at tt, ss and ff (extracted ring).
 
 The plot is drawn by `doc/layout.py` from `build/layout/ring.gds` (commit 75f505a).
 
-The logic maps to 2925 generic cells, 572 of them flip-flops, in Yosys (`yosys -p
-"read_slang rtl/*.sv; synth -top smitick_top; stat"` at commit c3f836f). This is a cell
-count and not an area. The placed and routed area is not yet measured.
+The logic goes through the stock OpenROAD flow on sky130hd (`flow/`, `make flow`): 3577
+cells with 572 flip-flops and 35198 um2 of cell area, taps and fill left out, routed with
+no violation (`signoff sim signoff/smitick.toml flow --corner tt`, commit ba19004). Its
+slack with a 5% derate is 0.19 ns setup and 0.36 ns hold at ss_100C_1v60 and 2.36 ns
+setup and 0.10 ns hold at ff_n40C_1v95, from the flow's own extraction of the routed
+layout. The flow's GDS is not checked by DRC or LVS here.
 
 ## Plots
 
@@ -405,7 +411,6 @@ generated table above marks them. In short:
 - At ss the whole transistor check run fails its late check, so the lock, lock frequency
   and model agreement rows have no figure there. The settling run at ss locks. The cause
   is not found.
-- The logic's OpenROAD flow is not built, so its timing rows have no figure.
 - The regulator's phase margin at light load is below its plan of 55 deg, and its supply
   rejection at ss at the top of the window is below 40 dB.
 - A table calibrated at one temperature extreme gives a bandwidth outside 1.5 to 3 MHz

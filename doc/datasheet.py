@@ -122,20 +122,7 @@ def row_table(values, specs, pending, commit):
              "|---|---|---|---|---|---|---|---|---|"]
     for spec in specs:
         bench = spec["figure"].split(".")[0]
-        judged = spec.get("corners", list(CORNERS))
-        cells, verdicts, absent = [], [], []
-        for corner in CORNERS:
-            if corner not in judged:
-                cells.append("-")
-                continue
-            found = values.get((spec["name"], corner))
-            if found is None:
-                cells.append("*no figure*")
-                absent.append(corner)
-                verdicts.append(False)
-                continue
-            cells.append(" / ".join(f"{value:.4g}" for value in found))
-            verdicts.append(all(results.met(spec, value) for value in found))
+        cells, verdicts, absent = results.corner_cells(spec, values, "*no figure*")
         if absent and not spec.get("stretch") and spec["name"] not in pending:
             fail(f"row {spec['name']} has no figure at {', '.join(absent)} and is not in signoff/pending")
         if spec.get("stretch"):

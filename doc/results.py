@@ -82,6 +82,26 @@ def met(spec, value):
     return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
 
 
+def corner_cells(spec, values, missing):
+    """A row's cell at tt, ss and ff, whether each judged figure is met, and the judged
+    corners that gave no figure (written as missing)."""
+    judged = spec.get("corners", list(CORNERS))
+    cells, verdicts, absent = [], [], []
+    for corner in CORNERS:
+        if corner not in judged:
+            cells.append("-")
+            continue
+        found = values.get((spec["name"], corner))
+        if found is None:
+            cells.append(missing)
+            verdicts.append(False)
+            absent.append(corner)
+        else:
+            cells.append(" / ".join(f"{value:.4g}" for value in found))
+            verdicts.append(all(met(spec, value) for value in found))
+    return cells, verdicts, absent
+
+
 def table(values, commit):
     specs = tomllib.loads(LIMITS.read_text())["spec"]
     pending = pending_rows()
@@ -93,19 +113,7 @@ def table(values, commit):
              "|---|---|---|---|---|---|---|"]
     for spec in specs:
         bench = spec["figure"].split(".")[0]
-        corners = spec.get("corners", list(CORNERS))
-        cells, verdicts = [], []
-        for corner in CORNERS:
-            if corner not in corners:
-                cells.append("-")
-                continue
-            found = values.get((spec["name"], corner))
-            if found is None:
-                cells.append("*none*")
-                verdicts.append(False)
-            else:
-                cells.append(" / ".join(f"{value:.4g}" for value in found))
-                verdicts.append(all(met(spec, value) for value in found))
+        cells, verdicts, _ = corner_cells(spec, values, "*none*")
         if spec.get("stretch"):
             status = "stretch, printed"
         elif verdicts and all(verdicts):

@@ -38,6 +38,11 @@ DOMAINS = ("vdd", "vdd_reg", "vdd_clk", "vdd_mon")
 WARM_UP = 250e-9
 # output edges over this span before the last feedback edge give the free-running frequency
 FREQUENCY_SPAN = 20e-9
+# Reference cycles in lock between the pump code's write and the late check. A code
+# write pulls the pump's dummy node off vctrl for about ten cycles (-3.3 fC a cycle
+# at the fifth at ss), which, written just before the check, outweighed a 250 ps
+# phase error; nine cycles fit in the warm-up after the ring has started.
+LEAD_CYCLES = 9
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STANDARD_CELLS = PDK / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -302,29 +307,32 @@ def window_figures(waves, vdd, reference, offsets, output, prefix):
 def check_edges(feedback):
     """Reference edges of the check run, from the feedback edges predicted at vlock.
 
-    Through the warm-up the reference sits on every predicted feedback edge, so the
-    loop runs in lock with its pump code written from the start. Late check: the
+    One edge clears the detector LEAD_CYCLES + 1 feedback edges before the warm-up's
+    last, the pump code is written just after it, and the reference then sits on each
+    feedback edge, so the loop runs in lock while the new legs settle. Late check: the
     reference then runs 300 ps before the feedback's timeline, so the feedback starts
     300 ps late, for ten judged cycles. The reference keeps that timeline for ten
     cycles of recovery and twenty more, over which power and spur are read in lock.
     Early check: the reference then steps 300 ps later, so the feedback starts 300 ps
     early, for ten judged cycles.
     """
+    if len(feedback) < LEAD_CYCLES + 3:
+        raise spice.SimulationError(f"the warm-up gave {len(feedback)} feedback edges, "
+                                    f"{LEAD_CYCLES + 3} needed for the check's lead")
+    clear = feedback[-LEAD_CYCLES - 2] + TREF / 4
+    lead = feedback[-LEAD_CYCLES - 1:-1]
     late = feedback[-1] - CHECK_OFFSET + TREF * np.arange(CHECK_CYCLES + RECOVERY_CYCLES + TAIL_CYCLES + 1)
     early = late[-1] + TREF + CHECK_OFFSET + TREF * np.arange(CHECK_CYCLES + 1)
-    return list(feedback[:-1]) + list(late) + list(early)
+    return [clear] + list(lead) + list(late) + list(early)
 
 
 def check_job(folder, vdd, band_pins, code, vlock, feedback, name):
-    """The whole deck at vlock, pump code set from the start, reference from check_edges.
+    """The whole deck at vlock with the reference from check_edges.
 
     Returns the job and the time just before the late check's first reference edge.
     """
-    edges = check_edges(feedback)
-    controls = lock.control_sources(vdd, band_pins, code, P, S)
-    tstop = edges[-1] + 2e-9
-    start = feedback[-1] - CHECK_OFFSET - TREF / 2
-    return (transistor_deck(vdd, controls, vlock, edges, tstop, name), folder, name), start
+    job, _ = transistor_job(folder, vdd, band_pins, code, vlock, check_edges(feedback), name)
+    return job, feedback[-1] - CHECK_OFFSET - TREF / 2
 
 
 def check_figures(folder, vdd, start):
@@ -387,10 +395,7 @@ def lock_runs(folder, vdd, preset, curve):
     # warm-up is deterministic, and at vlock its edges land where the preset run's
     # do with every time scaled by the period: a warm-up run at vlock put its last
     # feedback edge 4 ps (ff) and 2 ps (tt) from that prediction, so the check run
-    # repeats the warm-up at vlock with its reference on the predicted edges. The
-    # pump code is written from the start: written just before the check, the new
-    # legs pulled the pump's dummy node 20 mV below vctrl for about ten cycles, and
-    # the charge that this shared onto vctrl outweighed a 250 ps phase error at ss.
+    # repeats the warm-up at vlock and places its reference on the predicted edges.
     vlock = vpreset + (N * FREF - frequency) / kvco
     figures.update({"preset_freq_ppm": measure.ppm_error(frequency, N * FREF), "check_vctrl_v": vlock})
     predicted = feedback * frequency / (N * FREF)

@@ -9,30 +9,39 @@ loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 
 
-def test_check_runs_in_lock_then_late_then_window_then_early():
-    feedback = 1e-9 + loop.TREF * np.arange(7)
+def test_check_clears_then_runs_in_lock_then_late_then_window_then_early():
+    feedback = 1e-9 + loop.TREF * np.arange(loop.LEAD_CYCLES + 4)
     edges = np.array(loop.check_edges(feedback))
-    lead = feedback.size - 1
+    lead = loop.LEAD_CYCLES
     late = loop.CHECK_CYCLES + loop.RECOVERY_CYCLES + loop.TAIL_CYCLES + 1
     early = loop.CHECK_CYCLES + 1
-    assert edges.size == lead + late + early
+    assert edges.size == 1 + lead + late + early
     assert np.all(np.diff(edges) > 0)
-    # through the warm-up the reference sits on every feedback edge but the last
-    assert edges[:lead] == pytest.approx(feedback[:-1], abs=1e-15)
+    # the clearing edge sits between the two feedback edges before the lead
+    assert feedback[-lead - 2] < edges[0] < feedback[-lead - 1]
+    # through the lead the reference sits on the feedback edges before the last
+    assert edges[1:1 + lead] == pytest.approx(feedback[-lead - 1:-1], abs=1e-15)
     timeline = feedback[-1] + loop.TREF * np.arange(late + early)
     # the reference runs 300 ps before the feedback's timeline (feedback late) through
     # the late check, the recovery and the power window
-    assert edges[lead:lead + late] - timeline[:late] == pytest.approx(-loop.CHECK_OFFSET, abs=1e-15)
+    assert edges[1 + lead:1 + lead + late] - timeline[:late] == pytest.approx(-loop.CHECK_OFFSET, abs=1e-15)
     # then steps back onto the timeline (feedback early)
-    assert edges[lead + late:] - timeline[late:late + early] == pytest.approx(0, abs=1e-15)
+    assert edges[1 + lead + late:] - timeline[late:late + early] == pytest.approx(0, abs=1e-15)
 
 
-def test_check_job_writes_the_code_from_the_start(tmp_path, monkeypatch):
+def test_check_needs_room_for_its_lead():
+    feedback = 1e-9 + loop.TREF * np.arange(loop.LEAD_CYCLES + 2)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.check_edges(feedback)
+
+
+def test_check_job_writes_the_code_after_the_clearing_edge(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.spice, "signoff_includes", lambda: "")
-    feedback = 1e-9 + loop.TREF * np.arange(7)
+    feedback = 1e-9 + loop.TREF * np.arange(loop.LEAD_CYCLES + 4)
     (deck, folder, name), start = loop.check_job(tmp_path, 1.8, [0, 1, 1], 18, 0.72, feedback, "check")
-    # code 18 sets bits 1 and 4, as constant sources
-    assert "Vcode1 code1_drive 0 1.8" in deck and "Vcode4 code4_drive 0 1.8" in deck
-    assert "pwl(0 0" not in deck.split("Vcode0")[1].split("xpll")[0]
-    # the marks the check reads from sit between the last lead edge and the late check
+    clear = feedback[-loop.LEAD_CYCLES - 2] + loop.TREF / 4
+    # code 18 sets bits 1 and 4, written 1 ns after the clearing edge
+    assert f"Vcode1 code1_drive 0 pwl(0 0 {clear + 1e-9:.6e} 0" in deck
+    assert f"Vcode4 code4_drive 0 pwl(0 0 {clear + 1e-9:.6e} 0" in deck
+    # the check reads from a mark between the last lead edge and the late check
     assert feedback[-2] < start < feedback[-1] - loop.CHECK_OFFSET

@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -64,6 +65,16 @@ def window_cycles(sigma):
     return int(math.ceil(2 * (SIGMAS * sigma + MARGIN) / STEP)) + 1
 
 
+def seed():
+    """MONITOR_SEED when it is set, else SEED."""
+    text = os.environ.get("MONITOR_SEED")
+    if text is None:
+        return SEED
+    if not re.fullmatch(r"[0-9]+", text):
+        raise ValueError(f"MONITOR_SEED is {text!r}, not a whole number")
+    return int(text)
+
+
 def jitter_numbers():
     """Unit Gaussian numbers for every edge of every run, drawn once in a fixed order.
 
@@ -71,7 +82,7 @@ def jitter_numbers():
     slides across, [..., 1] the opposite edge of the same cycle.
     """
     longest = window_cycles(max(LEVELS_PS) * 1e-12)
-    generator = np.random.default_rng(SEED)
+    generator = np.random.default_rng(seed())
     return generator.standard_normal((len(LEVELS_PS), EDGES, longest, 2))
 
 
@@ -263,6 +274,8 @@ def main():
         if key not in os.environ:
             raise spice.SimulationError(f"{key} is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    # a bad MONITOR_SEED is refused here, before the threshold searches run
+    seed()
 
     cpu_before = spice.child_cpu_seconds()
     searches, fine = calibrate(includes, top, vdd)

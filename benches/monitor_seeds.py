@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+"""The monitor bench at tt over several jitter seeds, summed up in doc/monitor_seeds.md."""
+
+import argparse
+import json
+import math
+import os
+import re
+import shlex
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/smitick.toml"
+CORNER = "tt"
+LEVELS_PS = (5, 10, 20, 40)
+RUNS = Path("build/monitor_seeds")
+DOCUMENT = Path("doc/monitor_seeds.md")
+
+# Two benches at a time with two ngspice runs each keep four runs going. One run a
+# bench would double each bench's wall time and bring it near signoff's 45 minute
+# limit for the monitor bench on a loaded machine.
+BENCHES = 2
+SPICE_JOBS = 2
+
+PER_LEVEL = ("toggles", "ideal", "expected")
+FIGURES = [f"{kind}_{level}ps" for level in LEVELS_PS for kind in PER_LEVEL]
+FIGURES += ["lin_err_pct", "ideal_lin_err_pct", "cpu_s"]
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class LogError(RuntimeError):
+    pass
+
+
+def seed_name(seed):
+    return f"seed_{seed:02d}"
+
+
+def parse_figures(text, source):
+    """The bench's `name = number` lines; every figure of FIGURES must be there once."""
+    values = {}
+    for line in text.splitlines():
+        found = FIGURE_LINE.match(line)
+        if not found or found.group(1) not in FIGURES:
+            continue
+        name, word = found.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise LogError(f"{source}: {name} reads {word!r}, not a number") from None
+        if not math.isfinite(value):
+            raise LogError(f"{source}: {name} is {word}")
+        if name in values:
+            raise LogError(f"{source}: {name} is printed twice")
+        values[name] = value
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise LogError(f"{source}: no {', '.join(missing)}")
+    return values
+
+
+def statistics(values):
+    """Mean, sample standard deviation, minimum and maximum; the deviation needs two values."""
+    values = [float(value) for value in values]
+    if not values:
+        raise ValueError("no values")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a value is not finite")
+    count = len(values)
+    mean = sum(values) / count
+    deviation = None
+    if count > 1:
+        deviation = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1))
+    return {"mean": mean, "std": deviation, "min": min(values), "max": max(values)}
+
+
+# runs
+
+def git(*words):
+    result = subprocess.run(["git", *words], cwd=ROOT, stdout=subprocess.PIPE, text=True, check=True)
+    return result.stdout.strip()
+
+
+def seed_command(seed, runs):
+    return ["signoff", "sim", CONFIG, "monitor", "--corner", CORNER, "-j", str(SPICE_JOBS),
+            "--out", str(runs / seed_name(seed))]
+
+
+def run_seed(seed, runs, commit):
+    """One seed's bench through signoff; its output goes to seed_NN.log, its record to seed_NN.json."""
+    command = seed_command(seed, runs)
+    environment = os.environ | {"MONITOR_SEED": str(seed), "SMITICK_JOBS": str(SPICE_JOBS)}
+    log = ROOT / runs / f"{seed_name(seed)}.log"
+    start = time.time()
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU, which stays right with other runs going
+        _, status, usage = os.wait4(process.pid, 0)
+    record = {
+        "seed": seed,
+        "command": f"MONITOR_SEED={seed} SMITICK_JOBS={SPICE_JOBS} {shlex.join(command)}",
+        "commit": commit,
+        "returncode": os.waitstatus_to_exitcode(status),
+        "wall_s": round(time.time() - start, 1),
+        "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
+    }
+    (ROOT / runs / f"{seed_name(seed)}.json").write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+def run_all(seeds, runs, benches):
+    commit = git("describe", "--always", "--dirty", "--abbrev=7")
+    (ROOT / runs).mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=benches) as pool:
+        futures = [pool.submit(run_seed, seed, runs, commit) for seed in seeds]
+        for future in futures:
+            record = future.result()
+            state = "done" if record["returncode"] == 0 else f"failed ({record['returncode']})"
+            print(f"seed {record['seed']}: {state}, {record['wall_s'] / 60:.1f} min wall, "
+                  f"{record['cpu_s'] / 60:.1f} CPU min", flush=True)
+
+
+# collection
+
+# signoff's own words when the bench's command failed, timed out or printed an error
+BENCH_FAILED = re.compile(r"^.*the command of bench monitor .*$", re.MULTILINE)
+
+
+def bench_log(folder):
+    """The bench's own output in a seed's signoff folder, or None when there is none."""
+    found = sorted(folder.glob("**/command.log"))
+    if len(found) > 1:
+        raise LogError(f"{folder}: {len(found)} command.log files, expected one")
+    return found[0] if found else None
+
+
+def last_line(text):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
+def outcome(record, signoff_text, bench_path):
+    """Figures of a seed's run, or the reason it gave none.
+
+    signoff exits 1 on a missed limit too, so the bench's own output decides. A run
+    that signoff saw fail is a failed seed; a log without every figure from a run that
+    did not fail is garbled and stops the collection.
+    """
+    failure = BENCH_FAILED.search(signoff_text)
+    if failure:
+        return None, f"exit {record['returncode']}: {failure.group(0).strip()}"
+    if bench_path is None:
+        if record["returncode"] != 0:
+            return None, f"exit {record['returncode']}: {last_line(signoff_text)}"
+        raise LogError(f"seed {record['seed']} ran, but its folder holds no command.log")
+    return parse_figures(bench_path.read_text(errors="replace"), bench_path), None
+
+
+def collect(seeds, runs):
+    """Every seed's record and figures; a seed that did not run or failed has figures None."""
+    results = []
+    for seed in seeds:
+        name = seed_name(seed)
+        record_path = ROOT / runs / f"{name}.json"
+        if not record_path.is_file():
+            results.append({"seed": seed, "figures": None, "reason": "not run", "record": None})
+            continue
+        try:
+            record = json.loads(record_path.read_text())
+        except json.JSONDecodeError as error:
+            raise LogError(f"{record_path}: {error}") from None
+        if record.get("seed") != seed:
+            raise LogError(f"{record_path}: the record is seed {record.get('seed')}'s")
+        log_path = ROOT / runs / f"{name}.log"
+        signoff_text = log_path.read_text(errors="replace") if log_path.is_file() else ""
+        figures, reason = outcome(record, signoff_text, bench_log(ROOT / runs / name))
+        results.append({"seed": seed, "figures": figures, "reason": reason, "record": record})
+    return results
+
+
+# document
+
+def number(value, digits=3):
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def summary_rows(results):
+    done = [result["figures"] for result in results if result["figures"] is not None]
+    if not done:
+        raise LogError("no seed gave figures")
+    rows = []
+    for level in LEVELS_PS:
+        for kind, label in (("toggles", "mlatch and edet"), ("ideal", "ideal comparator")):
+            stats = statistics([figures[f"{kind}_{level}ps"] for figures in done])
+            expected = statistics([figures[f"expected_{level}ps"] for figures in done])["mean"]
+            rows.append((f"{level} ps", label, stats, expected))
+    return rows, done
+
+
+def linearity_rows(done):
+    return [(label, statistics([figures[name] for figures in done]))
+            for name, label in (("lin_err_pct", "mlatch and edet"), ("ideal_lin_err_pct", "ideal comparator"))]
+
+
+def document(results, command):
+    rows, done = summary_rows(results)
+    records = [result["record"] for result in results if result["record"] is not None]
+    commits = sorted({record["commit"] for record in records})
+    failed = [result for result in results if result["figures"] is None]
+    seeds = [result["seed"] for result in results]
+    wall = sum(record["wall_s"] for record in records)
+    cpu = sum(record["cpu_s"] for record in records)
+
+    lines = [
+        "# Jitter monitor over 20 seeds",
+        "",
+        f"Generated by `{command}` from the runs in `{RUNS}`; do not edit by hand.",
+        "",
+        "The monitor bench (`benches/monitor.py`) injects Gaussian edge jitter into the data of the "
+        "schematic mlatch and edet and counts the toggles per beat edge. Its jitter numbers come from "
+        "one seed (1 in CI). Here the same bench ran once for each seed by "
+        f"`MONITOR_SEED=N signoff sim {CONFIG} monitor --corner {CORNER}`, on the schematic at {CORNER}, "
+        f"at commit {', '.join(commits)}. A seed draws new edge jitter only, so the spread below is "
+        "the spread of a 16-edge measurement, and the ideal comparator's spread shows how much of it "
+        "the jitter numbers alone make.",
+        "",
+        f"Of seeds {seeds[0]} to {seeds[-1]}, {len(done)} gave figures and {len(failed)} did not. "
+        "The standard deviation is the sample one (over N - 1).",
+        "",
+        "## Toggles per beat edge",
+        "",
+        "| jitter rms | counter | mean | std | min | max | expected |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for level, label, stats, expected in rows:
+        lines.append(f"| {level} | {label} | {number(stats['mean'])} | {number(stats['std'])} | "
+                     f"{number(stats['min'])} | {number(stats['max'])} | {number(expected)} |")
+    lines += [
+        "",
+        "The expected count is the bench's own, which does not depend on the seed.",
+        "",
+        "## Linearity error",
+        "",
+        "| counter | mean | std | min | max |",
+        "|---|---|---|---|---|",
+    ]
+    for label, stats in linearity_rows(done):
+        lines.append(f"| {label} | {number(stats['mean'])} | {number(stats['std'])} | "
+                     f"{number(stats['min'])} | {number(stats['max'])} |")
+    lines += [
+        "",
+        "The figures are in percent, as the bench prints `lin_err_pct` and `ideal_lin_err_pct`.",
+        "",
+        "## Seeds",
+        "",
+        "| seed | toggles 5 / 10 / 20 / 40 ps | ideal 5 / 10 / 20 / 40 ps | lin_err_pct | ideal_lin_err_pct | result |",
+        "|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        figures = result["figures"]
+        if figures is None:
+            lines.append(f"| {result['seed']} | | | | | failed: {result['reason']} |")
+            continue
+        toggles = " / ".join(number(figures[f"toggles_{level}ps"], 4) for level in LEVELS_PS)
+        ideal = " / ".join(number(figures[f"ideal_{level}ps"], 4) for level in LEVELS_PS)
+        lines.append(f"| {result['seed']} | {toggles} | {ideal} | {number(figures['lin_err_pct'])} | "
+                     f"{number(figures['ideal_lin_err_pct'])} | done |")
+    lines += [
+        "",
+        f"The runs took {wall / 60:.0f} minutes of wall time added over the seeds and "
+        f"{cpu / 60:.0f} CPU minutes, with {BENCHES} benches at a time.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def seed_list(text):
+    found = re.fullmatch(r"([0-9]+)-([0-9]+)", text)
+    if not found or int(found.group(1)) > int(found.group(2)):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a range such as 1-20")
+    return list(range(int(found.group(1)), int(found.group(2)) + 1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=seed_list, default=seed_list("1-20"), help="a range, 1-20 by default")
+    parser.add_argument("--benches", type=int, default=BENCHES, help="benches at a time")
+    parser.add_argument("--report-only", action="store_true", help="write the document from the runs there are")
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--output", type=Path, default=DOCUMENT)
+    args = parser.parse_args(argv)
+    if args.benches < 1:
+        parser.error("--benches must be at least 1")
+
+    if not args.report_only:
+        run_all(args.seeds, args.runs, args.benches)
+    results = collect(args.seeds, args.runs)
+    command = "python3 benches/monitor_seeds.py" + (f" {shlex.join(argv)}" if argv else "")
+    text = document(results, command)
+    output = args.output if args.output.is_absolute() else ROOT / args.output
+    output.write_text(text)
+    print(f"wrote {args.output}: {sum(result['figures'] is not None for result in results)} "
+          f"of {len(results)} seeds gave figures")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (LogError, ValueError, OSError, subprocess.CalledProcessError) as error:
+        print(f"monitor seeds failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -172,7 +172,7 @@ def collect(seeds, runs):
         name = seed_name(seed)
         record_path = ROOT / runs / f"{name}.json"
         if not record_path.is_file():
-            results.append({"seed": seed, "figures": None, "reason": "not run", "record": None})
+            results.append({"seed": seed, "figures": None, "reason": "not run to the end", "record": None})
             continue
         try:
             record = json.loads(record_path.read_text())
@@ -210,7 +210,7 @@ def linearity_rows(done):
 
 
 def relative(stats):
-    return None if stats["std"] is None else 100 * stats["std"] / stats["mean"]
+    return "-" if stats["std"] is None else f"{100 * stats['std'] / stats['mean']:.1f} %"
 
 
 def document(results, command):
@@ -226,7 +226,7 @@ def document(results, command):
     if failed:
         count += f", {len(failed)} failed"
     if missing:
-        count += f", {len(missing)} were not run"
+        count += f", {len(missing)} were not run to the end"
 
     lines = [
         "# Jitter monitor spread over seeds",
@@ -252,7 +252,7 @@ def document(results, command):
     ]
     for level, label, stats, expected in spread_rows(done):
         lines.append(f"| {level} ps | {label} | {number(stats['mean'])} | {number(stats['std'])} | "
-                     f"{number(relative(stats), 1)} % | {number(stats['min'])} | {number(stats['max'])} | "
+                     f"{relative(stats)} | {number(stats['min'])} | {number(stats['max'])} | "
                      f"{number(expected)} |")
     lines += [
         "",
@@ -281,7 +281,7 @@ def document(results, command):
         figures, record = result["figures"], result["record"]
         times = "| | |" if record is None else f"| {record['wall_s'] / 60:.1f} | {record['cpu_s'] / 60:.1f} |"
         if figures is None:
-            state = "not run" if record is None else f"failed, {result['reason']}".replace("|", "/")
+            state = "not run to the end" if record is None else f"failed, {result['reason']}".replace("|", "/")
             lines.append(f"| {result['seed']} | | | | {times} {state} |")
             continue
         toggles = ", ".join(number(figures[f"toggles_{level}ps"], 4) for level in LEVELS_PS)

@@ -99,7 +99,7 @@ def test_document_gives_the_spread_and_lists_a_failed_seed(tmp_path):
     assert "q is 0 at strobe 0" in results[1]["reason"]
 
     text = seeds.document(results, "python3 benches/monitor_seeds.py")
-    assert "2 of the 4 seeds (1 to 4) gave figures, 1 failed, 1 were not run" in text
+    assert "2 of the 4 seeds (1 to 4) gave figures, 1 failed, 1 were not run to the end" in text
     # 5 ps: 11.25 and 12.25 toggles, 11 and 12 ideal
     assert "| 5 ps | mlatch and edet | 11.750 | 0.707 | 6.0 % | 11.250 | 12.250 | 11.312 |" in text
     assert "| 5 ps | ideal comparator | 11.500 | 0.707 | 6.1 % | 11.000 | 12.000 | 11.312 |" in text
@@ -108,7 +108,7 @@ def test_document_gives_the_spread_and_lists_a_failed_seed(tmp_path):
     assert "| mlatch and edet | 6.004 | 2.828 | 4.004 | 8.004 |" in text
     assert "| ideal comparator | 5.329 | 1.414 | 4.329 | 6.329 |" in text
     assert "| 2 | | | | | 13.0 | 25.0 | failed, exit 1: " in text
-    assert "| 4 | | | | | | | not run |" in text
+    assert "| 4 | | | | | | | not run to the end |" in text
     assert "at commit 45afa2e" in text
 
 

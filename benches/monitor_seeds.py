@@ -204,6 +204,12 @@ def spread_rows(done):
     return rows
 
 
+def difference_rows(done):
+    """Statistics of the circuit's count less the ideal comparator's, seed by seed."""
+    return [(level, statistics([figures[f"toggles_{level}ps"] - figures[f"ideal_{level}ps"] for figures in done]))
+            for level in LEVELS_PS]
+
+
 def linearity_rows(done):
     return [(label, statistics([figures[name] for figures in done]))
             for name, label in (("lin_err_pct", "mlatch and edet"), ("ideal_lin_err_pct", "ideal comparator"))]
@@ -239,8 +245,8 @@ def document(results, command):
         "in 0.5 ps steps and counts the latch's toggles, at four levels of Gaussian edge jitter. "
         "CI draws the jitter with seed 1. Each seed here draws new jitter numbers and leaves the circuit, the "
         "thresholds and the sweep as they are, so the spread is that of one 16-edge measurement. The ideal "
-        "comparator counts on the same numbers, so its spread is the counting statistics alone, and the "
-        "circuit's spread beyond it comes from mlatch and edet.",
+        "comparator counts on the same numbers, so its spread is that of the counting statistics alone, and "
+        "the difference between the two counts of a seed is the error of mlatch and edet.",
         "",
         f"{count}. The standard deviation is the sample one (over N - 1), and the relative deviation is "
         "the standard deviation as a share of the mean.",
@@ -258,10 +264,24 @@ def document(results, command):
         "",
         "The expected count is the bench's own figure for the sweep, which does not depend on the seed.",
         "",
+        "## Circuit against the ideal comparator",
+        "",
+        "The table gives each seed's circuit count less its ideal comparator count, in toggles per beat "
+        "edge. The last column is the mean difference as a share of the ideal comparator's mean count.",
+        "",
+        "| jitter rms | mean | std | min | max | mean share |",
+        "|---|---|---|---|---|---|",
+    ]
+    ideal_means = {level: stats["mean"] for level, label, stats, _ in spread_rows(done) if label == "ideal comparator"}
+    for level, stats in difference_rows(done):
+        lines.append(f"| {level} ps | {number(stats['mean'])} | {number(stats['std'])} | {number(stats['min'])} | "
+                     f"{number(stats['max'])} | {100 * stats['mean'] / ideal_means[level]:.1f} % |")
+    lines += [
+        "",
         "## Linearity error",
         "",
-        "The bench's `lin_err_pct` and `ideal_lin_err_pct`, the largest departure of the four counts from "
-        "a line through zero, in percent. The specification's monitor_linearity row allows 15 %.",
+        "The bench's `lin_err_pct` and `ideal_lin_err_pct` give the largest departure of the four counts "
+        "from a line through zero, in percent. The specification's monitor_linearity row allows 15 %.",
         "",
         "| counter | mean | std | min | max |",
         "|---|---|---|---|---|",

@@ -105,6 +105,9 @@ def test_document_gives_the_spread_and_lists_a_failed_seed(tmp_path):
     assert "| 5 ps | ideal comparator | 11.500 | 0.707 | 6.1 % | 11.000 | 12.000 | 11.312 |" in text
     # 10 ps falls from seed a to seed b, so a swapped minimum and maximum shows
     assert "| 10 ps | mlatch and edet | 21.625 | 0.707 | 3.3 % | 21.125 | 22.125 | 22.581 |" in text
+    # circuit less ideal: 0.25 and 0.25 at 5 ps, 0.25 and -0.75 at 10 ps
+    assert "| 5 ps | 0.250 | 0.000 | 0.250 | 0.250 | 2.2 % |" in text
+    assert "| 10 ps | -0.250 | 0.707 | -0.750 | 0.250 | -1.1 % |" in text
     assert "| mlatch and edet | 6.004 | 2.828 | 4.004 | 8.004 |" in text
     assert "| ideal comparator | 5.329 | 1.414 | 4.329 | 6.329 |" in text
     assert "| 2 | | | | | 13.0 | 25.0 | failed, exit 1: " in text

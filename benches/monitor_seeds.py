@@ -10,6 +10,7 @@ import shlex
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/smitick.toml"
 CORNER = "tt"
 LEVELS_PS = (5, 10, 20, 40)
+LIMITS = Path("signoff/smitick.limits.toml")
 RUNS = Path("build/monitor_seeds")
 DOCUMENT = Path("doc/monitor_seeds.md")
 
@@ -210,6 +212,26 @@ def difference_rows(done):
             for level in LEVELS_PS]
 
 
+def linearity_limit(path=ROOT / LIMITS):
+    """The monitor_linearity row's max, in percent."""
+    rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("name") == "monitor_linearity"]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+        raise LogError(f"{path}: no single monitor_linearity row with a max")
+    return float(rows[0]["max"])
+
+
+def seeds_over(results, name, limit):
+    return [result["seed"] for result in results if result["figures"] is not None and result["figures"][name] > limit]
+
+
+def listed(seeds):
+    if not seeds:
+        return "no seed"
+    words = [str(seed) for seed in seeds]
+    return ("seed " if len(words) == 1 else "seeds ") + (words[0] if len(words) == 1 else
+                                                         ", ".join(words[:-1]) + " and " + words[-1])
+
+
 def linearity_rows(done):
     return [(label, statistics([figures[name] for figures in done]))
             for name, label in (("lin_err_pct", "mlatch and edet"), ("ideal_lin_err_pct", "ideal comparator"))]
@@ -219,7 +241,8 @@ def relative(stats):
     return "-" if stats["std"] is None else f"{100 * stats['std'] / stats['mean']:.1f} %"
 
 
-def document(results, command):
+def document(results, command, limit=None):
+    limit = linearity_limit() if limit is None else limit
     done = [result["figures"] for result in results if result["figures"] is not None]
     if not done:
         raise LogError("no seed gave figures")
@@ -281,7 +304,8 @@ def document(results, command):
         "## Linearity error",
         "",
         "The bench's `lin_err_pct` and `ideal_lin_err_pct` give the largest departure of the four counts "
-        "from a line through zero, in percent. The specification's monitor_linearity row allows 15 %.",
+        f"from a line through zero, in percent. The specification's monitor_linearity row allows {limit:g} % "
+        "and is judged on seed 1.",
         "",
         "| counter | mean | std | min | max |",
         "|---|---|---|---|---|",
@@ -289,7 +313,12 @@ def document(results, command):
     for label, stats in linearity_rows(done):
         lines.append(f"| {label} | {number(stats['mean'])} | {number(stats['std'])} | "
                      f"{number(stats['min'])} | {number(stats['max'])} |")
+    circuit_over = seeds_over(results, "lin_err_pct", limit)
+    ideal_over = seeds_over(results, "ideal_lin_err_pct", limit)
     lines += [
+        "",
+        f"The circuit's linearity error is above {limit:g} % on {listed(circuit_over)}, and the ideal "
+        f"comparator's on {listed(ideal_over)}.",
         "",
         "## Seeds",
         "",

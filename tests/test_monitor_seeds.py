@@ -110,6 +110,8 @@ def test_document_gives_the_spread_and_lists_a_failed_seed(tmp_path):
     assert "| 10 ps | -0.250 | 0.707 | -0.750 | 0.250 | -1.1 % |" in text
     assert "| mlatch and edet | 6.004 | 2.828 | 4.004 | 8.004 |" in text
     assert "| ideal comparator | 5.329 | 1.414 | 4.329 | 6.329 |" in text
+    assert "allows 15 % and is judged on seed 1" in text
+    assert "above 15 % on no seed, and the ideal comparator's on no seed" in text
     assert "| 2 | | | | | 13.0 | 25.0 | failed, exit 1: " in text
     assert "| 4 | | | | | | | not run to the end |" in text
     assert "at commit 45afa2e" in text
@@ -195,3 +197,29 @@ def test_bench_refuses_a_bad_seed(monkeypatch, text):
     monkeypatch.setenv("MONITOR_SEED", text)
     with pytest.raises(ValueError):
         bench.seed()
+
+
+# linearity limit
+
+def test_limit_comes_from_the_locked_row():
+    assert seeds.linearity_limit() == 15.0
+
+
+def test_limit_without_its_row_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "jitter"\nmax = 15\n')
+    with pytest.raises(seeds.LogError):
+        seeds.linearity_limit(limits)
+
+
+def test_seeds_over_the_limit_are_named(tmp_path):
+    _seed_run(tmp_path, 1, "command_seed_a.log", "signoff_done.log", 0)
+    _seed_run(tmp_path, 2, "command_seed_b.log", "signoff_done.log", 1)
+    results = seeds.collect([1, 2], tmp_path)
+    # lin_err_pct 4.004 and 8.004, ideal 4.329 and 6.329
+    text = seeds.document(results, "command", limit=5.0)
+    assert "above 5 % on seed 2, and the ideal comparator's on seed 2" in text
+    text = seeds.document(results, "command", limit=4.1)
+    assert "above 4.1 % on seed 2, and the ideal comparator's on seeds 1 and 2" in text
+    text = seeds.document(results, "command", limit=4.0)
+    assert "above 4 % on seeds 1 and 2" in text

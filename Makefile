@@ -4,7 +4,7 @@ CONFIG := signoff/smitick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lock lock-whole ring ripple monitor model logic flow pfdcp params crossings test ci signoff behavioural plots blocks clean layout
+.PHONY: lock lock-whole ring ripple monitor monitor-seeds model logic flow pfdcp params crossings test ci signoff behavioural plots blocks clean layout
 
 # the lock bench at one corner: settling run, then the whole transistor deck started in lock
 lock:
@@ -23,6 +23,10 @@ ripple:
 
 monitor:
 	signoff sim $(CONFIG) monitor --corner $(CORNER)
+
+# the monitor bench at tt over seeds 1 to 20, four ngspice runs at a time (about 8 CPU hours); rewrites doc/monitor_seeds.md
+monitor-seeds:
+	$(PYTHON) benches/monitor_seeds.py
 
 # the loop model: bandwidth, margin, hops and, at tt, the jitter estimate
 model:

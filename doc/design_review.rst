@@ -96,7 +96,11 @@ margin* (a row can be met, but with less margin than the plan claims).
      - erodes margin
      - Seed fixed at 1; the ideal comparator's count is printed beside the
        circuit's on the same edges.
-     - ``monitor`` bench. The 20-seed spread: not built yet.
+     - ``monitor`` bench; ``make monitor-seeds`` over seeds 1 to 20 at tt
+       (``doc/monitor_seeds.md``, commit 45afa2e, schematic): at 5 ps the
+       count spreads by 5.8% (1 sd) against the ideal comparator's 6.1%, and
+       lin_err_pct exceeds 15% on seeds 16 and 20, the ideal comparator's too
+       (listed as monitor-seed-spread).
    * - R10
      - The jitter budget had no regulator line; its noise adds about 9 ps.
      - erodes margin

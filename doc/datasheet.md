@@ -355,8 +355,23 @@ of its departure from a line comes from the sample of 16 edges and not from the 
 
 ### Spread over seeds
 
-The monitor's spread over 20 seeds is not yet measured. It will be recorded in
-`doc/monitor_seeds.md`.
+`make monitor-seeds` runs the monitor bench at tt over seeds 1 to 20, each seed drawing
+new jitter numbers for the same circuit and sweep (`doc/monitor_seeds.md`, commit
+45afa2e, schematic mlatch and edet). The circuit's count follows the ideal comparator's
+on the same numbers to within 0.375 toggles a beat edge on every seed, so the spread is
+that of counting over 16 beat edges.
+
+| jitter rms | toggles a beat edge, mean | std | ideal comparator, mean | std |
+|---|---|---|---|---|
+| 5 ps | 11.51 | 0.67 | 11.49 | 0.70 |
+| 10 ps | 22.81 | 1.44 | 22.72 | 1.42 |
+| 20 ps | 45.63 | 1.50 | 45.60 | 1.53 |
+| 40 ps | 90.98 | 2.06 | 90.95 | 2.01 |
+
+The linearity error is 7.95% on average (3.54 to 19.24%), against the ideal
+comparator's 8.09% (3.54 to 19.34%). It exceeds the 15% row on seeds 16 and 20, where
+the ideal comparator does too, so a user who needs the row's margin should count more
+than 16 beat edges. CI judges seed 1 (4.00%).
 
 ## Layout
 

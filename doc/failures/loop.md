@@ -171,3 +171,18 @@ a late feedback, and the power window held offsets up to 143 ps with the carrier
 drifting 434 ppm (`signoff sim signoff/smitick.toml loop --corner ss`, commit 721b745).
 The settling run at ss, with the same detector, pump and filter, locks to 28.9 ps. The
 cause is not found, and the ss lock rows are listed.
+A rerun with more nodes saved (commit c3f836f's netlists, same figures) showed the
+pump's dummy node falling from 3.3 mV above vctrl to 21 mV below it by the fifth
+cycle of the late check and recovering over about 25 cycles, while vctrl's C2 node sat
+up to 0.9 mV below the C1 node. The pump code is written 14 ns before the late check,
+and a scratch deck of the detector, pump and filter alone showed that a code write
+does this by itself (doc/failures/pump.md).
+Attempt 2: the check run writes the code at t = 0 and places the reference on every
+predicted feedback edge of the warm-up, so the loop runs in lock from the start
+(commit 6cd2996). All three corners failed: at tt vctrl rose from 723.9 to 778.8 mV in
+the first 40 ns, and the check started 11154 ppm off (ff 47084 ppm low, ss 2595 ppm
+low), with the late check starting on the wrong side. The cause is not found; the
+detector's and pump's state at an operating point with the code set is suspected.
+Attempt 3: the code is written nine cycles before the late check (LEAD_CYCLES), just
+after a clearing edge, with the reference on the feedback edges in between (commit
+7d45ec2).

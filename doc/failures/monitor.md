@@ -62,3 +62,11 @@ flipped one sample and changed the count by 2. The j5ps_e07 flip alone moves the
 mean by 0.125 and lin_err_pct from 8.3 to 9.4, which shows how much one sample near
 the threshold weighs at 5 ps. Both CPU figures are about 1.8 times the CI machine's,
 so the bench now takes about 13 CPU minutes a corner there.
+
+## Linearity over 15% on two seeds of twenty
+Over seeds 1 to 20 at tt (`make monitor-seeds`, commit 45afa2e, schematic), lin_err_pct
+exceeds 15% on seed 16 (19.243) and seed 20 (16.767). The ideal comparator on the same
+jitter numbers gives 19.338 and 15.772, and the circuit's count stays within 0.375
+toggles a beat edge of it on every seed, so counting over 16 beat edges alone exceeds
+the limit on those seeds. The row is judged at its fixed seed (seed 1: 4.004%). No
+change was made; listed as monitor-seed-spread.

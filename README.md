@@ -118,13 +118,14 @@ are judged.
   at the preset, with the pump code at 0 and the reference held low, keeps vctrl and
   the filter's C1 node at the preset while the ring and regulator settle, and reads the
   output frequency. vctrl then moves by one Newton step onto N x 50 MHz, and the check
-  run repeats the warm-up there with the pump code set from the start and the
-  reference on every feedback edge, so the loop runs in lock through it. The warm-up
-  is deterministic, and its feedback edges at the new vctrl are the preset run's with
-  every time scaled by the period (a separate warm-up run at the new vctrl put its last
-  feedback edge 4 ps from that prediction at ff and 2 ps at tt, commit f42ff58). The
-  code is not written just before the check, because a code write pulls the pump's
-  dummy node off vctrl for about ten cycles (doc/failures/pump.md). After the warm-up
+  run repeats the warm-up there. The warm-up is deterministic, and its feedback edges
+  at the new vctrl are the preset run's with every time scaled by the period (a
+  separate warm-up run at the new vctrl put its last feedback edge 4 ps from that
+  prediction at ff and 2 ps at tt, commit f42ff58). Nine cycles before the warm-up
+  ends, one reference edge clears the detector, the pump code is written, and the
+  reference then sits on each predicted feedback edge, so the loop runs in lock while
+  the pump settles from the code write, which pulls its dummy node off vctrl for about
+  ten cycles (doc/failures/pump.md). After the warm-up
   the reference runs 300 ps before the feedback's timeline (the feedback late)
   for the ten cycles of the late check, keeps that timeline for ten cycles of recovery
   and 20 more, over which power and spur are read, and then steps 300 ps later (the

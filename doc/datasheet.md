@@ -423,9 +423,8 @@ generated table above marks them. In short:
   follower sets it, and the class AB follower that halved it kept the loop from locking.
 - The longest hop at ss exceeds 2 us, most of all with tables calibrated at the opposite
   temperature extreme, because the hold preset moves vctrl but not the filter's C1 node.
-- At ss the whole transistor check run fails its late check, so the lock, lock frequency
-  and model agreement rows have no figure there. The settling run at ss locks. The cause
-  is not found.
+- A pump code write pulls the pump's dummy node up to 20 mV off vctrl for about ten
+  reference cycles, so every hop starts with a few femtocoulombs a cycle of wrong charge.
 - The regulator's phase margin at light load is below its plan of 55 deg, and its supply
   rejection at ss at the top of the window is below 40 dB.
 - A table calibrated at one temperature extreme gives a bandwidth outside 1.5 to 3 MHz

@@ -185,4 +185,11 @@ low), with the late check starting on the wrong side. The cause is not found; th
 detector's and pump's state at an operating point with the code set is suspected.
 Attempt 3: the code is written nine cycles before the late check (LEAD_CYCLES), just
 after a clearing edge, with the reference on the feedback edges in between (commit
-7d45ec2).
+7d45ec2). Every check passed at every corner (`signoff sim signoff/smitick.toml loop
+--corner X`): the late check's net charge was +19.2, +18.2 and +19.1 fC at tt, ss and
+ff, and the power window held 33.8, 42.9 and 46.4 ps. The code write still shows: the
+late check started 444, 555 and 373 ps late instead of 300, and the output was 626,
+1532 and 87 ppm low at its start. So the cause is shown in the loop too: with the code
+written 14 ns before the check the ss late check had the wrong sign, with nine cycles
+in lock between them it has the right one. Fixed; the pump's own transient stays
+listed as pump-code-write.

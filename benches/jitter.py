@@ -20,12 +20,10 @@ from model import noise  # noqa: E402
 DIVIDE = 18
 CARRIER = 900e6
 REFERENCE = 50e6
-# lock point at N = 18 and detector reset width when run alone (tt, model/params); the
-# model bench sets its own
+# lock point at N = 18 when run alone (tt, model/params); the model bench sets its own table's
 BAND = 6
 VCTRL = 0.724
 CODE = 18
-RESET_PULSE = 281e-12
 
 # Kicks: 5 fC each, 2% of the node's charge swing, one every 5 cycles at phases
 # spread by a stride of 7 over 30 slots, so neighbouring phases are far apart in time.
@@ -48,6 +46,9 @@ NOISE_SWEEP = "dec 10 10k 1g"
 
 # filter resistor at tt, for the 4kTR check beside the filter's own .noise
 FILTER_RESISTOR = 10e3
+
+# pump in lock: up and dn both conduct for the reset pulse only
+RESET_PULSE = 280e-12
 
 # assumptions, not measurements
 REFERENCE_FLOOR_DBC = -150.0
@@ -375,15 +376,12 @@ def on_grid(path, frequency):
 
 # estimate
 
-def set_lock_point(band, vctrl, code, reset):
-    """Band, vctrl and pump code of the N = 18 lock point that the estimate runs at, and
-    the detector's reset width, for which up and dn both conduct in lock."""
-    global BAND, VCTRL, CODE, RESET_PULSE
+def set_lock_point(band, vctrl, code):
+    """Band, vctrl and pump code of the N = 18 lock point that the estimate runs at."""
+    global BAND, VCTRL, CODE
     if band not in range(8) or not 0.3 < vctrl < 1.2 or code not in range(1, 64):
         raise ValueError(f"lock point band {band}, vctrl {vctrl}, code {code} is out of range")
-    if not 50e-12 < reset < 2e-9:
-        raise ValueError(f"detector reset width {reset * 1e12:.0f} ps is out of range")
-    BAND, VCTRL, CODE, RESET_PULSE = int(band), float(vctrl), int(code), float(reset)
+    BAND, VCTRL, CODE = int(band), float(vctrl), int(code)
 
 
 def estimate(folder, vdd, transfer):

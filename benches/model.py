@@ -355,7 +355,7 @@ def hop_figures(p):
 def jitter_figures(p, folder, vdd):
     jitter = load_module("jitter_bench", ROOT / "benches" / "jitter.py")
     point = p["table"][str(LOCK_N)]
-    jitter.set_lock_point(point["band"], point["vctrl"], point["code"], p["pfd"]["reset_s"])
+    jitter.set_lock_point(point["band"], point["vctrl"], point["code"])
     result = jitter.estimate(folder, vdd, linear.jitter_transfer(p, 18))
     print("jitter: an estimate from .noise and impulse-sensitivity figures through the model's "
           "closed-loop transfers at 900 MHz, N = 18; not from a noiseless run")

@@ -318,7 +318,7 @@ def check_edges(feedback):
     """
     if len(feedback) < LEAD_CYCLES + 3:
         raise spice.SimulationError(f"the warm-up gave {len(feedback)} feedback edges, "
-                                    f"{LEAD_CYCLES + 3} needed for the check's lead")
+                                    f"{LEAD_CYCLES + 3} needed for the check")
     clear = feedback[-LEAD_CYCLES - 2] + TREF / 4
     lead = feedback[-LEAD_CYCLES - 1:-1]
     late = feedback[-1] - CHECK_OFFSET + TREF * np.arange(CHECK_CYCLES + RECOVERY_CYCLES + TAIL_CYCLES + 1)

@@ -17,9 +17,9 @@ def test_check_clears_then_runs_in_lock_then_late_then_window_then_early():
     early = loop.CHECK_CYCLES + 1
     assert edges.size == 1 + lead + late + early
     assert np.all(np.diff(edges) > 0)
-    # the clearing edge sits between the two feedback edges before the lead
+    # the clearing edge sits between the two feedback edges before the cycles in lock
     assert feedback[-lead - 2] < edges[0] < feedback[-lead - 1]
-    # through the lead the reference sits on the feedback edges before the last
+    # through the cycles in lock the reference sits on the feedback edges before the last
     assert edges[1:1 + lead] == pytest.approx(feedback[-lead - 1:-1], abs=1e-15)
     timeline = feedback[-1] + loop.TREF * np.arange(late + early)
     # the reference runs 300 ps before the feedback's timeline (feedback late) through

@@ -92,8 +92,12 @@ def read_log(path, names):
     return {name: figures[name] for name in names}, failed
 
 
-def read_specs(limits=results.LIMITS):
-    return tomllib.loads(Path(limits).read_text())["spec"]
+def read_specs(limits=results.LIMITS, config=None):
+    """The specification's rows, then the configuration's own rows (pfd_reset) when given."""
+    specs = tomllib.loads(Path(limits).read_text())["spec"]
+    if config is not None:
+        specs += tomllib.loads(Path(config).read_text()).get("spec", [])
+    return specs
 
 
 def check_values(values, specs):
@@ -237,7 +241,7 @@ def fill(text, sections):
     return text
 
 
-def generate(values_path, commit, pending, limits=results.LIMITS):
+def generate(values_path, commit, pending, limits=results.LIMITS, config=None):
     if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
         fail(f"{commit!r} is not a commit")
     try:
@@ -245,7 +249,7 @@ def generate(values_path, commit, pending, limits=results.LIMITS):
     except (TypeError, AttributeError):
         # a line short of fields reaches float() or split() as None
         fail(f"{values_path}: a line is short of fields")
-    specs = read_specs(limits)
+    specs = read_specs(limits, config)
     check_values(values, specs)
     folder = Path(values_path).parent
     return {"rows": row_table(values, specs, pending, commit),
@@ -256,7 +260,7 @@ def generate(values_path, commit, pending, limits=results.LIMITS):
 def main(argv, datasheet=DATASHEET):
     if len(argv) != 2:
         raise SystemExit(__doc__)
-    sections = generate(argv[0], argv[1], results.pending_rows())
+    sections = generate(argv[0], argv[1], results.pending_rows(), config=results.ROOT / "signoff" / "smitick.toml")
     text = fill(Path(datasheet).read_text(), sections)
     Path(datasheet).write_text(text)
 

@@ -98,3 +98,12 @@ the regulator's own bias line, held at fb's level, and takes its current noise t
 fb's transfer to vreg; V0's line is that density, and the regulator's line the rest.
 At tt (commit 6b4e1e2) V0 gives 8.2 nV/rtHz at 1 MHz and 5.87 ps, the rest of the
 regulator 7.40 ps.
+
+## The estimate stopped the model bench under the detector fault
+Cause: the jitter estimate was changed to take the pump's conduction time from the
+model's own detector deck and to refuse a width outside 50 ps to 2 ns. Under the
+pfd_reset_removed fault the deck reads 0 ps, so the model bench stopped at tt before
+printing pfd_reset_ps, and the CI run of commit 9a1301c reported the fault not caught.
+Fix: the estimate is back on its fixed 280 ps (the tt deck gives 281 ps), commit
+c330f27; `signoff run signoff/smitick.toml --only faults` on it reported all three
+faults caught. The fixed width is listed under jitter-assumed.

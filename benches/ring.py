@@ -41,6 +41,10 @@ CYCLES = 8
 # 0.003% (0.55 V) to 0.17% (0.95 V) lower at 25 than at 50, for 56% of the CPU
 # (one deck, schematic, run outside CI).
 POINTS_PER_CYCLE = 25
+# KLU: band 0's staircase at tt took 37.5 CPU s against 55.4 with the default solver
+# (one deck of the CI run of b1d8c55, both run beside it), and the whole bench at tt
+# printed every frequency, step and lock point within 0.002% of that run's.
+TRANSIENT_OPTIONS = ".options method=trap klu"
 
 # Measuring windows and time steps come from a rough map of the ring against vreg,
 # wide enough for the corners and for either regulator: band 7 runs near
@@ -160,7 +164,7 @@ def curve_deck(vdd, band, points, vregs):
     deck = f"""ring tuning curve, band {band}
 {circuit(vdd, band, source, root_cell=False)}
 .ic v(rout)=0
-.options method=trap
+{TRANSIENT_OPTIONS}
 .tran {step / 4:.3g} {time:.6g} 0 {step:.3g}
 .control
 set filetype=binary
@@ -350,7 +354,7 @@ def power_deck(vdd, band, vctrl, vreg):
     deck = f"""ring power point, band {band}
 {circuit(vdd, band, f"Vctrl vctrl 0 {vctrl}")}
 .ic v(rout)=0
-.options method=trap
+{TRANSIENT_OPTIONS}
 .tran {step / 4:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set filetype=binary

@@ -66,6 +66,23 @@ The offset check is an operating point of bias and cp with the kit's mismatch, s
 
 At the other corners (same command with `--corner ss` and `--corner ff`, 20 samples each, schematic, code 10 and vctrl 0.75 V) attempt 2 gives mean -11.6 ps and sigma 14.3 ps at ff (-54.5 to +31.4 ps, met) and mean -7.3 ps and sigma 37.1 ps at ss (-118.7 to +104.0 ps, missed). At ss the unit current is 0.40 uA, so code 10 gives about 4 uA and each mV of offset is worth more picoseconds. The code at ss comes from the tt gain, and the ring bench's gain at ss, which sets the real code there, is not recorded yet.
 
+On the single-pair follower that the pump went back to (below), a fourth look at ss,
+where the row misses most. The CI run of commit b1d8c55 gives mean 38.5 ps and sigma
+106.6 ps over its 20 samples (-281.2 to +358.2 ps at 3 sigma). Two changes to the
+follower alone, each run with `signoff sim signoff/smitick.toml pfdcp --corner ss
+--samples 20` on a scratch copy of that commit (schematic, code 20, vctrl 0.689 V):
+
+| attempt | change | sigma | 3 sigma about the mean |
+|---|---|---|---|
+| 3 | input pair four times the area (m=4 of w=16 l=1), which adds about 0.4 pF of gate on the sense node, and so on vctrl | 85.4 ps | -229.2 to +283.3 ps: missed |
+| 4 | as 3, with the fold sinks and loads four times the area at the same W/L (w=2 l=8, w=4 l=8) | 83.6 ps | -231.7 to +269.9 ps: missed |
+
+Quartering the pair's mismatch took about a third of the variance away, and the fold
+devices almost none, so about half the spread at ss comes from elsewhere: the source
+is not found (the detector's two paths, the pump's unit legs and its switches were
+not run one at a time). Neither change was kept: each misses the row, and attempt 3
+loads vctrl. The row stays listed with its best figure, -231.7 to +269.9 ps at ss.
+
 ## Class AB follower broke the loop
 Cause: with the class AB follower of the two sections above, the settling run at tt
 (transistor pfd, cp, lf, vwin and bias around the behavioural oscillator, from band 6,

@@ -58,6 +58,16 @@ window, about 100 uA to move 57 pF by 0.15 V in 80 ns, and a preset level within
 about 15 mV of each N's stored lock point at ss (taps about 30 mV apart, or a DAC
 code stored with the band), instead of three taps.
 
+Fourth look (the CI run of commit b1d8c55, extracted ring): the longest hop takes
+3.86 us at ss with tables from -40 C and 2.72 us with its own, 1.76 us at tt and
+1.32 us at ff, the figures of commit 6b4e1e2 unchanged. No new run was made on the
+cause: the model runs above, each with one block changed, stand as its record (a
+hold that cannot move C1, and taps too coarse for each N's lock point). The fix
+they point to lies outside the model: a preset path in the pump onto the filter's C1
+node that settles within the hold, and a preset level stored with each band (a DAC
+code or taps about 30 mV apart), with the logic's table widened to hold it. It is
+not built. The row stays listed with its best figure, 3.86 us at ss.
+
 ## Bandwidth with tables from the opposite temperature
 
 The rows judge the bandwidth with each corner's own tables. With the band, code

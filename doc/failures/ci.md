@@ -34,5 +34,45 @@ Attempts:
 4. The monitor run's print step (`.tran` 50 ps instead of 10 ps): the same 45375 time
    points and 194831 iterations. Not kept.
 
+The CI run of commit b1d8c55 on this machine (fresh clone, empty HOME, 8 cores) took
+66 minutes wall and 373.4 CPU minutes. Each bench's own CPU figure, in minutes:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop (check run alone) | 46.2 (34.2) | 44.5 (33.2) | 49.6 (36.0) |
+| monitor | 27.6 | 27.0 | 27.6 |
+| ring | 11.4 | 10.4 | 12.3 |
+| model | 13.6 (jitter estimate 6.2) | 7.3 | 7.8 |
+| ripple | 6.5 | 6.1 | 6.5 |
+| pfdcp, 20 samples | 4.2 | 4.3 | 4.7 |
+| flow | 37.2 | | |
+| logic | 4.4 | | |
+
+The check runs' figures come from sampling each ngspice process's CPU time every 15
+seconds. In the first 25 minutes every bench and corner ran at once, each with two
+ngspice runs, so the load stood at 11 to 15 on 8 cores. The check run is 63,892 time
+points for 1.26 us of the whole deck (about 1,070 kit transistors), nearly every step
+at its 20 ps ceiling.
+
+5. The ring bench's decks on KLU (commit ebf7267). The staircase of band 0 at tt took
+   37.5 CPU seconds against 55.4 (both run beside the CI run of b1d8c55), and the
+   whole ring bench at tt printed every frequency, step and lock point within 0.002%
+   of that CI run's. Kept.
+6. Fewer runs at once (commit ebf7267). Band 0's deck took 55.4 CPU seconds with the
+   load at about 15, 38.3 with it near 5, and 36.5 to 43.7 each with five copies run
+   together, the load near 8. CI now sets SMITICK_JOBS=1, so each bench runs its decks
+   one at a time and signoff's one bench a core fills the machine. Kept; the figure
+   it gave in a whole run is below.
+7. The flow at 30% core utilisation instead of 40 (scratch copy, both run together):
+   detailed routing took 1,774 CPU seconds against 1,304, global routing 420 against
+   419. Not kept.
+8. Looked at and not tried: ending the check run after the early check at ss and ff,
+   where no binding row reads its power window, would save about 400 ns of its
+   1.26 us there (about 11 CPU minutes a corner), but it would drop the only
+   reference spur figure (ff); the power window's 20 cycles are the review's fix for
+   power (Design review, row L2).
+
 Nothing found so far brings CI under 200 CPU minutes without changing what the loop
-and monitor rows measure. The item stays listed (ci-cpu).
+and monitor rows measure: the three check runs alone take about 100 CPU minutes, and
+the monitor's 0.5 ps steps over 16 beat edges at four levels about 80. The item stays
+listed (ci-cpu).

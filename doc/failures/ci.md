@@ -61,8 +61,18 @@ at its 20 ps ceiling.
 6. Fewer runs at once (commit ebf7267). Band 0's deck took 55.4 CPU seconds with the
    load at about 15, 38.3 with it near 5, and 36.5 to 43.7 each with five copies run
    together, the load near 8. CI now sets SMITICK_JOBS=1, so each bench runs its decks
-   one at a time and signoff's one bench a core fills the machine. Kept; the figure
-   it gave in a whole run is below.
+   one at a time and signoff's one bench a core fills the machine. Kept.
+
+With 5 and 6 the CI run of commit d8f51b1 (fresh clone, empty HOME, this machine) took
+54 minutes wall and 319.7 CPU minutes, against 66 and 373.4 for b1d8c55, the load near
+8 to 10 in its first 25 minutes. By bench, in minutes: loop 42.3, 40.7 and 45.3 (check
+run 31.6, 30.6 and 32.5), monitor 23.5, 23.4 and 24.2, ring 7.0, 6.9 and 8.2, model
+11.5, 5.0 and 5.6, ripple 4.9, 4.6 and 4.8, pfdcp 4.2, 2.9 and 3.2, flow 33.2, logic
+4.5. The rows' figures against b1d8c55's (values files of both runs): lock frequency
+error 5.40 against 5.14 ppm at tt and 2.94 against 2.11 ppm at ff, lock phase 23.61
+against 23.45 ps at ff and 3.49 against 3.48 ps at tt, model agreement 8.71 against
+8.59% at tt and 6.39 against 6.44% at ff; every other figure within 0.03%. The ring's
+curves, which KLU moved by up to 0.002%, set the settling run's oscillator and preset.
 7. The flow at 30% core utilisation instead of 40 (scratch copy, both run together):
    detailed routing took 1,774 CPU seconds against 1,304, global routing 420 against
    419. Not kept.

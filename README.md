@@ -370,18 +370,23 @@ to 25 MHz at 900 MHz.
 
 `make crossings` runs each block bench at slow and cold (ss, 1.71 V, -40 C), fast and
 hot (ff, 1.71 V, 125 C) and passives against transistors (ss with R and C low, ff with
-R and C high), and writes `doc/crossings.md`. The regulator, the buffer and the ring
-(its extraction, through the whole `ring` bench) ran again on the revised oscillator
-(netlists of commit 6b4e1e2); the other blocks' rows are from commit a456ab8 (cp from
-986dcf6). What missed is in `signoff/pending`:
+R and C high), and writes `doc/crossings.md`. Every block ran again at commit b1d8c55:
+bias, cp and the ring (its extraction, through the whole `ring` bench) in `SMITICK_JOBS=2
+make crossings`, which was stopped after those three to free the machine for CI, and the
+others in `SMITICK_JOBS=3 python3 benches/crossings.py --blocks
+reg,pfd,vwin,divider,div8,buf`; `python3 benches/crossings.py --table` wrote the table
+from both runs' logs. Every figure came out as in the earlier runs (regulator, buffer
+and ring at commit 6b4e1e2, the others at a456ab8 and cp at 986dcf6), and the same
+three runs failed. What missed is in `signoff/pending`:
 
 - ring: fast and hot the bench stopped, because vreg lags its DC value by 20.3 mV at
   vctrl 0.95 V. At the other crossings the eight bands cover 67.8 to 1387 MHz (slow
   and cold), 164.8 to 1306 MHz and 158.2 to 1942 MHz with 73 to 83% overlap, and
   every N calibrates.
-- regulator: fast and hot its window top fails (26.7 mV error at 2.7 mA, 19.4 dB
-  rejection at 1 MHz, 41.8 deg margin, 171 uA quiescent, and the loop-gain bench's
-  crossover measure found no crossing); with ss devices and R and C low, 19.1 mV error,
+- regulator: fast and hot the run stops at its loop-gain measure, which finds no
+  crossover; before that its log reads 26.7 mV error at 2.7 mA, 19.4 dB rejection at
+  1 MHz, 41.8 deg margin and 171 uA quiescent (222 uA at 2.7 mA); the table takes no
+  figure from a failed run. With ss devices and R and C low, 19.1 mV error,
   36.5 deg, 25.1 dB and 164 uA; slow and cold it meets its plan but 54.4 deg of
   margin. V0's noise at 1 MHz rises to 11.0 to 11.1 nV/rtHz hot (8.2 at tt).
 - buffer: it counts 450 MHz, 900 MHz and 2 GHz at every crossing; its disabled
@@ -411,9 +416,6 @@ R and C high), and writes `doc/crossings.md`. The regulator, the buffer and the 
 - Only the ring is drawn; every other block is simulated from its schematic.
 - The flow's GDS is not checked by DRC or LVS; only the router's violation count is
   judged.
-- The crossings were not run again on this revision: the pump, detector, window,
-  bias and divider rows are from commit a456ab8 (cp 986dcf6), the regulator, buffer
-  and ring from 6b4e1e2.
 
 ## Documents
 

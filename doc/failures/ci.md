@@ -82,6 +82,12 @@ curves, which KLU moved by up to 0.002%, set the settling run's oscillator and p
    reference spur figure (ff); the power window's 20 cycles are the review's fix for
    power (Design review, row L2).
 
+9. The flow on one thread instead of two (scratch runs side by side at commit 97bf543,
+   whose flow files are those of b1d8c55): global routing took 340 CPU seconds against
+   379, placement and clock tree a few seconds less. Both runs were stopped in detailed
+   routing to free the machine for CI, so the whole flow's figure was not measured.
+   Not kept.
+
 Nothing found so far brings CI under 200 CPU minutes without changing what the loop
 and monitor rows measure: the three check runs alone take about 100 CPU minutes, and
 the monitor's 0.5 ps steps over 16 beat edges at four levels about 80. The item stays

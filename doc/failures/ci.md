@@ -88,6 +88,13 @@ curves, which KLU moved by up to 0.002%, set the settling run's oscillator and p
    routing to free the machine for CI, so the whole flow's figure was not measured.
    Not kept.
 
+10. The monitor's tolerances, on one beat-edge deck of the CI run of b1d8c55 (10 ps,
+    edge 0, tt, run beside that CI): 11.8 CPU seconds as it is (reltol 2e-4, trtol 1),
+    8.3 with trtol at its default and 7.6 with reltol 1e-3. All three latched the same
+    18 toggles, but q's crossings moved by up to 17 ps and 8 ps, and the bench's own
+    note gives the reason for its tolerances (the threshold lands 2 ps or more off with
+    the defaults, and flickers over 0.3 ps). Not kept.
+
 Nothing found so far brings CI under 200 CPU minutes without changing what the loop
 and monitor rows measure: the three check runs alone take about 100 CPU minutes, and
 the monitor's 0.5 ps steps over 16 beat edges at four levels about 80. The item stays

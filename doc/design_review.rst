@@ -88,7 +88,7 @@ margin* (a row can be met, but with less margin than the plan claims).
        30 minutes a corner, so the bench uses the two runs (settling run and
        ten cycles on transistors started in lock); the whole lock is
        ``make lock-whole``, recorded in the README. CI's wall and CPU time are
-       in the README; at 319.7 CPU minutes (commit d8f51b1) it is over the 200
+       in the README; at 309.9 CPU minutes (commit 34b9291) it is over the 200
        allowed and listed in ``signoff/pending`` (ci-cpu).
    * - R9
      - Counting statistics alone give 7.2% (1 sd) at 5 ps on 16 edges, about

@@ -73,6 +73,11 @@ error 5.40 against 5.14 ppm at tt and 2.94 against 2.11 ppm at ff, lock phase 23
 against 23.45 ps at ff and 3.49 against 3.48 ps at tt, model agreement 8.71 against
 8.59% at tt and 6.39 against 6.44% at ff; every other figure within 0.03%. The ring's
 curves, which KLU moved by up to 0.002%, set the settling run's oscillator and preset.
+
+The CI run of commit 34b9291, the same code with documents changed, took 54 minutes
+wall and 309.9 CPU minutes, and its values file equals d8f51b1's: loop 39.2, 36.5 and
+44.4, monitor 23.1, 23.2 and 23.6, ring 7.5, 7.1 and 8.6, model 10.7, 4.7 and 5.2,
+ripple 5.1, 4.7 and 5.4, pfdcp 3.4, 3.2 and 3.8, flow 33.4, logic 4.2.
 7. The flow at 30% core utilisation instead of 40 (scratch copy, both run together):
    detailed routing took 1,774 CPU seconds against 1,304, global routing 420 against
    419. Not kept.

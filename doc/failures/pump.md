@@ -74,10 +74,10 @@ follower alone, each run with `signoff sim signoff/smitick.toml pfdcp --corner s
 
 | attempt | change | sigma | 3 sigma about the mean |
 |---|---|---|---|
-| 3 | input pair four times the area (m=4 of w=16 l=1), which adds about 0.4 pF of gate on the sense node, and so on vctrl | 85.4 ps | -229.2 to +283.3 ps: missed |
+| 3 | input pair four times the area (m=4 of w=16 l=1), which by estimate (not simulated) adds about 0.4 pF of gate on the sense node, and so on vctrl | 85.4 ps | -229.2 to +283.3 ps: missed |
 | 4 | as 3, with the fold sinks and loads four times the area at the same W/L (w=2 l=8, w=4 l=8) | 83.6 ps | -231.7 to +269.9 ps: missed |
 
-Quartering the pair's mismatch took about a third of the variance away, and the fold
+Four times the pair's area, a quarter of its mismatch variance, took about a third of the variance away, and the fold
 devices almost none, so about half the spread at ss comes from elsewhere: the source
 is not found (the detector's two paths, the pump's unit legs and its switches were
 not run one at a time). Neither change was kept: each misses the row, and attempt 3

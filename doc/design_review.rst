@@ -85,11 +85,14 @@ margin* (a row can be met, but with less margin than the plan claims).
      - The first loop measures its own lock run; the monitor runs each beat
        edge as its own short run over the cores.
      - ``loop`` bench prints its CPU minutes. The whole transistor lock passed
-       30 minutes a corner, so the bench uses the two runs (settling run and
-       ten cycles on transistors started in lock); the whole lock is
+       30 minutes a corner (35.2, 32.4 and 37.5 CPU minutes a bench on the
+       revised oscillator at commit 7749390), so the bench uses the two runs
+       (settling run and ten cycles on transistors started in lock); the whole
+       lock is
        ``make lock-whole``, recorded in the README. CI's wall and CPU time are
-       in the README; at 309.9 CPU minutes (commit 34b9291) it is over the 200
-       allowed and listed in ``signoff/pending`` (ci-cpu).
+       in the README: 27 minutes and 158.7 CPU minutes (commit 7749390), under
+       the 200 allowed; the same code took 309.9 CPU minutes on an earlier
+       machine (``doc/failures/ci.md``).
    * - R9
      - Counting statistics alone give 7.2% (1 sd) at 5 ps on 16 edges, about
        half the 15% linearity row.

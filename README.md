@@ -81,21 +81,22 @@ Figures from `signoff run signoff/smitick.toml` at commit 34b9291 (`build/signof
 The spur (a stretch row) was read only at ff, 33.2 dB against 35 (loop bench in the CI
 run of commit 34b9291). At tt and ss the carrier drifted by 186 and 599 ppm over the power window,
 more than the 100 ppm the spur measurement accepts. The whole transistor locks of the
-first oscillator, below, read 32.3 (tt), 36.0 (ss) and 29.0 dB (ff).
+revised oscillator, below, read 36.0 (tt), 39.4 (ss) and 33.7 dB (ff) over their last 20
+cycles, in lock (`make lock-whole`, commit 7749390, extracted ring; not a CI run).
 
-CI time: `.ci/run` on a fresh clone of commit 34b9291 with an empty HOME took 54 minutes
-wall and 309.9 CPU minutes on 8 cores (this machine), over the 200 CPU minutes allowed
-(ci-cpu in `signoff/pending`, doc/failures/ci.md). Its 372 unit tests passed, it ended
-`SIGNOFF PASS` for the ring and `SIGNOFF OPEN` for smitick: the spec group passed 24 of
-26 items, with only static_phase_error and hop_settling failing, both listed, and the
-faults group reported all three of its faults caught (the layout fault, in the ring's
-configuration, was caught too). By bench, in CPU minutes at tt, ss and ff: loop 39.2,
-36.5 and 44.4 (its check run alone about 30, 28 and 33), monitor 23.1, 23.2 and 23.6,
-ring 7.5, 7.1 and 8.6, model 10.7, 4.7 and 5.2, ripple 5.1, 4.7 and 5.4, pfdcp 3.4, 3.2
-and 3.8 (20 samples each); flow 33.4 and logic 4.2. Its values file equals that of the
-CI run of commit d8f51b1 (54 minutes wall, 319.7 CPU minutes). The CI run of the commit
-before the ring's decks went on KLU and each bench ran its decks one at a time
-(b1d8c55) took 66 minutes wall and 373.4 CPU minutes.
+CI time: `.ci/run` on a fresh clone of commit 7749390 with an empty HOME took 27 minutes
+wall and 158.7 CPU minutes on 8 cores, under the 200 CPU minutes allowed. Its 372 unit
+tests passed, it ended `SIGNOFF PASS` for the ring and `SIGNOFF OPEN` for smitick: the
+spec group passed 24 of 26 items, with only static_phase_error and hop_settling failing,
+both listed, and the faults group reported all three of its faults caught (the layout
+fault, in the ring's configuration, was caught too). The code is that of commit 34b9291,
+and the table above, written from this run's values file, is the same figure for figure.
+By bench, in CPU minutes at tt, ss and ff, as the benches print them: the loop bench's
+lock runs 20.1, 18.7 and 21.3, monitor 12.4, 12.2 and 12.3, ring 4.4, 4.0 and 4.9, model
+5.8, 3.0 and 3.4, ripple 2.7, 2.6 and 2.8; the flow's global and detailed routing 3.0
+and 10.3. The same code took 54 minutes wall and 309.9 CPU minutes in the CI run of
+commit 34b9291 on an earlier machine of the same kind, where one ring deck ran 2.5 times
+slower (doc/failures/ci.md).
 
 ![Tuning curves at tt](doc/tuning_tt.png) ![Lock at tt](doc/lock_tt.png)
 
@@ -106,9 +107,10 @@ estimate at tt of the same run.
 
 ## How the lock rows are made
 
-The whole transistor deck (about 1,200 kit transistors) takes 40 CPU minutes or more
-a corner to settle from the preset, so CI uses the specification's two runs, and both
-are judged.
+The whole transistor deck takes about 30 CPU minutes or more a corner to settle from the
+preset (`make lock-whole` at commit 7749390: 35.2, 32.4 and 37.5 CPU minutes a bench at
+tt, ss and ff, the three run at once on an otherwise idle machine), so CI uses the
+specification's two runs, and both are judged.
 
 - The settling run keeps the transistor detector, pump, filter, window comparators and
   bias, and puts a behavioural oscillator and divider around them, fitted to the
@@ -138,12 +140,26 @@ are judged.
   has the correcting sign; a check that starts within 100 ps judges nothing and fails.
 
 The whole transistor lock stays a make target (`make lock-whole CORNER=X`: ring warmed
-up, feedback 2 ns late, 90 reference cycles). It ran on the first oscillator (vreg =
-1.4 x vctrl, binary bank, schematic ring) at the commits named below, and was not run
-on the revised oscillator: tt and ss on netlists that also differ in the detector's
-ramp resistor (res_xhigh_po then, with the ramp started empty), ff on the netlists of
-the first oscillator's last revision. It locked at all three. It does not fit 30
-minutes a corner, so it does not replace the two runs.
+up, feedback 2 ns late, 90 reference cycles). On the revised oscillator (extracted ring,
+the other blocks schematic) it ran at commit 7749390, the code of the CI runs above, at
+all three corners at once, and locked at each:
+
+| corner | lock phase, last 20 cycles | frequency error | settled by | counts | power (vdd, vdd_reg, vdd_clk, vdd_mon) | spur below carrier | CPU, lock runs (bench) |
+|---|---|---|---|---|---|---|---|
+| tt | 20.3 ps | 49.9 ppm | 1.02 us | 90 of 90 | 2.62 mW (0.183, 1.853, 0.581, 0.00001) | 36.0 dB | 31.8 min (35.2) |
+| ss | 58.8 ps | 90.4 ppm | 1.18 us | 90 of 90 | 2.18 mW (0.175, 1.479, 0.532, 0.0001) | 39.4 dB | 29.3 min (32.4) |
+| ff | 2.7 ps | 8.0 ppm | 0.90 us | 90 of 90 | 3.05 mW (0.199, 2.212, 0.638, 0.000002) | 33.7 dB | 33.6 min (37.5) |
+
+The bench's time includes the ring's tuning curves at the corner. With the bench over 30
+minutes at every corner and the lock runs near 30 at ss, the whole lock does not replace
+the two runs; in CI its lock runs would also take about 35 CPU minutes more (94.7 at
+the three corners against the two runs' 60.1 in the CI run of commit 7749390).
+
+It ran earlier on the first oscillator (vreg = 1.4 x vctrl, binary bank, schematic
+ring) at the commits named below, on an earlier machine: tt and ss on netlists that
+also differ in the detector's ramp resistor (res_xhigh_po then, with the ramp started
+empty), ff on the netlists of the first oscillator's last revision. It locked at all
+three.
 
 | corner (commit) | lock phase, last 20 cycles | frequency error | settled by | counts | power (vdd, vdd_reg, vdd_clk, vdd_mon) | spur below carrier | CPU |
 |---|---|---|---|---|---|---|---|

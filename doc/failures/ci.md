@@ -100,7 +100,52 @@ ripple 5.1, 4.7 and 5.4, pfdcp 3.4, 3.2 and 3.8, flow 33.4, logic 4.2.
     note gives the reason for its tolerances (the threshold lands 2 ps or more off with
     the defaults, and flickers over 0.3 ps). Not kept.
 
-Nothing found so far brings CI under 200 CPU minutes without changing what the loop
-and monitor rows measure: the three check runs alone take about 100 CPU minutes, and
-the monitor's 0.5 ps steps over 16 beat edges at four levels about 80. The item stays
-listed (ci-cpu).
+Nothing found up to here brought CI under 200 CPU minutes on that machine without
+changing what the loop and monitor rows measure: the three check runs alone took about
+100 CPU minutes there, and the monitor's 0.5 ps steps over 16 beat edges at four levels
+about 80.
+
+## The same code on a second machine
+
+The CI run of commit 7749390, whose code is that of 34b9291 and d8f51b1 (only documents
+changed), on a second machine of the same kind (8 cores, AMD EPYC under KVM; fresh
+clone, empty HOME, bare environment) took 27 minutes wall and 158.7 CPU minutes, under
+the 200 allowed, and exited 0. Its 372 unit tests passed, the ring ended `SIGNOFF PASS`
+and smitick `SIGNOFF OPEN` with only static_phase_error and hop_settling failing, and
+all four faults were reported caught. `doc/results.py` and `doc/datasheet.py` run on its
+values file, naming commit 34b9291, rewrote the README table and the datasheet byte for
+byte as they were, so every figure that they print equals the run of 34b9291.
+
+The benches' own CPU figures in this run, in minutes at tt, ss and ff, with the run of
+34b9291 on the first machine in brackets (there from sampling each process's CPU time):
+monitor 12.4, 12.2 and 12.3 (23.1, 23.2, 23.6); ring 4.4, 4.0 and 4.9 (7.5, 7.1, 8.6);
+model 5.8, 3.0 and 3.4 (10.7, 4.7, 5.2); ripple 2.7, 2.6 and 2.8 (5.1, 4.7, 5.4); the loop
+bench's lock runs (settling, warm-up and check run) 20.1, 18.7 and 21.3. The flow's logs
+give 177 CPU seconds for global routing and 621 for detailed routing (about 420 and 1,300
+to 1,550 before). A check run at tt on the second machine (a scratch copy with `rusage
+all` added, run beside this CI run) took 1,100 CPU seconds, against about 30 minutes on
+the first, for 63,892 time points and 270,177 iterations, 833 seconds of them in device
+loading; its warm-up run took 196 seconds. So the same decks, giving the same figures,
+took 1.5 to 2.5 times less CPU on the second machine. No code changed. Band 0's
+staircase deck of the ring bench at tt (commit ebf7267's deck, the same here but for its
+include paths), which took 38.3 CPU seconds on the first machine with the load near 5
+(attempt 6), took 15.5 on the second with the load near 3, so the machines differ
+in speed on one deck by 2.5 times.
+During this run the second machine also ran two loop benches at tt and, in its first
+minutes, a monitor bench and short deck profiles outside CI, so its figure includes
+that sharing.
+
+The CI figure depends on the machine: on the first the same code took 309.9 CPU
+minutes.
+
+11. A 30 ps step ceiling on the loop's whole deck instead of 20 (a scratch copy, loop
+    bench at tt on the second machine, beside the CI run of 7749390 at first): the check
+    run took 42,869 time points and 202,050 iterations against 63,892 and 270,177, and the
+    lock runs 15.8 CPU minutes against 23.7 for the same bench with the 20 ps ceiling run
+    beside that CI run. Every count and sign check passed as before (late charge 19.6
+    against 19.2 fC, early -16.1 against -16.5 fC), power read 2.620 against 2.618 mW,
+    but the whole deck's frequency at the preset moved from +94 to -829 ppm off the ring
+    bench's curve, the trapezoid's own error: on a 40 ns warm-up deck the ring ran
+    916.82, 916.23, 915.23 and 913.93 MHz with 10, 20, 30 and 40 ps ceilings. Not kept:
+    CI is under 200 CPU minutes on this machine without it, and the check run would no
+    longer agree with the ring bench it is set from.

@@ -15,6 +15,10 @@ stays as `make lock-whole`; it now warms the ring up first and runs 90 reference
 cycles after the 2 ns error. It locked at tt (settled 1.04 us after the first
 reference edge, 39.5 CPU minutes, commit 5d8a102) and at ss (1.16 us, 42.4 CPU
 minutes, commit bec56c2), so neither fits 30 minutes and the two-run method stays.
+On the revised oscillator with the extracted ring (commit 7749390, a second machine, the
+three corners run at once) it locked at tt, ss and ff in 35.2, 32.4 and 37.5 CPU minutes
+a bench (31.8, 29.3 and 33.6 of lock runs), so it still does not fit 30 minutes a
+corner, and the two-run method stays (README, How the lock rows are made).
 
 ## The ten-cycle check did not start in lock
 Cause: the check started the ring from rest with the reference aligned to its first

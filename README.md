@@ -155,6 +155,15 @@ minutes at every corner and the lock runs near 30 at ss, the whole lock does not
 the two runs; in CI its lock runs would also take about 35 CPU minutes more (94.7 at
 the three corners against the two runs' 60.1 in the CI run of commit 7749390).
 
+The model against these runs (`python3 benches/loop/agree_whole.py RUN_FOLDER
+PARAMS_JSON`, with the loop bench's parameters from the CI run of commit 7749390): from
+each run's preset and first offset, the largest difference in phase error over its 90
+reference cycles, as a share of the 2 ns step, is 12.2% at tt, 26.6% at ss and 5.0% at
+ff. At ss that is over the 20% of the model_agreement row, which CI judges against the
+settling run (9.7% there). The whole run writes the pump code just before the step,
+which the model does not carry; that accounts for part of the difference, the rest is
+not found (doc/failures/model.md, model-agree-whole in `signoff/pending`).
+
 It ran earlier on the first oscillator (vreg = 1.4 x vctrl, binary bank, schematic
 ring) at the commits named below, on an earlier machine: tt and ss on netlists that
 also differ in the detector's ramp resistor (res_xhigh_po then, with the ramp started

@@ -300,6 +300,9 @@ The reference spur, a stretch row, is read only from a window in lock whose carr
 drifts by 100 ppm or less; the CI check runs gave it at ff alone (33.2 dB, README). The
 whole transistor locks (`make lock-whole`, commit 7749390, extracted ring, outside CI)
 read 36.0 dB at tt, 39.4 dB at ss and 33.7 dB at ff over their last 20 cycles in lock.
+Against those whole locks the model differs by 12.2% (tt), 26.6% (ss) and 5.0% (ff) of
+the 2 ns step, over the model_agreement row's 20% at ss, which CI judges against the
+settling run (model-agree-whole in `signoff/pending`, doc/failures/model.md).
 
 ## Power
 

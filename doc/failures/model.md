@@ -68,6 +68,35 @@ node that settles within the hold, and a preset level stored with each band (a D
 code or taps about 30 mV apart), with the logic's table widened to hold it. It is
 not built. The row stays listed with its best figure, 3.86 us at ss.
 
+## The model departs 26.6% from the whole transistor lock at ss
+
+Against the whole transistor locks of the revised oscillator (`make lock-whole` at commit
+7749390, extracted ring; `python3 benches/loop/agree_whole.py` with the parameters of
+the loop bench in the CI run of 7749390), the largest difference in phase error over the
+90 cycles after the 2 ns step, as a share of the step, is 12.2% at tt, 26.6% at ss and
+5.0% at ff, against the 20% of the model_agreement row. CI judges that row against the
+settling run, 8.7, 9.7 and 6.4%. At ss the transistors correct more slowly than the
+model from the first cycles, and the difference peaks at the eleventh cycle (582 ps
+against the model's 65 ps).
+
+The whole run writes the pump code 1 ns after its clearing edge, just before the step,
+because the warm-up must hold the code at 0; the settling run has its code from the
+start. Looks, both at ss on a scratch copy of commit 7749390:
+
+1. The settling run with its code written at 1 ns, as the whole run writes it: the
+   model differs by 18.5%, against 9.67% with the code set from the start (the only
+   change). Writing a code pulls the pump's dummy node off vctrl for about ten cycles
+   (pump-code-write in signoff/pending), and the model does not carry it.
+2. The whole run with the code written nine cycles before the step while the
+   reference sat on the warm-up's feedback edges: the feedback drifted from -53 to
+   +228 ps late over those nine cycles, and from the step (2.25 ns) the model differed
+   by 22.0%, against 26.6%.
+
+So the code write accounts for part of the difference at ss; the rest, between the
+settling run's behavioural oscillator and the transistor ring with its regulator, is
+not found. Not fixed: the model would carry the code write's charge, or the pump would
+stop sharing it (pump-code-write), and the oscillator side needs its own look.
+
 ## Bandwidth with tables from the opposite temperature
 
 The rows judge the bandwidth with each corner's own tables. With the band, code

@@ -109,8 +109,8 @@ estimate at tt of the same run.
 
 The whole transistor deck takes about 30 CPU minutes or more a corner to settle from the
 preset (`make lock-whole` at commit 7749390: 35.2, 32.4 and 37.5 CPU minutes a bench at
-tt, ss and ff, the three run at once on an otherwise idle machine), so CI uses the
-specification's two runs, and both are judged.
+tt, ss and ff, the three run at once, beside one loop bench for their first minutes),
+so CI uses the specification's two runs, and both are judged.
 
 - The settling run keeps the transistor detector, pump, filter, window comparators and
   bias, and puts a behavioural oscillator and divider around them, fitted to the

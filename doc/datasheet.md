@@ -253,8 +253,8 @@ draws 0.924 mA from vreg.
 These rows are every row of the specification's locked limits. The `loop` rows come
 from two runs, because the whole transistor loop takes over 30 CPU minutes a corner to
 settle (`make lock-whole` at commit 7749390, extracted ring: 35.2, 32.4 and 37.5 CPU
-minutes a bench at tt, ss and ff; it locked at all three, README). The settling run keeps the transistor detector, pump, filter, window
-comparators and bias, with a behavioural oscillator and divider fitted to the corner's
+minutes a bench at tt, ss and ff; it locked at all three, README). The settling run
+keeps the transistor detector, pump, filter, window comparators and bias, with a behavioural oscillator and divider fitted to the corner's
 ring bench, and starts from the N = 18 preset with the feedback 2.05 ns late. The check
 run is the whole transistor deck started in lock. It must show ten correct counts and a
 correction of the right sign for a 300 ps offset either way, and power and spur are read

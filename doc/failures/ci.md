@@ -139,10 +139,12 @@ The CI figure depends on the machine: on the first the same code took 309.9 CPU
 minutes.
 
 11. A 30 ps step ceiling on the loop's whole deck instead of 20 (a scratch copy, loop
-    bench at tt on the second machine, beside the CI run of 7749390 at first): the check
-    run took 42,869 time points and 202,050 iterations against 63,892 and 270,177, and the
-    lock runs 15.8 CPU minutes against 23.7 for the same bench with the 20 ps ceiling run
-    beside that CI run. Every count and sign check passed as before (late charge 19.6
+    bench at tt on the second machine, beside the end of the CI run of 7749390 and then
+    beside three whole transistor locks): the check run took 42,869 time points and
+    202,050 iterations against 63,892 and 270,177, and the lock runs 15.8 CPU minutes
+    against 23.7 for the same bench with the 20 ps ceiling, run beside that CI run; the
+    loads differed, so the minutes compare only roughly, the counts of points and
+    iterations exactly. Every count and sign check passed as before (late charge 19.6
     against 19.2 fC, early -16.1 against -16.5 fC), power read 2.620 against 2.618 mW,
     but the whole deck's frequency at the preset moved from +94 to -829 ppm off the ring
     bench's curve, the trapezoid's own error: on a 40 ns warm-up deck the ring ran

@@ -90,9 +90,10 @@ margin* (a row can be met, but with less margin than the plan claims).
        (settling run and ten cycles on transistors started in lock); the whole
        lock is
        ``make lock-whole``, recorded in the README. CI's wall and CPU time are
-       in the README: 27 minutes and 158.7 CPU minutes (commit 7749390), under
-       the 200 allowed; the same code took 309.9 CPU minutes on an earlier
-       machine (``doc/failures/ci.md``).
+       in the README: 38 minutes and 220.0 CPU minutes (commit 713a90d), over
+       the 200 allowed and listed in ``signoff/pending`` (ci-cpu); the same
+       code took 158.7 CPU minutes two hours earlier on the same machine and
+       309.9 on an earlier one (``doc/failures/ci.md``).
    * - R9
      - Counting statistics alone give 7.2% (1 sd) at 5 ps on 16 edges, about
        half the 15% linearity row.

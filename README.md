@@ -84,19 +84,22 @@ more than the 100 ppm the spur measurement accepts. The whole transistor locks o
 revised oscillator, below, read 36.0 (tt), 39.4 (ss) and 33.7 dB (ff) over their last 20
 cycles, in lock (`make lock-whole`, commit 7749390, extracted ring; not a CI run).
 
-CI time: `.ci/run` on a fresh clone of commit 7749390 with an empty HOME took 27 minutes
-wall and 158.7 CPU minutes on 8 cores, under the 200 CPU minutes allowed. Its 372 unit
-tests passed, it ended `SIGNOFF PASS` for the ring and `SIGNOFF OPEN` for smitick: the
-spec group passed 24 of 26 items, with only static_phase_error and hop_settling failing,
-both listed, and the faults group reported all three of its faults caught (the layout
-fault, in the ring's configuration, was caught too). The code is that of commit 34b9291,
-and the table above, written from this run's values file, is the same figure for figure.
-By bench, in CPU minutes at tt, ss and ff, as the benches print them: the loop bench's
-lock runs 20.1, 18.7 and 21.3, monitor 12.4, 12.2 and 12.3, ring 4.4, 4.0 and 4.9, model
-5.8, 3.0 and 3.4, ripple 2.7, 2.6 and 2.8; the flow's global and detailed routing 3.0
-and 10.3. The same code took 54 minutes wall and 309.9 CPU minutes in the CI run of
-commit 34b9291 on an earlier machine of the same kind, where one ring deck ran 2.5 times
-slower (doc/failures/ci.md).
+CI time: `.ci/run` on a fresh clone of commit 713a90d with an empty HOME took 38 minutes
+wall and 220.0 CPU minutes on 8 cores, over the 200 CPU minutes allowed (ci-cpu in
+`signoff/pending`, doc/failures/ci.md). Its 372 unit tests passed, it ended `SIGNOFF
+PASS` for the ring and `SIGNOFF OPEN` for smitick: the spec group passed 24 of 26 items,
+with only static_phase_error and hop_settling failing, both listed, and the faults group
+reported all three of its faults caught (the layout fault, in the ring's configuration,
+was caught too). Its values file equals that of the CI run of commit 7749390 line for
+line, and the table above, written from it, is the same figure for figure as from the
+run of 34b9291; the code of all three is the same. By bench, in CPU minutes at tt, ss
+and ff, as the benches print them: the loop bench's lock runs 30.6, 31.4 and 32.6,
+monitor 16.5, 16.0 and 17.0, ring 5.3, 4.6 and 5.7, model 6.5, 3.6 and 3.9, ripple 3.1,
+2.9 and 3.1; the flow's steps 21.4 in all. Two hours earlier on the same machine the CI
+run of commit 7749390 took 27 minutes wall and 158.7 CPU minutes, and one ring deck run
+alone took 15.5 CPU seconds then against 21.5 after the later run, so the figure moves
+with the machine's speed from hour to hour; on an earlier machine the same code took
+309.9 CPU minutes (commit 34b9291).
 
 ![Tuning curves at tt](doc/tuning_tt.png) ![Lock at tt](doc/lock_tt.png)
 

@@ -138,6 +138,19 @@ that sharing.
 The CI figure depends on the machine: on the first the same code took 309.9 CPU
 minutes.
 
+It also varies on one machine from hour to hour. The CI run of commit 713a90d (the same
+code again; fresh clone, empty HOME, nothing else running) took 38 minutes wall and
+220.0 CPU minutes, over the 200 allowed, with a values file equal to that of 7749390
+line for line. Every bench took more: lock runs 30.6, 31.4 and 32.6 CPU minutes at tt,
+ss and ff (20.1, 18.7, 21.3 in the run of 7749390), monitor 16.5, 16.0 and 17.0 (12.4,
+12.2, 12.3), ring 5.3, 4.6 and 5.7 (4.4, 4.0, 4.9), model 6.5, 3.6 and 3.9 (5.8, 3.0,
+3.4), ripple 3.1, 2.9 and 3.1 (2.7, 2.6, 2.8), the flow's steps 1,282 CPU seconds in all
+(871). Band 0's staircase deck, run alone on the idle machine just after, took 21.5 and
+20.8 CPU seconds against 15.5 two hours before. The cause lies outside the project (the
+same deck, the same machine, no other process of ours running) and is not found further.
+So the CI figure on this machine runs from about 160 to 220 CPU minutes for the same
+code, and the item stays listed (ci-cpu) until a run's figure is under 200 with room.
+
 11. A 30 ps step ceiling on the loop's whole deck instead of 20 (a scratch copy, loop
     bench at tt on the second machine, beside the end of the CI run of 7749390 and then
     beside three whole transistor locks): the check run took 42,869 time points and
@@ -148,6 +161,8 @@ minutes.
     against 19.2 fC, early -16.1 against -16.5 fC), power read 2.620 against 2.618 mW,
     but the whole deck's frequency at the preset moved from +94 to -829 ppm off the ring
     bench's curve, the trapezoid's own error: on a 40 ns warm-up deck the ring ran
-    916.82, 916.23, 915.23 and 913.93 MHz with 10, 20, 30 and 40 ps ceilings. Not kept:
-    CI is under 200 CPU minutes on this machine without it, and the check run would no
-    longer agree with the ring bench it is set from.
+    916.82, 916.23, 915.23 and 913.93 MHz with 10, 20, 30 and 40 ps ceilings, and the
+    power window's largest offset read 24.2 against 33.8 ps. Not kept: the check run
+    would no longer agree with the ring bench it is set from, and a third off the lock
+    runs (about 31 CPU minutes on the figures of the run of 713a90d, above) would leave
+    that run near 190, not under 200 with room.

@@ -148,8 +148,10 @@ ss and ff (20.1, 18.7, 21.3 in the run of 7749390), monitor 16.5, 16.0 and 17.0 
 (871). Band 0's staircase deck, run alone on the idle machine just after, took 21.5 and
 20.8 CPU seconds against 15.5 two hours before. The cause lies outside the project (the
 same deck, the same machine, no other process of ours running) and is not found further.
-So the CI figure on this machine runs from about 160 to 220 CPU minutes for the same
-code, and the item stays listed (ci-cpu) until a run's figure is under 200 with room.
+The CI run of commit 74992e4, the same code once more with nothing else running, took
+36 minutes wall and 203.3 CPU minutes, its values file again equal line for line. So
+the CI figure on this machine runs from about 160 to 220 CPU minutes for the same code,
+and the item stays listed (ci-cpu) until a run's figure is under 200 with room.
 
 11. A 30 ps step ceiling on the loop's whole deck instead of 20 (a scratch copy, loop
     bench at tt on the second machine, beside the end of the CI run of 7749390 and then

@@ -89,8 +89,7 @@ margin* (a row can be met, but with less margin than the plan claims).
        revised oscillator at commit 7749390), so the bench uses the two runs
        (settling run and ten cycles on transistors started in lock); the whole
        lock is ``make lock-whole``, recorded in the README. CI's wall and CPU
-       time are
-       in the README: 38 minutes and 220.0 CPU minutes (commit 713a90d), over
+       time are in the README: 38 minutes and 220.0 CPU minutes (commit 713a90d), over
        the 200 allowed and listed in ``signoff/pending`` (ci-cpu); the same
        code took 158.7 CPU minutes two hours earlier on the same machine and
        309.9 on an earlier one (``doc/failures/ci.md``).

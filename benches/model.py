@@ -141,6 +141,7 @@ def ring_curves(folder, temps, corner_temp, dividers, first_bands):
     """
     ring = load_module("ring_bench", ROOT / "benches" / "ring.py")
     measured = {temp: {} for temp in temps}
+    transfers = {}
 
     def measure(temp, band_list):
         band_list = sorted(set(band_list) - set(measured[temp]))
@@ -148,7 +149,9 @@ def ring_curves(folder, temps, corner_temp, dividers, first_bands):
             return
         with temperature(folder, temp, corner_temp):
             points = ring.VCTRL_POINTS if temp == corner_temp else OPPOSITE_POINTS
-            rows = ring.measure_curves(folder / f"ring_{temp:g}", band_list, points)
+            if temp not in transfers:
+                transfers[temp], _ = ring.regulator_transfer(folder / f"ring_{temp:g}")
+            rows = ring.measure_curves(folder / f"ring_{temp:g}", band_list, points, transfers[temp])
         measured[temp].update(ring.as_curves(rows))
 
     # the corner first, then the opposite temperature from two inner bands of the corner's set

@@ -273,11 +273,16 @@ def curve_job(folder, band, points, vregs):
     return (deck, Path(folder), f"band{band}"), spans
 
 
-def measure_curves(folder, band_list, points=VCTRL_POINTS):
-    """Settled tuning curves of several bands."""
+def measure_curves(folder, band_list, points=VCTRL_POINTS, transfer=None):
+    """Settled tuning curves of several bands.
+
+    A bench that measures more bands later at the same corner and temperature passes
+    the transfer it already ran, so the deck runs once a bench.
+    """
     check_netlist()
     points = tuple(float(point) for point in points)
-    transfer, _ = regulator_transfer(folder)
+    if transfer is None:
+        transfer, _ = regulator_transfer(folder)
     vregs = pacing_vreg(transfer, points)
     jobs, spans = zip(*(curve_job(folder, band, points, vregs) for band in band_list))
     spice.run_many(list(jobs))

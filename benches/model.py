@@ -29,9 +29,9 @@ DIVIDERS = range(9, 19)
 VMID = 0.75
 WINDOW = (0.55, 0.95)
 GAIN_STEP = 0.05
-# At the corner's own temperature the model reads the ring bench's own staircase
-# (0.55 to 0.95 V in 0.05 V steps), so both benches share those runs through the run
-# cache. The opposite temperature only feeds its table, over fewer points.
+# At the corner's own temperature the model runs the ring bench's staircase (0.55 to
+# 0.95 V in 0.05 V steps) for its own bands. The opposite temperature only feeds its
+# table, over fewer points.
 OPPOSITE_POINTS = (0.65, 0.7, 0.75, 0.8, 0.85)
 
 # Pump constant k of code = round(k x N / Kvco): it holds Icp x Kvco / N, and with it

@@ -340,8 +340,8 @@ def document(results, command, limit=None):
     cpu = sum(record["cpu_s"] for record in records)
     lines += [
         "",
-        f"The runs took {cpu / 60:.0f} CPU minutes in all. The threshold searches are the same for every "
-        "seed, so the run cache (`build/cache`) simulates them once and the other seeds read them back.",
+        f"The runs took {cpu / 60:.0f} CPU minutes in all. Every seed's bench runs its own threshold "
+        "searches, although they are the same for every seed.",
         "",
     ]
     return "\n".join(lines)

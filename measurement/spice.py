@@ -1,15 +1,10 @@
 """ngspice runs for the benches: deck files, the run itself, raw files."""
 
-import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -52,32 +47,27 @@ def work_folder():
     return folder
 
 
+def own_folder(folder):
+    """folder, made, once it is shown to lie inside $SIGNOFF_DIR.
+
+    A bench writes and simulates only under its own run folder, to keep it from
+    reading the runs of another bench.
+    """
+    top = work_folder().resolve()
+    folder = Path(folder).resolve()
+    if folder != top and top not in folder.parents:
+        raise SimulationError(f"{folder} lies outside this run's folder {top}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def run(deck, folder, name):
     """Write folder/name.sp, run it in batch mode and return the log text.
 
-    A deck whose key (see cache_key: its lines without comments, its included files
-    and the subcircuits it reaches) equals an earlier run's is not simulated again:
-    its log and the files it writes come from the run cache. Raises SimulationError when ngspice fails or its log
-    carries an error line.
+    Every call simulates. Raises SimulationError when folder lies outside
+    $SIGNOFF_DIR, when ngspice fails or when its log carries an error line.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    key = cache_key(deck, folder)
-    if key is None:
-        return simulate(deck, folder, name)
-    entry = cache_folder() / key
-    entry.parent.mkdir(parents=True, exist_ok=True)
-    with open(entry.parent / f"{key}.lock", "w") as lock:
-        # one process simulates a deck; one that asks for it meanwhile waits for it
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "log.txt").is_file():
-            return restore(entry, deck, folder, name)
-        log = simulate(deck, folder, name)
-        store(entry, folder, name, deck, log)
-        return log
-
-
-def simulate(deck, folder, name):
+    folder = own_folder(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
@@ -93,156 +83,6 @@ def simulate(deck, folder, name):
     if bad:
         line = log[bad.start():].splitlines()[0].strip()
         raise SimulationError(f"{deck_path}: {line}; see {log_path}")
-    return log
-
-
-# run cache: the model and loop benches run the same block decks at a corner, and a
-# fault's copy of the project, which starts with a copy of the build, simulates only
-# the decks that its patch changes
-
-INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.IGNORECASE)
-OUTPUT = re.compile(r"^\s*(?:write|wrdata)\s+(\S+)", re.IGNORECASE)
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
-
-
-def cache_folder():
-    path = os.environ.get("SMITICK_CACHE", "")
-    return Path(path) if path else Path(__file__).resolve().parents[1] / "build" / "cache"
-
-
-@lru_cache(maxsize=1)
-def simulator_version():
-    result = subprocess.run(["ngspice", "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    return result.stdout
-
-
-def logical_lines(text):
-    """Lines with continuations joined, comment lines dropped."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def kit_digest(path):
-    stat = path.stat()
-    return hashlib.sha256(f"{path}|{stat.st_size}|{stat.st_mtime_ns}".encode()).hexdigest()
-
-
-def collect(text, base, parts, seen):
-    """Split text into global lines and subcircuit definitions, following includes.
-
-    A kit file stands in by its name, size and time; a project file by its content.
-    Returns False when an included file is missing.
-    """
-    inside = None
-    for line in logical_lines(text):
-        low = line.lower()
-        found = INCLUDE.match(line)
-        if found and inside is None:
-            path = Path(found.group(2).strip("\"'"))
-            path = (path if path.is_absolute() else base / path).resolve()
-            if not path.is_file():
-                return False
-            if KIT in path.parents:
-                parts["global"].append(found.group(1).lower() + kit_digest(path) + found.group(3))
-            elif path not in seen:
-                seen.add(path)
-                if not collect(path.read_text(errors="replace"), path.parent, parts, seen):
-                    return False
-            continue
-        if low.startswith(".subckt"):
-            inside = [low.split()[1], line]
-        elif inside is not None:
-            inside.append(line)
-            if low.startswith(".ends"):
-                parts["subckts"].setdefault(inside[0], []).append("\n".join(inside[1:]))
-                inside = None
-        else:
-            parts["global"].append(line)
-    return True
-
-
-def instantiated(lines, names):
-    """Subcircuit names that the instance lines among lines may call."""
-    found = set()
-    for line in lines:
-        if line[:1] in "xX":
-            found.update(token for token in line.lower().split() if token in names)
-    return found
-
-
-def text_digest(text, base):
-    """Digest of a deck, its included files and the subcircuits it can reach.
-
-    Definitions that no instance reaches (other blocks of a shared netlist) are left
-    out, so a bench whose cell list differs still finds the same run. None when an
-    included file is missing.
-    """
-    parts = {"global": [], "subckts": {}}
-    if not collect(text, base, parts, set()):
-        return None
-    names = set(parts["subckts"])
-    reached, frontier = set(), instantiated(parts["global"], names)
-    while frontier:
-        name = frontier.pop()
-        reached.add(name)
-        for body in parts["subckts"][name]:
-            frontier |= instantiated(body.splitlines()[1:], names) - reached
-    digest = hashlib.sha256()
-    for line in parts["global"]:
-        digest.update(line.encode() + b"\n")
-    for name in sorted(reached):
-        for body in parts["subckts"][name]:
-            digest.update(body.encode() + b"\n")
-    return digest.hexdigest()
-
-
-def cache_key(deck, folder):
-    """Key of a deck: its text, the files it includes, the settings and the simulator.
-
-    None when an included file is missing (ngspice then reports it) or when
-    SMITICK_CACHE is "off".
-    """
-    if os.environ.get("SMITICK_CACHE", "") == "off":
-        return None
-    body = text_digest(deck, Path(folder))
-    if body is None:
-        return None
-    return hashlib.sha256((body + SPICEINIT + simulator_version()).encode()).hexdigest()[:32]
-
-
-def outputs(deck):
-    return [found.group(1) for found in map(OUTPUT.match, deck.splitlines()) if found]
-
-
-def store(entry, folder, name, deck, log):
-    """Keep the run's log and the files it wrote; a run that left one out is not kept."""
-    written = outputs(deck)
-    if not all((folder / output).is_file() for output in written):
-        return
-    scratch = Path(tempfile.mkdtemp(dir=entry.parent, prefix="new-"))
-    for output in written:
-        shutil.copy2(folder / output, scratch / output)
-    (scratch / "deck.sp").write_text(deck)
-    (scratch / "log.txt").write_text(log)
-    os.replace(scratch, entry)
-
-
-def restore(entry, deck, folder, name):
-    (folder / f"{name}.sp").write_text(deck)
-    for output in outputs(deck):
-        if not (entry / output).is_file():
-            raise SimulationError(f"run cache {entry}: {output} was not stored")
-        shutil.copy2(entry / output, folder / output)
-    log = (entry / "log.txt").read_text()
-    (folder / f"{name}.log").write_text(log)
     return log
 
 

@@ -61,71 +61,71 @@ write rc.raw v(out)
 """
 
 
-@pytest.fixture
-def cache(monkeypatch, tmp_path):
-    monkeypatch.setenv("SMITICK_CACHE", str(tmp_path / "cache"))
-    return tmp_path / "cache"
-
-
 def resistor(folder, ohms):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "r.spice").write_text(f"R1 in out {ohms}\n")
     return folder / "r.spice"
 
 
-def test_a_repeated_deck_comes_from_the_cache(cache, tmp_path, monkeypatch):
-    first = RC_DECK.format(include=resistor(tmp_path / "a", "1k"))
-    log = spice.run(first, tmp_path / "one", "rc")
-    # the same content under another path is the same run
-    second = RC_DECK.format(include=resistor(tmp_path / "b", "1k"))
-
-    def no_simulation(*args):
-        raise AssertionError("simulated again")
-    monkeypatch.setattr(spice, "simulate", no_simulation)
-    assert spice.run(second, tmp_path / "two", "rc") == log
-    one = spice.read_raw(tmp_path / "one" / "rc.raw")
-    two = spice.read_raw(tmp_path / "two" / "rc.raw")
-    assert np.array_equal(one["v(out)"], two["v(out)"])
-    assert (tmp_path / "two" / "rc.log").read_text() == log
+@pytest.fixture
+def own_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return tmp_path / "run"
 
 
-def test_a_changed_include_is_simulated_again(cache, tmp_path):
-    spice.run(RC_DECK.format(include=resistor(tmp_path / "a", "1k")), tmp_path / "one", "rc")
-    spice.run(RC_DECK.format(include=resistor(tmp_path / "b", "2k")), tmp_path / "two", "rc")
-    one = spice.read_raw(tmp_path / "one" / "rc.raw")
-    two = spice.read_raw(tmp_path / "two" / "rc.raw")
-    # time constants 1 us and 2 us
-    assert np.interp(1e-6, one["time"], one["v(out)"]) == pytest.approx(1 - np.exp(-1), abs=0.01)
-    assert np.interp(1e-6, two["time"], two["v(out)"]) == pytest.approx(1 - np.exp(-0.5), abs=0.01)
-    assert len([entry for entry in cache.iterdir() if entry.is_dir()]) == 2
-
-
-def test_a_missing_include_is_not_cached_and_fails(cache, tmp_path):
-    deck = RC_DECK.format(include=tmp_path / "none.spice")
-    assert spice.cache_key(deck, tmp_path) is None
-    with pytest.raises(spice.SimulationError):
-        spice.run(deck, tmp_path / "one", "rc")
-
-
-def test_a_failed_run_is_not_kept(cache, tmp_path):
-    deck = "broken\nX1 a b nosuchcell\n.tran 1n 10n\n.end\n"
-    for folder in ("one", "two"):
-        with pytest.raises(spice.SimulationError):
-            spice.run(deck, tmp_path / folder, "broken")
-
-
-def test_run_reads_back_an_rc_step(tmp_path, cache):
+def test_run_reads_back_an_rc_step(own_run, tmp_path):
     deck = RC_DECK.format(include=resistor(tmp_path / "r", "1k"))
-    spice.run(deck, tmp_path, "rc")
-    data = spice.read_raw(tmp_path / "rc.raw")
+    spice.run(deck, own_run, "rc")
+    data = spice.read_raw(own_run / "rc.raw")
     at_tau = np.interp(1e-6, data["time"], data["v(out)"])
     assert at_tau == pytest.approx(1 - np.exp(-1), abs=0.01)
 
 
-def test_run_fails_on_a_broken_deck(tmp_path, cache):
+def test_run_fails_on_a_broken_deck(own_run):
     deck = "broken\nX1 a b nosuchcell\n.tran 1n 10n\n.end\n"
     with pytest.raises(spice.SimulationError):
-        spice.run(deck, tmp_path, "broken")
+        spice.run(deck, own_run, "broken")
+
+
+def test_a_missing_include_fails(own_run, tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(RC_DECK.format(include=tmp_path / "none.spice"), own_run / "one", "rc")
+
+
+def test_a_repeated_deck_is_simulated_again(own_run, tmp_path, monkeypatch):
+    calls = []
+    simulator = spice.subprocess.run
+
+    def counted(command, **options):
+        calls.append(command)
+        return simulator(command, **options)
+    monkeypatch.setattr(spice.subprocess, "run", counted)
+    deck = RC_DECK.format(include=resistor(tmp_path / "r", "1k"))
+    spice.run(deck, own_run / "one", "rc")
+    spice.run(deck, own_run / "two", "rc")
+    assert [command[0] for command in calls] == ["ngspice", "ngspice"]
+    # a changed include gives its own time constant (1 us, then 2 us)
+    spice.run(RC_DECK.format(include=resistor(tmp_path / "r", "2k")), own_run / "three", "rc")
+    one = spice.read_raw(own_run / "one" / "rc.raw")
+    three = spice.read_raw(own_run / "three" / "rc.raw")
+    assert np.interp(1e-6, one["time"], one["v(out)"]) == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert np.interp(1e-6, three["time"], three["v(out)"]) == pytest.approx(1 - np.exp(-0.5), abs=0.01)
+
+
+def test_run_refuses_a_folder_outside_its_own(own_run, tmp_path):
+    deck = RC_DECK.format(include=resistor(tmp_path / "r", "1k"))
+    for elsewhere in (tmp_path / "other", own_run / ".." / "run2", tmp_path / "run2", tmp_path):
+        with pytest.raises(spice.SimulationError, match="outside"):
+            spice.run(deck, elsewhere, "rc")
+    assert not (tmp_path / "other").exists()
+    assert not (tmp_path / "run2").exists()
+    assert not (tmp_path / "rc.sp").exists()
+
+
+def test_run_needs_signoff_dir(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_DIR"):
+        spice.run("case\n.end\n", tmp_path, "case")
 
 
 def test_echoed_reads_figures_and_needs_the_required_ones():
@@ -136,33 +136,3 @@ def test_echoed_reads_figures_and_needs_the_required_ones():
     assert "note" not in values
     with pytest.raises(spice.SimulationError):
         spice.echoed(log, ("pump_up_a", "pump_leak_a"))
-
-
-NETLIST = """* cells
-.subckt leaf a b
-R1 a b {leaf}
-.ends leaf
-.subckt top a b
-x1 a
-+ b leaf
-.ends top
-.subckt other a b
-R1 a b {other}
-.ends other
-"""
-
-
-def netlist_key(tmp_path, folder, leaf, other):
-    path = tmp_path / folder / "cells.spice"
-    path.parent.mkdir()
-    path.write_text(NETLIST.format(leaf=leaf, other=other))
-    deck = f"case\n.include {path}\nxdut in out top\n.end\n"
-    return spice.cache_key(deck, tmp_path)
-
-
-def test_the_key_follows_only_the_subcircuits_a_deck_reaches(tmp_path):
-    base = netlist_key(tmp_path, "a", "1k", "5k")
-    # an unreached block differs: the same run
-    assert netlist_key(tmp_path, "b", "1k", "7k") == base
-    # a block reached through another one differs: a new run
-    assert netlist_key(tmp_path, "c", "2k", "5k") != base

@@ -219,15 +219,6 @@ run those benches at one corner (`CORNER=tt` by default), `make logic` runs the 
 benches at the crossings, and `make blocks BLOCK=cp` runs one block bench (bias, cp,
 reg, pfd, vwin, divider, div8, buf, ring_ideal).
 
-Benches keep their ngspice runs in a cache (`build/cache`, `measurement/spice.py`):
-a deck whose lines (comments aside), included files and reached subcircuits equal
-those of an earlier run takes that run's log and written files instead of simulating
-again.
-So the `model` and `loop` benches share the block runs of their corner, the `model`
-bench reads the `ring` bench's own staircases, and a fault's copy of the project
-simulates only the decks that its patch changes (the pump fault took 1.4 to 1.8 CPU
-minutes a corner in the CI run at commit 16e1088). `SMITICK_CACHE=off` turns it off.
-
 ## Operating plan
 
 | quantity | value |

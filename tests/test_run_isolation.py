@@ -62,7 +62,7 @@ def scripts(command):
 
 def test_every_bench_command_is_found():
     commands = bench_commands()
-    assert {"model", "loop", "ring", "monitor"} <= {name for _, name, _ in commands}
+    assert {"model", "loop", "ring", "monitor", "pfd", "pump_legs"} <= {name for _, name, _ in commands}
     for config, name, command in commands:
         for script in scripts(command):
             assert script.is_file(), f"{config}: bench {name} runs {script}, which is missing"

@@ -101,6 +101,28 @@ alone took 15.5 CPU seconds then against 21.5 after the later run, so the figure
 with the machine's speed from hour to hour; on an earlier machine the same code took
 309.9 CPU minutes (commit 34b9291).
 
+CPU by bench: `.ci/run` ends with each bench's CPU minutes at each corner, as the
+bench prints them (`cpu_s`, `cpu_seconds` or `cpu_min` in its `command.log`), fault
+copies included. Every bench simulates its own decks, and none reads another's runs.
+The figures below come from the CI run of commit (to be filled), on 8 cores.
+
+| bench | tt | ss | ff | note |
+|---|---|---|---|---|
+| loop | | | | settling run, warm-up and check run, with the model's lean block decks |
+| monitor | | | | |
+| ring | | | | |
+| model | | | | jitter estimate at tt only |
+| ripple | | | | |
+| pfdcp | | | | 20 mismatch samples |
+| pfd | | | | |
+| pump_legs | | | | |
+| flow | | | | no corners |
+| logic | | | | no corners |
+| ring_drawn (`signoff/ring.toml`) | | | | |
+| fault pump_unit_half (pump_legs) | | | | |
+| fault pfd_reset_removed (pfd) | | | | |
+| fault logic_hop_same_edge (logic) | | | | no corners |
+
 ![Tuning curves at tt](doc/tuning_tt.png) ![Lock at tt](doc/lock_tt.png)
 
 The tuning curves are regenerated from the ring bench at tt on the extracted ring and

@@ -168,3 +168,70 @@ and the item stays listed (ci-cpu) until a run's figure is under 200 with room.
     would no longer agree with the ring bench it is set from, and a third off the lock
     runs (about 31 CPU minutes on the figures of the run of 713a90d, above) would leave
     that run near 190, not under 200 with room.
+
+## Without the run cache
+
+Benches share no results, so the run cache is gone (commit a905ad2): every bench
+simulates each of its decks, and `spice.run` refuses a folder outside the bench's own
+`$SIGNOFF_DIR`. Three things that the cache had hidden now cost CPU. The loop bench
+(`benches/model.py --loop`) runs the model's lean block decks and its own staircases,
+which it used to read back from the model bench's runs. The model bench runs the ring
+staircases at its corner's temperature, which it read back from the ring bench. And a
+fault's copy of the project reran every deck of the bench its row names, at every
+corner of that row, where before it simulated only the decks that its patch changed.
+
+The figures below are CPU seconds of single benches at one corner (`signoff sim
+signoff/smitick.toml BENCH --corner X -j 1`) on this machine, schematic blocks and the
+extracted ring, at commit c647d7c. Other work shared the machine, with the load at 3
+to 7 on 8 cores throughout. Deck by deck figures come from a scratch copy whose
+`spice.run` reads each ngspice process's own CPU time (wait4), with no other change.
+
+| bench, corner | CPU | where it goes |
+|---|---|---|
+| loop, tt | 18.8 min | check run 793 s, warm-up 142 s, settling run 77 s; lean block decks 144 s (ring staircases of bands 6 and 7, 25 and 29 s, and the regulator's DC transfer deck, 33 s; divider 10 s, pump 5 s, detector 5 s, three regulator steps 7 s, filter 0.2 s) |
+| model, tt | 8.0 min | decks 5.4 min, jitter estimate 2.3 min |
+| model, ss | 5.9 min | decks 5.6 min; the regulator's DC transfer deck four times, 27 to 35 s each |
+| pfd, tt, ss, ff | 5.0, 5.0, 5.1 s | one detector deck |
+| pump_legs, tt, ss, ff | 5.4, 4.8, 7.3 s | one pump deck |
+
+The loop bench's lock figures equal those of the CI run of 34b9291 (lock phase
+3.49 ps, frequency error 5.40 ppm, power 2.618 mW, model agreement 8.71%), as do the
+model bench's bandwidth, margin, hop and jitter figures at tt.
+
+12. The detector and pump faults aimed at short benches (commit c647d7c). Without the
+    cache, pump_unit_half (row bandwidth_min) and pfd_reset_removed (row pfd_reset, a
+    figure of the model bench) each reran the whole model bench at tt, ss and ff, about
+    8.0 and 5.9 CPU minutes at tt and ss by the table above (ff not run). The `pfd`
+    bench now runs the model bench's own detector deck, built and read by the same
+    code, and the project row pfd_reset reads its figure. The `pump_legs` bench runs the
+    model bench's own pump deck and judges each single-bit code's up and down current,
+    less code 0's, against its binary weight at vctrl = 0.75 V (project row
+    pump_leg_weight, at most 10%). Clean, the rows read 280.8, 394.6 and 202.0 ps and
+    0.012, 0.094 and 0.0032% at tt, ss and ff. `signoff run signoff/smitick.toml
+    --only faults` on a scratch copy (the logic fault left out) reported both faults
+    caught at all three corners: pfd_reset read 0 ps and pump_leg_weight 42.5 to
+    42.7%, and the two faults' benches took 32 CPU seconds in all. Locked rows are
+    untouched. Kept.
+13. The regulator's DC transfer deck once for each temperature in the model bench (a
+    scratch copy of c647d7c at tt, run beside the loop bench above). The ring bench's
+    `measure_curves` runs the transfer deck each time that it is called, and the model
+    bench calls it four times at a corner, twice at each temperature, with the same
+    folder and header, so two of the four decks repeat one already run in the same
+    bench. Running each once took the decks from 5.44 to 4.52 CPU minutes and the bench
+    from 7.97 to 7.12, and all 107 printed lines other than CPU figures were the same,
+    digit for digit. The change lies in the ring and model benches and is not in this
+    revision.
+14. Looked at and not changed: the ring bench at tt (same scratch copy) took 210 CPU
+    seconds, of which the DC transfer deck 33, the eight staircases 15 to 30 each, the
+    900 MHz power point 12.2 and the two operating points 1.5. No locked row reads the
+    power point or the operating points, but the datasheet prints them, and together
+    they are 7% of a bench that is itself small.
+15. Looked at and not tried here, because the files belong to the loop bench: at tt
+    the check run is 793 of the loop bench's 1,126 CPU seconds, and the lock rows and
+    the model agreement read only the settling run. Its power window (ten cycles of
+    recovery and twenty in lock, about 600 ns of 1.26 us) is judged by the power row
+    at tt alone, but the spur stretch row and the window's 100 ps offset check read it
+    at every corner, and the early check comes after it, so ending the run early at ss
+    and ff would change what those read (see 8). The loop bench also runs its settling
+    run beside its warm-up, and the model bench its block decks two at a time,
+    whatever SMITICK_JOBS says; that changes the load, not the work.

@@ -240,6 +240,8 @@ run those benches at one corner (`CORNER=tt` by default), `make logic` runs the 
 `make lock-whole` runs the whole transistor lock, `make crossings` runs the block
 benches at the crossings, and `make blocks BLOCK=cp` runs one block bench (bias, cp,
 reg, pfd, vwin, divider, div8, buf, ring_ideal).
+The short `pfd` and `pump_legs` benches, which the detector and pump faults are aimed
+at, take a few CPU seconds a corner: `signoff sim signoff/smitick.toml pump_legs --corner tt`.
 
 ## Operating plan
 

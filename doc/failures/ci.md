@@ -235,3 +235,15 @@ model bench's bandwidth, margin, hop and jitter figures at tt.
     and ff would change what those read (see 8). The loop bench also runs its settling
     run beside its warm-up, and the model bench its block decks two at a time,
     whatever SMITICK_JOBS says; that changes the load, not the work.
+16. The check run without its power window (a scratch copy of c647d7c, loop bench at tt,
+    the load 1.4 to 4.3 on 8 cores): the late check's ten recovery cycles were kept and
+    the early check followed them, with no twenty cycles in lock between. The check run
+    took 458 CPU seconds against 793 and the loop bench 13.2 CPU minutes against 18.8.
+    The settling run's figures, the late check and the model agreement were the same
+    digit for digit. The early check still passed every count and sign check, but it
+    moved: it started at -324.9 ps against -319.0, ended at -71.6 against -46.6 ps, and
+    its charge read -17.94 against -16.54 fC, since it now starts twenty cycles closer
+    to the late step. Power, the spur and the window's own checks were no longer read.
+    At ss and ff, where no binding row reads the window, this would save about 5.6 CPU
+    minutes a corner at this speed, but it changes the early check and drops the spur
+    stretch figure there. Not applied, since the loop bench is not part of this change.

@@ -101,6 +101,28 @@ alone took 15.5 CPU seconds then against 21.5 after the later run, so the figure
 with the machine's speed from hour to hour; on an earlier machine the same code took
 309.9 CPU minutes (commit 34b9291).
 
+CPU by bench: `.ci/run` ends with each bench's CPU minutes at each corner, as the
+bench prints them (`cpu_s`, `cpu_seconds` or `cpu_min` in its `command.log`), fault
+copies included. Every bench simulates its own decks, and none reads another's runs.
+The figures below come from the CI run of commit (to be filled), on 8 cores.
+
+| bench | tt | ss | ff | note |
+|---|---|---|---|---|
+| loop | | | | settling run, warm-up and check run, with the model's lean block decks |
+| monitor | | | | |
+| ring | | | | |
+| model | | | | jitter estimate at tt only |
+| ripple | | | | |
+| pfdcp | | | | 20 mismatch samples |
+| pfd | | | | |
+| pump_legs | | | | |
+| flow | | | | no corners |
+| logic | | | | no corners |
+| ring_drawn (`signoff/ring.toml`) | | | | |
+| fault pump_unit_half (pump_legs) | | | | |
+| fault pfd_reset_removed (pfd) | | | | |
+| fault logic_hop_same_edge (logic) | | | | no corners |
+
 ![Tuning curves at tt](doc/tuning_tt.png) ![Lock at tt](doc/lock_tt.png)
 
 The tuning curves are regenerated from the ring bench at tt on the extracted ring and
@@ -218,15 +240,8 @@ run those benches at one corner (`CORNER=tt` by default), `make logic` runs the 
 `make lock-whole` runs the whole transistor lock, `make crossings` runs the block
 benches at the crossings, and `make blocks BLOCK=cp` runs one block bench (bias, cp,
 reg, pfd, vwin, divider, div8, buf, ring_ideal).
-
-Benches keep their ngspice runs in a cache (`build/cache`, `measurement/spice.py`):
-a deck whose lines (comments aside), included files and reached subcircuits equal
-those of an earlier run takes that run's log and written files instead of simulating
-again.
-So the `model` and `loop` benches share the block runs of their corner, the `model`
-bench reads the `ring` bench's own staircases, and a fault's copy of the project
-simulates only the decks that its patch changes (the pump fault took 1.4 to 1.8 CPU
-minutes a corner in the CI run at commit 16e1088). `SMITICK_CACHE=off` turns it off.
+The short `pfd` and `pump_legs` benches, which the detector and pump faults are aimed
+at, take a few CPU seconds a corner: `signoff sim signoff/smitick.toml pump_legs --corner tt`.
 
 ## Operating plan
 
@@ -390,10 +405,10 @@ to 25 MHz at 900 MHz.
 
 | fault | patch | caught by |
 |---|---|---|
-| pump_unit_half | `tests/faults/pump_unit_half.patch`: leg 4 of the pump carries 8 units instead of 16 | the model's bandwidth_min row |
+| pump_unit_half | `tests/faults/pump_unit_half.patch`: leg 4 of the pump carries 8 units instead of 16 | the `pump_legs` bench's pump_leg_weight row (each single-bit code's up and down current, less code 0's, within 10% of its binary weight at vctrl = 0.75 V; at most 0.012, 0.094 and 0.0032% at tt, ss and ff at commit c647d7c, schematic); under the fault leg 4 reads 42.6% under its weight at tt |
 | logic_hop_same_edge | `tests/faults/logic_hop_same_edge.patch`: band and code change on the same fb edge as p and s | the logic bench |
 | ring_band_cap_open (`signoff/ring.toml`) | `tests/faults/ring_band_cap_open.patch`: the drawing script leaves out the via2 under group 1's MIM on out, so its bottom plate joins nothing; rebuilt by `make layout` | LVS of the drawn ring |
-| pfd_reset_removed | `tests/faults/pfd_reset_removed.patch`: the detector's hold and output gates reset from reset_n, ahead of the reset delay | the model bench's pfd_reset row (the detector's reset width, at least 150 ps; 281, 395 and 202 ps at tt, ss and ff at commit ef3c74f, schematic); under the fault no up or dn pulse reaches half supply with aligned edges |
+| pfd_reset_removed | `tests/faults/pfd_reset_removed.patch`: the detector's hold and output gates reset from reset_n, ahead of the reset delay | the `pfd` bench's pfd_reset row (the detector's reset width from the model bench's detector deck, at least 150 ps; 280.8, 394.6 and 202.0 ps at tt, ss and ff at commit c647d7c, schematic); under the fault no up or dn pulse reaches half supply with aligned edges, and the row reads 0 ps at tt |
 
 ## Crossings
 

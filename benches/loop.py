@@ -29,6 +29,11 @@ RECOVERY_CYCLES = 10
 SETTLING_CYCLES = 100
 WHOLE_CYCLES = 90
 DOMAINS = ("vdd", "vdd_reg", "vdd_clk", "vdd_mon")
+# Shortest window the spur is read over, in reference cycles. Over ten cycles the fit
+# resolves 5 MHz, and a timing error at 0.25 to 10 MHz that passes the drift limit
+# reads 70 dB down or more. A shorter window would let the 100 ppm limit pass a
+# carrier drifting faster than 10 ppm a cycle, twice what the power window allows.
+SPUR_CYCLES = 10
 
 # The ring is kicked at t = 0 with the pump code at 0 and the reference held low, so
 # vctrl and C1 keep their preset while the regulator recovers from the ring's start.
@@ -279,8 +284,12 @@ def net_charge(waves, start, stop):
     return lock.filter_charge(c1[0], c1[1], c2[0], c2[1])
 
 
-def window_figures(waves, vdd, reference, offsets, output, prefix):
-    """Power by domain and spur between the first and last reference edge given."""
+def window_figures(waves, vdd, reference, offsets, output, prefix, first_cycle):
+    """Power by domain between the first and last reference edge given, and the spur.
+
+    The spur is read over the longest run of SPUR_CYCLES or more of these cycles
+    whose carrier has settled; first_cycle numbers the first edge in the run's count.
+    """
     t = waves["time"]
     start, stop = reference[0], reference[-1]
     domains = {supply: measure.mean_power(t, -waves[f"i({supply})"], vdd, start, stop)
@@ -289,11 +298,19 @@ def window_figures(waves, vdd, reference, offsets, output, prefix):
     figures = {f"power_{supply}_mw": value * 1e3 for supply, value in domains.items()}
     figures["power_mw"] = sum(domains.values()) * 1e3
     figures["power_bench_mw"] = measure.mean_power(t, -waves["i(vbench)"], vdd, start, stop) * 1e3
-    # the spur refuses a drifting carrier; a window that drifts is reported, not read
+    # the spur refuses a drifting carrier; with no settled window it is reported, not read
     try:
-        figures["spur_below_carrier_db"] = measure.spur_below_carrier_db(edges, FREF)
+        spur, first, last, drift = measure.steady_spur(output, reference, FREF, SPUR_CYCLES)
     except ValueError as error:
-        print(f"{prefix}: spur not measured: {error}")
+        print(f"{prefix}: spur not measured over reference edges {first_cycle} to "
+              f"{first_cycle + reference.size - 1} (marks counted from 0 there): {error}")
+    else:
+        figures["spur_below_carrier_db"] = spur
+        figures[f"{prefix}_spur_first_cycle"] = first_cycle + first
+        figures[f"{prefix}_spur_last_cycle"] = first_cycle + last
+        figures[f"{prefix}_spur_drift_ppm"] = drift * 1e6
+        print(f"{prefix}: spur read from reference edge {first_cycle + first} to {first_cycle + last} "
+              f"({last - first} cycles), carrier drift {drift * 1e6:.0f} ppm")
     figures[f"{prefix}_window_cycles"] = reference.size - 1
     figures[f"{prefix}_window_phase_ps"] = measure.largest_magnitude(offsets) * 1e12
     figures[f"{prefix}_window_freq_ppm"] = abs(measure.ppm_error(measure.mean_frequency(edges), N * FREF))
@@ -359,7 +376,8 @@ def check_figures(folder, vdd, start):
                         f"{name}_end_ps": offsets[last - 1] * 1e12})
         failures += [f"{name} check: {text}" for text in lock.judge_check(judged, N, offsets[first], charge)]
     window = slice(window_start, early_start)
-    found, missed = window_figures(waves, vdd, reference[window], offsets[window], output, "check")
+    found, missed = window_figures(waves, vdd, reference[window], offsets[window], output, "check",
+                                   window_start)
     figures.update(found)
     return figures, failures + missed
 
@@ -452,7 +470,8 @@ def whole_run(folder, vdd, preset):
             failures.append("settled with fewer than 20 reference cycles left")
     except ValueError:
         failures.append("phase outside 100 ps at the last reference edge")
-    found, missed = window_figures(waves, vdd, reference[window], offsets[window], output, "whole")
+    found, missed = window_figures(waves, vdd, reference[window], offsets[window], output, "whole",
+                                   reference.size - TAIL_CYCLES - 1)
     figures.update(found)
     failures += missed
     figures["cpu_min"] = (spice.child_cpu_seconds() - cpu_start) / 60

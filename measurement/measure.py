@@ -118,6 +118,39 @@ def mean_power(t, current, voltage, start, stop):
     return integral(t, voltage * current, start, stop) / (stop - start)
 
 
+def _spur_fit(edges, spur_frequency):
+    """Drift of the carrier's period and the sideband's beta over the edges."""
+    edges = _edges(edges, least=8)
+    if not spur_frequency > 0:
+        raise ValueError("spur frequency must be positive")
+    span = edges[-1] - edges[0]
+    if span * spur_frequency < 2:
+        raise ValueError("edges span less than two spur periods")
+
+    # a dropped or doubled edge would read as a step in phase
+    period = np.diff(edges)
+    typical = np.median(period)
+    if np.any(np.abs(period / typical - 1) > 0.25):
+        raise ValueError("an edge is missing or doubled: a period is more than 25% off the median")
+
+    count = np.arange(edges.size) / (edges.size - 1)
+    angle = 2 * np.pi * spur_frequency * edges
+    basis = np.column_stack((np.ones_like(count), count, count ** 2, np.cos(angle), np.sin(angle)))
+    (_, linear, quadratic, a, b), *_ = np.linalg.lstsq(basis, edges, rcond=None)
+
+    first_period = linear / (edges.size - 1)
+    last_period = (linear + 2 * quadratic) / (edges.size - 1)
+    drift = abs(first_period / last_period - 1)
+    carrier = (edges.size - 1) / (linear + quadratic)
+    return drift, 2 * np.pi * carrier * np.hypot(a, b)
+
+
+def _below_carrier(beta):
+    if beta == 0:
+        return float("inf")
+    return float(-20 * np.log10(beta / 2))
+
+
 def spur_below_carrier_db(edges, spur_frequency):
     """Carrier over the sideband at spur_frequency, in dB, from rising edge times.
 
@@ -126,32 +159,73 @@ def spur_below_carrier_db(edges, spur_frequency):
     timing error A at carrier f0 is a phase modulation of 2 pi f0 A radians,
     whose sidebands each lie 20 log10(beta / 2) below the carrier.
     """
-    edges = _edges(edges, least=8)
-    if not spur_frequency > 0:
-        raise ValueError("spur frequency must be positive")
-    span = edges[-1] - edges[0]
-    if span * spur_frequency < 2:
-        raise ValueError("edges span less than two spur periods")
-
-    count = np.arange(edges.size) / (edges.size - 1)
-    angle = 2 * np.pi * spur_frequency * edges
-    basis = np.column_stack((np.ones_like(count), count, count ** 2, np.cos(angle), np.sin(angle)))
-    (_, linear, quadratic, a, b), *_ = np.linalg.lstsq(basis, edges, rcond=None)
+    drift, beta = _spur_fit(edges, spur_frequency)
 
     # A carrier still pulling in (a start from 780 MHz, say) leaks into the
     # sinusoid and reads as a spur, so such a run is refused, not detrended.
-    first_period = linear / (edges.size - 1)
-    last_period = (linear + 2 * quadratic) / (edges.size - 1)
-    drift = abs(first_period / last_period - 1)
     if drift > SETTLED_DRIFT:
         raise ValueError(f"the carrier drifts by {drift * 1e6:.0f} ppm over the edges, "
                          f"more than {SETTLED_DRIFT * 1e6:.0f} ppm: not settled")
+    return _below_carrier(beta)
 
-    carrier = (edges.size - 1) / (linear + quadratic)
-    beta = 2 * np.pi * carrier * np.hypot(a, b)
-    if beta == 0:
-        return float("inf")
-    return float(-20 * np.log10(beta / 2))
+
+def cycle_periods(edges, marks):
+    """Mean period of the edges over each cycle between marks.
+
+    A cycle runs from the first edge at or after its mark over the usual number of
+    edges a cycle holds, so a timing error that repeats every cycle (the reference
+    spur) cancels, and so does an edge slipping across a mark.
+    """
+    edges = _edges(edges, least=2)
+    marks = _edges(marks, "marks", least=2)
+    start = np.searchsorted(edges, marks)
+    usual = int(np.bincount(np.diff(start)).argmax())
+    if usual == 0:
+        raise ValueError("most marked cycles hold no edge")
+    if start[-2] + usual >= edges.size:
+        raise ValueError("the edges stop before the last marked cycle ends")
+    return (edges[start[:-1] + usual] - edges[start[:-1]]) / usual
+
+
+def steady_spur(edges, marks, spur_frequency, least):
+    """Spur over the longest settled window of whole cycles between marks.
+
+    marks are the edges (the reference's, say) that bound the cycles, and a window
+    holds the edges from the first at or after its first mark to the first at or
+    after its last, whole cycles of the edges as cycle_periods counts them. Its
+    drift is the larger of the spread of its cycles' mean periods and the drift
+    that spur_below_carrier_db refuses; of the windows of least cycles or more
+    within SETTLED_DRIFT the longest is read, the latest of equally long ones.
+    Returns (spur in dB, first mark, last mark, drift); raises ValueError,
+    naming the least drift seen, when no window is settled.
+    """
+    edges = _edges(edges, least=8)
+    marks = _edges(marks, "marks", least=2)
+    cycles = marks.size - 1
+    if int(least) != least or least < 2:
+        raise ValueError("a window needs a whole number of cycles, two at least")
+    if cycles < least:
+        raise ValueError(f"marks hold {cycles} cycles, fewer than the {least} a window needs")
+    if edges[0] > marks[0] or edges[-1] < marks[-1]:
+        raise ValueError("the edges do not cover the marked cycles")
+    periods = cycle_periods(edges, marks)
+    start = np.searchsorted(edges, marks)
+
+    steadiest = None
+    for length in range(cycles, least - 1, -1):
+        for first in range(cycles - length, -1, -1):
+            last = first + length
+            fitted, beta = _spur_fit(edges[start[first]:start[last] + 1], spur_frequency)
+            span = periods[first:last]
+            drift = max(fitted, (span.max() - span.min()) / span.min())
+            if drift <= SETTLED_DRIFT:
+                return _below_carrier(beta), first, last, float(drift)
+            if steadiest is None or drift < steadiest[0]:
+                steadiest = (drift, first, last)
+
+    drift, first, last = steadiest
+    raise ValueError(f"no window of {least} cycles or more drifts {SETTLED_DRIFT * 1e6:.0f} ppm "
+                     f"or less; the least is {drift * 1e6:.0f} ppm, over marks {first} to {last}")
 
 
 def settle_time(reference, offsets, bound):

@@ -192,6 +192,131 @@ def test_spur_refuses_short_or_garbled_input():
         measure.spur_below_carrier_db([], 50e6)
 
 
+def test_spur_refuses_a_dropped_or_doubled_edge():
+    edges = carrier_edges(900e6, 360, 1e-12)
+    with pytest.raises(ValueError, match="missing or doubled"):
+        measure.spur_below_carrier_db(np.delete(edges, 200), 50e6)
+    with pytest.raises(ValueError, match="missing or doubled"):
+        measure.spur_below_carrier_db(np.sort(np.append(edges, edges[200] + 0.3e-9)), 50e6)
+
+
+# steady window
+
+def locked_edges(period_drift, peak=0.0, cycles=20, n=18, carrier=900e6):
+    """Output edges and reference marks of a carrier whose period follows period_drift.
+
+    period_drift(k) is the relative change of the period that starts the k-th
+    edge of the marked cycles; each mark falls 200 ps before every n-th edge.
+    """
+    count = np.arange(-1, cycles * n + 1)
+    period = (1 + period_drift(count)) / carrier
+    ideal = np.concatenate(([0.0], np.cumsum(period)))
+    edges = ideal + peak * np.sin(2 * np.pi * carrier / n * ideal)
+    marks = ideal[1::n][:cycles + 1] - 200e-12
+    return edges, marks
+
+
+def ramp(start, stop, total):
+    """Period change of total (relative) spread evenly over cycles start to stop."""
+    def drift(count):
+        cycle = count / 18
+        return total * np.clip((cycle - start) / (stop - start), 0, 1)
+    return drift
+
+
+def no_drift(count):
+    return np.zeros(count.shape)
+
+
+@pytest.mark.parametrize("peak", [1e-12, 3e-12])
+def test_steady_spur_of_a_known_timing_error(peak):
+    # sidebands of a peak timing error A at f0 lie 20 log10(pi f0 A) below the carrier
+    expected = -20 * np.log10(np.pi * 900e6 * peak)
+    edges, marks = locked_edges(no_drift, peak)
+    spur, first, last, drift = measure.steady_spur(edges, marks, 50e6, 10)
+    assert spur == pytest.approx(expected, abs=0.05)
+    assert (first, last) == (0, 20)
+    assert drift < 1e-6
+    double, *_ = measure.steady_spur(*locked_edges(no_drift, 2 * peak), 50e6, 10)
+    assert double == pytest.approx(expected - 6.02, abs=0.05)
+
+
+def test_steady_spur_finds_the_tail_of_a_settling_carrier():
+    # the period falls by 1000 ppm over cycles 0 to 8 and then holds
+    edges, marks = locked_edges(ramp(0, 8, -1e-3), 2e-12)
+    with pytest.raises(ValueError, match="not settled"):
+        measure.spur_below_carrier_db(edges[(edges >= marks[0]) & (edges <= marks[-1])], 50e6)
+    spur, first, last, drift = measure.steady_spur(edges, marks, 50e6, 10)
+    assert (first, last) == (7, 20)
+    assert drift == pytest.approx(66e-6, abs=2e-6)
+
+    # cycle 7 still ramps, which alone reads 81 dB down and moves a 45 dB spur by 0.13 dB
+    assert spur == pytest.approx(-20 * np.log10(np.pi * 900e6 * 2e-12), abs=0.15)
+    bare, *_ = measure.steady_spur(*locked_edges(ramp(0, 8, -1e-3)), 50e6, 10)
+    assert bare > 80
+
+
+def halves(first, second):
+    """Relative period change, linear within each ten-cycle half: (start, end) of each."""
+    def drift(count):
+        return np.interp(count / 18, [0, 9.999, 10, 20], [*first, *second])
+    return drift
+
+
+@pytest.mark.parametrize("steady_first", [True, False])
+def test_steady_spur_picks_the_settled_half_in_either_order(steady_first):
+    # one half drifts by 40 ppm, the other falls from +1000 to +400 ppm
+    steady, drifting = (0, 40e-6), (1e-3, 400e-6)
+    order = (steady, drifting) if steady_first else (drifting, steady)
+    edges, marks = locked_edges(halves(*order), 1e-12)
+    spur, first, last, found = measure.steady_spur(edges, marks, 50e6, 10)
+    assert (first, last) == ((0, 10) if steady_first else (10, 20))
+    assert found == pytest.approx(40e-6, abs=1e-6)
+    assert spur == pytest.approx(50.97, abs=0.1)
+
+
+@pytest.mark.parametrize("later", [20e-6, 60e-6])
+def test_steady_spur_takes_the_later_of_two_settled_halves(later):
+    # the halves drift by 20 and 60 ppm, either first, 1000 ppm apart
+    earlier = 80e-6 - later
+    edges, marks = locked_edges(halves((1e-3, 1e-3 + earlier), (0, later)), 1e-12)
+    spur, first, last, found = measure.steady_spur(edges, marks, 50e6, 10)
+    assert (first, last) == (10, 20)
+    assert found == pytest.approx(later, abs=1e-6)
+
+
+def test_steady_spur_without_a_settled_window_says_so():
+    edges, marks = locked_edges(ramp(0, 20, 600e-6), 1e-12)
+    with pytest.raises(ValueError, match=r"no window of 10 cycles or more drifts 100 ppm or less; "
+                                         r"the least is 300 ppm, over marks 10 to 20"):
+        measure.steady_spur(edges, marks, 50e6, 10)
+
+
+def test_cycle_periods_cancel_a_timing_error_at_the_mark_rate():
+    edges, marks = locked_edges(halves((0, 0), (180e-6, 180e-6)), 5e-12)
+    periods = measure.cycle_periods(edges, marks) * 900e6 - 1
+    assert np.abs(periods[:10]).max() < 1e-6
+    assert periods[10:] == pytest.approx(180e-6, abs=1e-6)
+    with pytest.raises(ValueError):
+        measure.cycle_periods(edges[edges < marks[-1]], marks)
+
+
+def test_steady_spur_refuses_missing_or_garbled_edges():
+    edges, marks = locked_edges(no_drift, 1e-12)
+    for garbled in ([], edges[::-1], np.delete(edges, 150), np.where(np.arange(edges.size) == 9, np.nan, edges),
+                    edges[edges < marks[-1] - 1e-9], edges[edges > marks[0] + 1e-9]):
+        with pytest.raises(ValueError):
+            measure.steady_spur(garbled, marks, 50e6, 10)
+    for bad_marks in ([], marks[:1], marks[::-1], marks[:10]):
+        with pytest.raises(ValueError):
+            measure.steady_spur(edges, bad_marks, 50e6, 10)
+    for least in (0, 1, 2.5):
+        with pytest.raises(ValueError):
+            measure.steady_spur(edges, marks, 50e6, least)
+    with pytest.raises(ValueError):
+        measure.steady_spur(edges, marks, 0.0, 10)
+
+
 def test_settle_time_is_the_edge_after_the_last_excursion():
     reference = np.arange(6) * 20e-9
     offsets = np.array([2e-9, -300e-12, 150e-12, -40e-12, 20e-12, 5e-12])

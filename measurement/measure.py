@@ -204,6 +204,7 @@ def steady_spur(edges, marks, spur_frequency, least):
     cycles = marks.size - 1
     if int(least) != least or least < 2:
         raise ValueError("a window needs a whole number of cycles, two at least")
+    least = int(least)
     if cycles < least:
         raise ValueError(f"marks hold {cycles} cycles, fewer than the {least} a window needs")
     if edges[0] > marks[0] or edges[-1] < marks[-1]:

@@ -233,7 +233,7 @@ def test_steady_spur_of_a_known_timing_error(peak):
     # sidebands of a peak timing error A at f0 lie 20 log10(pi f0 A) below the carrier
     expected = -20 * np.log10(np.pi * 900e6 * peak)
     edges, marks = locked_edges(no_drift, peak)
-    spur, first, last, drift = measure.steady_spur(edges, marks, 50e6, 10)
+    spur, first, last, drift = measure.steady_spur(edges, marks, 50e6, 10.0)
     assert spur == pytest.approx(expected, abs=0.05)
     assert (first, last) == (0, 20)
     assert drift < 1e-6

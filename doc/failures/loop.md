@@ -197,3 +197,70 @@ late check started 444, 555 and 373 ps late instead of 300, and the output was 6
 written 14 ns before the check the ss late check had the wrong sign, with nine cycles
 in lock between them it has the right one. Fixed; the pump's own transient stays
 listed as pump-code-write.
+
+## Reference spur not read at tt and ss
+The spur row fits the timing error of the output's rising edges with a sinusoid at
+50 MHz and refuses any set of edges whose carrier period drifts by more than 100 ppm,
+because a carrier still moving leaks into the sinusoid. Over the whole 20-cycle power
+window the carrier drifted 186 ppm at tt and 599 ppm at ss (CI run of commit 34b9291),
+so only ff gave a figure.
+
+Fix: the power window stays as it was, and the spur is read over the longest window of
+whole reference cycles inside it whose drift is 100 ppm or less, the latest of equally
+long ones. Reference edges are counted from the late check's first edge, so the power
+window runs from edge 20 to edge 40. A window's drift is the larger of the drift that
+the spur fit itself refuses (first against last period of its quadratic trend) and the
+spread of the mean output period of its cycles. Each cycle's period is taken over 18
+output periods from the first output edge after its reference edge, so the reference
+spur cancels in it. The spread catches a carrier that holds and then moves at one end
+of the window, which the quadratic trend smooths over. At tt and ff it is the spread
+that sets the window (tt, edges 23 to 40: fit 88 ppm, spread 123 ppm; ff, edges 20 to
+40: fit 4 ppm, spread 103 ppm). The bench prints the window's first and last edge and
+its drift (check_spur_first_cycle, check_spur_last_cycle, check_spur_drift_ppm). With
+no settled window it prints the least drift found and where, and no spur figure, so
+the row fails.
+
+A window must hold at least ten cycles (200 ns, 180 output periods). The fit then
+resolves 5 MHz, and a timing error anywhere from 0.25 to 10 MHz, sized to just pass
+the drift limit, reads at least 70 dB below the carrier (worst phase, steady_spur on
+synthetic edges), so it moves a 35 dB figure by less than 0.2 dB. That would hold for
+shorter windows too. The floor comes from the drift limit instead: over fewer than ten
+cycles, 100 ppm would pass a carrier drifting faster than 10 ppm a cycle, twice what
+it passes over the full window.
+
+Bench runs of commit 60e9a8e (schematic pump, extracted ring, the other blocks
+schematic), `signoff sim signoff/smitick.toml loop --corner X -j 2` with an empty run
+cache, on a machine shared with other runs:
+
+| corner | spur | window (reference edges) | drift | power | bench CPU |
+|---|---|---|---|---|---|
+| tt | 35.78 dB | 24 to 40 (16 cycles) | 94 ppm | 2.618 mW | 18.2 min |
+| ss | no figure | none; least 121 ppm over 30 to 40 | - | 2.185 mW | 14.3 min |
+| ff | 33.16 dB | 21 to 40 (19 cycles) | 70 ppm | 3.049 mW | 18.8 min |
+
+At ss every other figure equals that of the same bench run at the commit before
+(5aa4817), and the tt power is the README's CI figure. Across the windows that end at
+edge 40 the fitted spur hardly moves (35.76 to 35.88 dB at tt, 39.4 to 40.0 dB at ss),
+so what keeps ss from a figure is the drift and not the reading. The ff figure misses
+the row's 35 dB by 1.8 dB, as it did over the whole window in CI (33.2 dB, commit
+34b9291).
+
+At ss the check run is too short for a settled window. The carrier falls through the
+power window from 900.54 MHz (edge 20) to 900.07 MHz (edge 30) and 899.96 MHz (edge
+39), its change falling from about 20 ppm a cycle at edge 31 to 5 ppm at edge 39. The
+best ten-cycle window, 30 to 40, drifts 121 ppm; nine cycles (31 to 40) would read 99
+ppm, which the ten-cycle floor refuses.
+
+Proposed change: more cycles in lock between the power window and the early check,
+which leaves the power window where it is. The ss check deck of the run above with
+four such cycles added, run by hand with ngspice (outside the bench), read the same
+power (2.1855 mW) and window offsets (42.9 ps), and a spur of 39.49 dB over edges 32
+to 44 (12 cycles, 83 ppm). The ten-cycle windows that end at edges 42, 43 and 44 drift
+83, 67 and 54 ppm, so two added cycles are the least that gives a figure today and
+four leave some margin. The early check then started at -334 ps (against -338),
+counted 10 of 10 and carried -14.4 fC, so it still passes. That deck took 11.6 CPU
+minutes for 1343 ns, 0.52 CPU s a ns, so four cycles (80 ns) cost about 0.7 CPU
+minutes a corner, about 2 over the three corners of CI. The change is not made yet,
+because the check run's schedule is pinned by its unit test and described in the
+README, which must change with it. Any change to the pump's code-write transient will
+move these drifts, so the figures above hold for the pump of commit 60e9a8e only.

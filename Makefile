@@ -4,7 +4,7 @@ CONFIG := signoff/smitick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lock lock-whole ring ripple monitor monitor-seeds model logic flow pfdcp params crossings test ci signoff behavioural plots blocks clean layout
+.PHONY: lock lock-whole ring ripple monitor monitor-seeds model logic flow pfdcp pfdcp-spread params crossings test ci signoff behavioural plots blocks clean layout
 
 # the lock bench at one corner: settling run, then the whole transistor deck started in lock
 lock:
@@ -43,6 +43,13 @@ flow:
 # static phase error, 20 mismatch samples
 pfdcp:
 	signoff sim $(CONFIG) pfdcp --corner $(CORNER) --samples 20
+
+# the pfdcp bench's 20 samples at one corner, then the spread of the static phase
+# error against the follower offset, read from that run's sample folders. The
+# report follows a missed row too; the target then exits with signoff's status.
+pfdcp-spread:
+	signoff sim $(CONFIG) pfdcp --corner $(CORNER) --samples 20 -j 2; status=$$?; \
+	$(PYTHON) measurement/spread.py --corner $(CORNER) --samples 20 || exit 1; exit $$status
 
 # model parameters for the logic bench: model/params/{tt,ss,ff}.json are generated here
 params:

@@ -3,6 +3,7 @@
 
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -39,6 +40,17 @@ def lock_point(corner):
 OPTIONS = "reltol=1e-4 noopiter"
 STEP = "100p"
 MAX_STEP = "2n"
+# Follower offset, v(xcp.dummy) - v(vctrl), is the mean over this window of the
+# transient. It lies before the first reference edge, where the circuit still sits
+# at its operating point with the detector idle, so it is the between-pulse state
+# with no pulse recovery in it. Later gaps carry a slow recovery of about 0.5 mV.
+OFFSET_WINDOW = (FIRST_EDGE - 2.5e-9, FIRST_EDGE - 0.5e-9)
+# Node capacitance probe: imag(Y)/omega at PROBE_FREQUENCY, checked against
+# PROBE_FREQUENCY / 2 and against a known capacitor added on the node
+PROBE_NODES = ("nup", "ndn")
+PROBE_FREQUENCY = 20e9
+PROBE_KNOWN = 50e-15
+PROBE_TOLERANCE = 0.03
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -111,11 +123,8 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(vdd, vctrl, code, name):
-    cycles = schedule()
-    reference = [FIRST_EDGE + index * TREF for index in range(len(cycles) + 1)]
-    feedback = [edge + offset for edge, offset in zip(reference, cycles + [0.0])]
-    tstop = reference[-1] + TREF / 2
+def control_sources(vdd, code):
+    """Register outputs, and the bias block with the regulator's and buffer's input diodes."""
     levels = {"cal": 0, "hold0": 1, "hold1": 0}
     levels.update({f"code{index}": bit for index, bit in enumerate(bits(code, 6))})
     controls = "\n".join(f"V{pin} {pin}_drive 0 {vdd * bit}\nR{pin} {pin}_drive {pin} 100"
@@ -123,6 +132,15 @@ def deck(vdd, vctrl, code, name):
     diodes = "\n".join(
         f"XMu{pin}_{index} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"
         for pin, count in (("ib_reg", 10), ("ib_buf", 5)) for index in range(count))
+    return controls, diodes
+
+
+def deck(vdd, vctrl, code, name):
+    cycles = schedule()
+    reference = [FIRST_EDGE + index * TREF for index in range(len(cycles) + 1)]
+    feedback = [edge + offset for edge, offset in zip(reference, cycles + [0.0])]
+    tstop = reference[-1] + TREF / 2
+    controls, diodes = control_sources(vdd, code)
     return f"""pfdcp at vctrl {vctrl}
 {spice.signoff_includes()}.include {STANDARD_CELLS}
 
@@ -170,12 +188,143 @@ let ctotal = imag(admittance[0])/(2*pi*real(frequency[0]))
 let cnear = imag(admittance[last])/(2*pi*real(frequency[last]))
 echo "ctotal = $&ctotal"
 echo "cnear = $&cnear"
-save v(vctrl) v(xlf.nr)
+save v(vctrl) v(xlf.nr) v(xcp.dummy)
 tran {STEP} {tstop:.6e} 0 {MAX_STEP}
-write {name}.raw v(vctrl) v(xlf.nr)
+write {name}.raw v(vctrl) v(xlf.nr) v(xcp.dummy)
 .endc
 .end
 """
+
+
+def window_mean(t, values, start, stop):
+    """Time average of a piecewise-linear waveform between start and stop."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.ndim != 1 or t.size < 2 or values.shape != t.shape:
+        raise ValueError("time and values must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))):
+        raise ValueError("waveform holds non-finite values")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time must not run backwards")
+    if not stop > start or start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the waveform or is empty")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    levels = np.interp(times, t, values)
+    return float(np.sum(np.diff(times) * (levels[1:] + levels[:-1]) / 2) / (stop - start))
+
+
+def follower_offset(t, dummy, vctrl, window=OFFSET_WINDOW):
+    """v(dummy) - v(vctrl) averaged over the window, in volts."""
+    return window_mean(t, np.asarray(dummy, dtype=float) - np.asarray(vctrl, dtype=float), *window)
+
+
+# node capacitance of nup and ndn
+
+def probe_subcircuit(netlist, nodes=PROBE_NODES, name="cp", probe="cp_probe"):
+    """A copy of subcircuit name, renamed to probe, with the given inner nodes added as ports."""
+    found = re.search(rf"^[ \t]*\.subckt[ \t]+{name}[ \t].*?^[ \t]*\.ends\b[^\n]*",
+                      netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if found is None:
+        raise ValueError(f"the netlist holds no subcircuit {name}")
+    lines = found.group(0).splitlines()
+    header = lines.pop(0)
+    while lines and lines[0].lstrip().startswith("+"):
+        header += " " + lines.pop(0).lstrip()[1:]
+    ports = header.split()[2:]
+    lines[-1] = ".ends"
+    names = {token.lower() for line in lines for token in line.split()[1:]}
+    for node in nodes:
+        if node.lower() in (port.lower() for port in ports):
+            raise ValueError(f"{node} is a port of {name} already")
+        if node.lower() not in names:
+            raise ValueError(f"subcircuit {name} has no node {node}")
+    return "\n".join([f".subckt {probe} {' '.join(ports + list(nodes))}"] + lines)
+
+
+def probe_control(node, frequency=PROBE_FREQUENCY, known=PROBE_KNOWN):
+    """AC runs at frequency / 2 and frequency, bare and with the known capacitor, as echoed figures."""
+    lines = [".control"]
+    for case, value in (("bare", 0.0), ("loaded", known)):
+        lines.append(f"alter cknown = {value:.6e}")
+        for point, at in (("half", frequency / 2), ("full", frequency)):
+            # one frequency a run: ngspice's ac lin 2 can stop one point short
+            lines += [f"ac lin 1 {at:.6e} {at:.6e}",
+                      f"let {case}_{point} = imag(1/v({node}))/(2*pi*real(frequency))",
+                      f'echo "{case}_{point} = $&{case}_{point}"']
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
+PROBE_FIGURES = ("bare_half", "bare_full", "loaded_half", "loaded_full")
+
+
+def node_capacitance(values, known=PROBE_KNOWN, tolerance=PROBE_TOLERANCE):
+    """Capacitance of the probed node from the echoed figures, after both checks.
+
+    The reading must not move between half and full frequency (the switch path's RC
+    would make it fall with frequency), and the known capacitor must read as itself.
+    """
+    missing = [name for name in PROBE_FIGURES if name not in values]
+    if missing:
+        raise ValueError(f"probe run printed no {', '.join(missing)}")
+    figures = {name: float(values[name]) for name in PROBE_FIGURES}
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise ValueError("probe figures are not finite")
+    bare = figures["bare_full"]
+    if not bare > 0:
+        raise ValueError(f"probed node reads {bare:g} F")
+    if abs(figures["bare_half"] / bare - 1) > tolerance:
+        raise ValueError(f"capacitance moves with frequency: {figures['bare_half']:g} F at half, {bare:g} F at full")
+    for point in ("half", "full"):
+        added = figures[f"loaded_{point}"] - figures[f"bare_{point}"]
+        if abs(added / known - 1) > tolerance:
+            raise ValueError(f"known {known:g} F reads {added:g} F at {point} frequency")
+    return bare
+
+
+def probe_deck(vdd, vctrl, code, node, subcircuit):
+    """AC deck for one inner node of a pump copy held in the between-pulse state at the lock point."""
+    if node not in PROBE_NODES:
+        raise ValueError(f"no probe for node {node}")
+    controls, diodes = control_sources(vdd, code)
+    ports = " ".join(f"probe_{name}" for name in PROBE_NODES)
+    return f"""pump node {node} at vctrl {vctrl}
+{spice.signoff_includes()}
+{subcircuit}
+
+Vdd vdd 0 {vdd}
+xbias vdd 0 vdd ib_cp ib_reg ib_buf bias
+{diodes}
+{controls}
+
+* detector idle, vctrl held by the filter
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vvctrl vctrl 0 {vctrl}
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal vctrl {ports} cp_probe
+
+* probe current, zero at DC so the node keeps its own operating point
+Iprobe 0 probe_{node} dc 0 ac 1
+Cknown probe_{node} 0 0
+
+.options klu {OPTIONS}
+{probe_control(f"probe_{node}")}.end
+"""
+
+
+def probe_capacitances(vdd, vctrl, code, folder):
+    """Capacitance on nup and ndn in farads, from the netlist that signoff gives."""
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise spice.SimulationError("SIGNOFF_NETLIST is not set or missing: run this bench through signoff")
+    subcircuit = probe_subcircuit(netlist.read_text())
+    capacitances = {}
+    for node in PROBE_NODES:
+        log = spice.run(probe_deck(vdd, vctrl, code, node, subcircuit), folder, f"probe_{node}")
+        capacitances[node] = node_capacitance(spice.echoed(log, PROBE_FIGURES))
+    return capacitances
 
 
 def main():
@@ -199,6 +348,9 @@ def main():
         figures[f"q_{'early' if offset < 0 else 'late'}{abs(offset) * 1e12:.0f}_fc"] = charge * 1e15
     figures["slope_ua"] = slope * 1e6
     figures["spe_ps"] = static_phase_error(OFFSETS, measured) * 1e12
+    figures["offset_mv"] = follower_offset(wave["time"], wave["v(xcp.dummy)"], wave["v(vctrl)"]) * 1e3
+    for node, capacitance in probe_capacitances(vdd, vctrl, code, folder).items():
+        figures[f"c_{node}_ff"] = capacitance * 1e15
     figures["cpu_s"] = spice.child_cpu_seconds() - started
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

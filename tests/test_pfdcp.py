@@ -143,3 +143,135 @@ def test_lock_point_reads_the_corner_table_and_refuses_an_unknown_corner():
     for corner in ("", "nokit"):
         with pytest.raises(ValueError):
             pfdcp.lock_point(corner)
+
+
+# follower offset
+
+def test_window_mean_of_a_ramp_is_its_midpoint():
+    t = np.array([0.0, 1e-9, 4e-9])
+    values = np.array([0.0, 1.0, 4.0])
+    assert pfdcp.window_mean(t, values, 0.5e-9, 3.5e-9) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_window_mean_weights_time_not_points():
+    # dense points on the low part must not pull the mean down
+    t = np.concatenate((np.linspace(0.0, 1e-9, 101), [1.001e-9, 4e-9]))
+    values = np.concatenate((np.zeros(101), [3.0, 3.0]))
+    assert pfdcp.window_mean(t, values, 0.0, 4e-9) == pytest.approx((0.0015e-9 + 3 * 2.999e-9) / 4e-9, rel=1e-9)
+
+
+def test_offset_is_dummy_minus_vctrl_inside_the_window_only():
+    t = np.linspace(0.0, 10e-9, 1001)
+    vctrl = np.full_like(t, 0.72)
+    dummy = vctrl + 4e-3
+    # a pulse after the window, 20 mV the other way, must not count
+    dummy[t > pfdcp.FIRST_EDGE] -= 20e-3
+    assert pfdcp.follower_offset(t, dummy, vctrl) == pytest.approx(4e-3, abs=1e-9)
+    assert pfdcp.follower_offset(t, vctrl, dummy) == pytest.approx(-4e-3, abs=1e-9)
+
+
+def test_offset_window_lies_before_the_first_edge():
+    start, stop = pfdcp.OFFSET_WINDOW
+    assert 0 <= start < stop < pfdcp.FIRST_EDGE
+
+
+@pytest.mark.parametrize("change", ["outside", "empty", "nan", "short", "backwards"])
+def test_garbled_offset_input_fails(change):
+    t = np.linspace(0.0, 10e-9, 101)
+    values = np.full_like(t, 4e-3)
+    start, stop = 0.5e-9, 2.5e-9
+    if change == "outside":
+        stop = 11e-9
+    elif change == "empty":
+        stop = start
+    elif change == "nan":
+        values[10] = np.nan
+    elif change == "short":
+        values = values[:-1]
+    else:
+        t = t[::-1].copy()
+    with pytest.raises(ValueError):
+        pfdcp.window_mean(t, values, start, stop)
+
+
+# node capacitance probe
+
+NETLIST = """* cells
+.subckt other a b
+R1 a b 1k
+.ends other
+.subckt cp vdd vss up out
++ dn
+XM1 nup up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+XM2 nup dn dummy vss sky130_fd_pr__nfet_01v8 w=1 l=1
+XM3 out dn ndn vss sky130_fd_pr__nfet_01v8 w=1 l=1
+Cw ndn vss 3f
+.ends cp
+"""
+
+
+def test_probe_copy_is_renamed_with_the_inner_nodes_as_ports():
+    text = pfdcp.probe_subcircuit(NETLIST)
+    lines = text.splitlines()
+    assert lines[0].split() == [".subckt", "cp_probe", "vdd", "vss", "up", "out", "dn", "nup", "ndn"]
+    assert lines[-1] == ".ends"
+    assert "R1 a b 1k" not in text
+    assert "Cw ndn vss 3f" in lines
+
+
+@pytest.mark.parametrize("netlist", [
+    NETLIST.replace("ndn", "nx"),
+    NETLIST.replace(".subckt cp ", ".subckt cpx "),
+    NETLIST.replace("vdd vss up out", "vdd vss up out nup"),
+])
+def test_probe_copy_refuses_a_missing_node_or_subcircuit(netlist):
+    with pytest.raises(ValueError):
+        pfdcp.probe_subcircuit(netlist)
+
+
+def probe_figures(bare_half, bare_full, added_half=50e-15, added_full=50e-15):
+    return {"bare_half": bare_half, "bare_full": bare_full,
+            "loaded_half": bare_half + added_half, "loaded_full": bare_full + added_full}
+
+
+def test_node_capacitance_reads_the_full_frequency_figure():
+    assert pfdcp.node_capacitance(probe_figures(61e-15, 60e-15)) == pytest.approx(60e-15)
+
+
+@pytest.mark.parametrize("figures", [
+    probe_figures(66e-15, 60e-15),
+    probe_figures(60e-15, 60e-15, added_full=100e-15),
+    probe_figures(60e-15, 60e-15, added_half=25e-15),
+    probe_figures(-60e-15, -60e-15),
+    {"bare_half": 60e-15, "bare_full": 60e-15, "loaded_half": 110e-15},
+    probe_figures(np.nan, 60e-15),
+])
+def test_node_capacitance_refuses_a_moving_or_wrong_reading(figures):
+    with pytest.raises(ValueError):
+        pfdcp.node_capacitance(figures)
+
+
+def passive_probe(tmp_path, switch_ohms):
+    """60 fF on the node, and a switch of switch_ohms to a 2 pF dummy node."""
+    deck = f"""passive node probe
+Iprobe 0 node dc 0 ac 1
+Cnode node 0 60f
+Rswitch node dummy {switch_ohms}
+Cdummy dummy 0 2p
+Rhold dummy 0 100k
+Cknown node 0 0
+{pfdcp.probe_control("node")}.end
+"""
+    log = pfdcp.spice.run(deck, tmp_path, "probe")
+    return pfdcp.spice.echoed(log, pfdcp.PROBE_FIGURES)
+
+
+def test_probe_reads_a_known_capacitor_behind_a_switch(tmp_path):
+    # 900 ohms is about the on switch found in the pump at tt
+    assert pfdcp.node_capacitance(passive_probe(tmp_path, 900)) == pytest.approx(60e-15, rel=0.01)
+
+
+def test_probe_refuses_a_reading_the_switch_path_still_moves(tmp_path):
+    # with 100 ohms the dummy node's 2 pF still shows at the probe frequency
+    with pytest.raises(ValueError):
+        pfdcp.node_capacitance(passive_probe(tmp_path, 100))

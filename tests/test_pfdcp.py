@@ -266,9 +266,10 @@ Cknown node 0 0
     return pfdcp.spice.echoed(log, pfdcp.PROBE_FIGURES)
 
 
-def test_probe_reads_a_known_capacitor_behind_a_switch(tmp_path):
-    # 900 ohms is about the on switch found in the pump at tt
-    assert pfdcp.node_capacitance(passive_probe(tmp_path, 900)) == pytest.approx(60e-15, rel=0.01)
+@pytest.mark.parametrize("switch_ohms", [900, 450])
+def test_probe_reads_a_known_capacitor_behind_a_switch(tmp_path, switch_ohms):
+    # about the pump's on switch at tt and at ff
+    assert pfdcp.node_capacitance(passive_probe(tmp_path, switch_ohms)) == pytest.approx(60e-15, rel=0.01)
 
 
 def test_probe_refuses_a_reading_the_switch_path_still_moves(tmp_path):

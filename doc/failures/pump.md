@@ -121,3 +121,59 @@ ps late gives +1.6 fC a cycle, the right sign. The same dip, 21 mV at the fifth 
 was seen in the loop's ss check run, whose code was written 14 ns before the late check.
 Fix: none in the pump yet. A hop writes a new code, so it meets the same transient;
 the loop's check run now writes the code from the start. Listed as pump-code-write.
+
+## Spread before the revision
+Between pulses nup and ndn sit on dummy, and each pulse swaps them onto out (vctrl)
+and back. Whatever the follower leaves between dummy and out is then carried onto the
+filter as charge every cycle, so the static phase error moves with the follower's
+offset. The pfdcp bench now prints that offset and the two node capacitances with
+each sample:
+
+| figure | definition |
+|---|---|
+| offset_mv | v(xcp.dummy) - v(vctrl), time average over 0.5 to 2.5 ns of the bench's transient. That is before the first reference edge, where the circuit still sits at its operating point with the detector idle, so it is the between-pulse state without pulse recovery in it. |
+| c_nup_ff, c_ndn_ff | imag(Y)/omega of the node at 20 GHz, in a copy of the pump taken from the netlist signoff gives, renamed, with nup and ndn brought out, biased at the lock point with the detector idle and vctrl held. The reading at 10 GHz must agree within 3% (the switch path to dummy would make it fall with frequency) and a 50 fF capacitor added on the node must read within 3%, or the bench fails. On a passive stand-in (60 fF behind 900 or 450 ohms to 2 pF) the method reads 60.04 and 60.16 fF. The copy draws its own mismatch, so its devices need not match xcp's. |
+
+`make pfdcp-spread CORNER=tt` (and ss, ff) runs the bench's 20 mismatch samples and
+then the spread report. The figures below are from commit b151130, whose pump is that
+of 5aa4817, on the schematic, at the lock points of the committed model parameters.
+The static phase error figures are the same as before the two new figures were added.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock point (vctrl, code) | 0.724 V, 18 | 0.689 V, 20 | 0.708 V, 16 |
+| static phase error, mean | 24.8 ps | 38.5 ps | 20.9 ps |
+| static phase error, sigma | 88.0 ps | 106.6 ps | 68.5 ps |
+| mean - 3 sigma to mean + 3 sigma | -239.4 to +288.9 ps | -281.2 to +358.2 ps | -184.5 to +226.2 ps |
+| correlation with offset_mv | 0.980 | 0.972 | 0.979 |
+| slope of the fit | 12.9 ps/mV | 18.2 ps/mV | 10.3 ps/mV |
+| residual sigma after the fit | 18.1 ps | 25.6 ps | 14.5 ps |
+| offset, mean and sigma | 2.71, 6.69 mV | 2.16, 5.71 mV | 2.84, 6.50 mV |
+| c_nup_ff, mean | 61.5 fF | 67.1 fF | 55.3 fF |
+| c_ndn_ff, mean | 56.3 fF | 121.9 fF | 48.7 fF |
+
+The fit leaves 4% of the variance at tt and ff and 5.5% at ss. To show the cause we
+took the same 60 decks from those runs and added one ideal voltage-controlled source
+that holds xcp.dummy at v(vctrl), with its current drawn from ground (scratch copy,
+not the bench). The decks run unchanged again gave the bench's figures exactly.
+
+| with dummy held at vctrl | tt | ss | ff |
+|---|---|---|---|
+| static phase error, sigma | 20.9 ps | 29.3 ps | 15.5 ps |
+| mean - 3 sigma to mean + 3 sigma | -66.3 to +58.9 ps | -79.8 to +95.7 ps | -48.3 to +44.9 ps |
+| change per mV of offset (held against free, same sample) | 11.4 ps/mV | 16.2 ps/mV | 9.2 ps/mV |
+| (c_nup + c_ndn) / bench's slope_ua, mean | 12.2 ps/mV | 21.6 ps/mV | 9.6 ps/mV |
+
+So at all three corners the follower offset sets the spread: removed, sigma falls by a
+factor of 4.2 at tt, 3.6 at ss and 4.4 at ff, and restored, it comes back. The change
+follows the offset with a correlation of 0.999 at each corner. At tt and ff the node
+capacitances predict that change within 7%. At ss they predict 33% more than is seen,
+and the cause is not found.
+
+Two things remain unexplained. The spread left with dummy held (20.9, 29.3 and 15.5 ps
+sigma) does not follow c_ndn_ff or slope_ua at tt and ss (correlation 0.08 and below);
+at ff it follows them weakly (0.48, 0.39). Its source is not found. And at ss ndn
+carries twice its tt capacitance, with a strong dependence on its bias: on ss sample 1
+scratch runs of the bench's probe deck read 120 fF at code 20 and 0.689 V, 89 fF at
+0.75 V and 139 fF at code 0, where tt sample 1 stays between 54.5 and 57.0 fF over codes
+0 to 20 and vctrl up to 0.75 V. Which device adds it is not found.

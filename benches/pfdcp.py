@@ -286,7 +286,7 @@ def probe_deck(vdd, vctrl, code, node, subcircuit):
     """AC deck for one inner node of a pump copy held in the between-pulse state at the lock point.
 
     The copy draws its own mismatch from the sample's seed, so its devices need not
-    match xcp's. Its capacitances move by well under 1% from sample to sample at tt.
+    match xcp's.
     """
     if node not in PROBE_NODES:
         raise ValueError(f"no probe for node {node}")

@@ -151,6 +151,7 @@ The static phase error figures are the same as before the two new figures were a
 | offset, mean and sigma | 2.71, 6.69 mV | 2.16, 5.71 mV | 2.84, 6.50 mV |
 | c_nup_ff, mean | 61.5 fF | 67.1 fF | 55.3 fF |
 | c_ndn_ff, mean | 56.3 fF | 121.9 fF | 48.7 fF |
+| c_nup_ff and c_ndn_ff, sigma | 0.07, 1.3 fF | 0.07, 4.7 fF | 0.08, 0.08 fF |
 
 The fit leaves 4% of the variance at tt and ff and 5.5% at ss. To show the cause we
 took the same 60 decks from those runs and added one ideal voltage-controlled source

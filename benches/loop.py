@@ -34,6 +34,10 @@ DOMAINS = ("vdd", "vdd_reg", "vdd_clk", "vdd_mon")
 # reads 70 dB down or more. A shorter window would let the 100 ppm limit pass a
 # carrier drifting faster than 10 ppm a cycle, twice what the power window allows.
 SPUR_CYCLES = 10
+# In-lock cycles after the power window, read by the spur alone. At ss the carrier
+# still drifted 121 ppm over the power window's last ten cycles; a hand run of the
+# check deck with four more cycles found a window of 83 ppm.
+STEADY_CYCLES = 4
 
 # The ring is kicked at t = 0 with the pump code at 0 and the reference held low, so
 # vctrl and C1 keep their preset while the regulator recovers from the ring's start.
@@ -284,12 +288,16 @@ def net_charge(waves, start, stop):
     return lock.filter_charge(c1[0], c1[1], c2[0], c2[1])
 
 
-def window_figures(waves, vdd, reference, offsets, output, prefix, first_cycle):
+def window_figures(waves, vdd, reference, offsets, output, prefix, first_cycle, spur_reference=None):
     """Power by domain between the first and last reference edge given, and the spur.
 
-    The spur is read over the longest run of SPUR_CYCLES or more of these cycles
-    whose carrier has settled; first_cycle numbers the first edge in the run's count.
+    The spur is read over the longest run of SPUR_CYCLES or more of the cycles of
+    spur_reference (by default the power window's) whose carrier has settled; both
+    start at the same edge, which first_cycle numbers in the run's count.
     """
+    spur_reference = reference if spur_reference is None else spur_reference
+    if spur_reference[0] != reference[0]:
+        raise ValueError("the spur's cycles must start with the power window")
     t = waves["time"]
     start, stop = reference[0], reference[-1]
     domains = {supply: measure.mean_power(t, -waves[f"i({supply})"], vdd, start, stop)
@@ -300,10 +308,10 @@ def window_figures(waves, vdd, reference, offsets, output, prefix, first_cycle):
     figures["power_bench_mw"] = measure.mean_power(t, -waves["i(vbench)"], vdd, start, stop) * 1e3
     # the spur refuses a drifting carrier; with no settled window it is reported, not read
     try:
-        spur, first, last, drift = measure.steady_spur(output, reference, FREF, SPUR_CYCLES)
+        spur, first, last, drift = measure.steady_spur(output, spur_reference, FREF, SPUR_CYCLES)
     except ValueError as error:
         print(f"{prefix}: spur not measured over reference edges {first_cycle} to "
-              f"{first_cycle + reference.size - 1} (marks counted from 0 there): {error}")
+              f"{first_cycle + spur_reference.size - 1} (marks counted from 0 there): {error}")
     else:
         figures["spur_below_carrier_db"] = spur
         figures[f"{prefix}_spur_first_cycle"] = first_cycle + first
@@ -329,7 +337,8 @@ def check_edges(feedback):
     feedback edge, so the loop runs in lock while the new legs settle. Late check: the
     reference then runs 300 ps before the feedback's timeline, so the feedback starts
     300 ps late, for ten judged cycles. The reference keeps that timeline for ten
-    cycles of recovery and twenty more, over which power and spur are read in lock.
+    cycles of recovery, twenty more, over which power is read in lock, and
+    STEADY_CYCLES more, which the spur may also read.
     Early check: the reference then steps 300 ps later, so the feedback starts 300 ps
     early, for ten judged cycles.
     """
@@ -338,7 +347,7 @@ def check_edges(feedback):
                                     f"{LEAD_CYCLES + 3} needed for the check")
     clear = feedback[-LEAD_CYCLES - 2] + TREF / 4
     lead = feedback[-LEAD_CYCLES - 1:-1]
-    late = feedback[-1] - CHECK_OFFSET + TREF * np.arange(CHECK_CYCLES + RECOVERY_CYCLES + TAIL_CYCLES + 1)
+    late = feedback[-1] - CHECK_OFFSET + TREF * np.arange(CHECK_CYCLES + RECOVERY_CYCLES + TAIL_CYCLES + STEADY_CYCLES + 1)
     early = late[-1] + TREF + CHECK_OFFSET + TREF * np.arange(CHECK_CYCLES + 1)
     return [clear] + list(lead) + list(late) + list(early)
 
@@ -355,7 +364,8 @@ def check_job(folder, vdd, band_pins, code, vlock, feedback, name):
 def check_figures(folder, vdd, start):
     waves, reference, offsets, output, counts = read_transistor_run(folder, vdd, "check", start)
     window_start = CHECK_CYCLES + RECOVERY_CYCLES
-    early_start = window_start + TAIL_CYCLES + 1
+    window_stop = window_start + TAIL_CYCLES + 1
+    early_start = window_stop + STEADY_CYCLES
     expected = early_start + CHECK_CYCLES + 1
     if reference.size != expected:
         raise spice.SimulationError(f"check run: {reference.size} reference edges, {expected} placed")
@@ -375,9 +385,9 @@ def check_figures(folder, vdd, start):
                         f"{name}_charge_fc": charge * 1e15,
                         f"{name}_end_ps": offsets[last - 1] * 1e12})
         failures += [f"{name} check: {text}" for text in lock.judge_check(judged, N, offsets[first], charge)]
-    window = slice(window_start, early_start)
+    window = slice(window_start, window_stop)
     found, missed = window_figures(waves, vdd, reference[window], offsets[window], output, "check",
-                                   window_start)
+                                   window_start, reference[window_start:early_start])
     figures.update(found)
     return figures, failures + missed
 

@@ -13,7 +13,7 @@ def test_check_clears_then_runs_in_lock_then_late_then_window_then_early():
     feedback = 1e-9 + loop.TREF * np.arange(loop.LEAD_CYCLES + 4)
     edges = np.array(loop.check_edges(feedback))
     lead = loop.LEAD_CYCLES
-    late = loop.CHECK_CYCLES + loop.RECOVERY_CYCLES + loop.TAIL_CYCLES + 1
+    late = loop.CHECK_CYCLES + loop.RECOVERY_CYCLES + loop.TAIL_CYCLES + loop.STEADY_CYCLES + 1
     early = loop.CHECK_CYCLES + 1
     assert edges.size == 1 + lead + late + early
     assert np.all(np.diff(edges) > 0)
@@ -23,7 +23,7 @@ def test_check_clears_then_runs_in_lock_then_late_then_window_then_early():
     assert edges[1:1 + lead] == pytest.approx(feedback[-lead - 1:-1], abs=1e-15)
     timeline = feedback[-1] + loop.TREF * np.arange(late + early)
     # the reference runs 300 ps before the feedback's timeline (feedback late) through
-    # the late check, the recovery and the power window
+    # the late check, the recovery, the power window and the steady cycles
     assert edges[1 + lead:1 + lead + late] - timeline[:late] == pytest.approx(-loop.CHECK_OFFSET, abs=1e-15)
     # then steps back onto the timeline (feedback early)
     assert edges[1 + lead + late:] - timeline[late:late + early] == pytest.approx(0, abs=1e-15)

@@ -219,8 +219,11 @@ model bench's bandwidth, margin, hop and jitter figures at tt.
     folder and header, so two of the four decks repeat one already run in the same
     bench. Running each once took the decks from 5.44 to 4.52 CPU minutes and the bench
     from 7.97 to 7.12, and all 107 printed lines other than CPU figures were the same,
-    digit for digit. The change lies in the ring and model benches and is not in this
-    revision.
+    digit for digit. Kept (commit ba4480e): the model bench runs the transfer deck
+    once a temperature and hands it to each later call. Its model bench at tt (load
+    near 3) took 7.10 CPU minutes, printed the same rows (bandwidth 2.014 MHz, margin
+    63.11 deg, hop 1.76 us, jitter 10.65 ps) and wrote parameters equal to the
+    committed ones within 1e-8 of each value.
 14. Looked at and not changed: the ring bench at tt (same scratch copy) took 210 CPU
     seconds, of which the DC transfer deck 33, the eight staircases 15 to 30 each, the
     900 MHz power point 12.2 and the two operating points 1.5. No locked row reads the

@@ -4,7 +4,7 @@ CONFIG := signoff/smitick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lock lock-whole ring ripple monitor monitor-seeds model logic flow pfdcp pfdcp-spread params crossings test ci signoff behavioural plots blocks clean layout
+.PHONY: lock lock-whole ring ripple monitor monitor-seeds model logic flow pfdcp pfdcp-spread pfd pump-legs params crossings test ci signoff behavioural plots blocks clean layout
 
 # the lock bench at one corner: settling run, then the whole transistor deck started in lock
 lock:
@@ -39,6 +39,13 @@ logic:
 # the logic through the stock OpenROAD flow on sky130hd, both corners in one run
 flow:
 	signoff sim $(CONFIG) flow --corner tt
+
+# the detector's reset width, and each pump leg against its binary weight
+pfd:
+	signoff sim $(CONFIG) pfd --corner $(CORNER)
+
+pump-legs:
+	signoff sim $(CONFIG) pump_legs --corner $(CORNER)
 
 # static phase error, 20 mismatch samples
 pfdcp:

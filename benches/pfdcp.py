@@ -46,9 +46,11 @@ MAX_STEP = "2n"
 # with no pulse recovery in it. Later gaps carry a slow recovery of about 0.5 mV.
 OFFSET_WINDOW = (FIRST_EDGE - 2.5e-9, FIRST_EDGE - 0.5e-9)
 # Node capacitance probe: imag(Y)/omega at PROBE_FREQUENCY, checked against
-# PROBE_FREQUENCY / 2 and against a known capacitor added on the node
+# PROBE_FREQUENCY / 2 and against a known capacitor added on the node. The switch
+# path to dummy adds a part that falls as 1/f^2: on the revised pump's 9 fF nodes at
+# ff it moved the reading 3.5% between 10 and 20 GHz, so the probe reads at 40 GHz.
 PROBE_NODES = ("nup", "ndn")
-PROBE_FREQUENCY = 20e9
+PROBE_FREQUENCY = 40e9
 PROBE_KNOWN = 50e-15
 PROBE_TOLERANCE = 0.03
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

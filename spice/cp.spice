@@ -56,7 +56,7 @@ XRrep13 rr13 rr14 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRrep14 rr14 vss vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XMrep prep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 up units
 XMreps prepc vss prep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the leg switch
-XMrepc rtop vcp prepc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrepc rtop vcp prepc vdd sky130_fd_pr__pfet_01v8_lvt w=3.125 l=0.35 ad=0.9063 as=0.9063 pd=6.83 ps=6.83 $ Muc scaled to 10 of 16 units
 
 * replica amplifier
 XMa1p a1d rtop tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -64,13 +64,15 @@ XMa1m vbp vmid tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 p
 XMa1d a1d a1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa1o vbp a1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* down reference, 2 uA
-XMnrp nrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 up units
-XMnrps nrpc vss nrp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnrpc vbn vcp nrpc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnrc vbn vcn nrs vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 down units
-XMnrs nrd vdd nrs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the leg switch
-XMnr nrd vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* down reference, 8 uA
+* Sixteen units each way: with four, the reference's own mismatch set most of the
+* up to down imbalance that the follower sinks between pulses.
+XMnrp nrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 up units
+XMnrps nrpc vss nrp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnrpc vbn vcp nrpc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as Muc, at code 16
+XMnrc vbn vcn nrs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as Mdc, at code 16
+XMnrs nrd vdd nrs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the leg switch
+XMnr nrd vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 down units
 
 * code inverters
 XMcodeb0_n codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,48 +91,44 @@ XMcodeb5_p codeb5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * Legs repeat one unit with m. A wider w or nf moves the kit model to another
 * bin and shifts the current per unit by up to 30%. Leg switches use l = 0.5,
 * because at 0.15 the 62 idle units leak 70 nA into code 1 at 125 C.
+* Each leg's switch ends on the side's summing node (usum, dsum).
 * leg 0, 1 unit
 XMu0 pu0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMus0 pc0 codeb0 pu0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuc0 nup vcp pc0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdc0 ndn vcn nc0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMds0 nc0 code0 nd0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus0 usum codeb0 pu0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds0 dsum code0 nd0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd0 nd0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leg 1, 2 units
 XMu1 pu1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMus1 pc1 codeb1 pu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuc1 nup vcp pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdc1 ndn vcn nc1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMds1 nc1 code1 nd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus1 usum codeb1 pu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds1 dsum code1 nd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd1 nd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leg 2, 4 units
 XMu2 pu2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMus2 pc2 codeb2 pu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuc2 nup vcp pc2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdc2 ndn vcn nc2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMds2 nc2 code2 nd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus2 usum codeb2 pu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds2 dsum code2 nd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd2 nd2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leg 3, 8 units
 XMu3 pu3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMus3 pc3 codeb3 pu3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuc3 nup vcp pc3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdc3 ndn vcn nc3 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMds3 nc3 code3 nd3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus3 usum codeb3 pu3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds3 dsum code3 nd3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd3 nd3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leg 4, 16 units
 XMu4 pu4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMus4 pc4 codeb4 pu4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuc4 nup vcp pc4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdc4 ndn vcn nc4 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMds4 nc4 code4 nd4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus4 usum codeb4 pu4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds4 dsum code4 nd4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd4 nd4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leg 5, 32 units
 XMu5 pu5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMus5 pc5 codeb5 pu5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuc5 nup vcp pc5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdc5 ndn vcn nc5 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMds5 nc5 code5 nd5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus5 usum codeb5 pu5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMds5 dsum code5 nd5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd5 nd5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* shared cascodes
+* One cascode a side after the legs' summing node keeps nup and ndn near 10 fF
+* each with their switches. With a cascode in every leg they carried about 60 fF,
+* and that charge moved between dummy and out every cycle.
+XMuc nup vcp usum vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short for a small drain
+XMdc ndn vcn dsum vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt: dsum near 0.2 V at code 63, slow and cold
 
 * steering gates, out side held off while cal is high
 * The NAND and NOR pairs are cross-coupled so the switch being turned on leads
@@ -188,28 +186,29 @@ XMpdd_n1 pdd da vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMpdd_n2 pdd pdo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * steering gates, lvt so they conduct over the whole window at 1.71 V
-XMuon nup nuo out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 mV at 15 uA
-XMuop nup puo out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMudn nup nud dummy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMudp nup pud dummy vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdon out ndo ndn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdop out pdo ndn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMddn dummy ndd ndn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMddp dummy pdd ndn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMuon nup nuo out vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: nup and ndn capacitance against the drop at code 63
+XMuop nup puo out vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMudn nup nud dummy vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMudp nup pud dummy vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMdon out ndo ndn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMdop out pdo ndn vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMddn dummy ndd ndn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMddp dummy pdd ndn vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * dummy switches on out
-XMuxn out nud out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half size, cancels Muon
-XMuxp out pud out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half size, cancels Muop
-XMdxn out ndd out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half size, cancels Mdon
-XMdxp out pdd out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half size, cancels Mdop
+XMuxn out nud out vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half size, cancels Muon
+XMuxp out pud out vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half size, cancels Muop
+XMdxn out ndd out vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half size, cancels Mdon
+XMdxp out pdd out vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half size, cancels Mdop
 
 * follower: holds dummy at out, or out at a tap while cal is high
-* Folded cascode for gain. Each mV between dummy and out costs about 0.1 fC a
-* cycle, from the charge on nup and ndn.
-XMftail ftail ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 uA
-XMfinp fnm sense ftail ftail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for gm
-XMfinm fnp dummy ftail ftail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMfsinkp fnp vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 uA, 2 uA folded
-XMfsinkm fnm vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Folded cascode for gain. Each mV between dummy and out moves about 0.02 fC a
+* cycle through nup and ndn. Between pulses the output also sinks the up to down
+* imbalance, so its offset carries that current over the pair's gm.
+XMftail ftail ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 uA: gm against the up to down imbalance
+XMfinp fnm sense ftail ftail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the width for twice the current, same tail headroom
+XMfinm fnp dummy ftail ftail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMfsinkp fnp vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA, 2 uA folded
+XMfsinkm fnm vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfcasp dummy vcn fnp vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfcasm fmir vcn fnm vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfldp fldp fmir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA load, up unit size
@@ -258,6 +257,8 @@ Ccw_out out vss 5f
 Ccw_dummy dummy vss 3f
 Ccw_nup nup vss 3f
 Ccw_ndn ndn vss 3f
+Ccw_usum usum vss 3f
+Ccw_dsum dsum vss 3f
 Ccw_vbp vbp vss 5f
 Ccw_vbn vbn vss 4f
 Ccw_vcp vcp vss 3f

@@ -207,8 +207,8 @@ XMdxp out pdd out vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2
 * cycle through nup and ndn. Between pulses the output also sinks the up to down
 * imbalance, so its offset carries that current over the pair's gm.
 XMftail ftail ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 uA: gm against the up to down imbalance
-XMfinp fnm sense ftail ftail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the width for twice the current, same tail headroom
-XMfinm fnp dummy ftail ftail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMfinp fnm sense ftail ftail sky130_fd_pr__pfet_01v8_lvt w=18 l=1 m=2 mult=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ over twice the width at twice the current: the tail keeps its headroom slow and cold
+XMfinm fnp dummy ftail ftail sky130_fd_pr__pfet_01v8_lvt w=18 l=1 m=2 mult=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMfsinkp fnp vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA, 2 uA folded
 XMfsinkm fnm vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfcasp dummy vcn fnp vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -65,8 +65,8 @@ XMa1d a1d a1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XMa1o vbp a1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * down reference, 8 uA
-* Sixteen units each way: with four, the reference's own mismatch set most of the
-* up to down imbalance that the follower sinks between pulses.
+* Sixteen units each way, for less up to down imbalance. The follower sinks that
+* imbalance between pulses.
 XMnrp nrp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 up units
 XMnrps nrpc vss nrp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnrpc vbn vcp nrpc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as Muc, at code 16

@@ -178,3 +178,132 @@ carries twice its tt capacitance, with a strong dependence on its bias: on ss sa
 scratch runs of the bench's probe deck read 120 fF at code 20 and 0.689 V, 89 fF at
 0.75 V and 139 fF at code 0, where tt sample 1 stays between 54.5 and 57.0 fF over codes
 0 to 20 and vctrl up to 0.75 V. Which device adds it is not found.
+
+## Shared cascodes against the static phase error
+The pump now has one cascode a side. Each leg is a source and its code switch, the
+switches of all six legs join on a summing node (usum, dsum), and one cascode per side
+(Muc, Mdc) carries the sum to nup or ndn. The replica and the down reference repeat
+that structure with their own single cascodes, sized to the legs' cascode density at
+code 16 (10 of 16 for the replica, equal for the reference). nup and ndn now carry the
+cascode's drain and the steering switches alone:
+
+| figure | before (5aa4817) | after (63dcb94) | run |
+|---|---|---|---|
+| c_nup_ff, mean of 20 samples | 61.5 fF | 9.32 fF (tt), 9.83 fF (ss) | pfdcp bench |
+| c_ndn_ff, mean of 20 samples | 56.3 fF | 9.13 fF (tt), 9.63 fF (ss) | pfdcp bench |
+
+The before column is the spread section's run of b151130 at tt. The probe fails at ff
+on the new pump (see the last part of this section).
+
+### Attempts
+Every figure below is the pfdcp bench with 20 mismatch samples on the schematic, at the
+lock points of the model parameters (tt 0.724 V and code 18, ss 0.689 V and code 20, ff
+0.708 V and code 16, unchanged by the revision). Attempts without a commit ran on the
+working copy of the pump on top of 5aa4817 and were not kept.
+
+| attempt | change | corner | mean, sigma | mean - 3 sigma to mean + 3 sigma |
+|---|---|---|---|---|
+| A | shared cascodes, up pfet_01v8_lvt w=4 l=0.35, down nfet_01v8 w=2 l=0.5; down reference of 4 units and follower as before | tt | 34.7, 31.7 ps | -60.5 to +129.8 ps: missed |
+| B | as A, with both cascodes w=6 (down l=0.15), which brings the down current at code 30 back from 2.6% low | tt | 26.6, 34.7 ps | -77.5 to +130.8 ps: missed |
+| C (82e32a3) | down cascode lvt w=3 l=0.15, up w=5; down reference 16 units (8 uA); follower tail 16 uA with two pair devices in parallel and 10 uA fold sinks; steering switches 1.5 um | tt | 10.0, 16.9 ps | -40.8 to +60.9 ps: met |
+| | | ss | 16.6, 25.1 ps | -58.7 to +91.8 ps: met |
+| | | ff | 12.0, 11.3 ps | -21.9 to +45.9 ps: met (run before the 3 fF wire loads on usum and dsum were added) |
+| D | cascodes of two fingers on one drain, up w=8 | ss | 17.5, 25.0 ps | -57.6 to +92.5 ps: met |
+| E | as D, steering NAND and NOR gates 4 times their widths | ss | -24.0, 19.9 ps | -83.7 to +35.7 ps: met |
+| F | as D, gates twice their widths | tt | -19.6, 14.2 ps | -62.3 to +23.0 ps: met |
+| | | ss | -14.3, 18.8 ps | -70.7 to +42.1 ps: met |
+| | | ff | -15.1, 10.5 ps | -46.6 to +16.5 ps: met |
+| G (d8c19f6) | as D, gates 1.5 times their widths | tt | -10.1, 14.4 ps | -53.2 to +33.1 ps: met |
+| | | ss | -2.4, 18.7 ps | -58.5 to +53.7 ps: met |
+| | | ff | -6.3, 10.5 ps | -38.0 to +25.3 ps: met |
+| H (63dcb94, final) | as G, follower pair devices w=18, steering switches 1.4 um; model parameters regenerated | tt | -11.2, 14.5 ps | -54.7 to +32.4 ps: met |
+| | | ss | -4.0, 18.5 ps | -59.4 to +51.5 ps: met |
+| | | ff | -6.7, 9.7 ps | -35.6 to +22.3 ps: met |
+
+The final ff figure comes from the pfdcp bench of 5aa4817 (the same static phase error
+calculation, without the offset and capacitance probe) run on a copy with the pump and
+the model parameters of 3a565e1, because the probe stops the current bench at ff.
+
+### What the runs showed
+After B, the 20 decks at tt were run again to their operating point (scratch copies
+that stop before the first reference edge) for the follower offset and the up and down
+cascode currents. A fit of the static phase error on both gave 2.38 ps/mV of offset and
+0.082 ps/nA of up to down imbalance, with 17.3 ps sigma left. The imbalance had 229 nA
+sigma (2.5% of the pump current), and the offset followed it at 0.020 mV/nA (the
+follower's gm, about 50 uS) with 3.6 mV sigma of its own. By estimate (not simulated)
+the down reference, which mirrored only four units, gave most of the imbalance, so C
+gave it sixteen units a side and the follower twice the current. With C the imbalance at ss fell to 55 nA
+(0.69%) and the offset to 2.50 mV sigma, and the static phase error no longer followed
+the offset (correlation -0.18 at ss).
+
+What was left at ss was split with scratch copies of the 20 decks of D, in which the
+devices of one part used copies of the kit's fet models with the mismatch switch set
+to 0. All parts nominal gave 18.3 ps on every sample.
+
+| part without mismatch | sigma at ss |
+|---|---|
+| none (D as run) | 25.0 ps |
+| the bench's clock drivers | 25.0 ps |
+| the bias block | 25.1 ps |
+| the pump's legs, references and cascode bias | 24.1 ps |
+| the pump's follower and tap select | 28.4 ps |
+| the pump's steering switches | 25.9 ps |
+| the pump's steering gates (the NAND and NOR pairs and their input gates) | 19.5 ps |
+| the whole pump | 19.5 ps |
+| the detector | 23.1 ps |
+| the steering gates and switches, and the detector | 9.7 ps |
+
+With 20 samples each sigma is known to about 16%.
+
+So the timing mismatch of the steering gates and of the detector sets most of the
+spread that remains. Wider gates cut it (E, F, G), and also move the mean: 4 times the
+width took it from +17.5 to -24.0 ps at ss, so G takes 1.5 times. The detector is
+not part of the pump, and its share was not worked on.
+
+With H the bench's own figures are:
+
+| figure | tt | ss |
+|---|---|---|
+| offset_mv, mean and sigma | -0.25, 2.47 mV | -0.11, 2.37 mV |
+| correlation of the static phase error with offset_mv | 0.11 | 0.01 |
+| residual sigma after the fit | 14.8 ps | 19.0 ps |
+
+The offset stays above 2.2 mV sigma, but it no longer sets the spread.
+
+### Pump figures before and after
+cp block bench (`signoff sim benches/blocks/blocks.toml cp --corner tt`, schematic)
+and its crossings (`signoff sim benches/blocks/crossings.toml cp --corner slow_cold`
+and `fast_hot`, both at 1.71 V). Before is 5aa4817, after is 63dcb94.
+
+| figure | tt before | tt after | slow-cold before | slow-cold after | fast-hot after |
+|---|---|---|---|---|---|
+| unit (code 1) | 0.5001 uA | 0.5028 uA | 0.4328 uA | 0.4361 uA | 0.5244 uA |
+| up and down at code 30 | 14.998, 14.996 uA | 14.980, 14.966 uA | 12.979, 12.980 uA | 12.957, 12.916 uA | 15.595, 15.536 uA |
+| up to down over the window | 0.047% | 0.27% | 0.10% | 0.65% | 0.67% |
+| residue | 0.026 fC | 0.026 fC | 0.29 fC | 0.15 fC | 0.050 fC |
+| follower offset, idle, code 63 | 0.57 mV | 1.44 mV | 1.57 mV | 5.11 mV | 0.94 mV |
+| follower tail headroom | 244 mV | 253 mV | 78.8 mV | 83.1 mV | 460 mV |
+| one side on, up to down | 0.046% | 0.50% | 0.12% | 1.66% | 1.64% |
+| hold step settling | 7.14 us | 5.06 us | 12.35 us | 9.95 us | 3.75 us |
+| pump supply, idle | 45.2 uA | 59.0 uA | 35.0 uA | 45.4 uA | 76.9 uA |
+
+The fast-hot crossing of 5aa4817 was not run again. The figures of the pending list
+for it, 4.0% up to down at code 30 and 4.25% with one side on (commit 986dcf6), came
+down to 0.67% and 1.64%. The model bench's pump tables (63dcb94 against 5aa4817) keep
+their gain: the up current at codes 16 to 30 moved by +0.01 to +0.09% at every
+corner, down by +0.04 to +0.22%, and code 1 by up to +0.8%. The hold follower's gm in
+the model went from 40.7 to 67.4 uS at tt.
+
+The idle offset at code 63, slow and cold, rose from 1.6 to 5.1 mV. In scratch
+operating points at ss, -40 C and 1.71 V, usum rises by about 40 mV from the bottom to
+the top of the window at code 63, against 7 mV on the sources' drains with a cascode in
+every leg, and with both sides on the up current ends about 0.3% below down at 0.95 V.
+Whether that sets the offset was not run, so its cause is not found. Code 63 is not a
+lock point.
+
+### Probe of the node capacitance at ff
+With nup and ndn near 9 fF, the pfdcp bench's capacitance probe reads them 3.5 to 3.9%
+apart at 10 and 20 GHz at ff (sample 1: 9.09 against 8.77 fF on the final pump, 9.39
+against 9.03 fF on d8c19f6), over its 3% tolerance, so every ff sample stops before the
+static phase error is printed and the row reads 'not measured' at ff. Which element
+makes the reading move with frequency is not found.

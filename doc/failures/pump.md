@@ -198,8 +198,8 @@ on the new pump (see the last part of this section).
 ### Attempts
 Every figure below is the pfdcp bench with 20 mismatch samples on the schematic, at the
 lock points of the model parameters (tt 0.724 V and code 18, ss 0.689 V and code 20, ff
-0.708 V and code 16, unchanged by the revision). Attempts without a commit ran on the
-working copy of the pump on top of 5aa4817 and were not kept.
+0.708 V and code 16, unchanged by the revision). Attempts without a commit ran on a
+working copy of the pump, A and B on top of 5aa4817 and D to F on top of 82e32a3.
 
 | attempt | change | corner | mean, sigma | mean - 3 sigma to mean + 3 sigma |
 |---|---|---|---|---|
@@ -216,7 +216,7 @@ working copy of the pump on top of 5aa4817 and were not kept.
 | G (d8c19f6) | as D, gates 1.5 times their widths | tt | -10.1, 14.4 ps | -53.2 to +33.1 ps: met |
 | | | ss | -2.4, 18.7 ps | -58.5 to +53.7 ps: met |
 | | | ff | -6.3, 10.5 ps | -38.0 to +25.3 ps: met |
-| H (63dcb94, final) | as G, follower pair devices w=18, steering switches 1.4 um; model parameters regenerated | tt | -11.2, 14.5 ps | -54.7 to +32.4 ps: met |
+| H (63dcb94, final) | as G, follower pair devices w=18, steering switches 1.4 um; model parameters regenerated (3a565e1) | tt | -11.2, 14.5 ps | -54.7 to +32.4 ps: met |
 | | | ss | -4.0, 18.5 ps | -59.4 to +51.5 ps: met |
 | | | ff | -6.7, 9.7 ps | -35.6 to +22.3 ps: met |
 
@@ -307,3 +307,17 @@ apart at 10 and 20 GHz at ff (sample 1: 9.09 against 8.77 fF on the final pump, 
 against 9.03 fF on d8c19f6), over its 3% tolerance, so every ff sample stops before the
 static phase error is printed and the row reads 'not measured' at ff. Which element
 makes the reading move with frequency is not found.
+
+### Loop on the revised pump
+The model bench at tt on 63dcb94 (the run that generated the parameters of 3a565e1)
+meets every row: bandwidth 2.015 to 2.130 MHz, phase margin 63.1 deg, longest hop
+1.78 us, jitter 10.67 ps rms, detector reset 281 ps. At ss the longest hop takes
+3.62 us, against the 2 us row that was already listed for ss.
+
+The loop bench at tt (`signoff sim signoff/smitick.toml loop --corner tt -j 2`, pump of
+63dcb94 with the parameters of 3a565e1) locks: 28.3 ps largest edge offset over the
+last 20 cycles, settled in 0.88 us, power 2.65 mW, model agreement 3.3%, reference
+spur 35.97 dB below the carrier. Its frequency error, 0.667 ppm, is not taken by the
+two lock frequency rows, which read 'not measured' because signoff takes a figure that
+small against 1000 ppm for one printed in other units. The loop bench of 5aa4817 was
+not run with the same settings, so the lock figure has no before to compare with.

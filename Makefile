@@ -58,10 +58,13 @@ pfdcp-spread:
 	signoff sim $(CONFIG) pfdcp --corner $(CORNER) --samples 20 -j 2; status=$$?; \
 	$(PYTHON) measurement/spread.py --corner $(CORNER) --samples 20 || exit 1; exit $$status
 
-# model parameters for the logic bench: model/params/{tt,ss,ff}.json are generated here
+# model parameters for the logic bench: model/params/{tt,ss,ff}.json are generated here.
+# A row missed at a corner (hop_settling at ss) still leaves its parameters; a bench
+# that stops writes none, and the copy fails.
 params:
 	for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) model --corner $$corner && \
+	  rm -f build/signoff/smitick.sim.model/spec/model/$$corner/params.json; \
+	  signoff sim $(CONFIG) model --corner $$corner; \
 	  cp build/signoff/smitick.sim.model/spec/model/$$corner/params.json model/params/$$corner.json || exit 1; \
 	done
 

@@ -308,7 +308,7 @@ against 9.03 fF on d8c19f6), over its 3% tolerance, so every ff sample stops bef
 static phase error is printed and the row reads 'not measured' at ff. Which element
 makes the reading move with frequency is not found.
 
-The bench now probes at 40 GHz (commit after 3a565e1 on the pfdcp bench), where a part
+The bench now probes at 40 GHz (commit 3444117), where a part
 falling as 1/f^2, as the series path through the switches to dummy's 2 pF would, is a
 quarter of its size at 20 GHz. The pfdcp bench at ff with 20 samples on the final pump
 then runs every sample: c_nup_ff 8.65 and c_ndn_ff 8.52 fF in the mean, and the static

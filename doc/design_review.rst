@@ -375,3 +375,68 @@ Review of the oscillator revision
      - ``model`` bench jitter by source at tt, with V0 as its own line: V0
        8.2 nV/rtHz at 1 MHz, regulator and V0 together 9.4 ps against 8 (pending
        ``jitter-budget-lines``), 10.65 ps in all (commit 6b4e1e2).
+
+Review of the first full sign-off
+---------------------------------
+
+The sign-off of commit 5aa4817 was run again from a fresh clone with an empty HOME
+and gave the README's figures to the last digit, 24 of 26 rows met. Its reading found
+the cause of the static phase error's spread, a run cache that broke the rule that
+benches share no results, and a spur that no run could read at tt and ss. P4 comes
+from the review of the pump and preset revision and is answered here with S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Static phase error up to -281 and +358 ps at ss (3 sigma of 20 samples). At
+       tt it follows the hold follower's offset between dummy and out with a
+       correlation of 0.98, 12.9 ps a mV over 6.7 mV sigma, because nup and ndn
+       carry every leg's cascode drain (56 to 122 fF each) and swap from dummy to
+       out every cycle.
+     - blocks rows
+     - One shared cascode a side after the legs' summing node: nup and ndn carry
+       8.5 to 9.8 fF each with their switches. The down reference mirrors 16
+       units and the follower runs on 16 uA, so less up to down imbalance is left
+       for it to sink.
+     - ``pfdcp`` bench, 20 samples at tt, ss and ff: -54.7 to +32.4, -59.4 to
+       +51.5 and -35.6 to +22.3 ps (commit 63dcb94, schematic);
+       ``make pfdcp-spread`` before and after at each corner
+       (``doc/failures/pump.md``).
+   * - P4
+     - The budget counted only 3 sigma lines while the row judges the mean plus
+       3 sigma, and the ss mechanism had not been shown.
+     - blocks rows
+     - The regression was run at ss before sizing (0.972, 18.2 ps a mV); with
+       dummy held at vctrl the sigma fell 3.6 times there. On the revised pump
+       the offset is 2.37 mV sigma at ss and no longer sets the spread
+       (correlation 0.01); the steering gates and the detector set what is left.
+     - ``make pfdcp-spread CORNER=ss``, which prints the mean, sigma, slope,
+       residual and node capacitance; the offset above 2.2 mV is listed
+       (``pump-offset``).
+   * - S3
+     - ``measurement/spice.py`` cached ngspice runs in ``build/cache`` and restored
+       them across benches and fault copies.
+     - breaks a rule
+     - The cache is gone. ``spice.run`` refuses a folder outside the bench's own
+       ``$SIGNOFF_DIR``, and faults are aimed at short benches of their own
+       (``pfd``, ``pump_legs``).
+     - ``tests/test_run_isolation.py`` (no bench, nor a file it loads, names
+       another bench's folder or a cache); ``tests/test_spice.py``; CI from a
+       fresh clone.
+   * - S7
+     - The spur printed no figure at tt and ss: the check run's carrier drifted
+       186 and 599 ppm over the power window.
+     - erodes margin
+     - The spur is read over the longest window of ten or more in-lock cycles
+       that drifts 100 ppm or less, and the check run keeps four in-lock cycles
+       after the power window for it. The power window is unchanged.
+     - ``loop`` bench at tt, ss and ff; ``tests/test_measure.py`` (known spur,
+       drifting carrier with a steady tail, window choice in both orders,
+       garbled edges).

@@ -264,3 +264,23 @@ minutes a corner, about 2 over the three corners of CI. The change is not made y
 because the check run's schedule is pinned by its unit test and described in the
 README, which must change with it. Any change to the pump's code-write transient will
 move these drifts, so the figures above hold for the pump of commit 60e9a8e only.
+
+## Spur on the revised pump, with four steady cycles
+
+The check run now keeps four in-lock cycles after the power window, which the spur's
+window may use (commit a2a2608). The loop bench on the revised pump (`signoff sim
+signoff/smitick.toml loop --corner X -j 2`, a scratch worktree of commit 3444117 with
+the pump of 63dcb94, extracted ring, the other blocks schematic) gave:
+
+| corner | spur | window | drift | lock phase | power | bench CPU |
+|---|---|---|---|---|---|---|
+| ss | 39.81 dB | reference edges 20 to 44 | 84 ppm | 24.8 ps | 2.213 mW | 21.6 min |
+| ff | no figure | none; the least is 113 ppm, over edges 25 to 39 | - | 16.7 ps | 3.084 mW | 24.9 min |
+
+Both ran at once, with the load near 2 on 8 cores. At ff the cycles' mean periods
+(18 output periods each) swing about 100 ppm either side with a period of nine to ten
+reference cycles (near 5 MHz), and the swing shrinks from about 200 ppm peak to peak
+over edges 20 to 31 to 140 over edges 32 to 44, while the phase offset creeps from -48
+to -7 ps. With the pump of 5aa4817 the same bench read 33.16 dB at ff over edges 21 to
+40 at 70 ppm. What makes the swing is not found; the spur at ff stays unread
+(pending `spur-ff`).

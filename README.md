@@ -157,8 +157,10 @@ so CI uses the specification's two runs, and both are judged.
   ten cycles (doc/failures/pump.md). After the warm-up
   the reference runs 300 ps before the feedback's timeline (the feedback late)
   for the ten cycles of the late check, keeps that timeline for ten cycles of recovery
-  and 20 more, over which power and spur are read, and then steps 300 ps later (the
-  feedback early) for the ten cycles of the early check. Every offset in the power
+  and 20 more, over which power is read, and four more in lock, and then steps 300 ps
+  later (the feedback early) for the ten cycles of the early check. The spur is read
+  over the longest window of ten or more of those last 24 cycles whose carrier drifts
+  100 ppm or less, and gives no figure where none does. Every offset in the power
   window must lie within 100 ps; the tile's clock root and the reference driver are on
   bench supplies outside the IP's four domains. Each of the two checks fails the bench
   unless all ten counts are N and the filter's net charge, C1 x dV(C1) + C2 x dV(vctrl),

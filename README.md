@@ -281,7 +281,7 @@ supply pins (vdd, vdd_reg, vdd_clk, vdd_mon) so that a bench can book each domai
 | presc23 | spice/presc23.spice | TSPC divide by 2 or 3 | with pcount: all N = 9 to 18 exact, counts to 4.25 GHz |
 | pcount | spice/pcount.spice | 4-bit TSPC down counter with load, P outside 4 to 9 decoded to 4 or 9 | P = 2 runs as 4, P = 12 as 9; fb 218 ps after the input edge; 112 uA with presc23 at 900 MHz |
 | pfd | spice/pfd.spice | nine-gate NAND detector, reset delay on MIMs, ramp timer for wide on res_high_po | reset 282 ps (202 ps at ff, 396 ps at ss), wide set at 2.5 ns and clear at 1.5 ns, up to upb skew 6.7 ps, 38 uA |
-| cp | spice/cp.spice | cascoded steered pump with dummy switches, unit vmid / R_rep mirrored to 0.5 uA, hold buffer | unit 0.500 uA, up to down mismatch 0.046%, Icp x R 0.150 V, residue 0.026 fC, taps 0.675, 0.750, 0.825 V |
+| cp | spice/cp.spice | steered pump with dummy switches, six binary legs joined on one summing node and one shared cascode a side, so nup and ndn carry about 9 fF each; unit vmid / R_rep mirrored to 0.5 uA; hold follower on 16 uA | unit 0.503 uA, up to down mismatch 0.27%, residue 0.026 fC, follower headroom 253 mV (83.1 mV slow and cold), hold step 5.06 us, 59.0 uA idle (`cp` block bench, commit 63dcb94) |
 | lf | spice/lf.spice | 10 kohm res_high_po, C1 50 pF and C2 1.5 pF on stacked MIMs | 0.013 mm2 |
 | vwin | spice/vwin.spice | two StrongARM comparators on a poly divider of vdd | thresholds 0.920 and 0.580 V, 61 uV kick on vctrl, 7 uA |
 | div8 | spice/div8.spice | gated input, three TSPC toggle stages | 8.889 ns out at 900 MHz, 44.8 uA on, 2.2 nA off |
@@ -437,9 +437,11 @@ three runs failed. What missed is in `signoff/pending`:
   margin. V0's noise at 1 MHz rises to 11.0 to 11.1 nV/rtHz hot (8.2 at tt).
 - buffer: it counts 450 MHz, 900 MHz and 2 GHz at every crossing; its disabled
   current rises to 548 nA fast and hot.
-- pump: up to down mismatch 4.0% fast and hot at code 30 (0.047% at tt); with one side
-  on at code 63 the hold follower lets dummy part from vctrl by about 1.1 V at every
-  crossing, and its tail keeps 79 mV of headroom slow and cold.
+- pump: with one side on at code 63 the hold follower let dummy part from vctrl by
+  about 1.1 V at every crossing (commit 986dcf6, not run again). On the revised pump
+  (commit 63dcb94, cp crossings slow and cold and fast and hot) up to down is 0.65% and
+  0.67% over the window, 1.66% and 1.64% with one side on, and the follower's tail keeps
+  83.1 mV of headroom slow and cold.
 - detector: a 2.5 ns phase error does not raise `wide` slow and cold.
 - window comparators: lo never trips slow and cold; the thresholds follow vdd.
 - bias, divider and div8 worked at every crossing; their off currents rise at 125 C

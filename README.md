@@ -106,8 +106,9 @@ CPU by bench: `.ci/run` ends with each bench's CPU minutes at each corner, as th
 bench prints them (`cpu_s`, `cpu_seconds` or `cpu_min` in its `command.log`), fault
 copies included. Every bench simulates its own decks, and none reads another's runs.
 The figures below come from the CI run of commit c84a6f5, on 8 cores with the load
-near 8 for most of the run; the same benches run alone took 15 to 40% less (the loop
-bench at tt 18.8 against 26.6 minutes, doc/failures/ci.md).
+near 8 for most of the run. Run alone on the same clone just after, the ring bench at
+tt took 3.94 CPU minutes and the model bench 8.28, so `.ci/run` now gives signoff half
+the cores (doc/failures/ci.md); no CI run has measured that yet.
 
 | bench | tt | ss | ff | note |
 |---|---|---|---|---|

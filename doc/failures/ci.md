@@ -250,3 +250,34 @@ model bench's bandwidth, margin, hop and jitter figures at tt.
     At ss and ff, where no binding row reads the window, this would save about 5.6 CPU
     minutes a corner at this speed, but it changes the early check and drops the spur
     stretch figure there. Not applied, since the loop bench is not part of this change.
+
+## The first CI run without the cache
+
+`.ci/run` on a fresh clone of commit c84a6f5 with an empty HOME, nothing else running on
+the 8 cores, exited 0 in 34 minutes wall and 203.2 CPU minutes, over the 200 allowed.
+Its 447 unit tests passed, the ring ended `SIGNOFF PASS` and smitick `SIGNOFF OPEN`
+with only hop_settling failing, and every fault was reported caught. The benches'
+own figures, in CPU minutes at tt, ss and ff:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 26.63 | 25.44 | 28.44 |
+| monitor | 14.29 | 13.90 | 13.98 |
+| model | 9.17 | 6.06 | 6.56 |
+| ring | 4.90 | 4.46 | 5.53 |
+| pfdcp (20 samples) | 3.53 | 2.80 | 3.87 |
+| ripple | 3.14 | 2.96 | 3.35 |
+| flow (no corners) | 17.28 | | |
+| logic and its fault (no corners) | 1.85, 1.65 | | |
+| pfd, pump_legs, ring_drawn and two faults | 0.08 to 0.14 each | | |
+
+They add up to 201.3. Against the runs with the cache, the loop bench now runs the
+model's block decks itself (about 2.4 CPU minutes a corner alone), and the two circuit
+faults cost 0.5 CPU minutes in all instead of the model bench at three corners.
+
+17. Signoff on half the cores (`.ci/run`, `signoff run -j` with half of `nproc`, two
+    at least). Run alone on the idle machine just after that CI run, on the same clone,
+    the ring bench at tt took 3.94 CPU minutes against 4.90 in CI, and the model bench
+    at tt 8.28 against 9.17, the same figures printed. So with every core busy a bench
+    took 11 to 24% more CPU. A 2-core machine runs with two jobs as before. Not yet
+    measured in a CI run.

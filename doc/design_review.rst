@@ -406,7 +406,7 @@ from the review of the pump and preset revision and is answered here with S1.
        units and the follower runs on 16 uA, so less up to down imbalance is left
        for it to sink.
      - ``pfdcp`` bench, 20 samples at tt, ss and ff: -54.7 to +32.4, -59.4 to
-       +51.5 and -35.6 to +22.3 ps (commit 63dcb94, schematic);
+       +51.5 and -35.6 to +22.3 ps (CI run of commit c84a6f5, schematic);
        ``make pfdcp-spread`` before and after at each corner
        (``doc/failures/pump.md``).
    * - P4
@@ -428,8 +428,8 @@ from the review of the pump and preset revision and is answered here with S1.
        ``$SIGNOFF_DIR``, and faults are aimed at short benches of their own
        (``pfd``, ``pump_legs``).
      - ``tests/test_run_isolation.py`` (no bench, nor a file it loads, names
-       another bench's folder or a cache); ``tests/test_spice.py``; CI from a
-       fresh clone.
+       another bench's folder or a cache); ``tests/test_spice.py``; the CI run of
+       commit c84a6f5 from a fresh clone, 203.2 CPU minutes (pending ``ci-cpu``).
    * - S7
      - The spur printed no figure at tt and ss: the check run's carrier drifted
        186 and 599 ppm over the power window.
@@ -437,6 +437,7 @@ from the review of the pump and preset revision and is answered here with S1.
      - The spur is read over the longest window of ten or more in-lock cycles
        that drifts 100 ppm or less, and the check run keeps four in-lock cycles
        after the power window for it. The power window is unchanged.
-     - ``loop`` bench at tt, ss and ff; ``tests/test_measure.py`` (known spur,
-       drifting carrier with a steady tail, window choice in both orders,
-       garbled edges).
+     - ``loop`` bench at tt, ss and ff: 35.98 dB at tt and 39.81 dB at ss, no
+       figure at ff, where the least drift is 113 ppm (CI run of commit c84a6f5;
+       pending ``spur-ff``); ``tests/test_measure.py`` (known spur, drifting
+       carrier with a steady tail, window choice in both orders, garbled edges).

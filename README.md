@@ -249,7 +249,10 @@ run those benches at one corner (`CORNER=tt` by default), `make logic` runs the 
 benches at the crossings, and `make blocks BLOCK=cp` runs one block bench (bias, cp,
 reg, pfd, vwin, divider, div8, buf, ring_ideal).
 The short `pfd` and `pump_legs` benches, which the detector and pump faults are aimed
-at, take a few CPU seconds a corner: `signoff sim signoff/smitick.toml pump_legs --corner tt`.
+at, take a few CPU seconds a corner (`make pfd`, `make pump-legs`).
+`make pfdcp-spread CORNER=ss` runs the pfdcp bench's 20 samples and then reports the
+static phase error's mean and sigma, its correlation and slope against the hold
+follower's offset, the residual sigma and the capacitance on the pump's nup and ndn.
 
 ## Operating plan
 

@@ -466,8 +466,10 @@ three runs failed. What missed is in `signoff/pending`:
 - The regulator's margin repair of the first cut (review row L9) met 55 deg but slowed
   large steps tenfold and was taken out; the revised regulator reaches 45.8 to 48.2 deg
   (`doc/failures/reg.md`).
-- The whole transistor lock (`make lock-whole`) was not rerun on the revised oscillator;
-  its figures below come from the first oscillator.
+- The whole transistor lock (`make lock-whole`) last ran at commit 7749390, before the
+  pump revision (shared cascodes, commit 63dcb94), and `make crossings` was not run
+  again on the revised pump; its crossings come from the cp block bench at slow and
+  cold and fast and hot alone (doc/failures/pump.md).
 - No transistor run starts the regulator from `en`: the benches start from its DC
   solution, so V0's 6 to 10 us settling after `en` is seen only on the `reg` block bench.
 - Only the ring is drawn; every other block is simulated from its schematic.

@@ -314,7 +314,21 @@ quarter of its size at 20 GHz. The pfdcp bench at ff with 20 samples on the fina
 then runs every sample: c_nup_ff 8.65 and c_ndn_ff 8.52 fF in the mean, and the static
 phase error -6.7 ps mean, 9.7 ps sigma, -35.6 to +22.3 ps, the same to the last digit
 as the bench without the probe (scratch copy of the pump branch at 57d453c with the new
-bench, schematic).
+bench, schematic). Its spread report gives a correlation of 0.21 with the offset, 0.80
+ps/mV, 9.71 ps residual sigma and an offset of -0.15 mV mean and 2.51 mV sigma.
+
+| after the revision (make pfdcp-spread) | tt | ss | ff |
+|---|---|---|---|
+| mean, sigma | -11.2, 14.5 ps | -4.0, 18.5 ps | -6.7, 9.7 ps |
+| mean - 3 sigma to mean + 3 sigma | -54.7 to +32.4 ps | -59.4 to +51.5 ps | -35.6 to +22.3 ps |
+| correlation with offset_mv, slope | 0.11, 0.67 ps/mV | 0.01, 0.07 ps/mV | 0.21, 0.80 ps/mV |
+| residual sigma | 14.8 ps | 19.0 ps | 9.7 ps |
+| offset, mean and sigma | -0.25, 2.47 mV | -0.11, 2.37 mV | -0.15, 2.51 mV |
+| c_nup_ff, c_ndn_ff, mean | 9.32, 9.13 fF | 9.83, 9.63 fF | 8.65, 8.52 fF |
+
+The tt and ss columns are H above (20 kHz probe at 20 GHz), ff the run just described
+(probe at 40 GHz). The CI run of commit c84a6f5 gave the same static phase error
+figures at all three corners.
 
 ### Loop on the revised pump
 The model bench at tt on 63dcb94 (the run that generated the parameters of 3a565e1)

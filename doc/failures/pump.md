@@ -326,7 +326,7 @@ ps/mV, 9.71 ps residual sigma and an offset of -0.15 mV mean and 2.51 mV sigma.
 | offset, mean and sigma | -0.25, 2.47 mV | -0.11, 2.37 mV | -0.15, 2.51 mV |
 | c_nup_ff, c_ndn_ff, mean | 9.32, 9.13 fF | 9.83, 9.63 fF | 8.65, 8.52 fF |
 
-The tt and ss columns are H above (20 kHz probe at 20 GHz), ff the run just described
+The tt and ss columns are H above (probe at 20 GHz), ff the run just described
 (probe at 40 GHz). The CI run of commit c84a6f5 gave the same static phase error
 figures at all three corners.
 

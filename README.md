@@ -97,6 +97,7 @@ CPU minutes, over the 200 allowed (ci-cpu in `signoff/pending`, doc/failures/ci.
 
 | CI run (commit) | run cache | wall | CPU | verdict |
 |---|---|---|---|---|
+| 7e9de50 (signoff -j 4) | none | 59 min | 231.4 min | smitick OPEN (hop_settling), ring PASS |
 | c84a6f5 | none | 34 min | 203.2 min | smitick OPEN (hop_settling), ring PASS |
 | 74992e4 | yes | 36 min | 203.3 min | smitick OPEN (static_phase_error, hop_settling), ring PASS |
 | 713a90d | yes | 38 min | 220.0 min | the same |
@@ -107,8 +108,9 @@ bench prints them (`cpu_s`, `cpu_seconds` or `cpu_min` in its `command.log`), fa
 copies included. Every bench simulates its own decks, and none reads another's runs.
 The figures below come from the CI run of commit c84a6f5, on 8 cores with the load
 near 8 for most of the run. Run alone on the same clone just after, the ring bench at
-tt took 3.94 CPU minutes and the model bench 8.28, so `.ci/run` now gives signoff half
-the cores (doc/failures/ci.md); no CI run has measured that yet.
+tt took 3.94 CPU minutes and the model bench 8.28. A CI run with signoff on half the
+cores (commit 7e9de50) took 231.4 CPU minutes and 59 minutes wall, so that change was
+taken out (doc/failures/ci.md).
 
 | bench | tt | ss | ff | note |
 |---|---|---|---|---|

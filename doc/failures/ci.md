@@ -279,5 +279,11 @@ faults cost 0.5 CPU minutes in all instead of the model bench at three corners.
     at least). Run alone on the idle machine just after that CI run, on the same clone,
     the ring bench at tt took 3.94 CPU minutes against 4.90 in CI, and the model bench
     at tt 8.28 against 9.17, the same figures printed. So with every core busy a bench
-    took 11 to 24% more CPU. A 2-core machine runs with two jobs as before. Not yet
-    measured in a CI run.
+    took 11 to 24% more CPU. A 2-core machine runs with two jobs as before. The CI run
+    of commit 7e9de50 (this change and documents only; fresh clone, empty HOME, nothing
+    else running, load near 4) exited 0 with the same verdicts and took 59 minutes wall
+    and 231.4 CPU minutes, more than before: the loop bench 34.57, 31.44 and 36.12 CPU
+    minutes at tt, ss and ff (26.63, 25.44, 28.44 at c84a6f5), the monitor 17.32, 14.45
+    and 14.41, the model bench 11.04, 7.22 and 7.71, the flow 18.07. So the figure
+    follows the machine's speed from hour to hour more than the load, as in the runs of
+    the same code before (158.7 to 220.0), and the change was taken out again.

@@ -287,3 +287,4 @@ faults cost 0.5 CPU minutes in all instead of the model bench at three corners.
     and 14.41, the model bench 11.04, 7.22 and 7.71, the flow 18.07. So the figure
     follows the machine's speed from hour to hour more than the load, as in the runs of
     the same code before (158.7 to 220.0), and the change was taken out again.
+    Its values file equals that of c84a6f5 line for line.

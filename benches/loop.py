@@ -288,7 +288,8 @@ def net_charge(waves, start, stop):
     return lock.filter_charge(c1[0], c1[1], c2[0], c2[1])
 
 
-def window_figures(waves, vdd, reference, offsets, output, prefix, first_cycle, spur_reference=None):
+def window_figures(waves, vdd, reference, offsets, output, prefix, first_cycle, spur_reference=None,
+                   spur_offsets=None):
     """Power by domain between the first and last reference edge given, and the spur.
 
     The spur is read over the longest run of SPUR_CYCLES or more of the cycles of
@@ -296,8 +297,9 @@ def window_figures(waves, vdd, reference, offsets, output, prefix, first_cycle, 
     start at the same edge, which first_cycle numbers in the run's count.
     """
     spur_reference = reference if spur_reference is None else spur_reference
-    if spur_reference[0] != reference[0]:
-        raise ValueError("the spur's cycles must start with the power window")
+    spur_offsets = offsets if spur_offsets is None else spur_offsets
+    if spur_reference[0] != reference[0] or len(spur_offsets) != len(spur_reference):
+        raise ValueError("the spur's cycles must start with the power window, an offset each")
     t = waves["time"]
     start, stop = reference[0], reference[-1]
     domains = {supply: measure.mean_power(t, -waves[f"i({supply})"], vdd, start, stop)
@@ -308,6 +310,9 @@ def window_figures(waves, vdd, reference, offsets, output, prefix, first_cycle, 
     figures["power_bench_mw"] = measure.mean_power(t, -waves["i(vbench)"], vdd, start, stop) * 1e3
     # the spur refuses a drifting carrier; with no settled window it is reported, not read
     try:
+        # cycles past the power window count only while they too stay in lock
+        if not lock.aligned(spur_offsets, LOCK_BOUND):
+            raise ValueError("an offset over the spur's cycles exceeds 100 ps")
         spur, first, last, drift = measure.steady_spur(output, spur_reference, FREF, SPUR_CYCLES)
     except ValueError as error:
         print(f"{prefix}: spur not measured over reference edges {first_cycle} to "
@@ -387,7 +392,8 @@ def check_figures(folder, vdd, start):
         failures += [f"{name} check: {text}" for text in lock.judge_check(judged, N, offsets[first], charge)]
     window = slice(window_start, window_stop)
     found, missed = window_figures(waves, vdd, reference[window], offsets[window], output, "check",
-                                   window_start, reference[window_start:early_start])
+                                   window_start, reference[window_start:early_start],
+                                   offsets[window_start:early_start])
     figures.update(found)
     return figures, failures + missed
 

@@ -55,7 +55,7 @@ pfdcp:
 # error against the follower offset, read from that run's sample folders. The
 # report follows a missed row too; the target then exits with signoff's status.
 pfdcp-spread:
-	signoff sim $(CONFIG) pfdcp --corner $(CORNER) --samples 20 -j 2; status=$$?; \
+	PFDCP_PROBES=1 signoff sim $(CONFIG) pfdcp --corner $(CORNER) --samples 20 -j 2; status=$$?; \
 	$(PYTHON) measurement/spread.py --corner $(CORNER) --samples 20 || exit 1; exit $$status
 
 # model parameters for the logic bench: model/params/{tt,ss,ff}.json are generated here.

@@ -49,6 +49,10 @@ OFFSET_WINDOW = (FIRST_EDGE - 2.5e-9, FIRST_EDGE - 0.5e-9)
 # PROBE_FREQUENCY / 2 and against a known capacitor added on the node. The switch
 # path to dummy adds a part that falls as 1/f^2: on the revised pump's 9 fF nodes at
 # ff it moved the reading 3.5% between 10 and 20 GHz, so the probe reads at 40 GHz.
+# The probes run only with PFDCP_PROBES=1, which `make pfdcp-spread` sets: no row
+# reads them, and they took 40% of a sample's CPU (3.3 of 8.4 s, one tt sample of
+# the CI run of commit 7e9de50, run alone).
+PROBES = "PFDCP_PROBES"
 PROBE_NODES = ("nup", "ndn")
 PROBE_FREQUENCY = 40e9
 PROBE_KNOWN = 50e-15
@@ -333,7 +337,16 @@ def probe_capacitances(vdd, vctrl, code, folder):
     return capacitances
 
 
+def probes_wanted():
+    """True when PFDCP_PROBES is 1, False when it is unset or 0; any other value is refused."""
+    text = os.environ.get(PROBES, "0")
+    if text not in ("0", "1"):
+        raise ValueError(f"{PROBES} is {text!r}, not 0 or 1")
+    return text == "1"
+
+
 def main():
+    probes_wanted()
     started = spice.child_cpu_seconds()
     vctrl, code = lock_point(os.environ.get("SIGNOFF_CORNER", ""))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -355,8 +368,9 @@ def main():
     figures["slope_ua"] = slope * 1e6
     figures["spe_ps"] = static_phase_error(OFFSETS, measured) * 1e12
     figures["offset_mv"] = follower_offset(wave["time"], wave["v(xcp.dummy)"], wave["v(vctrl)"]) * 1e3
-    for node, capacitance in probe_capacitances(vdd, vctrl, code, folder).items():
-        figures[f"c_{node}_ff"] = capacitance * 1e15
+    if probes_wanted():
+        for node, capacitance in probe_capacitances(vdd, vctrl, code, folder).items():
+            figures[f"c_{node}_ff"] = capacitance * 1e15
     figures["cpu_s"] = spice.child_cpu_seconds() - started
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -276,3 +276,21 @@ def test_probe_refuses_a_reading_the_switch_path_still_moves(tmp_path):
     # with 100 ohms the dummy node's 2 pF still shows at the probe frequency
     with pytest.raises(ValueError):
         pfdcp.node_capacitance(passive_probe(tmp_path, 100))
+
+
+# the probes run only when asked for
+
+@pytest.mark.parametrize("value, wanted", [(None, False), ("0", False), ("1", True)])
+def test_probes_follow_their_variable(monkeypatch, value, wanted):
+    if value is None:
+        monkeypatch.delenv(pfdcp.PROBES, raising=False)
+    else:
+        monkeypatch.setenv(pfdcp.PROBES, value)
+    assert pfdcp.probes_wanted() is wanted
+
+
+@pytest.mark.parametrize("value", ["yes", "2", ""])
+def test_a_garbled_probe_variable_is_refused(monkeypatch, value):
+    monkeypatch.setenv(pfdcp.PROBES, value)
+    with pytest.raises(ValueError):
+        pfdcp.probes_wanted()

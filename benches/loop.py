@@ -23,9 +23,6 @@ CHECK_OFFSET = 300e-12
 LOCK_BOUND = 100e-12
 TAIL_CYCLES = 20
 CHECK_CYCLES = 10
-# cycles after the late check before the power window: at ss the loop's response to
-# the check run's start and to the late step fell below 100 ps about 20 cycles in
-RECOVERY_CYCLES = 10
 SETTLING_CYCLES = 100
 WHOLE_CYCLES = 90
 DOMAINS = ("vdd", "vdd_reg", "vdd_clk", "vdd_mon")
@@ -35,8 +32,9 @@ DOMAINS = ("vdd", "vdd_reg", "vdd_clk", "vdd_mon")
 # carrier drifting faster than 10 ppm a cycle, twice what the power window allows.
 SPUR_CYCLES = 10
 # In-lock cycles after the power window, read by the spur alone. At ss the carrier
-# still drifted 121 ppm over the power window's last ten cycles; a hand run of the
-# check deck with four more cycles found a window of 83 ppm.
+# still drifted 121 ppm over the power window's last ten cycles, when the window
+# followed the late check; a hand run of the check deck with four more cycles found
+# a window of 83 ppm.
 STEADY_CYCLES = 4
 
 # The ring is kicked at t = 0 with the pump code at 0 and the reference held low, so
@@ -339,22 +337,36 @@ def check_edges(feedback):
 
     One edge clears the detector LEAD_CYCLES + 1 feedback edges before the warm-up's
     last, the pump code is written just after it, and the reference then sits on each
-    feedback edge, so the loop runs in lock while the new legs settle. Late check: the
-    reference then runs 300 ps before the feedback's timeline, so the feedback starts
-    300 ps late, for ten judged cycles. The reference keeps that timeline for ten
-    cycles of recovery, twenty more, over which power is read in lock, and
-    STEADY_CYCLES more, which the spur may also read.
-    Early check: the reference then steps 300 ps later, so the feedback starts 300 ps
-    early, for ten judged cycles.
+    feedback edge, so the loop runs in lock while the new legs settle. From the last
+    predicted feedback edge the reference keeps a timeline of whole periods: twenty
+    cycles in lock, over which power is read, and STEADY_CYCLES more, which the spur
+    may also read. Late check: one cycle on, the reference steps 300 ps earlier, so
+    the feedback starts 300 ps late, for ten judged cycles. Early check: the
+    reference then steps back onto the timeline, so the feedback starts early by
+    300 ps less what the late check left, for ten judged cycles.
+
+    The power window used to follow the late check after ten cycles of recovery.
+    Ahead of it, it needs no recovery, and the run is nine cycles shorter.
     """
     if len(feedback) < LEAD_CYCLES + 3:
         raise spice.SimulationError(f"the warm-up gave {len(feedback)} feedback edges, "
                                     f"{LEAD_CYCLES + 3} needed for the check")
     clear = feedback[-LEAD_CYCLES - 2] + TREF / 4
     lead = feedback[-LEAD_CYCLES - 1:-1]
-    late = feedback[-1] - CHECK_OFFSET + TREF * np.arange(CHECK_CYCLES + RECOVERY_CYCLES + TAIL_CYCLES + STEADY_CYCLES + 1)
-    early = late[-1] + TREF + CHECK_OFFSET + TREF * np.arange(CHECK_CYCLES + 1)
-    return [clear] + list(lead) + list(late) + list(early)
+    timeline = feedback[-1] + TREF * np.arange(TAIL_CYCLES + STEADY_CYCLES + 2 * (CHECK_CYCLES + 1) + 1)
+    window, late_start, early_start = check_marks()
+    late = timeline[late_start:early_start] - CHECK_OFFSET
+    early = timeline[early_start:]
+    return [clear] + list(lead) + list(timeline[:late_start]) + list(late) + list(early)
+
+
+def check_marks():
+    """Index, among the check run's reference edges after the cycles in lock, of the
+    power window's last edge, the late check's first and the early check's first."""
+    window_stop = TAIL_CYCLES
+    late_start = window_stop + STEADY_CYCLES + 1
+    early_start = late_start + CHECK_CYCLES + 1
+    return window_stop, late_start, early_start
 
 
 def check_job(folder, vdd, band_pins, code, vlock, feedback, name):
@@ -363,14 +375,12 @@ def check_job(folder, vdd, band_pins, code, vlock, feedback, name):
     Returns the job and the time just before the late check's first reference edge.
     """
     job, _ = transistor_job(folder, vdd, band_pins, code, vlock, check_edges(feedback), name)
-    return job, feedback[-1] - CHECK_OFFSET - TREF / 2
+    return job, feedback[-1] - TREF / 2
 
 
 def check_figures(folder, vdd, start):
     waves, reference, offsets, output, counts = read_transistor_run(folder, vdd, "check", start)
-    window_start = CHECK_CYCLES + RECOVERY_CYCLES
-    window_stop = window_start + TAIL_CYCLES + 1
-    early_start = window_stop + STEADY_CYCLES
+    window_stop, late_start, early_start = check_marks()
     expected = early_start + CHECK_CYCLES + 1
     if reference.size != expected:
         raise spice.SimulationError(f"check run: {reference.size} reference edges, {expected} placed")
@@ -378,7 +388,7 @@ def check_figures(folder, vdd, start):
     # output frequency in lock over the warm-up's last 20 ns
     warm = output[(output >= start - FREQUENCY_SPAN) & (output <= start)]
     figures["check_freq_ppm"] = measure.ppm_error(measure.mean_frequency(warm), N * FREF)
-    for name, first, side in (("late", 0, 1), ("early", early_start, -1)):
+    for name, first, side in (("late", late_start, 1), ("early", early_start, -1)):
         if np.sign(offsets[first]) != side:
             failures.append(f"{name} check: started {offsets[first] * 1e12:+.0f} ps, on the wrong side")
         last = first + CHECK_CYCLES
@@ -390,10 +400,10 @@ def check_figures(folder, vdd, start):
                         f"{name}_charge_fc": charge * 1e15,
                         f"{name}_end_ps": offsets[last - 1] * 1e12})
         failures += [f"{name} check: {text}" for text in lock.judge_check(judged, N, offsets[first], charge)]
-    window = slice(window_start, window_stop)
+    window = slice(0, window_stop + 1)
+    spur = slice(0, late_start)
     found, missed = window_figures(waves, vdd, reference[window], offsets[window], output, "check",
-                                   window_start, reference[window_start:early_start],
-                                   offsets[window_start:early_start])
+                                   0, reference[spur], offsets[spur])
     figures.update(found)
     return figures, failures + missed
 

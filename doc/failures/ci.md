@@ -288,3 +288,31 @@ faults cost 0.5 CPU minutes in all instead of the model bench at three corners.
     follows the machine's speed from hour to hour more than the load, as in the runs of
     the same code before (158.7 to 220.0), and the change was taken out again.
     Its values file equals that of c84a6f5 line for line.
+
+## Cuts after the second CI run without the cache
+
+18. The pfdcp bench's node capacitance probes run only with `PFDCP_PROBES=1`, which
+    `make pfdcp-spread` sets (commit 0ca41d3). No row reads them. Run alone on the idle
+    machine, the decks of one tt sample of the CI run of commit 7e9de50 took 5.0 CPU
+    seconds for the pfdcp deck and 1.6 and 1.8 for the probes of nup and ndn, so the
+    probes were 40% of each of the 60 samples. Kept.
+19. The check run's power window ahead of the late check, with no recovery cycles
+    (commit 97ae6f3; doc/failures/loop.md, "Power window ahead of the late check").
+    The run is 180 ns shorter (1.163 against 1.343 us at tt), a tenth of the whole
+    deck's 1.593 us a corner with the warm-up. Every check passed at every corner, the
+    settling run's figures and the model agreement are the same, power moved by 0.01%
+    at most, and the spur now reads at ff too. Kept.
+20. The flow with a lower placement density (scratch copies of the flow and RTL,
+    three runs side by side, two threads each, load near 6): at 0.60 as it is, 873 CPU
+    seconds; at 0.50, 1,227; at 0.45, 1,000. Every run met its timing. Not kept.
+21. The flow on one thread (`NUM_CORES=1`, density 0.60, beside three loop benches,
+    load near 6): 860 CPU seconds against 873 on two threads, and 860 seconds wall
+    against 504. Not kept: 1.5% less CPU for 70% more wall time.
+22. The regulator's DC transfer deck (the ring bench's, tt, commit 7e9de50, run alone)
+    took 183,670 Newton iterations and 33 CPU seconds for 336 points, because ngspice
+    fell back to gmin stepping at 331 of them. KLU, pivtol, pivrel, gmin, rshunt,
+    looser abstol, vntol or reltol, and itl2 up to 500 did not help, nor did
+    replacing the two res_xhigh_po resistors, removing the clamp's sink or the V0
+    offset block. The bias block alone converges in 60 iterations, and the regulator
+    with an ideal bias sink still falls back, as it does with its loop opened at 2 of
+    3 points. The cause is not found.

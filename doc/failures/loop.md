@@ -284,3 +284,33 @@ over edges 20 to 31 to 140 over edges 32 to 44, while the phase offset creeps fr
 to -7 ps. With the pump of 5aa4817 the same bench read 33.16 dB at ff over edges 21 to
 40 at 70 ppm. What makes the swing is not found; the spur at ff stays unread
 (pending `spur-ff`).
+
+## Power window ahead of the late check
+
+The power window and its four steady cycles now come straight after the nine lead
+cycles, on a timeline of whole periods from the last predicted feedback edge. The late
+check follows one cycle on, and the early check follows the late one with no recovery
+between them. The check run ends 180 ns sooner (1.163 against 1.343 us at tt), because
+the ten recovery cycles are gone. An earlier window at the run's start failed at ss with
+148 ps (section "Power window not in lock at ff"), but that run wrote the pump code at
+t = 0 with no cycles in lock before the window. Here the code is written nine cycles
+ahead of it.
+
+The loop bench at each corner (`signoff sim signoff/smitick.toml loop --corner X`,
+scratch worktrees of commit 97ae6f3, extracted ring, the other blocks schematic, the
+three corners at once beside three runs of the flow), against the CI run of commit
+7e9de50:
+
+| corner | window phase | window frequency | spur | spur drift | power | late start, end | early start, end |
+|---|---|---|---|---|---|---|---|
+| tt | 18.9 ps (28.8) | 2.6 ppm (42.2) | 36.49 dB (35.98) | 70 ppm (61) | 2.6486 mW (2.6483) | +313, +31 ps | -295, -54 ps |
+| ss | 18.9 ps (24.0) | 4.2 ppm (25.1) | 40.22 dB (39.81) | 17 ppm (84) | 2.2132 mW (2.2130) | +315, +49 ps | -281, -66 ps |
+| ff | 8.3 ps (49.4) | 3.6 ppm (78.6) | 34.00 dB (none) | 69 ppm (113, none read) | 3.0844 mW (3.0844) | +305, +11 ps | -317, -60 ps |
+
+Every count and sign check passed: the late charge read +13.7, +12.3 and +15.3 fC and
+the early -18.0, -14.6 and -22.0 fC at tt, ss and ff. The spur is now read over all 24
+cycles at every corner. The settling run's figures and the model agreement (3.30, 3.34
+and 2.13%) are the same digit for digit, since neither reads the check run. At ff the
+spur reads 34.00 dB, under the stretch row's 35 dB, so it is listed (`spur-ff`). The
+swing of about 5 MHz that kept the ff spur unread, over the window after the late
+step, is not seen in the window ahead of it. What made it is still not found.

@@ -210,12 +210,12 @@ against the files before it was kept.
      - Power was read from an unlocked window, with the clock root on the IP's
        supply.
      - erodes margin
-     - Power over 20 reference cycles of the check run, after the late check
-       and ten cycles of recovery and before the early check, which must all lie
-       within 100 ps; clock root and reference driver on bench supplies outside
-       the IP's four domains. A window right after the early check's step
-       failed at ff (102 ps), and one at the run's start failed at ss (148 ps;
-       ``doc/failures/loop.md``).
+     - Power over 20 reference cycles of the check run, after nine cycles in
+       lock from the pump code's write and before the late and early checks,
+       which must all lie within 100 ps; clock root and reference driver on
+       bench supplies outside the IP's four domains. A window right after the
+       early check's step failed at ff (102 ps), and one at the run's start with
+       the code written at t = 0 failed at ss (148 ps; ``doc/failures/loop.md``).
      - ``loop`` bench prints power by domain.
    * - L3
      - The spur came from ten unsettled cycles; a drifting carrier with no
@@ -436,7 +436,8 @@ from the review of the pump and preset revision and is answered here with S1.
      - erodes margin
      - The spur is read over the longest window of ten or more in-lock cycles
        that drifts 100 ppm or less, and the check run keeps four in-lock cycles
-       after the power window for it. The power window is unchanged.
+       after the power window for it. The power window now comes ahead of the
+       late check.
      - ``loop`` bench at tt, ss and ff: 35.98 dB at tt and 39.81 dB at ss, no
        figure at ff, where the least drift is 113 ppm (CI run of commit c84a6f5;
        pending ``spur-ff``); ``tests/test_measure.py`` (known spur, drifting

@@ -162,13 +162,13 @@ so CI uses the specification's two runs, and both are judged.
   ends, one reference edge clears the detector, the pump code is written, and the
   reference then sits on each predicted feedback edge, so the loop runs in lock while
   the pump settles from the code write, which pulls its dummy node off vctrl for about
-  ten cycles (doc/failures/pump.md). After the warm-up
-  the reference runs 300 ps before the feedback's timeline (the feedback late)
-  for the ten cycles of the late check, keeps that timeline for ten cycles of recovery
-  and 20 more, over which power is read, and four more in lock, and then steps 300 ps
-  later (the feedback early) for the ten cycles of the early check. The spur is read
-  over the longest window of ten or more of those last 24 cycles whose carrier drifts
-  100 ppm or less, and gives no figure where none does. Every offset in the power
+  ten cycles (doc/failures/pump.md). After the warm-up the reference keeps the
+  feedback's timeline in whole periods for 20 cycles, over which power is read, and
+  four more in lock. It then runs 300 ps before that timeline (the feedback late) for
+  the ten cycles of the late check, and steps back onto it (the feedback early, by
+  300 ps less what the late check left) for the ten cycles of the early check. The
+  spur is read over the longest window of ten or more of the 24 cycles in lock whose
+  carrier drifts 100 ppm or less, and gives no figure where none does. Every offset in the power
   window must lie within 100 ps; the tile's clock root and the reference driver are on
   bench supplies outside the IP's four domains. Each of the two checks fails the bench
   unless all ten counts are N and the filter's net charge, C1 x dV(C1) + C2 x dV(vctrl),

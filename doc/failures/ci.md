@@ -314,5 +314,14 @@ faults cost 0.5 CPU minutes in all instead of the model bench at three corners.
     looser abstol, vntol or reltol, and itl2 up to 500 did not help, nor did
     replacing the two res_xhigh_po resistors, removing the clamp's sink or the V0
     offset block. The bias block alone converges in 60 iterations, and the regulator
-    with an ideal bias sink still falls back, as it does with its loop opened at 2 of
-    3 points. The cause is not found.
+    with an ideal bias sink still falls back. The regulator's own loop is the cause:
+    with one node of it held by a source (stage1, fb or pgate), plain Newton converged
+    at vctrl 0.75, 0.755 and 0.76 V with gmin and source stepping off, and with the
+    source removed it failed at all three, even with itl1 at 3000. Newton wanders far
+    from the solution, the folded input stage's nodes first (tailp near 50 V at one
+    iteration). A .nodeset on the input stage and driver let the operating point
+    converge without gmin stepping, but only for vctrl 0.65 to 0.85 V at 0.35 mA and
+    at no point at 2.8 mA, and in the transfer deck it saved 15% of the CPU while
+    moving vreg by up to 284 uV, because Newton stops early on this high-gain loop at
+    the default reltol. With reltol 1e-6 the figures matched, for no saving. Not kept.
+    The loop's convergence belongs to the regulator's revision.

@@ -428,8 +428,8 @@ from the review of the pump and preset revision and is answered here with S1.
        ``$SIGNOFF_DIR``, and faults are aimed at short benches of their own
        (``pfd``, ``pump_legs``).
      - ``tests/test_run_isolation.py`` (no bench, nor a file it loads, names
-       another bench's folder or a cache); ``tests/test_spice.py``; the CI run of
-       commit c84a6f5 from a fresh clone, 203.2 CPU minutes (pending ``ci-cpu``).
+       another bench's folder or a cache); ``tests/test_spice.py``; two CI runs
+       of commit 8d551b9 from fresh clones, 175.3 and 179.8 CPU minutes.
    * - S7
      - The spur printed no figure at tt and ss: the check run's carrier drifted
        186 and 599 ppm over the power window.
@@ -438,7 +438,9 @@ from the review of the pump and preset revision and is answered here with S1.
        that drifts 100 ppm or less, and the check run keeps four in-lock cycles
        after the power window for it. The power window now comes ahead of the
        late check.
-     - ``loop`` bench at tt, ss and ff: 35.98 dB at tt and 39.81 dB at ss, no
-       figure at ff, where the least drift is 113 ppm (CI run of commit c84a6f5;
-       pending ``spur-ff``); ``tests/test_measure.py`` (known spur, drifting
-       carrier with a steady tail, window choice in both orders, garbled edges).
+     - ``loop`` bench at tt, ss and ff: 36.49, 40.22 and 34.00 dB over all 24
+       cycles, at 70, 17 and 69 ppm (CI runs of commit 8d551b9; the ff figure is
+       under the stretch bound, pending ``spur-ff``); ``tests/test_measure.py``
+       (known spur, drifting carrier with a steady tail, window choice in both
+       orders, garbled edges); ``tests/test_loop_window.py`` (power by domain,
+       the spur's lock guard on the cycles past the power window).

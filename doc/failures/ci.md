@@ -325,3 +325,30 @@ faults cost 0.5 CPU minutes in all instead of the model bench at three corners.
     moving vreg by up to 284 uV, because Newton stops early on this high-gain loop at
     the default reltol. With reltol 1e-6 the figures matched, for no saving. Not kept.
     The loop's convergence belongs to the regulator's revision.
+
+## CI runs after the cuts
+
+`.ci/run` ran twice on fresh clones of commit 8d551b9, which carries cuts 18 and 19,
+with an empty HOME and nothing else running on the 8 cores. The first took 28 minutes
+wall and 175.3 CPU minutes, the second 30 minutes and 179.8, both under the 200
+allowed, and both exited 0 with the same verdicts as before (smitick OPEN with only
+hop_settling failing, ring PASS, every fault caught). Their values files are equal line
+for line. Against the run of commit c84a6f5 the static phase error, lock, model, monitor
+and flow figures are the same, power at tt moved from 2.6483 to 2.6486 mW, and the spur
+now reads at every corner (doc/failures/loop.md).
+
+| bench | first run, tt / ss / ff | second run | c84a6f5 |
+|---|---|---|---|
+| loop | 21.60 / 20.40 / 23.75 | 22.95 / 21.37 / 25.80 | 26.63 / 25.44 / 28.44 |
+| monitor | 13.59 / 13.36 / 13.81 | 13.37 / 13.12 / 13.28 | 14.29 / 13.90 / 13.98 |
+| model | 8.11 / 5.34 / 5.79 | 8.84 / 5.73 / 6.21 | 9.17 / 6.06 / 6.56 |
+| ring | 4.15 / 3.83 / 4.73 | 4.16 / 3.84 / 4.69 | 4.90 / 4.46 / 5.53 |
+| pfdcp | 1.79 / 1.41 / 1.92 | 1.73 / 1.52 / 2.00 | 3.53 / 2.80 / 3.87 |
+| ripple | 2.64 / 2.49 / 2.82 | 2.68 / 2.50 / 2.80 | 3.14 / 2.96 / 3.35 |
+| flow | 17.42 | 16.46 | 17.28 |
+
+The benches that did not change also took 3 to 15% less CPU than in the run of
+c84a6f5 (ring, monitor, model, ripple), so part of the drop is the machine's hour, as
+in the runs of one code before. The CI figure is under 200 in both runs, so ci-cpu is
+taken off the pending list. A slower hour, like that of commit 713a90d (220.0 for the
+code of 158.7), would put the same code near 200 again.

@@ -350,5 +350,6 @@ now reads at every corner (doc/failures/loop.md).
 The benches that did not change also took 3 to 15% less CPU than in the run of
 c84a6f5 (ring, monitor, model, ripple), so part of the drop is the machine's hour, as
 in the runs of one code before. The CI figure is under 200 in both runs, so ci-cpu is
-taken off the pending list. A slower hour, like that of commit 713a90d (220.0 for the
-code of 158.7), would put the same code near 200 again.
+taken off the pending list. The margin is small against the machine's own spread: the
+hour of commit 713a90d took 39% more CPU than that of commit 7749390 for the same code,
+and such an hour would put this code over 200.

@@ -89,10 +89,10 @@ margin* (a row can be met, but with less margin than the plan claims).
        revised oscillator at commit 7749390), so the bench uses the two runs
        (settling run and ten cycles on transistors started in lock); the whole
        lock is ``make lock-whole``, recorded in the README. CI's wall and CPU
-       time are in the README: 38 minutes and 220.0 CPU minutes (commit 713a90d), over
-       the 200 allowed and listed in ``signoff/pending`` (ci-cpu); the same
-       code took 158.7 CPU minutes two hours earlier on the same machine and
-       309.9 on an earlier one (``doc/failures/ci.md``).
+       time are in the README: 28 and 30 minutes wall and 175.3 and 179.8 CPU
+       minutes in two runs of commit 8d551b9, under the 200 allowed. One code
+       has taken from 158.7 to 220.0 CPU minutes on this machine from hour to
+       hour (``doc/failures/ci.md``).
    * - R9
      - Counting statistics alone give 7.2% (1 sd) at 5 ps on 16 edges, about
        half the 15% linearity row.

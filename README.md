@@ -90,11 +90,14 @@ cores with nothing else running, and exited 0 both times. Its 461 unit tests pas
 ended `SIGNOFF PASS` for the ring and `SIGNOFF OPEN` for smitick, where the spec group
 passed 26 of 27 items with only hop_settling failing, listed, and the faults group
 reported its three faults caught (the layout fault, in the ring's configuration, was
-caught too). The two runs' values files are equal line for line.
+caught too). The two runs' values files are equal line for line. A third run, of
+commit 6706d03, where only documents and the pending list had changed, gave the same
+verdicts and values in 29 minutes and 187.2 CPU minutes.
 
 | CI run (commit) | run cache | wall | CPU | verdict |
 |---|---|---|---|---|
-| 8d551b9, second run | none | 30 min | 179.8 min | smitick OPEN (hop_settling), ring PASS |
+| 6706d03 (documents only since 8d551b9) | none | 29 min | 187.2 min | smitick OPEN (hop_settling), ring PASS |
+| 8d551b9, second run | none | 30 min | 179.8 min | the same |
 | 8d551b9, first run | none | 28 min | 175.3 min | the same |
 | 7e9de50 (signoff -j 4) | none | 59 min | 231.4 min | the same |
 | c84a6f5 | none | 34 min | 203.2 min | the same |

@@ -352,4 +352,7 @@ c84a6f5 (ring, monitor, model, ripple), so part of the drop is the machine's hou
 in the runs of one code before. The CI figure is under 200 in both runs, so ci-cpu is
 taken off the pending list. The margin is small against the machine's own spread: the
 hour of commit 713a90d took 39% more CPU than that of commit 7749390 for the same code,
-and such an hour would put this code over 200.
+and such an hour would put this code over 200. A third run, of commit 6706d03 (only
+documents and the pending list changed), took 29 minutes wall and 187.2 CPU minutes, with
+the same verdicts and values; its loop bench took 23.19, 22.15 and 24.11 CPU minutes and
+its model bench 9.73, 6.57 and 7.05.

@@ -344,17 +344,14 @@ def check_edges(feedback):
     the feedback starts 300 ps late, for ten judged cycles. Early check: the
     reference then steps back onto the timeline, so the feedback starts early by
     300 ps less what the late check left, for ten judged cycles.
-
-    The power window used to follow the late check after ten cycles of recovery.
-    Ahead of it, it needs no recovery, and the run is nine cycles shorter.
     """
     if len(feedback) < LEAD_CYCLES + 3:
         raise spice.SimulationError(f"the warm-up gave {len(feedback)} feedback edges, "
                                     f"{LEAD_CYCLES + 3} needed for the check")
     clear = feedback[-LEAD_CYCLES - 2] + TREF / 4
     lead = feedback[-LEAD_CYCLES - 1:-1]
-    timeline = feedback[-1] + TREF * np.arange(TAIL_CYCLES + STEADY_CYCLES + 2 * (CHECK_CYCLES + 1) + 1)
-    window, late_start, early_start = check_marks()
+    _, late_start, early_start = check_marks()
+    timeline = feedback[-1] + TREF * np.arange(early_start + CHECK_CYCLES + 1)
     late = timeline[late_start:early_start] - CHECK_OFFSET
     early = timeline[early_start:]
     return [clear] + list(lead) + list(timeline[:late_start]) + list(late) + list(early)
@@ -372,7 +369,7 @@ def check_marks():
 def check_job(folder, vdd, band_pins, code, vlock, feedback, name):
     """The whole deck at vlock with the reference from check_edges.
 
-    Returns the job and the time just before the late check's first reference edge.
+    Returns the job and the time just before the power window's first reference edge.
     """
     job, _ = transistor_job(folder, vdd, band_pins, code, vlock, check_edges(feedback), name)
     return job, feedback[-1] - TREF / 2

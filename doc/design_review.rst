@@ -216,7 +216,9 @@ against the files before it was kept.
        bench supplies outside the IP's four domains. A window right after the
        early check's step failed at ff (102 ps), and one at the run's start with
        the code written at t = 0 failed at ss (148 ps; ``doc/failures/loop.md``).
-     - ``loop`` bench prints power by domain.
+     - ``loop`` bench prints power by domain; window offsets within 18.9, 18.9
+       and 8.3 ps at tt, ss and ff in the CI runs of commit 8d551b9;
+       ``tests/test_loop_window.py`` and ``tests/test_loop_schedule.py``.
    * - L3
      - The spur came from ten unsettled cycles; a drifting carrier with no
        modulation read 20.7 dB.

@@ -96,7 +96,8 @@ verdicts and values in 29 minutes and 187.2 CPU minutes.
 
 | CI run (commit) | run cache | wall | CPU | verdict |
 |---|---|---|---|---|
-| 6706d03 (documents only since 8d551b9) | none | 29 min | 187.2 min | smitick OPEN (hop_settling), ring PASS |
+| 37dfdfc (no figure changed since 8d551b9) | none | 27 min | 161.2 min | smitick OPEN (hop_settling), ring PASS |
+| 6706d03 (documents only since 8d551b9) | none | 29 min | 187.2 min | the same |
 | 8d551b9, second run | none | 30 min | 179.8 min | the same |
 | 8d551b9, first run | none | 28 min | 175.3 min | the same |
 | 7e9de50 (signoff -j 4) | none | 59 min | 231.4 min | the same |

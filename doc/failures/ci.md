@@ -356,3 +356,6 @@ and such an hour would put this code over 200. A third run, of commit 6706d03 (o
 documents and the pending list changed), took 29 minutes wall and 187.2 CPU minutes, with
 the same verdicts and values; its loop bench took 23.19, 22.15 and 24.11 CPU minutes and
 its model bench 9.73, 6.57 and 7.05.
+A fourth run, of commit 37dfdfc (the check run's edge count written once, the same
+edges, and documents), took 27 minutes wall and 161.2 CPU minutes, with the same
+verdicts and values.

@@ -4,7 +4,7 @@ CONFIG := signoff/smitick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: lock lock-whole ring ripple monitor monitor-seeds model logic flow pfdcp pfdcp-spread pfd pump-legs params crossings test ci signoff behavioural plots blocks clean layout
+.PHONY: lock lock-whole hop-whole ring ripple monitor monitor-seeds model logic flow pfdcp pfdcp-spread pfd pump-legs params crossings test ci signoff behavioural plots blocks clean layout
 
 # the lock bench at one corner: settling run, then the whole transistor deck started in lock
 lock:
@@ -13,6 +13,11 @@ lock:
 # the whole transistor lock from the preset with a 2 ns error, about an hour a corner; recorded
 lock-whole:
 	signoff sim benches/blocks/blocks.toml loop_whole --corner $(CORNER)
+
+# one hop, N = 18 to 13 from the calibrated entries, on the whole transistor deck,
+# beside the model's hop on the same case; about an hour at ss; recorded
+hop-whole:
+	signoff sim benches/blocks/blocks.toml hop_whole --corner ss
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)

@@ -1,0 +1,77 @@
+"""The transistor hop bench's trace, settling read, levels and pin schedule."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("hop_whole", Path(__file__).resolve().parents[1] / "benches" / "hop_whole.py")
+hop_whole = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(hop_whole)
+
+TARGET = 650e6
+
+
+def test_trace_counts_output_edges_over_each_feedback_period():
+    output = np.arange(0, 400) / 650e6
+    feedback = output[::13][:20]
+    times, frequency = hop_whole.frequency_trace(feedback, output, request=feedback[0])
+    assert np.allclose(frequency, 650e6, rtol=1e-9)
+    assert times[0] == pytest.approx(13 / 650e6)
+
+
+def test_trace_of_a_clock_at_twice_the_rate_reads_twice_the_frequency():
+    output = np.arange(0, 800) / 1300e6
+    feedback = output[::26][:20]
+    _, frequency = hop_whole.frequency_trace(feedback, output, request=0.0)
+    assert np.allclose(frequency, 1300e6, rtol=1e-9)
+
+
+def test_settling_is_the_end_of_the_last_period_outside_the_tolerance():
+    times = np.array([0.1, 0.2, 0.3, 0.4, 0.5]) * 1e-6
+    # inside, outside high, outside low, inside, inside
+    frequency = TARGET * np.array([1.0005, 1.002, 0.998, 1.0009, 0.9995])
+    assert hop_whole.settle_after(times, frequency, TARGET) == pytest.approx(0.3e-6)
+
+
+def test_settling_reads_either_sign_and_either_order():
+    times = np.array([0.1, 0.2, 0.3, 0.4]) * 1e-6
+    low_then_high = TARGET * np.array([0.99, 1.01, 1.0, 1.0])
+    high_then_low = TARGET * np.array([1.01, 0.99, 1.0, 1.0])
+    assert hop_whole.settle_after(times, low_then_high, TARGET) == pytest.approx(0.2e-6)
+    assert hop_whole.settle_after(times, high_then_low, TARGET) == pytest.approx(0.2e-6)
+
+
+def test_a_trace_inside_throughout_settles_at_once():
+    times = np.array([0.1, 0.2]) * 1e-6
+    assert hop_whole.settle_after(times, TARGET * np.ones(2), TARGET) == 0.0
+
+
+@pytest.mark.parametrize("frequency", [np.array([TARGET, TARGET * 1.01]), np.array([]), np.array([np.nan, TARGET])])
+def test_an_unsettled_empty_or_garbled_trace_raises(frequency):
+    times = np.arange(1, frequency.size + 1) * 1e-7
+    with pytest.raises(ValueError):
+        hop_whole.settle_after(times, frequency, TARGET)
+
+
+def test_level_is_the_nearest_code_and_stays_inside_the_dac():
+    assert hop_whole.level_for(0.75, 0.55, 0.0125) == 16
+    assert hop_whole.level_for(0.7563, 0.55, 0.0125) == 17
+    assert hop_whole.level_for(0.7562, 0.55, 0.0125) == 16
+    assert hop_whole.level_for(0.40, 0.55, 0.0125) == 0
+    assert hop_whole.level_for(1.20, 0.55, 0.0125) == 31
+    with pytest.raises(ValueError):
+        hop_whole.level_for(0.75, 0.55, -0.0125)
+
+
+def test_each_bus_bit_follows_its_change_node_with_the_right_sense():
+    # 18 = P 9, s 0 to 13 = P 6, s 1
+    assert hop_whole.divider_bits(18) == (9, 0)
+    assert hop_whole.divider_bits(13) == (6, 1)
+    kinds = hop_whole.pin_values(9, 6, 4)
+    assert kinds == ["fall", "rise", "rise", "fall"]
+    lines = hop_whole.driven_pins(["p0", "p1"], kinds[:2], "go", "go_n", 1.8)
+    assert "Ep0 p0_drive 0 go_n 0 1" in lines
+    assert "Ep1 p1_drive 0 go 0 1" in lines
+    assert hop_whole.pin_values(5, 5, 3) == ["high", "low", "high"]

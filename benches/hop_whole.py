@@ -29,7 +29,7 @@ WARM_UP = 250e-9
 FREQUENCY_SPAN = 20e-9
 # the logic's hold after the acknowledge and its acquisition mode, in reference cycles
 HOLD_CYCLES = 8
-ACQUISITION_CYCLES = 25
+ACQUISITION_CYCLES = 48
 LEVELS = 32
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -105,12 +105,13 @@ def flop(name, clock, data, out, falling=False):
 
 
 def hop_logic(vdd, request, close_loop):
-    """The hop's timing in kit flops on the bench supply.
+    """The hop's timing in kit flops on the bench supply, edge for edge as the logic's.
 
     Two flops carry the request into the fb domain, p and s change on the next fb
-    edge and band and code on the one after, which is also the acknowledge. Two
-    flops bring it back to ref, the hold runs HOLD_CYCLES more, and the acquisition
-    mode then runs ACQUISITION_CYCLES and drops on a falling reference edge.
+    edge and band and code on the one after, which is also the acknowledge. It is
+    acted on at the third reference edge after it, the loop closes HOLD_CYCLES
+    edges later in the acquisition mode, and that drops on the falling edge
+    ACQUISITION_CYCLES - 0.5 periods after the close.
     """
     lines = ["* hop timing", f"Vreset reset_n 0 pwl(0 0 1n 0 1.1n {vdd})",
              step_source("request", request, 0, 1, vdd).replace("_drive", ""),
@@ -119,12 +120,13 @@ def hop_logic(vdd, request, close_loop):
              flop("divider_go", "fb", "sync2", "divider_go"),
              flop("band_go", "fb", "divider_go", "band_go"),
              flop("ack1", "ref_clk", "band_go", "ack1"),
-             flop("ack2", "ref_clk", "ack1", "hold0")]
+             flop("ack2", "ref_clk", "ack1", "ack2"),
+             flop("ack3", "ref_clk", "ack2", "hold0")]
     for index in range(HOLD_CYCLES):
         lines.append(flop(f"hold{index + 1}", "ref_clk", f"hold{index}", f"hold{index + 1}"))
     lines.append("* the loop closes here")
     previous = f"hold{HOLD_CYCLES}"
-    for index in range(ACQUISITION_CYCLES):
+    for index in range(ACQUISITION_CYCLES - 1):
         lines.append(flop(f"acquire{index + 1}", "ref_clk", previous, f"acquire{index + 1}"))
         previous = f"acquire{index + 1}"
     lines += [flop("acquire_done", "ref_clk", previous, "acquire_done", falling=True),

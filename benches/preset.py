@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""Preset leaf: DAC levels, hop settling onto 57 pF, hold leakage at 125 C, supply and idle current."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measurement import spice  # noqa: E402
+
+LEVELS = 32
+LMID = 16
+BITS = ("level0", "level1", "level2", "level3", "level4")
+# C1 with its wiring and C2 seen through R
+C_NR = 57e-12
+SETTLE_BAND = 2e-3
+# the tail that must hold still for a run's last value to count as final
+FINAL_WINDOW = 40e-9
+FINAL_FLAT = 0.5e-3
+DRIVE_AT = 10e-9
+STEP_STOP = 400e-9
+# (start, target) of nr for the two hops
+STEPS = {"low": (0.70, 0.55), "high": (0.80, 0.95)}
+LEAK_TEMP = 125.0
+LEAK_POINTS = (0.55, 0.75, 0.95)
+# vset this many levels either side of nr while drive is low: the refresh keeps it within a step or two
+LEAK_SPREAD = (-2, 0, 2)
+SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
+# one level for each bit, and the ends; vset there must be its tap within TREE_TOLERANCE
+CHECKED_LEVELS = (0, 1, 2, 4, 8, 16, 31)
+TREE_TOLERANCE = 0.2e-3
+NODESET_FOOT, NODESET_TAP0, NODESET_HALF_STEP = 0.54, 0.553, 0.00644
+# an operating point with vset or a tap outside this range is taken for a false solution
+VSET_BELIEVABLE = (0.3, 1.3)
+# model parameters: nr this far from vset for the current limit, and this far for the switch
+SLEW_PROBE = 0.2
+SWITCH_PROBE = 0.01
+
+
+# measurement
+
+def settling_time(time, wave, edge, band=SETTLE_BAND):
+    """Seconds from edge until wave stays within band of its final value.
+
+    The final value is the mean of the last FINAL_WINDOW, which must hold within
+    FINAL_FLAT; a wave that starts inside the band never stepped, and is refused.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 3:
+        raise ValueError("time and wave must be equal arrays of three points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise ValueError("non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    if not time[0] <= edge < time[-1] - FINAL_WINDOW:
+        raise ValueError(f"edge at {edge:.3g} s leaves no settled tail in {time[0]:.3g} to {time[-1]:.3g} s")
+    tail = time >= time[-1] - FINAL_WINDOW
+    final = wave[tail].mean()
+    if np.ptp(wave[tail]) > FINAL_FLAT:
+        raise ValueError(f"still moving by {np.ptp(wave[tail]) * 1e3:.3g} mV at the end")
+    after = time >= edge
+    outside = np.abs(wave[after] - final) > band
+    if not outside[0]:
+        raise ValueError("the wave starts within the band: no step")
+    last = np.nonzero(outside)[0][-1]
+    # crossing into the band, interpolated
+    t_after = time[after]
+    w_after = np.abs(wave[after] - final)
+    if last + 1 < t_after.size:
+        t0, t1 = t_after[last], t_after[last + 1]
+        e0, e1 = w_after[last], w_after[last + 1]
+        crossing = t0 + (e0 - band) / (e0 - e1) * (t1 - t0)
+    else:
+        crossing = t_after[last]
+    return crossing - edge
+
+
+def rising_edge(time, wave, level):
+    """First time wave rises through level, interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    above = wave >= level
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    if crossings.size == 0:
+        raise ValueError(f"no rising edge through {level:g}")
+    k = crossings[0]
+    return time[k] + (level - wave[k]) / (wave[k + 1] - wave[k]) * (time[k + 1] - time[k])
+
+
+def worst_leak(currents):
+    """(key, current) of the largest magnitude in a dict of leakage currents."""
+    if not currents:
+        raise ValueError("no leakage points")
+    for key, value in currents.items():
+        if not math.isfinite(value):
+            raise ValueError(f"leakage at {key} is {value}")
+    key = max(currents, key=lambda name: abs(currents[name]))
+    return key, currents[key]
+
+
+def step_error(vsets):
+    """Largest departure of one level step from the mean step, as a fraction of it."""
+    vsets = np.asarray(vsets, dtype=float)
+    if vsets.size != LEVELS:
+        raise ValueError(f"{vsets.size} levels given, {LEVELS} expected")
+    if not np.all(np.isfinite(vsets)):
+        raise ValueError("non-finite level")
+    mean = (vsets[-1] - vsets[0]) / (LEVELS - 1)
+    if not mean > 0:
+        raise ValueError(f"levels fall or stand still: mean step {mean:.3g} V")
+    return float(np.max(np.abs(np.diff(vsets) - mean)) / mean)
+
+
+def nearest_level(vset0, step, target):
+    return int(min(LEVELS - 1, max(0, round((target - vset0) / step))))
+
+
+# decks
+
+def bits(level):
+    if not 0 <= level < LEVELS:
+        raise ValueError(f"level {level} outside 0 to {LEVELS - 1}")
+    return [(level >> bit) & 1 for bit in range(len(BITS))]
+
+
+def instance(vdd, tag="", level=0, drive=0, half=0, waves=None, supply=None, force=None):
+    """Bias block, the preset and its controls, nr on C_NR, or forced to force volts through 1 ohm.
+
+    waves maps a control (drive, level0 ...) to a source of its own in place of the static
+    level; supply moves vdd for the bias block and the preset together.
+    """
+    supply = vdd if supply is None else supply
+    sources = {"drive": f"{vdd * drive}", "half": f"{vdd * half}"}
+    sources.update({name: f"{vdd * bit}" for name, bit in zip(BITS, bits(level))})
+    sources.update(waves or {})
+    level_lines = "\n".join(f"V{name}{tag} {name}{tag} 0 {sources[name]}" for name in BITS)
+    load = f"Cnr{tag} nr{tag} 0 {C_NR}"
+    if force is not None:
+        load = f"Vforce{tag} force{tag} 0 {force}\nRforce{tag} force{tag} nr{tag} 1"
+    guess = NODESET_TAP0 + 2 * level * NODESET_HALF_STEP
+    return f"""Vddb{tag} vddb{tag} 0 {supply}
+Vdd{tag} vdd{tag} 0 {supply}
+xbias{tag} vddb{tag} 0 vddb{tag} ib_cp{tag} ib_reg{tag} ib_buf{tag} bias
+Vib_cp{tag} vddb{tag} ib_cp{tag} 0
+Vib_reg{tag} vddb{tag} ib_reg{tag} 0
+Vib{tag} ib{tag} ib_buf{tag} 0
+xpreset{tag} vdd{tag} 0 ib{tag} drive{tag} {' '.join(name + tag for name in BITS)} half{tag} nr{tag} vset{tag} preset
+Vdrive{tag} drive{tag} 0 {sources["drive"]}
+Vhalf{tag} half{tag} 0 {sources["half"]}
+{level_lines}
+{load}
+{nodeset(tag)} v(vset{tag})={guess:.4f} v(xpreset{tag}.vdrv)={guess:.4f}
+"""
+
+
+def nodeset(tag=""):
+    """The string's nominal levels as a first guess: started from zero, the operating point
+    falls back on gmin stepping and can land on a false solution of the poly resistors'
+    voltage terms."""
+    taps = " ".join(f"v(xpreset{tag}.t{tap})={NODESET_TAP0 + tap * NODESET_HALF_STEP:.4f}"
+                    for tap in range(2 * LEVELS))
+    return f".nodeset v(xpreset{tag}.dn)={NODESET_FOOT} {taps}"
+
+
+def echo(name, expression):
+    return f'let {name} = {expression}\necho "{name} = $&{name}"'
+
+
+def op_deck(vdd, probes, temp=None, **settings):
+    """One operating point, since a second one in the same run starts without the node guesses."""
+    temp_line = f".temp {temp:g}\n" if temp is not None else ""
+    body = "\n".join(echo(name, expression) for name, expression in probes.items())
+    return f"""preset operating point
+{spice.signoff_includes()}{temp_line}{instance(vdd, **settings)}
+.option rshunt=1e12
+.control
+op
+{body}
+.endc
+.end
+"""
+
+
+def run_points(vdd, points, folder):
+    """Operating points {name: (probes, settings)}; {name: {probe: value}}, each vset checked."""
+    names = list(points)
+    jobs = [(op_deck(vdd, *points[name][:1], **points[name][1]), Path(folder) / name, "op") for name in names]
+    logs = spice.run_many(jobs)
+    found = {}
+    for name, log in zip(names, logs):
+        values = spice.echoed(log, list(points[name][0]))
+        for probe, value in values.items():
+            if probe.startswith(("vset", "tap")) and not believable(value):
+                raise spice.SimulationError(f"{name}: {probe} = {value:.4g} V, a false solution")
+        found[name] = values
+    return found
+
+
+def believable(voltage):
+    return VSET_BELIEVABLE[0] < voltage < VSET_BELIEVABLE[1]
+
+
+def tap_probes():
+    return {f"tap_{tap}": f"v(xpreset.t{tap})" for tap in range(2 * LEVELS)}
+
+
+def levels_from(values, checked):
+    """vset at every level, as the even taps, once the tree is shown to pick them at the checked levels."""
+    taps = values["levels"]
+    for level in checked:
+        vset = values[f"check_{level}"]["vset"]
+        tap = taps[f"tap_{2 * level}"]
+        if abs(vset - tap) > TREE_TOLERANCE:
+            raise spice.SimulationError(f"level {level} gives {vset:.4f} V, not tap {2 * level} at {tap:.4f} V")
+    return [taps[f"tap_{2 * level}"] for level in range(LEVELS)]
+
+
+def level_points(checked, temp=None):
+    points = {"levels": ({**tap_probes(), "idle_supply_a": "-i(vdd)", "ib_a": "i(vib)"},
+                         {"level": 0, "temp": temp})}
+    for level in checked:
+        points[f"check_{level}"] = ({"vset": "v(vset)"}, {"level": level, "temp": temp})
+    return points
+
+
+def edge(vdd, old, new):
+    return f"pwl(0 {vdd * old} {DRIVE_AT} {vdd * old} {DRIVE_AT + 0.1e-9} {vdd * new})"
+
+
+def step_deck(vdd, codes):
+    """Both hops in one run: nr from its start, vset moving to the target's level as drive rises."""
+    parts = []
+    for tag, (start, before, after) in codes.items():
+        waves = {"drive": edge(vdd, 0, 1)}
+        waves.update({name: edge(vdd, old, new) for name, old, new in zip(BITS, bits(before), bits(after))})
+        parts.append(instance(vdd, tag=f"_{tag}", level=before, waves=waves))
+        parts.append(f".ic v(nr_{tag})={start}")
+    saves = " ".join(f"v(nr_{tag}) v(vset_{tag}) v(drive_{tag}) v(xpreset_{tag}.vdrv) i(vdd_{tag})" for tag in codes)
+    body = "\n".join(parts)
+    return f"""preset hops
+{spice.signoff_includes()}{body}
+.control
+set filetype=binary
+tran 0.2n {STEP_STOP}
+write step.raw {saves}
+.endc
+.end
+"""
+
+
+def read_steps(folder, vdd, codes):
+    data = spice.read_raw(Path(folder) / "step.raw")
+    times = {}
+    for tag in codes:
+        time = data["time"]
+        edge_at = rising_edge(time, data[f"v(drive_{tag})"], vdd / 2)
+        times[tag] = settling_time(time, data[f"v(nr_{tag})"], edge_at)
+    return times
+
+
+def drive_points(vset):
+    """Drive high at level 16 with nr forced: the switch at a small current, and the limit each way."""
+    probes = {"current_a": "i(vforce)", "drop_v": "v(xpreset.vdrv)-v(nr)", "vset": "v(vset)"}
+    return {name: (probes, {"level": LMID, "drive": 1, "force": round(vset + shift, 6)})
+            for name, shift in (("switch", -SWITCH_PROBE), ("source", -SLEW_PROBE), ("sink", SLEW_PROBE))}
+
+
+def hold_points(placed, temp=None):
+    """Drive low, nr forced at each (voltage, level): the current into nr from the preset."""
+    probes = {"leak_a": "i(vforce)", "vset": "v(vset)", "mid_v": "v(xpreset.mid)"}
+    return {f"hold_{round(voltage * 100)}_{level}": (probes, {"level": level, "force": voltage, "temp": temp})
+            for voltage, level in placed}
+
+
+def offset_point():
+    return {"offset": ({"offset_v": "v(nr)-v(vset)", "vset": "v(vset)"}, {"level": LMID, "drive": 1})}
+
+
+def switch_figures(drive):
+    switch = drive["switch"]
+    if not switch["current_a"] > 0:
+        raise spice.SimulationError(f"no current through the switch: {switch['current_a']:.3g} A")
+    return {"r_switch_ohm": switch["drop_v"] / switch["current_a"],
+            "source_a": drive["source"]["current_a"], "sink_a": -drive["sink"]["current_a"]}
+
+
+# model parameters
+
+def corner_settings(corner):
+    """vdd and temperature of the corner the decks run at, checked against signoff's."""
+    here = os.environ.get("SIGNOFF_CORNER")
+    name = corner["name"] if isinstance(corner, dict) else corner
+    if here is not None and name != here:
+        raise spice.SimulationError(f"asked for corner {name}, but signoff runs {here}")
+    if isinstance(corner, dict):
+        return float(corner["vdd"]), float(corner["temp"])
+    return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+
+def model_parameters(corner, folder):
+    """The loop model's preset parameters at this corner, from the preset's own short decks.
+
+    corner is signoff's corner name or a dict with name, vdd and temp; the decks take
+    their models and temperature from $SIGNOFF_HEADER, which must be that corner's.
+    """
+    vdd, _ = corner_settings(corner)
+    folder = Path(folder)
+    checked = (LEVELS - 1,)
+    first = run_points(vdd, {**level_points(checked), **offset_point()}, folder)
+    levels = levels_from(first, checked)
+    vset0 = levels[0]
+    step = (levels[-1] - vset0) / (LEVELS - 1)
+    if not step > 0:
+        raise spice.SimulationError(f"the DAC does not rise: step {step:.3g} V")
+    placed = [(0.75, nearest_level(vset0, step, 0.75))]
+    second = run_points(vdd, {**drive_points(first["offset"]["vset"]), **hold_points(placed)}, folder)
+    switch = switch_figures(second)
+    leak = second[f"hold_75_{placed[0][1]}"]["leak_a"]
+    values = {"vset0_v": vset0, "step_v": step, "slew_a": min(abs(switch["source_a"]), abs(switch["sink_a"])),
+              "r_switch_ohm": switch["r_switch_ohm"], "offset_v": first["offset"]["offset_v"],
+              "idle_leak_a": leak}
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise spice.SimulationError(f"{name} is {value}")
+    return values
+
+
+# bench
+
+def main():
+    started = spice.child_cpu_seconds()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = spice.work_folder() / "preset"
+    figures = {}
+
+    points = level_points(CHECKED_LEVELS)
+    points["half"] = ({"vset": "v(vset)"}, {"level": LMID, "half": 1})
+    for name, supply in (("supply_low", SUPPLY_LOW), ("supply_high", SUPPLY_HIGH)):
+        points[name] = ({"vset": "v(vset)"}, {"level": LMID, "supply": supply})
+    points.update(offset_point())
+    hot = level_points((), temp=LEAK_TEMP)
+    points["hot"] = hot["levels"]
+    found = run_points(vdd, points, folder / "points")
+    vsets = levels_from(found, CHECKED_LEVELS)
+    step = (vsets[-1] - vsets[0]) / (LEVELS - 1)
+    figures["dac_low_v"] = vsets[0]
+    figures["dac_high_v"] = vsets[-1]
+    figures["dac_step_mv"] = step * 1e3
+    figures["dac_half_step_mv"] = (found["half"]["vset"] - vsets[LMID]) * 1e3
+    figures["dac_step_error_pct"] = step_error(vsets) * 100
+    figures["vset_supply_mv"] = abs(found["supply_high"]["vset"] - found["supply_low"]["vset"]) * 1e3
+    figures["idle_ua"] = (found["levels"]["idle_supply_a"] - found["levels"]["ib_a"]) * 1e6
+    figures["ib_ua"] = found["levels"]["ib_a"] * 1e6
+    figures["offset_mv"] = found["offset"]["offset_v"] * 1e3
+
+    # the hops
+    codes = {}
+    for tag, (start, target) in STEPS.items():
+        codes[tag] = (start, nearest_level(vsets[0], step, start), nearest_level(vsets[0], step, target))
+        figures[f"settle_{tag}_target_v"] = vsets[codes[tag][2]]
+    spice.run(step_deck(vdd, codes), folder / "steps", "step")
+    times = read_steps(folder / "steps", vdd, codes)
+    for tag, seconds in times.items():
+        figures[f"settle_{tag}_ns"] = seconds * 1e9
+    figures["settle_ns"] = max(times.values()) * 1e9
+
+    # switch, current limit, and hold leakage at 125 C with vset placed by the DAC at that temperature
+    hot_taps = [found["hot"][f"tap_{2 * level}"] for level in range(LEVELS)]
+    hot_step = (hot_taps[-1] - hot_taps[0]) / (LEVELS - 1)
+    placed = []
+    for voltage in LEAK_POINTS:
+        centre = nearest_level(hot_taps[0], hot_step, voltage)
+        placed += [(voltage, min(LEVELS - 1, max(0, centre + shift))) for shift in LEAK_SPREAD]
+    placed = list(dict.fromkeys(placed))
+    second = run_points(vdd, {**drive_points(found["offset"]["vset"]), **hold_points(placed, temp=LEAK_TEMP)},
+                        folder / "points")
+    switch = switch_figures(second)
+    figures["r_switch_ohm"] = switch["r_switch_ohm"]
+    figures["slew_source_ua"] = switch["source_a"] * 1e6
+    figures["slew_sink_ua"] = switch["sink_a"] * 1e6
+    leaks = {(voltage, level): second[f"hold_{round(voltage * 100)}_{level}"]["leak_a"] for voltage, level in placed}
+    for voltage in LEAK_POINTS:
+        own = {key: value for key, value in leaks.items() if key[0] == voltage}
+        figures[f"leak_nr_{round(voltage * 100)}_na"] = abs(worst_leak(own)[1]) * 1e9
+    figures["leak_nr_na"] = abs(worst_leak(leaks)[1]) * 1e9
+
+    figures["cpu_s"] = spice.child_cpu_seconds() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f"preset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -314,7 +314,7 @@ wrdata fb_transfer.txt fb_transfer
 
 def pump_deck(vdd):
     bits = [(CODE >> index) & 1 for index in range(6)]
-    levels = {"cal": 0, "hold0": 1, "hold1": 0, "up": 1, "upb": 0, "dn": 1, "dnb": 0}
+    levels = {"cal": 0, "boost": 0, "up": 1, "upb": 0, "dn": 1, "dnb": 0}
     levels.update({f"code{index}": bit for index, bit in enumerate(bits)})
     sources = "\n".join(f"V{name} {name}_drive 0 {vdd * bit}\nR{name} {name}_drive {name} 100"
                         for name, bit in levels.items())
@@ -325,7 +325,7 @@ xbias vdd 0 vdd ib_cp ib_reg ib_buf bias
 XMreg ib_reg ib_reg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbuf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 {sources}
-xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal out cp
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost out cp
 * out held at the lock point; the sense source carries the output current
 Vsense out held 0
 Vhold held 0 {VCTRL} ac 1
@@ -356,7 +356,8 @@ wrdata pump_noise.txt onoise_spectrum
 def filter_deck():
     return f"""loop filter noise on vctrl, pump as an open circuit
 {spice.signoff_includes()}
-xlf vctrl 0 lf
+Vacq acq 0 0
+xlf vctrl nr 0 acq lf
 Iin 0 vctrl dc 0 ac 1
 * a DC path for the operating point only
 Rdc vctrl 0 1e12 noisy=0

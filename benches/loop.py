@@ -53,7 +53,7 @@ LEAD_CYCLES = 9
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STANDARD_CELLS = PDK / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SETTLING_RUN = "settling run, behavioural oscillator and divider, transistor pfd cp lf vwin bias"
+SETTLING_RUN = "settling run, behavioural oscillator and divider, transistor pfd cp lf vwin preset bias"
 
 
 class LockFailure(RuntimeError):
@@ -122,18 +122,19 @@ Cphase dphase 0 1
 Bdivider fb_source 0 V={vdd}*(0.5+0.5*tanh(20*sin(2*pi*({fnom}*time+v(dphase)+{phase0})/{N})))
 xfb_driver fb_source 0 0 vbench vbench fb sky130_fd_sc_hd__buf_2
 
-* transistor detector, pump, filter, window comparators and bias
+* transistor detector, pump, filter, window comparators, preset and bias
 xbias vdd 0 en ib_cp ib_reg ib_buf bias
 Vib_reg vdd ib_reg 0
 xpfd vdd 0 ref_clk fb up upb dn dnb wide pfd
-xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal vctrl cp
-xlf vctrl 0 lf
-xvwin vdd 0 en ref_clk vctrl hi lo vwin
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
+xlf vctrl nr 0 acq lf
+xvwin vdd 0 en ref_clk vctrl vset hi lo above vwin
+xpreset vdd 0 ib_buf drive level0 level1 level2 level3 level4 half nr vset preset
 Ccw_vctrl vctrl 0 3f
 Ccw_fb fb 0 4f
 Ccw_ref ref_clk 0 4f
 
-.ic v(vctrl)={vpreset} v(xlf.nr)={vpreset} v(dphase)=0 v(xpfd.ramp)=0
+.ic v(vctrl)={vpreset} v(nr)={vpreset} v(dphase)=0 v(xpfd.ramp)=0
 .options method=trap klu
 .tran 10p {tstop} 0 100p
 .control
@@ -198,7 +199,8 @@ xref_driver ref_source 0 0 vbench vbench ref_clk sky130_fd_sc_hd__inv_2
 {controls}
 
 xpll vdd vdd_reg vdd_clk vdd_mon 0 en ref_clk p0 p1 p2 p3 s band0 band1 band2
-+ code0 code1 code2 code3 code4 code5 hold0 hold1 cal mon_en strobe clk_out fb wide hi lo edge
++ code0 code1 code2 code3 code4 code5 cal boost acq drive level0 level1 level2 level3
++ level4 half mon_en strobe clk_out fb wide hi lo above edge
 + smitick_analog
 
 * tile clock root
@@ -207,7 +209,7 @@ Croot_wire clk_out 0 50f
 
 * The detector's ramp resistor (res_xhigh_po) lets the operating point settle on a
 * false solution with the ramp near 180 V and 2.7 mA from vdd, so its capacitor starts empty.
-.ic v(xpll.vctrl)={vpreset} v(xpll.xlf.nr)={vpreset} v(xpll.rout)=0 v(xpll.xpfd.ramp)=0
+.ic v(xpll.vctrl)={vpreset} v(xpll.nr)={vpreset} v(xpll.rout)=0 v(xpll.xpfd.ramp)=0
 * KLU: a quarter less CPU than the default solver on this deck
 * A 1e12 ohm shunt on every node lets gmin stepping find the operating point. Without
 * it source stepping passes a singular matrix (vwin's tail floats) at tt, and at ff the
@@ -216,7 +218,7 @@ Croot_wire clk_out 0 50f
 .tran 5p {tstop} 0 20p
 .control
 set filetype=binary
-save v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.xlf.nr) v(xpll.vreg)
+save v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.nr) v(xpll.vreg)
 + i(vdd) i(vdd_reg) i(vdd_clk) i(vdd_mon) i(vbench)
 run
 write {name}.raw
@@ -230,7 +232,7 @@ def warm_up(folder, vdd, band_pins, vpreset, name):
 
     Returns the feedback edges and the output frequency at the end of the warm-up.
     """
-    controls = lock.control_sources(vdd, band_pins, 0, P, S)
+    controls = lock.control_sources(vdd, band_pins, 0, P, S, level=lock.preset_level(vpreset))
     spice.run(transistor_deck(vdd, controls, vpreset, [], WARM_UP, name), folder, name)
     waves = spice.read_raw(folder / f"{name}.raw")
     t = waves["time"]
@@ -257,7 +259,8 @@ def transistor_job(folder, vdd, band_pins, code, vpreset, edges, name):
     """The whole deck: warm-up, clearing edge, pump code written, then the reference edges."""
     clear = edges[0]
     code_from = clear + 1e-9
-    controls = lock.control_sources(vdd, band_pins, code, P, S, code_from=code_from)
+    controls = lock.control_sources(vdd, band_pins, code, P, S, code_from=code_from,
+                                    level=lock.preset_level(vpreset))
     tstop = edges[-1] + 2e-9
     return (transistor_deck(vdd, controls, vpreset, edges, tstop, name), folder, name), code_from
 
@@ -281,7 +284,7 @@ def read_transistor_run(folder, vdd, name, code_from):
 
 def net_charge(waves, start, stop):
     t = waves["time"]
-    c1 = [np.interp(time, t, waves["v(xpll.xlf.nr)"]) for time in (start, stop)]
+    c1 = [np.interp(time, t, waves["v(xpll.nr)"]) for time in (start, stop)]
     c2 = [np.interp(time, t, waves["v(xpll.vctrl)"]) for time in (start, stop)]
     return lock.filter_charge(c1[0], c1[1], c2[0], c2[1])
 
@@ -421,7 +424,7 @@ def lock_runs(folder, vdd, preset, curve):
                "kvco_mhz_per_v": kvco / 1e6}
 
     # settling run beside the warm-up at the preset
-    controls = lock.control_sources(vdd, band_pins, code, P, S)
+    controls = lock.control_sources(vdd, band_pins, code, P, S, level=lock.preset_level(vpreset))
     tstop = 5e-9 + SETTLING_CYCLES * TREF
     settling = (settling_deck(vdd, curve, controls, vpreset, tstop), folder / "settling", "settling")
     with ThreadPoolExecutor(max_workers=2) as pool:

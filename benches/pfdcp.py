@@ -131,7 +131,7 @@ def bits(value, width):
 
 def control_sources(vdd, code):
     """Register outputs, and the bias block with the regulator's and buffer's input diodes."""
-    levels = {"cal": 0, "hold0": 1, "hold1": 0}
+    levels = {"cal": 0, "boost": 0, "acq": 0}
     levels.update({f"code{index}": bit for index, bit in enumerate(bits(code, 6))})
     controls = "\n".join(f"V{pin} {pin}_drive 0 {vdd * bit}\nR{pin} {pin}_drive {pin} 100"
                          for pin, bit in levels.items())
@@ -172,9 +172,9 @@ xfb_buf fb_n 0 0 vddd vddd fb sky130_fd_sc_hd__inv_2
 * detector, pump and filter; wide drives the lock detector's input
 xpfd vdd 0 ref fb up upb dn dnb wide pfd
 xwide wide 0 0 vddd vddd wide_n sky130_fd_sc_hd__inv_1
-xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal vctrl cp
-xlf vctrl 0 lf
-.ic v(vctrl)={vctrl} v(xlf.nr)={vctrl}
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
+xlf vctrl nr 0 acq lf
+.ic v(vctrl)={vctrl} v(nr)={vctrl}
 
 * The detector starts idle, as between edges in lock. Left free, the operating
 * point can latch up high with mismatch, and the pump then starts one side on.
@@ -183,7 +183,7 @@ xlf vctrl 0 lf
 
 * filter copy for its two capacitances
 Vac ac_top 0 dc {vctrl} ac 1
-xlf_copy ac_top 0 lf
+xlf_copy ac_top nr_copy 0 acq lf
 
 .options klu method=trap {OPTIONS}
 .control
@@ -194,9 +194,9 @@ let ctotal = imag(admittance[0])/(2*pi*real(frequency[0]))
 let cnear = imag(admittance[last])/(2*pi*real(frequency[last]))
 echo "ctotal = $&ctotal"
 echo "cnear = $&cnear"
-save v(vctrl) v(xlf.nr) v(xcp.dummy)
+save v(vctrl) v(nr) v(xcp.dummy)
 tran {STEP} {tstop:.6e} 0 {MAX_STEP}
-write {name}.raw v(vctrl) v(xlf.nr) v(xcp.dummy)
+write {name}.raw v(vctrl) v(nr) v(xcp.dummy)
 .endc
 .end
 """
@@ -313,7 +313,7 @@ Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vvctrl vctrl 0 {vctrl}
-xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal vctrl {ports} cp_probe
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl {ports} cp_probe
 
 * probe current, zero at DC so the node keeps its own operating point
 Iprobe 0 probe_{node} dc 0 ac 1
@@ -358,7 +358,7 @@ def main():
     c1 = caps["ctotal"] - c2
     wave = spice.read_raw(folder / "pfdcp.raw")
     instants = [FIRST_EDGE - 2e-9 + index * TREF for index in range(len(schedule()) + 1)]
-    charges = cycle_charges(wave["time"], wave["v(vctrl)"], wave["v(xlf.nr)"], c1, c2, instants)
+    charges = cycle_charges(wave["time"], wave["v(vctrl)"], wave["v(nr)"], c1, c2, instants)
     measured = charges[WARM_CYCLES:]
     slope = np.diff(measured)[0] / np.diff(OFFSETS)[0]
 

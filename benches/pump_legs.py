@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pump legs against their binary weights at the window's middle, from the model bench's own pump deck."""
+"""Pump legs against their binary weights, the boost ratio, and the filter's R in acquisition."""
 
 import importlib.util
 import os
@@ -9,9 +9,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measurement import spice  # noqa: E402
+from measurement import lock, spice  # noqa: E402
 
 LEGS = 6
+BOOST = 4
+BOOST_CODES = (8, 16, 32)
+# over the window, at the highest boosted code
+BOOST_WINDOW_CODE = 32
+WINDOW = (0.55, 0.95)
+WINDOW_STEP = 0.1
+FILTER_STEP = 0.01
+# acq falls with a logic edge once both plates have settled with it high
+RELEASE_AT = 20e-9
+RELEASE_EDGE = 100e-12
+RELEASE_SETTLE = 200e-9
 
 
 def load_decks():
@@ -50,6 +61,129 @@ def figures(pump):
     return found
 
 
+def boost_deck(vdd, vmid, codes=BOOST_CODES):
+    """Up and down at vmid at each code, boost low and high, and the boosted window sweep."""
+    steps = []
+    for code in codes:
+        steps.append("\n".join(f"alter Vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(6)))
+        for boost in (0, 1):
+            steps.append(f"alter Vboost dc = {vdd * boost}")
+            for side, (up, dn) in (("up", (vdd, 0)), ("down", (0, vdd))):
+                steps.append(f"""alter Vup dc = {up}
+alter Vupb dc = {vdd - up}
+alter Vdn dc = {dn}
+alter Vdnb dc = {vdd - dn}
+op
+let current = abs(i(Vout))
+echo "{side}_{code}_{boost} = $&current\"""")
+    steps.append("\n".join(f"alter Vcode{bit} dc = {vdd * ((BOOST_WINDOW_CODE >> bit) & 1)}" for bit in range(6)))
+    steps.append(f"alter Vboost dc = {vdd}")
+    for side, (up, dn) in (("up", (vdd, 0)), ("down", (0, vdd))):
+        steps.append(f"""alter Vup dc = {up}
+alter Vupb dc = {vdd - up}
+alter Vdn dc = {dn}
+alter Vdnb dc = {vdd - dn}
+dc Vout {WINDOW[0]} {WINDOW[1] + 0.001} {WINDOW_STEP}
+let {side}_sweep = abs(i(Vout))
+set {side}_plot = $curplot""")
+    code_lines = "\n".join(f"Vcode{bit} code{bit}_drive 0 0\nRcode{bit} code{bit}_drive code{bit} 100"
+                            for bit in range(6))
+    return f"""pump boost ratio
+{spice.signoff_includes()}
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vcal cal 0 0
+Vboost boost_drive 0 0
+Rboost boost_drive boost 100
+xbias vdd 0 en ib_cp ib_reg ib_buf bias
+Vib_reg vdd ib_reg 0
+Vib_buf vdd ib_buf 0
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+{code_lines}
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost out cp
+Vout out 0 {vmid}
+.control
+{chr(10).join(steps)}
+let up_sweep = {{$up_plot}}.up_sweep
+let window = vecmax(abs(up_sweep - down_sweep)/(0.5*(up_sweep + down_sweep)))*100
+echo "boost_window_mismatch = $&window"
+.endc
+.end
+"""
+
+
+def boost_figures(values, codes=BOOST_CODES):
+    """Boosted current over the normal one at each code and side, and the worst departure from BOOST."""
+    found = {}
+    worst = 0.0
+    for code in codes:
+        for side in ("up", "down"):
+            normal, boosted = values[f"{side}_{code}_0"], values[f"{side}_{code}_1"]
+            if not normal > 0:
+                raise ValueError(f"code {code} gives no {side} current without boost")
+            ratio = boosted / normal
+            found[f"boost_{side}{code}_ratio"] = ratio
+            worst = max(worst, abs(ratio / BOOST - 1))
+    found["boost_ratio_err_pct"] = worst * 100
+    found[f"boost_window_mismatch{BOOST_WINDOW_CODE}_pct"] = values["boost_window_mismatch"]
+    return found
+
+
+def filter_deck(vdd, vmid):
+    """R of the filter from vctrl to nr, 10 mV across it, over the window with acq low and high."""
+    return f"""filter resistance in acquisition
+{spice.signoff_includes()}
+Vacq acq 0 0
+Vtop vctrl 0 {vmid}
+Efollow top_copy 0 vctrl 0 1
+Vacross top_copy nr {FILTER_STEP}
+xlf vctrl nr 0 acq lf
+.control
+dc Vtop {WINDOW[0]} {WINDOW[1] + 0.001} {WINDOW_STEP}
+let r_normal = abs({FILTER_STEP}/i(Vacross))
+set normal_plot = $curplot
+alter Vacq dc = {vdd}
+dc Vtop {WINDOW[0]} {WINDOW[1] + 0.001} {WINDOW_STEP}
+let r_acq = abs({FILTER_STEP}/i(Vacross))
+let r_normal = {{$normal_plot}}.r_normal
+let error = vecmax(abs(r_acq/(r_normal/2) - 1))*100
+let r_acq_low = r_acq[0]
+let r_acq_high = r_acq[length(r_acq) - 1]
+let r_mid = r_normal[2]
+echo "r_ohm = $&r_mid"
+echo "r_acq_low_ohm = $&r_acq_low"
+echo "r_acq_high_ohm = $&r_acq_high"
+echo "r_acq_err_pct = $&error"
+.endc
+.end
+"""
+
+
+def release_deck(vdd, vmid):
+    """Charge that the acquisition switch leaves on the filter as acq falls, plates floating."""
+    return f"""acquisition switch release
+{spice.signoff_includes()}
+Vacq acq_drive 0 pwl(0 {vdd} {RELEASE_AT:.3e} {vdd} {RELEASE_AT + RELEASE_EDGE:.3e} 0)
+Racq acq_drive acq 100
+xlf vctrl nr 0 acq lf
+.ic v(vctrl)={vmid} v(nr)={vmid}
+.options method=trap
+.control
+tran 0.1n {RELEASE_AT + RELEASE_SETTLE:.3e} 0 0.5n
+meas tran before_nr find v(nr) at={RELEASE_AT - 1e-9:.3e}
+meas tran before_top find v(vctrl) at={RELEASE_AT - 1e-9:.3e}
+let last = length(time) - 1
+let after = {lock.C1}*(v(nr)[last] - before_nr) + {lock.C2}*(v(vctrl)[last] - before_top)
+let release = after*1e15
+echo "acq_release_fc = $&release"
+.endc
+.end
+"""
+
+
 def main():
     started = spice.child_cpu_seconds()
     decks = load_decks()
@@ -58,6 +192,13 @@ def main():
     log = spice.run(decks.pump_deck(vdd), folder, "pump")
     result = figures(decks.read_pump(folder, log))
     result["vctrl_v"] = decks.VMID
+    log = spice.run(boost_deck(vdd, decks.VMID), spice.work_folder() / "boost", "boost")
+    names = [f"{side}_{code}_{boost}" for code in BOOST_CODES for boost in (0, 1) for side in ("up", "down")]
+    result.update(boost_figures(spice.echoed(log, names + ["boost_window_mismatch"])))
+    log = spice.run(filter_deck(vdd, decks.VMID), spice.work_folder() / "filter", "filter")
+    result.update(spice.echoed(log, ("r_ohm", "r_acq_low_ohm", "r_acq_high_ohm", "r_acq_err_pct")))
+    log = spice.run(release_deck(vdd, decks.VMID), spice.work_folder() / "release", "release")
+    result.update(spice.echoed(log, ("acq_release_fc",)))
     result["cpu_s"] = spice.child_cpu_seconds() - started
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

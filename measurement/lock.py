@@ -13,6 +13,11 @@ CODE_RANGE = (1, 63)
 C1 = 50e-12
 C2 = 1.5e-12
 
+# preset DAC: level 0 near the window's bottom, 32 levels a step apart
+PRESET_VSET0 = 0.55
+PRESET_STEP = 0.0125
+PRESET_LEVELS = 32
+
 # a check start must be off by more than this for its sign to be judged
 SIGN_THRESHOLD = 100e-12
 
@@ -34,23 +39,37 @@ def pump_code(kvco, divider):
     return code
 
 
-def control_levels(band_pins, code, p, s, cal=0):
-    """Logic level of every static control pin of smitick_analog."""
-    levels = {"en": 1, "cal": cal, "hold0": 1, "hold1": 0, "mon_en": 0, "strobe": 0, "s": s}
+def preset_level(vctrl):
+    """The preset level whose tap lies nearest vctrl, held to the DAC's range."""
+    if not math.isfinite(vctrl):
+        raise ValueError(f"vctrl {vctrl} is not a number")
+    level = int(round((vctrl - PRESET_VSET0) / PRESET_STEP))
+    return min(max(level, 0), PRESET_LEVELS - 1)
+
+
+def control_levels(band_pins, code, p, s, cal=0, level=0):
+    """Logic level of every static control pin of smitick_analog.
+
+    The preset sits idle (drive and half low) at the given level, and the pump and
+    filter run in their normal mode (boost and acq low).
+    """
+    levels = {"en": 1, "cal": cal, "boost": 0, "acq": 0, "drive": 0, "half": 0,
+              "mon_en": 0, "strobe": 0, "s": s}
+    levels.update({f"level{index}": bit for index, bit in enumerate(bits(level, 5))})
     levels.update({f"p{index}": bit for index, bit in enumerate(bits(p, 4))})
     levels.update({f"band{index}": bit for index, bit in enumerate(band_pins)})
     levels.update({f"code{index}": bit for index, bit in enumerate(bits(code, 6))})
     return levels
 
 
-def control_sources(vdd, band_pins, code, p, s, code_from=None):
+def control_sources(vdd, band_pins, code, p, s, code_from=None, level=0):
     """Register outputs as sources behind 100 ohm.
 
     With code_from set, the pump code reads 0 (pump idle) until that time and is
     written with a 100 ps edge then.
     """
     lines = []
-    for name, bit in control_levels(band_pins, code, p, s).items():
+    for name, bit in control_levels(band_pins, code, p, s, level=level).items():
         level = vdd * bit
         if code_from is not None and name.startswith("code") and bit:
             lines.append(f"V{name} {name}_drive 0 pwl(0 0 {code_from:.6e} 0 {code_from + 100e-12:.6e} {level})")

@@ -1,4 +1,4 @@
-.subckt cp vdd vss up upb dn dnb ib code0 code1 code2 code3 code4 code5 hold0 hold1 cal out
+.subckt cp vdd vss up upb dn dnb ib code0 code1 code2 code3 code4 code5 cal boost out
 
 * bias input
 XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA from the bias block, 1 uA a unit
@@ -10,7 +10,7 @@ XMbn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 XMbps vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA, as Mbn
 XMbp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ up source vsd near 0.2 V
 
-* supply divider, 9, 1, 1 and 13 units from vss, 1.4 uA
+* supply divider, vmid 10 of 24 units from vss, 1.4 uA
 * res_high_po rather than xhigh_po: the xhigh_po model's voltage terms let a cold
 * operating point settle on a false solution with a negative tap.
 XRdiv0 dv1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -21,10 +21,10 @@ XRdiv4 dv5 dv4 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRdiv5 dv6 dv5 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRdiv6 dv7 dv6 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRdiv7 dv8 dv7 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv8 tlo dv8 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv9 vmid tlo vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv10 thi vmid vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv11 dv12 thi vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv8 dv9 dv8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv9 vmid dv9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv10 dv11 vmid vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRdiv11 dv12 dv11 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRdiv12 dv13 dv12 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRdiv13 dv14 dv13 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRdiv14 dv15 dv14 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -123,6 +123,77 @@ XMus5 usum codeb5 pu5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29
 XMds5 dsum code5 nd5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd5 nd5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* boost gates: code bit and boost
+XMbst0_n1 boostb0 code0 boostb0_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst0_n2 boostb0_x boost vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst0_p1 boostb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst0_p2 boostb0 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbsi0_n boost0 boostb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbsi0_p boost0 boostb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst1_n1 boostb1 code1 boostb1_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst1_n2 boostb1_x boost vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst1_p1 boostb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst1_p2 boostb1 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbsi1_n boost1 boostb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbsi1_p boost1 boostb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst2_n1 boostb2 code2 boostb2_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst2_n2 boostb2_x boost vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst2_p1 boostb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst2_p2 boostb2 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbsi2_n boost2 boostb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbsi2_p boost2 boostb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst3_n1 boostb3 code3 boostb3_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst3_n2 boostb3_x boost vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst3_p1 boostb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst3_p2 boostb3 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbsi3_n boost3 boostb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbsi3_p boost3 boostb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst4_n1 boostb4 code4 boostb4_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst4_n2 boostb4_x boost vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst4_p1 boostb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst4_p2 boostb4 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbsi4_n boost4 boostb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbsi4_p boost4 boostb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst5_n1 boostb5 code5 boostb5_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst5_n2 boostb5_x boost vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst5_p1 boostb5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbst5_p2 boostb5 boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbsi5_n boost5 boostb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbsi5_p boost5 boostb5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Boost legs repeat each code leg three times more, so boost gives four times the
+* current on both sides from the same unit devices and biases.
+* boost leg 0, 3 units
+XMbu0 pbu0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbus0 usum boostb0 pbu0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds0 dsum boost0 nbd0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbd0 nbd0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boost leg 1, 6 units
+XMbu1 pbu1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbus1 usum boostb1 pbu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds1 dsum boost1 nbd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbd1 nbd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boost leg 2, 12 units
+XMbu2 pbu2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbus2 usum boostb2 pbu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds2 dsum boost2 nbd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbd2 nbd2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boost leg 3, 24 units
+XMbu3 pbu3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbus3 usum boostb3 pbu3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds3 dsum boost3 nbd3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbd3 nbd3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boost leg 4, 48 units
+XMbu4 pbu4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbus4 usum boostb4 pbu4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds4 dsum boost4 nbd4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbd4 nbd4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boost leg 5, 96 units
+XMbu5 pbu5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbus5 usum boostb5 pbu5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds5 dsum boost5 nbd5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbd5 nbd5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * shared cascodes
 * One cascode a side after the legs' summing node keeps nup and ndn near 10 fF
 * each with their switches. With a cascode in every leg they carried about 60 fF,
@@ -202,12 +273,12 @@ XMuxp out pud out vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203
 XMdxn out ndd out vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ half size, cancels Mdon
 XMdxp out pdd out vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ half size, cancels Mdop
 
-* follower: holds dummy at out, or out at a tap while cal is high
+* follower: holds dummy at out
 * Folded cascode for gain. Each mV between dummy and out moves about 0.02 fC a
 * cycle through nup and ndn. Between pulses the output also sinks the up to down
 * imbalance, so its offset carries that current over the pair's gm.
 XMftail ftail ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 uA: gm against the up to down imbalance
-XMfinp fnm sense ftail ftail sky130_fd_pr__pfet_01v8_lvt w=18 l=1 m=2 mult=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ over twice the width at twice the current: the tail keeps its headroom slow and cold
+XMfinp fnm out ftail ftail sky130_fd_pr__pfet_01v8_lvt w=18 l=1 m=2 mult=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ over twice the width at twice the current: the tail keeps its headroom slow and cold
 XMfinm fnp dummy ftail ftail sky130_fd_pr__pfet_01v8_lvt w=18 l=1 m=2 mult=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMfsinkp fnp vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA, 2 uA folded
 XMfsinkm fnm vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -220,39 +291,6 @@ XMflcm fmir vcp fldm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 
 XMbff vbf ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
 XMbf vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, compensates the follower
-
-* tap select: hold 0 tlo, 1 and 3 vmid, 2 thi
-XMh0b_n h0b hold0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMh0b_p h0b hold0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMh1b_n h1b hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMh1b_p h1b hold1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMselmid_n selmid h0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMselmid_p selmid h0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsellob_n1 sellob h0b sellob_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsellob_n2 sellob_x h1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsellob_p1 sellob h0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsellob_p2 sellob h1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsello_n sello sellob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsello_p sello sellob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMselhib_n1 selhib h0b selhib_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMselhib_n2 selhib_x hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMselhib_p1 selhib h0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMselhib_p2 selhib hold1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMselhi_n selhi selhib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMselhi_p selhi selhib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTlo_n tlo sello tsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTlo_p tlo sellob tsel vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTmid_n vmid selmid tsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTmid_p vmid h0b tsel vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMThi_n thi selhi tsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMThi_p thi selhib tsel vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* follower input and output
-XMTcal_n tsel cal sense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTcal_p tsel calb sense vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTout_n out calb sense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTout_p out cal sense vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMThold_n dummy cal out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMThold_p dummy calb out vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * wire loads
 Ccw_out out vss 5f
@@ -273,8 +311,6 @@ Ccw_puo puo vss 2f
 Ccw_pud pud vss 2f
 Ccw_pdo pdo vss 2f
 Ccw_pdd pdd vss 2f
-Ccw_sense sense vss 2f
-Ccw_tsel tsel vss 2f
 Ccw_fmir fmir vss 2f
 Ccw_rtop rtop vss 2f
 Ccw_vmid vmid vss 2f

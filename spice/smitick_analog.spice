@@ -1,21 +1,24 @@
 * smitick analog level: the loop, its bias and the jitter monitor
 
 * Four supply pins so that a bench can book each domain's current on its own:
-* vdd (bias, detector, pump, window), vdd_reg (regulator and the ring behind it),
+* vdd (bias, detector, pump, window, preset), vdd_reg (regulator and the ring behind it),
 * vdd_clk (buffer and feedback divider), vdd_mon (monitor).
 .subckt smitick_analog vdd vdd_reg vdd_clk vdd_mon vss en ref_clk
 + p0 p1 p2 p3 s band0 band1 band2
-+ code0 code1 code2 code3 code4 code5 hold0 hold1 cal
-+ mon_en strobe clk_out fb wide hi lo edge
++ code0 code1 code2 code3 code4 code5 cal boost acq drive level0 level1 level2 level3
++ level4 half mon_en strobe clk_out fb wide hi lo above edge
 
 * bias
 xbias vdd vss en ib_cp ib_reg ib_buf bias
 
-* detector, pump, filter
+* detector, pump, filter, window
 xpfd vdd vss ref_clk fb up upb dn dnb wide pfd
-xcp vdd vss up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal vctrl cp
-xlf vctrl vss lf
-xvwin vdd vss en ref_clk vctrl hi lo vwin
+xcp vdd vss up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
+xlf vctrl nr vss acq lf
+xvwin vdd vss en ref_clk vctrl vset hi lo above vwin
+
+* hop preset onto C1's plate, and the drift comparator's reference
+xpreset vdd vss ib_buf drive level0 level1 level2 level3 level4 half nr vset preset
 
 * oscillator
 xreg vdd_reg vss en vctrl vreg ib_reg reg
@@ -47,4 +50,7 @@ Ccw_mc mc vss 2f
 Ccw_mon_clk mon_clk vss 3f
 Ccw_ib_cp ib_cp vss 3f
 Ccw_ib_reg ib_reg vss 3f
+Ccw_ib_buf ib_buf vss 3f
+Ccw_nr nr vss 4f
+Ccw_vset vset vss 2f
 .ends smitick_analog

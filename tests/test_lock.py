@@ -40,6 +40,29 @@ def test_control_sources_code_written_late():
     assert "Vcode0 code0_drive 0 0.0" in lines
 
 
+def test_preset_level_nearest_tap():
+    assert lock.preset_level(0.55) == 0
+    assert lock.preset_level(0.7240) == 14
+    assert lock.preset_level(0.7185) == 13
+    assert lock.preset_level(0.6890) == 11
+
+
+def test_preset_level_held_to_the_dac():
+    assert lock.preset_level(0.40) == 0
+    assert lock.preset_level(1.20) == 31
+    with pytest.raises(ValueError):
+        lock.preset_level(math.nan)
+
+
+def test_control_sources_preset_idle_at_its_level():
+    lines = lock.control_sources(1.8, [1, 0, 1], 10, 9, 0, level=22).splitlines()
+    assert [f"Vlevel{index} level{index}_drive 0 {1.8 * bit}" in lines
+            for index, bit in enumerate([0, 1, 1, 0, 1])] == [True] * 5
+    for pin in ("drive", "half", "boost", "acq", "cal"):
+        assert f"V{pin} {pin}_drive 0 0.0" in lines
+    assert not any(line.startswith("Vhold") for line in lines)
+
+
 def test_pump_code_known_answers():
     assert lock.pump_code(2.98e9, 18) == 10
     assert lock.pump_code(1e9, 18) == 30

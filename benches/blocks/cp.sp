@@ -5,7 +5,7 @@ charge pump block bench
 .param vh=0.75 rh=1m
 .param upon=0 uppulse=0 dnon=0 dnpulse=0
 .param c0=0 c1=1 c2=1 c3=1 c4=1 c5=0
-.param calon=0 h0=0 h1=0 h1step=0
+.param calon=0 boost=0 acq=0
 .param tw=200p tedge=50p tref=20n
 
 * supplies: pump, bias, drivers
@@ -52,18 +52,18 @@ Vc3 code3 0 {vdd*c3}
 Vc4 code4 0 {vdd*c4}
 Vc5 code5 0 {vdd*c5}
 Vcal cal 0 {vdd*calon}
-Vh0 hold0 0 {vdd*h0}
-Vh1 hold1 0 pwl(0 {vdd*h1} 1u {vdd*h1} 1.01u {vdd*h1step})
+Vboost boost 0 {vdd*boost}
+Vacq acq 0 {vdd*acq}
 
-Xcp vddc 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal vctrl cp
-Xlf vctrl 0 lf
+Xcp vddc 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
+Xlf vctrl nr 0 acq lf
 Rhold vctrl vhold {rh}
 Vhold vhold 0 {vh}
 
 
 * filter copy for its resistance
 Vac rtest 0 dc 0 ac 1
-Xlfr rtest 0 lf
+Xlfr rtest 0 0 acq lf
 
 .option method=trap reltol=1e-4 chgtol=1e-17
 .control
@@ -147,43 +147,46 @@ meas tran qcycle integ i(Vhold) from=41n to=61n
 let residue = abs(qcycle)*1e15
 set residue_fc = $&residue
 
-* hold taps: cal high, filter left to the follower
+* code 30 at boost, up then down, over the window
 alterparam uppulse=0
 alterparam dnpulse=0
-alterparam calon=1
-alterparam rh=1e12
+alterparam boost=1
+alterparam upon=1
 reset
-op
-let v0 = v(vctrl)
-set vhold0_v = $&v0
-alterparam h0=1
+dc Vhold 0.55 0.95 0.01
+let biup = i(Vhold)
+set boostplot = $curplot
+alterparam upon=0
+alterparam dnon=1
 reset
-op
-let v1 = v(vctrl)
-set vhold1_v = $&v1
-alterparam h0=0
-alterparam h1=1
-reset
-op
-let v2 = v(vctrl)
-set vhold2_v = $&v2
+dc Vhold 0.55 0.95 0.01
+let bidn = -i(Vhold)
+let biup = {$boostplot}.biup
+let boost_up = biup[20]*1e6
+let boost_dn = bidn[20]*1e6
+let boost_mismatch = vecmax(abs(biup - bidn)/(0.5*(biup + bidn)))*100
+let boost_ratio = 0.5*(biup[20] + bidn[20])/$icp_avg
+set icp_boost_up_ua = $&boost_up
+set icp_boost_dn_ua = $&boost_dn
+set boost_mismatch_pct = $&boost_mismatch
+set boost_ratio = $&boost_ratio
 
-* hold step from tap 0 to tap 2, settled within 2 mV
-alterparam h1=0
-alterparam h1step=1
+* cal high with both sides on: what still reaches out over the window
+alterparam upon=1
+alterparam calon=1
 reset
-tran 10n 25u
-meas tran vend find v(vctrl) at=25u
-let vnear = vend - 0.002
-meas tran tnear when v(vctrl)=$&vnear rise=1
-let tsettle = (tnear - 1u)*1e6
-set thold_us = $&tsettle
+dc Vhold 0.55 0.95 0.4
+let calleak = vecmax(abs(i(Vhold)))*1e12
+set ileak_cal_pa = $&calleak
+alterparam boost=0
+alterparam calon=0
+alterparam dnon=0
+alterparam upon=0
 
 * one side on at code 63, 1.71 V and the run's own temperature (slow and cold, fast
 * and hot in `make crossings`). The idle side's current then flows through dummy, so
 * the follower carries it.
 alterparam vdd=1.71
-alterparam h1step=0
 alterparam calon=0
 alterparam rh=1m
 alterparam c0=1
@@ -238,10 +241,11 @@ echo icp_r_v = $icp_r_v
 echo icp_supply_ua = $icp_supply_ua
 echo ileak_pa = $ileak_pa
 echo residue_fc = $residue_fc
-echo vhold0_v = $vhold0_v
-echo vhold1_v = $vhold1_v
-echo vhold2_v = $vhold2_v
-echo thold_us = $thold_us
+echo icp_boost_up_ua = $icp_boost_up_ua
+echo icp_boost_dn_ua = $icp_boost_dn_ua
+echo boost_mismatch_pct = $boost_mismatch_pct
+echo boost_ratio = $boost_ratio
+echo ileak_cal_pa = $ileak_cal_pa
 echo follower_offset_mv = $follower_offset_mv
 echo follower_headroom_mv = $follower_headroom_mv
 echo one_side_mismatch_pct = $one_side_mismatch_pct

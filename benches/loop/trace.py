@@ -16,17 +16,19 @@ P, S = 9, 0
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # one supply a block, and one each for the tile's clock root and the reference driver
-BLOCKS = ("bias", "pfd", "cp", "vwin", "reg", "buf", "presc", "pcount", "div8", "mlatch", "edet",
+BLOCKS = ("bias", "pfd", "cp", "vwin", "preset", "reg", "buf", "presc", "pcount", "div8", "mlatch", "edet",
           "root", "refdrv")
 
-TRACED = """.subckt smitick_traced s_bias s_pfd s_cp s_vwin s_reg s_buf s_presc s_pcount
+TRACED = """.subckt smitick_traced s_bias s_pfd s_cp s_vwin s_preset s_reg s_buf s_presc s_pcount
 + s_div8 s_mlatch s_edet vss en ref_clk p0 p1 p2 p3 s band0 band1 band2
-+ code0 code1 code2 code3 code4 code5 hold0 hold1 cal mon_en strobe clk_out fb wide hi lo edge
++ code0 code1 code2 code3 code4 code5 cal boost acq drive level0 level1 level2 level3
++ level4 half mon_en strobe clk_out fb wide hi lo above edge
 xbias s_bias vss en ib_cp ib_reg ib_buf bias
 xpfd s_pfd vss ref_clk fb up upb dn dnb wide pfd
-xcp s_cp vss up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal vctrl cp
-xlf vctrl vss lf
-xvwin s_vwin vss en ref_clk vctrl hi lo vwin
+xcp s_cp vss up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
+xlf vctrl nr vss acq lf
+xvwin s_vwin vss en ref_clk vctrl vset hi lo above vwin
+xpreset s_preset vss ib_buf drive level0 level1 level2 level3 level4 half nr vset preset
 xreg s_reg vss en vctrl vreg ib_reg reg
 xring vreg vss band0 band1 band2 rout ring
 xbuf s_buf vss en rout clk_hs clk_out buf
@@ -50,6 +52,9 @@ Ccw_mc mc vss 2f
 Ccw_mon_clk mon_clk vss 3f
 Ccw_ib_cp ib_cp vss 3f
 Ccw_ib_reg ib_reg vss 3f
+Ccw_ib_buf ib_buf vss 3f
+Ccw_nr nr vss 4f
+Ccw_vset vset vss 2f
 .ends smitick_traced
 """
 
@@ -64,12 +69,12 @@ def deck(vdd, controls, vpreset, shunt, tstop, seed_false):
 Vref ref_source 0 {vdd}
 xref_driver ref_source 0 0 s_refdrv s_refdrv ref_clk sky130_fd_sc_hd__inv_2
 {controls}
-xpll s_bias s_pfd s_cp s_vwin s_reg s_buf s_presc s_pcount s_div8 s_mlatch s_edet 0 en ref_clk
-+ p0 p1 p2 p3 s band0 band1 band2 code0 code1 code2 code3 code4 code5 hold0 hold1 cal
-+ mon_en strobe clk_out fb wide hi lo edge smitick_traced
+xpll s_bias s_pfd s_cp s_vwin s_preset s_reg s_buf s_presc s_pcount s_div8 s_mlatch s_edet 0 en
++ ref_clk p0 p1 p2 p3 s band0 band1 band2 code0 code1 code2 code3 code4 code5 cal boost acq drive
++ level0 level1 level2 level3 level4 half mon_en strobe clk_out fb wide hi lo above edge smitick_traced
 xroot clk_out 0 0 s_root s_root root_out sky130_fd_sc_hd__clkbuf_16
 Croot_wire clk_out 0 50f
-.ic v(xpll.vctrl)={vpreset} v(xpll.rout)=0
+.ic v(xpll.vctrl)={vpreset} v(xpll.nr)={vpreset} v(xpll.rout)=0
 {".ic v(xpll.xpfd.ramp)=165 v(xpll.xpfd.ramp_top)=-104" if seed_false else ""}
 .options {options}
 .tran 5p {tstop} 0 20p
@@ -94,7 +99,7 @@ def main():
     spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
     ring = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(ring)
-    controls = lock.control_sources(vdd, ring.band_pins(band), code, P, S)
+    controls = lock.control_sources(vdd, ring.band_pins(band), code, P, S, level=lock.preset_level(vpreset))
     spice.run(deck(vdd, controls, vpreset, shunt, tstop, seed_false), folder, "trace")
     waves = spice.read_raw(folder / "trace.raw")
     t = waves["time"]

@@ -45,13 +45,14 @@ def filter_deck():
 Iprobe 0 vctrl dc 0 ac 1
 * a DC path for the operating point only
 Rdc vctrl 0 1e12
-xlf vctrl 0 lf
+Vacq acq 0 0
+xlf vctrl nr 0 acq lf
 .control
 ac lin 1 {FILTER_PROBE_HZ} {FILTER_PROBE_HZ}
 let top_re = real(v(vctrl))
 let top_im = imag(v(vctrl))
-let inner_re = real(v(xlf.nr))
-let inner_im = imag(v(xlf.nr))
+let inner_re = real(v(nr))
+let inner_im = imag(v(nr))
 echo "top_re = $&top_re"
 echo "top_im = $&top_im"
 echo "inner_re = $&inner_re"
@@ -75,7 +76,7 @@ def pump_deck(vdd, points=PUMP_POINTS):
     stepping), so the 64 codes are composed from the six legs, and their shape in
     vctrl comes from code 63.
     """
-    levels = {"en": 1, "cal": 0, "hold0": 1, "hold1": 0}
+    levels = {"en": 1, "cal": 0, "boost": 0}
     code_lines = "\n".join(f"Vcode{bit} code{bit}_drive 0 0\nRcode{bit} code{bit}_drive code{bit} 100"
                            for bit in range(6))
     steps = []
@@ -108,7 +109,7 @@ Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 {code_lines}
-xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal out cp
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost out cp
 Vout out 0 {VMID}
 .control
 set wr_singlescale
@@ -147,19 +148,17 @@ def read_pump(folder, log, points=PUMP_POINTS):
 
 def follower_deck(vdd, stop=2.5e-6, step_at=0.1e-6):
     """cal held, hold stepped from the low tap to the high tap, into the loop filter."""
-    levels = {"en": 1, "cal": 1, "hold0": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1}
+    levels = {"en": 1, "cal": 1, "boost": 0, "acq": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1}
     levels.update({f"code{bit}": (10 >> bit) & 1 for bit in range(6)})
     return f"""hold follower step
 {spice.signoff_includes()}
 Vdd vdd 0 {vdd}
 {static_levels(vdd, levels)}
-Vhold1 hold1_drive 0 pwl(0 0 {step_at} 0 {step_at + 1e-9} {vdd})
-Rhold1 hold1_drive hold1 100
 {bias_lines()}
 Vib_reg vdd ib_reg 0
-xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal out cp
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost out cp
 Vsense out vctrl 0
-xlf vctrl 0 lf
+xlf vctrl nr 0 acq lf
 .options method=trap
 .control
 op
@@ -376,7 +375,9 @@ Xen_driver en_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 Vctrl_source vctrl_source 0 pwl(0 {ramp_from} {hold} {ramp_from} {hold + ramp} {ramp_to})
 Rfilter vctrl_source vctrl 10k
 Cfilter vctrl 0 50p
-Xdut vdd_vwin 0 en clk vctrl hi lo vwin
+Vset vset 0 0.75
+Xdut vdd_vwin 0 en clk vctrl vset hi lo above vwin
+Clogic_above above 0 2f
 Clogic_hi hi 0 2f
 Clogic_lo lo 0 2f
 .ic v(vctrl)={ramp_from}

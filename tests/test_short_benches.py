@@ -23,6 +23,7 @@ def load(name):
 
 pump_legs = load("pump_legs")
 pfd = load("pfd")
+vwin = load("vwin")
 sys.path.insert(0, str(ROOT / "tests"))
 from test_model_decks import detector_waves, write_raw  # noqa: E402
 
@@ -68,6 +69,74 @@ def test_the_worse_side_sets_the_figure_in_either_order():
         assert found["up_leg2_ua"] == pytest.approx(up[2] * 1e6)
 
 
+# boost ratio
+
+def boost_values(ratios):
+    """Echoes of the boost deck: 10 uA a code without boost, ratios[(side, code)] times that with it."""
+    values = {"boost_window_mismatch": 1.5}
+    for code in pump_legs.BOOST_CODES:
+        for side in ("up", "down"):
+            values[f"{side}_{code}_0"] = 10e-6
+            values[f"{side}_{code}_1"] = 10e-6 * ratios.get((side, code), 4.0)
+    return values
+
+
+def test_an_exact_boost_has_no_error():
+    found = pump_legs.boost_figures(boost_values({}))
+    assert found["boost_ratio_err_pct"] == pytest.approx(0, abs=1e-12)
+    assert found["boost_up8_ratio"] == pytest.approx(4)
+
+
+def test_the_worst_boost_sets_the_figure_in_either_order():
+    for low, high in (("up", "down"), ("down", "up")):
+        found = pump_legs.boost_figures(boost_values({(low, 16): 3.8, (high, 32): 4.3}))
+        assert found["boost_ratio_err_pct"] == pytest.approx(7.5)
+        assert found[f"boost_{low}16_ratio"] == pytest.approx(3.8)
+
+
+def test_a_boost_that_doubles_is_far_out():
+    found = pump_legs.boost_figures(boost_values({(side, code): 2.0 for side in ("up", "down")
+                                                  for code in pump_legs.BOOST_CODES}))
+    assert found["boost_ratio_err_pct"] == pytest.approx(50)
+
+
+def test_boost_without_a_normal_current_or_a_code_fails():
+    values = boost_values({})
+    values["up_8_0"] = 0.0
+    with pytest.raises(ValueError):
+        pump_legs.boost_figures(values)
+    values = boost_values({})
+    del values["down_32_1"]
+    with pytest.raises(KeyError):
+        pump_legs.boost_figures(values)
+
+
+# drift comparator offset
+
+def test_offset_of_a_search_that_saw_both_decisions():
+    values = {"mid_offset_mv": -3.25, "mid_above_seen": 4, "mid_below_seen": 6}
+    assert vwin.offsets(values) == {"above_offset_mid_mv": -3.25}
+
+
+def test_offset_search_against_an_end_of_its_span_fails():
+    for above, below in ((0, 10), (10, 0)):
+        with pytest.raises(ValueError):
+            vwin.offsets({"mid_offset_mv": 39.96, "mid_above_seen": above, "mid_below_seen": below})
+
+
+def test_offset_missing_from_the_log_fails():
+    with pytest.raises(ValueError):
+        vwin.offsets({"mid_above_seen": 4, "mid_below_seen": 6})
+
+
+def test_offset_deck_searches_vctrl_less_vset(bench_environment):
+    deck = vwin.deck(1.8)
+    # vset = vctrl - trial: a decision above lowers the upper bound
+    assert "let level = 0.75 - trial" in deck
+    assert "let high = trial" in deck.split("if decision > 0.9")[1].split("else")[0]
+    assert "Xdut vdd_vwin 0 en clk vctrl vset hi lo above vwin" in deck
+
+
 # benches on a stand-in run
 
 @pytest.fixture
@@ -81,9 +150,15 @@ def bench_environment(monkeypatch, tmp_path):
 
 
 def pump_run(legs, idle=20e-12):
-    """A stand-in for ngspice: the pump deck's echoes and sweeps."""
+    """A stand-in for ngspice: the pump deck's echoes and sweeps, and the boost and filter decks'."""
     def run(deck, folder, name):
         folder = spice.own_folder(folder)
+        if name == "boost":
+            return "\n".join(f"{key} = {value:.9e}" for key, value in boost_values({("up", 8): 3.9}).items()) + "\n"
+        if name == "filter":
+            return "r_ohm = 10000\nr_acq_low_ohm = 5010\nr_acq_high_ohm = 5200\nr_acq_err_pct = 4.0\n"
+        if name == "release":
+            return "acq_release_fc = -55\n"
         lines = []
         for code in (0, 1, 2, 4, 8, 16, 32):
             current = idle + sum(legs[bit] for bit in range(6) if (code >> bit) & 1)
@@ -103,6 +178,8 @@ def test_pump_bench_prints_its_figure(bench_environment, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["weight_err_pct"]) == pytest.approx(100 * (1 - 8 / (16 * 55 / 63)), rel=1e-4)
     assert float(printed["up_leg4_ua"]) == pytest.approx(4.0, rel=1e-4)
+    assert float(printed["boost_ratio_err_pct"]) == pytest.approx(2.5)
+    assert float(printed["r_acq_err_pct"]) == pytest.approx(4.0)
     assert (bench_environment / "pump" / "pump_up.txt").is_file()
 
 
@@ -118,7 +195,7 @@ def test_pfd_bench_reads_its_own_run(bench_environment, monkeypatch, capsys):
     assert float(printed["wide_up_ns"]) == pytest.approx(2.3 - 0.28, abs=0.005)
 
 
-@pytest.mark.parametrize("bench", ["pfd", "pump_legs"])
+@pytest.mark.parametrize("bench", ["pfd", "pump_legs", "vwin"])
 def test_a_bench_outside_signoff_fails(bench, tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=tmp_path,

@@ -78,7 +78,7 @@ ring extracted, netlists of commit 6b4e1e2).
 
 | pin | direction | function |
 |---|---|---|
-| vdd | supply | bias, phase detector, charge pump, window comparators |
+| vdd | supply | bias, phase detector, charge pump, window comparators, preset |
 | vdd_reg | supply | regulator, and through vreg the ring and its band decoder |
 | vdd_clk | supply | output buffer, prescaler (presc23) and counter (pcount) |
 | vdd_mon | supply | jitter monitor (div8, mlatch, edet) |
@@ -89,14 +89,19 @@ ring extracted, netlists of commit 6b4e1e2).
 | s | input | swallow, so N = 2P + s |
 | band0 to band2 | input | band code, 0 slowest and 7 fastest, decoded in the ring |
 | code0 to code5 | input | pump code, Icp = code x unit, with a unit of 0.5 uA at tt |
-| hold0, hold1 | input | tap for the hold follower: 0 selects vmid - 0.075 V, 1 and 3 select vmid, 2 selects vmid + 0.075 V (the taps scale with vdd) |
-| cal | input | high idles the pump and holds vctrl at the selected tap |
+| cal | input | high steers both pump sides to the dummy node, so no pump current reaches vctrl |
+| boost | input | high multiplies the pump's unit current by four on both sides (acquisition) |
+| acq | input | high shorts half of the filter's R (acquisition) |
+| drive | input | high drives C1's plate (nr) to the preset level through the preset's driver; low leaves nr isolated |
+| level0 to level4 | input | preset level, 32 steps of about 12.5 mV from near 0.55 V |
+| half | input | adds half a step to the preset level while drive is low (reference of the above comparator) |
 | mon_en | input | enables the monitor's divide-by-8, which draws only leakage while low |
 | strobe | input | the monitor's sampling strobe, from the tester |
 | clk_out | output | the tile clock |
 | fb | output | divided feedback, 50 MHz in lock |
 | wide | output | high for a reference cycle in which up or down lasted longer than about 2 ns |
 | hi, lo | output | vctrl above or below the window's inner margin, sampled on ref_clk |
+| above | output | vctrl above the preset level, sampled on ref_clk |
 | edge | output | high for the strobe cycle after the monitor's latch changes state |
 
 ### Logic

@@ -99,19 +99,32 @@ def reference_source(vdd, edges):
     return "Vref ref_source 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
-def flop(name, clock, data, out, falling=False):
-    cell = "sky130_fd_sc_hd__dfrtn_1" if falling else "sky130_fd_sc_hd__dfrtp_1"
-    return f"x{name} {clock} {data} reset_n 0 0 vbench vbench {out} {cell}"
+def flop(name, clock, data, out):
+    return f"x{name} {clock} {data} reset_n 0 0 vbench vbench {out} sky130_fd_sc_hd__dfrtp_1"
+
+
+def delay_line(name, source, out, delay, vdd):
+    """out follows source delayed by delay, through a matched lossless line.
+
+    A chain of kit flops counting reference cycles doubled the deck's CPU, and the
+    count after the acknowledge is a whole number of reference periods, so a
+    delay of that many periods lands on the same reference edge.
+    """
+    return [f"E{name}_in {name}_in 0 {source} 0 1",
+            f"R{name}_source {name}_in {name}_near 1k",
+            f"T{name} {name}_near 0 {name}_far 0 Z0=1k TD={delay:.6e}",
+            f"R{name}_load {name}_far 0 1k",
+            f"E{name}_out {out} 0 {name}_far 0 2"]
 
 
 def hop_logic(vdd, request, close_loop):
-    """The hop's timing in kit flops on the bench supply, edge for edge as the logic's.
+    """The hop's timing on the bench supply, edge for edge as the logic's.
 
-    Two flops carry the request into the fb domain, p and s change on the next fb
-    edge and band and code on the one after, which is also the acknowledge. It is
-    acted on at the third reference edge after it, the loop closes HOLD_CYCLES
-    edges later in the acquisition mode, and that drops on the falling edge
-    ACQUISITION_CYCLES - 0.5 periods after the close.
+    Kit flops carry the request into the fb domain through two stages, change p
+    and s on the next fb edge and band and code on the one after, which is also the
+    acknowledge, and bring that back to ref through three more. The loop closes
+    HOLD_CYCLES reference periods later in the acquisition mode, which drops
+    ACQUISITION_CYCLES - 0.5 periods after the close, on a falling edge.
     """
     lines = ["* hop timing", f"Vreset reset_n 0 pwl(0 0 1n 0 1.1n {vdd})",
              step_source("request", request, 0, 1, vdd).replace("_drive", ""),
@@ -121,22 +134,16 @@ def hop_logic(vdd, request, close_loop):
              flop("band_go", "fb", "divider_go", "band_go"),
              flop("ack1", "ref_clk", "band_go", "ack1"),
              flop("ack2", "ref_clk", "ack1", "ack2"),
-             flop("ack3", "ref_clk", "ack2", "hold0")]
-    for index in range(HOLD_CYCLES):
-        lines.append(flop(f"hold{index + 1}", "ref_clk", f"hold{index}", f"hold{index + 1}"))
-    lines.append("* the loop closes here")
-    previous = f"hold{HOLD_CYCLES}"
-    for index in range(ACQUISITION_CYCLES - 1):
-        lines.append(flop(f"acquire{index + 1}", "ref_clk", previous, f"acquire{index + 1}"))
-        previous = f"acquire{index + 1}"
-    lines += [flop("acquire_done", "ref_clk", previous, "acquire_done", falling=True),
-              "xdivider_n divider_go 0 0 vbench vbench divider_go_n sky130_fd_sc_hd__inv_1",
+             flop("ack3", "ref_clk", "ack2", "acknowledged")]
+    lines += delay_line("hold", "acknowledged", "closed", HOLD_CYCLES * TREF, vdd)
+    lines += delay_line("acquire", "closed", "acquire_done", (ACQUISITION_CYCLES - 0.5) * TREF, vdd)
+    lines += ["xdivider_n divider_go 0 0 vbench vbench divider_go_n sky130_fd_sc_hd__inv_1",
               "xband_n band_go 0 0 vbench vbench band_go_n sky130_fd_sc_hd__inv_1",
               # open from the request until the hold ends, and through the warm-up
-              f"xhop_open hold{HOLD_CYCLES} request 0 0 vbench vbench hop_open sky130_fd_sc_hd__and2b_1",
+              "xhop_open closed request 0 0 vbench vbench hop_open sky130_fd_sc_hd__and2b_1",
               step_source("warm", close_loop, 1, 0, vdd).replace("_drive", ""),
               "xopen warm hop_open 0 0 vbench vbench open sky130_fd_sc_hd__or2_1",
-              f"xacquire acquire_done hold{HOLD_CYCLES} 0 0 vbench vbench acquire sky130_fd_sc_hd__and2b_1",
+              "xacquire acquire_done closed 0 0 vbench vbench acquire sky130_fd_sc_hd__and2b_1",
               "Ecal cal_drive 0 open 0 1", "Rcal cal_drive cal 100",
               "Edrive drive_drive 0 open 0 1", "Rdrive drive_drive drive 100",
               "Eboost boost_drive 0 acquire 0 1", "Rboost boost_drive boost 100",
@@ -197,7 +204,7 @@ Croot_wire clk_out 0 50f
 .control
 set filetype=binary
 save v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.nr) v(xpll.vreg) v(cal) v(acq)
-+ v(divider_go) v(band_go)
++ v(divider_go) v(band_go) v(acknowledged) v(closed)
 run
 write {name}.raw
 .endc

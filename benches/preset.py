@@ -35,6 +35,10 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
 CHECKED_LEVELS = (0, 1, 2, 4, 8, 16, 31)
 TREE_TOLERANCE = 0.2e-3
 NODESET_FOOT, NODESET_TAP0, NODESET_HALF_STEP = 0.54, 0.553, 0.00644
+# Source stepping in place of gmin stepping: gmin stepping from the node guesses has
+# landed on false solutions of the poly resistors' voltage terms (the string at -0.8 V,
+# ff with vdd at 1.71 V). rshunt gives the off tree nodes a path; 1 Tohm adds under 1 pA.
+OPTIONS = ".option rshunt=1e12 gminsteps=0"
 # an operating point with vset or a tap outside this range is taken for a false solution
 VSET_BELIEVABLE = (0.3, 1.3)
 # model parameters: nr this far from vset for the current limit, and this far for the switch
@@ -155,7 +159,7 @@ Vdrive{tag} drive{tag} 0 {sources["drive"]}
 Vhalf{tag} half{tag} 0 {sources["half"]}
 {level_lines}
 {load}
-{nodeset(tag)} v(vset{tag})={guess:.4f} v(xpreset{tag}.vdrv)={guess:.4f}
+{nodeset(tag)} v(vset{tag})={guess:.4f} v(xpreset{tag}.vdrv)={guess:.4f} v(xpreset{tag}.mid)={guess:.4f}
 """
 
 
@@ -178,7 +182,7 @@ def op_deck(vdd, probes, temp=None, **settings):
     body = "\n".join(echo(name, expression) for name, expression in probes.items())
     return f"""preset operating point
 {spice.signoff_includes()}{temp_line}{instance(vdd, **settings)}
-.option rshunt=1e12
+{OPTIONS}
 .control
 op
 {body}
@@ -245,6 +249,7 @@ def step_deck(vdd, codes):
     body = "\n".join(parts)
     return f"""preset hops
 {spice.signoff_includes()}{body}
+{OPTIONS}
 .control
 set filetype=binary
 tran 0.2n {STEP_STOP}
@@ -259,6 +264,9 @@ def read_steps(folder, vdd, codes):
     times = {}
     for tag in codes:
         time = data["time"]
+        vset = data[f"v(vset_{tag})"]
+        if not (believable(vset[0]) and believable(vset[-1])):
+            raise spice.SimulationError(f"{tag} hop: vset from {vset[0]:.4g} to {vset[-1]:.4g} V, a false solution")
         edge_at = rising_edge(time, data[f"v(drive_{tag})"], vdd / 2)
         times[tag] = settling_time(time, data[f"v(nr_{tag})"], edge_at)
     return times

@@ -24,6 +24,8 @@ FINAL_WINDOW = 40e-9
 FINAL_FLAT = 0.5e-3
 DRIVE_AT = 10e-9
 STEP_STOP = 400e-9
+# 1 ns moves the settling time by about 0.1 ns against 0.2 ns, at a quarter of the CPU
+STEP_MAX = 1e-9
 # (start, target) of nr for the two hops
 STEPS = {"low": (0.70, 0.55), "high": (0.80, 0.95)}
 LEAK_TEMP = 125.0
@@ -34,7 +36,7 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
 # one level for each bit, and the ends; vset there must be its tap within TREE_TOLERANCE
 CHECKED_LEVELS = (0, 1, 2, 4, 8, 16, 31)
 TREE_TOLERANCE = 0.2e-3
-NODESET_FOOT, NODESET_TAP0, NODESET_HALF_STEP = 0.54, 0.553, 0.00644
+NODESET_FOOT, NODESET_TAP0, NODESET_HALF_STEP = 0.53, 0.541, 0.00644
 # Source stepping in place of gmin stepping: gmin stepping from the node guesses has
 # landed on false solutions of the poly resistors' voltage terms (the string at -0.8 V,
 # ff with vdd at 1.71 V). rshunt gives the off tree nodes a path; 1 Tohm adds under 1 pA.
@@ -147,7 +149,6 @@ def instance(vdd, tag="", level=0, drive=0, half=0, waves=None, supply=None, for
     load = f"Cnr{tag} nr{tag} 0 {C_NR}"
     if force is not None:
         load = f"Vforce{tag} force{tag} 0 {force}\nRforce{tag} force{tag} nr{tag} 1"
-    guess = NODESET_TAP0 + 2 * level * NODESET_HALF_STEP
     return f"""Vddb{tag} vddb{tag} 0 {supply}
 Vdd{tag} vdd{tag} 0 {supply}
 xbias{tag} vddb{tag} 0 vddb{tag} ib_cp{tag} ib_reg{tag} ib_buf{tag} bias
@@ -159,7 +160,7 @@ Vdrive{tag} drive{tag} 0 {sources["drive"]}
 Vhalf{tag} half{tag} 0 {sources["half"]}
 {level_lines}
 {load}
-{nodeset(tag)} v(vset{tag})={guess:.4f} v(xpreset{tag}.vdrv)={guess:.4f} v(xpreset{tag}.mid)={guess:.4f}
+{nodeset(tag)} v(vset{tag})={guess(level)} v(xpreset{tag}.vdrv)={guess(level)} v(xpreset{tag}.mid)={guess(level)}
 """
 
 
@@ -216,20 +217,27 @@ def tap_probes():
 
 def levels_from(values, checked):
     """vset at every level, as the even taps, once the tree is shown to pick them at the checked levels."""
-    taps = values["levels"]
     for level in checked:
-        vset = values[f"check_{level}"]["vset"]
-        tap = taps[f"tap_{2 * level}"]
-        if abs(vset - tap) > TREE_TOLERANCE:
-            raise spice.SimulationError(f"level {level} gives {vset:.4f} V, not tap {2 * level} at {tap:.4f} V")
+        check = values[f"check_{level}"]
+        if abs(check["vset"] - check["tap"]) > TREE_TOLERANCE:
+            raise spice.SimulationError(f"level {level} gives {check['vset']:.4f} V, "
+                                        f"not tap {2 * level} at {check['tap']:.4f} V")
+    taps = values["levels"]
     return [taps[f"tap_{2 * level}"] for level in range(LEVELS)]
 
 
+def guess(level):
+    return round(NODESET_TAP0 + 2 * level * NODESET_HALF_STEP, 4)
+
+
 def level_points(checked, temp=None):
+    """Drive low with nr held near the level, as the refresh holds it; a floating nr would
+    settle where the switch junctions put it and leak through the tree into the string."""
     points = {"levels": ({**tap_probes(), "idle_supply_a": "-i(vdd)", "ib_a": "i(vib)"},
-                         {"level": 0, "temp": temp})}
+                         {"level": 0, "temp": temp, "force": guess(0)})}
     for level in checked:
-        points[f"check_{level}"] = ({"vset": "v(vset)"}, {"level": level, "temp": temp})
+        points[f"check_{level}"] = ({"vset": "v(vset)", "tap": f"v(xpreset.t{2 * level})"},
+                                    {"level": level, "temp": temp, "force": guess(level)})
     return points
 
 
@@ -252,7 +260,7 @@ def step_deck(vdd, codes):
 {OPTIONS}
 .control
 set filetype=binary
-tran 0.2n {STEP_STOP}
+tran {STEP_MAX} {STEP_STOP}
 write step.raw {saves}
 .endc
 .end
@@ -348,9 +356,9 @@ def main():
     figures = {}
 
     points = level_points(CHECKED_LEVELS)
-    points["half"] = ({"vset": "v(vset)"}, {"level": LMID, "half": 1})
+    points["half"] = ({"vset": "v(vset)"}, {"level": LMID, "half": 1, "force": guess(LMID)})
     for name, supply in (("supply_low", SUPPLY_LOW), ("supply_high", SUPPLY_HIGH)):
-        points[name] = ({"vset": "v(vset)"}, {"level": LMID, "supply": supply})
+        points[name] = ({"vset": "v(vset)"}, {"level": LMID, "supply": supply, "force": guess(LMID)})
     points.update(offset_point())
     hot = level_points((), temp=LEAK_TEMP)
     points["hot"] = hot["levels"]

@@ -17,7 +17,7 @@ XCs_mid t31 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XCs_foot dn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * string foot: weak-inversion diode whose falling Vgs offsets the string's rising I x R, so the window's middle holds over temperature
-XMfoot dn dn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.55 V at 2 uA, tt
+XMfoot dn dn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ tap 0 near 0.535 V at 2 uA, tt, so that ff at -40 C reaches 0.6 V and 0.9 V with equal room
 
 * control inverters
 XMinv_drive_n drive_b drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

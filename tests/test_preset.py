@@ -1,0 +1,243 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measurement import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "preset"
+sys.path.insert(0, str(ROOT / "tests"))
+from test_spice import write_binary_raw  # noqa: E402
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("preset_bench", ROOT / "benches" / "preset.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+preset = load()
+TAU = 12e-9
+EDGE = 20e-9
+
+
+def exponential(start, final, tau=TAU, edge=EDGE, stop=400e-9, points=4001):
+    time = np.linspace(0, stop, points)
+    wave = np.where(time < edge, start, final + (start - final) * np.exp(-(time - edge) / tau))
+    return time, wave
+
+
+# settling time
+
+@pytest.mark.parametrize("start, final", [(0.70, 0.55), (0.80, 0.95)])
+def test_an_exponential_settles_at_tau_log_of_step_over_band(start, final):
+    time, wave = exponential(start, final)
+    expected = TAU * math.log(abs(final - start) / preset.SETTLE_BAND)
+    assert preset.settling_time(time, wave, EDGE) == pytest.approx(expected, rel=2e-3)
+
+
+def test_a_late_excursion_sets_the_time():
+    time, wave = exponential(0.70, 0.55)
+    bump = (time > 150e-9) & (time < 160e-9)
+    wave = wave + np.where(bump, -3e-3, 0.0)
+    assert preset.settling_time(time, wave, EDGE) == pytest.approx(160e-9 - EDGE, abs=0.2e-9)
+
+
+def test_the_time_counts_from_the_edge():
+    time, wave = exponential(0.80, 0.95)
+    early = preset.settling_time(time, wave, EDGE)
+    assert preset.settling_time(time, wave, EDGE - 5e-9) == pytest.approx(early + 5e-9, rel=1e-6)
+
+
+def test_a_wave_still_moving_at_the_end_is_refused():
+    time, wave = exponential(0.80, 0.95, tau=200e-9)
+    with pytest.raises(ValueError, match="still moving"):
+        preset.settling_time(time, wave, EDGE)
+
+
+def test_a_wave_that_never_stepped_is_refused():
+    time = np.linspace(0, 400e-9, 401)
+    with pytest.raises(ValueError, match="no step"):
+        preset.settling_time(time, np.full_like(time, 0.75), EDGE)
+
+
+@pytest.mark.parametrize("spoil", ["nan", "short", "backwards", "late edge", "unequal"])
+def test_garbled_waves_are_refused(spoil):
+    time, wave = exponential(0.70, 0.55)
+    edge = EDGE
+    if spoil == "nan":
+        wave[100] = np.nan
+    elif spoil == "short":
+        time, wave = time[:2], wave[:2]
+    elif spoil == "backwards":
+        time = time[::-1].copy()
+    elif spoil == "late edge":
+        edge = time[-1]
+    elif spoil == "unequal":
+        wave = wave[:-1]
+    with pytest.raises(ValueError):
+        preset.settling_time(time, wave, edge)
+
+
+def test_rising_edge_is_interpolated_and_needed():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    assert preset.rising_edge(time, np.array([0, 0, 1.8, 1.8]), 0.9) == pytest.approx(1.5e-9)
+    with pytest.raises(ValueError):
+        preset.rising_edge(time, np.array([1.8, 1.8, 0, 0]), 0.9)
+
+
+# leakage and steps
+
+def test_the_largest_leak_is_picked_in_either_order():
+    small, large = {(0.55, 2): 3e-12}, {(0.95, 31): -1.5e-9}
+    for ordered in ({**small, **large}, {**large, **small}):
+        assert preset.worst_leak(ordered) == ((0.95, 31), -1.5e-9)
+
+
+def test_missing_or_garbled_leaks_are_refused():
+    with pytest.raises(ValueError):
+        preset.worst_leak({})
+    with pytest.raises(ValueError):
+        preset.worst_leak({(0.75, 16): 1e-12, (0.95, 31): float("nan")})
+
+
+def test_an_even_dac_has_no_step_error():
+    assert preset.step_error(0.55 + 0.0125 * np.arange(32)) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("where", [0, 30])
+def test_one_long_step_is_found_at_either_end(where):
+    steps = np.full(31, 0.0125)
+    steps[where] = 0.025
+    levels = 0.55 + np.concatenate([[0], np.cumsum(steps)])
+    mean = steps.sum() / 31
+    assert preset.step_error(levels) == pytest.approx((0.025 - mean) / mean)
+
+
+def test_short_falling_or_garbled_dacs_are_refused():
+    levels = 0.55 + 0.0125 * np.arange(32)
+    with pytest.raises(ValueError):
+        preset.step_error(levels[:31])
+    with pytest.raises(ValueError):
+        preset.step_error(levels[::-1])
+    spoiled = levels.copy()
+    spoiled[5] = np.inf
+    with pytest.raises(ValueError):
+        preset.step_error(spoiled)
+
+
+def test_nearest_level_rounds_and_clamps():
+    assert preset.nearest_level(0.535, 0.0129, 0.55) == 1
+    assert preset.nearest_level(0.535, 0.0129, 0.30) == 0
+    assert preset.nearest_level(0.535, 0.0129, 1.20) == 31
+
+
+# readers on stand-in runs
+
+def test_a_false_operating_point_is_refused(monkeypatch):
+    monkeypatch.setattr(spice, "run_many", lambda jobs, workers=None: [(CASES / "false_solution.log").read_text()])
+    monkeypatch.setattr(preset, "op_deck", lambda *args, **settings: "deck")
+    points = {"hold": ({"leak_a": "i(vforce)", "vset": "v(vset)"}, {})}
+    with pytest.raises(spice.SimulationError, match="false solution"):
+        preset.run_points(1.8, points, "points")
+
+
+def test_a_missing_probe_is_refused(monkeypatch):
+    monkeypatch.setattr(spice, "run_many", lambda jobs, workers=None: [(CASES / "no_leak.log").read_text()])
+    monkeypatch.setattr(preset, "op_deck", lambda *args, **settings: "deck")
+    points = {"hold": ({"leak_a": "i(vforce)", "vset": "v(vset)"}, {})}
+    with pytest.raises(spice.SimulationError, match="leak_a"):
+        preset.run_points(1.8, points, "points")
+
+
+def test_the_tree_must_pick_its_tap():
+    taps = {f"tap_{tap}": 0.54 + tap * 0.0064 for tap in range(64)}
+    good = {"levels": taps, "check_16": {"vset": taps["tap_32"], "tap": taps["tap_32"]}}
+    assert preset.levels_from(good, (16,))[16] == pytest.approx(taps["tap_32"])
+    bad = {"levels": taps, "check_16": {"vset": taps["tap_34"], "tap": taps["tap_32"]}}
+    with pytest.raises(spice.SimulationError):
+        preset.levels_from(bad, (16,))
+
+
+def test_a_dead_switch_is_refused():
+    drive = {"switch": {"current_a": 0.0, "drop_v": 0.01},
+             "source": {"current_a": 1e-4}, "sink": {"current_a": -1e-4}}
+    with pytest.raises(spice.SimulationError):
+        preset.switch_figures(drive)
+
+
+def hop_raw(path, tags=("low", "high")):
+    time, _ = exponential(0.7, 0.55)
+    names, columns = ["time"], [time]
+    for tag, (start, final) in zip(tags, ((0.70, 0.55), (0.80, 0.95))):
+        _, wave = exponential(start, final)
+        drive = np.where(time < EDGE, 0.0, 1.8)
+        names += [f"v(nr_{tag})", f"v(vset_{tag})", f"v(drive_{tag})"]
+        columns += [wave, np.full_like(time, final), drive]
+    write_binary_raw(path, names, list(zip(*columns)))
+
+
+def test_hops_are_read_from_their_raw_file(tmp_path):
+    hop_raw(tmp_path / "step.raw")
+    times = preset.read_steps(tmp_path, 1.8, {"low": None, "high": None})
+    # the drive edge falls between samples 200 and 201
+    assert times["low"] == pytest.approx(TAU * math.log(0.15 / 2e-3) + 0.05e-9, rel=3e-3)
+    assert times["high"] == pytest.approx(times["low"], rel=1e-6)
+
+
+def test_a_missing_hop_raw_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        preset.read_steps(tmp_path, 1.8, {"low": None})
+
+
+def test_model_parameters_refuse_another_corner(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(spice.SimulationError, match="corner"):
+        preset.model_parameters("ss", tmp_path)
+
+
+def test_the_bench_outside_signoff_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "preset.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "= " not in result.stdout
+
+
+def test_hold_leakage_runs_at_125_c(monkeypatch, tmp_path):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / f"{key}.spice").write_text("* stand-in\n")
+        monkeypatch.setenv(key, str(tmp_path / f"{key}.spice"))
+    probes, settings = preset.hold_points([(0.95, 31)], temp=preset.LEAK_TEMP)["hold_95_31"]
+    deck = preset.op_deck(1.8, probes, **settings)
+    assert ".temp 125\n" in deck
+    assert "Vforce force 0 0.95" in deck
+    assert "Vdrive drive 0 0" in deck
+
+
+def test_model_parameters_from_stand_in_points(monkeypatch, tmp_path):
+    taps = {f"tap_{tap}": 0.54 + tap * 0.0064 for tap in range(64)}
+    first = {"levels": {**taps, "idle_supply_a": 8.5e-6, "ib_a": 5e-6},
+             "check_31": {"vset": taps["tap_62"], "tap": taps["tap_62"]},
+             "offset": {"offset_v": 0.9e-3, "vset": 0.745}}
+    second = {"switch": {"current_a": 40e-6, "drop_v": 8e-3, "vset": 0.745},
+              "source": {"current_a": 300e-6, "drop_v": 0.1, "vset": 0.745},
+              "sink": {"current_a": -250e-6, "drop_v": -0.1, "vset": 0.745},
+              "hold_75_16": {"leak_a": -30e-12, "vset": 0.745, "mid_v": 0.745}}
+    answers = iter([first, second])
+    monkeypatch.setattr(preset, "run_points", lambda vdd, points, folder: next(answers))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    found = preset.model_parameters({"name": "tt", "vdd": 1.8, "temp": 27}, tmp_path)
+    assert found["vset0_v"] == pytest.approx(0.54)
+    assert found["step_v"] == pytest.approx(0.0128)
+    assert found["r_switch_ohm"] == pytest.approx(200)
+    assert found["slew_a"] == pytest.approx(250e-6)
+    assert found["offset_v"] == pytest.approx(0.9e-3)
+    assert found["idle_leak_a"] == pytest.approx(-30e-12)

@@ -24,6 +24,9 @@ FINAL_WINDOW = 40e-9
 FINAL_FLAT = 0.5e-3
 DRIVE_AT = 10e-9
 STEP_STOP = 400e-9
+# drive falls at STEP_STOP; nr's step on release is read over the last RELEASE_WINDOW of each phase
+RELEASE_STOP = 440e-9
+RELEASE_WINDOW = 10e-9
 # 1 ns moves the settling time by about 0.1 ns against 0.2 ns, at a quarter of the CPU
 STEP_MAX = 1e-9
 # (start, target) of nr for the two hops
@@ -241,15 +244,19 @@ def level_points(checked, temp=None):
     return points
 
 
-def edge(vdd, old, new):
-    return f"pwl(0 {vdd * old} {DRIVE_AT} {vdd * old} {DRIVE_AT + 0.1e-9} {vdd * new})"
+def edge(vdd, old, new, back_at=None):
+    wave = f"pwl(0 {vdd * old} {DRIVE_AT} {vdd * old} {DRIVE_AT + 0.1e-9} {vdd * new}"
+    if back_at is not None:
+        wave += f" {back_at} {vdd * new} {back_at + 0.1e-9} {vdd * old}"
+    return wave + ")"
 
 
 def step_deck(vdd, codes):
-    """Both hops in one run: nr from its start, vset moving to the target's level as drive rises."""
+    """Both hops in one run: nr from its start, vset moving to the target's level as drive
+    rises, and drive falling again at STEP_STOP."""
     parts = []
     for tag, (start, before, after) in codes.items():
-        waves = {"drive": edge(vdd, 0, 1)}
+        waves = {"drive": edge(vdd, 0, 1, back_at=STEP_STOP)}
         waves.update({name: edge(vdd, old, new) for name, old, new in zip(BITS, bits(before), bits(after))})
         parts.append(instance(vdd, tag=f"_{tag}", level=before, waves=waves))
         parts.append(f".ic v(nr_{tag})={start}")
@@ -260,7 +267,7 @@ def step_deck(vdd, codes):
 {OPTIONS}
 .control
 set filetype=binary
-tran {STEP_MAX} {STEP_STOP}
+tran {STEP_MAX} {RELEASE_STOP}
 write step.raw {saves}
 .endc
 .end
@@ -268,16 +275,24 @@ write step.raw {saves}
 
 
 def read_steps(folder, vdd, codes):
+    """Settling time of each hop up to drive's fall, and nr's step when the driver lets go."""
     data = spice.read_raw(Path(folder) / "step.raw")
-    times = {}
+    time = data["time"]
+    if time[-1] < RELEASE_STOP * (1 - 1e-6):
+        raise spice.SimulationError(f"the hops' run ends at {time[-1]:.4g} s, before {RELEASE_STOP:.4g} s")
+    held = time <= STEP_STOP
+    times, releases = {}, {}
     for tag in codes:
-        time = data["time"]
         vset = data[f"v(vset_{tag})"]
         if not (believable(vset[0]) and believable(vset[-1])):
             raise spice.SimulationError(f"{tag} hop: vset from {vset[0]:.4g} to {vset[-1]:.4g} V, a false solution")
+        nr = data[f"v(nr_{tag})"]
         edge_at = rising_edge(time, data[f"v(drive_{tag})"], vdd / 2)
-        times[tag] = settling_time(time, data[f"v(nr_{tag})"], edge_at)
-    return times
+        times[tag] = settling_time(time[held], nr[held], edge_at)
+        before = nr[(time > STEP_STOP - RELEASE_WINDOW) & held].mean()
+        after = nr[time > RELEASE_STOP - RELEASE_WINDOW].mean()
+        releases[tag] = after - before
+    return times, releases
 
 
 def drive_points(vset):
@@ -381,9 +396,10 @@ def main():
         codes[tag] = (start, nearest_level(vsets[0], step, start), nearest_level(vsets[0], step, target))
         figures[f"settle_{tag}_target_v"] = vsets[codes[tag][2]]
     spice.run(step_deck(vdd, codes), folder / "steps", "step")
-    times = read_steps(folder / "steps", vdd, codes)
+    times, releases = read_steps(folder / "steps", vdd, codes)
     for tag, seconds in times.items():
         figures[f"settle_{tag}_ns"] = seconds * 1e9
+        figures[f"release_{tag}_mv"] = releases[tag] * 1e3
     figures["settle_ns"] = max(times.values()) * 1e9
 
     # switch, current limit, and hold leakage at 125 C with vset placed by the DAC at that temperature

@@ -173,12 +173,17 @@ def test_a_dead_switch_is_refused():
         preset.switch_figures(drive)
 
 
-def hop_raw(path, tags=("low", "high")):
-    time, _ = exponential(0.7, 0.55)
+RELEASE = {"low": -1e-3, "high": 0.4e-3}
+
+
+def hop_raw(path, tags=("low", "high"), stop=440e-9):
+    time, _ = exponential(0.7, 0.55, stop=stop, points=round(stop / 0.1e-9) + 1)
     names, columns = ["time"], [time]
     for tag, (start, final) in zip(tags, ((0.70, 0.55), (0.80, 0.95))):
-        _, wave = exponential(start, final)
-        drive = np.where(time < EDGE, 0.0, 1.8)
+        _, wave = exponential(start, final, stop=stop, points=time.size)
+        released = time > preset.STEP_STOP
+        wave = wave + np.where(released, RELEASE[tag], 0.0)
+        drive = np.where((time < EDGE) | released, 0.0, 1.8)
         names += [f"v(nr_{tag})", f"v(vset_{tag})", f"v(drive_{tag})"]
         columns += [wave, np.full_like(time, final), drive]
     write_binary_raw(path, names, list(zip(*columns)))
@@ -186,15 +191,20 @@ def hop_raw(path, tags=("low", "high")):
 
 def test_hops_are_read_from_their_raw_file(tmp_path):
     hop_raw(tmp_path / "step.raw")
-    times = preset.read_steps(tmp_path, 1.8, {"low": None, "high": None})
+    times, releases = preset.read_steps(tmp_path, 1.8, {"low": None, "high": None})
+    assert releases["low"] == pytest.approx(-1e-3, abs=1e-6)
+    assert releases["high"] == pytest.approx(0.4e-3, abs=1e-6)
     # the drive edge falls between samples 200 and 201
     assert times["low"] == pytest.approx(TAU * math.log(0.15 / 2e-3) + 0.05e-9, rel=3e-3)
     assert times["high"] == pytest.approx(times["low"], rel=1e-6)
 
 
-def test_a_missing_hop_raw_fails(tmp_path):
+def test_a_missing_or_short_hop_raw_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         preset.read_steps(tmp_path, 1.8, {"low": None})
+    hop_raw(tmp_path / "step.raw", stop=390e-9)
+    with pytest.raises(spice.SimulationError):
+        preset.read_steps(tmp_path, 1.8, {"low": None, "high": None})
 
 
 def test_model_parameters_refuse_another_corner(monkeypatch, tmp_path):

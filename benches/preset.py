@@ -53,11 +53,13 @@ SWITCH_PROBE = 0.01
 
 # measurement
 
-def settling_time(time, wave, edge, band=SETTLE_BAND):
+def settling_time(time, wave, edge, band=SETTLE_BAND, final=None):
     """Seconds from edge until wave stays within band of its final value.
 
-    The final value is the mean of the last FINAL_WINDOW, which must hold within
-    FINAL_FLAT; a wave that starts inside the band never stepped, and is refused.
+    final is the settled value where one is known (an operating point); otherwise it
+    is the mean of the last FINAL_WINDOW, which must hold within FINAL_FLAT. A wave
+    that starts inside the band never stepped, and one that ends outside it never
+    settled; both are refused.
     """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
@@ -70,9 +72,14 @@ def settling_time(time, wave, edge, band=SETTLE_BAND):
     if not time[0] <= edge < time[-1] - FINAL_WINDOW:
         raise ValueError(f"edge at {edge:.3g} s leaves no settled tail in {time[0]:.3g} to {time[-1]:.3g} s")
     tail = time >= time[-1] - FINAL_WINDOW
-    final = wave[tail].mean()
-    if np.ptp(wave[tail]) > FINAL_FLAT:
-        raise ValueError(f"still moving by {np.ptp(wave[tail]) * 1e3:.3g} mV at the end")
+    if final is None:
+        final = wave[tail].mean()
+        if np.ptp(wave[tail]) > FINAL_FLAT:
+            raise ValueError(f"still moving by {np.ptp(wave[tail]) * 1e3:.3g} mV at the end")
+    elif not math.isfinite(final):
+        raise ValueError(f"final value {final}")
+    elif np.max(np.abs(wave[tail] - final)) > band:
+        raise ValueError(f"{np.max(np.abs(wave[tail] - final)) * 1e3:.3g} mV from the final value at the end")
     after = time >= edge
     outside = np.abs(wave[after] - final) > band
     if not outside[0]:
@@ -274,8 +281,9 @@ write step.raw {saves}
 """
 
 
-def read_steps(folder, vdd, codes):
-    """Settling time of each hop up to drive's fall, and nr's step when the driver lets go."""
+def read_steps(folder, vdd, codes, finals=None):
+    """Settling time of each hop up to drive's fall, against nr's operating point at the
+    target level where finals gives it, and nr's step when the driver lets go."""
     data = spice.read_raw(Path(folder) / "step.raw")
     time = data["time"]
     if time[-1] < RELEASE_STOP * (1 - 1e-6):
@@ -288,7 +296,8 @@ def read_steps(folder, vdd, codes):
             raise spice.SimulationError(f"{tag} hop: vset from {vset[0]:.4g} to {vset[-1]:.4g} V, a false solution")
         nr = data[f"v(nr_{tag})"]
         edge_at = rising_edge(time, data[f"v(drive_{tag})"], vdd / 2)
-        times[tag] = settling_time(time[held], nr[held], edge_at)
+        final = None if finals is None else finals[tag]
+        times[tag] = settling_time(time[held], nr[held], edge_at, final=final)
         before = nr[(time > STEP_STOP - RELEASE_WINDOW) & held].mean()
         after = nr[time > RELEASE_STOP - RELEASE_WINDOW].mean()
         releases[tag] = after - before
@@ -395,8 +404,13 @@ def main():
     for tag, (start, target) in STEPS.items():
         codes[tag] = (start, nearest_level(vsets[0], step, start), nearest_level(vsets[0], step, target))
         figures[f"settle_{tag}_target_v"] = vsets[codes[tag][2]]
+    # nr's settled value at each target, from an operating point with drive high
+    settled = run_points(vdd, {f"final_{tag}": ({"nr": "v(nr)", "vset": "v(vset)"},
+                                                {"level": code[2], "drive": 1})
+                               for tag, code in codes.items()}, folder / "points")
+    finals = {tag: settled[f"final_{tag}"]["nr"] for tag in codes}
     spice.run(step_deck(vdd, codes), folder / "steps", "step")
-    times, releases = read_steps(folder / "steps", vdd, codes)
+    times, releases = read_steps(folder / "steps", vdd, codes, finals)
     for tag, seconds in times.items():
         figures[f"settle_{tag}_ns"] = seconds * 1e9
         figures[f"release_{tag}_mv"] = releases[tag] * 1e3

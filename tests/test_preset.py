@@ -62,6 +62,17 @@ def test_a_wave_still_moving_at_the_end_is_refused():
         preset.settling_time(time, wave, EDGE)
 
 
+def test_a_known_final_value_is_used_and_must_be_reached():
+    time, wave = exponential(0.70, 0.55)
+    # nr ends 1 mV above the given final value, so it enters the band 1 mV later
+    expected = TAU * math.log(0.15 / (preset.SETTLE_BAND - 1e-3))
+    assert preset.settling_time(time, wave, EDGE, final=0.549) == pytest.approx(expected, rel=2e-3)
+    with pytest.raises(ValueError, match="final value"):
+        preset.settling_time(time, wave, EDGE, final=0.545)
+    with pytest.raises(ValueError):
+        preset.settling_time(time, wave, EDGE, final=float("nan"))
+
+
 def test_a_wave_that_never_stepped_is_refused():
     time = np.linspace(0, 400e-9, 401)
     with pytest.raises(ValueError, match="no step"):

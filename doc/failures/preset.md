@@ -13,8 +13,8 @@ against +514 for res_high_po) takes out only part of it.
 Fix: the string stands on a weak-inversion NMOS diode, whose Vgs falls by about
 0.55 mV/K and offsets the rising I x R near the window's middle. The middle then moves
 by about -0.1 mV/K and the span widens when hot. Levels 0 and 31 read 0.536 and 0.935 V
-at tt, 0.476 and 0.950 V at ss, and 0.576 and 0.925 V at ff (preset bench, commit
-ac9fe35).
+at tt, 0.476 and 0.951 V at ss, and 0.576 and 0.925 V at ff (preset bench, commit
+de766e8).
 
 ## Miller capacitors made the driver ring for 400 ns
 With 0.2 pF from each output gate to the driver's output, the 0.70 to 0.55 V hop rang
@@ -52,10 +52,35 @@ Two further causes showed in the probes:
   charge then held vset 55 to 60 mV low for tens of ns. Transmission gates of 2 um
   brought the hop to 132 ns.
 
-The hop now takes 85.7 ns at tt, 143.1 ns at ss and 113.6 ns at ff against 160 (preset
-bench, commit ac9fe35). The driver's current limit is well above the plan's 100 uA
-(262 uA sinking at ss, 668 uA at ff), because the output pair sees its full gate
-swing. No row reads it, and the model takes the measured value.
+These hops were judged against the run's last 40 ns (preset bench at commit ac9fe35:
+85.7, 143.1 and 113.6 ns at tt, ss and ff).
+
+## After a hop, vset crept back over microseconds
+Judged against nr's operating point at the target level instead, the ss hop to 0.95 V
+ended 4.13 mV short at 400 ns (preset bench at ss on commit ac9fe35 with the new
+criterion). A level change shares about 10 fC between the tree's path and the string.
+The string is fed from a current source, so the charge only returns through the string
+and the 2 pF at its top, over about 400 ns. Without the string capacitors the tree's
+1.5 um2 gates hang about 0.8 pF on the string: tap 62 fell by 40 mV and came back with a
+140 ns time constant (AC impedance 258 kohm with its corner near 0.8 MHz). Attempts, ss
+hop to 0.95 V, against the operating point, preset bench on the working tree after
+ac9fe35:
+
+| change | hop | nr's step on release |
+|---|---|---|
+| minimum gates in the tree's first two levels, 1 um after, no string capacitors, one small drive leg | 198 ns | 1.3 mV |
+| 2 um gates, 10 pF of gate oxide on the string's top and middle, one small drive leg | 152.7 ns | 1.3 mV |
+| then 1 um gates, and the switches' PMOS 120 um (S1) and 100 um (S2) | 91.5 ns | 3.1 mV |
+| the same with S2's PMOS at 60 um | 117.3 ns | 2.3 mV |
+
+The one small drive leg (1.5 x 0.5 um in place of three 2 x 2 um) stops the bias switching
+from kicking ib. The hops now take 75.4 ns at tt, 91.5 ns at ss and 51.8 ns at ff against
+160 (preset bench, commit de766e8). The loop's phase margin is 51.5 deg (ff, level 0) to
+79.5 deg (ss, level 31) (scratch AC decks on de766e8). When drive falls, nr steps by -0.2 to
+-0.3 mV at the window's bottom and +2.0 to +3.1 mV at its top, mostly the wide PMOS's
+channel charge. The driver's current limit is well above the plan's 100 uA (254 uA
+sinking at ss, 652 uA sinking at ff), because the output pair sees its full gate swing.
+No row reads it, and the model takes the measured value.
 
 ## Operating points landed on false solutions
 Started from zero, each operating point fell back on gmin stepping. Some of those

@@ -36,8 +36,9 @@ XMinv_level3_p level3_b level3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 XMinv_level4_n level4_b level4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMinv_level4_p level4_b level4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* driver bias: a trickle while drive is low keeps the driver following vset, and drive adds about forty times as much
-XMmh bm ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.1 uA, always on
+* driver bias: a trickle while drive is low keeps the driver following vset, and drive adds about eighty times as much
+XMmh_1 mh ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, 40 um long: about 0.05 uA, always on; the output pair stands at some 15 times this when drive is low
+XMmh_2 bm ib mh vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMmd bm ib ms vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 4 to 5 uA while drive is high; a small gate, so that switching it barely moves ib and the string current
 XMms ms drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, a few mV across it
 XMbn bm bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master diode; sinks below copy it one to one

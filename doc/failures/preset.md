@@ -14,7 +14,8 @@ Fix: the string stands on a weak-inversion NMOS diode, whose Vgs falls by about
 0.55 mV/K and offsets the rising I x R near the window's middle. The middle then moves
 by about -0.1 mV/K and the span widens when hot. Levels 0 and 31 read 0.536 and 0.935 V
 at tt, 0.476 and 0.951 V at ss, and 0.576 and 0.925 V at ff (preset bench, commit
-de766e8).
+bc37439). Outside the sign-off corners the span is tightest with ss devices at -40 C,
+0.591 to 0.903 V (preset bench, `--corner ss --at temp=-40`, commit de766e8).
 
 ## Miller capacitors made the driver ring for 400 ns
 With 0.2 pF from each output gate to the driver's output, the 0.70 to 0.55 V hop rang
@@ -74,13 +75,23 @@ ac9fe35:
 | the same with S2's PMOS at 60 um | 117.3 ns | 2.3 mV |
 
 The one small drive leg (1.5 x 0.5 um in place of three 2 x 2 um) stops the bias switching
-from kicking ib. The hops now take 75.4 ns at tt, 91.5 ns at ss and 51.8 ns at ff against
-160 (preset bench, commit de766e8). The loop's phase margin is 51.5 deg (ff, level 0) to
-79.5 deg (ss, level 31) (scratch AC decks on de766e8). When drive falls, nr steps by -0.2 to
+from kicking ib. The hops now take 77.0 ns at tt, 92.7 ns at ss and 53.0 ns at ff against
+160 (preset bench, commit bc37439). The loop's phase margin is 51.4 deg (ff, level 0) to
+79.3 deg (ss, level 31) (scratch AC decks on bc37439). When drive falls, nr steps by -0.2 to
 -0.3 mV at the window's bottom and +2.0 to +3.1 mV at its top, mostly the wide PMOS's
-channel charge. The driver's current limit is well above the plan's 100 uA (254 uA
+channel charge. The driver's current limit is well above the plan's 100 uA (255 uA
 sinking at ss, 652 uA sinking at ff), because the output pair sees its full gate swing.
 No row reads it, and the model takes the measured value.
+
+## Idle above 5 uA fast and hot
+With ff devices at 125 C and 1.71 V, a point outside the sign-off corners, the idle
+current read 6.75 uA (preset bench, `--corner ff --at temp=125 --at vdd=1.71`, commit
+de766e8). The bias block passes 7.55 uA there, so the string carries 3.0 uA, and the
+output pair stood at 2.66 uA on a 0.15 uA trickle. Halving the trickle gave 5.86 uA
+(commit bc37439). Stacked diodes 1.4 times wider then gave 5.66 uA, but the offset rose
+from 2.1 to 3.7 mV at ss and the ss hop from 92.7 to 99.1 ns, so they were put back. At
+the sign-off corners the idle current is 2.79 uA (tt), 3.08 uA (ss) and 2.81 uA (ff)
+(preset bench, commit bc37439). No row judges the fast and hot point.
 
 ## Operating points landed on false solutions
 Started from zero, each operating point fell back on gmin stepping. Some of those

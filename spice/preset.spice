@@ -74,6 +74,7 @@ XMs1n vdrv drive mid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 p
 XMs1p vdrv drive_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ the PMOS carries the window top, where the NMOS has 0.2 V of overdrive
 XMs2n mid drive nr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrower than S1 to keep junction area off nr
 XMs2p mid drive_b nr vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XMs2d nr drive nr vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ as wide as S2's PMOS, source and drain on nr: takes back most of the charge S2 leaves on nr when drive falls (3.1 mV at the window top, ss, without it)
 XMs3n mid drive_b vset vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries junction leakage only
 XMs3p mid drive vset vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

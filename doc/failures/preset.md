@@ -75,13 +75,22 @@ ac9fe35:
 | the same with S2's PMOS at 60 um | 117.3 ns | 2.3 mV |
 
 The one small drive leg (1.5 x 0.5 um in place of three 2 x 2 um) stops the bias switching
-from kicking ib. The hops now take 77.0 ns at tt, 92.7 ns at ss and 53.0 ns at ff against
-160 (preset bench, commit bc37439). The loop's phase margin is 51.4 deg (ff, level 0) to
-79.3 deg (ss, level 31) (scratch AC decks on bc37439). When drive falls, nr steps by -0.2 to
--0.3 mV at the window's bottom and +2.0 to +3.1 mV at its top, mostly the wide PMOS's
-channel charge. The driver's current limit is well above the plan's 100 uA (255 uA
-sinking at ss, 652 uA sinking at ff), because the output pair sees its full gate swing.
-No row reads it, and the model takes the measured value.
+from kicking ib. The loop's phase margin is 51.4 deg (ff, level 0) to 79.3 deg (ss,
+level 31) (scratch AC decks on bc37439).
+
+When drive fell, nr stepped by -0.2 to -0.3 mV at the window's bottom and by +2.0 to
++3.1 mV at its top, mostly the 100 um PMOS's channel charge (preset bench, commit
+bc37439). A dummy PMOS on nr, gated by drive, took it back: at half width the top step
+read 1.3, 2.2 and 1.3 mV at tt, ss and ff; at full width 0.79, 1.04 and 0.63 mV, with
+-0.40, -0.55 and -0.49 mV at the bottom. The hold leakage at 125 C rose with the dummy's
+width, from 0.027 nA without it to 0.17 nA at half width and 0.30 nA at full width,
+against 2 nA; how much of it is gate current and how much junction was not separated. The hops
+take 77.0 ns at tt, 92.6 ns at ss and 53.1 ns at ff against 160 (preset bench, commit
+579943c).
+
+The driver's current limit is well above the plan's 100 uA (255 uA sinking at ss,
+652 uA sinking at ff), because the output pair sees its full gate swing. No row reads
+it, and the model takes the measured value.
 
 ## Idle above 5 uA fast and hot
 With ff devices at 125 C and 1.71 V, a point outside the sign-off corners, the idle

@@ -36,15 +36,12 @@ LEAK_POINTS = (0.55, 0.75, 0.95)
 # vset this many levels either side of nr while drive is low: the refresh keeps it within a step or two
 LEAK_SPREAD = (-2, 0, 2)
 SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
-# one level for each bit, and the ends; vset there must be its tap within TREE_TOLERANCE
-CHECKED_LEVELS = (0, 1, 2, 4, 8, 16, 31)
-TREE_TOLERANCE = 0.2e-3
-NODESET_FOOT, NODESET_TAP0, NODESET_HALF_STEP = 0.53, 0.541, 0.00644
+NODESET_FOOT, NODESET_LEVEL0, NODESET_HALF_STEP = 0.52, 0.535, 0.00644
 # Source stepping in place of gmin stepping: gmin stepping from the node guesses has
 # landed on false solutions of the poly resistors' voltage terms (the string at -0.8 V,
-# ff with vdd at 1.71 V). rshunt gives the off tree nodes a path; 1 Tohm adds under 1 pA.
+# ff with vdd at 1.71 V). 1 Tohm of rshunt adds under 1 pA.
 OPTIONS = ".option rshunt=1e12 gminsteps=0"
-# an operating point with vset or a tap outside this range is taken for a false solution
+# an operating point with vset outside this range is taken for a false solution
 VSET_BELIEVABLE = (0.3, 1.3)
 # model parameters: nr this far from vset for the current limit, and this far for the switch
 SLEW_PROBE = 0.2
@@ -170,29 +167,36 @@ Vdrive{tag} drive{tag} 0 {sources["drive"]}
 Vhalf{tag} half{tag} 0 {sources["half"]}
 {level_lines}
 {load}
-{nodeset(tag)} v(vset{tag})={guess(level)} v(xpreset{tag}.vdrv)={guess(level)} v(xpreset{tag}.mid)={guess(level)}
+{nodeset(tag, level)}
 """
 
 
-def nodeset(tag=""):
-    """The string's nominal levels as a first guess: started from zero, the operating point
-    falls back on gmin stepping and can land on a false solution of the poly resistors'
+def nodeset(tag="", level=0):
+    """The DAC's nominal levels as a first guess: started from zero, the operating point
+    falls back on gmin stepping and can land on a false solution of the poly resistor's
     voltage terms."""
-    taps = " ".join(f"v(xpreset{tag}.t{tap})={NODESET_TAP0 + tap * NODESET_HALF_STEP:.4f}"
-                    for tap in range(2 * LEVELS))
-    return f".nodeset v(xpreset{tag}.dn)={NODESET_FOOT} {taps}"
+    nodes = " ".join(f"v({node})={guess(level)}" for node in
+                     (f"vset{tag}", f"xpreset{tag}.vdrv", f"xpreset{tag}.mid"))
+    return f".nodeset v(xpreset{tag}.dn)={NODESET_FOOT} {nodes}"
 
 
 def echo(name, expression):
     return f'let {name} = {expression}\necho "{name} = $&{name}"'
 
 
-def op_deck(vdd, probes, temp=None, **settings):
-    """One operating point, since a second one in the same run starts without the node guesses."""
+def op_deck(vdd, probes, temp=None, copies=None, **settings):
+    """One operating point, since a second one in the same run starts without the node guesses.
+
+    copies maps a tag to its own settings, for several instances side by side in one run.
+    """
     temp_line = f".temp {temp:g}\n" if temp is not None else ""
     body = "\n".join(echo(name, expression) for name, expression in probes.items())
+    if copies is None:
+        instances = instance(vdd, **settings)
+    else:
+        instances = "".join(instance(vdd, tag=tag, **{**settings, **own}) for tag, own in copies.items())
     return f"""preset operating point
-{spice.signoff_includes()}{temp_line}{instance(vdd, **settings)}
+{spice.signoff_includes()}{temp_line}{instances}
 {OPTIONS}
 .control
 op
@@ -211,7 +215,7 @@ def run_points(vdd, points, folder):
     for name, log in zip(names, logs):
         values = spice.echoed(log, list(points[name][0]))
         for probe, value in values.items():
-            if probe.startswith(("vset", "tap")) and not believable(value):
+            if probe.startswith("vset") and not believable(value):
                 raise spice.SimulationError(f"{name}: {probe} = {value:.4g} V, a false solution")
         found[name] = values
     return found
@@ -221,34 +225,26 @@ def believable(voltage):
     return VSET_BELIEVABLE[0] < voltage < VSET_BELIEVABLE[1]
 
 
-def tap_probes():
-    return {f"tap_{tap}": f"v(xpreset.t{tap})" for tap in range(2 * LEVELS)}
-
-
-def levels_from(values, checked):
-    """vset at every level, as the even taps, once the tree is shown to pick them at the checked levels."""
-    for level in checked:
-        check = values[f"check_{level}"]
-        if abs(check["vset"] - check["tap"]) > TREE_TOLERANCE:
-            raise spice.SimulationError(f"level {level} gives {check['vset']:.4f} V, "
-                                        f"not tap {2 * level} at {check['tap']:.4f} V")
-    taps = values["levels"]
-    return [taps[f"tap_{2 * level}"] for level in range(LEVELS)]
+def levels_from(values, levels=range(LEVELS)):
+    """vset at each of the given levels, from the levels point."""
+    found = values["levels"]
+    missing = [level for level in levels if f"vset_{level}" not in found]
+    if missing:
+        raise spice.SimulationError(f"no vset for levels {missing}")
+    return [found[f"vset_{level}"] for level in levels]
 
 
 def guess(level):
-    return round(NODESET_TAP0 + 2 * level * NODESET_HALF_STEP, 4)
+    return round(NODESET_LEVEL0 + 2 * level * NODESET_HALF_STEP, 4)
 
 
-def level_points(checked, temp=None):
-    """Drive low with nr held near the level, as the refresh holds it; a floating nr would
-    settle where the switch junctions put it and leak through the tree into the string."""
-    points = {"levels": ({**tap_probes(), "idle_supply_a": "-i(vdd)", "ib_a": "i(vib)"},
-                         {"level": 0, "temp": temp, "force": guess(0)})}
-    for level in checked:
-        points[f"check_{level}"] = ({"vset": "v(vset)", "tap": f"v(xpreset.t{2 * level})"},
-                                    {"level": level, "temp": temp, "force": guess(level)})
-    return points
+def level_points(levels=range(LEVELS), temp=None):
+    """One instance a level in a single run, drive low with nr held near the level, as the
+    refresh holds it; the idle current is read on level 0's."""
+    probes = {f"vset_{level}": f"v(vset_{level})" for level in levels}
+    probes.update({"idle_supply_a": f"-i(vdd_{levels[0]})", "ib_a": f"i(vib_{levels[0]})"})
+    copies = {f"_{level}": {"level": level, "force": guess(level)} for level in levels}
+    return {"levels": (probes, {"temp": temp, "copies": copies})}
 
 
 def edge(vdd, old, new, back_at=None):
@@ -351,11 +347,10 @@ def model_parameters(corner, folder):
     """
     vdd, _ = corner_settings(corner)
     folder = Path(folder)
-    checked = (LEVELS - 1,)
-    first = run_points(vdd, {**level_points(checked), **offset_point()}, folder)
-    levels = levels_from(first, checked)
-    vset0 = levels[0]
-    step = (levels[-1] - vset0) / (LEVELS - 1)
+    ends = (0, LEVELS - 1)
+    first = run_points(vdd, {**level_points(ends), **offset_point()}, folder)
+    vset0, top = levels_from(first, ends)
+    step = (top - vset0) / (LEVELS - 1)
     if not step > 0:
         raise spice.SimulationError(f"the DAC does not rise: step {step:.3g} V")
     placed = [(0.75, nearest_level(vset0, step, 0.75))]
@@ -379,15 +374,14 @@ def main():
     folder = spice.work_folder() / "preset"
     figures = {}
 
-    points = level_points(CHECKED_LEVELS)
+    points = level_points()
     points["half"] = ({"vset": "v(vset)"}, {"level": LMID, "half": 1, "force": guess(LMID)})
     for name, supply in (("supply_low", SUPPLY_LOW), ("supply_high", SUPPLY_HIGH)):
         points[name] = ({"vset": "v(vset)"}, {"level": LMID, "supply": supply, "force": guess(LMID)})
     points.update(offset_point())
-    hot = level_points((), temp=LEAK_TEMP)
-    points["hot"] = hot["levels"]
+    points["hot"] = level_points(temp=LEAK_TEMP)["levels"]
     found = run_points(vdd, points, folder / "points")
-    vsets = levels_from(found, CHECKED_LEVELS)
+    vsets = levels_from(found)
     step = (vsets[-1] - vsets[0]) / (LEVELS - 1)
     figures["dac_low_v"] = vsets[0]
     figures["dac_high_v"] = vsets[-1]
@@ -417,11 +411,11 @@ def main():
     figures["settle_ns"] = max(times.values()) * 1e9
 
     # switch, current limit, and hold leakage at 125 C with vset placed by the DAC at that temperature
-    hot_taps = [found["hot"][f"tap_{2 * level}"] for level in range(LEVELS)]
-    hot_step = (hot_taps[-1] - hot_taps[0]) / (LEVELS - 1)
+    hot_levels = levels_from({"levels": found["hot"]})
+    hot_step = (hot_levels[-1] - hot_levels[0]) / (LEVELS - 1)
     placed = []
     for voltage in LEAK_POINTS:
-        centre = nearest_level(hot_taps[0], hot_step, voltage)
+        centre = nearest_level(hot_levels[0], hot_step, voltage)
         placed += [(voltage, min(LEVELS - 1, max(0, centre + shift))) for shift in LEAK_SPREAD]
     placed = list(dict.fromkeys(placed))
     second = run_points(vdd, {**drive_points(found["offset"]["vset"]), **hold_points(placed, temp=LEAK_TEMP)},

@@ -143,7 +143,8 @@ def bits(level):
 
 
 def instance(vdd, tag="", level=0, drive=0, half=0, waves=None, supply=None, force=None):
-    """Bias block, the preset and its controls, nr on C_NR, or forced to force volts through 1 ohm.
+    """Bias block, the preset and its controls, nr on C_NR, or forced through 1 ohm to force volts
+    or, with force="vset", to vset itself.
 
     waves maps a control (drive, level0 ...) to a source of its own in place of the static
     level; supply moves vdd for the bias block and the preset together.
@@ -154,7 +155,9 @@ def instance(vdd, tag="", level=0, drive=0, half=0, waves=None, supply=None, for
     sources.update(waves or {})
     level_lines = "\n".join(f"V{name}{tag} {name}{tag} 0 {sources[name]}" for name in BITS)
     load = f"Cnr{tag} nr{tag} 0 {C_NR}"
-    if force is not None:
+    if force == "vset":
+        load = f"Eforce{tag} force{tag} 0 vset{tag} 0 1\nRforce{tag} force{tag} nr{tag} 1"
+    elif force is not None:
         load = f"Vforce{tag} force{tag} 0 {force}\nRforce{tag} force{tag} nr{tag} 1"
     return f"""Vddb{tag} vddb{tag} 0 {supply}
 Vdd{tag} vdd{tag} 0 {supply}
@@ -239,11 +242,13 @@ def guess(level):
 
 
 def level_points(levels=range(LEVELS), temp=None):
-    """One instance a level in a single run, drive low with nr held near the level, as the
-    refresh holds it; the idle current is read on level 0's."""
+    """One instance a level in a single run, drive low with nr held at vset, as the refresh
+    holds it near the level; the idle current is read on level 0's. With drive low the off
+    T-switch loads vset through mid, so an nr held elsewhere pulls the level (about a tenth
+    of the difference at 125 C)."""
     probes = {f"vset_{level}": f"v(vset_{level})" for level in levels}
     probes.update({"idle_supply_a": f"-i(vdd_{levels[0]})", "ib_a": f"i(vib_{levels[0]})"})
-    copies = {f"_{level}": {"level": level, "force": guess(level)} for level in levels}
+    copies = {f"_{level}": {"level": level, "force": "vset"} for level in levels}
     return {"levels": (probes, {"temp": temp, "copies": copies})}
 
 

@@ -3,42 +3,38 @@
 * reference diode for the bias block's ib_buf, 5 uA
 XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same five as the stand-ins on ib_buf
 
-* DAC: 65 equal current units, binary groups steered into vset or straight to the foot; vset = foot + R x unit x (2 + h)
-XMu_base_t u_base ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ each unit two in series, 20 and 12 um long: about 31 nA, below what one device of the longest binned length passes
-XMu_base vset ib u_base vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two units always into vset, so level 0 sits two units up
-XMu_half_t u_half ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_half sh ib u_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_0_t u_0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_0 s0 ib u_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_1_t u_1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_1 s1 ib u_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_2_t u_2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_2 s2 ib u_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_3_t u_3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_3 s3 ib u_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_4_t u_4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu_4 s4 ib u_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* string current, 2 uA
+XMdac split ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of the reference, as the old string had
 
-* steering pairs, scaled with their groups so that each drain sits at the same Vsg
-XMon_half vset half_b sh vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long and narrow: a high Vsg keeps the group saturated up to the window top, so its drain barely moves when it switches
-XMoff_half dn half sh vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMon_0 vset level0_b s0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMoff_0 dn level0 s0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMon_1 vset level1_b s1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMoff_1 dn level1 s1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMon_2 vset level2_b s2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMoff_2 dn level2 s2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMon_3 vset level3_b s3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMoff_3 dn level3 s3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMon_4 vset level4_b s4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMoff_4 dn level4 s4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* DAC: the 2 uA splits over 65 equal static devices on one source node, two straight into vset and binary groups
+* steered into vset or to the foot, so vset = foot + R x 2 uA x (2 + h) / 65 and the foot always carries 2 uA
+XMsp_base vset dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gates on the foot: split sits a Vsg above it, 0.25 V or more above the window top at ss, so every unit stays saturated; a longer unit slowed the high hop at ss from 97 to 140 ns (l=4)
+XMsp_half s_half dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_0 s_0 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_1 s_1 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_2 s_2 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_3 s_3 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_4 s_4 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* DAC resistor, 65 of the old string's units in one piece
-XRdac vset dn vss sky130_fd_pr__res_xhigh_po w=0.69 l=69.8
+* steering switches: a group's current source does not care for their resistance, only for the headroom it costs
+XMsw_half vset half_b s_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one in parallel for every eight units; their gate charge is what a level change puts on vset
+XMsw_half_foot dn half s_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_0 vset level0_b s_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_0_foot dn level0 s_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_1 vset level1_b s_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_1_foot dn level1 s_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_2 vset level2_b s_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_2_foot dn level2 s_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_3 vset level3_b s_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_3_foot dn level3 s_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_4 vset level4_b s_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_4_foot dn level4 s_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* DAC resistor
+XRdac vset dn vss sky130_fd_pr__res_xhigh_po w=0.69 l=67.05 $ 65 string units and 1.2% more, for the current the 2 uA mirror loses with split 0.3 to 0.45 V below vdd
 
 * foot: weak-inversion diode whose falling Vgs offsets the rising I x R, so the window's middle holds over temperature
-XMfoot dn dn vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ carries every unit whatever the code, so its Vgs does not depend on h
-XCs_foot dn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XMfoot dn dn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ carries every unit whatever the code, so its Vgs does not depend on h
 
 * control inverters
 XMinv_drive_n drive_b drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

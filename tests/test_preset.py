@@ -168,13 +168,27 @@ def test_a_missing_probe_is_refused(monkeypatch):
         preset.run_points(1.8, points, "points")
 
 
-def test_the_tree_must_pick_its_tap():
-    taps = {f"tap_{tap}": 0.54 + tap * 0.0064 for tap in range(64)}
-    good = {"levels": taps, "check_16": {"vset": taps["tap_32"], "tap": taps["tap_32"]}}
-    assert preset.levels_from(good, (16,))[16] == pytest.approx(taps["tap_32"])
-    bad = {"levels": taps, "check_16": {"vset": taps["tap_34"], "tap": taps["tap_32"]}}
-    with pytest.raises(spice.SimulationError):
-        preset.levels_from(bad, (16,))
+def test_levels_are_read_in_order_and_all_needed():
+    found = {"levels": {f"vset_{level}": 0.54 + level * 0.0128 for level in (31, 0, 16)}}
+    assert preset.levels_from(found, (0, 16, 31)) == pytest.approx([0.54, 0.7448, 0.9368])
+    assert preset.levels_from(found, (31, 0)) == pytest.approx([0.9368, 0.54])
+    with pytest.raises(spice.SimulationError, match="15"):
+        preset.levels_from(found, (0, 15, 31))
+
+
+def test_every_level_gets_its_own_instance_in_one_run(monkeypatch, tmp_path):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / f"{key}.spice").write_text("* stand-in\n")
+        monkeypatch.setenv(key, str(tmp_path / f"{key}.spice"))
+    probes, settings = preset.level_points((0, 5, 31))["levels"]
+    assert probes["vset_5"] == "v(vset_5)"
+    assert probes["idle_supply_a"] == "-i(vdd_0)"
+    deck = preset.op_deck(1.8, probes, **settings)
+    assert deck.count(" preset\n") == 3
+    # level 5 is 00101: level0 and level2 high
+    assert "Vlevel0_5 level0_5 0 1.8\n" in deck and "Vlevel1_5 level1_5 0 0.0\n" in deck
+    assert "Vlevel2_5 level2_5 0 1.8\n" in deck and "Vlevel4_31 level4_31 0 1.8\n" in deck
+    assert "Eforce_31 force_31 0 vset_31 0 1" in deck
 
 
 def test_a_dead_switch_is_refused():
@@ -244,9 +258,7 @@ def test_hold_leakage_runs_at_125_c(monkeypatch, tmp_path):
 
 
 def test_model_parameters_from_stand_in_points(monkeypatch, tmp_path):
-    taps = {f"tap_{tap}": 0.54 + tap * 0.0064 for tap in range(64)}
-    first = {"levels": {**taps, "idle_supply_a": 8.5e-6, "ib_a": 5e-6},
-             "check_31": {"vset": taps["tap_62"], "tap": taps["tap_62"]},
+    first = {"levels": {"vset_0": 0.54, "vset_31": 0.54 + 31 * 0.0128, "idle_supply_a": 8.5e-6, "ib_a": 5e-6},
              "offset": {"offset_v": 0.9e-3, "vset": 0.745}}
     second = {"switch": {"current_a": 40e-6, "drop_v": 8e-3, "vset": 0.745},
               "source": {"current_a": 300e-6, "drop_v": 0.1, "vset": 0.745},

@@ -110,3 +110,65 @@ Such points gave 22 nA of leakage (tt) and refused a level check at ff (bench ru
 commits 0c45c23 and 6408317). Fix: node guesses for the string, vset, mid and the
 driver's output, one operating point a run, and source stepping in place of gmin
 stepping. The bench refuses a vset or tap outside 0.3 to 1.3 V.
+
+## The string and its tree doubled the whole deck's CPU
+The 65-unit string and the tree of transmission gates (308 MOSFETs and 65 resistors in the
+leaf) are evaluated at every time step of the loop bench's whole transistor deck, although
+they are static there. On the 50 ns warm hop deck of the whole analog block (tt, one thread,
+`time ngspice -b warm.sp`, decks run two at a time), the leaf at commit 5ade636 took
+102.6 s of user CPU against 62.2 s with its instance removed (114.2 s against 55.2 s in an
+earlier pair). Each of those runs has the same 2516 time points and 10575 to 10595
+iterations, so the cost is device evaluation and the operating point, not step control.
+
+Fix: the tree and string are replaced by a current DAC into one resistor. The mirror's
+2 uA (XMdac, two reference units as before) feeds a node split that 65 equal static PMOS
+units share, two of them into vset and the rest in binary groups (1, 2, 4, 8, 16 and 32
+units) that minimum switches steer either into vset or straight to the foot. vset is the
+top of one res_xhigh_po of 65 old units (plus 1.2%) standing on the same weak-inversion
+foot diode, so vset(h) = foot + R x 2 uA x (2 + h) / 65, the foot always carries 2 uA, the
+reference still does not follow vdd and the temperature balance is the old one. The split
+units are 2 uA divided by their count, so the weights are exact by construction. The leaf
+now has 67 MOSFETs and one resistor. An R-2R ladder between two taps of a short string was
+not used: its code-dependent draw on taps of some 100 kohm needs a ladder of tens of
+megohms to stay within a tenth of a half step, and would then settle far slower.
+
+The same deck with the new leaf took 66.4 s against 62.2 s without it (paired run), and
+52.7 s against 102.6 s for the old leaf (paired run), about 4 s or 7% on that deck. The
+warm run completes, with nr at 0.7030 V against 0.7045 V with the old leaf at level 13.
+
+Attempts, preset bench or scratch hops at ss on the bench's own deck (schematic):
+
+| DAC | result |
+|---|---|
+| separate sources w=0.42, l=20 + 12 from ib, steered by w=0.5 l=1 switches | tt as before, but the narrow long units do not track ib: 0.446 to 0.746 V at ss |
+| splitter of hvt units, gates at vss, each unit's gate switched | 229 ns high hop at ss (l=4), 337 ns with l=8: the switched gate area kicks vset by 120 to 400 mV |
+| splitter of hvt l=8 units, gates at vss, minimum switches | 337 ns high hop: near the window top the units leave saturation and about 500 fF of their gate appears on vset |
+| splitter of lvt units, gates on the foot, l = 8, 4, 2, 1 | high hop 223, 140, 106, 97 ns; at l=1 split sits 65 mV above vset at the top and the last step is 40% long |
+| splitter of pfet_01v8 w=0.42 l=1 units, gates on the foot (kept) | 87.4 ns at ss |
+| then a 1 pF capacitor on the foot | 92.8 ns at ss |
+| then the foot diode at 15/0.5 | 137.6 ns at ss, 56.7 ns at ff |
+
+Figures of the kept DAC against the old string (preset bench, `signoff sim signoff/smitick.toml
+preset --corner X` on the working tree of commit 68eb90f, schematic; the old figures from the
+same bench on a copy of commit 5ade636):
+
+| figure | tt old | tt new | ss old | ss new | ff old | ff new |
+|---|---|---|---|---|---|---|
+| settle_ns (low, high) | 77.0 (77.0, 55.9) | 88.0 (88.0, 62.0) | 92.6 (86.0, 92.6) | 87.4 (78.5, 87.4) | 53.1 (53.1, 32.5) | 84.9 (84.9, 66.2) |
+| leak_nr_na | 0.30 | 0.30 | 0.30 | 0.30 | 0.30 | 0.30 |
+| idle_ua | 2.79 | 2.76 | 3.08 | 3.07 | 2.81 | 2.77 |
+| DAC levels 0 to 31, V | 0.536 to 0.935 | 0.535 to 0.934 | 0.476 to 0.951 | 0.476 to 0.958 | 0.576 to 0.925 | 0.575 to 0.922 |
+| dac_step_error_pct | 0.008 | 0.94 | 0.063 | 2.05 | 0.006 | 0.65 |
+| vset_supply_mv | 11.5 | 13.8 | 11.6 | 12.5 | 11.2 | 24.3 |
+| offset_mv | 1.45 | 1.45 | 2.07 | 2.07 | 1.44 | 1.44 |
+
+Every row is met, and the worst hop (92.6 ns at ss) is now 88.0 ns at tt, but the hops at tt
+and ff are slower. vset is now a node of about 200 kohm, not a tap behind a 10 pF
+capacitor, so it settles with a time constant of 15 to 25 ns, and the driver's input pair
+and the switches' gate charge disturb it during the hop; at ff the low hop undershoots by
+12 mV at 50 ns. The supply figure at ff doubles because split sits 1.61 V up at ff and
+-40 C, so at 1.71 V the 2 uA mirror has about 0.1 V across it. With drive low the off
+T-switch loads vset through mid: at 125 C an nr held 19 mV from vset pulled the top level
+by 2.5 mV (a tenth of the difference), so the bench now reads each level with nr held at
+vset, as the refresh holds it. The bench reads every level from one run with one instance
+a level in place of the 64 taps; its CPU is 33 to 48 s a corner.

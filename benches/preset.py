@@ -24,6 +24,11 @@ FINAL_WINDOW = 40e-9
 FINAL_FLAT = 0.5e-3
 DRIVE_AT = 10e-9
 STEP_STOP = 400e-9
+# drive falls at STEP_STOP; nr's step on release is read over the last RELEASE_WINDOW of each phase
+RELEASE_STOP = 440e-9
+RELEASE_WINDOW = 10e-9
+# 1 ns moves the settling time by about 0.1 ns against 0.2 ns, at a quarter of the CPU
+STEP_MAX = 1e-9
 # (start, target) of nr for the two hops
 STEPS = {"low": (0.70, 0.55), "high": (0.80, 0.95)}
 LEAK_TEMP = 125.0
@@ -31,11 +36,12 @@ LEAK_POINTS = (0.55, 0.75, 0.95)
 # vset this many levels either side of nr while drive is low: the refresh keeps it within a step or two
 LEAK_SPREAD = (-2, 0, 2)
 SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
-# one level for each bit, and the ends; vset there must be its tap within TREE_TOLERANCE
-CHECKED_LEVELS = (0, 1, 2, 4, 8, 16, 31)
-TREE_TOLERANCE = 0.2e-3
-NODESET_FOOT, NODESET_TAP0, NODESET_HALF_STEP = 0.54, 0.553, 0.00644
-# an operating point with vset or a tap outside this range is taken for a false solution
+NODESET_FOOT, NODESET_LEVEL0, NODESET_HALF_STEP = 0.52, 0.535, 0.00644
+# Source stepping in place of gmin stepping: gmin stepping from the node guesses has
+# landed on false solutions of the poly resistors' voltage terms (the string at -0.8 V,
+# ff with vdd at 1.71 V). 1 Tohm of rshunt adds under 1 pA.
+OPTIONS = ".option rshunt=1e12 gminsteps=0"
+# an operating point with vset outside this range is taken for a false solution
 VSET_BELIEVABLE = (0.3, 1.3)
 # model parameters: nr this far from vset for the current limit, and this far for the switch
 SLEW_PROBE = 0.2
@@ -44,11 +50,13 @@ SWITCH_PROBE = 0.01
 
 # measurement
 
-def settling_time(time, wave, edge, band=SETTLE_BAND):
+def settling_time(time, wave, edge, band=SETTLE_BAND, final=None):
     """Seconds from edge until wave stays within band of its final value.
 
-    The final value is the mean of the last FINAL_WINDOW, which must hold within
-    FINAL_FLAT; a wave that starts inside the band never stepped, and is refused.
+    final is the settled value where one is known (an operating point); otherwise it
+    is the mean of the last FINAL_WINDOW, which must hold within FINAL_FLAT. A wave
+    that starts inside the band never stepped, and one that ends outside it never
+    settled; both are refused.
     """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
@@ -61,9 +69,14 @@ def settling_time(time, wave, edge, band=SETTLE_BAND):
     if not time[0] <= edge < time[-1] - FINAL_WINDOW:
         raise ValueError(f"edge at {edge:.3g} s leaves no settled tail in {time[0]:.3g} to {time[-1]:.3g} s")
     tail = time >= time[-1] - FINAL_WINDOW
-    final = wave[tail].mean()
-    if np.ptp(wave[tail]) > FINAL_FLAT:
-        raise ValueError(f"still moving by {np.ptp(wave[tail]) * 1e3:.3g} mV at the end")
+    if final is None:
+        final = wave[tail].mean()
+        if np.ptp(wave[tail]) > FINAL_FLAT:
+            raise ValueError(f"still moving by {np.ptp(wave[tail]) * 1e3:.3g} mV at the end")
+    elif not math.isfinite(final):
+        raise ValueError(f"final value {final}")
+    elif np.max(np.abs(wave[tail] - final)) > band:
+        raise ValueError(f"{np.max(np.abs(wave[tail] - final)) * 1e3:.3g} mV from the final value at the end")
     after = time >= edge
     outside = np.abs(wave[after] - final) > band
     if not outside[0]:
@@ -130,7 +143,8 @@ def bits(level):
 
 
 def instance(vdd, tag="", level=0, drive=0, half=0, waves=None, supply=None, force=None):
-    """Bias block, the preset and its controls, nr on C_NR, or forced to force volts through 1 ohm.
+    """Bias block, the preset and its controls, nr on C_NR, or forced through 1 ohm to force volts
+    or, with force="vset", to vset itself.
 
     waves maps a control (drive, level0 ...) to a source of its own in place of the static
     level; supply moves vdd for the bias block and the preset together.
@@ -141,9 +155,10 @@ def instance(vdd, tag="", level=0, drive=0, half=0, waves=None, supply=None, for
     sources.update(waves or {})
     level_lines = "\n".join(f"V{name}{tag} {name}{tag} 0 {sources[name]}" for name in BITS)
     load = f"Cnr{tag} nr{tag} 0 {C_NR}"
-    if force is not None:
+    if force == "vset":
+        load = f"Eforce{tag} force{tag} 0 vset{tag} 0 1\nRforce{tag} force{tag} nr{tag} 1"
+    elif force is not None:
         load = f"Vforce{tag} force{tag} 0 {force}\nRforce{tag} force{tag} nr{tag} 1"
-    guess = NODESET_TAP0 + 2 * level * NODESET_HALF_STEP
     return f"""Vddb{tag} vddb{tag} 0 {supply}
 Vdd{tag} vdd{tag} 0 {supply}
 xbias{tag} vddb{tag} 0 vddb{tag} ib_cp{tag} ib_reg{tag} ib_buf{tag} bias
@@ -155,30 +170,37 @@ Vdrive{tag} drive{tag} 0 {sources["drive"]}
 Vhalf{tag} half{tag} 0 {sources["half"]}
 {level_lines}
 {load}
-{nodeset(tag)} v(vset{tag})={guess:.4f} v(xpreset{tag}.vdrv)={guess:.4f}
+{nodeset(tag, level)}
 """
 
 
-def nodeset(tag=""):
-    """The string's nominal levels as a first guess: started from zero, the operating point
-    falls back on gmin stepping and can land on a false solution of the poly resistors'
+def nodeset(tag="", level=0):
+    """The DAC's nominal levels as a first guess: started from zero, the operating point
+    falls back on gmin stepping and can land on a false solution of the poly resistor's
     voltage terms."""
-    taps = " ".join(f"v(xpreset{tag}.t{tap})={NODESET_TAP0 + tap * NODESET_HALF_STEP:.4f}"
-                    for tap in range(2 * LEVELS))
-    return f".nodeset v(xpreset{tag}.dn)={NODESET_FOOT} {taps}"
+    nodes = " ".join(f"v({node})={guess(level)}" for node in
+                     (f"vset{tag}", f"xpreset{tag}.vdrv", f"xpreset{tag}.mid"))
+    return f".nodeset v(xpreset{tag}.dn)={NODESET_FOOT} {nodes}"
 
 
 def echo(name, expression):
     return f'let {name} = {expression}\necho "{name} = $&{name}"'
 
 
-def op_deck(vdd, probes, temp=None, **settings):
-    """One operating point, since a second one in the same run starts without the node guesses."""
+def op_deck(vdd, probes, temp=None, copies=None, **settings):
+    """One operating point, since a second one in the same run starts without the node guesses.
+
+    copies maps a tag to its own settings, for several instances side by side in one run.
+    """
     temp_line = f".temp {temp:g}\n" if temp is not None else ""
     body = "\n".join(echo(name, expression) for name, expression in probes.items())
+    if copies is None:
+        instances = instance(vdd, **settings)
+    else:
+        instances = "".join(instance(vdd, tag=tag, **{**settings, **own}) for tag, own in copies.items())
     return f"""preset operating point
-{spice.signoff_includes()}{temp_line}{instance(vdd, **settings)}
-.option rshunt=1e12
+{spice.signoff_includes()}{temp_line}{instances}
+{OPTIONS}
 .control
 op
 {body}
@@ -196,7 +218,7 @@ def run_points(vdd, points, folder):
     for name, log in zip(names, logs):
         values = spice.echoed(log, list(points[name][0]))
         for probe, value in values.items():
-            if probe.startswith(("vset", "tap")) and not believable(value):
+            if probe.startswith("vset") and not believable(value):
                 raise spice.SimulationError(f"{name}: {probe} = {value:.4g} V, a false solution")
         found[name] = values
     return found
@@ -206,38 +228,43 @@ def believable(voltage):
     return VSET_BELIEVABLE[0] < voltage < VSET_BELIEVABLE[1]
 
 
-def tap_probes():
-    return {f"tap_{tap}": f"v(xpreset.t{tap})" for tap in range(2 * LEVELS)}
+def levels_from(values, levels=range(LEVELS)):
+    """vset at each of the given levels, from the levels point."""
+    found = values["levels"]
+    missing = [level for level in levels if f"vset_{level}" not in found]
+    if missing:
+        raise spice.SimulationError(f"no vset for levels {missing}")
+    return [found[f"vset_{level}"] for level in levels]
 
 
-def levels_from(values, checked):
-    """vset at every level, as the even taps, once the tree is shown to pick them at the checked levels."""
-    taps = values["levels"]
-    for level in checked:
-        vset = values[f"check_{level}"]["vset"]
-        tap = taps[f"tap_{2 * level}"]
-        if abs(vset - tap) > TREE_TOLERANCE:
-            raise spice.SimulationError(f"level {level} gives {vset:.4f} V, not tap {2 * level} at {tap:.4f} V")
-    return [taps[f"tap_{2 * level}"] for level in range(LEVELS)]
+def guess(level):
+    return round(NODESET_LEVEL0 + 2 * level * NODESET_HALF_STEP, 4)
 
 
-def level_points(checked, temp=None):
-    points = {"levels": ({**tap_probes(), "idle_supply_a": "-i(vdd)", "ib_a": "i(vib)"},
-                         {"level": 0, "temp": temp})}
-    for level in checked:
-        points[f"check_{level}"] = ({"vset": "v(vset)"}, {"level": level, "temp": temp})
-    return points
+def level_points(levels=range(LEVELS), temp=None):
+    """One instance a level in a single run, drive low with nr held at vset, as the refresh
+    holds it near the level; the idle current is read on level 0's. With drive low the off
+    T-switch loads vset through mid, so an nr held elsewhere pulls the level (about a tenth
+    of the difference at 125 C)."""
+    probes = {f"vset_{level}": f"v(vset_{level})" for level in levels}
+    probes.update({"idle_supply_a": f"-i(vdd_{levels[0]})", "ib_a": f"i(vib_{levels[0]})"})
+    copies = {f"_{level}": {"level": level, "force": "vset"} for level in levels}
+    return {"levels": (probes, {"temp": temp, "copies": copies})}
 
 
-def edge(vdd, old, new):
-    return f"pwl(0 {vdd * old} {DRIVE_AT} {vdd * old} {DRIVE_AT + 0.1e-9} {vdd * new})"
+def edge(vdd, old, new, back_at=None):
+    wave = f"pwl(0 {vdd * old} {DRIVE_AT} {vdd * old} {DRIVE_AT + 0.1e-9} {vdd * new}"
+    if back_at is not None:
+        wave += f" {back_at} {vdd * new} {back_at + 0.1e-9} {vdd * old}"
+    return wave + ")"
 
 
 def step_deck(vdd, codes):
-    """Both hops in one run: nr from its start, vset moving to the target's level as drive rises."""
+    """Both hops in one run: nr from its start, vset moving to the target's level as drive
+    rises, and drive falling again at STEP_STOP."""
     parts = []
     for tag, (start, before, after) in codes.items():
-        waves = {"drive": edge(vdd, 0, 1)}
+        waves = {"drive": edge(vdd, 0, 1, back_at=STEP_STOP)}
         waves.update({name: edge(vdd, old, new) for name, old, new in zip(BITS, bits(before), bits(after))})
         parts.append(instance(vdd, tag=f"_{tag}", level=before, waves=waves))
         parts.append(f".ic v(nr_{tag})={start}")
@@ -245,23 +272,37 @@ def step_deck(vdd, codes):
     body = "\n".join(parts)
     return f"""preset hops
 {spice.signoff_includes()}{body}
+{OPTIONS}
 .control
 set filetype=binary
-tran 0.2n {STEP_STOP}
+tran {STEP_MAX} {RELEASE_STOP}
 write step.raw {saves}
 .endc
 .end
 """
 
 
-def read_steps(folder, vdd, codes):
+def read_steps(folder, vdd, codes, finals=None):
+    """Settling time of each hop up to drive's fall, against nr's operating point at the
+    target level where finals gives it, and nr's step when the driver lets go."""
     data = spice.read_raw(Path(folder) / "step.raw")
-    times = {}
+    time = data["time"]
+    if time[-1] < RELEASE_STOP * (1 - 1e-6):
+        raise spice.SimulationError(f"the hops' run ends at {time[-1]:.4g} s, before {RELEASE_STOP:.4g} s")
+    held = time <= STEP_STOP
+    times, releases = {}, {}
     for tag in codes:
-        time = data["time"]
+        vset = data[f"v(vset_{tag})"]
+        if not (believable(vset[0]) and believable(vset[-1])):
+            raise spice.SimulationError(f"{tag} hop: vset from {vset[0]:.4g} to {vset[-1]:.4g} V, a false solution")
+        nr = data[f"v(nr_{tag})"]
         edge_at = rising_edge(time, data[f"v(drive_{tag})"], vdd / 2)
-        times[tag] = settling_time(time, data[f"v(nr_{tag})"], edge_at)
-    return times
+        final = None if finals is None else finals[tag]
+        times[tag] = settling_time(time[held], nr[held], edge_at, final=final)
+        before = nr[(time > STEP_STOP - RELEASE_WINDOW) & held].mean()
+        after = nr[time > RELEASE_STOP - RELEASE_WINDOW].mean()
+        releases[tag] = after - before
+    return times, releases
 
 
 def drive_points(vset):
@@ -311,11 +352,10 @@ def model_parameters(corner, folder):
     """
     vdd, _ = corner_settings(corner)
     folder = Path(folder)
-    checked = (LEVELS - 1,)
-    first = run_points(vdd, {**level_points(checked), **offset_point()}, folder)
-    levels = levels_from(first, checked)
-    vset0 = levels[0]
-    step = (levels[-1] - vset0) / (LEVELS - 1)
+    ends = (0, LEVELS - 1)
+    first = run_points(vdd, {**level_points(ends), **offset_point()}, folder)
+    vset0, top = levels_from(first, ends)
+    step = (top - vset0) / (LEVELS - 1)
     if not step > 0:
         raise spice.SimulationError(f"the DAC does not rise: step {step:.3g} V")
     placed = [(0.75, nearest_level(vset0, step, 0.75))]
@@ -339,15 +379,14 @@ def main():
     folder = spice.work_folder() / "preset"
     figures = {}
 
-    points = level_points(CHECKED_LEVELS)
-    points["half"] = ({"vset": "v(vset)"}, {"level": LMID, "half": 1})
+    points = level_points()
+    points["half"] = ({"vset": "v(vset)"}, {"level": LMID, "half": 1, "force": guess(LMID)})
     for name, supply in (("supply_low", SUPPLY_LOW), ("supply_high", SUPPLY_HIGH)):
-        points[name] = ({"vset": "v(vset)"}, {"level": LMID, "supply": supply})
+        points[name] = ({"vset": "v(vset)"}, {"level": LMID, "supply": supply, "force": guess(LMID)})
     points.update(offset_point())
-    hot = level_points((), temp=LEAK_TEMP)
-    points["hot"] = hot["levels"]
+    points["hot"] = level_points(temp=LEAK_TEMP)["levels"]
     found = run_points(vdd, points, folder / "points")
-    vsets = levels_from(found, CHECKED_LEVELS)
+    vsets = levels_from(found)
     step = (vsets[-1] - vsets[0]) / (LEVELS - 1)
     figures["dac_low_v"] = vsets[0]
     figures["dac_high_v"] = vsets[-1]
@@ -364,18 +403,24 @@ def main():
     for tag, (start, target) in STEPS.items():
         codes[tag] = (start, nearest_level(vsets[0], step, start), nearest_level(vsets[0], step, target))
         figures[f"settle_{tag}_target_v"] = vsets[codes[tag][2]]
+    # nr's settled value at each target, from an operating point with drive high
+    settled = run_points(vdd, {f"final_{tag}": ({"nr": "v(nr)", "vset": "v(vset)"},
+                                                {"level": code[2], "drive": 1})
+                               for tag, code in codes.items()}, folder / "points")
+    finals = {tag: settled[f"final_{tag}"]["nr"] for tag in codes}
     spice.run(step_deck(vdd, codes), folder / "steps", "step")
-    times = read_steps(folder / "steps", vdd, codes)
+    times, releases = read_steps(folder / "steps", vdd, codes, finals)
     for tag, seconds in times.items():
         figures[f"settle_{tag}_ns"] = seconds * 1e9
+        figures[f"release_{tag}_mv"] = releases[tag] * 1e3
     figures["settle_ns"] = max(times.values()) * 1e9
 
     # switch, current limit, and hold leakage at 125 C with vset placed by the DAC at that temperature
-    hot_taps = [found["hot"][f"tap_{2 * level}"] for level in range(LEVELS)]
-    hot_step = (hot_taps[-1] - hot_taps[0]) / (LEVELS - 1)
+    hot_levels = levels_from({"levels": found["hot"]})
+    hot_step = (hot_levels[-1] - hot_levels[0]) / (LEVELS - 1)
     placed = []
     for voltage in LEAK_POINTS:
-        centre = nearest_level(hot_taps[0], hot_step, voltage)
+        centre = nearest_level(hot_levels[0], hot_step, voltage)
         placed += [(voltage, min(LEVELS - 1, max(0, centre + shift))) for shift in LEAK_SPREAD]
     placed = list(dict.fromkeys(placed))
     second = run_points(vdd, {**drive_points(found["offset"]["vset"]), **hold_points(placed, temp=LEAK_TEMP)},

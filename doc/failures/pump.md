@@ -343,3 +343,89 @@ spur 35.97 dB below the carrier. Its frequency error, 0.667 ppm, is not taken by
 two lock frequency rows, which read 'not measured' because signoff takes a figure that
 small against 1000 ppm for one printed in other units. The loop bench of 5aa4817 was
 not run with the same settings, so the lock figure has no before to compare with.
+
+## Revision for the hop preset
+The hold taps, their select gates and the cal hold are gone: the preset leaf now
+drives C1's plate during a hop, so the follower's only task is to keep dummy at out,
+and its input sits on out directly. The supply divider stays whole because its 10 of 24
+tap is vmid for the replica. For the acquisition mode each code leg has a boost leg of
+three times its units, switched by the code bit and boost together, on both sides and
+on the same unit devices, summing node and cascode, so boost gives four times the current
+with the same biases. The filter's R is now four of the replica's 10 kohm units, two in
+parallel on each side of a middle node, and acq shorts the half on nr's side.
+
+The figures below are from commit 322457f (schematic). The cp block bench is
+`signoff sim benches/blocks/blocks.toml cp --corner X` and its crossings
+`signoff sim benches/blocks/crossings.toml cp --corner X`; the before column is 63dcb94
+from the section above.
+
+| figure | tt before | tt | ss | ff | slow-cold | fast-hot |
+|---|---|---|---|---|---|---|
+| unit (code 1) | 0.5028 uA | 0.5029 uA | 0.4082 uA | 0.6256 uA | 0.4362 uA | 0.5291 uA |
+| up and down at code 30 | 14.980, 14.966 uA | 14.980, 14.966 uA | 12.041, 12.034 uA | 18.632, 18.615 uA | 12.957, 12.916 uA | 15.597, 15.552 uA |
+| up to down over the window | 0.27% | 0.27% | 0.19% | 0.36% | 0.65% | 0.56% |
+| up and down at code 30 with boost | | 59.09, 59.11 uA | 47.76, 47.67 uA | 73.18, 73.36 uA | 50.18, 49.48 uA | 61.93, 61.48 uA |
+| up to down over the window with boost | | 1.23% | 1.51% | 1.43% | 3.89% | 1.29% |
+| boost ratio at code 30 | | 3.947 | 3.964 | 3.934 | 3.852 | 3.962 |
+| residue | 0.026 fC | 0.023 fC | 0.23 fC | 0.13 fC | 0.15 fC | 0.032 fC |
+| what reaches out with cal high and both sides on | | 15.6 pA | 971 pA | 15.2 pA | 16.6 pA | 970 pA |
+| follower offset, idle, code 63 | 1.44 mV | 1.44 mV | 1.10 mV | 1.85 mV | 5.11 mV | 0.90 mV |
+| follower tail headroom | 253 mV | 253 mV | 325 mV | 220 mV | 83.1 mV | 460 mV |
+| one side on, up to down | 0.50% | 0.50% | 0.43% | 0.62% | 1.66% | 1.41% |
+| pump supply, idle | 59.0 uA | 59.0 uA | 54.9 uA | 66.7 uA | 45.4 uA | 77.1 uA |
+
+So the normal mode is as before. With cal high the leakage into out equals the idle
+pump's, since the out switches are held off in both cases.
+
+The pump_legs bench (`signoff sim signoff/smitick.toml pump_legs --corner X`) gives
+the boost ratio at codes 8, 16 and 32, up and down, at vctrl 0.75 V, and the filter's R
+with acq high over the window:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| boost ratio, codes 8, 16, 32 (up; down) | 3.990, 3.981, 3.935; 3.978, 3.970, 3.945 | 3.989, 3.985, 3.961; 3.975, 3.971, 3.960 | 3.989, 3.977, 3.914; 3.978, 3.967, 3.936 |
+| largest departure from 4 (row pump_boost_ratio, at most 10%) | 1.62% | 1.00% | 2.14% |
+| up to down over the window at boosted code 32 | 1.68% | 2.20% | 1.87% |
+| R, acq low, 0.75 V | 10.00 kohm | 11.87 kohm | 8.43 kohm |
+| R, acq high, 0.55 and 0.95 V | 5029, 5104 ohm | 5984, 6263 ohm | 4235, 4258 ohm |
+| largest departure from R/2 (row filter_acq_resistance, at most 10%) | 2.06% | 5.49% | 0.97% |
+| charge left on the filter as acq falls, 0.75 V | -55.2 fC | | |
+
+The pfdcp bench (`signoff sim signoff/smitick.toml pfdcp --corner X --samples 20`) at
+the same lock points as before keeps the static phase error:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| mean, sigma | -8.8, 14.3 ps | -2.5, 19.6 ps | -6.1, 10.7 ps |
+| mean - 3 sigma to mean + 3 sigma | -51.8 to +34.3 ps | -61.4 to +56.3 ps | -38.3 to +26.1 ps |
+| offset_mv, sigma | 2.35 mV | 2.29 mV | 2.36 mV |
+
+A code write was run again in a scratch copy of the pfdcp bench at ss (nominal models,
+vctrl 0.689 V, ref and fb aligned, code 20 written from 0 at 10 ns, as in the earlier
+note). Dummy went 19.9 and 21.2 mV above vctrl in the first two cycles, then 2.5 mV
+below by the fifth, and came within 1 mV after 17 cycles. The charge was +1.0 fC in the
+first cycle and -0.38 to -0.10 fC a cycle afterwards, against -3.3 fC at the fifth
+cycle before. The change was not split between the follower's direct input and the
+other parts of the revision, so its cause is not found.
+
+## Acquisition switch too weak slow and cold
+Cause: lf has no supply pin, so the switch across half of R is an lvt NMOS with its
+gate on acq alone. At the top of the window it has vdd - 0.95 V of gate drive, less
+its body effect. With 40 um, R with acq high is within 2.06%, 5.49% and 0.97% of R/2 at
+tt, ss and ff, but slow and cold (ss, 1.71 V, -40 C) it reaches 16.7% at 0.95 V.
+Widening the switch brings it down, which shows that the switch's resistance sets the
+error. The charge that the switch leaves on the filter as acq falls, its channel and
+overlap charge, grows with the width in the same ratio. Runs: `signoff sim
+signoff/smitick.toml pump_legs --corner ss --at temp=-40` on scratch copies of commit
+322457f with only the switch's m changed (schematic).
+
+| switch | R with acq high, departure from R/2 | charge as acq falls |
+|---|---|---|
+| 40 um (m=8 of w=5) | 16.7% | -40.6 fC |
+| 80 um | 9.07% | -81.2 fC |
+| 120 um | 6.22% | -121.6 fC |
+
+Fix: none yet. The switch stays at 40 um, which meets the row at the three corners,
+and the slow-cold figure is listed as crossings-filter-acq. An inverted acq would let a
+half-size dummy cancel the release charge, but lf has neither an inverted input nor a
+supply.

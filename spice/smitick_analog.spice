@@ -15,7 +15,9 @@ xbias vdd vss en ib_cp ib_reg ib_buf bias
 xpfd vdd vss ref_clk fb up upb dn dnb wide pfd
 xcp vdd vss up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
 xlf vctrl nr vss acq lf
-xvwin vdd vss en ref_clk vctrl vset hi lo above vwin
+* The window comparators sense C1's plate: their kick lands on 50 pF there rather
+* than on C2's 1.5 pF at vctrl, and between pump pulses the two nodes agree.
+xvwin vdd vss en ref_clk nr vset hi lo above vwin
 
 * hop preset onto C1's plate, and the drift comparator's reference
 xpreset vdd vss ib_buf drive level0 level1 level2 level3 level4 half nr vset preset

@@ -18,7 +18,8 @@ Vctrl_source vctrl_source 0 pwl(0 0.75 1u 0.75 1.5u 0.5 13.5u 1.0)
 Rfilter vctrl_source vctrl 10k
 Cfilter vctrl 0 50p
 
-* preset level, a tap near the window's middle
+* preset level near the window's middle; the above comparator's offset is the vwin
+* bench's (benches/vwin.py), since this long ramp at the default tolerance misreads it
 Vset vset 0 0.7375
 
 Xdut vdd_vwin 0 en clk vctrl vset hi lo above vwin
@@ -37,8 +38,6 @@ set h = "$&half"
 * thresholds on the rising ramp
 meas tran vlo_v find v(vctrl) when v(lo)=$h fall=1 from=1.5u
 meas tran vhi_v find v(vctrl) when v(hi)=$h rise=1 from=1.5u
-meas tran vabove_v find v(vctrl) when v(above)=$h rise=1 from=1.5u
-let above_mv = (vabove_v - 0.7375)*1000
 
 * kick on the 50 pF node at vmid, worst of ten cycles before the ramp
 let kick_worst = 0
@@ -58,7 +57,7 @@ let kick_uv = kick_worst*1e6
 * supply current at vmid
 meas tran charge_on integ i(vvwin) from=0.6u to=1u
 let ivwin_ua = -charge_on/0.4u*1e6
-print vhi_v vlo_v vabove_v above_mv kick_uv ivwin_ua
+print vhi_v vlo_v kick_uv ivwin_ua
 
 * leakage with en low
 alterparam disable=1

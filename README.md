@@ -297,9 +297,9 @@ supply pins (vdd, vdd_reg, vdd_clk, vdd_mon) so that a bench can book each domai
 | presc23 | spice/presc23.spice | TSPC divide by 2 or 3 | with pcount: all N = 9 to 18 exact, counts to 4.25 GHz |
 | pcount | spice/pcount.spice | 4-bit TSPC down counter with load, P outside 4 to 9 decoded to 4 or 9 | P = 2 runs as 4, P = 12 as 9; fb 218 ps after the input edge; 112 uA with presc23 at 900 MHz |
 | pfd | spice/pfd.spice | nine-gate NAND detector, reset delay on MIMs, ramp timer for wide on res_high_po | reset 282 ps (202 ps at ff, 396 ps at ss), wide set at 2.5 ns and clear at 1.5 ns, up to upb skew 6.7 ps, 38 uA |
-| cp | spice/cp.spice | steered pump with dummy switches, six binary legs joined on one summing node and one shared cascode a side, so nup and ndn carry about 9 fF each; unit vmid / R_rep mirrored to 0.5 uA; hold follower on 16 uA | unit 0.503 uA, up to down mismatch 0.27%, residue 0.026 fC, follower headroom 253 mV (83.1 mV slow and cold), hold step 5.06 us, 59.0 uA idle (`cp` block bench, commit 63dcb94) |
-| lf | spice/lf.spice | 10 kohm res_high_po, C1 50 pF and C2 1.5 pF on stacked MIMs | 0.013 mm2 |
-| vwin | spice/vwin.spice | two StrongARM comparators on a poly divider of vdd | thresholds 0.920 and 0.580 V, 61 uV kick on vctrl, 7 uA |
+| cp | spice/cp.spice | steered pump with dummy switches, six binary legs joined on one summing node and one shared cascode a side, so nup and ndn carry about 9 fF each; unit vmid / R_rep mirrored to 0.5 uA; a boost leg of three times each code leg's units for the acquisition mode; follower on 16 uA that keeps dummy at out | unit 0.503 uA, up to down mismatch 0.27% (1.23% at boost), boost ratio 3.947 at code 30, residue 0.023 fC, follower headroom 253 mV (83.1 mV slow and cold), 59.0 uA idle (`cp` block bench, commit 322457f) |
+| lf | spice/lf.spice | 10 kohm of res_high_po in two halves of two parallel units, C1 50 pF and C2 1.5 pF on stacked MIMs, C1's plate nr brought out for the preset; a 40 um lvt NMOS on acq shorts the half on nr's side | R with acq high within 2.1% of R/2 over the window (5.5% at ss, 16.7% slow and cold), -55 fC left on the filter as acq falls (`pump_legs` bench, commit 322457f) |
+| vwin | spice/vwin.spice | two StrongARM comparators on a poly divider of vdd, and a third (above) against the preset's vset with eight times the pair area | thresholds 0.920 and 0.580 V; kick 271 uV on a 50 pF node (61 uV before the above comparator), so smitick_analog connects its vctrl input to C1's plate nr; 10.5 uA; above offset -1.84 mV mean and 3.39 mV sigma over 20 samples (`vwin` bench and block bench, commit 322457f) |
 | div8 | spice/div8.spice | gated input, three TSPC toggle stages | 8.889 ns out at 900 MHz, 44.8 uA on, 2.2 nA off |
 | mlatch | spice/mlatch.spice | StrongARM with precharged inner nodes, NOR latch | slowest decision 674 ps after the strobe (monitor bench) |
 | edet | spice/edet.spice | master-slave flip-flop and XNOR | no missed edge (monitor bench) |
@@ -453,11 +453,13 @@ three runs failed. What missed is in `signoff/pending`:
   margin. V0's noise at 1 MHz rises to 11.0 to 11.1 nV/rtHz hot (8.2 at tt).
 - buffer: it counts 450 MHz, 900 MHz and 2 GHz at every crossing; its disabled
   current rises to 548 nA fast and hot.
-- pump: with one side on at code 63 the hold follower let dummy part from vctrl by
-  about 1.1 V at every crossing (commit 986dcf6, not run again). On the revised pump
-  (commit 63dcb94, cp crossings slow and cold and fast and hot) up to down is 0.65% and
-  0.67% over the window, 1.66% and 1.64% with one side on, and the follower's tail keeps
-  83.1 mV of headroom slow and cold.
+- pump: with one side on at code 63 the follower lets dummy part from vctrl by
+  1.03 to 1.11 V at the crossings (commit 322457f, cp crossings slow and cold and fast
+  and hot); up to down is 0.65% and 0.56% over the window, 3.89% and 1.29% at boost,
+  1.66% and 1.41% with one side on, and the follower's tail keeps 83.1 mV of headroom
+  slow and cold.
+- filter: slow and cold, R with acq high is 16.7% above R/2 at the window top
+  (`pump_legs` bench at ss and -40 C, commit 322457f).
 - detector: a 2.5 ns phase error does not raise `wide` slow and cold.
 - window comparators: lo never trips slow and cold; the thresholds follow vdd.
 - bias, divider and div8 worked at every crossing; their off currents rise at 125 C

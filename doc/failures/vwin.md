@@ -22,3 +22,28 @@ at the trip as the offset:
 | mean | -1.84 mV | -1.86 mV | -2.11 mV |
 | sigma (row above_offset_sigma, at most 6 mV) | 3.39 mV | 3.51 mV | 3.43 mV |
 | range | -8.09 to +5.20 mV | -8.95 to +5.59 mV | -8.24 to +4.73 mV |
+
+## Above trip misread on the block bench's ramp
+Cause: the vwin block bench ramps vctrl through the window over 12 us at the default
+tolerances. Its above comparator, against vset = 0.7375 V, flipped at vctrl = 0.7285 V
+on the way up, 9.0 mV early, while the offset bench gives -0.20 mV with nominal models
+(`signoff sim signoff/smitick.toml vwin --corner tt --samples 0`). In a scratch copy
+of the ramp deck that ramps to 0.729 V at 7.2 us and holds there, the comparator
+flipped at 0.7284 V; with reltol = 1e-5 and 20 ps steps the same deck never flipped in
+9 us, and a ramp from 0.72 to 0.76 V over 2 us at the default tolerances flipped at
+0.7401 V against vset 0.74 V. So it is the integration error of the long run (tt,
+commit 322457f, schematic).
+Fix: the block bench no longer reads the above trip; the vwin bench measures it with a
+short run a decision.
+
+## Kick of the above comparator on vctrl
+Cause: the above pair has eight times the gate area of hi's. On the block bench's
+50 pF node behind 10 kohm, vctrl moved 271 uV peak to peak in a reference cycle at tt,
+against 61 uV with hi and lo alone, and vset, given the same source in a scratch copy,
+moved 207 uV. With vwin on vctrl the loop bench at tt (`signoff sim signoff/smitick.toml
+loop --corner tt`, commit 8497936 with an ideal stand-in for the preset leaf that leaks nothing,
+schematic apart from the extracted ring) read the reference spur at
+23.3 dB below the carrier, against 36.49 dB in the CI run of commit 8d551b9, and the
+stretch row asks 35 dB. 20 log of the kick's ratio, 13.0 dB, matches the 13.2 dB lost.
+Fix: smitick_analog connects vwin's vctrl input to nr, C1's plate, where the kick lands
+on 50 pF. Between pump pulses nr and vctrl agree.

@@ -357,7 +357,8 @@ def filter_deck():
     return f"""loop filter noise on vctrl, pump as an open circuit
 {spice.signoff_includes()}
 Vacq acq 0 0
-xlf vctrl nr 0 acq lf
+Vsupply vdd 0 {os.environ.get("SIGNOFF_VDD", "1.8")}
+xlf vctrl nr 0 acq vdd lf
 Iin 0 vctrl dc 0 ac 1
 * a DC path for the operating point only
 Rdc vctrl 0 1e12 noisy=0

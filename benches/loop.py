@@ -127,7 +127,7 @@ xbias vdd 0 en ib_cp ib_reg ib_buf bias
 Vib_reg vdd ib_reg 0
 xpfd vdd 0 ref_clk fb up upb dn dnb wide pfd
 xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
-xlf vctrl nr 0 acq lf
+xlf vctrl nr 0 acq vdd lf
 xvwin vdd 0 en ref_clk nr vset hi lo above vwin
 xpreset vdd 0 ib_buf drive level0 level1 level2 level3 level4 half nr vset preset
 Ccw_vctrl vctrl 0 3f

@@ -173,7 +173,7 @@ xfb_buf fb_n 0 0 vddd vddd fb sky130_fd_sc_hd__inv_2
 xpfd vdd 0 ref fb up upb dn dnb wide pfd
 xwide wide 0 0 vddd vddd wide_n sky130_fd_sc_hd__inv_1
 xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
-xlf vctrl nr 0 acq lf
+xlf vctrl nr 0 acq vdd lf
 .ic v(vctrl)={vctrl} v(nr)={vctrl}
 
 * The detector starts idle, as between edges in lock. Left free, the operating
@@ -183,7 +183,7 @@ xlf vctrl nr 0 acq lf
 
 * filter copy for its two capacitances
 Vac ac_top 0 dc {vctrl} ac 1
-xlf_copy ac_top nr_copy 0 acq lf
+xlf_copy ac_top nr_copy 0 acq vdd lf
 
 .options klu method=trap {OPTIONS}
 .control

@@ -136,11 +136,12 @@ def filter_deck(vdd, vmid):
     """R of the filter from vctrl to nr, 10 mV across it, over the window with acq low and high."""
     return f"""filter resistance in acquisition
 {spice.signoff_includes()}
+Vdd vdd 0 {vdd}
 Vacq acq 0 0
 Vtop vctrl 0 {vmid}
 Efollow top_copy 0 vctrl 0 1
 Vacross top_copy nr {FILTER_STEP}
-xlf vctrl nr 0 acq lf
+xlf vctrl nr 0 acq vdd lf
 .control
 dc Vtop {WINDOW[0]} {WINDOW[1] + 0.001} {WINDOW_STEP}
 let r_normal = abs({FILTER_STEP}/i(Vacross))
@@ -168,7 +169,8 @@ def release_deck(vdd, vmid):
 {spice.signoff_includes()}
 Vacq acq_drive 0 pwl(0 {vdd} {RELEASE_AT:.3e} {vdd} {RELEASE_AT + RELEASE_EDGE:.3e} 0)
 Racq acq_drive acq 100
-xlf vctrl nr 0 acq lf
+Vdd vdd 0 {vdd}
+xlf vctrl nr 0 acq vdd lf
 .ic v(vctrl)={vmid} v(nr)={vmid}
 .options method=trap
 .control

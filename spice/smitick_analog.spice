@@ -14,7 +14,7 @@ xbias vdd vss en ib_cp ib_reg ib_buf bias
 * detector, pump, filter, window
 xpfd vdd vss ref_clk fb up upb dn dnb wide pfd
 xcp vdd vss up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
-xlf vctrl nr vss acq lf
+xlf vctrl nr vss acq vdd lf
 * The window comparators sense C1's plate: their kick lands on 50 pF there rather
 * than on C2's 1.5 pF at vctrl, and between pump pulses the two nodes agree.
 xvwin vdd vss en ref_clk nr vset hi lo above vwin

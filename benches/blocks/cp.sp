@@ -56,14 +56,14 @@ Vboost boost 0 {vdd*boost}
 Vacq acq 0 {vdd*acq}
 
 Xcp vddc 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
-Xlf vctrl nr 0 acq lf
+Xlf vctrl nr 0 acq vddc lf
 Rhold vctrl vhold {rh}
 Vhold vhold 0 {vh}
 
 
 * filter copy for its resistance
 Vac rtest 0 dc 0 ac 1
-Xlfr rtest 0 0 acq lf
+Xlfr rtest 0 0 acq vddc lf
 
 .option method=trap reltol=1e-4 chgtol=1e-17
 .control

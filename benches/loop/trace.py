@@ -26,7 +26,7 @@ TRACED = """.subckt smitick_traced s_bias s_pfd s_cp s_vwin s_preset s_reg s_buf
 xbias s_bias vss en ib_cp ib_reg ib_buf bias
 xpfd s_pfd vss ref_clk fb up upb dn dnb wide pfd
 xcp s_cp vss up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost vctrl cp
-xlf vctrl nr vss acq lf
+xlf vctrl nr vss acq s_cp lf
 xvwin s_vwin vss en ref_clk nr vset hi lo above vwin
 xpreset s_preset vss ib_buf drive level0 level1 level2 level3 level4 half nr vset preset
 xreg s_reg vss en vctrl vreg ib_reg reg

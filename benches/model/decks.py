@@ -46,7 +46,8 @@ Iprobe 0 vctrl dc 0 ac 1
 * a DC path for the operating point only
 Rdc vctrl 0 1e12
 Vacq acq 0 0
-xlf vctrl nr 0 acq lf
+Vsupply vdd 0 {os.environ.get("SIGNOFF_VDD", "1.8")}
+xlf vctrl nr 0 acq vdd lf
 .control
 ac lin 1 {FILTER_PROBE_HZ} {FILTER_PROBE_HZ}
 let top_re = real(v(vctrl))
@@ -158,7 +159,7 @@ Vdd vdd 0 {vdd}
 Vib_reg vdd ib_reg 0
 xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost out cp
 Vsense out vctrl 0
-xlf vctrl nr 0 acq lf
+xlf vctrl nr 0 acq vdd lf
 .options method=trap
 .control
 op

@@ -298,7 +298,7 @@ supply pins (vdd, vdd_reg, vdd_clk, vdd_mon) so that a bench can book each domai
 | pcount | spice/pcount.spice | 4-bit TSPC down counter with load, P outside 4 to 9 decoded to 4 or 9 | P = 2 runs as 4, P = 12 as 9; fb 218 ps after the input edge; 112 uA with presc23 at 900 MHz |
 | pfd | spice/pfd.spice | nine-gate NAND detector, reset delay on MIMs, ramp timer for wide on res_high_po | reset 282 ps (202 ps at ff, 396 ps at ss), wide set at 2.5 ns and clear at 1.5 ns, up to upb skew 6.7 ps, 38 uA |
 | cp | spice/cp.spice | steered pump with dummy switches, six binary legs joined on one summing node and one shared cascode a side, so nup and ndn carry about 9 fF each; unit vmid / R_rep mirrored to 0.5 uA; a boost leg of three times each code leg's units for the acquisition mode; follower on 16 uA that keeps dummy at out | unit 0.503 uA, up to down mismatch 0.27% (1.23% at boost), boost ratio 3.947 at code 30, residue 0.023 fC, follower headroom 253 mV (83.1 mV slow and cold), 59.0 uA idle (`cp` block bench, commit 322457f) |
-| lf | spice/lf.spice | 10 kohm of res_high_po in two halves of two parallel units, C1 50 pF and C2 1.5 pF on stacked MIMs, C1's plate nr brought out for the preset; a 40 um lvt NMOS on acq shorts the half on nr's side | R with acq high within 2.1% of R/2 over the window (5.5% at ss, 16.7% slow and cold), -55 fC left on the filter as acq falls (`pump_legs` bench, commit 322457f) |
+| lf | spice/lf.spice | 10 kohm of res_high_po in two halves of two parallel units, C1 50 pF and C2 1.5 pF on stacked MIMs, C1's plate nr brought out for the preset; a transmission gate (30 um lvt NMOS, 60 um lvt PMOS) with half-size dummies on a local inverter shorts the half on nr's side while acq is high | R with acq high within 1.7% of R/2 over the window (2.7% at ss, 4.9% slow and cold), under 0.2 fC left on the filter as acq falls (`pump_legs` bench, commit ae87670) |
 | vwin | spice/vwin.spice | two StrongARM comparators on a poly divider of vdd, and a third (above) against the preset's vset with eight times the pair area | thresholds 0.920 and 0.580 V; kick 271 uV on a 50 pF node (61 uV before the above comparator), so smitick_analog connects its vctrl input to C1's plate nr; 10.5 uA; above offset -1.84 mV mean and 3.39 mV sigma over 20 samples (`vwin` bench and block bench, commit 322457f) |
 | div8 | spice/div8.spice | gated input, three TSPC toggle stages | 8.889 ns out at 900 MHz, 44.8 uA on, 2.2 nA off |
 | mlatch | spice/mlatch.spice | StrongARM with precharged inner nodes, NOR latch | slowest decision 674 ps after the strobe (monitor bench) |
@@ -458,8 +458,6 @@ three runs failed. What missed is in `signoff/pending`:
   and hot); up to down is 0.65% and 0.56% over the window, 3.89% and 1.29% at boost,
   1.66% and 1.41% with one side on, and the follower's tail keeps 83.1 mV of headroom
   slow and cold.
-- filter: slow and cold, R with acq high is 16.7% above R/2 at the window top
-  (`pump_legs` bench at ss and -40 C, commit 322457f).
 - detector: a 2.5 ns phase error does not raise `wide` slow and cold.
 - window comparators: lo never trips slow and cold; the thresholds follow vdd.
 - bias, divider and div8 worked at every crossing; their off currents rise at 125 C

@@ -391,6 +391,9 @@ with acq high over the window:
 | largest departure from R/2 (row filter_acq_resistance, at most 10%) | 2.06% | 5.49% | 0.97% |
 | charge left on the filter as acq falls, 0.75 V | -55.2 fC | | |
 
+The R and release figures in this table are of the first switch, an lvt NMOS alone;
+the next section replaces it.
+
 The pfdcp bench (`signoff sim signoff/smitick.toml pfdcp --corner X --samples 20`) at
 the same lock points as before keeps the static phase error:
 
@@ -408,7 +411,7 @@ first cycle and -0.38 to -0.10 fC a cycle afterwards, against -3.3 fC at the fif
 cycle before. The change was not split between the follower's direct input and the
 other parts of the revision, so its cause is not found.
 
-## Acquisition switch too weak slow and cold
+## Acquisition switch too weak slow and cold, and its release charge
 Cause: lf has no supply pin, so the switch across half of R is an lvt NMOS with its
 gate on acq alone. At the top of the window it has vdd - 0.95 V of gate drive, less
 its body effect. With 40 um, R with acq high is within 2.06%, 5.49% and 0.97% of R/2 at
@@ -425,7 +428,20 @@ signoff/smitick.toml pump_legs --corner ss --at temp=-40` on scratch copies of c
 | 80 um | 9.07% | -81.2 fC |
 | 120 um | 6.22% | -121.6 fC |
 
-Fix: none yet. The switch stays at 40 um, which meets the row at the three corners,
-and the slow-cold figure is listed as crossings-filter-acq. An inverted acq would let a
-half-size dummy cancel the release charge, but lf has neither an inverted input nor a
-supply.
+Fix: lf gains a vdd pin, and the switch becomes a transmission gate (lvt NMOS of 30 um
+on acq, lvt PMOS of 60 um on its complement from a local inverter), each device with
+half-size dummies, source and drain shorted, on both of its sides and driven by the
+opposite phase. The PMOS carries the top of the window when the NMOS runs out of gate
+drive, and the dummies take back the channel and overlap charge. Same bench and
+command, commit ae87670 (schematic):
+
+| figure | tt | ss | ff | slow-cold (ss, -40 C) |
+|---|---|---|---|---|
+| R with acq high, 0.55 and 0.95 V | 5038, 5085 ohm | 5998, 6096 ohm | 4241, 4259 ohm | |
+| departure from R/2 (row filter_acq_resistance, at most 10%) | 1.68% | 2.68% | 0.98% | 4.91% |
+| charge as acq falls | +0.035 fC | -0.128 fC | +0.017 fC | +0.003 fC |
+
+With acq low at ss (125 C, 1.71 V) the filter draws 0.70 to 0.72 nA from nr and 0.23
+to 0.24 nA from vctrl over the window, against 0.67 to 0.68 and 0.22 to 0.23 nA with
+the NMOS switch alone (scratch operating points of the filter, schematic), so the
+transmission gate and its dummies add 20 to 40 pA.

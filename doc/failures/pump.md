@@ -395,13 +395,20 @@ The R and release figures in this table are of the first switch, an lvt NMOS alo
 the next section replaces it.
 
 The pfdcp bench (`signoff sim signoff/smitick.toml pfdcp --corner X --samples 20`) at
-the same lock points as before keeps the static phase error:
+the same lock points as before keeps the static phase error. The figures are from
+commit 75d856a, with the filter of the next section; on 322457f they were within 1.3 ps
+of these.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| mean, sigma | -8.8, 14.3 ps | -2.5, 19.6 ps | -6.1, 10.7 ps |
-| mean - 3 sigma to mean + 3 sigma | -51.8 to +34.3 ps | -61.4 to +56.3 ps | -38.3 to +26.1 ps |
-| offset_mv, sigma | 2.35 mV | 2.29 mV | 2.36 mV |
+| mean, sigma | -8.8, 14.5 ps | -2.6, 19.9 ps | -6.1, 10.8 ps |
+| mean - 3 sigma to mean + 3 sigma | -52.3 to +34.8 ps | -62.3 to +57.0 ps | -38.5 to +26.4 ps |
+| offset_mv, mean and sigma | -0.36, 2.35 mV | -0.22, 2.29 mV | -0.27, 2.36 mV |
+| correlation of the static phase error with offset_mv | 0.65 | 0.57 | 0.65 |
+
+The spread is that of 63dcb94 (14.5, 18.5 and 9.7 ps sigma), but the static phase
+error now follows the follower's offset more closely than there (0.11 and 0.01 at tt
+and ss). The cause is not found.
 
 A code write was run again in a scratch copy of the pfdcp bench at ss (nominal models,
 vctrl 0.689 V, ref and fb aligned, code 20 written from 0 at 10 ns, as in the earlier

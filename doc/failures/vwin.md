@@ -46,4 +46,6 @@ schematic apart from the extracted ring) read the reference spur at
 23.3 dB below the carrier, against 36.49 dB in the CI run of commit 8d551b9, and the
 stretch row asks 35 dB. 20 log of the kick's ratio, 13.0 dB, matches the 13.2 dB lost.
 Fix: smitick_analog connects vwin's vctrl input to nr, C1's plate, where the kick lands
-on 50 pF. Between pump pulses nr and vctrl agree.
+on 50 pF. Between pump pulses nr and vctrl agree. With that, the filter's transmission
+gate and the preset leaf's first cut, the loop bench at tt reads the spur at 61.77 dB
+(commit 7ca1f55, same command), the hi and lo comparators' kick having left vctrl too.

@@ -314,3 +314,12 @@ and 2.13%) are the same digit for digit, since neither reads the check run. At f
 spur reads 34.00 dB, under the stretch row's 35 dB, so it is listed (`spur-ff`). The
 swing of about 5 MHz that kept the ff spur unread, over the window after the late
 step, is not seen in the window ahead of it. What made it is still not found.
+
+## A run mixed two versions of the analog level
+Cause: the loop bench's decks include spice/smitick_analog.spice from the worktree when
+each deck starts, while signoff copies the leaves into its netlist when the bench
+starts. lf gained a port while a loop run at tt was under way, so its check deck met
+the new instance line and the old leaf and stopped with "Too many parameters for
+subcircuit type lf" (`signoff sim signoff/smitick.toml loop --corner tt`, started at
+commit f084ac3).
+Fix: none in the bench; the level above is left alone while a loop run is under way.

@@ -48,4 +48,4 @@ stretch row asks 35 dB. 20 log of the kick's ratio, 13.0 dB, matches the 13.2 dB
 Fix: smitick_analog connects vwin's vctrl input to nr, C1's plate, where the kick lands
 on 50 pF. Between pump pulses nr and vctrl agree. With that, the filter's transmission
 gate and the preset leaf's first cut, the loop bench at tt reads the spur at 61.77 dB
-(commit 7ca1f55, same command), the hi and lo comparators' kick having left vctrl too.
+(commit 75d856a, same command), the hi and lo comparators' kick having left vctrl too.

@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measurement import bands, spice  # noqa: E402
-from model import fit, hop, linear, loop as edge_loop  # noqa: E402
+from model import blocks, fit, hop, linear, loop as edge_loop  # noqa: E402
 
 REFERENCE = 50e6
 DIVIDERS = range(9, 19)
@@ -37,6 +37,12 @@ OPPOSITE_POINTS = (0.65, 0.7, 0.75, 0.8, 0.85)
 # Pump constant k of code = round(k x N / Kvco): it holds Icp x Kvco / N, and with it
 # the bandwidth, at every N.
 PUMP_CONSTANT = 30e9 / 18
+
+# Stand-ins until the preset leaf and the pump's and filter's acquisition ports have
+# their own decks: the contract's nominal values, not measurements.
+STAND_IN = {"preset": {"vset0_v": 0.55, "step_v": 0.0125, "slew_a": 100e-6, "r_switch_ohm": 400.0,
+                       "offset_v": 0.0, "idle_leak_a": 1e-9},
+            "boost_ratio": 4.0, "r_acq_share": 0.5, "above_offset_v": 0.0}
 
 # bands measured first; the others are predicted from them and measured where needed
 FIRST_BANDS = (3, 5)
@@ -207,17 +213,14 @@ def block_jobs(folder, vdd, lean):
         deck, step_at = decks.regulator_deck(vdd, point)
         jobs[f"reg{point}"] = (deck, folder / f"regulator_{point}", "regulator")
         steps[point] = step_at
-    follower_at = None
     if not lean:
-        deck, follower_at = decks.follower_deck(vdd)
-        jobs["follower"] = (deck, folder / "follower", "follower")
         jobs["vwin"] = (decks.vwin_deck(vdd), folder / "vwin", "vwin")
-    return jobs, steps, follower_at
+    return jobs, steps
 
 
 def block_parameters(folder, vdd, lean=False):
-    """Filter, pump, detector, divider, regulator, follower and window from their decks."""
-    jobs, steps, follower_at = block_jobs(folder, vdd, lean)
+    """Filter, pump, detector, divider, regulator, preset and window from their decks."""
+    jobs, steps = block_jobs(folder, vdd, lean)
     names = list(jobs)
     logs = dict(zip(names, spice.run_many([jobs[name] for name in names], workers=2)))
 
@@ -235,14 +238,14 @@ def block_parameters(folder, vdd, lean=False):
                       "step_v": decks.REGULATOR_STEP,
                       "load": f"{decks.RING_LOAD_OHM} ohm and {decks.RING_LOAD_F * 1e15:.0f} fF"}
     if lean:
-        p["hold"] = None
+        p["preset"] = None
         p["vwin"] = None
         return p
-    taps, vout, current = decks.read_follower(folder / "follower", logs["follower"], follower_at)
-    tap_list = [taps["tap_low_v"], taps["tap_mid_v"], taps["tap_high_v"]]
-    p["hold"] = {"taps_v": tap_list, **fit.follower(tap_list[2], vout, current)}
+    p["filter"]["r_acq"] = STAND_IN["r_acq_share"] * p["filter"]["r_ohm"]
+    p["pump"]["boost_ratio"] = STAND_IN["boost_ratio"]
+    p["preset"] = dict(STAND_IN["preset"])
     high, low = decks.read_vwin(folder / "vwin", vdd)
-    p["vwin"] = {"hi_v": high, "lo_v": low}
+    p["vwin"] = {"hi_v": high, "lo_v": low, "above_offset_v": STAND_IN["above_offset_v"]}
     return p
 
 
@@ -286,13 +289,13 @@ def build(folder, lean=False):
          "pump_constant_hz": PUMP_CONSTANT}
     p.update(block_parameters(folder, here["vdd"], lean))
     curves = ring_curves(folder, temps, here["temp"], dividers, LOOP_FIRST_BANDS if lean else FIRST_BANDS)
-    taps = p["hold"]["taps_v"] if p["hold"] else [VMID - 0.075, VMID, VMID + 0.075]
+    level_of = blocks.Preset(p).level if p["preset"] else (lambda vctrl: 16)
     p["ring"] = as_band_table(curves[temps[0]], temps[0])
-    p["table"] = fit.lock_table(contiguous(curves[temps[0]]), PUMP_CONSTANT, taps, VMID, GAIN_STEP,
+    p["table"] = fit.lock_table(contiguous(curves[temps[0]]), PUMP_CONSTANT, level_of, VMID, GAIN_STEP,
                                 dividers, REFERENCE)
     if not lean:
         p["ring_opposite"] = as_band_table(curves[temps[1]], temps[1])
-        p["table_opposite"] = fit.lock_table(contiguous(curves[temps[1]]), PUMP_CONSTANT, taps, VMID,
+        p["table_opposite"] = fit.lock_table(contiguous(curves[temps[1]]), PUMP_CONSTANT, level_of, VMID,
                                              GAIN_STEP, dividers, REFERENCE)
     missing = [n for n in dividers if str(n) not in p["table"]]
     if missing:
@@ -334,24 +337,32 @@ def loop_figures(p):
 
 
 def hop_figures(p):
+    """The longest of all 90 hops with this corner's tables and with the opposite
+    temperature's, and how the longest of all splits into its steps."""
     figures = {}
-    worst = {}
-    for label, table in (("", p["table"]), ("drift_", p["table_opposite"])):
+    longest = {}
+    for label, table in (("own", p["table"]), ("opposite", p["table_opposite"])):
         settle = hop.all_hops(p, table, DIVIDERS)
         unsettled = [pair for pair, value in settle.items() if not math.isfinite(value)]
         pair, value = hop.worst(settle)
-        value = value if math.isfinite(value) else hop.RUN_LIMIT
         if unsettled:
-            print(f"hops{' with tables from the opposite temperature' if label else ''}: "
-                  f"{len(unsettled)} of {len(settle)} did not settle within {hop.RUN_LIMIT * 1e6:g} us "
-                  f"(first {unsettled[0][0]} to {unsettled[0][1]}); the figure is that limit")
-        figures[f"hop_max_{label}us" if label else "hop_max_own_us"] = value * 1e6
-        figures[f"hop_worst_{label}from"] = pair[0]
-        figures[f"hop_worst_{label}to"] = pair[1]
-        figures[f"hop_{label}count"] = len(settle)
-        worst[label] = value
-    figures["hop_max_drift_us"] = figures.pop("hop_max_drift_us")
-    figures["hop_max_us"] = max(worst.values()) * 1e6
+            print(f"hops with {label} tables: {len(unsettled)} of {len(settle)} did not settle within "
+                  f"{hop.RUN_LIMIT * 1e6:g} us (first {unsettled[0][0]} to {unsettled[0][1]}); "
+                  f"the figure is that limit")
+        figures[f"hop_max_{label}_us"] = (value if math.isfinite(value) else hop.RUN_LIMIT) * 1e6
+        figures[f"hop_worst_{label}_from"] = pair[0]
+        figures[f"hop_worst_{label}_to"] = pair[1]
+        figures[f"hop_{label}_count"] = len(settle)
+        longest[label] = (value, pair, table)
+    figures["hop_max_us"] = max(figures["hop_max_own_us"], figures["hop_max_opposite_us"])
+
+    label = max(longest, key=lambda key: longest[key][0])
+    value, pair, table = longest[label]
+    if math.isfinite(value):
+        split = hop.hop(p, *pair, table).split()
+        print(f"longest hop: {pair[0]} to {pair[1]} with {label} tables")
+        for step, seconds in split.items():
+            figures[f"hop_{step}_us"] = seconds * 1e6
     return figures
 
 
@@ -407,8 +418,11 @@ def model_bench():
           f"opposite temperature {p['ring_opposite']['temp']:g} C")
     figures = {"filter_r_kohm": p["filter"]["r_ohm"] / 1e3, "filter_c1_pf": p["filter"]["c1_f"] * 1e12,
                "filter_c2_pf": p["filter"]["c2_f"] * 1e12, "pfd_reset_ps": p["pfd"]["reset_s"] * 1e12,
-               "fb_delay_ps": p["divider"]["delay_s"] * 1e12, "hold_slew_ua": p["hold"]["imax_a"] * 1e6,
-               "hold_gm_us": p["hold"]["gm_s"] * 1e6, "vwin_hi_v": p["vwin"]["hi_v"], "vwin_lo_v": p["vwin"]["lo_v"],
+               "fb_delay_ps": p["divider"]["delay_s"] * 1e12, "preset_slew_ua": p["preset"]["slew_a"] * 1e6,
+               "preset_switch_ohm": p["preset"]["r_switch_ohm"], "preset_offset_mv": p["preset"]["offset_v"] * 1e3,
+               "preset_leak_na": p["preset"]["idle_leak_a"] * 1e9, "pump_boost_ratio": p["pump"]["boost_ratio"],
+               "filter_r_acq_kohm": p["filter"]["r_acq"] / 1e3,
+               "vwin_hi_v": p["vwin"]["hi_v"], "vwin_lo_v": p["vwin"]["lo_v"],
                "bands_measured": len(p["ring"]["measured_bands"]) + len(p["ring_opposite"]["measured_bands"])}
     spice_minutes = (cpu_seconds() - start) / 60
     figures.update(loop_figures(p))

@@ -28,42 +28,49 @@ def program(n):
     return n // 2, n % 2
 
 
-def hold_tap(taps, hold):
-    """Tap selected by hold[1:0]: 0 low, 1 and 3 vmid, 2 high."""
-    if hold not in (0, 1, 2, 3):
-        raise ValueError(f"hold = {hold} is not a 2-bit value")
-    return taps[(0, 1, 2, 1)[hold]]
-
-
 class Filter:
-    """R in series with C1, and C2, from vctrl to ground."""
+    """R in series with C1, and C2, from vctrl to ground; acq shorts half of R (r_acq)."""
 
     def __init__(self, p):
         self.r = p["filter"]["r_ohm"]
+        self.r_acq = p["filter"].get("r_acq")
         self.c1 = p["filter"]["c1_f"]
         self.c2 = p["filter"]["c2_f"]
+
+    def resistance(self, acq):
+        if not acq:
+            return self.r
+        if self.r_acq is None:
+            raise ValueError("these parameters carry no r_acq, so acq cannot be set")
+        return self.r_acq
 
     def impedance(self, s):
         return (1 + s * self.r * self.c1) / (s * (self.c1 + self.c2) + s * s * self.r * self.c1 * self.c2)
 
 
 class Pump:
-    """Up and down currents per code, measured over vctrl."""
+    """Up and down currents per code, measured over vctrl; boost scales both by boost_ratio."""
 
     def __init__(self, p):
         self.vctrl = np.asarray(p["pump"]["vctrl"], dtype=float)
         self.up = np.asarray(p["pump"]["up_a"], dtype=float)
         self.down = np.asarray(p["pump"]["down_a"], dtype=float)
+        self.boost_ratio = p["pump"].get("boost_ratio")
 
-    def currents(self, code, vctrl):
+    def currents(self, code, vctrl, boost=0):
         if not 0 <= code <= 63:
             raise ValueError(f"pump code {code} is outside 0 to 63")
+        scale = 1.0
+        if boost:
+            if self.boost_ratio is None:
+                raise ValueError("these parameters carry no boost_ratio, so boost cannot be set")
+            scale = self.boost_ratio
         up = float(np.interp(vctrl, self.vctrl, self.up[code]))
         down = float(np.interp(vctrl, self.vctrl, self.down[code]))
-        return up, down
+        return scale * up, scale * down
 
-    def mean(self, code, vctrl):
-        return sum(self.currents(code, vctrl)) / 2
+    def mean(self, code, vctrl, boost=0):
+        return sum(self.currents(code, vctrl, boost)) / 2
 
 
 class Ring:
@@ -110,16 +117,37 @@ class Regulator:
         return (a0 + b1 * s) / (s * s + a1 * s + a0)
 
 
-class Follower:
-    """The pump's hold follower: a transconductance into out, limited to its slew current."""
+class Preset:
+    """The preset leaf: a 5-bit DAC tap vset and a driver onto C1's plate nr.
+
+    vset(h) = vset0 + h step / 2 at half-code h = 2 level + half. With drive high the
+    driver settles nr onto vset plus its offset through the switch resistance, its
+    current limited to slew_a; with drive low nr only sees the idle leakage.
+    """
 
     def __init__(self, p):
-        self.gm = p["hold"]["gm_s"]
-        self.limit = p["hold"]["imax_a"]
-        self.taps = p["hold"]["taps_v"]
+        preset = p["preset"]
+        self.vset0 = preset["vset0_v"]
+        self.step = preset["step_v"]
+        self.slew = preset["slew_a"]
+        self.r_switch = preset["r_switch_ohm"]
+        self.offset = preset["offset_v"]
+        self.idle_leak = preset["idle_leak_a"]
 
-    def current(self, tap, vctrl):
-        return float(np.clip(self.gm * (tap - vctrl), -self.limit, self.limit))
+    def vset(self, level, half=0):
+        if not (0 <= level <= 31 and half in (0, 1)):
+            raise ValueError(f"level = {level}, half = {half} is not a 5-bit level and a 1-bit half")
+        return self.vset0 + (2 * level + half) * self.step / 2
 
-    def slewing(self, tap, vctrl):
-        return abs(self.gm * (tap - vctrl)) >= self.limit
+    def level(self, vctrl):
+        """The driven level nearest vctrl, as the logic's level search keeps it."""
+        return int(np.clip(round((vctrl - self.offset - self.vset0) / self.step), 0, 31))
+
+    def current(self, level, half, nr):
+        """Current into nr with drive high."""
+        target = self.vset(level, half) + self.offset
+        return float(np.clip((target - nr) / self.r_switch, -self.slew, self.slew))
+
+    def slewing(self, level, half, nr):
+        target = self.vset(level, half) + self.offset
+        return abs(target - nr) >= self.slew * self.r_switch

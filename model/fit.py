@@ -1,4 +1,4 @@
-"""Model parameters from block bench waveforms: regulator steps, filter, follower, band table."""
+"""Model parameters from block bench waveforms: regulator steps, filter, preset, band table."""
 
 import math
 
@@ -119,37 +119,11 @@ def filter_from_ac(frequency, v_top, v_inner):
     return {"r_ohm": float(r.real), "c1_f": float(c1), "c2_f": float(c2)}
 
 
-def follower(tap, vout, current, settle_index=0):
-    """Transconductance and current limit of the hold follower from one tap step.
+def lock_table(curves, pump_constant, level_of, vmid, step, dividers=range(9, 19), reference=50e6):
+    """Band, lock vctrl, gain, pump code and preset level for each N, as calibration stores them.
 
-    current is into vctrl. The limit is the largest current after settle_index;
-    gm is the slope of current against (tap - vout) in the tail after that peak,
-    where the current is under half the limit. Samples before the peak (the tap
-    switch still turning on) are left out.
-    """
-    vout = np.asarray(vout, dtype=float)[settle_index:]
-    current = np.asarray(current, dtype=float)[settle_index:]
-    if vout.shape != current.shape or vout.size < 10:
-        raise ValueError("follower waveform must be two equal arrays")
-    peak = int(np.argmax(np.abs(current)))
-    limit = float(abs(current[peak]))
-    if limit <= 0:
-        raise ValueError("the follower drove no current")
-    error = tap - vout
-    linear = (np.arange(vout.size) > peak) & (np.abs(current) < 0.5 * limit) & (np.abs(error) > 2e-4)
-    if np.count_nonzero(linear) < 5:
-        raise ValueError("the follower step never left its current limit")
-    gm = float((error[linear] @ current[linear]) / (error[linear] @ error[linear]))
-    if gm <= 0:
-        raise ValueError("follower transconductance comes out non-positive")
-    return {"gm_s": gm, "imax_a": limit}
-
-
-def lock_table(curves, pump_constant, taps, vmid, step, dividers=range(9, 19), reference=50e6):
-    """Band, lock vctrl, gain, pump code and hold tap for each N, as calibration stores them.
-
-    code = round(k x N / Kvco), Kvco the centred difference at the lock point; the
-    tap is the one nearest the lock point (hold 0, 1 or 2).
+    code = round(k x N / Kvco), Kvco the centred difference at the lock point;
+    level_of(vctrl) is the DAC level nearest the lock point.
     """
     table = {}
     found = bands.lock_table(curves, [n * reference for n in dividers], vmid, step)
@@ -160,7 +134,6 @@ def lock_table(curves, pump_constant, taps, vmid, step, dividers=range(9, 19), r
         code = int(round(pump_constant * n / entry["kvco"]))
         if not 1 <= code <= 63:
             raise ValueError(f"pump code {code} for N = {n} is outside 1 to 63")
-        hold = int(np.argmin([abs(entry["vctrl"] - tap) for tap in taps]))
         table[str(n)] = {"band": int(entry["band"]), "vctrl": float(entry["vctrl"]),
-                         "kvco_hz_per_v": float(entry["kvco"]), "code": code, "hold": hold}
+                         "kvco_hz_per_v": float(entry["kvco"]), "code": code, "level": int(level_of(entry["vctrl"]))}
     return table

@@ -1,21 +1,44 @@
 """Hops between stored frequencies with the logic's hop timing, and their settling."""
 
 import math
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from model import blocks, loop
 
-# the hop request crosses into the fb domain through two flops
-SYNC_EDGES = 2
-# reference cycles of hold preset after band and code change
-HOLD_CYCLES = 4
+# The request crosses into the fb domain through two flops, and the fb side acts on
+# the edge after that: p and s on the third fb edge after the request, band and code
+# on the fourth, which also toggles the acknowledge.
+REQUEST_SYNC_EDGES = 2
+# the acknowledge crosses back the same way and is acted on at the third reference edge
+ACK_SYNC_EDGES = 3
+# reference cycles of preset after the acknowledge is seen
+PRESET_CYCLES = 8
+# pump pulses in acquisition mode; boost and acq drop on the falling edge after the last
+ACQ_CYCLES = 25
 # cycles run in lock before the request
 LEAD_CYCLES = 5
 TOLERANCE = 1e-3
 # a hop counts as settled once it has stayed within tolerance this long
 CONFIRM = 1.0e-6
 RUN_LIMIT = 10e-6
+
+
+@dataclass
+class Hop:
+    """One hop's settling time and the times (from the request) of its steps."""
+    settle: float
+    marks: dict = field(default_factory=dict)
+    trace: list = field(default_factory=list)
+
+    def split(self):
+        """Handshake, band switch, preset and tail (seconds) of a settled hop."""
+        marks = self.marks
+        if not math.isfinite(self.settle) or not {"p_s", "band", "close"} <= set(marks):
+            raise ValueError("an unsettled or unfinished hop has no split")
+        return {"handshake": marks["p_s"], "band_switch": marks["band"] - marks["p_s"],
+                "preset": marks["close"] - marks["band"], "tail": self.settle - marks["close"]}
 
 
 def start_point(p, table, n):
@@ -36,67 +59,84 @@ def start_point(p, table, n):
     return entry["band"], entry["code"], float(np.interp(target, frequency, vctrl))
 
 
-def hop(p, n_from, n_to, table=None, hold_cycles=HOLD_CYCLES, record=False):
+def hop(p, n_from, n_to, table=None, record=False):
     """Time from the hop request (a reference edge) until the output frequency, averaged
-    over each feedback period, stays within 0.1% of N x fref.
+    over each feedback period, stays within 0.1% of N x fref; settle is math.inf when
+    it does not within RUN_LIMIT.
 
-    Returns (settle seconds or math.inf, trace); trace lists (time, frequency) per
-    feedback period when record is set.
+    At the request the pump goes to its dummy and the preset drives nr to the target
+    entry's level; p and s change after the request has crossed into the fb domain,
+    band and code one fb edge later. PRESET_CYCLES after the acknowledge is seen the
+    loop closes in acquisition mode (boost and acq) for ACQ_CYCLES pump pulses.
     """
     table = p["table"] if table is None else table
+    result = Hop(math.inf)
     start = start_point(p, table, n_from)
     if start is None:
-        return math.inf, []
+        return result
     band, code, vctrl = start
-    sim = loop.Loop(p, n=n_from, band=band, code=code, vctrl=vctrl)
+    sim = loop.Loop(p, n=n_from, band=band, code=code, vctrl=vctrl, level=table[str(n_from)]["level"])
     for _ in range(2 * LEAD_CYCLES):
         sim.next_event()
-    while True:
-        t, kind = sim.next_event()
-        if kind == "ref":
-            break
-    requested = t
+    while sim.next_event()[1] != "ref":
+        pass
+    requested = sim.time
     entry = table[str(n_to)]
     p_bits, s_bit = blocks.program(n_to)
     target = n_to * p["reference_hz"]
+    sim.controls(cal=1, drive=1, level=entry["level"], half=0)
 
     fb_seen = 0
-    hold_left = None
-    closed = False
+    ref_seen = None
+    close_at = None
+    falls_left = None
     last_fb, last_count = None, None
     last_violation = requested
-    trace = []
+    marks = result.marks
     while sim.time - requested < RUN_LIMIT:
-        t, kind = sim.next_event()
+        t, kind = sim.next_event(falling=True)
         if kind == "fb":
             fb_seen += 1
             if last_fb is not None:
                 frequency = last_count / (t - last_fb)
                 if record:
-                    trace.append((t - requested, frequency))
-                if abs(frequency / target - 1) > TOLERANCE or not closed:
+                    result.trace.append((t - requested, frequency))
+                if abs(frequency / target - 1) > TOLERANCE or "close" not in marks:
                     last_violation = t
             last_fb, last_count = t, sim.n
-            if fb_seen == SYNC_EDGES:
+            if fb_seen == REQUEST_SYNC_EDGES + 1:
                 sim.controls(p=p_bits, s=s_bit)
-            elif fb_seen == SYNC_EDGES + 1:
-                sim.controls(band=entry["band"], code=entry["code"], cal=1, hold=entry["hold"])
-                hold_left = hold_cycles
-        elif hold_left is not None and not closed:
-            hold_left -= 1
-            if hold_left <= 0:
-                sim.controls(cal=0)
-                closed = True
-        if closed and t - last_violation >= CONFIRM:
-            return last_violation - requested, trace
-    return math.inf, trace
+                marks["p_s"] = float(t - requested)
+            elif fb_seen == REQUEST_SYNC_EDGES + 2:
+                sim.controls(band=entry["band"], code=entry["code"])
+                marks["band"] = float(t - requested)
+                ref_seen = 0
+        elif kind == "ref" and ref_seen is not None and close_at is None:
+            ref_seen += 1
+            if ref_seen == ACK_SYNC_EDGES:
+                close_at = ref_seen + PRESET_CYCLES
+        elif kind == "ref" and close_at is not None and "close" not in marks:
+            ref_seen += 1
+            if ref_seen == close_at:
+                sim.controls(cal=0, drive=0, boost=1, acq=1)
+                marks["close"] = float(t - requested)
+                falls_left = ACQ_CYCLES
+        elif kind == "ref_fall" and falls_left:
+            falls_left -= 1
+            if falls_left == 0:
+                sim.controls(boost=0, acq=0)
+                marks["acq_off"] = float(t - requested)
+        if "close" in marks and t - last_violation >= CONFIRM:
+            result.settle = last_violation - requested
+            return result
+    return result
 
 
-def all_hops(p, table=None, dividers=range(9, 19), hold_cycles=HOLD_CYCLES):
+def all_hops(p, table=None, dividers=range(9, 19)):
     """Settling of every hop between the N that the table holds: {(from, to): seconds}."""
     table = p["table"] if table is None else table
     stored = [n for n in dividers if str(n) in table]
-    return {(a, b): hop(p, a, b, table, hold_cycles)[0] for a in stored for b in stored if a != b}
+    return {(a, b): hop(p, a, b, table).settle for a in stored for b in stored if a != b}
 
 
 def worst(settle):

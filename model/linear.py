@@ -10,12 +10,14 @@ from model import blocks, params as parameters
 class LinearLoop:
     """Open and closed loop at a lock point: pump, filter with C2, detector sampling
     delay Tref/2, regulator response, ring gain, divider 1/N and its delay.
+    With acquisition set the pump is boosted and R is r_acq, as in the hop's
+    acquisition mode.
 
     Phases are in cycles of their own clock; L(s) is from reference phase to
     feedback phase.
     """
 
-    def __init__(self, p, n, band=None, code=None, vctrl=None):
+    def __init__(self, p, n, band=None, code=None, vctrl=None, acquisition=False):
         parameters.check(p)
         entry = p["table"].get(str(n), {})
         self.n = n
@@ -27,7 +29,9 @@ class LinearLoop:
         self.regulator = blocks.Regulator(p)
         ring = blocks.Ring(p)
         self.kvco = ring.gain(self.band, self.vctrl)
-        self.icp = blocks.Pump(p).mean(self.code, self.vctrl)
+        self.icp = blocks.Pump(p).mean(self.code, self.vctrl, boost=acquisition)
+        if acquisition:
+            self.filter.r = self.filter.resistance(True)
         self.delay = self.tref / 2 + p["divider"]["delay_s"]
 
     def open_loop(self, f):

@@ -1,6 +1,7 @@
-"""Edge-by-edge loop: detector, pump, filter, regulator, ring and divider between edges."""
+"""Edge-by-edge loop: detector, pump, filter, preset, regulator, ring and divider between edges."""
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -8,7 +9,7 @@ from model import blocks, params as parameters
 
 # phase is integrated on a grid no coarser than this between events
 GRID = 0.25e-9
-# the follower is re-evaluated this often while it slews
+# the preset driver is re-evaluated this often while it slews
 SLEW_STEP = 1e-9
 # the wide flag is captured this long after each reference edge (pfd's capture delay line)
 CAPTURE_DELAY = 1e-9
@@ -25,10 +26,23 @@ def phi1(rate, t):
     return np.where(small, t * (1 + rate * t / 2), np.expm1(safe * t) / safe)
 
 
-class LinearPart:
-    """Filter, follower and regulator as z' = A z + b, z = (v1, vctrl, u, du/dt).
+@dataclass(frozen=True)
+class Drive:
+    """What drives the filter until the next event.
 
-    v1 is C1's voltage, u the control voltage as the ring sees it through the
+    r is the filter's resistance (acq shortens it), conductance and nr_current
+    the preset driver's Norton pair at nr, and pump_current the pump's into vctrl.
+    """
+    r: float
+    conductance: float = 0.0
+    nr_current: float = 0.0
+    pump_current: float = 0.0
+
+
+class LinearPart:
+    """Filter, preset and regulator as z' = A z + b, z = (nr, vctrl, u, du/dt).
+
+    nr is C1's plate, u the control voltage as the ring sees it through the
     regulator's dynamics. Between events b is constant, so each interval is solved
     in closed form from the eigenvectors of A.
     """
@@ -38,39 +52,40 @@ class LinearPart:
         self.regulator = regulator
         self._cached = None
 
-    def matrix(self, vctrl, conductance):
-        r, c1, c2 = self.filter.r, self.filter.c1, self.filter.c2
+    def matrix(self, vctrl, r, conductance):
+        c1, c2 = self.filter.c1, self.filter.c2
         a0, a1, b1 = self.regulator.coefficients(vctrl)
         a = np.zeros((4, 4))
-        a[0] = [-1 / (r * c1), 1 / (r * c1), 0, 0]
-        a[1] = [1 / (r * c2), -1 / (r * c2) - conductance / c2, 0, 0]
+        a[0] = [-1 / (r * c1) - conductance / c1, 1 / (r * c1), 0, 0]
+        a[1] = [1 / (r * c2), -1 / (r * c2), 0, 0]
         a[2] = [0, 0, 0, 1]
         a[3] = [0, a0, -a0, -a1]
         a[3] += b1 * a[1]
         return a, b1
 
-    def decomposition(self, vctrl, conductance):
+    def decomposition(self, vctrl, r, conductance):
         cached = self._cached
-        if cached and cached[0] == conductance and abs(cached[1] - vctrl) < COEFFICIENT_STEP:
+        if cached and cached[0] == (r, conductance) and abs(cached[1] - vctrl) < COEFFICIENT_STEP:
             return cached[2:]
-        a, b1 = self.matrix(vctrl, conductance)
+        a, b1 = self.matrix(vctrl, r, conductance)
         rates, vectors = np.linalg.eig(a)
         inverse = np.linalg.inv(vectors)
-        self._cached = (conductance, vctrl, rates, vectors, inverse, b1)
+        self._cached = ((r, conductance), vctrl, rates, vectors, inverse, b1)
         return rates, vectors, inverse, b1
 
-    def input(self, current, b1):
-        """b for a current into vctrl (pump, or the follower's source term)."""
-        c2 = self.filter.c2
-        return np.array([0.0, current / c2, 0.0, b1 * current / c2])
+    def input(self, drive, b1):
+        """b for the driver's current into nr and the pump's into vctrl."""
+        c1, c2 = self.filter.c1, self.filter.c2
+        return np.array([drive.nr_current / c1, drive.pump_current / c2, 0.0,
+                         b1 * drive.pump_current / c2])
 
-    def states(self, z0, times, vctrl, conductance, current):
+    def states(self, z0, times, vctrl, drive):
         """z at each of times (measured from the interval's start)."""
-        rates, vectors, inverse, b1 = self.decomposition(vctrl, conductance)
+        rates, vectors, inverse, b1 = self.decomposition(vctrl, drive.r, drive.conductance)
         w0 = inverse @ z0
-        drive = inverse @ self.input(current, b1)
+        forcing = inverse @ self.input(drive, b1)
         t = np.asarray(times, dtype=float)[:, None]
-        modes = np.exp(rates[None, :] * t) * w0[None, :] + phi1(rates[None, :], t) * drive[None, :]
+        modes = np.exp(rates[None, :] * t) * w0[None, :] + phi1(rates[None, :], t) * forcing[None, :]
         return np.real(modes @ vectors.T)
 
 
@@ -80,7 +95,8 @@ class Loop:
     p is a parameter dict (model.params.load). The loop starts at t = 0 with
     vctrl (and C1) at vctrl, the regulator settled, and divide ratio n; the first
     reference edge comes at one reference period and the first feedback edge
-    phase later (feedback minus reference, seconds).
+    phase later (feedback minus reference, seconds). The controls are those of
+    controls(), and level defaults to the DAC's middle (16).
 
     noise, if given, injects seeded noise: "vco_dbc_hz" as (dBc/Hz, offset Hz) of
     the free-running ring in its 1/f^2 region, "ref_s" as the reference edges' rms
@@ -88,8 +104,8 @@ class Loop:
     input. Output edges are then recorded for jitter().
     """
 
-    def __init__(self, p, n=18, band=6, code=10, vctrl=0.73, phase=0.0, cal=0, hold=1,
-                 noise=None, seed=1):
+    def __init__(self, p, n=18, band=6, code=10, vctrl=0.73, phase=0.0, cal=0, drive=0, level=16,
+                 half=0, boost=0, acq=0, noise=None, seed=1):
         parameters.check(p)
         self.p = p
         self.tref = 1 / p["reference_hz"]
@@ -97,23 +113,23 @@ class Loop:
         self.pump = blocks.Pump(p)
         self.ring = blocks.Ring(p)
         self.regulator = blocks.Regulator(p)
-        self.follower = blocks.Follower(p) if p.get("hold") else None
+        self.preset = blocks.Preset(p) if p.get("preset") else None
         self.linear = LinearPart(self.filter, self.regulator)
         self.reset_delay = p["pfd"]["reset_s"]
         self.wide_after = (p["pfd"]["wide_up_s"], p["pfd"]["wide_down_s"])
         self.fb_delay = p["divider"]["delay_s"]
         # lean parameter sets carry no window comparators: both flags stay low
         self.vwin = (p["vwin"]["hi_v"], p["vwin"]["lo_v"]) if p.get("vwin") else (math.inf, -math.inf)
+        self.above_offset = p["vwin"].get("above_offset_v", 0.0) if p.get("vwin") else 0.0
 
         self.p_bits, self.s_bit = blocks.program(n)
-        if cal and self.follower is None:
-            raise ValueError("these parameters carry no hold follower, so cal cannot be set")
         self.band = band
         self.code = code
-        self.cal = cal
-        self.hold = hold
+        self.cal = self.drive = self.half = self.boost = self.acq = 0
+        self.level = 16
         self.ring.curve(band)
         self.count = blocks.divide_count(self.p_bits, self.s_bit)
+        self.controls(cal=cal, drive=drive, level=level, half=half, boost=boost, acq=acq)
 
         self.time = 0.0
         self.z = np.array([vctrl, vctrl, vctrl, 0.0])
@@ -133,6 +149,8 @@ class Loop:
         self.wide = 0
         self.hi = int(vctrl > self.vwin[0])
         self.lo = int(vctrl < self.vwin[1])
+        self.above = self._above()
+        self._next_fall = self.tref / 2
 
         # noise and records
         self.noise = dict(noise or {})
@@ -157,6 +175,10 @@ class Loop:
         return float(self.z[1])
 
     @property
+    def nr(self):
+        return float(self.z[0])
+
+    @property
     def vcontrol_ring(self):
         return float(self.z[2])
 
@@ -168,7 +190,8 @@ class Loop:
     def n(self):
         return self.count
 
-    def controls(self, p=None, s=None, band=None, code=None, cal=None, hold=None):
+    def controls(self, p=None, s=None, band=None, code=None, cal=None, drive=None, level=None,
+                 half=None, boost=None, acq=None):
         """Set control inputs from now on; p and s load at the next terminal count."""
         if p is not None or s is not None:
             new_p = self.p_bits if p is None else int(p)
@@ -183,12 +206,24 @@ class Loop:
                 raise ValueError(f"pump code {code} is outside 0 to 63")
             self.code = int(code)
         if cal is not None:
-            if cal and self.follower is None:
-                raise ValueError("these parameters carry no hold follower, so cal cannot be set")
             self.cal = int(bool(cal))
-        if hold is not None and self.follower is not None:
-            blocks.hold_tap(self.follower.taps, int(hold))
-            self.hold = int(hold)
+        if level is not None or half is not None:
+            new_level = self.level if level is None else int(level)
+            new_half = self.half if half is None else int(half)
+            if not (0 <= new_level <= 31 and new_half in (0, 1)):
+                raise ValueError(f"level = {new_level}, half = {new_half} is not a 5-bit level and a 1-bit half")
+            self.level, self.half = new_level, new_half
+        if drive is not None:
+            if drive and self.preset is None:
+                raise ValueError("these parameters carry no preset, so drive cannot be set")
+            self.drive = int(bool(drive))
+        if boost is not None:
+            if boost and self.pump.boost_ratio is None:
+                raise ValueError("these parameters carry no boost_ratio, so boost cannot be set")
+            self.boost = int(bool(boost))
+        if acq is not None:
+            self.filter.resistance(bool(acq))
+            self.acq = int(bool(acq))
 
     def retune(self, other):
         """Run the ring on another parameter set's curves from now on.
@@ -203,16 +238,28 @@ class Loop:
     # one interval
 
     def _drive(self):
-        """Conductance and current into vctrl until the next event."""
-        vctrl = self.z[1]
-        if self.cal:
-            tap = blocks.hold_tap(self.follower.taps, self.hold)
-            if self.follower.slewing(tap, vctrl):
-                return 0.0, self.follower.current(tap, vctrl), True
-            return self.follower.gm, self.follower.gm * tap, False
-        up, down = self.pump.currents(self.code, vctrl)
-        current = (up if self._up_since is not None else 0.0) - (down if self._dn_since is not None else 0.0)
-        return 0.0, current, False
+        """What drives the filter until the next event, and whether the driver slews."""
+        r = self.filter.resistance(self.acq)
+        nr, vctrl = self.z[0], self.z[1]
+        pump = 0.0
+        if not self.cal:
+            up, down = self.pump.currents(self.code, vctrl, self.boost)
+            pump = (up if self._up_since is not None else 0.0) - (down if self._dn_since is not None else 0.0)
+        if self.preset is None:
+            return Drive(r, pump_current=pump), False
+        if not self.drive:
+            return Drive(r, nr_current=self.preset.idle_leak, pump_current=pump), False
+        if self.preset.slewing(self.level, self.half, nr):
+            return Drive(r, nr_current=self.preset.current(self.level, self.half, nr), pump_current=pump), True
+        target = self.preset.vset(self.level, self.half) + self.preset.offset
+        conductance = 1 / self.preset.r_switch
+        return Drive(r, conductance, conductance * target, pump), False
+
+    def _above(self):
+        """vwin's third comparator: vctrl above the DAC tap plus the comparator's offset."""
+        if self.preset is None:
+            return 0
+        return int(self.z[1] > self.preset.vset(self.level, self.half) + self.above_offset)
 
     def _advance(self, t_end):
         """Advance to t_end, or to the divider's terminal count if it comes first.
@@ -224,10 +271,10 @@ class Loop:
         span = t_end - self.time
         if span <= 0:
             return False
-        conductance, current, _ = self._drive()
+        drive, _ = self._drive()
         steps = max(2, int(math.ceil(span / GRID)))
         times = np.linspace(0.0, span, steps + 1)
-        z = self.linear.states(self.z, times, self.z[1], conductance, current)
+        z = self.linear.states(self.z, times, self.z[1], drive)
         frequency = self.ring.frequency(self.band, z[:, 2] + self._vctrl_noise)
         increments = np.diff(times) * (frequency[1:] + frequency[:-1]) / 2
         if self._vco_diffusion:
@@ -240,7 +287,7 @@ class Loop:
             index = int(np.argmax(phase >= self.count))
             fraction = (self.count - phase[index - 1]) / (phase[index] - phase[index - 1])
             t_cross = times[index - 1] + fraction * (times[index] - times[index - 1])
-            z_cross = self.linear.states(self.z, np.array([t_cross]), self.z[1], conductance, current)[0]
+            z_cross = self.linear.states(self.z, np.array([t_cross]), self.z[1], drive)[0]
             times = np.append(times[:index], t_cross)
             phase = np.append(phase[:index], self.count)
             z = np.vstack((z[:index], z_cross))
@@ -294,11 +341,17 @@ class Loop:
         self._fb_due = self.time + self.fb_delay
         self.count = blocks.divide_count(self.p_bits, self.s_bit)
 
-    def next_event(self):
-        """Advance to the next reference or feedback rising edge: (time, "ref" or "fb")."""
+    def next_event(self, falling=False):
+        """Advance to the next reference or feedback rising edge: (time, "ref" or "fb").
+
+        With falling set, the reference's falling edges (midway between its nominal
+        rising edges) are events too, returned as "ref_fall".
+        """
         for _ in range(100000):
             t_stop = min(self._next_ref, self._fb_due, self._reset_due, self._capture_due)
-            conductance, _, slewing = self._drive()
+            if falling:
+                t_stop = min(t_stop, self._next_fall)
+            _, slewing = self._drive()
             if slewing:
                 t_stop = min(t_stop, self.time + SLEW_STEP)
             if self._advance(t_stop):
@@ -309,6 +362,11 @@ class Loop:
                 self._pulse_end()
             if self.time >= self._capture_due:
                 self._capture()
+            if self.time >= self._next_fall:
+                while self._next_fall <= self.time:
+                    self._next_fall += self.tref
+                if falling:
+                    return self.time, "ref_fall"
             if self.time >= self._next_ref:
                 return self._reference_edge()
             if self.time >= self._fb_due:
@@ -323,6 +381,7 @@ class Loop:
         self._detector_edge("ref")
         self.hi = int(self.z[1] > self.vwin[0])
         self.lo = int(self.z[1] < self.vwin[1])
+        self.above = self._above()
         self.ref_edges.append(self.time)
         self._capture_due = self.time + CAPTURE_DELAY
         self._ref_index += 1

@@ -8,7 +8,7 @@ FOLDER = Path(__file__).resolve().parent / "params"
 CORNERS = ("tt", "ss", "ff")
 
 REQUIRED = ("corner", "reference_hz", "window", "filter", "pump", "pfd", "divider",
-            "regulator", "ring", "vwin", "hold", "table")
+            "regulator", "ring", "vwin", "preset", "table")
 
 
 def check(p):
@@ -59,7 +59,7 @@ def opposite(p):
 
 
 def table_entry(p, n):
-    """Stored band, lock vctrl, gain, pump code and hold tap for N."""
+    """Stored band, lock vctrl, gain, pump code and preset level for N."""
     entry = p["table"].get(str(n))
     if entry is None:
         raise ValueError(f"no stored band reaches N = {n} at this corner")

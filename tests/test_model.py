@@ -11,29 +11,30 @@ ICP = 5e-6
 KVCO = 3e9
 
 
-def synthetic(reference=50e6, c2=C2, regulator_hz=400e6, fb_delay=0.2e-9, follower_limit=4e-6):
+def synthetic(reference=50e6, c2=C2, regulator_hz=400e6, fb_delay=0.2e-9, slew=100e-6):
     """A straight-line ring, a flat pump of 0.5 uA a unit and a fast regulator."""
     points = [0.45, 0.75, 1.05]
     wn = 2 * math.pi * regulator_hz
     curve = {"vctrl": [0.5, 1.0], "f_hz": [900e6 - 0.25 * KVCO, 900e6 + 0.25 * KVCO]}
     table = {}
     for n in range(9, 19):
-        table[str(n)] = {"band": 6, "vctrl": 0.75, "kvco_hz_per_v": KVCO, "code": 10, "hold": 1}
+        table[str(n)] = {"band": 6, "vctrl": 0.75, "kvco_hz_per_v": KVCO, "code": 10, "level": 16}
     return {
         "corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27},
         "reference_hz": reference,
         "window": {"low": 0.55, "high": 0.95, "vmid": 0.75},
-        "filter": {"r_ohm": R, "c1_f": C1, "c2_f": c2},
+        "filter": {"r_ohm": R, "c1_f": C1, "c2_f": c2, "r_acq": R / 2},
         "pump": {"vctrl": points, "up_a": [[0.5e-6 * code] * 3 for code in range(64)],
-                 "down_a": [[0.5e-6 * code] * 3 for code in range(64)]},
+                 "down_a": [[0.5e-6 * code] * 3 for code in range(64)], "boost_ratio": 4.0},
         "pfd": {"reset_s": 0.28e-9, "wide_up_s": 2e-9, "wide_down_s": 2e-9},
         "divider": {"delay_s": fb_delay},
         "regulator": {"points": [0.55, 0.75, 0.95],
                       "responses": [{"a0": wn * wn, "a1": 2 * 0.7 * wn, "b1": 0.0}] * 3},
         "ring": {"temp": 27, "bands": {"6": curve}},
         "ring_opposite": {"temp": 125, "bands": {"6": curve}},
-        "vwin": {"hi_v": 0.92, "lo_v": 0.58},
-        "hold": {"taps_v": [0.675, 0.75, 0.825], "gm_s": 40e-6, "imax_a": follower_limit},
+        "vwin": {"hi_v": 0.92, "lo_v": 0.58, "above_offset_v": 0.0},
+        "preset": {"vset0_v": 0.55, "step_v": 0.0125, "slew_a": slew, "r_switch_ohm": 400.0,
+                   "offset_v": 0.0, "idle_leak_a": 0.0},
         "table": table,
         "table_opposite": copy.deepcopy(table),
     }
@@ -47,7 +48,7 @@ def test_filter_update_matches_closed_form():
     z0 = np.array([0.70, 0.74, 0.74, 0.0])
     current = 5e-6
     times = np.array([0.0, 1e-9, 10e-9, 100e-9])
-    z = part.states(z0, times, 0.74, 0.0, current)
+    z = part.states(z0, times, 0.74, loop.Drive(R, pump_current=current))
 
     # charge on both capacitors grows as I t; their difference relaxes with R C1 C2 / (C1 + C2)
     total = C1 * z0[0] + C2 * z0[1] + current * times
@@ -59,10 +60,11 @@ def test_filter_update_matches_closed_form():
     assert z[:, 1] == pytest.approx(v1 + difference, abs=1e-9)
 
 
-def test_filter_update_with_the_follower_settles_to_its_tap():
+def test_filter_update_with_the_driver_on_nr_settles_to_its_level():
     p = synthetic()
     part = loop.LinearPart(blocks.Filter(p), blocks.Regulator(p))
-    z = part.states(np.array([0.7, 0.7, 0.7, 0.0]), np.array([50e-6]), 0.7, 40e-6, 40e-6 * 0.825)
+    drive = loop.Drive(R, 1 / 400.0, 0.825 / 400.0)
+    z = part.states(np.array([0.7, 0.7, 0.7, 0.0]), np.array([5e-6]), 0.7, drive)
     assert z[0] == pytest.approx([0.825, 0.825, 0.825, 0.0], abs=1e-6)
 
 
@@ -70,7 +72,7 @@ def test_regulator_path_has_unity_gain_and_its_own_rise():
     p = synthetic()
     part = loop.LinearPart(blocks.Filter(p), blocks.Regulator(p))
     # vctrl stepped to 0.76 with u still at 0.75: u follows within a few regulator time constants
-    z = part.states(np.array([0.76, 0.76, 0.75, 0.0]), np.array([0.2e-9, 20e-9]), 0.76, 0.0, 0.0)
+    z = part.states(np.array([0.76, 0.76, 0.75, 0.0]), np.array([0.2e-9, 20e-9]), 0.76, loop.Drive(R))
     assert 0.75 < z[0, 2] < 0.755
     assert z[1, 2] == pytest.approx(0.76, abs=1e-5)
 
@@ -200,7 +202,7 @@ def test_divide_count_refuses_bad_bits():
 def test_open_loop_feedback_period_is_n_ring_cycles(n):
     """cal held at vmid: the feedback period is N periods of the ring at vmid."""
     p = synthetic()
-    sim = loop.Loop(p, n=n, band=6, code=10, vctrl=0.75, cal=1, hold=1)
+    sim = loop.Loop(p, n=n, band=6, code=10, vctrl=0.75, cal=1, drive=1, level=16)
     for _ in range(12):
         sim.next_event()
     period = np.diff(sim.fb_edges[-3:])
@@ -208,7 +210,7 @@ def test_open_loop_feedback_period_is_n_ring_cycles(n):
 
 
 def test_p_and_s_load_at_the_next_terminal_count():
-    sim = loop.Loop(synthetic(), n=18, band=6, code=10, vctrl=0.75, cal=1, hold=1)
+    sim = loop.Loop(synthetic(), n=18, band=6, code=10, vctrl=0.75, cal=1, drive=1, level=16)
     for _ in range(4):
         sim.next_event()
     while sim.next_event()[1] != "fb":
@@ -224,16 +226,115 @@ def test_p_and_s_load_at_the_next_terminal_count():
     assert edges[-1] - edges[-2] == pytest.approx(9 / 900e6, rel=1e-6)
 
 
-# hold follower, flags
+# preset, acquisition mode, flags
 
-def test_hold_slews_at_the_follower_limit_then_settles():
-    p = synthetic(follower_limit=4e-6)
-    sim = loop.Loop(p, n=18, band=6, code=10, vctrl=0.675, cal=1, hold=2)
-    sim.run_until(0.5e-6)
-    # with C1 charging through R the follower holds its limit: 4 uA into 51.5 pF
-    assert sim.vctrl == pytest.approx(0.675 + 4e-6 * 0.5e-6 / (C1 + C2), abs=0.03)
-    sim.run_until(20e-6)
-    assert sim.vctrl == pytest.approx(0.825, abs=1e-3)
+def preset_trace(p, vctrl, level, stop):
+    """(time, nr, vctrl) at every edge, rising and falling, with the driver on from t = 0."""
+    sim = loop.Loop(p, n=18, band=6, code=10, vctrl=vctrl, cal=1, drive=1, level=level)
+    rows = [(0.0, sim.nr, sim.vctrl)]
+    while sim.time < stop:
+        sim.next_event(falling=True)
+        rows.append((sim.time, sim.nr, sim.vctrl))
+    return np.array(rows)
+
+
+def test_preset_slews_then_settles_through_the_switch():
+    """0.60 to 0.85 V: slew at 100 uA into C1 + C2 until 40 mV short, then R_switch (C1 + C2)."""
+    p = synthetic(slew=100e-6)
+    rows = preset_trace(p, 0.60, 24, 400e-9)
+    time, nr, vctrl = rows.T
+    rate = 100e-6 / (C1 + C2)
+    slew_end = (0.25 - 100e-6 * 400.0) / rate
+    tau = 400.0 * (C1 + C2)
+    during = time <= slew_end - 10e-9
+    assert nr[during] == pytest.approx(0.60 + rate * time[during], abs=3e-3)
+    after = time >= slew_end + 10e-9
+    expected = 0.85 - 0.04 * np.exp(-(time[after] - slew_end) / tau)
+    assert nr[after] == pytest.approx(expected, abs=3e-3)
+    assert nr[-1] == pytest.approx(0.85, abs=1e-5)
+    # while slewing vctrl trails nr by the ramp rate times R x C2 (15 ns)
+    middle = (time > 40e-9) & (time < slew_end - 10e-9)
+    assert nr[middle] - vctrl[middle] == pytest.approx(rate * R * C2, rel=0.05)
+    assert vctrl[-1] == pytest.approx(0.85, abs=1e-5)
+
+
+def test_preset_carries_its_offset_and_drive_low_leaves_nr_to_the_leak():
+    p = synthetic()
+    p["preset"]["offset_v"] = -0.010
+    rows = preset_trace(p, 0.75, 16, 300e-9)
+    assert rows[-1, 1] == pytest.approx(0.74, abs=1e-5)
+
+    p["preset"]["idle_leak_a"] = 2e-9
+    sim = loop.Loop(p, n=18, band=6, code=10, vctrl=0.75, cal=1, drive=0)
+    sim.run_until(1e-6)
+    # 2 nA for 1 us into C1 + C2 is 38.8 uV
+    assert sim.nr - 0.75 == pytest.approx(2e-9 * sim.time / (C1 + C2), rel=0.05)
+
+
+def test_drive_and_boost_need_their_parameters():
+    p = synthetic()
+    p["preset"] = None
+    with pytest.raises(ValueError):
+        loop.Loop(p, n=18, band=6, code=10, vctrl=0.75, cal=1, drive=1)
+    p = synthetic()
+    del p["pump"]["boost_ratio"]
+    del p["filter"]["r_acq"]
+    sim = loop.Loop(p, n=18, band=6, code=10, vctrl=0.75)
+    with pytest.raises(ValueError):
+        sim.controls(boost=1)
+    with pytest.raises(ValueError):
+        sim.controls(acq=1)
+    with pytest.raises(ValueError):
+        sim.controls(level=32)
+
+
+def test_acquisition_doubles_the_bandwidth_and_keeps_the_margin():
+    """Icp x 4 and R / 2: wn doubles and zeta is unchanged on a second-order loop."""
+    p = textbook()
+    normal = linear.LinearLoop(p, 18)
+    fast = linear.LinearLoop(p, 18, acquisition=True)
+    assert fast.icp == pytest.approx(4 * normal.icp)
+    assert fast.filter.r == pytest.approx(R / 2)
+    assert fast.bandwidth() == pytest.approx(2 * normal.bandwidth(), rel=2e-3)
+    assert fast.phase_margin() == pytest.approx(normal.phase_margin(), abs=0.05)
+    # the zero's ratio to the crossover holds
+    zero = 1 / (2 * math.pi * R * C1)
+    assert (2 * zero) / fast.crossover() == pytest.approx(zero / normal.crossover(), rel=2e-3)
+
+
+def test_acquisition_step_follows_the_linear_view():
+    p = synthetic()
+    step = 50e-12
+    # code 3 keeps the boosted loop slow enough for the linear view's Tref / 2 delay
+    sim = loop.Loop(p, n=18, band=6, code=3, vctrl=0.75, phase=step, boost=1, acq=1)
+    while len(sim.ref_edges) < 80:
+        sim.next_event()
+    reference, offsets = sim.offsets()
+    fast = linear.LinearLoop(p, 18, code=3, acquisition=True).step_error(reference - reference[0])
+    normal = linear.LinearLoop(p, 18, code=3).step_error(reference - reference[0])
+    assert np.max(np.abs(offsets / step - fast)) < 0.15
+    assert np.max(np.abs(offsets / step - normal)) > 0.3
+
+
+@pytest.mark.parametrize("level, half, offset, above", [(19, 0, 0.0, 1), (21, 0, 0.0, 0), (20, 1, 0.0, 0),
+                                                        (20, 1, -0.010, 1), (19, 0, 0.020, 0)])
+def test_above_compares_vctrl_with_the_tap_and_its_offset(level, half, offset, above):
+    """vctrl 0.80 V against vset = 0.55 + (2 level + half) x 6.25 mV plus the comparator's offset."""
+    p = synthetic()
+    p["vwin"]["above_offset_v"] = offset
+    sim = loop.Loop(p, n=18, band=6, code=0, vctrl=0.80, level=level, half=half)
+    while sim.next_event()[1] != "ref":
+        pass
+    assert sim.above == above
+
+
+def test_falling_edges_lie_midway():
+    sim = loop.Loop(synthetic(), n=18, band=6, code=10, vctrl=0.75)
+    events = [sim.next_event(falling=True) for _ in range(9)]
+    falls = [t for t, kind in events if kind == "ref_fall"]
+    rises = [t for t, kind in events if kind == "ref"]
+    assert falls[:3] == pytest.approx([10e-9, 30e-9, 50e-9], abs=1e-15)
+    assert rises[:3] == pytest.approx([20e-9, 40e-9, 60e-9], abs=1e-15)
 
 
 def test_window_flags_follow_vctrl():
@@ -253,13 +354,6 @@ def test_wide_flags_a_long_pulse_and_clears_in_lock():
     assert sim.wide == 0
 
 
-def test_cal_without_a_follower_fails():
-    p = synthetic()
-    p["hold"] = None
-    with pytest.raises(ValueError):
-        loop.Loop(p, n=18, band=6, code=10, vctrl=0.75, cal=1)
-
-
 def test_noiseless_run_has_no_jitter():
     sim = run_step(synthetic(), 0.0, 20)
     with pytest.raises(ValueError):
@@ -270,7 +364,7 @@ def test_ring_noise_gives_its_period_jitter_with_the_loop_open():
     """White frequency noise of L(df) at df: cycle jitter is sqrt(L df^2 / f0^3)."""
     p = synthetic()
     level, offset = -90.0, 1e6
-    sim = loop.Loop(p, n=18, band=6, code=10, vctrl=0.75, cal=1, hold=1,
+    sim = loop.Loop(p, n=18, band=6, code=10, vctrl=0.75, cal=1, drive=1, level=16,
                     noise={"vco_dbc_hz": (level, offset)}, seed=1)
     sim.run_until(2e-6)
     expected = math.sqrt(10 ** (level / 10) * offset ** 2 / 900e6 ** 3)
@@ -279,26 +373,43 @@ def test_ring_noise_gives_its_period_jitter_with_the_loop_open():
 
 # hop timing
 
-def test_hop_changes_p_and_s_before_band_and_code(monkeypatch):
+def test_hop_follows_the_logic_edge_order(monkeypatch):
     p = synthetic()
     p["ring"]["bands"]["5"] = {"vctrl": [0.5, 1.0], "f_hz": [700e6 - 0.25 * KVCO, 700e6 + 0.25 * KVCO]}
-    p["table"]["14"] = {"band": 5, "vctrl": 0.75, "kvco_hz_per_v": KVCO, "code": 8, "hold": 2}
+    p["table"]["14"] = {"band": 5, "vctrl": 0.75, "kvco_hz_per_v": KVCO, "code": 8, "level": 17}
     calls = []
     original = loop.Loop.controls
 
     def spy(self, **values):
-        calls.append((self.time, len(self.fb_edges), len(self.ref_edges), values))
+        if hasattr(self, "fb_edges"):
+            calls.append((self.time, len(self.fb_edges), len(self.ref_edges), values))
         return original(self, **values)
 
     monkeypatch.setattr(loop.Loop, "controls", spy)
-    settle, _ = hop.hop(p, 18, 14)
-    assert math.isfinite(settle)
-    first, second, third = calls[:3]
-    assert first[3] == {"p": 7, "s": 0}
-    assert second[3] == {"band": 5, "code": 8, "cal": 1, "hold": 2}
-    assert third[3] == {"cal": 0}
-    assert second[1] == first[1] + 1
-    assert third[2] - second[2] == hop.HOLD_CYCLES
+    result = hop.hop(p, 18, 14)
+    assert math.isfinite(result.settle)
+    request, p_s, band, close, release = calls[:5]
+    tref = 20e-9
+
+    # the preset from the request, at a reference edge
+    assert request[3] == {"cal": 1, "drive": 1, "level": 17, "half": 0}
+    assert request[0] == pytest.approx(request[2] * tref, abs=1e-15)
+    # p and s on the third fb edge after it, band and code on the fourth
+    assert p_s[3] == {"p": 7, "s": 0}
+    assert p_s[1] - request[1] == 3
+    assert band[3] == {"band": 5, "code": 8}
+    assert band[1] == p_s[1] + 1
+    # the acknowledge seen on the third reference edge, then eight cycles of preset
+    assert close[3] == {"cal": 0, "drive": 0, "boost": 1, "acq": 1}
+    assert close[2] - band[2] == hop.ACK_SYNC_EDGES + hop.PRESET_CYCLES
+    # 25 pump pulses in acquisition mode, released on a falling reference edge
+    assert release[3] == {"boost": 0, "acq": 0}
+    assert release[0] - close[0] == pytest.approx((hop.ACQ_CYCLES - 0.5) * tref, abs=1e-15)
+
+    split = result.split()
+    assert sum(split.values()) == pytest.approx(result.settle)
+    assert split["handshake"] == pytest.approx(p_s[0] - request[0])
+    assert split["preset"] == pytest.approx(close[0] - band[0])
 
 
 def test_worst_hop_in_either_order():
@@ -349,6 +460,8 @@ def test_committed_parameters_load(corner):
 @pytest.mark.parametrize("corner", params.CORNERS)
 def test_phase_step_on_measured_parameters_follows_the_linear_view(corner):
     p = params.load(corner)
+    # the preset's idle leak sets a standing offset that the linear view leaves out
+    p["preset"]["idle_leak_a"] = 0.0
     entry = p["table"]["18"]
     step = 50e-12
     sim = loop.Loop(p, n=18, band=entry["band"], code=entry["code"], vctrl=entry["vctrl"], phase=step)

@@ -58,32 +58,20 @@ def test_filter_from_one_ac_point():
         fit.filter_from_ac(1e6, top, -inner)
 
 
-def test_follower_limit_and_transconductance():
-    tap = 0.825
-    vout = np.linspace(0.675, 0.8249, 400)
-    current = np.clip(40e-6 * (tap - vout), -3e-6, 3e-6)
-    # the tap switch still turning on: full error, no current yet
-    vout = np.concatenate((np.full(20, 0.675), vout))
-    current = np.concatenate((np.zeros(20), current))
-    found = fit.follower(tap, vout, current)
-    assert found["imax_a"] == pytest.approx(3e-6)
-    assert found["gm_s"] == pytest.approx(40e-6, rel=1e-6)
-    with pytest.raises(ValueError):
-        fit.follower(tap, vout, np.full_like(vout, 3e-6))
-    with pytest.raises(ValueError):
-        fit.follower(tap, vout, np.zeros_like(vout))
-
-
-def test_lock_table_code_and_tap():
+def test_lock_table_code_and_level():
     curves = {5: ([0.6, 0.75, 0.9], [700e6, 850e6, 1000e6]), 6: ([0.6, 0.75, 0.9], [800e6, 1000e6, 1200e6])}
-    table = fit.lock_table(curves, 30e9 / 18, [0.675, 0.75, 0.825], 0.75, 0.05, dividers=[16, 18])
+
+    def level_of(vctrl):
+        return round((vctrl - 0.55) / 0.0125)
+
+    table = fit.lock_table(curves, 30e9 / 18, level_of, 0.75, 0.05, dividers=[16, 18])
     # 900 MHz: band 5 at 0.8 V (0.05 from vmid) beats band 6 at 0.675 V
     assert table["18"]["band"] == 5
     assert table["18"]["vctrl"] == pytest.approx(0.8)
     assert table["18"]["kvco_hz_per_v"] == pytest.approx(1e9)
     assert table["18"]["code"] == 30
-    assert table["18"]["hold"] == 2
+    assert table["18"]["level"] == 20
     assert table["16"] == {"band": 5, "vctrl": pytest.approx(0.7), "kvco_hz_per_v": pytest.approx(1e9),
-                           "code": 27, "hold": 0}
+                           "code": 27, "level": 12}
     with pytest.raises(ValueError):
-        fit.lock_table(curves, 30e9 / 18 * 3, [0.675, 0.75, 0.825], 0.75, 0.05, dividers=[18])
+        fit.lock_table(curves, 30e9 / 18 * 3, level_of, 0.75, 0.05, dividers=[18])

@@ -143,52 +143,6 @@ def read_pump(folder, log, points=PUMP_POINTS):
     return result
 
 
-# hold follower
-
-def follower_deck(vdd, stop=2.5e-6, step_at=0.1e-6):
-    """cal held, hold stepped from the low tap to the high tap, into the loop filter."""
-    levels = {"en": 1, "cal": 1, "hold0": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1}
-    levels.update({f"code{bit}": (10 >> bit) & 1 for bit in range(6)})
-    return f"""hold follower step
-{spice.signoff_includes()}
-Vdd vdd 0 {vdd}
-{static_levels(vdd, levels)}
-Vhold1 hold1_drive 0 pwl(0 0 {step_at} 0 {step_at + 1e-9} {vdd})
-Rhold1 hold1_drive hold1 100
-{bias_lines()}
-Vib_reg vdd ib_reg 0
-xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal out cp
-Vsense out vctrl 0
-xlf vctrl 0 lf
-.options method=trap
-.control
-op
-let tap_low = v(vctrl)
-echo "tap_low_v = $&tap_low"
-alter Vhold0 dc = {vdd}
-op
-let tap_mid = v(vctrl)
-echo "tap_mid_v = $&tap_mid"
-alter Vhold0 dc = 0
-alter @Vhold1[pwl] = [ 0 {vdd} 1 {vdd} ]
-op
-let tap_high = v(vctrl)
-echo "tap_high_v = $&tap_high"
-alter @Vhold1[pwl] = [ 0 0 {step_at} 0 {step_at + 1e-9} {vdd} ]
-tran 2n {stop} 0 5n
-write follower.raw v(vctrl) i(Vsense)
-.endc
-.end
-""", step_at
-
-
-def read_follower(folder, log, step_at):
-    values = spice.echoed(log, ("tap_low_v", "tap_mid_v", "tap_high_v"))
-    waves = spice.read_raw(Path(folder) / "follower.raw")
-    after = waves["time"] > step_at + 10e-9
-    return values, waves["v(vctrl)"][after], waves["i(vsense)"][after]
-
-
 # regulator
 
 def regulator_deck(vdd, point, before=20e-9, after=100e-9):

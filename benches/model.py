@@ -330,9 +330,23 @@ def loop_figures(p):
 
     # codes and bands from tables calibrated at the opposite temperature
     least, largest, margin = linear.extremes(linear.figures(p, DIVIDERS, p["table_opposite"]))
-    figures["bw_drift_min_mhz"] = least / 1e6
-    figures["bw_drift_max_mhz"] = largest / 1e6
-    figures["pm_drift_min_deg"] = margin
+    figures["bw_opposite_min_mhz"] = least / 1e6
+    figures["bw_opposite_max_mhz"] = largest / 1e6
+    figures["pm_opposite_min_deg"] = margin
+
+    # The coefficient of Icp x R that would let a stored code follow Kvco, from the
+    # ring curves at both temperatures, and the opposite tables' bandwidth had the
+    # pump carried this corner's mean of it. No circuit carries it yet.
+    tempco = list(linear.tracking_tempco(p, DIVIDERS).values())
+    mean = sum(tempco) / len(tempco)
+    figures["tracking_tempco_min_ppm_k"] = min(tempco) * 1e6
+    figures["tracking_tempco_max_ppm_k"] = max(tempco) * 1e6
+    figures["tracking_tempco_mean_ppm_k"] = mean * 1e6
+    span = p["corner"]["temp"] - p["ring_opposite"]["temp"]
+    tracked = linear.scaled_pump(p, math.exp(mean * span))
+    least, largest, _ = linear.extremes(linear.figures(tracked, DIVIDERS, p["table_opposite"]))
+    figures["bw_opposite_tracked_min_mhz"] = least / 1e6
+    figures["bw_opposite_tracked_max_mhz"] = largest / 1e6
     return figures
 
 

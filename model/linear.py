@@ -168,3 +168,36 @@ def extremes(rows):
     if not all(math.isfinite(value) for value in bandwidths + margins):
         raise ValueError("loop figures hold non-finite values")
     return min(bandwidths), max(bandwidths), min(margins)
+
+
+def tracking_tempco(p, dividers=range(9, 19)):
+    """Temperature coefficient (1/K) of Icp x R that would hold Icp x Kvco / N at a fixed
+    code between this corner's temperature and its opposite extreme: {(n, band): tc}.
+
+    For each N, every band that either table stores for it and that reaches N at both
+    temperatures: ln(Kvco here / Kvco there) / (T there - T here).
+    """
+    other = parameters.opposite(p)
+    here, there = blocks.Ring(p), blocks.Ring(other)
+    span = other["ring"]["temp"] - p["ring"]["temp"]
+    result = {}
+    for n in dividers:
+        for table in (p["table"], p["table_opposite"]):
+            band = table[str(n)]["band"]
+            v_here, v_there = lock_point(p, band, n), lock_point(other, band, n)
+            if v_here is None or v_there is None:
+                continue
+            result[(n, band)] = math.log(here.gain(band, v_here) / there.gain(band, v_there)) / span
+    if not result:
+        raise ValueError("no band reaches its N at both temperatures")
+    return result
+
+
+def scaled_pump(p, factor):
+    """A copy of p whose pump currents are factor times the measured ones."""
+    scaled = dict(p)
+    scaled["pump"] = dict(p["pump"])
+    for side in ("up_a", "down_a"):
+        scaled["pump"][side] = [[factor * value for value in row] for row in p["pump"][side]]
+    return scaled
+

@@ -3,7 +3,7 @@
 The loop model runs smitick's loop edge by edge in time, with every block taken from
 its own block bench at one corner. Between two events (a reference edge, a feedback
 edge, the end of a detector reset, the capture of `wide`) the pump current is
-constant, so the filter, the hold follower and the regulator's dynamics form one
+constant, so the filter, the preset driver and the regulator's dynamics form one
 linear system `z' = A z + b` that is solved in closed form from the eigenvectors of
 `A`. The ring's phase is the integral of its tuning curve along the regulator's
 output on a grid of 0.25 ns, and the divider's terminal count comes where that phase
@@ -12,13 +12,13 @@ reaches N.
 | block | model | from |
 |---|---|---|
 | pfd | tri-state; both pulses carry the reset width; `wide` when a pulse outlasts the ramp timer, captured 1 ns after ref and read at the next ref edge | detector deck: aligned cycles, and 4 ns offsets of each sign |
-| cp | up and down current per code, interpolated in vctrl | each leg at vmid, code 63 over 0.45 to 1.05 V, with the bias block |
-| lf | R in series with C1, and C2 | one AC point of the filter, 1 MHz |
+| cp | up and down current per code, interpolated in vctrl; `cal = 1` steers both to the dummy; `boost = 1` scales both by `boost_ratio` | each leg at vmid, code 63 over 0.45 to 1.05 V, with the bias block; boost at one code |
+| lf | R in series with C1, and C2; `acq = 1` makes R `r_acq` | one AC point of the filter, 1 MHz, with acq low and high |
 | reg | `(a0 + b1 s) / (s^2 + a1 s + a0)` at 0.55, 0.75 and 0.95 V, interpolated in vctrl, unity at DC | 20 mV steps of vctrl into 1.5 kohm and 200 fF |
 | ring | frequency against vctrl per band, the regulator's DC transfer inside | ring bench functions at the corner and at the opposite temperature extreme |
 | presc23, pcount | N = 2P + S, P below 4 as 4 and above 9 as 9, loaded at each terminal count; fb follows the count by the measured delay | divider deck at N = 18, 900 MHz |
-| vwin | `hi` and `lo` from the measured thresholds, sampled at each ref edge | vctrl ramp through the window |
-| cp hold follower | `cal = 1` idles the pump; the follower drives vctrl toward the tap with a transconductance and a current limit | tap step with the filter attached |
+| vwin | `hi` and `lo` from the measured thresholds; `above` when vctrl exceeds vset plus `above_offset_v`; all sampled at each ref edge | vctrl ramp through the window |
+| preset | `drive = 1` pulls nr toward vset plus the driver's offset through the switch resistance, never faster than the slew current; `drive = 0` leaves nr to the idle leak; vset = vset0 + (2 level + half) step / 2 | `model_parameters(corner, folder)` of benches/preset.py |
 
 Bands that no N uses at a corner are not simulated. Their curves are predicted
 from the measured ones (1/f is close to linear in the count of connected MIM units)
@@ -31,10 +31,15 @@ measured ones, and only those enter the band tables.
 from model import params, loop
 p = params.load("tt")
 sim = loop.Loop(p, n=18, band=6, code=10, vctrl=0.73)
-sim.controls(p=9, s=0, band=6, code=10, cal=0, hold=1)
-t, kind = sim.next_event()          # "ref" or "fb"
-sim.wide, sim.hi, sim.lo, sim.vctrl, sim.frequency, sim.time
+sim.controls(p=9, s=0, band=6, code=10, cal=0, drive=0, level=14, half=0, boost=0, acq=0)
+t, kind = sim.next_event()          # "ref" or "fb"; with falling=True also "ref_fall"
+sim.wide, sim.hi, sim.lo, sim.above, sim.vctrl, sim.nr, sim.frequency, sim.time
 ```
+
+The flags are sampled at each rising reference edge and held to the next. A
+testbench that wants the driver's or the comparator's offset at some other value
+edits `p["preset"]["offset_v"]` or `p["vwin"]["above_offset_v"]` before building the
+Loop.
 
 `params.opposite(p)` is the same corner with the ring measured at its other
 temperature extreme (-40 C for ss, 125 C for tt and ff), and `sim.retune(other)`
@@ -49,11 +54,23 @@ response, the ring's gain, 1/N and the divider's delay. Its bandwidth is the
 closed loop's -3 dB point and its margin comes from the open loop.
 `linear.jitter_transfer(p, 18)` is the callable that the jitter estimate takes.
 
-`model.hop.hop(p, a, b)` runs one hop with the logic's timing: the request is seen
-on the second fb edge, p and s change just after it, band, code and the hold preset
-one fb edge later, and the loop closes after four reference cycles. A hop has
-settled when every feedback period's mean frequency has stayed within 0.1% of
-N x 50 MHz for 1 us.
+`model.hop.hop(p, a, b)` runs one hop with the logic's timing, as in this example
+of a hop requested at reference edge 0:
+
+| when | what changes |
+|---|---|
+| reference edge 0 | cal = 1, drive = 1, level = the target entry's level, half = 0 |
+| third fb edge after it | p and s (two synchroniser flops, then the fb side's edge) |
+| fourth fb edge | band and code; the acknowledge toggles |
+| third reference edge after that | the acknowledge is seen |
+| 8 reference edges later | cal = 0, drive = 0, boost = 1, acq = 1 |
+| falling edge after the 25th pump pulse | boost = 0, acq = 0 |
+
+The loop starts at the running entry's band and code, at its lock point on this
+corner's curve, and the target level is the table's stored one. A hop has settled
+when every feedback period's mean frequency has stayed within 0.1% of N x 50 MHz for
+1 us. `Hop.split()` divides the time into handshake (to p and s), band switch (to
+band and code), preset (to the loop closing) and tail.
 
 ## Parameters
 
@@ -61,4 +78,5 @@ N x 50 MHz for 1 us.
 which runs `signoff sim signoff/smitick.toml model --corner X` and copies the run's
 `params.json`. Each file's `generated` key names the command and the commit it was
 made at. The pump constant k of `code = round(k x N / Kvco)` is 1.667e9 (code 30 at
-1 GHz/V and N = 18).
+1 GHz/V and N = 18). Each table entry's level is the DAC level whose driven nr lies
+nearest the lock point, as the logic's level search keeps the nearer code.

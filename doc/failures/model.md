@@ -68,6 +68,41 @@ node that settles within the hold, and a preset level stored with each band (a D
 code or taps about 30 mV apart), with the logic's table widened to hold it. It is
 not built. The row stays listed with its best figure, 3.86 us at ss.
 
+## Hops with the preset onto nr miss 2 us with tables from the opposite extreme
+
+With the preset leaf driving nr to each entry's stored level and the acquisition mode
+(pump x4, half of R shorted) for 25 pump pulses, the hops with each corner's own
+tables take 0.58 us at ss, 0.80 us at tt and 0.80 us at ff. With tables from the
+opposite temperature extreme the longest is 2.36 us at ss (17 to 11, tables from
+-40 C), 1.20 us at tt and 0.82 us at ff. These are python runs of `model.hop` on the
+committed parameters of commit 372d0c9, whose preset, boost and r_acq values were
+stand-ins (100 uA slew, 400 ohm switch, no offset, boost 4, R/2), not measurements.
+
+Cause, shown by model runs at ss with tables from -40 C (one change each, all 90
+hops): the stored level of N = 11 is 0.775 V, 103 mV above its lock point at 125 C
+(0.672 V in band 5), and when boost and acq drop at 0.75 us C1 still holds part of
+that error, which the normal loop (1.14 to 1.34 MHz with the cold codes) then takes
+1.6 us to remove.
+
+| change | longest hop |
+|---|---|
+| none | 2.36 us (17 to 11) |
+| levels set to each N's lock point at 125 C, codes cold | 0.78 us (15 to 12) |
+| codes from the 125 C gain, levels cold | 2.18 us (12 to 11) |
+| acquisition 35 pump pulses | 2.10 us (17 to 11) |
+| acquisition 40 | 1.90 us (17 to 11) |
+| acquisition 45 | 1.20 us (15 to 16) |
+| acquisition 48 | 1.24 us (15 to 16) |
+| acquisition 50 | 1.28 us (15 to 16) |
+| acquisition 60 | 1.44 us (17 to 11) |
+| acquisition 75 | 1.44 us (17 to 11) |
+
+So the stale level sets the time and the cold code hardly matters. With 48 pump
+pulses of acquisition every corner stays under 1 us otherwise: tt 0.96 us with tables
+from 125 C and 0.86 us with its own, ff 0.82 us with tables from 125 C and 0.86 us
+with its own, and ss 0.58 us with its own. ACQ_CYCLES belongs to the logic, so the model keeps 25 until the
+contract changes.
+
 ## The model departs 26.6% from the whole transistor lock at ss
 
 Against the whole transistor locks of the revised oscillator (`make lock-whole` at commit

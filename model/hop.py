@@ -16,7 +16,7 @@ ACK_SYNC_EDGES = 3
 # reference cycles of preset after the acknowledge is seen
 PRESET_CYCLES = 8
 # pump pulses in acquisition mode; boost and acq drop on the falling edge after the last
-ACQ_CYCLES = 25
+ACQ_CYCLES = 48
 # cycles run in lock before the request
 LEAD_CYCLES = 5
 TOLERANCE = 1e-3
@@ -31,6 +31,10 @@ class Hop:
     settle: float
     marks: dict = field(default_factory=dict)
     trace: list = field(default_factory=list)
+
+    def __iter__(self):
+        """Unpacks as (settle, trace)."""
+        return iter((self.settle, self.trace))
 
     def split(self):
         """Handshake, band switch, preset and tail (seconds) of a settled hop."""

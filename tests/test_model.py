@@ -406,6 +406,8 @@ def test_hop_follows_the_logic_edge_order(monkeypatch):
     assert release[3] == {"boost": 0, "acq": 0}
     assert release[0] - close[0] == pytest.approx((hop.ACQ_CYCLES - 0.5) * tref, abs=1e-15)
 
+    settle, trace = result
+    assert settle == result.settle and trace == []
     split = result.split()
     assert sum(split.values()) == pytest.approx(result.settle)
     assert split["handshake"] == pytest.approx(p_s[0] - request[0])

@@ -64,7 +64,7 @@ of a hop requested at reference edge 0:
 | fourth fb edge | band and code; the acknowledge toggles |
 | third reference edge after that | the acknowledge is seen |
 | 8 reference edges later | cal = 0, drive = 0, boost = 1, acq = 1 |
-| falling edge after the 25th pump pulse | boost = 0, acq = 0 |
+| falling edge after the 48th pump pulse | boost = 0, acq = 0 |
 
 The loop starts at the running entry's band and code, at its lock point on this
 corner's curve, and the target level is the table's stored one. A hop has settled

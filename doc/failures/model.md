@@ -100,8 +100,7 @@ that error, which the normal loop (1.14 to 1.34 MHz with the cold codes) then ta
 So the stale level sets the time and the cold code hardly matters. With 48 pump
 pulses of acquisition every corner stays under 1 us otherwise: tt 0.96 us with tables
 from 125 C and 0.86 us with its own, ff 0.82 us with tables from 125 C and 0.86 us
-with its own, and ss 0.58 us with its own. ACQ_CYCLES belongs to the logic, so the model keeps 25 until the
-contract changes.
+with its own, and ss 0.58 us with its own. The logic and the model now both take 48 pump pulses of acquisition (ACQ_CYCLES).
 
 ## The model departs 26.6% from the whole transistor lock at ss
 

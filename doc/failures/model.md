@@ -133,13 +133,41 @@ stop sharing it (pump-code-write), and the oscillator side needs its own look.
 
 ## Bandwidth with tables from the opposite temperature
 
-The rows judge the bandwidth with each corner's own tables. With the band, code
-and lock point of tables calibrated at the opposite temperature (review case C2) the
-bench prints 2.56 to 2.79 MHz at tt, 1.19 to 1.37 MHz at ss (tables from -40 C) and
-3.38 to 3.76 MHz at ff (tables from 125 C), margin 60.4 deg or more. The ring's gain
-moves with temperature, so a code set cold is 30% short hot and a code set hot 60%
-long cold. A table recalibrated with temperature, or a pump unit that tracks the
-ring's gain, would be needed to hold 1.5 to 3 MHz there.
+Two project rows, bandwidth_opposite_min and bandwidth_opposite_max, judge the
+bandwidth with the band, code and level of tables calibrated at the opposite
+temperature extreme (review case C2) against the limits of the locked bandwidth
+rows. The model bench at ss (commit 372d0c9, stand-in preset values, which do not
+enter the bandwidth) gives 1.14 to 1.34 MHz with tables from -40 C; the committed
+parameters give 2.69 to 2.83 MHz at tt (tables from 125 C) and 3.53 to 3.82 MHz at
+ff (tables from 125 C). The stored code holds Icp x Kvco / N only at its calibration
+temperature, and the ring's gain falls with temperature.
+
+From the ring curves at both temperatures, at each N's lock point in every band
+that either table stores for it, Icp x R would need these coefficients for a code to
+hold Icp x Kvco / N at the other extreme (`tracking_tempco_*` of the model bench):
+
+| corner | temperatures | least | mean | largest |
+|---|---|---|---|---|
+| tt | 27 and 125 C | 2355 ppm/K | 2517 ppm/K | 2663 ppm/K |
+| ss | 125 and -40 C | 2374 ppm/K | 2608 ppm/K | 2982 ppm/K |
+| ff | -40 and 125 C | 2537 ppm/K | 2702 ppm/K | 2849 ppm/K |
+
+Had the pump carried the corner's mean coefficient, the opposite tables would give
+2.02 to 2.11 MHz at tt, 1.80 to 2.17 MHz at ss and 2.12 to 2.26 MHz at ff
+(`bw_opposite_tracked_*`), inside both rows. That figure assumes more than a
+coefficient, though. The logic sets code = round(k N / Kvco) from the gain it
+measures, so with a unit current that rises 2600 ppm/K the code calibrated at one
+temperature carries that temperature's unit current into the loop, and the own
+tables' bandwidth would move with the unit current itself (about +29% at 125 C and
+-16% at -40 C against 27 C). A circuit would need two things: a unit current of
+about vmid / R_rep x (1 + 0.0026 (T - 27 C)), for instance a PTAT part from the bias
+block's beta-multiplier mixed into the replica's reference (a pure PTAT current rises
+3300 ppm/K at 27 C, so about three quarters PTAT), and a calibration that measures
+the gain against the same unit, for example the Kvco count taken across DAC levels
+whose step is that current through a resistor of the string's kind. Neither is in the
+contract's blocks (the DAC hangs from a reference that does not follow vdd, and k is
+a constant in the logic), so the model does not carry the coefficient, and both rows
+stay listed in signoff/pending.
 
 ## No valid agreement figure at tt yet
 

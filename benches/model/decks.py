@@ -45,13 +45,14 @@ def filter_deck():
 Iprobe 0 vctrl dc 0 ac 1
 * a DC path for the operating point only
 Rdc vctrl 0 1e12
-xlf vctrl 0 lf
+Vacq acq 0 0
+xlf vctrl nr 0 acq lf
 .control
 ac lin 1 {FILTER_PROBE_HZ} {FILTER_PROBE_HZ}
 let top_re = real(v(vctrl))
 let top_im = imag(v(vctrl))
-let inner_re = real(v(xlf.nr))
-let inner_im = imag(v(xlf.nr))
+let inner_re = real(v(nr))
+let inner_im = imag(v(nr))
 echo "top_re = $&top_re"
 echo "top_im = $&top_im"
 echo "inner_re = $&inner_re"
@@ -75,7 +76,7 @@ def pump_deck(vdd, points=PUMP_POINTS):
     stepping), so the 64 codes are composed from the six legs, and their shape in
     vctrl comes from code 63.
     """
-    levels = {"en": 1, "cal": 0, "hold0": 1, "hold1": 0}
+    levels = {"en": 1, "cal": 0, "boost": 0}
     code_lines = "\n".join(f"Vcode{bit} code{bit}_drive 0 0\nRcode{bit} code{bit}_drive code{bit} 100"
                            for bit in range(6))
     steps = []
@@ -108,7 +109,7 @@ Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 {code_lines}
-xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 hold0 hold1 cal out cp
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost out cp
 Vout out 0 {VMID}
 .control
 set wr_singlescale
@@ -330,7 +331,9 @@ Xen_driver en_source 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 Vctrl_source vctrl_source 0 pwl(0 {ramp_from} {hold} {ramp_from} {hold + ramp} {ramp_to})
 Rfilter vctrl_source vctrl 10k
 Cfilter vctrl 0 50p
-Xdut vdd_vwin 0 en clk vctrl hi lo vwin
+Vset vset 0 0.75
+Xdut vdd_vwin 0 en clk vctrl vset hi lo above vwin
+Clogic_above above 0 2f
 Clogic_hi hi 0 2f
 Clogic_lo lo 0 2f
 .ic v(vctrl)={ramp_from}

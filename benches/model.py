@@ -38,11 +38,10 @@ OPPOSITE_POINTS = (0.65, 0.7, 0.75, 0.8, 0.85)
 # the bandwidth, at every N.
 PUMP_CONSTANT = 30e9 / 18
 
-# Stand-ins until the preset leaf and the pump's and filter's acquisition ports have
-# their own decks: the contract's nominal values, not measurements.
+# Stand-ins until the preset leaf has its own deck: the contract's nominal values,
+# not measurements.
 STAND_IN = {"preset": {"vset0_v": 0.55, "step_v": 0.0125, "slew_a": 100e-6, "r_switch_ohm": 400.0,
-                       "offset_v": 0.0, "idle_leak_a": 1e-9},
-            "boost_ratio": 4.0, "r_acq_share": 0.5, "above_offset_v": 0.0}
+                       "offset_v": 0.0, "idle_leak_a": 1e-9}}
 
 # bands measured first; the others are predicted from them and measured where needed
 FIRST_BANDS = (3, 5)
@@ -59,6 +58,7 @@ def load_module(name, path):
 
 
 decks = load_module("model_decks", ROOT / "benches" / "model" / "decks.py")
+comparator = load_module("vwin_bench", ROOT / "benches" / "vwin.py")
 
 
 def corner():
@@ -204,8 +204,9 @@ def ring_curves(folder, temps, corner_temp, dividers, first_bands):
 # block parameters
 
 def block_jobs(folder, vdd, lean):
-    jobs = {"filter": (decks.filter_deck(), folder / "filter", "filter"),
-            "pump": (decks.pump_deck(vdd), folder / "pump", "pump"),
+    filter_deck, filter_runs = decks.filter_deck(vdd)
+    jobs = {"filter": (filter_deck, folder / "filter", "filter"),
+            "pump": (decks.pump_deck(vdd, boost=not lean), folder / "pump", "pump"),
             "pfd": (decks.pfd_deck(vdd), folder / "pfd", "pfd"),
             "divider": (decks.divider_deck(vdd, LOCK_N), folder / "divider", f"divider{LOCK_N}")}
     steps = {}
@@ -215,16 +216,23 @@ def block_jobs(folder, vdd, lean):
         steps[point] = step_at
     if not lean:
         jobs["vwin"] = (decks.vwin_deck(vdd), folder / "vwin", "vwin")
-    return jobs, steps
+        jobs["above"] = (comparator.deck(vdd), folder / "above", "above")
+    return jobs, steps, filter_runs
 
 
 def block_parameters(folder, vdd, lean=False):
     """Filter, pump, detector, divider, regulator, preset and window from their decks."""
-    jobs, steps = block_jobs(folder, vdd, lean)
+    jobs, steps, filter_runs = block_jobs(folder, vdd, lean)
     names = list(jobs)
     logs = dict(zip(names, spice.run_many([jobs[name] for name in names], workers=2)))
 
-    p = {"filter": fit.filter_from_ac(decks.FILTER_PROBE_HZ, *decks.read_filter(logs["filter"]))}
+    # R, C1 and C2 with acq low; R again with acq high at each level, vmid's for the model
+    points = decks.read_filter(logs["filter"], filter_runs)
+    fits = [fit.filter_from_ac(decks.FILTER_PROBE_HZ, *point) for point in points]
+    p = {"filter": fits[0]}
+    acquisition = {level: found["r_ohm"] for (acq, level), found in zip(filter_runs, fits) if acq}
+    p["filter"]["r_acq"] = acquisition[decks.VMID]
+    p["filter"]["r_acq_levels_ohm"] = {f"{level:g}": r for level, r in acquisition.items()}
     p["pump"] = decks.read_pump(folder / "pump", logs["pump"])
     reset, wide_up, wide_down = decks.read_pfd(folder / "pfd", vdd)
     p["pfd"] = {"reset_s": reset, "wide_up_s": wide_up, "wide_down_s": wide_down}
@@ -241,11 +249,11 @@ def block_parameters(folder, vdd, lean=False):
         p["preset"] = None
         p["vwin"] = None
         return p
-    p["filter"]["r_acq"] = STAND_IN["r_acq_share"] * p["filter"]["r_ohm"]
-    p["pump"]["boost_ratio"] = STAND_IN["boost_ratio"]
+    p["pump"].update(decks.read_boost(logs["pump"]))
     p["preset"] = dict(STAND_IN["preset"])
     high, low = decks.read_vwin(folder / "vwin", vdd)
-    p["vwin"] = {"hi_v": high, "lo_v": low, "above_offset_v": STAND_IN["above_offset_v"]}
+    above = comparator.offsets(spice.echoed(logs["above"], ()))
+    p["vwin"] = {"hi_v": high, "lo_v": low, "above_offset_v": above["above_offset_mid_mv"] / 1e3}
     return p
 
 
@@ -436,7 +444,12 @@ def model_bench():
                "preset_switch_ohm": p["preset"]["r_switch_ohm"], "preset_offset_mv": p["preset"]["offset_v"] * 1e3,
                "preset_leak_na": p["preset"]["idle_leak_a"] * 1e9, "pump_boost_ratio": p["pump"]["boost_ratio"],
                "filter_r_acq_kohm": p["filter"]["r_acq"] / 1e3,
+               **{f"filter_r_acq_{level.replace('.', 'p')}_kohm": r / 1e3
+                  for level, r in p["filter"]["r_acq_levels_ohm"].items()},
+               "pump_boost_up_ratio": p["pump"]["boost_up_ratio"],
+               "pump_boost_down_ratio": p["pump"]["boost_down_ratio"],
                "vwin_hi_v": p["vwin"]["hi_v"], "vwin_lo_v": p["vwin"]["lo_v"],
+               "vwin_above_offset_mv": p["vwin"]["above_offset_v"] * 1e3,
                "bands_measured": len(p["ring"]["measured_bands"]) + len(p["ring_opposite"]["measured_bands"])}
     spice_minutes = (cpu_seconds() - start) / 60
     figures.update(loop_figures(p))

@@ -172,3 +172,29 @@ def test_pump_codes_from_legs(tmp_path):
     assert up[63, 2] == pytest.approx(63 * unit + 1e-9, rel=1e-9)
     with pytest.raises(spice.SimulationError):
         decks.read_pump(tmp_path, "\n".join(log[:-1]))
+
+
+def test_boost_ratio_per_side_and_of_the_mean():
+    log = "\n".join(["up_boost0 = 5e-06", "up_boost1 = 2.05e-05", "down_boost0 = -5.2e-06", "down_boost1 = -2e-05"])
+    found = decks.read_boost(log)
+    assert found["boost_up_ratio"] == pytest.approx(4.1)
+    assert found["boost_down_ratio"] == pytest.approx(20 / 5.2)
+    assert found["boost_ratio"] == pytest.approx(40.5 / 10.2)
+    with pytest.raises(spice.SimulationError):
+        decks.read_boost("\n".join(log.splitlines()[:-1]))
+    # a down current read with the wrong sign gives no current
+    with pytest.raises(spice.SimulationError):
+        decks.read_boost(log.replace("-2e-05", "2e-05"))
+
+
+def test_filter_runs_come_back_in_the_deck_order():
+    runs = [(0, 0.75), (1, 0.55), (1, 0.75), (1, 0.95)]
+    lines = []
+    for index in range(len(runs)):
+        lines += [f"top_re_{index} = {index + 1}", f"top_im_{index} = -{index + 2}",
+                  f"inner_re_{index} = {index + 3}", f"inner_im_{index} = -{index + 4}"]
+    found = decks.read_filter("\n".join(lines), runs)
+    assert found[0] == (complex(1, -2), complex(3, -4))
+    assert found[3] == (complex(4, -5), complex(6, -7))
+    with pytest.raises(spice.SimulationError):
+        decks.read_filter("\n".join(lines[:-1]), runs)

@@ -18,6 +18,10 @@ REGULATOR_STEP = 0.02
 RING_LOAD_OHM = 1500
 RING_LOAD_F = 200e-15
 FILTER_PROBE_HZ = 1e6
+# vctrl levels of the acquisition switch's resistance; the model takes vmid's
+FILTER_ACQ_POINTS = (0.55, 0.75, 0.95)
+# a typical stored code, for the boost ratio
+BOOST_CODE = 20
 REFERENCE_PERIOD = 20e-9
 # warm-up, aligned, ref 4 ns ahead, aligned, fb 4 ns ahead, aligned
 PFD_OFFSETS = (0.0, 0.0, 4e-9, 0.0, -4e-9, 0.0)
@@ -39,38 +43,55 @@ def bias_lines():
 
 # filter
 
-def filter_deck():
-    return f"""loop filter impedance
-{spice.signoff_includes()}
-Iprobe 0 vctrl dc 0 ac 1
-* a DC path for the operating point only
-Rdc vctrl 0 1e12
-Vacq acq 0 0
-xlf vctrl nr 0 acq lf
-.control
+def filter_deck(vdd, points=FILTER_ACQ_POINTS):
+    """One AC point into vctrl with acq low at vmid, then with acq high at each of points.
+
+    vctrl sits at its level through 1 Tohm, because the acquisition switch's
+    resistance follows its source voltage.
+    """
+    runs = [(0, VMID)] + [(1, point) for point in points]
+    steps = []
+    for index, (acq, level) in enumerate(runs):
+        steps.append(f"""alter Vacq dc = {vdd * acq}
+alter Vlevel dc = {level}
 ac lin 1 {FILTER_PROBE_HZ} {FILTER_PROBE_HZ}
 let top_re = real(v(vctrl))
 let top_im = imag(v(vctrl))
 let inner_re = real(v(nr))
 let inner_im = imag(v(nr))
-echo "top_re = $&top_re"
-echo "top_im = $&top_im"
-echo "inner_re = $&inner_re"
-echo "inner_im = $&inner_im"
+echo "top_re_{index} = $&top_re"
+echo "top_im_{index} = $&top_im"
+echo "inner_re_{index} = $&inner_re"
+echo "inner_im_{index} = $&inner_im\"""")
+    return f"""loop filter impedance, acq low and high
+{spice.signoff_includes()}
+Iprobe 0 vctrl dc 0 ac 1
+* a DC path for the operating point only
+Rdc vctrl level 1e12
+Vlevel level 0 {VMID}
+Vacq acq 0 0
+xlf vctrl nr 0 acq lf
+.control
+{chr(10).join(steps)}
 .endc
 .end
-"""
+""", runs
 
 
-def read_filter(log):
-    values = spice.echoed(log, ("top_re", "top_im", "inner_re", "inner_im"))
-    return (complex(values["top_re"], values["top_im"]), complex(values["inner_re"], values["inner_im"]))
+def read_filter(log, runs):
+    """(top, inner) voltages of each run, in the order of filter_deck's runs."""
+    names = [f"{part}_{index}" for index in range(len(runs))
+             for part in ("top_re", "top_im", "inner_re", "inner_im")]
+    values = spice.echoed(log, names)
+    return [(complex(values[f"top_re_{index}"], values[f"top_im_{index}"]),
+             complex(values[f"inner_re_{index}"], values[f"inner_im_{index}"])) for index in range(len(runs))]
 
 
 # pump
 
-def pump_deck(vdd, points=PUMP_POINTS):
+def pump_deck(vdd, points=PUMP_POINTS, boost=False):
     """Each leg's up and down current at vmid, and code 63's over vctrl; bias block included.
+    With boost set, BOOST_CODE's up and down follow with boost low and high.
 
     Every operating point of the pump takes about 0.9 s (each falls back on gmin
     stepping), so the 64 codes are composed from the six legs, and their shape in
@@ -98,6 +119,8 @@ alter Vdn dc = {dn}
 alter Vdnb dc = {vdd - dn}
 dc Vout {points[0]} {points[-1] + 0.001} {points[1] - points[0]:.4g}
 wrdata pump_{side}.txt i(Vout)""")
+    if boost:
+        steps += boost_steps(vdd)
     return f"""pump currents per leg
 {spice.signoff_includes()}
 Vdd vdd 0 {vdd}
@@ -142,6 +165,34 @@ def read_pump(folder, log, points=PUMP_POINTS):
         result[f"{side}_legs_a"] = legs
         result[f"{side}_63_a"] = list(sweep)
     return result
+
+
+def boost_steps(vdd):
+    """BOOST_CODE's up and down at vmid, boost low then high."""
+    steps = ["\n".join(f"alter Vcode{bit} dc = {vdd * ((BOOST_CODE >> bit) & 1)}" for bit in range(6))]
+    for boost in (0, 1):
+        steps.append(f"alter Vboost dc = {vdd * boost}")
+        for side, (up, dn) in (("up", (vdd, 0)), ("down", (0, vdd))):
+            steps.append(f"""alter Vup dc = {up}
+alter Vupb dc = {vdd - up}
+alter Vdn dc = {dn}
+alter Vdnb dc = {vdd - dn}
+op
+let current = i(Vout)
+echo "{side}_boost{boost} = $&current\"""")
+    return steps
+
+
+def read_boost(log):
+    """Boosted over normal current at BOOST_CODE: each side's, and the mean's for the model."""
+    names = [f"{side}_boost{boost}" for side in ("up", "down") for boost in (0, 1)]
+    values = spice.echoed(log, names)
+    normal = {side: sign * values[f"{side}_boost0"] for side, sign in (("up", 1), ("down", -1))}
+    boosted = {side: sign * values[f"{side}_boost1"] for side, sign in (("up", 1), ("down", -1))}
+    if not all(current > 0 for current in (*normal.values(), *boosted.values())):
+        raise spice.SimulationError(f"code {BOOST_CODE} gives no current on one side, boosted or not")
+    return {"boost_up_ratio": boosted["up"] / normal["up"], "boost_down_ratio": boosted["down"] / normal["down"],
+            "boost_ratio": sum(boosted.values()) / sum(normal.values()), "boost_code": BOOST_CODE}
 
 
 # regulator

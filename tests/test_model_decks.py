@@ -69,6 +69,12 @@ def test_window_thresholds_from_a_ramp(tmp_path):
     high, low = decks.read_vwin(tmp_path, VDD)
     assert high == pytest.approx(0.92, abs=0.007)
     assert low == pytest.approx(0.58, abs=0.007)
+
+    # lo still low from power-up at the first edge
+    powered = np.where(t < clock_edges[0] + 1e-9, 0.0, lo)
+    write_raw(tmp_path / "vwin.raw", {"time": t, "v(clk)": square(t, clock_edges, 10e-9),
+                                     "v(vctrl)": vctrl, "v(hi)": hi, "v(lo)": powered})
+    assert decks.read_vwin(tmp_path, VDD)[1] == pytest.approx(0.58, abs=0.007)
     write_raw(tmp_path / "vwin.raw", {"time": t, "v(clk)": square(t, clock_edges, 10e-9),
                                      "v(vctrl)": vctrl, "v(hi)": 0 * t, "v(lo)": 0 * t + VDD})
     with pytest.raises(spice.SimulationError):

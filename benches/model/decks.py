@@ -406,8 +406,9 @@ def read_vwin(folder, vdd):
     for node in ("hi", "lo"):
         sampled[node] = np.interp(clock + 5e-9, t, waves[f"v({node})"]) > vdd / 2
     vctrl = np.interp(clock, t, waves["v(vctrl)"])
-    sets = np.nonzero(sampled["hi"])[0]
-    clears = np.nonzero(~sampled["lo"])[0]
-    if sets.size == 0 or clears.size == 0 or sets[0] == 0 or clears[0] == 0:
+    # the first edge can still show the latches' power-up state, so reading starts at the second
+    sets = np.nonzero(sampled["hi"][1:])[0] + 1
+    clears = np.nonzero(~sampled["lo"][1:])[0] + 1
+    if sets.size == 0 or clears.size == 0 or sets[0] == 1 or clears[0] == 1:
         raise spice.SimulationError("window comparators did not change during the ramp")
     return float(vctrl[sets[0]]), float(vctrl[clears[0]])

@@ -46,8 +46,8 @@ def bias_lines():
 def filter_deck(vdd, points=FILTER_ACQ_POINTS):
     """One AC point into vctrl with acq low at vmid, then with acq high at each of points.
 
-    vctrl sits at its level through 1 Tohm, because the acquisition switch's
-    resistance follows its source voltage.
+    vctrl is held at its level, because the acquisition switch's resistance follows
+    its source voltage.
     """
     runs = [(0, VMID)] + [(1, point) for point in points]
     steps = []
@@ -66,8 +66,9 @@ echo "inner_im_{index} = $&inner_im\"""")
     return f"""loop filter impedance, acq low and high
 {spice.signoff_includes()}
 Iprobe 0 vctrl dc 0 ac 1
-* a DC path for the operating point only
-Rdc vctrl level 1e12
+* The level reaches vctrl through 1 kH, which is open at the AC point; a resistor
+* large enough for that let the devices' leakage pull vctrl to 0.07 V.
+Ldc vctrl level 1e3
 Vlevel level 0 {VMID}
 Vacq acq 0 0
 xlf vctrl nr 0 acq lf

@@ -131,6 +131,24 @@ settling run's behavioural oscillator and the transistor ring with its regulator
 not found. Not fixed: the model would carry the code write's charge, or the pump would
 stop sharing it (pump-code-write), and the oscillator side needs its own look.
 
+What the model would need to carry the code write. The pump of this revision (one
+shared cascode a side, the follower keeping only the dummy at out, the taps gone) has
+not had its code write measured, so the 20 mV and ten cycles above belong to the
+previous pump. The model would take three things from a short deck of its own at each
+corner (bias, pfd, cp, lf, vctrl at the lock point, ref and fb aligned, about 30
+reference cycles, well under a CPU minute): the dummy's offset from vctrl after
+writing code 0 to 20 and 10 to 20 and 20 to 10, fitted as a step that decays with one
+time constant; the charge each pulse carries onto vctrl for a given offset, which is
+the nup and ndn capacitance that the pfdcp bench already reports (c_nup_ff,
+c_ndn_ff) times that offset; and a check that the per-pulse charge so predicted
+matches the deck's net charge within 20%. In the model a code change would then start
+the decaying offset, and each pump pulse would add its charge to vctrl. To judge the
+result at ss it would need `make lock-whole` at ss (35 CPU minutes) and
+`benches/loop/agree_whole.py` against the model with and without the code write; that
+run was not made here. In a hop the code is written while cal holds the pump on its
+dummy, about ten reference cycles before the loop closes, which is about as long as
+the transient lasted on the previous pump.
+
 ## Bandwidth with tables from the opposite temperature
 
 Two project rows, bandwidth_opposite_min and bandwidth_opposite_max, judge the

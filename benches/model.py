@@ -38,11 +38,6 @@ OPPOSITE_POINTS = (0.65, 0.7, 0.75, 0.8, 0.85)
 # the bandwidth, at every N.
 PUMP_CONSTANT = 30e9 / 18
 
-# Stand-ins until the preset leaf has its own deck: the contract's nominal values,
-# not measurements.
-STAND_IN = {"preset": {"vset0_v": 0.55, "step_v": 0.0125, "slew_a": 100e-6, "r_switch_ohm": 400.0,
-                       "offset_v": 0.0, "idle_leak_a": 1e-9}}
-
 # bands measured first; the others are predicted from them and measured where needed
 FIRST_BANDS = (3, 5)
 LOOP_FIRST_BANDS = (6, 7)
@@ -59,6 +54,7 @@ def load_module(name, path):
 
 decks = load_module("model_decks", ROOT / "benches" / "model" / "decks.py")
 comparator = load_module("vwin_bench", ROOT / "benches" / "vwin.py")
+preset_bench = load_module("preset_bench", ROOT / "benches" / "preset.py")
 
 
 def corner():
@@ -250,7 +246,7 @@ def block_parameters(folder, vdd, lean=False):
         p["vwin"] = None
         return p
     p["pump"].update(decks.read_boost(logs["pump"]))
-    p["preset"] = dict(STAND_IN["preset"])
+    p["preset"] = preset_bench.model_parameters(corner(), folder / "preset")
     high, low = decks.read_vwin(folder / "vwin", vdd)
     above = comparator.offsets(spice.echoed(logs["above"], ()))
     p["vwin"] = {"hi_v": high, "lo_v": low, "above_offset_v": above["above_offset_mid_mv"] / 1e3}

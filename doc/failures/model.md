@@ -4,7 +4,7 @@ Figures here come from the loop model (`signoff sim signoff/smitick.toml model
 --corner X`), whose parameters are the schematic block benches at that corner, unless
 a line says otherwise.
 
-## Hop settling misses 2 us at ss and tt
+## Hop settling missed 2 us with the hold follower
 
 | corner | own tables | tables from the opposite temperature |
 |---|---|---|
@@ -68,21 +68,23 @@ node that settles within the hold, and a preset level stored with each band (a D
 code or taps about 30 mV apart), with the logic's table widened to hold it. It is
 not built. The row stays listed with its best figure, 3.86 us at ss.
 
-## Hops with the preset onto nr miss 2 us with tables from the opposite extreme
+## Hops with the preset onto nr: 25 pump pulses of acquisition were too short
 
-With the preset leaf driving nr to each entry's stored level and the acquisition mode
-(pump x4, half of R shorted) for 25 pump pulses, the hops with each corner's own
-tables take 0.58 us at ss, 0.80 us at tt and 0.80 us at ff. With tables from the
-opposite temperature extreme the longest is 2.36 us at ss (17 to 11, tables from
--40 C), 1.20 us at tt and 0.82 us at ff. These are python runs of `model.hop` on the
-committed parameters of commit 372d0c9, whose preset, boost and r_acq values were
-stand-ins (100 uA slew, 400 ohm switch, no offset, boost 4, R/2), not measurements.
+The fix for the hold follower is the preset leaf, which drives C1's plate nr to a
+5-bit level stored with each N, and an acquisition mode (pump x4, half of R shorted)
+when the loop closes. With the contract's first length of acquisition, 25 pump
+pulses, the hops with each corner's own tables took 0.58 us at ss, 0.80 us at tt and
+0.80 us at ff, but with tables from the opposite temperature extreme the longest took
+2.36 us at ss (17 to 11, tables from -40 C), 1.20 us at tt and 0.82 us at ff. These
+were python runs of `model.hop` on the committed parameters of commit 372d0c9, whose
+preset, boost and r_acq values were stand-ins (100 uA slew, 400 ohm switch, no offset,
+boost 4, R/2); the model bench at ss on the same stand-ins printed 2.36 us too.
 
 Cause, shown by model runs at ss with tables from -40 C (one change each, all 90
-hops): the stored level of N = 11 is 0.775 V, 103 mV above its lock point at 125 C
-(0.672 V in band 5), and when boost and acq drop at 0.75 us C1 still holds part of
-that error, which the normal loop (1.14 to 1.34 MHz with the cold codes) then takes
-1.6 us to remove.
+hops, same parameters): the stored level of N = 11 is 0.775 V, 103 mV above its lock
+point at 125 C (0.672 V in band 5), and when boost and acq drop at 0.75 us C1 still
+holds part of that error, which the normal loop (1.14 to 1.34 MHz with the cold codes)
+then takes 1.6 us to remove.
 
 | change | longest hop |
 |---|---|
@@ -97,10 +99,26 @@ that error, which the normal loop (1.14 to 1.34 MHz with the cold codes) then ta
 | acquisition 60 | 1.44 us (17 to 11) |
 | acquisition 75 | 1.44 us (17 to 11) |
 
-So the stale level sets the time and the cold code hardly matters. With 48 pump
-pulses of acquisition every corner stays under 1 us otherwise: tt 0.96 us with tables
-from 125 C and 0.86 us with its own, ff 0.82 us with tables from 125 C and 0.86 us
-with its own, and ss 0.58 us with its own. The logic and the model now both take 48 pump pulses of acquisition (ACQ_CYCLES).
+So the stale level sets the time and the cold code hardly matters. At 48 pulses the
+other corners stayed under 1 us on the same stand-ins (tt 0.96 us with tables from
+125 C and 0.86 us with its own, ff 0.82 and 0.86 us, ss 0.58 us with its own).
+
+Fix: 48 pump pulses of acquisition (ACQ_CYCLES = 48, 0.96 us), taken by the logic as
+well. The model bench with every parameter measured (`signoff sim
+signoff/smitick.toml model --corner X`, commit f8582ba, extracted ring, the other
+blocks schematic, the preset leaf's first cut) gives:
+
+| corner | own tables | tables from the opposite extreme | longest hop's split |
+|---|---|---|---|
+| tt | 0.94 us (17 to 16) | 0.92 us (17 to 12, from 125 C) | handshake 0.055, band switch 0.017, preset 0.208, tail 0.660 us |
+| ss | 0.72 us (11 to 9) | 1.24 us (15 to 16, from -40 C) | handshake 0.040, band switch 0.020, preset 0.219, tail 0.960 us |
+| ff | 0.88 us (18 to 14) | 0.80 us (11 to 15, from 125 C) | handshake 0.054, band switch 0.017, preset 0.209, tail 0.600 us |
+
+The preset's measured slew (257 uA at ss, 378 uA at tt, 555 uA at ff) and switch
+(326, 199 and 120 ohm) settle nr well inside the preset window, so the tail after the
+loop closes is the whole margin. Note that a hop from tables of the opposite extreme
+starts its preset up to about 100 mV from the lock point; the drift refresh keeps only
+the running entry's level current.
 
 ## The model departs 26.6% from the whole transistor lock at ss
 
@@ -154,11 +172,11 @@ the transient lasted on the previous pump.
 Two project rows, bandwidth_opposite_min and bandwidth_opposite_max, judge the
 bandwidth with the band, code and level of tables calibrated at the opposite
 temperature extreme (review case C2) against the limits of the locked bandwidth
-rows. The model bench at ss (commit 372d0c9, stand-in preset values, which do not
-enter the bandwidth) gives 1.14 to 1.34 MHz with tables from -40 C; the committed
-parameters give 2.69 to 2.83 MHz at tt (tables from 125 C) and 3.53 to 3.82 MHz at
-ff (tables from 125 C). The stored code holds Icp x Kvco / N only at its calibration
-temperature, and the ring's gain falls with temperature.
+rows. The model bench (`signoff sim signoff/smitick.toml model --corner X`, commit
+f8582ba, extracted ring, the other blocks schematic) gives 2.70 to 2.83 MHz at tt
+(tables from 125 C), 1.14 to 1.34 MHz at ss (tables from -40 C) and 3.54 to 3.82 MHz
+at ff (tables from 125 C), margin 60.6 deg or more. The stored code holds Icp x Kvco /
+N only at its calibration temperature, and the ring's gain falls with temperature.
 
 From the ring curves at both temperatures, at each N's lock point in every band
 that either table stores for it, Icp x R would need these coefficients for a code to

@@ -472,3 +472,26 @@ def test_phase_step_on_measured_parameters_follows_the_linear_view(corner):
     reference, offsets = sim.offsets()
     expected = linear.LinearLoop(p, 18).step_error(reference - reference[0])
     assert np.max(np.abs(offsets / step - expected)) < 0.15
+
+
+def test_tracking_tempco_from_the_gain_at_both_temperatures():
+    """Gain 25% lower 98 K hotter: Icp x R must rise ln(1.25) / 98 a kelvin."""
+    p = synthetic()
+    hot = {"vctrl": [0.5, 1.0], "f_hz": [900e6 - 0.25 * KVCO * 0.8, 900e6 + 0.25 * KVCO * 0.8]}
+    p["ring_opposite"] = {"temp": 125, "bands": {"6": hot}}
+    found = linear.tracking_tempco(p, [18])
+    assert found[(18, 6)] == pytest.approx(math.log(1.25) / 98, rel=1e-6)
+    # seen from the hot side, the same coefficient
+    other = params.opposite(p)
+    assert linear.tracking_tempco(other, [18])[(18, 6)] == pytest.approx(math.log(1.25) / 98, rel=1e-6)
+    # a band that does not reach N at one temperature gives nothing to judge
+    p["ring_opposite"]["bands"]["6"] = {"vctrl": [0.5, 1.0], "f_hz": [100e6, 200e6]}
+    with pytest.raises(ValueError):
+        linear.tracking_tempco(p, [18])
+
+
+def test_scaled_pump_scales_both_sides_and_leaves_the_original():
+    p = synthetic()
+    scaled = linear.scaled_pump(p, 1.5)
+    assert blocks.Pump(scaled).currents(10, 0.75) == pytest.approx((7.5e-6, 7.5e-6))
+    assert blocks.Pump(p).currents(10, 0.75) == pytest.approx((5e-6, 5e-6))

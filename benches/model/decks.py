@@ -71,7 +71,8 @@ Iprobe 0 vctrl dc 0 ac 1
 Ldc vctrl level 1e3
 Vlevel level 0 {VMID}
 Vacq acq 0 0
-xlf vctrl nr 0 acq lf
+Vsupply vdd 0 {vdd}
+xlf vctrl nr 0 acq vdd lf
 .control
 {chr(10).join(steps)}
 .endc

@@ -211,6 +211,7 @@ def block_jobs(folder, vdd, lean):
         jobs[f"reg{point}"] = (deck, folder / f"regulator_{point}", "regulator")
         steps[point] = step_at
     if not lean:
+        jobs["release"] = (decks.release_deck(vdd), folder / "release", "release")
         jobs["vwin"] = (decks.vwin_deck(vdd), folder / "vwin", "vwin")
         jobs["above"] = (comparator.deck(vdd), folder / "above", "above")
     return jobs, steps, filter_runs
@@ -245,6 +246,7 @@ def block_parameters(folder, vdd, lean=False):
         p["preset"] = None
         p["vwin"] = None
         return p
+    p["filter"]["acq_release_c"] = decks.read_release(logs["release"], p["filter"]["c1_f"], p["filter"]["c2_f"])
     p["pump"].update(decks.read_boost(logs["pump"]))
     p["preset"] = preset_bench.model_parameters(corner(), folder / "preset")
     high, low = decks.read_vwin(folder / "vwin", vdd)
@@ -440,6 +442,7 @@ def model_bench():
                "preset_switch_ohm": p["preset"]["r_switch_ohm"], "preset_offset_mv": p["preset"]["offset_v"] * 1e3,
                "preset_leak_na": p["preset"]["idle_leak_a"] * 1e9, "pump_boost_ratio": p["pump"]["boost_ratio"],
                "filter_r_acq_kohm": p["filter"]["r_acq"] / 1e3,
+               "filter_acq_release_fc": p["filter"]["acq_release_c"] * 1e15,
                **{f"filter_r_acq_{level.replace('.', 'p')}_kohm": r / 1e3
                   for level, r in p["filter"]["r_acq_levels_ohm"].items()},
                "pump_boost_up_ratio": p["pump"]["boost_up_ratio"],

@@ -29,11 +29,13 @@ def program(n):
 
 
 class Filter:
-    """R in series with C1, and C2, from vctrl to ground; acq shorts half of R (r_acq)."""
+    """R in series with C1, and C2, from vctrl to ground; acq shorts half of R (r_acq),
+    and its switch leaves acq_release_c on the filter as it opens."""
 
     def __init__(self, p):
         self.r = p["filter"]["r_ohm"]
         self.r_acq = p["filter"].get("r_acq")
+        self.release_charge = p["filter"].get("acq_release_c", 0.0)
         self.c1 = p["filter"]["c1_f"]
         self.c2 = p["filter"]["c2_f"]
 

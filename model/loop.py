@@ -147,8 +147,8 @@ class Loop:
         self._seen_long = False
         self._captured = 0
         self.wide = 0
-        self.hi = int(vctrl > self.vwin[0])
-        self.lo = int(vctrl < self.vwin[1])
+        self.hi = int(self.nr > self.vwin[0])
+        self.lo = int(self.nr < self.vwin[1])
         self.above = self._above()
         self._next_fall = self.tref / 2
 
@@ -223,6 +223,9 @@ class Loop:
             self.boost = int(bool(boost))
         if acq is not None:
             self.filter.resistance(bool(acq))
+            if self.acq and not acq:
+                # the opening switch's channel charge lands on C1's plate
+                self.z[0] += self.filter.release_charge / self.filter.c1
             self.acq = int(bool(acq))
 
     def retune(self, other):
@@ -256,10 +259,10 @@ class Loop:
         return Drive(r, conductance, conductance * target, pump), False
 
     def _above(self):
-        """vwin's third comparator: vctrl above the DAC tap plus the comparator's offset."""
+        """vwin's third comparator: nr above the DAC tap plus the comparator's offset."""
         if self.preset is None:
             return 0
-        return int(self.z[1] > self.preset.vset(self.level, self.half) + self.above_offset)
+        return int(self.z[0] > self.preset.vset(self.level, self.half) + self.above_offset)
 
     def _advance(self, t_end):
         """Advance to t_end, or to the divider's terminal count if it comes first.
@@ -379,8 +382,9 @@ class Loop:
     def _reference_edge(self):
         self.wide = self._captured
         self._detector_edge("ref")
-        self.hi = int(self.z[1] > self.vwin[0])
-        self.lo = int(self.z[1] < self.vwin[1])
+        # vwin reads C1's plate, which carries no pump ripple
+        self.hi = int(self.z[0] > self.vwin[0])
+        self.lo = int(self.z[0] < self.vwin[1])
         self.above = self._above()
         self.ref_edges.append(self.time)
         self._capture_due = self.time + CAPTURE_DELAY

@@ -495,3 +495,30 @@ def test_scaled_pump_scales_both_sides_and_leaves_the_original():
     scaled = linear.scaled_pump(p, 1.5)
     assert blocks.Pump(scaled).currents(10, 0.75) == pytest.approx((7.5e-6, 7.5e-6))
     assert blocks.Pump(p).currents(10, 0.75) == pytest.approx((5e-6, 5e-6))
+
+
+def test_flags_read_c1_plate():
+    p = synthetic()
+    sim = loop.Loop(p, n=18, band=6, code=0, vctrl=0.80, level=19)
+    # nr well below vctrl at the edge itself: the comparators see nr
+    sim.z[0] = 0.57
+    sim._reference_edge()
+    assert (sim.above, sim.lo) == (0, 1)
+    sim.z[0] = 0.80
+    sim._reference_edge()
+    assert (sim.above, sim.lo) == (1, 0)
+
+
+def test_release_charge_lands_on_c1_when_acq_falls():
+    p = synthetic()
+    p["filter"]["acq_release_c"] = -55e-15
+    sim = loop.Loop(p, n=18, band=6, code=10, vctrl=0.75, cal=1, acq=1)
+    sim.controls(acq=1)
+    assert sim.nr == pytest.approx(0.75)
+    sim.controls(acq=0)
+    assert sim.nr - 0.75 == pytest.approx(-55e-15 / C1)
+    # only the falling edge releases charge
+    sim.controls(acq=0)
+    assert sim.nr - 0.75 == pytest.approx(-55e-15 / C1)
+    sim.run_until(0.5e-6)
+    assert sim.vctrl - 0.75 == pytest.approx(-55e-15 / (C1 + C2), rel=1e-3)

@@ -204,3 +204,12 @@ def test_filter_runs_come_back_in_the_deck_order():
     assert found[3] == (complex(4, -5), complex(6, -7))
     with pytest.raises(spice.SimulationError):
         decks.read_filter("\n".join(lines[:-1]), runs)
+
+
+def test_release_charge_from_both_plates():
+    log = "nr_before = 0.75\ntop_before = 0.75\nnr_after = 0.7489\ntop_after = 0.7489"
+    assert decks.read_release(log, 50e-12, 1.5e-12) == pytest.approx(-1.1e-3 * 51.5e-12)
+    with pytest.raises(spice.SimulationError):
+        decks.read_release(log.replace("top_after = 0.7489", "top_after = 0.7520"), 50e-12, 1.5e-12)
+    with pytest.raises(spice.SimulationError):
+        decks.read_release("\n".join(log.splitlines()[:3]), 50e-12, 1.5e-12)

@@ -20,6 +20,9 @@ RING_LOAD_F = 200e-15
 FILTER_PROBE_HZ = 1e6
 # vctrl levels of the acquisition switch's resistance; the model takes vmid's
 FILTER_ACQ_POINTS = (0.55, 0.75, 0.95)
+# acq falls here, and the plates have equalised this long after
+RELEASE_AT = 20e-9
+RELEASE_SETTLE = 200e-9
 # a typical stored code, for the boost ratio
 BOOST_CODE = 20
 REFERENCE_PERIOD = 20e-9
@@ -88,6 +91,40 @@ def read_filter(log, runs):
     return [(complex(values[f"top_re_{index}"], values[f"top_im_{index}"]),
              complex(values[f"inner_re_{index}"], values[f"inner_im_{index}"])) for index in range(len(runs))]
 
+
+
+def release_deck(vdd, release_at=RELEASE_AT, settle=RELEASE_SETTLE):
+    """acq falls with a logic edge, both plates floating at vmid; v(nr) and v(vctrl) before and after."""
+    return f"""acquisition switch release
+{spice.signoff_includes()}
+Vsupply vdd 0 {vdd}
+Vacq acq_drive 0 pwl(0 {vdd} {release_at:.3e} {vdd} {release_at + 100e-12:.3e} 0)
+Racq acq_drive acq 100
+xlf vctrl nr 0 acq vdd lf
+.ic v(vctrl)={VMID} v(nr)={VMID}
+.options method=trap
+.control
+tran 0.1n {release_at + settle:.3e} 0 0.5n
+meas tran nr_before find v(nr) at={release_at - 1e-9:.3e}
+meas tran top_before find v(vctrl) at={release_at - 1e-9:.3e}
+let last = length(time) - 1
+let nr_after = v(nr)[last]
+let top_after = v(vctrl)[last]
+echo "nr_before = $&nr_before"
+echo "top_before = $&top_before"
+echo "nr_after = $&nr_after"
+echo "top_after = $&top_after"
+.endc
+.end
+"""
+
+
+def read_release(log, c1, c2):
+    """Charge (C) that the falling acq leaves on the filter, from both plates' moves."""
+    values = spice.echoed(log, ("nr_before", "top_before", "nr_after", "top_after"))
+    if abs(values["nr_after"] - values["top_after"]) > 1e-4:
+        raise spice.SimulationError("the plates had not settled together after the release")
+    return c1 * (values["nr_after"] - values["nr_before"]) + c2 * (values["top_after"] - values["top_before"])
 
 # pump
 

@@ -13,11 +13,11 @@ reaches N.
 |---|---|---|
 | pfd | tri-state; both pulses carry the reset width; `wide` when a pulse outlasts the ramp timer, captured 1 ns after ref and read at the next ref edge | detector deck: aligned cycles, and 4 ns offsets of each sign |
 | cp | up and down current per code, interpolated in vctrl; `cal = 1` steers both to the dummy; `boost = 1` scales both by `boost_ratio` | each leg at vmid, code 63 over 0.45 to 1.05 V, with the bias block; code 20 with boost low and high |
-| lf | R in series with C1, and C2; `acq = 1` makes R `r_acq` | one AC point of the filter, 1 MHz, acq low at vmid; acq high at 0.55, 0.75 and 0.95 V, vmid's taken |
+| lf | R in series with C1, and C2; `acq = 1` makes R `r_acq`, and its fall puts `acq_release_c` on C1 | one AC point of the filter, 1 MHz, acq low at vmid; acq high at 0.55, 0.75 and 0.95 V, vmid's taken; acq falling with the plates floating at vmid |
 | reg | `(a0 + b1 s) / (s^2 + a1 s + a0)` at 0.55, 0.75 and 0.95 V, interpolated in vctrl, unity at DC | 20 mV steps of vctrl into 1.5 kohm and 200 fF |
 | ring | frequency against vctrl per band, the regulator's DC transfer inside | ring bench functions at the corner and at the opposite temperature extreme |
 | presc23, pcount | N = 2P + S, P below 4 as 4 and above 9 as 9, loaded at each terminal count; fb follows the count by the measured delay | divider deck at N = 18, 900 MHz |
-| vwin | `hi` and `lo` from the measured thresholds; `above` when vctrl exceeds vset plus `above_offset_v`; all sampled at each ref edge | vctrl ramp through the window; the above comparator's search deck of benches/vwin.py |
+| vwin | `hi` and `lo` from the measured thresholds; `above` when nr exceeds vset plus `above_offset_v`; all read on nr (C1's plate) at each ref edge | vctrl ramp through the window; the above comparator's search deck of benches/vwin.py |
 | preset | `drive = 1` pulls nr toward vset plus the driver's offset through the switch resistance, never faster than the slew current; `drive = 0` leaves nr to the idle leak; vset = vset0 + (2 level + half) step / 2 | `model_parameters(corner, folder)` of benches/preset.py |
 
 Bands that no N uses at a corner are not simulated. Their curves are predicted

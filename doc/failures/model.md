@@ -105,20 +105,25 @@ other corners stayed under 1 us on the same stand-ins (tt 0.96 us with tables fr
 
 Fix: 48 pump pulses of acquisition (ACQ_CYCLES = 48, 0.96 us), taken by the logic as
 well. The model bench with every parameter measured (`signoff sim
-signoff/smitick.toml model --corner X`, commit f8582ba, extracted ring, the other
-blocks schematic, the preset leaf's first cut) gives:
+signoff/smitick.toml model --corner X`, commit 1e72c38, extracted ring, the other
+blocks schematic, the preset leaf of commit de766e8 and the filter's transmission-gate
+acquisition switch) gives:
 
 | corner | own tables | tables from the opposite extreme | longest hop's split |
 |---|---|---|---|
-| tt | 0.94 us (17 to 16) | 0.92 us (17 to 12, from 125 C) | handshake 0.055, band switch 0.017, preset 0.208, tail 0.660 us |
-| ss | 0.72 us (11 to 9) | 1.24 us (15 to 16, from -40 C) | handshake 0.040, band switch 0.020, preset 0.219, tail 0.960 us |
-| ff | 0.88 us (18 to 14) | 0.80 us (11 to 15, from 125 C) | handshake 0.054, band switch 0.017, preset 0.209, tail 0.600 us |
+| tt | 0.92 us (17 to 16) | 0.96 us (10 to 12, from 125 C) | handshake 0.042, band switch 0.022, preset 0.216, tail 0.680 us |
+| ss | 0.76 us (11 to 18) | 1.24 us (15 to 16, from -40 C) | handshake 0.040, band switch 0.020, preset 0.220, tail 0.960 us |
+| ff | 0.88 us (18 to 9) | 0.82 us (18 to 10, from 125 C) | handshake 0.054, band switch 0.017, preset 0.209, tail 0.600 us |
 
-The preset's measured slew (257 uA at ss, 378 uA at tt, 555 uA at ff) and switch
-(326, 199 and 120 ohm) settle nr well inside the preset window, so the tail after the
-loop closes is the whole margin. Note that a hop from tables of the opposite extreme
-starts its preset up to about 100 mV from the lock point; the drift refresh keeps only
-the running entry's level current.
+The preset's measured slew (254 uA at ss, 387 uA at tt, 565 uA at ff) and switch
+(259, 171 and 107 ohm) settle nr well inside the preset window, so the tail after the
+loop closes holds the whole margin. The acquisition switch's release charge reads
+-0.18 fC at ss, +0.05 fC at tt and 0 at ff, at the release deck's resolution of about
+0.05 fC (seven printed digits of each plate). An earlier run at commit f8582ba, with
+the NMOS-only switch and the preset's first cut, gave 0.94, 1.24 and 0.88 us.
+A hop from tables of the opposite extreme starts its preset up to about 100 mV from
+the lock point, because the drift refresh keeps only the running entry's level
+current.
 
 ## The model departs 26.6% from the whole transistor lock at ss
 
@@ -173,9 +178,9 @@ Two project rows, bandwidth_opposite_min and bandwidth_opposite_max, judge the
 bandwidth with the band, code and level of tables calibrated at the opposite
 temperature extreme (review case C2) against the limits of the locked bandwidth
 rows. The model bench (`signoff sim signoff/smitick.toml model --corner X`, commit
-f8582ba, extracted ring, the other blocks schematic) gives 2.70 to 2.83 MHz at tt
-(tables from 125 C), 1.14 to 1.34 MHz at ss (tables from -40 C) and 3.54 to 3.82 MHz
-at ff (tables from 125 C), margin 60.6 deg or more. The stored code holds Icp x Kvco /
+1e72c38, extracted ring, the other blocks schematic) gives 2.71 to 2.84 MHz at tt
+(tables from 125 C), 1.14 to 1.34 MHz at ss (tables from -40 C) and 3.55 to 3.83 MHz
+at ff (tables from 125 C), margin 60.2 deg or more. The stored code holds Icp x Kvco /
 N only at its calibration temperature, and the ring's gain falls with temperature.
 
 From the ring curves at both temperatures, at each N's lock point in every band
@@ -189,7 +194,7 @@ hold Icp x Kvco / N at the other extreme (`tracking_tempco_*` of the model bench
 | ff | -40 and 125 C | 2537 ppm/K | 2702 ppm/K | 2849 ppm/K |
 
 Had the pump carried the corner's mean coefficient, the opposite tables would give
-2.02 to 2.11 MHz at tt, 1.80 to 2.17 MHz at ss and 2.12 to 2.26 MHz at ff
+2.03 to 2.12 MHz at tt, 1.80 to 2.17 MHz at ss and 2.13 to 2.27 MHz at ff
 (`bw_opposite_tracked_*`), inside both rows. That figure assumes more than a
 coefficient, though. The logic sets code = round(k N / Kvco) from the gain it
 measures, so with a unit current that rises 2600 ppm/K the code calibrated at one

@@ -2,10 +2,13 @@
 // A request toggles a flag that crosses into the fb domain through two flops while
 // its data stays still. p and s change on the first fb edge that sees it, band and
 // code on the next, when the counter starts its first count at the new N, and the
-// fb side then toggles an acknowledge back. A closing request first presets vctrl
-// to the stored tap (cal high) for PRESET_CYCLES after the acknowledge, then drops cal.
+// fb side then toggles an acknowledge back. A closing request opens the loop and has
+// the preset drive the filter to the entry's level from the request until
+// PRESET_CYCLES after the acknowledge, then closes the loop in the acquisition mode
+// (boost and acq) for ACQ_CYCLES.
 module smitick_hop #(
-    parameter int PRESET_CYCLES = 8
+    parameter int PRESET_CYCLES = 8,
+    parameter int ACQ_CYCLES    = 25
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,13 +21,19 @@ module smitick_hop #(
     input  logic [4:0] n,
     input  logic [2:0] band,
     input  logic [5:0] code,
-    input  logic [1:0] tap,
+    input  logic [4:0] level,
     output logic       busy,
     output logic       done,
 
     // loop held open by the sequencer or calibration
     input  logic       open_loop,
-    input  logic [1:0] open_tap,
+    input  logic       open_drive,
+    input  logic [4:0] open_level,
+    input  logic       open_half,
+
+    // comparator reference once the loop is closed
+    input  logic [4:0] refresh_level,
+    input  logic       refresh_half,
 
     // analog controls
     output logic [3:0] p,
@@ -32,7 +41,11 @@ module smitick_hop #(
     output logic [2:0] band_out,
     output logic [5:0] code_out,
     output logic       cal,
-    output logic [1:0] hold,
+    output logic       drive,
+    output logic [4:0] level_out,
+    output logic       half,
+    output logic       boost,
+    output logic       acq,
     output logic       closed
 );
 
@@ -45,42 +58,67 @@ module smitick_hop #(
     logic [4:0] n_held;
     logic [2:0] band_held;
     logic [5:0] code_held;
-    logic [1:0] tap_held;
+    logic [4:0] level_held;
     logic       close_held;
     logic [4:0] timer;
+    logic [4:0] acquire_timer;
+    logic       acquire;
+    logic       acquire_late;
 
-    assign busy = state != IDLE;
-    assign cal  = open_loop | !closed;
-    assign hold = open_loop ? open_tap : tap_held;
+    assign busy      = state != IDLE;
+    assign cal       = open_loop | !closed;
+    assign drive     = open_loop ? open_drive : !closed;
+    assign level_out = open_loop ? open_level : closed ? refresh_level : level_held;
+    assign half      = open_loop ? open_half : closed & refresh_half;
+    assign acquire   = acquire_timer != 0;
+
+    // The falling-edge copy stretches the mode to the next falling edge of ref, so
+    // the pump and filter change between pulses; it rises with the loop's closing.
+    assign boost = acquire | acquire_late;
+    assign acq   = acquire | acquire_late;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            acquire_late <= 1'b0;
+        else
+            acquire_late <= acquire;
+    end
 
     // reference side
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= IDLE;
-            request    <= 1'b0;
-            n_held     <= 5'd18;
-            band_held  <= 3'd4;
-            code_held  <= 6'd10;
-            tap_held   <= 2'd1;
-            close_held <= 1'b0;
-            timer      <= '0;
-            closed     <= 1'b0;
-            done       <= 1'b0;
+            state         <= IDLE;
+            request       <= 1'b0;
+            n_held        <= 5'd18;
+            band_held     <= 3'd4;
+            code_held     <= 6'd10;
+            level_held    <= 5'd16;
+            close_held    <= 1'b0;
+            timer         <= '0;
+            acquire_timer <= '0;
+            closed        <= 1'b0;
+            done          <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (open_loop)
-                closed <= 1'b0;
+            if (acquire)
+                acquire_timer <= acquire_timer - 1'b1;
+            if (open_loop) begin
+                closed        <= 1'b0;
+                acquire_timer <= '0;
+            end
 
             case (state)
                 IDLE: if (start) begin
                     n_held     <= n;
                     band_held  <= band;
                     code_held  <= code;
-                    tap_held   <= tap;
+                    level_held <= level;
                     close_held <= close;
                     request    <= !request;
-                    if (close)
-                        closed <= 1'b0;
+                    if (close) begin
+                        closed        <= 1'b0;
+                        acquire_timer <= '0;
+                    end
                     state <= WAIT_ACK;
                 end
 
@@ -95,9 +133,10 @@ module smitick_hop #(
                 end
 
                 PRESET: if (timer == 0) begin
-                    closed <= !open_loop;
-                    done   <= 1'b1;
-                    state  <= IDLE;
+                    closed        <= !open_loop;
+                    acquire_timer <= open_loop ? 5'd0 : 5'(ACQ_CYCLES);
+                    done          <= 1'b1;
+                    state         <= IDLE;
                 end else begin
                     timer <= timer - 1'b1;
                 end

@@ -1,7 +1,9 @@
 // Register block on an APB-style port, clocked by ref_clk.
 // Holds control, the requested N, the sticky status flags, the band table that
-// calibration fills and software may rewrite, and the monitor's threshold. A write
-// of N outside 9 to 18 leaves N as it was and sets the illegal-N flag.
+// calibration fills, the refresh keeps and software may rewrite, and the monitor's
+// threshold. A write of N outside 9 to 18 leaves N as it was and sets the illegal-N
+// flag. A table entry holds band [2:0], code [8:3], level [13:9], fail [14] and
+// stale [15].
 module smitick_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -33,10 +35,17 @@ module smitick_regs (
     // band table
     input  logic        table_write,
     input  logic [3:0]  table_write_index,
-    input  logic [11:0] table_write_entry,
+    input  logic [15:0] table_write_entry,
     input  logic [3:0]  table_index,
-    output logic [11:0] table_entry,
+    output logic [15:0] table_entry,
+    input  logic        trip_fail,
     output logic        cal_fail,
+
+    // refresh of the entry at table_index
+    input  logic        level_write,
+    input  logic [4:0]  new_level,
+    input  logic        stale_clear,
+    input  logic        stale_others,
 
     // monitor
     output logic [7:0]  monitor_threshold,
@@ -54,7 +63,7 @@ module smitick_regs (
     localparam logic [5:0] COUNT     = 6'h05;
     localparam logic [5:0] TABLE     = 6'h08;
 
-    logic [11:0] band_table [10];
+    logic [15:0] band_table [10];
     logic        lost_flag;
     logic        high_flag;
     logic        low_flag;
@@ -72,10 +81,10 @@ module smitick_regs (
 
     logic [9:0] failed;
     for (genvar i = 0; i < 10; i++)
-        assign failed[i] = band_table[i][11];
-    assign cal_fail = |failed;
+        assign failed[i] = band_table[i][14];
+    assign cal_fail = |failed || trip_fail;
 
-    assign table_entry = table_index < 4'd10 ? band_table[table_index] : 12'd0;
+    assign table_entry = table_index < 4'd10 ? band_table[table_index] : 16'd0;
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -91,7 +100,7 @@ module smitick_regs (
             low_flag          <= 1'b0;
             illegal_flag      <= 1'b0;
             for (int i = 0; i < 10; i++)
-                band_table[i] <= {1'b0, 2'd1, 6'd10, 3'd4};
+                band_table[i] <= {1'b0, 1'b0, 5'd16, 6'd10, 3'd4};
         end else begin
             recalibrate   <= 1'b0;
             monitor_start <= 1'b0;
@@ -129,11 +138,21 @@ module smitick_regs (
                     end
                     THRESHOLD: monitor_threshold <= pwdata[7:0];
                     default: if (table_hit)
-                        band_table[table_address] <= pwdata[11:0];
+                        band_table[table_address] <= pwdata;
                 endcase
             end
 
-            // calibration wins over a software write in the same cycle
+            // refresh, then calibration, win over a software write in the same cycle
+            for (int i = 0; i < 10; i++) begin
+                if (4'(i) == table_index) begin
+                    if (level_write)
+                        band_table[i][13:9] <= new_level;
+                    if (stale_clear)
+                        band_table[i][15] <= 1'b0;
+                end else if (stale_others) begin
+                    band_table[i][15] <= 1'b1;
+                end
+            end
             if (table_write && table_write_index < 4'd10)
                 band_table[table_write_index] <= table_write_entry;
         end
@@ -151,7 +170,7 @@ module smitick_regs (
                 THRESHOLD: prdata = {8'd0, monitor_threshold};
                 RESULT:    prdata = {2'd0, monitor_pass, monitor_done, monitor_total};
                 COUNT:     prdata = {4'd0, monitor_count};
-                default:   if (table_hit) prdata = {4'd0, band_table[table_address]};
+                default:   if (table_hit) prdata = band_table[table_address];
             endcase
         end
     end

@@ -3,11 +3,14 @@
 // with the loop held open at vmid, calibrates all ten N, and closes the loop at the
 // requested N through a preset hop. A legal write of N hops to it; the loop opens
 // again for calibration only on a recalibration command, and clk_out is gated from
-// the start of any calibration until lock is claimed.
+// the start of any calibration until lock is claimed. While locked and idle it keeps
+// the running entry's level on the lock point from vwin's above flag.
 module smitick_seq #(
     parameter int BIAS_CYCLES      = 32,
     // V0 settles through the divider's filter in about 10 us after en
-    parameter int REGULATOR_CYCLES = 512
+    parameter int REGULATOR_CYCLES = 512,
+    // edges from a change of the comparator's reference to its result at above
+    parameter int ABOVE_LATENCY    = 4
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -29,6 +32,17 @@ module smitick_seq #(
     input  logic        loop_closed,
     output logic [3:0]  table_index,
     input  logic        entry_fail,
+
+    // refresh of the running entry
+    input  logic [4:0]  entry_level,
+    input  logic [5:0]  trip,
+    input  logic        above,
+    output logic [4:0]  test_level,
+    output logic        test_half,
+    output logic        level_write,
+    output logic [4:0]  new_level,
+    output logic        stale_clear,
+    output logic        stale_others,
 
     // loop state
     output logic        enable,
@@ -146,6 +160,67 @@ module smitick_seq #(
 
                 default: state <= OFF;
             endcase
+        end
+    end
+
+    // Refresh. The comparator's reference alternates each cycle between the up test
+    // 2L + trip + 1 and the down test 2L + trip - 1 (half-codes, L the entry's level).
+    // A test's type and validity travel down a pipe that matches above's latency, so
+    // each result is read against the test that made it. Two up results in a row move
+    // L up a step, two down results move it down; in between lies the dead band.
+    // A move voids the tests still in flight, which were made against the old level.
+    logic                     refreshing;
+    logic [ABOVE_LATENCY-1:0] test_up;
+    logic [ABOVE_LATENCY-1:0] test_valid;
+    logic                     up_seen;
+    logic                     down_seen;
+    logic                     not_down;
+    logic                     move_up;
+    logic                     move_down;
+    logic signed [7:0]        test_code;
+    logic                     result_up;
+    logic                     result_valid;
+
+    assign refreshing   = lock_enable && locked;
+    assign result_up    = test_up[ABOVE_LATENCY-1];
+    assign result_valid = test_valid[ABOVE_LATENCY-1] && refreshing;
+    assign move_up      = result_valid && result_up && above && up_seen && entry_level != 5'd31;
+    assign move_down    = result_valid && !result_up && !above && down_seen && entry_level != 5'd0;
+
+    assign test_code  = $signed({2'd0, entry_level, 1'b0}) + $signed({{2{trip[5]}}, trip})
+                        + (test_up[0] ? 8'sd1 : -8'sd1);
+    assign {test_level, test_half} = test_code < 0 ? 6'd0 : test_code > 63 ? 6'd63 : 6'(test_code);
+
+    assign level_write  = move_up || move_down;
+    assign new_level    = move_up ? entry_level + 1'b1 : entry_level - 1'b1;
+    assign stale_others = level_write;
+    assign stale_clear  = result_valid && result_up && !above && not_down;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            test_up    <= '0;
+            test_valid <= '0;
+            up_seen    <= 1'b0;
+            down_seen  <= 1'b0;
+            not_down   <= 1'b0;
+        end else if (!refreshing || level_write) begin
+            test_up    <= {test_up[ABOVE_LATENCY-2:0], !test_up[0]};
+            test_valid <= {{(ABOVE_LATENCY-1){1'b0}}, refreshing};
+            up_seen    <= 1'b0;
+            down_seen  <= 1'b0;
+            not_down   <= 1'b0;
+        end else begin
+            test_up    <= {test_up[ABOVE_LATENCY-2:0], !test_up[0]};
+            test_valid <= {test_valid[ABOVE_LATENCY-2:0], 1'b1};
+            if (result_valid) begin
+                if (result_up) begin
+                    up_seen <= above;
+                end else begin
+                    down_seen <= !above;
+                    if (above)
+                        not_down <= 1'b1;
+                end
+            end
         end
     end
 

@@ -17,6 +17,7 @@ module smitick_top (
     input  logic        wide,
     input  logic        hi,
     input  logic        lo,
+    input  logic        above,
     input  logic        strobe,
     input  logic        edge_pulse,
 
@@ -25,8 +26,12 @@ module smitick_top (
     output logic        s,
     output logic [2:0]  band,
     output logic [5:0]  code,
-    output logic [1:0]  hold,
     output logic        cal,
+    output logic        boost,
+    output logic        acq,
+    output logic        drive,
+    output logic [4:0]  level,
+    output logic        half,
     output logic        en,
     output logic        mon_en,
     output logic        clk_gate
@@ -41,13 +46,15 @@ module smitick_top (
     smitick_reset_sync reset_fb     (.clk(fb),      .rst_n(rst_n), .rst_n_sync(fb_rst_n));
     smitick_reset_sync reset_strobe (.clk(strobe),  .rst_n(rst_n), .rst_n_sync(strobe_rst_n));
 
-    // detector and window flags
+    // detector and comparator flags
     logic wide_sync;
     logic hi_sync;
     logic lo_sync;
+    logic above_sync;
 
-    smitick_sync #(.WIDTH(3)) sync_flags (
-        .clk(ref_clk), .rst_n(ref_rst_n), .d({wide, hi, lo}), .q({wide_sync, hi_sync, lo_sync})
+    smitick_sync #(.WIDTH(4)) sync_flags (
+        .clk(ref_clk), .rst_n(ref_rst_n), .d({wide, hi, lo, above}),
+        .q({wide_sync, hi_sync, lo_sync, above_sync})
     );
 
     // fb count
@@ -68,10 +75,15 @@ module smitick_top (
     logic        hop_done;
     logic        table_write;
     logic [3:0]  table_write_index;
-    logic [11:0] table_write_entry;
+    logic [15:0] table_write_entry;
     logic [3:0]  table_index;
-    logic [11:0] table_entry;
+    logic [15:0] table_entry;
     logic        cal_fail;
+    logic        trip_fail;
+    logic        level_write;
+    logic [4:0]  new_level;
+    logic        stale_clear;
+    logic        stale_others;
     logic [7:0]  monitor_threshold;
     logic [11:0] monitor_count;
     logic [11:0] monitor_total;
@@ -85,7 +97,8 @@ module smitick_top (
         .locked, .lost, .cal_done, .hop_done,
         .window_high(hi_sync), .window_low(lo_sync),
         .table_write, .table_write_index, .table_write_entry,
-        .table_index, .table_entry, .cal_fail,
+        .table_index, .table_entry, .trip_fail, .cal_fail,
+        .level_write, .new_level, .stale_clear, .stale_others,
         .monitor_threshold, .monitor_count, .monitor_total, .monitor_pass, .monitor_done
     );
 
@@ -100,13 +113,18 @@ module smitick_top (
     logic       open_loop;
     logic       lock_enable;
     logic       loop_closed;
+    logic [5:0] trip;
+    logic [4:0] test_level;
+    logic       test_half;
 
     smitick_seq seq (
         .clk(ref_clk), .rst_n(ref_rst_n),
         .recalibrate, .n, .n_written,
         .cal_start, .cal_running, .cal_finished, .cal_done,
         .hop_start(seq_hop_start), .hop_n(seq_hop_n), .hop_busy, .loop_closed,
-        .table_index, .entry_fail(table_entry[11]),
+        .table_index, .entry_fail(table_entry[14]),
+        .entry_level(table_entry[13:9]), .trip, .above(above_sync),
+        .test_level, .test_half, .level_write, .new_level, .stale_clear, .stale_others,
         .enable(en), .open_loop, .lock_enable, .locked, .clk_gate
     );
 
@@ -114,23 +132,27 @@ module smitick_top (
     logic       cal_hop_start;
     logic [4:0] cal_hop_n;
     logic [2:0] cal_hop_band;
-    logic [1:0] cal_tap;
+    logic       cal_drive;
+    logic [4:0] cal_level;
+    logic       cal_half;
     logic [2:0] write_band;
     logic [5:0] write_code;
-    logic [1:0] write_tap;
+    logic [4:0] write_level;
     logic       write_fail;
 
     smitick_bandcal bandcal (
         .clk(ref_clk), .rst_n(ref_rst_n),
         .start(cal_start), .running(cal_running), .done(cal_finished),
         .hop_start(cal_hop_start), .hop_n(cal_hop_n), .hop_band(cal_hop_band),
-        .hop_busy, .hop_done(hop_finished), .tap(cal_tap),
+        .hop_busy, .hop_done(hop_finished),
+        .drive(cal_drive), .level(cal_level), .half(cal_half), .above(above_sync),
+        .trip, .trip_fail,
         .fb_count,
         .write(table_write), .write_index(table_write_index),
-        .write_band, .write_code, .write_tap, .write_fail
+        .write_band, .write_code, .write_level, .write_fail
     );
 
-    assign table_write_entry = {write_fail, write_tap, write_code, write_band};
+    assign table_write_entry = {1'b0, write_fail, write_level, write_code, write_band};
 
     // hop
     logic [2:0] band_code;
@@ -142,10 +164,12 @@ module smitick_top (
         .n(cal_running ? cal_hop_n : seq_hop_n),
         .band(cal_running ? cal_hop_band : table_entry[2:0]),
         .code(table_entry[8:3]),
-        .tap(table_entry[10:9]),
+        .level(table_entry[13:9]),
         .busy(hop_busy), .done(hop_finished),
-        .open_loop, .open_tap(cal_tap),
-        .p, .s, .band_out(band_code), .code_out(code), .cal, .hold, .closed(loop_closed)
+        .open_loop, .open_drive(cal_drive), .open_level(cal_level), .open_half(cal_half),
+        .refresh_level(test_level), .refresh_half(test_half),
+        .p, .s, .band_out(band_code), .code_out(code),
+        .cal, .drive, .level_out(level), .half, .boost, .acq, .closed(loop_closed)
     );
 
     // The ring decodes the pins to its thermometer bank, so they carry the band code as it is.

@@ -72,8 +72,9 @@ module smitick_hop #(
     assign half      = open_loop ? open_half : closed & refresh_half;
     assign acquire   = acquire_timer != 0;
 
-    // The falling-edge copy stretches the mode to the next falling edge of ref, so
-    // the pump and filter change between pulses; it rises with the loop's closing.
+    // The mode covers ACQ_CYCLES pump pulses from the closing edge. Its falling-edge
+    // copy holds it to the falling edge after the last, so the pump and filter change
+    // between pulses.
     assign boost = acquire | acquire_late;
     assign acq   = acquire | acquire_late;
 
@@ -134,7 +135,7 @@ module smitick_hop #(
 
                 PRESET: if (timer == 0) begin
                     closed        <= !open_loop;
-                    acquire_timer <= open_loop ? 5'd0 : 5'(ACQ_CYCLES);
+                    acquire_timer <= open_loop ? 5'd0 : 5'(ACQ_CYCLES - 1);
                     done          <= 1'b1;
                     state         <= IDLE;
                 end else begin

@@ -19,8 +19,13 @@ LOCKED, LOST, CAL_FAIL, CAL_DONE, HOP_DONE, WINDOW_HIGH, WINDOW_LOW, ILLEGAL_N =
 
 
 def entry_fields(entry):
-    return {"band": entry & 7, "code": (entry >> 3) & 63, "tap": (entry >> 9) & 3,
-            "fail": (entry >> 11) & 1}
+    return {"band": entry & 7, "code": (entry >> 3) & 63, "level": (entry >> 9) & 31,
+            "fail": (entry >> 14) & 1, "stale": (entry >> 15) & 1}
+
+
+def entry_word(fields):
+    return (fields["band"] | fields["code"] << 3 | fields["level"] << 9 | fields["fail"] << 14
+            | fields["stale"] << 15)
 
 
 class Checks:
@@ -72,10 +77,11 @@ class Bench:
         self.same_edge_changes = 0
         self.last_fb_outputs = None
         self.watchers = []
+        self.fb_watchers = []
 
     async def reset(self):
         for name in ("psel_in", "penable_in", "pwrite_in", "paddr_in", "pwdata_in",
-                     "wide_in", "hi_in", "lo_in", "edge_in"):
+                     "wide_in", "hi_in", "lo_in", "above_in", "edge_in"):
             getattr(self.dut, name).value = 0
         self.dut.rst_n.value = 1
         await Timer(1000, unit="ps")
@@ -95,10 +101,12 @@ class Bench:
     def outputs(self):
         dut = self.dut
         return {"p": value(dut.p), "s": value(dut.s), "band": value(dut.band),
-                "code": value(dut.code), "cal": value(dut.cal), "hold": value(dut.hold)}
+                "code": value(dut.code), "cal": value(dut.cal), "drive": value(dut.drive),
+                "level": value(dut.level), "half": value(dut.half), "boost": value(dut.boost),
+                "acq": value(dut.acq)}
 
     async def step(self):
-        time, kind = self.sim.next_event()
+        time, kind = self.sim.next_event(falling=True)
         target = self.base + round(time * 1e12)
         now = get_sim_time(unit="ps")
         await Timer(max(target - now, 1), unit="ps")
@@ -109,8 +117,9 @@ class Bench:
             for name, level in self.queued_apb.items():
                 getattr(self.dut, name).value = level
             self.queued_apb = {}
-        tick = self.dut.ref_tick if kind == "ref" else self.dut.fb_tick
-        if kind == "ref" or not self.hold_fb:
+        tick = {"ref": self.dut.ref_tick, "ref_fall": self.dut.ref_fall_tick,
+                "fb": self.dut.fb_tick}[kind]
+        if kind != "fb" or not self.hold_fb:
             tick.value = 1 - value(tick)
         await ReadOnly()
 
@@ -118,11 +127,14 @@ class Bench:
         if kind == "fb":
             self.fb_edges += 1
             self.watch_hop_order(outputs)
-        else:
+            for watcher in self.fb_watchers:
+                watcher(time)
+        elif kind == "ref":
             self.ref_cycles += 1
             self.set("wide_in", int(self.sim.wide))
             self.set("hi_in", int(self.sim.hi))
             self.set("lo_in", int(self.sim.lo))
+            self.set("above_in", int(self.sim.above))
             for watcher in self.watchers:
                 watcher(outputs)
         if self.band_override is not None:

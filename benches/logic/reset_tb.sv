@@ -7,7 +7,7 @@ module reset_tb;
     reg         psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
     reg  [7:0]  paddr = 8'd0;
     reg  [15:0] pwdata = 16'd0;
-    reg         wide = 1'b0, hi = 1'b0, lo = 1'b0, edge_pulse = 1'b0;
+    reg         wide = 1'b0, hi = 1'b0, lo = 1'b0, above = 1'b0, edge_pulse = 1'b0;
 
     wire [15:0] prdata;
     wire        pready;
@@ -15,17 +15,20 @@ module reset_tb;
     wire        s;
     wire [2:0]  band;
     wire [5:0]  code;
-    wire [1:0]  hold;
-    wire        cal, en, mon_en, clk_gate;
+    wire [4:0]  level;
+    wire        cal, boost, acq, drive, half, en, mon_en, clk_gate;
 
     smitick_top dut (
         .ref_clk, .rst_n,
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-        .fb, .wide, .hi, .lo, .strobe, .edge_pulse,
-        .p, .s, .band, .code, .hold, .cal, .en, .mon_en, .clk_gate
+        .fb, .wide, .hi, .lo, .above, .strobe, .edge_pulse,
+        .p, .s, .band, .code, .cal, .boost, .acq, .drive, .level, .half,
+        .en, .mon_en, .clk_gate
     );
 
-    wire [40:0] outputs = {prdata, pready, p, s, band, code, hold, cal, en, mon_en, clk_gate};
+    localparam integer WIDTH = 44;
+    wire [WIDTH-1:0] outputs = {prdata, pready, p, s, band, code, cal, boost, acq, drive, level,
+                                half, en, mon_en, clk_gate};
 
     integer unknown = 0;
     integer samples = 0;
@@ -34,7 +37,7 @@ module reset_tb;
         integer i, here;
         begin
             here = 0;
-            for (i = 0; i < 41; i = i + 1)
+            for (i = 0; i < WIDTH; i = i + 1)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                     here = here + 1;
             if (here != 0)

@@ -3,18 +3,22 @@
 
 module tb_logic;
 
-    // Each tick change makes one 100 ps clock pulse, so the bench sets one value an edge.
-    reg ref_tick = 1'b0;
-    reg fb_tick  = 1'b0;
-    reg ref_clk  = 1'b0;
-    reg fb       = 1'b0;
-    reg strobe   = 1'b0;
-    reg rst_n    = 1'b0;
+    // Each tick change makes one clock edge, so the bench sets one value an edge:
+    // ref_tick a rising edge of ref_clk, ref_fall_tick its falling edge, and fb_tick
+    // one 100 ps fb pulse.
+    reg ref_tick      = 1'b0;
+    reg ref_fall_tick = 1'b0;
+    reg fb_tick       = 1'b0;
+    reg ref_clk       = 1'b0;
+    reg fb            = 1'b0;
+    reg strobe        = 1'b0;
+    reg rst_n         = 1'b0;
 
-    always @(ref_tick) begin
+    always @(ref_tick)
         ref_clk = 1'b1;
-        #100 ref_clk = 1'b0;
-    end
+
+    always @(ref_fall_tick)
+        ref_clk = 1'b0;
 
     always @(fb_tick) begin
         fb = 1'b1;
@@ -26,9 +30,9 @@ module tb_logic;
     reg        psel_in = 1'b0, penable_in = 1'b0, pwrite_in = 1'b0;
     reg [7:0]  paddr_in = 8'd0;
     reg [15:0] pwdata_in = 16'd0;
-    reg        wide_in = 1'b0, hi_in = 1'b0, lo_in = 1'b0, edge_in = 1'b0;
+    reg        wide_in = 1'b0, hi_in = 1'b0, lo_in = 1'b0, above_in = 1'b0, edge_in = 1'b0;
 
-    wire        psel, penable, pwrite, wide, hi, lo, edge_pulse;
+    wire        psel, penable, pwrite, wide, hi, lo, above, edge_pulse;
     wire [7:0]  paddr;
     wire [15:0] pwdata;
     assign #1000 psel       = psel_in;
@@ -39,6 +43,7 @@ module tb_logic;
     assign #1000 wide       = wide_in;
     assign #1000 hi         = hi_in;
     assign #1000 lo         = lo_in;
+    assign #1000 above      = above_in;
     assign #1000 edge_pulse = edge_in;
 
     wire [15:0] prdata;
@@ -47,14 +52,15 @@ module tb_logic;
     wire        s;
     wire [2:0]  band;
     wire [5:0]  code;
-    wire [1:0]  hold;
-    wire        cal, en, mon_en, clk_gate;
+    wire [4:0]  level;
+    wire        cal, boost, acq, drive, half, en, mon_en, clk_gate;
 
     smitick_top dut (
         .ref_clk, .rst_n,
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-        .fb, .wide, .hi, .lo, .strobe, .edge_pulse,
-        .p, .s, .band, .code, .hold, .cal, .en, .mon_en, .clk_gate
+        .fb, .wide, .hi, .lo, .above, .strobe, .edge_pulse,
+        .p, .s, .band, .code, .cal, .boost, .acq, .drive, .level, .half,
+        .en, .mon_en, .clk_gate
     );
 
 endmodule

@@ -9,48 +9,83 @@ from cocotb.triggers import RisingEdge
 from harness import (Bench, Checks, CONTROL, COUNT, N_REG, RESULT, STATUS, THRESHOLD,
                      CAL_DONE, CAL_FAIL, HOP_DONE, ILLEGAL_N, LOCKED, LOST, WINDOW_HIGH,
                      WINDOW_LOW, REF_HZ, band_range, drift, loop, params, slowed, value)
+from model import blocks
+from settle import settle_time
 
-TAP_SPAN = 0.15                  # the logic divides by the taps' nominal spacing
+LMID = 16                        # calibration's middle level
+GAIN_STEPS = 6                   # Kvco from levels LMID - 6 and LMID + 6
+SPAN = 2 * GAIN_STEPS * 0.0125   # the logic divides by the levels' nominal span
 PUMP_K = 30 * 1e9 / 18           # code x Kvco / N held by calibration
-CAL_CYCLES = 24000               # start-up and calibration of ten N
+CAL_CYCLES = 24000               # start-up, calibration of ten N and the trip code
 LOCK_CYCLES = 6000               # preset hop, acquisition and one 2048-cycle window
 HOP_DONE_CYCLES = 200            # write of N to hop_done
-SETTLED = 1e-3                   # frequency error at hop_done
+HOP_LIMIT = 2e-6                 # hop settling, write of N to within 0.1% for good
+HOP_RUN = 6e-6                   # a hop is watched this long at most
+SETTLED = 1e-3                   # frequency error at lock and at hop_done
+ACQ_CYCLES = 25                  # pump pulses in the acquisition mode
+
+# Offsets at 3 sigma, from the stand-in sigmas: the vwin part's 20-sample bench has
+# not reported the comparator's, so 6 mV is taken for it and 3 mV for the driver.
+COMPARATOR_SIGMA = 6e-3
+DRIVER_SIGMA = 3e-3
 
 
-def model_point(p, n, band):
-    """Expected code and tap for one N in one band, from the model's tuning."""
-    # The taps are fractions of vdd and so is the pump's unit current, so the logic
-    # divides the count difference by the nominal span and Icp x Kvco / N still holds.
-    taps = p["hold"]["taps_v"]
-    low, high = (loop.Loop(p, n=n, band=band, code=10, vctrl=v).frequency for v in taps[::2])
-    kvco = (high - low) / TAP_SPAN
-    code = min(max(round(PUMP_K * n / kvco), 1), 63)
+def lock_point(ring, n, band):
+    """vctrl at which band reaches N x fref on ring's curve."""
     target = n * REF_HZ
-    below, above = 0.55, 0.95
+    below, above = 0.40, 1.10
     for _ in range(40):
         middle = (below + above) / 2
-        if loop.Loop(p, n=n, band=band, code=10, vctrl=middle).frequency < target:
+        if ring.frequency(band, middle) < target:
             below = middle
         else:
             above = middle
-    return code, (below + above) / 2
+    return (below + above) / 2
 
 
-def acceptable_taps(p, vctrl):
-    """Taps nearest the lock point, both where it lies within 10 mV of a midpoint."""
-    TAPS = p["hold"]["taps_v"]
-    nearest = min(range(3), key=lambda tap: abs(TAPS[tap] - vctrl))
-    taps = {nearest}
-    for tap in range(3):
-        if abs(abs(TAPS[tap] - vctrl) - abs(TAPS[nearest] - vctrl)) < 0.010:
-            taps.add(tap)
-    return taps
+def driven(p, level):
+    """nr as the driver sets it for level: the DAC tap plus the driver's offset."""
+    preset = p["preset"]
+    return preset["vset0_v"] + level * preset["step_v"] + preset["offset_v"]
 
 
-async def start(dut, p, n, checks):
-    """Reset, request N, calibrate and wait for lock; returns the bench."""
-    sim = loop.Loop(p, n=18, band=4, code=10, vctrl=0.75, cal=1, hold=1)
+def model_point(p, n, band):
+    """Expected code and lock point for one N in one band, from the model's tuning."""
+    ring = blocks.Ring(p)
+    low, high = (ring.frequency(band, driven(p, LMID + sign * GAIN_STEPS)) for sign in (-1, 1))
+    kvco = (high - low) / SPAN
+    code = min(max(round(PUMP_K * n / kvco), 1), 63)
+    return code, lock_point(ring, n, band)
+
+
+def acceptable_levels(p, vctrl, margin=4e-3):
+    """Level nearest the lock point, and its neighbour where that lies within margin of a midpoint."""
+    distance = {level: abs(driven(p, level) - vctrl) for level in range(32)}
+    nearest = min(distance, key=distance.get)
+    return {level for level in distance if distance[level] < distance[nearest] + margin}
+
+
+def in_dead_band(p, level, vctrl, margin=1e-3):
+    """The refresh rests where the driven level lies within a step of vctrl."""
+    return abs(driven(p, level) - vctrl) <= p["preset"]["step_v"] + margin
+
+
+def trip_expected(p, slack=0.2):
+    """Trip codes the search may find: the first half-code above the comparator's view of
+    the driver's LMID, taken from a crossing anywhere within slack half-steps of the nominal."""
+    preset = p["preset"]
+    crossing = 2 * (preset["offset_v"] - p["vwin"]["above_offset_v"]) / preset["step_v"]
+    return set(range(math.ceil(crossing - slack), math.ceil(crossing + slack) + 1))
+
+
+def signed6(word):
+    return word - 64 if word & 32 else word
+
+
+async def start(dut, p, n, checks, sim=None):
+    """Reset, request N, calibrate and wait for cal_done; returns the bench."""
+    if sim is None:
+        sim = loop.Loop(p, n=18, band=4, code=10, vctrl=0.75, cal=1, drive=1, level=LMID)
     bench = Bench(dut, sim)
     await bench.reset()
     await bench.write(N_REG, n)
@@ -72,6 +107,8 @@ async def lock(bench, checks, n):
     checks.check(locked, f"lock at N = {n} within {LOCK_CYCLES} cycles")
     error = abs(bench.sim.frequency / (n * REF_HZ) - 1)
     checks.check(error < SETTLED, f"frequency at N = {n} off by {error:.2e}")
+    # clk_gate follows the locked flag by one cycle
+    await bench.cycles(2)
     checks.check(value(bench.dut.clk_gate) == 1, "clk_out ungated after lock")
     return locked
 
@@ -82,14 +119,24 @@ def check_table(checks, p, table):
         target = n * REF_HZ
         low, high = band_range(p, n, entry["band"])
         checks.check(not entry["fail"], f"N = {n}: no cal_fail")
+        checks.check(not entry["stale"], f"N = {n}: not stale after calibration")
         checks.check(low <= target <= high,
                      f"N = {n}: band {entry['band']} ({low / 1e6:.0f} to {high / 1e6:.0f} MHz) "
                      f"brackets {target / 1e6:.0f} MHz")
         code, vctrl = model_point(p, n, entry["band"])
         checks.check(abs(entry["code"] - code) <= max(1, round(0.1 * code)),
                      f"N = {n}: code {entry['code']} against {code} from the model's Kvco")
-        checks.check(entry["tap"] in acceptable_taps(p, vctrl),
-                     f"N = {n}: tap {entry['tap']} nearest the lock point {vctrl:.3f} V")
+        checks.check(entry["level"] in acceptable_levels(p, vctrl),
+                     f"N = {n}: level {entry['level']} ({driven(p, entry['level']):.4f} V) "
+                     f"nearest the lock point {vctrl:.4f} V")
+
+
+def check_trip(checks, dut, p):
+    trip = signed6(value(dut.dut.trip))
+    expected = trip_expected(p)
+    checks.check(trip in expected and not value(dut.dut.trip_fail),
+                 f"trip code {trip} half-steps against {sorted(expected)}")
+    return trip
 
 
 async def run_cases(dut, cases):
@@ -107,53 +154,19 @@ async def run_cases(dut, cases):
     assert failed == 0, f"{failed} failed checks"
 
 
-async def cold_start(dut, checks, corner, n, state):
-    p = params.load(corner)
+async def cold_start(dut, checks, p, n, state, label):
     bench = await start(dut, p, n, checks)
     table = await bench.table()
-    dut._log.info("%s table %s", corner, table)
+    dut._log.info("%s table %s", label, table)
     check_table(checks, p, table)
+    trip = check_trip(checks, dut, p)
     checks.check(not await bench.status() & CAL_FAIL, "cal_fail status clear")
     await lock(bench, checks, n)
+    dut._log.info("%s: calibration %d cycles, trip code %d", label, bench.cal_cycles, trip)
     state.update(bench=bench, p=p, table=table)
 
 
-@cocotb.test()
-async def typical(dut):
-    state = {}
-
-    async def cold(checks):
-        await cold_start(dut, checks, "tt", 18, state)
-
-    async def illegal(checks):
-        await illegal_n(dut, checks, state["bench"])
-
-    async def hop_all(checks):
-        await hops(dut, checks, state["bench"], state["table"])
-
-    async def loss_case(checks):
-        await loss(dut, checks, state["bench"])
-
-    async def drift_case(checks):
-        await drift_to_edge(dut, checks, state["bench"])
-
-    await run_cases(dut, [("cold_start_tt", cold), ("illegal_n", illegal), ("hops_tt", hop_all),
-                          ("loss_tt", loss_case), ("drift_tt", drift_case)])
-
-
-@cocotb.test()
-async def slow(dut):
-    async def cold(checks):
-        await cold_start(dut, checks, "ss", 9, {})
-    await run_cases(dut, [("cold_start_ss", cold)])
-
-
-@cocotb.test()
-async def fast(dut):
-    async def cold(checks):
-        await cold_start(dut, checks, "ff", 13, {})
-    await run_cases(dut, [("cold_start_ff", cold)])
-
+# hops
 
 def hop_sequence(first=18):
     """An Euler circuit through all 90 ordered pairs of N = 9 to 18."""
@@ -168,17 +181,56 @@ def hop_sequence(first=18):
     return circuit[::-1]
 
 
-async def hops(dut, checks, bench, table):
-    sequence = hop_sequence(18)
-    checks.check(len(sequence) == 91 and len(set(zip(sequence, sequence[1:]))) == 90,
-                 "hop list covers all 90 ordered pairs")
-    slowest = 0
-    for source, n in zip(sequence, sequence[1:]):
+async def timed_hop(bench, n):
+    """Writes N and watches the hop: (settling seconds, hop_done seen, reference cycles taken, pulses in acq)."""
+    dut = bench.dut
+    record = {"start": None, "edges": [], "acq": 0}
+
+    def on_ref(out):
+        if record["start"] is None and value(dut.dut.n_written):
+            record["start"] = bench.sim.time
+        if record["start"] is not None and out["acq"] and out["boost"]:
+            record["acq"] += 1
+
+    def on_fb(time):
+        if record["start"] is not None:
+            record["edges"].append((time, bench.sim.n, bool(value(dut.cal))))
+
+    bench.watchers.append(on_ref)
+    bench.fb_watchers.append(on_fb)
+    try:
         begin = bench.ref_cycles
         await bench.write(N_REG, n)
         done = await bench.wait_status(HOP_DONE, 2 * HOP_DONE_CYCLES, every=4)
         taken = bench.ref_cycles - begin
-        slowest = max(slowest, taken)
+        settle = math.inf
+        while record["start"] is not None and bench.sim.time - record["start"] < HOP_RUN:
+            settle = settle_time(record["start"], record["edges"], n * REF_HZ)
+            if math.isfinite(settle):
+                break
+            await bench.cycles(10)
+    finally:
+        bench.watchers.remove(on_ref)
+        bench.fb_watchers.remove(on_fb)
+    return settle, done, taken, record["acq"]
+
+
+async def hops(dut, checks, bench, table, label, follow_table=True):
+    """All 90 hops; returns the longest settling (seconds)."""
+    sequence = hop_sequence(18)
+    checks.check(len(sequence) == 91 and len(set(zip(sequence, sequence[1:]))) == 90,
+                 "hop list covers all 90 ordered pairs")
+    bench.same_edge_changes = 0
+    before = await bench.table()
+    slowest_done = 0
+    longest = (0.0, None)
+    for source, n in zip(sequence, sequence[1:]):
+        settle, done, taken, pulses = await timed_hop(bench, n)
+        slowest_done = max(slowest_done, taken)
+        if settle > longest[0]:
+            longest = (settle, (source, n))
+        checks.check(settle <= HOP_LIMIT, f"hop {source} to {n}: settled in {settle * 1e6:.3f} us")
+        checks.check(pulses == ACQ_CYCLES, f"hop {source} to {n}: {pulses} pulses in acquisition")
         if not checks.check(done and taken <= HOP_DONE_CYCLES,
                             f"hop {source} to {n}: hop_done after {taken} cycles"):
             continue
@@ -187,12 +239,182 @@ async def hops(dut, checks, bench, table):
         out = bench.outputs()
         entry = table[n - 9]
         checks.check(2 * out["p"] + out["s"] == n and out["band"] == entry["band"]
-                     and out["code"] == entry["code"] and out["cal"] == 0,
+                     and out["code"] == entry["code"] and out["cal"] == 0 and out["drive"] == 0
+                     and out["acq"] == 0 and out["boost"] == 0,
                      f"hop {source} to {n}: controls {out} against entry {entry}")
     checks.check(bench.same_edge_changes == 0,
                  f"band and code one fb edge after p and s ({bench.same_edge_changes} hops not)")
     checks.check(not await bench.status() & LOST, "no loss of lock flagged over the hops")
-    dut._log.info("slowest hop_done %d cycles", slowest)
+    if follow_table:
+        after = await bench.table()
+        moved = [9 + i for i, (a, b) in enumerate(zip(before, after)) if a["level"] != b["level"]]
+        checks.check(not moved, f"no level refreshed between hops (moved: {moved})")
+    source, n = longest[1]
+    dut._log.info("%s: longest hop %.3f us (%d to %d), slowest hop_done %d cycles",
+                  label, longest[0] * 1e6, source, n, slowest_done)
+    return longest[0]
+
+
+# cases
+
+@cocotb.test()
+async def typical(dut):
+    state = {}
+
+    async def cold(checks):
+        await cold_start(dut, checks, params.load("tt"), 18, state, "cold_start_tt")
+
+    async def illegal(checks):
+        await illegal_n(dut, checks, state["bench"])
+
+    async def hop_all(checks):
+        await hops(dut, checks, state["bench"], state["table"], "hops_tt")
+
+    async def loss_case(checks):
+        await loss(dut, checks, state["bench"])
+
+    async def stale_case(checks):
+        await stale(dut, checks, state["bench"], state["p"])
+
+    async def drift_case(checks):
+        await drift_to_edge(dut, checks, state["bench"])
+
+    await run_cases(dut, [("cold_start_tt", cold), ("illegal_n", illegal), ("hops_tt", hop_all),
+                          ("loss_tt", loss_case), ("stale_tt", stale_case), ("drift_tt", drift_case)])
+
+
+@cocotb.test()
+async def slow(dut):
+    """Tables from -40 C run at 125 C, then the corner's own."""
+    p = params.load("ss")
+    cold_p = params.opposite(p)
+    state = {}
+
+    async def cold(checks):
+        await cold_start(dut, checks, cold_p, 9, state, "cold_start_ss_opposite")
+
+    async def hop_opposite(checks):
+        bench = state["bench"]
+        bench.sim.retune(p)
+        await bench.cycles(200)
+        await hops(dut, checks, bench, state["table"], "hops_ss_opposite")
+
+    async def recalibrate(checks):
+        bench = state["bench"]
+        await bench.write(CONTROL, 1)
+        await bench.cycles(10)
+        calibrated = await bench.wait_status(CAL_DONE, CAL_CYCLES)
+        checks.check(calibrated, f"cal_done within {CAL_CYCLES} cycles of the recalibration")
+        table = await bench.table()
+        dut._log.info("cold_start_ss table %s", table)
+        check_table(checks, p, table)
+        check_trip(checks, dut, p)
+        await lock(bench, checks, await bench.read(N_REG))
+        state["table"] = table
+
+    async def hop_own(checks):
+        await hops(dut, checks, state["bench"], state["table"], "hops_ss")
+
+    await run_cases(dut, [("cold_start_ss_opposite", cold), ("hops_ss_opposite", hop_opposite),
+                          ("cold_start_ss", recalibrate), ("hops_ss", hop_own)])
+
+
+@cocotb.test()
+async def fast(dut):
+    async def cold(checks):
+        await cold_start(dut, checks, params.load("ff"), 13, {}, "cold_start_ff")
+    await run_cases(dut, [("cold_start_ff", cold)])
+
+
+@cocotb.test()
+async def offsets(dut):
+    """Comparator and driver offsets at 3 sigma, each sign pair."""
+    cases = []
+    for comparator in (1, -1):
+        for driver in (1, -1):
+            name = f"offsets_{'+' if comparator > 0 else '-'}{'+' if driver > 0 else '-'}"
+            cases.append((name, lambda checks, c=comparator, d=driver, name=name:
+                          offset_case(dut, checks, 3 * c * COMPARATOR_SIGMA, 3 * d * DRIVER_SIGMA, name)))
+    await run_cases(dut, cases)
+
+
+async def offset_case(dut, checks, comparator_v, driver_v, label):
+    p = params.load("tt")
+    p["preset"]["offset_v"] = driver_v
+    p["vwin"]["above_offset_v"] = comparator_v
+    dut._log.info("%s: comparator %+.1f mV, driver %+.1f mV", label, comparator_v * 1e3, driver_v * 1e3)
+    state = {}
+    await cold_start(dut, checks, p, 13, state, label)
+    bench, table = state["bench"], state["table"]
+
+    longest = 0.0
+    for source, n in ((13, 18), (18, 9), (9, 13)):
+        settle, done, _, _ = await timed_hop(bench, n)
+        longest = max(longest, settle)
+        checks.check(done and settle <= HOP_LIMIT, f"hop {source} to {n}: settled in {settle * 1e6:.3f} us")
+    await lock(bench, checks, 13)
+    await refresh_rests(dut, checks, bench, p, 13, table[13 - 9]["band"], label)
+
+    # a drift of about two steps, which the refresh follows
+    for _ in range(10):
+        drift(bench.sim, 0.996)
+        await bench.cycles(20)
+    await bench.cycles(300)
+    await refresh_rests(dut, checks, bench, p, 13, table[13 - 9]["band"], label + " after drift")
+    dut._log.info("%s: longest of 3 hops %.3f us", label, longest * 1e6)
+
+
+async def refresh_rests(dut, checks, bench, p, n, band, label):
+    """The running entry's level rests within the dead band of the lock point."""
+    levels = []
+    bench.watchers.append(lambda out: levels.append(value(dut.dut.table_entry) >> 9 & 31))
+    await bench.cycles(200)
+    bench.watchers.pop()
+    vctrl = lock_point(bench.sim.ring, n, band)
+    level = levels[-1]
+    checks.check(in_dead_band(p, level, vctrl),
+                 f"{label}: level {level} ({driven(p, level):.4f} V as driven) rests within a step "
+                 f"of the lock point {vctrl:.4f} V")
+    checks.check(len(set(levels[100:])) == 1, f"{label}: level steady over 100 cycles ({sorted(set(levels))})")
+    entry = (await bench.table())[n - 9]
+    checks.check(not entry["stale"], f"{label}: running entry not stale")
+    dut._log.info("%s: level %d at lock point %.4f V", label, level, vctrl)
+
+
+async def stale(dut, checks, bench, p):
+    """A drift moves the running entry, the others go stale, and a hop to one settles."""
+    await bench.cycles(100)
+    table = await bench.table()
+    band = table[18 - 9]["band"]
+    checks.check(not table[18 - 9]["stale"], "running entry fresh before the drift")
+    for _ in range(10):
+        drift(bench.sim, 0.995)
+        await bench.cycles(20)
+    await bench.cycles(200)
+    moved = await bench.table()
+    vctrl = lock_point(bench.sim.ring, 18, band)
+    checks.check(moved[18 - 9]["level"] - table[18 - 9]["level"] >= 2,
+                 f"N = 18 level followed the drift from {table[18 - 9]['level']} to {moved[18 - 9]['level']}")
+    checks.check(in_dead_band(p, moved[18 - 9]["level"], vctrl),
+                 f"N = 18 level {moved[18 - 9]['level']} within a step of the lock point {vctrl:.4f} V")
+    checks.check(not moved[18 - 9]["stale"], "running entry not stale")
+    others = [9 + i for i, entry in enumerate(moved) if i != 18 - 9 and not entry["stale"]]
+    checks.check(not others, f"every other entry stale (not: {others})")
+
+    settle, done, _, pulses = await timed_hop(bench, 9)
+    checks.check(done and settle <= HOP_LIMIT, f"hop 18 to 9 from a stale level: settled in {settle * 1e6:.3f} us")
+    checks.check(pulses == ACQ_CYCLES, f"hop 18 to 9: {pulses} pulses in acquisition")
+    await lock(bench, checks, 9)
+    await bench.cycles(200)
+    after = await bench.table()
+    band9 = after[0]["band"]
+    vctrl = lock_point(bench.sim.ring, 9, band9)
+    checks.check(not after[0]["stale"], "N = 9's own refresh cleared its stale bit")
+    checks.check(after[0]["level"] != moved[0]["level"] and in_dead_band(p, after[0]["level"], vctrl),
+                 f"N = 9 level {moved[0]['level']} refreshed to {after[0]['level']}, lock point {vctrl:.4f} V")
+    checks.check(after[18 - 9]["stale"], "N = 18 stale once N = 9 moved")
+    dut._log.info("stale_tt: N = 18 level %d to %d, hop to stale N = 9 settled in %.3f us, N = 9 level %d to %d",
+                  table[9]["level"], moved[9]["level"], settle * 1e6, moved[0]["level"], after[0]["level"])
 
 
 @cocotb.test()
@@ -255,14 +477,18 @@ async def loss(dut, checks, bench):
     bench.watchers.clear()
 
 
+def hop_controls(out):
+    return {name: out[name] for name in ("p", "s", "band", "code", "cal", "drive")}
+
+
 async def illegal_n(dut, checks, bench):
-    before = bench.outputs()
+    before = hop_controls(bench.outputs())
     for wrong in (19, 8, 0, 31, 0x112):
         await bench.write(N_REG, wrong)
         checks.check(await bench.read(N_REG) == 18, f"N = {wrong:#x} refused, N stays 18")
         checks.check(await bench.status() & ILLEGAL_N, f"N = {wrong:#x} flagged")
     await bench.cycles(20)
-    checks.check(bench.outputs() == before, "no hop on a refused N")
+    checks.check(hop_controls(bench.outputs()) == before, "no hop on a refused N")
     checks.check(await bench.status() & LOCKED, "lock kept through refused writes")
     await bench.write(STATUS, ILLEGAL_N)
     checks.check(not await bench.status() & ILLEGAL_N, "illegal-N flag clears on write")
@@ -271,15 +497,17 @@ async def illegal_n(dut, checks, bench):
 class ReferenceOnly:
     """Reference edges alone, for the monitor cases."""
 
-    wide = hi = lo = False
+    wide = hi = lo = above = False
     frequency = vctrl = 0.0
 
     def __init__(self):
         self.time = 0.0
+        self.rising = False
 
-    def next_event(self):
-        self.time += 1 / REF_HZ
-        return self.time, "ref"
+    def next_event(self, falling=False):
+        self.rising = not self.rising or not falling
+        self.time += 1 / REF_HZ / (2 if falling else 1)
+        return self.time, "ref" if self.rising else "ref_fall"
 
     def controls(self, **settings):
         pass

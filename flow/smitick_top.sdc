@@ -28,16 +28,17 @@ set_timing_derate -late 1.05
 
 # drivers and loads
 set clock_ports [get_ports {ref_clk fb strobe}]
-set ref_inputs [get_ports {rst_n psel penable pwrite paddr[*] pwdata[*] wide hi lo}]
+set ref_inputs [get_ports {rst_n psel penable pwrite paddr[*] pwdata[*] wide hi lo above}]
 set strobe_inputs [get_ports edge_pulse]
-set ref_outputs [get_ports {prdata[*] pready hold[*] cal en mon_en clk_gate}]
+set ref_outputs [get_ports {prdata[*] pready cal drive level[*] half boost acq en mon_en clk_gate}]
 set fb_outputs [get_ports {p[*] s band[*] code[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 set_max_transition 1.0 [current_design]
 
-# port budgets, 30% of the period either side
+# Port budgets, 30% of the period either side. boost and acq fall from a
+# falling-edge flop, so they keep half a period less than the other outputs.
 set ref_outside [at_mean_arrival ref_clk]
 set_input_delay {*}$ref_outside -max [expr {0.3 * $ref_period}] $ref_inputs
 set_input_delay {*}$ref_outside -min 0.0 $ref_inputs

@@ -80,6 +80,8 @@ class Bench:
         self.fb_watchers = []
 
     async def reset(self):
+        # a case that follows another starts in the ReadOnly phase of its last edge
+        await Timer(1000, unit="ps")
         for name in ("psel_in", "penable_in", "pwrite_in", "paddr_in", "pwdata_in",
                      "wide_in", "hi_in", "lo_in", "above_in", "edge_in"):
             getattr(self.dut, name).value = 0

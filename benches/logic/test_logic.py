@@ -182,14 +182,22 @@ def hop_sequence(first=18):
 
 
 async def timed_hop(bench, n):
-    """Writes N and watches the hop: (settling seconds, hop_done seen, reference cycles taken, pulses in acq)."""
+    """Writes N and watches the hop: (settling seconds, hop_done seen, reference cycles taken,
+    pulses in acq); bench.close holds the time from the write to the loop's closing."""
     dut = bench.dut
-    record = {"start": None, "edges": [], "acq": 0}
+    record = {"start": None, "edges": [], "acq": 0, "preset": False}
+    bench.close = math.inf
 
     def on_ref(out):
         if record["start"] is None and value(dut.dut.n_written):
             record["start"] = bench.sim.time
-        if record["start"] is not None and out["acq"] and out["boost"]:
+        if record["start"] is None:
+            return
+        if out["cal"] and out["drive"]:
+            record["preset"] = True
+        elif record["preset"] and not out["cal"] and not math.isfinite(bench.close):
+            bench.close = bench.sim.time - record["start"]
+        if out["acq"] and out["boost"]:
             record["acq"] += 1
 
     def on_fb(time):
@@ -221,14 +229,15 @@ async def hops(dut, checks, bench, table, label, follow_table=True):
     checks.check(len(sequence) == 91 and len(set(zip(sequence, sequence[1:]))) == 90,
                  "hop list covers all 90 ordered pairs")
     bench.same_edge_changes = 0
+    await bench.write(STATUS, LOST)
     before = await bench.table()
     slowest_done = 0
-    longest = (0.0, None)
+    longest = (0.0, None, None)
     for source, n in zip(sequence, sequence[1:]):
         settle, done, taken, pulses = await timed_hop(bench, n)
         slowest_done = max(slowest_done, taken)
-        if settle > longest[0]:
-            longest = (settle, (source, n))
+        if settle > longest[0] or longest[1] is None:
+            longest = (settle, (source, n), bench.close)
         checks.check(settle <= HOP_LIMIT, f"hop {source} to {n}: settled in {settle * 1e6:.3f} us")
         checks.check(pulses == ACQ_CYCLES, f"hop {source} to {n}: {pulses} pulses in acquisition")
         if not checks.check(done and taken <= HOP_DONE_CYCLES,
@@ -250,8 +259,8 @@ async def hops(dut, checks, bench, table, label, follow_table=True):
         moved = [9 + i for i, (a, b) in enumerate(zip(before, after)) if a["level"] != b["level"]]
         checks.check(not moved, f"no level refreshed between hops (moved: {moved})")
     source, n = longest[1]
-    dut._log.info("%s: longest hop %.3f us (%d to %d), slowest hop_done %d cycles",
-                  label, longest[0] * 1e6, source, n, slowest_done)
+    dut._log.info("%s: longest hop %.3f us (%d to %d, loop closed at %.3f us), slowest hop_done %d cycles",
+                  label, longest[0] * 1e6, source, n, longest[2] * 1e6, slowest_done)
     return longest[0]
 
 

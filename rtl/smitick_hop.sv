@@ -8,7 +8,7 @@
 // (boost and acq) for ACQ_CYCLES.
 module smitick_hop #(
     parameter int PRESET_CYCLES = 8,
-    parameter int ACQ_CYCLES    = 25
+    parameter int ACQ_CYCLES    = 48
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -61,7 +61,7 @@ module smitick_hop #(
     logic [4:0] level_held;
     logic       close_held;
     logic [4:0] timer;
-    logic [4:0] acquire_timer;
+    logic [$clog2(ACQ_CYCLES)-1:0] acquire_timer;
     logic       acquire;
     logic       acquire_late;
 
@@ -135,7 +135,7 @@ module smitick_hop #(
 
                 PRESET: if (timer == 0) begin
                     closed        <= !open_loop;
-                    acquire_timer <= open_loop ? 5'd0 : 5'(ACQ_CYCLES - 1);
+                    acquire_timer <= open_loop ? '0 : ($bits(acquire_timer))'(ACQ_CYCLES - 1);
                     done          <= 1'b1;
                     state         <= IDLE;
                 end else begin

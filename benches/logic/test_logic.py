@@ -22,7 +22,10 @@ HOP_DONE_CYCLES = 200            # write of N to hop_done
 HOP_LIMIT = 2e-6                 # hop settling, write of N to within 0.1% for good
 HOP_RUN = 6e-6                   # a hop is watched this long at most
 SETTLED = 1e-3                   # frequency error at lock and at hop_done
-ACQ_CYCLES = 25                  # pump pulses in the acquisition mode
+ACQ_CYCLES = 48                  # pump pulses in the acquisition mode
+# hop timing: p and s on the third fb edge after the request, band and code on the
+# fourth with the acknowledge, the loop closed on the eleventh reference edge after it
+PS_EDGE, BAND_EDGE, CLOSE_EDGE = 3, 4, 11
 
 # Offsets at 3 sigma, from the stand-in sigmas: the vwin part's 20-sample bench has
 # not reported the comparator's, so 6 mV is taken for it and 3 mV for the driver.
@@ -183,9 +186,11 @@ def hop_sequence(first=18):
 
 async def timed_hop(bench, n):
     """Writes N and watches the hop: (settling seconds, hop_done seen, reference cycles taken,
-    pulses in acq); bench.close holds the time from the write to the loop's closing."""
+    pulses in acq). bench.close holds the time from the write to the loop's closing, and
+    bench.hop_edges the request's controls and the edges counted to each step."""
     dut = bench.dut
-    record = {"start": None, "edges": [], "acq": 0, "preset": False}
+    record = {"start": None, "edges": [], "acq": 0, "fb": None, "ref": None, "last": None}
+    edges = bench.hop_edges = {}
     bench.close = math.inf
 
     def on_ref(out):
@@ -193,16 +198,35 @@ async def timed_hop(bench, n):
             record["start"] = bench.sim.time
         if record["start"] is None:
             return
-        if out["cal"] and out["drive"]:
-            record["preset"] = True
-        elif record["preset"] and not out["cal"] and not math.isfinite(bench.close):
-            bench.close = bench.sim.time - record["start"]
+        if record["fb"] is None and value(dut.dut.hop.busy):
+            record["fb"] = 0
+            edges["request"] = {name: out[name] for name in ("cal", "drive", "level", "half")}
+        if record["ref"] is not None:
+            record["ref"] += 1
+            if not out["cal"] and "close" not in edges:
+                edges["close"] = record["ref"]
+                bench.close = bench.sim.time - record["start"]
         if out["acq"] and out["boost"]:
             record["acq"] += 1
 
     def on_fb(time):
-        if record["start"] is not None:
-            record["edges"].append((time, bench.sim.n, bool(value(dut.cal))))
+        if record["start"] is None:
+            return
+        record["edges"].append((time, bench.sim.n, bool(value(dut.cal))))
+        if record["fb"] is None:
+            return
+        record["fb"] += 1
+        out = bench.outputs()
+        if record["last"] is not None:
+            if (out["p"], out["s"]) != (record["last"]["p"], record["last"]["s"]):
+                edges.setdefault("p_s", record["fb"])
+            if (out["band"], out["code"]) != (record["last"]["band"], record["last"]["code"]) \
+                    or value(dut.dut.hop.acknowledge) != record["acknowledge"]:
+                if "band" not in edges:
+                    edges["band"] = record["fb"]
+                    record["ref"] = 0
+        record["last"] = out
+        record["acknowledge"] = value(dut.dut.hop.acknowledge)
 
     bench.watchers.append(on_ref)
     bench.fb_watchers.append(on_fb)
@@ -223,6 +247,15 @@ async def timed_hop(bench, n):
     return settle, done, taken, record["acq"]
 
 
+def check_hop_edges(checks, edges, entry, label):
+    request = {"cal": 1, "drive": 1, "level": entry["level"], "half": 0}
+    checks.check(edges.get("request") == request,
+                 f"{label}: controls at the request {edges.get('request')}, expected {request}")
+    steps = {"p_s": edges.get("p_s"), "band": edges.get("band"), "close": edges.get("close")}
+    expected = {"p_s": PS_EDGE, "band": BAND_EDGE, "close": CLOSE_EDGE}
+    checks.check(steps == expected, f"{label}: edges to p and s, band, close {steps}, expected {expected}")
+
+
 async def hops(dut, checks, bench, table, label, follow_table=True):
     """All 90 hops; returns the longest settling (seconds)."""
     sequence = hop_sequence(18)
@@ -240,6 +273,7 @@ async def hops(dut, checks, bench, table, label, follow_table=True):
             longest = (settle, (source, n), bench.close)
         checks.check(settle <= HOP_LIMIT, f"hop {source} to {n}: settled in {settle * 1e6:.3f} us")
         checks.check(pulses == ACQ_CYCLES, f"hop {source} to {n}: {pulses} pulses in acquisition")
+        check_hop_edges(checks, bench.hop_edges, before[n - 9], f"hop {source} to {n}")
         if not checks.check(done and taken <= HOP_DONE_CYCLES,
                             f"hop {source} to {n}: hop_done after {taken} cycles"):
             continue

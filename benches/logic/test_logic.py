@@ -258,7 +258,7 @@ def check_hop_edges(checks, edges, entry, label):
 
 async def hops(dut, checks, bench, table, label, follow_table=True):
     """All 90 hops; returns the longest settling (seconds)."""
-    sequence = hop_sequence(18)
+    sequence = hop_sequence(await bench.read(N_REG))
     checks.check(len(sequence) == 91 and len(set(zip(sequence, sequence[1:]))) == 90,
                  "hop list covers all 90 ordered pairs")
     bench.same_edge_changes = 0

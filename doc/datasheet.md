@@ -5,7 +5,7 @@ supply-regulated ring PLL that makes N x 50 MHz from a 50 MHz reference for N = 
 so 450 to 900 MHz in 50 MHz steps. A three-stage inverter ring runs from a regulated
 supply, vreg = V0 + G x vctrl, and a 3-bit band code switches MIM capacitance onto its
 nodes, so the bands set the range and vctrl only trims within a band. At start-up the
-logic calibrates a band, a pump code and a preset tap for each of the ten N and stores
+logic calibrates a band, a pump code and a preset level for each of the ten N and stores
 them, so a tile can hop between frequencies without searching again. An
 under-sampling monitor measures the output's high-frequency jitter on chip, using a
 strobe supplied by the tester.
@@ -106,9 +106,10 @@ ring extracted, netlists of commit 6b4e1e2).
 
 ### Logic
 
-`smitick_top` in `rtl/smitick_top.sv`. Outputs p, s, band, code, hold, cal, en and
-mon_en go to the analog pins of the same names (bit k to pin k), and fb, wide, hi, lo and
-edge (as `edge_pulse`, since `edge` is a keyword) come back from it. The strobe goes to
+`smitick_top` in `rtl/smitick_top.sv`. Outputs p, s, band, code, cal, boost, acq, drive,
+level, half, en and mon_en go to the analog pins of the same names (bit k to pin k), and
+fb, wide, hi, lo, above and edge (as `edge_pulse`, since `edge` is a keyword) come back
+from it. The strobe goes to
 both.
 
 | pin | direction | width | function |
@@ -120,12 +121,15 @@ both.
 | pwdata | input | 16 | write data |
 | prdata | output | 16 | read data, valid while psel is high |
 | pready | output | 1 | tied high |
-| fb, wide, hi, lo | input | 1 each | from the analog block |
+| fb, wide, hi, lo, above | input | 1 each | from the analog block; wide, hi, lo and above pass a two-flop synchroniser |
 | strobe | input | 1 | monitor strobe, also the clock of the monitor's counter |
 | edge_pulse | input | 1 | from the analog block's edge pin |
 | p, s | output | 4, 1 | divide ratio |
-| band, code, hold | output | 3, 6, 2 | band code, pump code and hold tap |
-| cal, en, mon_en | output | 1 each | to the analog pins of the same names |
+| band, code | output | 3, 6 | band code and pump code |
+| cal | output | 1 | pump steered to its dummy (loop open) |
+| drive, level, half | output | 1, 5, 1 | preset driver on, DAC level, and the comparator's half step (low while drive is high) |
+| boost, acq | output | 1 each | acquisition mode: four times the pump current, half of R shorted |
+| en, mon_en | output | 1 each | to the analog pins of the same names |
 | clk_gate | output | 1 | high when clk_out may be used. It is low from reset until the first lock and during every calibration. |
 
 The analog block has no pin for clk_gate. The tile gates its own clock root with it.
@@ -134,20 +138,38 @@ The analog block has no pin for clk_gate. The tile gates its own clock root with
 
 After rst_n is released, the sequencer asserts en, waits 32 reference cycles for the
 bias and 512 more (10.24 us) for the regulator, whose V0 settles through a filter in
-about 10 us. It then calibrates all ten N with the loop held open. For each N, a binary
-search at the vmid tap finds the band whose frequency lies nearest N x 50 MHz, and Kvco
-is measured from feedback counts at the two outer taps. The pump code, the tap nearest
-the lock point and a fail bit are stored in the band table. An N whose lock point lies
-more than 0.1 V from vmid is marked failed. The sequencer then hops to the N in the N
-register (18 after reset) and raises clk_gate once lock is claimed.
+about 10 us. It then calibrates all ten N with the loop held open (cal high) and the
+preset driving the filter's nr node to a DAC level. For each N, a binary search at level
+16 finds the band whose frequency lies nearest N x 50 MHz over a 64-cycle feedback count,
+and Kvco is measured from counts at levels 10 and 22 (0.15 V apart), which gives the pump
+code. A binary search of the level on a 256-cycle count then finds the lock point, and
+the nearer of the two levels around it is kept. An N whose lock point lies more than half
+a step beyond either end of the DAC is marked failed. Last, the driver sets nr to level
+16 and lets go, and a binary search of the comparator's reference in half steps finds
+where above falls. The difference from level 16 is the trip code, which holds both the
+driver's and the comparator's offsets, so the refresh below cancels them. The sequencer
+then hops to the N in the N register (18 after reset) and raises clk_gate once lock is
+claimed.
 
-A write of a legal N starts a hop. The new p and s are applied just after an fb edge, and
-band and code one fb edge later, when the counter starts its first count at the new N.
-For 8 reference cycles the hold follower presets vctrl to the stored tap, and then the
-loop closes. clk_gate stays high through a hop. Lock is claimed once a whole 2048-cycle
+A write of a legal N starts a hop. At the request the pump goes to its dummy and the
+preset drives nr to the entry's level. The new p and s are applied on the third fb edge
+after the request, and band and code on the fourth, when the counter starts its first
+count at the new N. Eight reference cycles after the acknowledge arrives the loop closes
+in the acquisition mode: boost and acq stay high for 48 pump pulses and drop on the
+falling reference edge after the last, between pulses. clk_gate stays high through a
+hop. Lock is claimed once a whole 2048-cycle
 window passes with no wide cycle and a feedback count within one of 2048, and it is lost
 on four wide cycles in a row or a count off by two. hop_done is set 100 reference cycles
 after a hop, once the latest 16 cycles were not wide.
+
+While locked and idle, the running entry's level follows its lock point. The comparator's
+reference alternates each reference cycle between the up test, half-code 2L + trip + 1,
+and the down test, 2L + trip - 1, where L is the entry's level. Two up tests in a row
+with above high move L up one step, and two down tests in a row with above low move it
+down; between the two tests lies a dead band of a step. When the running entry moves,
+every other entry is marked stale, and an entry's stale bit clears once its own refresh
+finds the lock point inside the dead band. A hop to a stale entry is no different from
+any other hop, and the acquisition mode takes up the error.
 
 The loop opens for calibration only at start-up and when CONTROL.recal is written, and
 clk_gate is low from then until lock. The window comparators never trigger calibration
@@ -168,7 +190,7 @@ sticky flag that is cleared by writing 1.
 | 0x04 | n | 4:0 | RW | 18 | requested N. A write of 9 to 18 hops to it, and any other value leaves N unchanged and sets illegal_n. |
 | 0x08 | locked | 0 | R | 0 | loop in lock |
 | 0x08 | lost | 1 | R, W1C | 0 | lock was lost. Writing 1 clears it unless loss is still reported. |
-| 0x08 | cal_fail | 2 | R | 0 | some table entry has its fail bit set |
+| 0x08 | cal_fail | 2 | R | 0 | some table entry has its fail bit set, or the trip code lay outside 16 half steps |
 | 0x08 | cal_done | 3 | R | 0 | calibration finished |
 | 0x08 | hop_done | 4 | R | 0 | the last hop has settled |
 | 0x08 | win_hi | 5 | R, W1C | 0 | vctrl went above the window's inner margin while locked |
@@ -181,12 +203,13 @@ sticky flag that is cleared by writing 1.
 | 0x14 | count | 11:0 | R | 0 | live monitor count |
 | 0x20 + 4 x (N - 9) | band | 2:0 | RW | 4 | band of this N |
 | 0x20 + 4 x (N - 9) | code | 8:3 | RW | 10 | pump code of this N |
-| 0x20 + 4 x (N - 9) | tap | 10:9 | RW | 1 | preset tap, encoded as the hold pins |
-| 0x20 + 4 x (N - 9) | fail | 11 | RW | 0 | calibration found no band for this N |
+| 0x20 + 4 x (N - 9) | level | 13:9 | RW | 16 | preset level of this N, kept by the refresh |
+| 0x20 + 4 x (N - 9) | fail | 14 | RW | 0 | calibration found no band for this N |
+| 0x20 + 4 x (N - 9) | stale | 15 | RW | 0 | the running entry has moved since this one was refreshed |
 
 Note that a write to CONTROL sets all three of its bits, so a measurement is started
-with 0x6 to keep mon_en high. A table entry reads 0x254 after reset. Calibration wins
-over a software write to the same entry in the same cycle.
+with 0x6 to keep mon_en high. A table entry reads 0x2054 after reset. Calibration, then
+the refresh, win over a software write to the same entry in the same cycle.
 
 ## Loop design values
 

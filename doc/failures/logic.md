@@ -45,13 +45,16 @@ and ff parameters, 181.5 CPU seconds.
 With the acquisition mode at 25 pump pulses, every one of the 90 hops at ss with tables
 calibrated at -40 C and run at 125 C failed its 2 us check: the longest took 2.460 us
 (10 to 13), against 0.84 us with the corner's own tables (`LOGIC_CASES=slow python3
-benches/logic.py` at commit ff26dbe, the model's stand-in preset, boost and acquisition
-parameters). The model's own hop (model/hop.py at the same commit, 25 pulses) gives the same picture for the same pairs (2.30 us for
-9 to 10 and 2.34 us for 18 to 11). Swapping one field of the table at a time in the
-model's hop showed the cause: with the opposite table's bands and levels and the
-corner's own codes, 9 to 10 and 18 to 11 still took 2.02 us, while the corner's own
-levels with the opposite codes took 0.76 and 0.68 us. The stale level, up to 100 mV off
-the lock point at 125 C, was more than 25 pulses of acquisition could take up.
+benches/logic.py` at commit ff26dbe, on the model's stand-in preset, boost and
+acquisition parameters). The model's own hop (model/hop.py at the same commit, 25
+pulses) gave 2.30 us for 9 to 10 and 2.34 us for 18 to 11. Swapping one field of the
+table at a time in the model's hop showed the cause. With the opposite table's bands and
+levels and the corner's own codes, 9 to 10 and 18 to 11 still took 2.02 us, while the
+corner's own levels with the opposite codes took 0.76 and 0.68 us. The stored level, up
+to 100 mV off the lock point at 125 C, was more than 25 pulses of acquisition could
+take up.
 
 Fix: the acquisition mode was lengthened to 48 pulses (0.96 us), as the model sized it.
-The longest ss hop with opposite tables is then 1.360 us (15 to 16) in the same case.
+The longest ss hop with opposite tables is then 1.360 us (15 to 16), and 0.840 us with
+the corner's own (`signoff sim signoff/smitick.toml logic` at commit cbfd846, stand-in
+parameters).

@@ -27,9 +27,10 @@ ACQ_CYCLES = 48                  # pump pulses in the acquisition mode
 # fourth with the acknowledge, the loop closed on the eleventh reference edge after it
 PS_EDGE, BAND_EDGE, CLOSE_EDGE = 3, 4, 11
 
-# Offsets at 3 sigma, from the stand-in sigmas: the vwin part's 20-sample bench has
-# not reported the comparator's, so 6 mV is taken for it and 3 mV for the driver.
-COMPARATOR_SIGMA = 6e-3
+# Offsets at 3 sigma. The comparator's sigma is the largest of the vwin bench's 20
+# mismatch samples at tt, ss and ff (3.51 mV at ss, commit 322457f, schematic). The
+# driver's has not been measured, so 3 mV stands in for it.
+COMPARATOR_SIGMA = 3.51e-3
 DRIVER_SIGMA = 3e-3
 
 

@@ -70,11 +70,10 @@ module smitick_hop #(
     assign drive     = open_loop ? open_drive : !closed;
     assign level_out = open_loop ? open_level : closed ? refresh_level : level_held;
     assign half      = open_loop ? open_half : closed & refresh_half;
-    assign acquire   = acquire_timer != 0;
 
     // The mode covers ACQ_CYCLES pump pulses from the closing edge. Its falling-edge
     // copy holds it to the falling edge after the last, so the pump and filter change
-    // between pulses.
+    // between pulses. Both terms are flops, so the pins never see the count's decode.
     assign boost = acquire | acquire_late;
     assign acq   = acquire | acquire_late;
 
@@ -97,15 +96,20 @@ module smitick_hop #(
             close_held    <= 1'b0;
             timer         <= '0;
             acquire_timer <= '0;
+            acquire       <= 1'b0;
             closed        <= 1'b0;
             done          <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (acquire)
-                acquire_timer <= acquire_timer - 1'b1;
+            if (acquire) begin
+                if (acquire_timer == 0)
+                    acquire <= 1'b0;
+                else
+                    acquire_timer <= acquire_timer - 1'b1;
+            end
             if (open_loop) begin
                 closed        <= 1'b0;
-                acquire_timer <= '0;
+                acquire       <= 1'b0;
             end
 
             case (state)
@@ -117,8 +121,8 @@ module smitick_hop #(
                     close_held <= close;
                     request    <= !request;
                     if (close) begin
-                        closed        <= 1'b0;
-                        acquire_timer <= '0;
+                        closed  <= 1'b0;
+                        acquire <= 1'b0;
                     end
                     state <= WAIT_ACK;
                 end
@@ -135,7 +139,8 @@ module smitick_hop #(
 
                 PRESET: if (timer == 0) begin
                     closed        <= !open_loop;
-                    acquire_timer <= open_loop ? '0 : ($bits(acquire_timer))'(ACQ_CYCLES - 1);
+                    acquire       <= !open_loop;
+                    acquire_timer <= ($bits(acquire_timer))'(ACQ_CYCLES - 2);
                     done          <= 1'b1;
                     state         <= IDLE;
                 end else begin

@@ -38,11 +38,6 @@ OPPOSITE_POINTS = (0.65, 0.7, 0.75, 0.8, 0.85)
 # the bandwidth, at every N.
 PUMP_CONSTANT = 30e9 / 18
 
-# Stand-ins until the preset leaf has its own deck: the contract's nominal values,
-# not measurements.
-STAND_IN = {"preset": {"vset0_v": 0.55, "step_v": 0.0125, "slew_a": 100e-6, "r_switch_ohm": 400.0,
-                       "offset_v": 0.0, "idle_leak_a": 1e-9}}
-
 # bands measured first; the others are predicted from them and measured where needed
 FIRST_BANDS = (3, 5)
 LOOP_FIRST_BANDS = (6, 7)
@@ -59,6 +54,7 @@ def load_module(name, path):
 
 decks = load_module("model_decks", ROOT / "benches" / "model" / "decks.py")
 comparator = load_module("vwin_bench", ROOT / "benches" / "vwin.py")
+preset_bench = load_module("preset_bench", ROOT / "benches" / "preset.py")
 
 
 def corner():
@@ -215,6 +211,7 @@ def block_jobs(folder, vdd, lean):
         jobs[f"reg{point}"] = (deck, folder / f"regulator_{point}", "regulator")
         steps[point] = step_at
     if not lean:
+        jobs["release"] = (decks.release_deck(vdd), folder / "release", "release")
         jobs["vwin"] = (decks.vwin_deck(vdd), folder / "vwin", "vwin")
         jobs["above"] = (comparator.deck(vdd), folder / "above", "above")
     return jobs, steps, filter_runs
@@ -249,8 +246,9 @@ def block_parameters(folder, vdd, lean=False):
         p["preset"] = None
         p["vwin"] = None
         return p
+    p["filter"]["acq_release_c"] = decks.read_release(logs["release"], p["filter"]["c1_f"], p["filter"]["c2_f"])
     p["pump"].update(decks.read_boost(logs["pump"]))
-    p["preset"] = dict(STAND_IN["preset"])
+    p["preset"] = preset_bench.model_parameters(corner(), folder / "preset")
     high, low = decks.read_vwin(folder / "vwin", vdd)
     above = comparator.offsets(spice.echoed(logs["above"], ()))
     p["vwin"] = {"hi_v": high, "lo_v": low, "above_offset_v": above["above_offset_mid_mv"] / 1e3}
@@ -444,6 +442,7 @@ def model_bench():
                "preset_switch_ohm": p["preset"]["r_switch_ohm"], "preset_offset_mv": p["preset"]["offset_v"] * 1e3,
                "preset_leak_na": p["preset"]["idle_leak_a"] * 1e9, "pump_boost_ratio": p["pump"]["boost_ratio"],
                "filter_r_acq_kohm": p["filter"]["r_acq"] / 1e3,
+               "filter_acq_release_fc": p["filter"]["acq_release_c"] * 1e15,
                **{f"filter_r_acq_{level.replace('.', 'p')}_kohm": r / 1e3
                   for level, r in p["filter"]["r_acq_levels_ohm"].items()},
                "pump_boost_up_ratio": p["pump"]["boost_up_ratio"],

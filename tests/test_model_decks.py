@@ -69,6 +69,12 @@ def test_window_thresholds_from_a_ramp(tmp_path):
     high, low = decks.read_vwin(tmp_path, VDD)
     assert high == pytest.approx(0.92, abs=0.007)
     assert low == pytest.approx(0.58, abs=0.007)
+
+    # lo still low from power-up at the first edge
+    powered = np.where(t < clock_edges[0] + 1e-9, 0.0, lo)
+    write_raw(tmp_path / "vwin.raw", {"time": t, "v(clk)": square(t, clock_edges, 10e-9),
+                                     "v(vctrl)": vctrl, "v(hi)": hi, "v(lo)": powered})
+    assert decks.read_vwin(tmp_path, VDD)[1] == pytest.approx(0.58, abs=0.007)
     write_raw(tmp_path / "vwin.raw", {"time": t, "v(clk)": square(t, clock_edges, 10e-9),
                                      "v(vctrl)": vctrl, "v(hi)": 0 * t, "v(lo)": 0 * t + VDD})
     with pytest.raises(spice.SimulationError):
@@ -198,3 +204,12 @@ def test_filter_runs_come_back_in_the_deck_order():
     assert found[3] == (complex(4, -5), complex(6, -7))
     with pytest.raises(spice.SimulationError):
         decks.read_filter("\n".join(lines[:-1]), runs)
+
+
+def test_release_charge_from_both_plates():
+    log = "nr_before = 0.75\ntop_before = 0.75\nnr_after = 0.7489\ntop_after = 0.7489"
+    assert decks.read_release(log, 50e-12, 1.5e-12) == pytest.approx(-1.1e-3 * 51.5e-12)
+    with pytest.raises(spice.SimulationError):
+        decks.read_release(log.replace("top_after = 0.7489", "top_after = 0.7520"), 50e-12, 1.5e-12)
+    with pytest.raises(spice.SimulationError):
+        decks.read_release("\n".join(log.splitlines()[:3]), 50e-12, 1.5e-12)

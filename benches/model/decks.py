@@ -20,6 +20,9 @@ RING_LOAD_F = 200e-15
 FILTER_PROBE_HZ = 1e6
 # vctrl levels of the acquisition switch's resistance; the model takes vmid's
 FILTER_ACQ_POINTS = (0.55, 0.75, 0.95)
+# acq falls here, and the plates have equalised this long after
+RELEASE_AT = 20e-9
+RELEASE_SETTLE = 200e-9
 # a typical stored code, for the boost ratio
 BOOST_CODE = 20
 REFERENCE_PERIOD = 20e-9
@@ -46,8 +49,8 @@ def bias_lines():
 def filter_deck(vdd, points=FILTER_ACQ_POINTS):
     """One AC point into vctrl with acq low at vmid, then with acq high at each of points.
 
-    vctrl sits at its level through 1 Tohm, because the acquisition switch's
-    resistance follows its source voltage.
+    vctrl is held at its level, because the acquisition switch's resistance follows
+    its source voltage.
     """
     runs = [(0, VMID)] + [(1, point) for point in points]
     steps = []
@@ -66,11 +69,13 @@ echo "inner_im_{index} = $&inner_im\"""")
     return f"""loop filter impedance, acq low and high
 {spice.signoff_includes()}
 Iprobe 0 vctrl dc 0 ac 1
-* a DC path for the operating point only
-Rdc vctrl level 1e12
+* The level reaches vctrl through 1 kH, which is open at the AC point; a resistor
+* large enough for that let the devices' leakage pull vctrl to 0.07 V.
+Ldc vctrl level 1e3
 Vlevel level 0 {VMID}
 Vacq acq 0 0
-xlf vctrl nr 0 acq lf
+Vsupply vdd 0 {vdd}
+xlf vctrl nr 0 acq vdd lf
 .control
 {chr(10).join(steps)}
 .endc
@@ -86,6 +91,40 @@ def read_filter(log, runs):
     return [(complex(values[f"top_re_{index}"], values[f"top_im_{index}"]),
              complex(values[f"inner_re_{index}"], values[f"inner_im_{index}"])) for index in range(len(runs))]
 
+
+
+def release_deck(vdd, release_at=RELEASE_AT, settle=RELEASE_SETTLE):
+    """acq falls with a logic edge, both plates floating at vmid; v(nr) and v(vctrl) before and after."""
+    return f"""acquisition switch release
+{spice.signoff_includes()}
+Vsupply vdd 0 {vdd}
+Vacq acq_drive 0 pwl(0 {vdd} {release_at:.3e} {vdd} {release_at + 100e-12:.3e} 0)
+Racq acq_drive acq 100
+xlf vctrl nr 0 acq vdd lf
+.ic v(vctrl)={VMID} v(nr)={VMID}
+.options method=trap
+.control
+tran 0.1n {release_at + settle:.3e} 0 0.5n
+meas tran nr_before find v(nr) at={release_at - 1e-9:.3e}
+meas tran top_before find v(vctrl) at={release_at - 1e-9:.3e}
+let last = length(time) - 1
+let nr_after = v(nr)[last]
+let top_after = v(vctrl)[last]
+echo "nr_before = $&nr_before"
+echo "top_before = $&top_before"
+echo "nr_after = $&nr_after"
+echo "top_after = $&top_after"
+.endc
+.end
+"""
+
+
+def read_release(log, c1, c2):
+    """Charge (C) that the falling acq leaves on the filter, from both plates' moves."""
+    values = spice.echoed(log, ("nr_before", "top_before", "nr_after", "top_after"))
+    if abs(values["nr_after"] - values["top_after"]) > 1e-4:
+        raise spice.SimulationError("the plates had not settled together after the release")
+    return c1 * (values["nr_after"] - values["nr_before"]) + c2 * (values["top_after"] - values["top_before"])
 
 # pump
 
@@ -406,8 +445,9 @@ def read_vwin(folder, vdd):
     for node in ("hi", "lo"):
         sampled[node] = np.interp(clock + 5e-9, t, waves[f"v({node})"]) > vdd / 2
     vctrl = np.interp(clock, t, waves["v(vctrl)"])
-    sets = np.nonzero(sampled["hi"])[0]
-    clears = np.nonzero(~sampled["lo"])[0]
-    if sets.size == 0 or clears.size == 0 or sets[0] == 0 or clears[0] == 0:
+    # the first edge can still show the latches' power-up state, so reading starts at the second
+    sets = np.nonzero(sampled["hi"][1:])[0] + 1
+    clears = np.nonzero(~sampled["lo"][1:])[0] + 1
+    if sets.size == 0 or clears.size == 0 or sets[0] == 1 or clears[0] == 1:
         raise spice.SimulationError("window comparators did not change during the ramp")
     return float(vctrl[sets[0]]), float(vctrl[clears[0]])

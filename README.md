@@ -353,13 +353,13 @@ feedback (`fb`) and `strobe` domains crossing through two-flop synchronisers, a
 Gray-coded feedback count and a handshake. `make flow` (`flow/run.sh`, the `flow`
 bench) takes it through the stock OpenROAD flow on sky130hd with both Liberty corners
 (ss_100C_1v60 and ff_n40C_1v95) in one run and a 5% derate, under the clocks and port
-budgets of `flow/smitick_top.sdc`: 4204 cells, 643 flip-flops, 40899 um2 of cells,
-routed with no violation, slack 0.12 ns setup and 0.27 ns hold slow, 2.44 and 0.08 ns
-fast (`signoff sim signoff/smitick.toml flow`, commit cbfd846, the flow's own extraction
+budgets of `flow/smitick_top.sdc`: 4136 cells, 644 flip-flops, 40380 um2 of cells,
+routed with no violation, slack 0.37 ns setup and 0.46 ns hold slow, 2.33 and 0.14 ns
+fast (`signoff sim signoff/smitick.toml flow`, commit d49719f, the flow's own extraction
 of the routed layout). The fb clock is
 constrained at 4.5 ns, the ring's fastest measured output (1999 MHz at ff) divided by
-N = 9, which covers calibration; in lock it runs at 50 MHz. The flow took 28.4 CPU
-minutes with two cores in that run (955 s wall).
+N = 9, which covers calibration; in lock it runs at 50 MHz. The flow took 26.1 CPU
+minutes with two cores in that run (904 s wall).
 
 | module | function |
 |---|---|

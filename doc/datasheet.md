@@ -484,11 +484,11 @@ and 1910 MHz at tt, ss and ff (extracted ring).
 
 The plot is drawn by `doc/layout.py` from `build/layout/ring.gds` (commit 75f505a).
 
-The logic goes through the stock OpenROAD flow on sky130hd (`flow/`, `make flow`): 4204
-cells with 643 flip-flops and 40899 um2 of cell area, taps and fill left out, routed with
-no violation (`signoff sim signoff/smitick.toml flow`, commit cbfd846). Its slack with a
-5% derate is 0.12 ns setup and 0.27 ns hold at ss_100C_1v60 and 2.44 ns setup and
-0.08 ns hold at ff_n40C_1v95, from the flow's own extraction of the routed layout. The flow's GDS is not checked by DRC or LVS here.
+The logic goes through the stock OpenROAD flow on sky130hd (`flow/`, `make flow`): 4136
+cells with 644 flip-flops and 40380 um2 of cell area, taps and fill left out, routed with
+no violation (`signoff sim signoff/smitick.toml flow`, commit d49719f). Its slack with a
+5% derate is 0.37 ns setup and 0.46 ns hold at ss_100C_1v60 and 2.33 ns setup and
+0.14 ns hold at ff_n40C_1v95, from the flow's own extraction of the routed layout. The flow's GDS is not checked by DRC or LVS here.
 
 ## Plots
 

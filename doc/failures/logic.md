@@ -58,3 +58,17 @@ Fix: the acquisition mode was lengthened to 48 pulses (0.96 us), as the model si
 The longest ss hop with opposite tables is then 1.360 us (15 to 16), and 0.840 us with
 the corner's own (`signoff sim signoff/smitick.toml logic` at commit cbfd846, stand-in
 parameters).
+
+## Pump code against the DAC's measured step
+
+Calibration takes Kvco from the fb counts at levels 10 and 22 over their nominal span of
+0.15 V (12 steps of 12.5 mV), since the logic cannot know the DAC's real step. With the
+preset's measured parameters (merged at commit f52d472) the step is 12.89 mV at tt,
+15.30 mV at ss and 11.27 mV at ff, so the codes that calibration computes differ from
+the model's own table codes, which use the true Kvco. At ss they are 15 to 19 against
+19 to 23 (about 18% low), at ff 16 to 20 against 15 to 18 (about 11% high), and at tt
+within one (the logic's formula evaluated in python on the merged parameters against
+`p["table"]`). Icp x Kvco / N holds only if the pump's unit current tracks the DAC
+step, as it tracked the old taps through vdd. The logic bench expects the logic's own
+formula, so it does not flag this. Not fixed: the question of a shared reference for
+the pump's unit and the DAC step is with the analog, preset and model parts.

@@ -72,3 +72,25 @@ within one (the logic's formula evaluated in python on the merged parameters aga
 step, as it tracked the old taps through vdd. The logic bench expects the logic's own
 formula, so it does not flag this. Not fixed: the question of a shared reference for
 the pump's unit and the DAC step is with the analog, preset and model parts.
+
+## Hops to N = 9 at ss with tables from -40 C, on the measured preset
+
+With the preset's measured parameters (merged at commit f52d472) ten of the 90 hops at
+ss with tables calibrated at -40 C and run at 125 C missed 2 us: every hop into N = 9,
+2.44 to 2.60 us, and 9 to 10 at 2.02 us (`signoff sim signoff/smitick.toml logic` at
+commit eccf260). The other 80, and all 90 with the corner's own tables (longest
+1.100 us), met it. Calibration at -40 C stored band 5, code 8 and level 13 for N = 9,
+where the model's table holds band 4, code 13 and level 19. Level 16 sits at 0.743 V
+with the measured DAC at ss, against the model's vmid of 0.75 V, and N = 9 at -40 C lies
+close to the midpoint between bands 4 and 5 there, so the nearer-band rule kept band 5.
+At 125 C that band's lock point falls about 100 mV below the stored level.
+
+Two runs split the cause. In the model's hop (17 to 9 on the ss parameters, the other
+entries from its own opposite table) the model's entry settles in 1.219 us and the
+logic's in 2.500 us; the logic's band and level with the model's code take 1.899 us, and
+the model's band and level with the logic's code 1.621 us. In a scratch copy of the
+logic with the code scaled to the measured step (CODE_SCALE 392 in place of 320,
+`LOGIC_CASES=slow python3 benches/logic.py`) the hops into N = 9 still took 2.16 to
+2.32 us. So the band kept at -40 C, next to a band boundary, is the larger part, and the
+code's dependence on the DAC step (above) the rest. Not fixed: the band rule and the
+DAC's centre are fixed by the plan, and the row is listed in signoff/pending.

@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measurement import bands, spice  # noqa: E402
-from model import blocks, fit, hop, linear, loop as edge_loop  # noqa: E402
+from model import blocks, calibration, fit, hop, linear, loop as edge_loop  # noqa: E402
 
 REFERENCE = 50e6
 DIVIDERS = range(9, 19)
@@ -115,6 +115,12 @@ def predicted_curves(measured):
     return {band: (list(points), list(np.exp(offset + slope * band))) for band in range(8)}
 
 
+def every_band(curves):
+    """Measured curves, and the predicted ones of the bands not measured."""
+    predicted = predicted_curves(curves)
+    return {band: curves[band] if band in curves else predicted[band] for band in range(8)}
+
+
 def bands_used(curves, dividers):
     table = bands.lock_table(curves, [n * REFERENCE for n in dividers], VMID, GAIN_STEP)
     return {entry["band"] for entry in table.values() if entry is not None}
@@ -135,11 +141,13 @@ def contiguous(curves):
     return {band: curves[band] for band in best}
 
 
-def ring_curves(folder, temps, corner_temp, dividers, first_bands):
+def ring_curves(folder, temps, corner_temp, dividers, first_bands, compared=None):
     """Tuning curves at each temperature for the bands that the dividers use at any of them.
 
     The bands used at the opposite temperature are measured at the corner's own too,
-    so that a table calibrated there can run here.
+    so that a table calibrated there can run here. compared(curves), when given, names
+    the bands whose counts decide the calibration's choice on those curves; they are
+    measured too.
     """
     ring = load_module("ring_bench", ROOT / "benches" / "ring.py")
     measured = {temp: {} for temp in temps}
@@ -191,6 +199,15 @@ def ring_curves(folder, temps, corner_temp, dividers, first_bands):
                     more = True
                 elif highest < 7:
                     wanted[temp].add(highest + 1)
+                    more = True
+        if not more and compared is not None:
+            # the calibration's choice is read from measured curves only
+            decided = {temp: compared(every_band(measured[temp])) for temp in temps}
+            for temp in temps:
+                extra = (decided[temp] | (set().union(*decided.values()) if temp == temps[0] else set()))
+                extra -= set(measured[temp])
+                if extra:
+                    wanted[temp] |= extra
                     more = True
         if not more:
             return measured
@@ -294,18 +311,31 @@ def build(folder, lean=False):
          "window": {"low": WINDOW[0], "high": WINDOW[1], "vmid": VMID},
          "pump_constant_hz": PUMP_CONSTANT}
     p.update(block_parameters(folder, here["vdd"], lean))
-    curves = ring_curves(folder, temps, here["temp"], dividers, LOOP_FIRST_BANDS if lean else FIRST_BANDS)
-    level_of = blocks.Preset(p).level if p["preset"] else (lambda vctrl: 16)
-    p["ring"] = as_band_table(curves[temps[0]], temps[0])
-    p["table"] = fit.lock_table(contiguous(curves[temps[0]]), PUMP_CONSTANT, level_of, VMID, GAIN_STEP,
-                                dividers, REFERENCE)
-    if not lean:
-        p["ring_opposite"] = as_band_table(curves[temps[1]], temps[1])
-        p["table_opposite"] = fit.lock_table(contiguous(curves[temps[1]]), PUMP_CONSTANT, level_of, VMID,
-                                             GAIN_STEP, dividers, REFERENCE)
-    missing = [n for n in dividers if str(n) not in p["table"]]
-    if missing:
-        raise spice.SimulationError(f"no measured band reaches N = {missing} at {temps[0]:g} C")
+    if lean:
+        curves = ring_curves(folder, temps, here["temp"], dividers, LOOP_FIRST_BANDS)
+        p["ring"] = as_band_table(curves[temps[0]], temps[0])
+        p["table"] = fit.lock_table(contiguous(curves[temps[0]]), PUMP_CONSTANT, lambda vctrl: 16, VMID,
+                                    GAIN_STEP, dividers, REFERENCE)
+        missing = [n for n in dividers if str(n) not in p["table"]]
+        if missing:
+            raise spice.SimulationError(f"no measured band reaches N = {missing} at {temps[0]:g} C")
+        return p
+
+    # tables as the logic's calibration stores them, at each temperature on this corner's DAC
+    curves = ring_curves(folder, temps, here["temp"], dividers, FIRST_BANDS,
+                         lambda found: calibration.compared_bands(found, p, dividers, REFERENCE))
+    for key, temp in (("", temps[0]), ("_opposite", temps[1])):
+        p[f"ring{key}"] = as_band_table(curves[temp], temp)
+        p[f"table{key}"] = calibration.table(every_band(curves[temp]), p, dividers, REFERENCE, GAIN_STEP)
+        unmeasured = sorted({entry["band"] for entry in p[f"table{key}"].values()} - set(curves[temp]))
+        unreached = [n for n, entry in p[f"table{key}"].items() if entry["vctrl"] is None]
+        if unmeasured:
+            raise spice.SimulationError(f"the calibration at {temp:g} C keeps bands {unmeasured}, not measured")
+        if unreached:
+            raise spice.SimulationError(f"the band calibrated at {temp:g} C for N = {unreached} does not reach it")
+    stale = sorted({entry["band"] for entry in p["table_opposite"].values()} - set(curves[temps[0]]))
+    if stale:
+        raise spice.SimulationError(f"bands {stale} of the opposite table were not measured at {temps[0]:g} C")
     return p
 
 
@@ -327,6 +357,9 @@ def loop_figures(p):
         figures[f"pm_n{n}_deg"] = row["phase_margin_deg"]
         figures[f"band_n{n}"] = row["band"]
         figures[f"code_n{n}"] = row["code"]
+        figures[f"level_n{n}"] = p["table"][str(n)]["level"]
+    for key in ("table", "table_opposite"):
+        figures[f"{key}_fail_count"] = sum(bool(entry["fail"]) for entry in p[key].values())
     least, largest, margin = linear.extremes(rows)
     figures["bw_min_mhz"] = least / 1e6
     figures["bw_max_mhz"] = largest / 1e6

@@ -63,13 +63,37 @@ def start_point(p, table, n):
     return entry["band"], entry["code"], float(np.interp(target, frequency, vctrl))
 
 
+def refreshed_level(p, table, n):
+    """The level that the drift refresh keeps for N's entry while it runs on this corner:
+    the one whose driven nr lies nearest the lock point here. None when the entry's band
+    does not reach N here."""
+    start = start_point(p, table, n)
+    if start is None:
+        return None
+    return blocks.Preset(p).level(start[2])
+
+
+def target_level(p, table, n_from, n_to):
+    """The target entry's level at the hop: its stored level moved by as many steps as
+    the refresh has moved the running entry, within 0 to 31.
+
+    Every refresh step of the running entry moves the other entries the same way, so
+    the shift is the running entry's refreshed level less its stored one.
+    """
+    own = refreshed_level(p, table, n_from)
+    if own is None:
+        raise ValueError(f"the band stored for N = {n_from} does not reach it here")
+    shift = own - table[str(n_from)]["level"]
+    return int(np.clip(table[str(n_to)]["level"] + shift, 0, 31))
+
+
 def hop(p, n_from, n_to, table=None, record=False):
     """Time from the hop request (a reference edge) until the output frequency, averaged
     over each feedback period, stays within 0.1% of N x fref; settle is math.inf when
     it does not within RUN_LIMIT.
 
     At the request the pump goes to its dummy and the preset drives nr to the target
-    entry's level; p and s change after the request has crossed into the fb domain,
+    entry's level, shifted as the refresh of the running entry has moved it; p and s change after the request has crossed into the fb domain,
     band and code one fb edge later. PRESET_CYCLES after the acknowledge is seen the
     loop closes in acquisition mode (boost and acq) for ACQ_CYCLES pump pulses.
     """
@@ -79,7 +103,8 @@ def hop(p, n_from, n_to, table=None, record=False):
     if start is None:
         return result
     band, code, vctrl = start
-    sim = loop.Loop(p, n=n_from, band=band, code=code, vctrl=vctrl, level=table[str(n_from)]["level"])
+    level = target_level(p, table, n_from, n_to)
+    sim = loop.Loop(p, n=n_from, band=band, code=code, vctrl=vctrl, level=refreshed_level(p, table, n_from))
     for _ in range(2 * LEAD_CYCLES):
         sim.next_event()
     while sim.next_event()[1] != "ref":
@@ -88,7 +113,7 @@ def hop(p, n_from, n_to, table=None, record=False):
     entry = table[str(n_to)]
     p_bits, s_bit = blocks.program(n_to)
     target = n_to * p["reference_hz"]
-    sim.controls(cal=1, drive=1, level=entry["level"], half=0)
+    sim.controls(cal=1, drive=1, level=level, half=0)
 
     fb_seen = 0
     ref_seen = None
@@ -97,6 +122,7 @@ def hop(p, n_from, n_to, table=None, record=False):
     last_fb, last_count = None, None
     last_violation = requested
     marks = result.marks
+    marks["level"] = level
     while sim.time - requested < RUN_LIMIT:
         t, kind = sim.next_event(falling=True)
         if kind == "fb":

@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measurement import bands, spice  # noqa: E402
-from model import fit, hop, linear, loop as edge_loop  # noqa: E402
+from model import blocks, calibration, fit, hop, linear, loop as edge_loop  # noqa: E402
 
 REFERENCE = 50e6
 DIVIDERS = range(9, 19)
@@ -53,6 +53,8 @@ def load_module(name, path):
 
 
 decks = load_module("model_decks", ROOT / "benches" / "model" / "decks.py")
+comparator = load_module("vwin_bench", ROOT / "benches" / "vwin.py")
+preset_bench = load_module("preset_bench", ROOT / "benches" / "preset.py")
 
 
 def corner():
@@ -113,6 +115,12 @@ def predicted_curves(measured):
     return {band: (list(points), list(np.exp(offset + slope * band))) for band in range(8)}
 
 
+def every_band(curves):
+    """Measured curves, and the predicted ones of the bands not measured."""
+    predicted = predicted_curves(curves)
+    return {band: curves[band] if band in curves else predicted[band] for band in range(8)}
+
+
 def bands_used(curves, dividers):
     table = bands.lock_table(curves, [n * REFERENCE for n in dividers], VMID, GAIN_STEP)
     return {entry["band"] for entry in table.values() if entry is not None}
@@ -133,11 +141,13 @@ def contiguous(curves):
     return {band: curves[band] for band in best}
 
 
-def ring_curves(folder, temps, corner_temp, dividers, first_bands):
+def ring_curves(folder, temps, corner_temp, dividers, first_bands, compared=None):
     """Tuning curves at each temperature for the bands that the dividers use at any of them.
 
     The bands used at the opposite temperature are measured at the corner's own too,
-    so that a table calibrated there can run here.
+    so that a table calibrated there can run here. compared(curves), when given, names
+    the bands whose counts decide the calibration's choice on those curves; they are
+    measured too.
     """
     ring = load_module("ring_bench", ROOT / "benches" / "ring.py")
     measured = {temp: {} for temp in temps}
@@ -190,6 +200,15 @@ def ring_curves(folder, temps, corner_temp, dividers, first_bands):
                 elif highest < 7:
                     wanted[temp].add(highest + 1)
                     more = True
+        if not more and compared is not None:
+            # the calibration's choice is read from measured curves only
+            decided = {temp: compared(every_band(measured[temp])) for temp in temps}
+            for temp in temps:
+                extra = (decided[temp] | (set().union(*decided.values()) if temp == temps[0] else set()))
+                extra -= set(measured[temp])
+                if extra:
+                    wanted[temp] |= extra
+                    more = True
         if not more:
             return measured
     raise spice.SimulationError("no set of bands reaches every N at every temperature")
@@ -198,8 +217,9 @@ def ring_curves(folder, temps, corner_temp, dividers, first_bands):
 # block parameters
 
 def block_jobs(folder, vdd, lean):
-    jobs = {"filter": (decks.filter_deck(), folder / "filter", "filter"),
-            "pump": (decks.pump_deck(vdd), folder / "pump", "pump"),
+    filter_deck, filter_runs = decks.filter_deck(vdd)
+    jobs = {"filter": (filter_deck, folder / "filter", "filter"),
+            "pump": (decks.pump_deck(vdd, boost=not lean), folder / "pump", "pump"),
             "pfd": (decks.pfd_deck(vdd), folder / "pfd", "pfd"),
             "divider": (decks.divider_deck(vdd, LOCK_N), folder / "divider", f"divider{LOCK_N}")}
     steps = {}
@@ -207,21 +227,26 @@ def block_jobs(folder, vdd, lean):
         deck, step_at = decks.regulator_deck(vdd, point)
         jobs[f"reg{point}"] = (deck, folder / f"regulator_{point}", "regulator")
         steps[point] = step_at
-    follower_at = None
     if not lean:
-        deck, follower_at = decks.follower_deck(vdd)
-        jobs["follower"] = (deck, folder / "follower", "follower")
+        jobs["release"] = (decks.release_deck(vdd), folder / "release", "release")
         jobs["vwin"] = (decks.vwin_deck(vdd), folder / "vwin", "vwin")
-    return jobs, steps, follower_at
+        jobs["above"] = (comparator.deck(vdd), folder / "above", "above")
+    return jobs, steps, filter_runs
 
 
 def block_parameters(folder, vdd, lean=False):
-    """Filter, pump, detector, divider, regulator, follower and window from their decks."""
-    jobs, steps, follower_at = block_jobs(folder, vdd, lean)
+    """Filter, pump, detector, divider, regulator, preset and window from their decks."""
+    jobs, steps, filter_runs = block_jobs(folder, vdd, lean)
     names = list(jobs)
     logs = dict(zip(names, spice.run_many([jobs[name] for name in names], workers=2)))
 
-    p = {"filter": fit.filter_from_ac(decks.FILTER_PROBE_HZ, *decks.read_filter(logs["filter"]))}
+    # R, C1 and C2 with acq low; R again with acq high at each level, vmid's for the model
+    points = decks.read_filter(logs["filter"], filter_runs)
+    fits = [fit.filter_from_ac(decks.FILTER_PROBE_HZ, *point) for point in points]
+    p = {"filter": fits[0]}
+    acquisition = {level: found["r_ohm"] for (acq, level), found in zip(filter_runs, fits) if acq}
+    p["filter"]["r_acq"] = acquisition[decks.VMID]
+    p["filter"]["r_acq_levels_ohm"] = {f"{level:g}": r for level, r in acquisition.items()}
     p["pump"] = decks.read_pump(folder / "pump", logs["pump"])
     reset, wide_up, wide_down = decks.read_pfd(folder / "pfd", vdd)
     p["pfd"] = {"reset_s": reset, "wide_up_s": wide_up, "wide_down_s": wide_down}
@@ -235,14 +260,15 @@ def block_parameters(folder, vdd, lean=False):
                       "step_v": decks.REGULATOR_STEP,
                       "load": f"{decks.RING_LOAD_OHM} ohm and {decks.RING_LOAD_F * 1e15:.0f} fF"}
     if lean:
-        p["hold"] = None
+        p["preset"] = None
         p["vwin"] = None
         return p
-    taps, vout, current = decks.read_follower(folder / "follower", logs["follower"], follower_at)
-    tap_list = [taps["tap_low_v"], taps["tap_mid_v"], taps["tap_high_v"]]
-    p["hold"] = {"taps_v": tap_list, **fit.follower(tap_list[2], vout, current)}
+    p["filter"]["acq_release_c"] = decks.read_release(logs["release"], p["filter"]["c1_f"], p["filter"]["c2_f"])
+    p["pump"].update(decks.read_boost(logs["pump"]))
+    p["preset"] = preset_bench.model_parameters(corner(), folder / "preset")
     high, low = decks.read_vwin(folder / "vwin", vdd)
-    p["vwin"] = {"hi_v": high, "lo_v": low}
+    above = comparator.offsets(spice.echoed(logs["above"], ()))
+    p["vwin"] = {"hi_v": high, "lo_v": low, "above_offset_v": above["above_offset_mid_mv"] / 1e3}
     return p
 
 
@@ -285,18 +311,31 @@ def build(folder, lean=False):
          "window": {"low": WINDOW[0], "high": WINDOW[1], "vmid": VMID},
          "pump_constant_hz": PUMP_CONSTANT}
     p.update(block_parameters(folder, here["vdd"], lean))
-    curves = ring_curves(folder, temps, here["temp"], dividers, LOOP_FIRST_BANDS if lean else FIRST_BANDS)
-    taps = p["hold"]["taps_v"] if p["hold"] else [VMID - 0.075, VMID, VMID + 0.075]
-    p["ring"] = as_band_table(curves[temps[0]], temps[0])
-    p["table"] = fit.lock_table(contiguous(curves[temps[0]]), PUMP_CONSTANT, taps, VMID, GAIN_STEP,
-                                dividers, REFERENCE)
-    if not lean:
-        p["ring_opposite"] = as_band_table(curves[temps[1]], temps[1])
-        p["table_opposite"] = fit.lock_table(contiguous(curves[temps[1]]), PUMP_CONSTANT, taps, VMID,
-                                             GAIN_STEP, dividers, REFERENCE)
-    missing = [n for n in dividers if str(n) not in p["table"]]
-    if missing:
-        raise spice.SimulationError(f"no measured band reaches N = {missing} at {temps[0]:g} C")
+    if lean:
+        curves = ring_curves(folder, temps, here["temp"], dividers, LOOP_FIRST_BANDS)
+        p["ring"] = as_band_table(curves[temps[0]], temps[0])
+        p["table"] = fit.lock_table(contiguous(curves[temps[0]]), PUMP_CONSTANT, lambda vctrl: 16, VMID,
+                                    GAIN_STEP, dividers, REFERENCE)
+        missing = [n for n in dividers if str(n) not in p["table"]]
+        if missing:
+            raise spice.SimulationError(f"no measured band reaches N = {missing} at {temps[0]:g} C")
+        return p
+
+    # tables as the logic's calibration stores them, at each temperature on this corner's DAC
+    curves = ring_curves(folder, temps, here["temp"], dividers, FIRST_BANDS,
+                         lambda found: calibration.compared_bands(found, p, dividers, REFERENCE))
+    for key, temp in (("", temps[0]), ("_opposite", temps[1])):
+        p[f"ring{key}"] = as_band_table(curves[temp], temp)
+        p[f"table{key}"] = calibration.table(every_band(curves[temp]), p, dividers, REFERENCE, GAIN_STEP)
+        unmeasured = sorted({entry["band"] for entry in p[f"table{key}"].values()} - set(curves[temp]))
+        unreached = [n for n, entry in p[f"table{key}"].items() if entry["vctrl"] is None]
+        if unmeasured:
+            raise spice.SimulationError(f"the calibration at {temp:g} C keeps bands {unmeasured}, not measured")
+        if unreached:
+            raise spice.SimulationError(f"the band calibrated at {temp:g} C for N = {unreached} does not reach it")
+    stale = sorted({entry["band"] for entry in p["table_opposite"].values()} - set(curves[temps[0]]))
+    if stale:
+        raise spice.SimulationError(f"bands {stale} of the opposite table were not measured at {temps[0]:g} C")
     return p
 
 
@@ -318,6 +357,9 @@ def loop_figures(p):
         figures[f"pm_n{n}_deg"] = row["phase_margin_deg"]
         figures[f"band_n{n}"] = row["band"]
         figures[f"code_n{n}"] = row["code"]
+        figures[f"level_n{n}"] = p["table"][str(n)]["level"]
+    for key in ("table", "table_opposite"):
+        figures[f"{key}_fail_count"] = sum(bool(entry["fail"]) for entry in p[key].values())
     least, largest, margin = linear.extremes(rows)
     figures["bw_min_mhz"] = least / 1e6
     figures["bw_max_mhz"] = largest / 1e6
@@ -327,31 +369,53 @@ def loop_figures(p):
 
     # codes and bands from tables calibrated at the opposite temperature
     least, largest, margin = linear.extremes(linear.figures(p, DIVIDERS, p["table_opposite"]))
-    figures["bw_drift_min_mhz"] = least / 1e6
-    figures["bw_drift_max_mhz"] = largest / 1e6
-    figures["pm_drift_min_deg"] = margin
+    figures["bw_opposite_min_mhz"] = least / 1e6
+    figures["bw_opposite_max_mhz"] = largest / 1e6
+    figures["pm_opposite_min_deg"] = margin
+
+    # The coefficient of Icp x R that would let a stored code follow Kvco, from the
+    # ring curves at both temperatures, and the opposite tables' bandwidth had the
+    # pump carried this corner's mean of it. No circuit carries it yet.
+    tempco = list(linear.tracking_tempco(p, DIVIDERS).values())
+    mean = sum(tempco) / len(tempco)
+    figures["tracking_tempco_min_ppm_k"] = min(tempco) * 1e6
+    figures["tracking_tempco_max_ppm_k"] = max(tempco) * 1e6
+    figures["tracking_tempco_mean_ppm_k"] = mean * 1e6
+    span = p["corner"]["temp"] - p["ring_opposite"]["temp"]
+    tracked = linear.scaled_pump(p, math.exp(mean * span))
+    least, largest, _ = linear.extremes(linear.figures(tracked, DIVIDERS, p["table_opposite"]))
+    figures["bw_opposite_tracked_min_mhz"] = least / 1e6
+    figures["bw_opposite_tracked_max_mhz"] = largest / 1e6
     return figures
 
 
 def hop_figures(p):
+    """The longest of all 90 hops with this corner's tables and with the opposite
+    temperature's, and how the longest of all splits into its steps."""
     figures = {}
-    worst = {}
-    for label, table in (("", p["table"]), ("drift_", p["table_opposite"])):
+    longest = {}
+    for label, table in (("own", p["table"]), ("opposite", p["table_opposite"])):
         settle = hop.all_hops(p, table, DIVIDERS)
         unsettled = [pair for pair, value in settle.items() if not math.isfinite(value)]
         pair, value = hop.worst(settle)
-        value = value if math.isfinite(value) else hop.RUN_LIMIT
         if unsettled:
-            print(f"hops{' with tables from the opposite temperature' if label else ''}: "
-                  f"{len(unsettled)} of {len(settle)} did not settle within {hop.RUN_LIMIT * 1e6:g} us "
-                  f"(first {unsettled[0][0]} to {unsettled[0][1]}); the figure is that limit")
-        figures[f"hop_max_{label}us" if label else "hop_max_own_us"] = value * 1e6
-        figures[f"hop_worst_{label}from"] = pair[0]
-        figures[f"hop_worst_{label}to"] = pair[1]
-        figures[f"hop_{label}count"] = len(settle)
-        worst[label] = value
-    figures["hop_max_drift_us"] = figures.pop("hop_max_drift_us")
-    figures["hop_max_us"] = max(worst.values()) * 1e6
+            print(f"hops with {label} tables: {len(unsettled)} of {len(settle)} did not settle within "
+                  f"{hop.RUN_LIMIT * 1e6:g} us (first {unsettled[0][0]} to {unsettled[0][1]}); "
+                  f"the figure is that limit")
+        figures[f"hop_max_{label}_us"] = (value if math.isfinite(value) else hop.RUN_LIMIT) * 1e6
+        figures[f"hop_worst_{label}_from"] = pair[0]
+        figures[f"hop_worst_{label}_to"] = pair[1]
+        figures[f"hop_{label}_count"] = len(settle)
+        longest[label] = (value, pair, table)
+    figures["hop_max_us"] = max(figures["hop_max_own_us"], figures["hop_max_opposite_us"])
+
+    label = max(longest, key=lambda key: longest[key][0])
+    value, pair, table = longest[label]
+    if math.isfinite(value):
+        split = hop.hop(p, *pair, table).split()
+        print(f"longest hop: {pair[0]} to {pair[1]} with {label} tables")
+        for step, seconds in split.items():
+            figures[f"hop_{step}_us"] = seconds * 1e6
     return figures
 
 
@@ -407,8 +471,17 @@ def model_bench():
           f"opposite temperature {p['ring_opposite']['temp']:g} C")
     figures = {"filter_r_kohm": p["filter"]["r_ohm"] / 1e3, "filter_c1_pf": p["filter"]["c1_f"] * 1e12,
                "filter_c2_pf": p["filter"]["c2_f"] * 1e12, "pfd_reset_ps": p["pfd"]["reset_s"] * 1e12,
-               "fb_delay_ps": p["divider"]["delay_s"] * 1e12, "hold_slew_ua": p["hold"]["imax_a"] * 1e6,
-               "hold_gm_us": p["hold"]["gm_s"] * 1e6, "vwin_hi_v": p["vwin"]["hi_v"], "vwin_lo_v": p["vwin"]["lo_v"],
+               "fb_delay_ps": p["divider"]["delay_s"] * 1e12, "preset_slew_ua": p["preset"]["slew_a"] * 1e6,
+               "preset_switch_ohm": p["preset"]["r_switch_ohm"], "preset_offset_mv": p["preset"]["offset_v"] * 1e3,
+               "preset_leak_na": p["preset"]["idle_leak_a"] * 1e9, "pump_boost_ratio": p["pump"]["boost_ratio"],
+               "filter_r_acq_kohm": p["filter"]["r_acq"] / 1e3,
+               "filter_acq_release_fc": p["filter"]["acq_release_c"] * 1e15,
+               **{f"filter_r_acq_{level.replace('.', 'p')}_kohm": r / 1e3
+                  for level, r in p["filter"]["r_acq_levels_ohm"].items()},
+               "pump_boost_up_ratio": p["pump"]["boost_up_ratio"],
+               "pump_boost_down_ratio": p["pump"]["boost_down_ratio"],
+               "vwin_hi_v": p["vwin"]["hi_v"], "vwin_lo_v": p["vwin"]["lo_v"],
+               "vwin_above_offset_mv": p["vwin"]["above_offset_v"] * 1e3,
                "bands_measured": len(p["ring"]["measured_bands"]) + len(p["ring_opposite"]["measured_bands"])}
     spice_minutes = (cpu_seconds() - start) / 60
     figures.update(loop_figures(p))

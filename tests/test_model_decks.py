@@ -69,6 +69,12 @@ def test_window_thresholds_from_a_ramp(tmp_path):
     high, low = decks.read_vwin(tmp_path, VDD)
     assert high == pytest.approx(0.92, abs=0.007)
     assert low == pytest.approx(0.58, abs=0.007)
+
+    # lo still low from power-up at the first edge
+    powered = np.where(t < clock_edges[0] + 1e-9, 0.0, lo)
+    write_raw(tmp_path / "vwin.raw", {"time": t, "v(clk)": square(t, clock_edges, 10e-9),
+                                     "v(vctrl)": vctrl, "v(hi)": hi, "v(lo)": powered})
+    assert decks.read_vwin(tmp_path, VDD)[1] == pytest.approx(0.58, abs=0.007)
     write_raw(tmp_path / "vwin.raw", {"time": t, "v(clk)": square(t, clock_edges, 10e-9),
                                      "v(vctrl)": vctrl, "v(hi)": 0 * t, "v(lo)": 0 * t + VDD})
     with pytest.raises(spice.SimulationError):
@@ -172,3 +178,38 @@ def test_pump_codes_from_legs(tmp_path):
     assert up[63, 2] == pytest.approx(63 * unit + 1e-9, rel=1e-9)
     with pytest.raises(spice.SimulationError):
         decks.read_pump(tmp_path, "\n".join(log[:-1]))
+
+
+def test_boost_ratio_per_side_and_of_the_mean():
+    log = "\n".join(["up_boost0 = 5e-06", "up_boost1 = 2.05e-05", "down_boost0 = -5.2e-06", "down_boost1 = -2e-05"])
+    found = decks.read_boost(log)
+    assert found["boost_up_ratio"] == pytest.approx(4.1)
+    assert found["boost_down_ratio"] == pytest.approx(20 / 5.2)
+    assert found["boost_ratio"] == pytest.approx(40.5 / 10.2)
+    with pytest.raises(spice.SimulationError):
+        decks.read_boost("\n".join(log.splitlines()[:-1]))
+    # a down current read with the wrong sign gives no current
+    with pytest.raises(spice.SimulationError):
+        decks.read_boost(log.replace("-2e-05", "2e-05"))
+
+
+def test_filter_runs_come_back_in_the_deck_order():
+    runs = [(0, 0.75), (1, 0.55), (1, 0.75), (1, 0.95)]
+    lines = []
+    for index in range(len(runs)):
+        lines += [f"top_re_{index} = {index + 1}", f"top_im_{index} = -{index + 2}",
+                  f"inner_re_{index} = {index + 3}", f"inner_im_{index} = -{index + 4}"]
+    found = decks.read_filter("\n".join(lines), runs)
+    assert found[0] == (complex(1, -2), complex(3, -4))
+    assert found[3] == (complex(4, -5), complex(6, -7))
+    with pytest.raises(spice.SimulationError):
+        decks.read_filter("\n".join(lines[:-1]), runs)
+
+
+def test_release_charge_from_both_plates():
+    log = "nr_before = 0.75\ntop_before = 0.75\nnr_after = 0.7489\ntop_after = 0.7489"
+    assert decks.read_release(log, 50e-12, 1.5e-12) == pytest.approx(-1.1e-3 * 51.5e-12)
+    with pytest.raises(spice.SimulationError):
+        decks.read_release(log.replace("top_after = 0.7489", "top_after = 0.7520"), 50e-12, 1.5e-12)
+    with pytest.raises(spice.SimulationError):
+        decks.read_release("\n".join(log.splitlines()[:3]), 50e-12, 1.5e-12)

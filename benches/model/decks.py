@@ -18,6 +18,13 @@ REGULATOR_STEP = 0.02
 RING_LOAD_OHM = 1500
 RING_LOAD_F = 200e-15
 FILTER_PROBE_HZ = 1e6
+# vctrl levels of the acquisition switch's resistance; the model takes vmid's
+FILTER_ACQ_POINTS = (0.55, 0.75, 0.95)
+# acq falls here, and the plates have equalised this long after
+RELEASE_AT = 20e-9
+RELEASE_SETTLE = 200e-9
+# a typical stored code, for the boost ratio
+BOOST_CODE = 20
 REFERENCE_PERIOD = 20e-9
 # warm-up, aligned, ref 4 ns ahead, aligned, fb 4 ns ahead, aligned
 PFD_OFFSETS = (0.0, 0.0, 4e-9, 0.0, -4e-9, 0.0)
@@ -39,39 +46,91 @@ def bias_lines():
 
 # filter
 
-def filter_deck():
-    return f"""loop filter impedance
-{spice.signoff_includes()}
-Iprobe 0 vctrl dc 0 ac 1
-* a DC path for the operating point only
-Rdc vctrl 0 1e12
-Vacq acq 0 0
-Vsupply vdd 0 {os.environ.get("SIGNOFF_VDD", "1.8")}
-xlf vctrl nr 0 acq vdd lf
-.control
+def filter_deck(vdd, points=FILTER_ACQ_POINTS):
+    """One AC point into vctrl with acq low at vmid, then with acq high at each of points.
+
+    vctrl is held at its level, because the acquisition switch's resistance follows
+    its source voltage.
+    """
+    runs = [(0, VMID)] + [(1, point) for point in points]
+    steps = []
+    for index, (acq, level) in enumerate(runs):
+        steps.append(f"""alter Vacq dc = {vdd * acq}
+alter Vlevel dc = {level}
 ac lin 1 {FILTER_PROBE_HZ} {FILTER_PROBE_HZ}
 let top_re = real(v(vctrl))
 let top_im = imag(v(vctrl))
 let inner_re = real(v(nr))
 let inner_im = imag(v(nr))
-echo "top_re = $&top_re"
-echo "top_im = $&top_im"
-echo "inner_re = $&inner_re"
-echo "inner_im = $&inner_im"
+echo "top_re_{index} = $&top_re"
+echo "top_im_{index} = $&top_im"
+echo "inner_re_{index} = $&inner_re"
+echo "inner_im_{index} = $&inner_im\"""")
+    return f"""loop filter impedance, acq low and high
+{spice.signoff_includes()}
+Iprobe 0 vctrl dc 0 ac 1
+* The level reaches vctrl through 1 kH, which is open at the AC point; a resistor
+* large enough for that let the devices' leakage pull vctrl to 0.07 V.
+Ldc vctrl level 1e3
+Vlevel level 0 {VMID}
+Vacq acq 0 0
+Vsupply vdd 0 {vdd}
+xlf vctrl nr 0 acq vdd lf
+.control
+{chr(10).join(steps)}
+.endc
+.end
+""", runs
+
+
+def read_filter(log, runs):
+    """(top, inner) voltages of each run, in the order of filter_deck's runs."""
+    names = [f"{part}_{index}" for index in range(len(runs))
+             for part in ("top_re", "top_im", "inner_re", "inner_im")]
+    values = spice.echoed(log, names)
+    return [(complex(values[f"top_re_{index}"], values[f"top_im_{index}"]),
+             complex(values[f"inner_re_{index}"], values[f"inner_im_{index}"])) for index in range(len(runs))]
+
+
+
+def release_deck(vdd, release_at=RELEASE_AT, settle=RELEASE_SETTLE):
+    """acq falls with a logic edge, both plates floating at vmid; v(nr) and v(vctrl) before and after."""
+    return f"""acquisition switch release
+{spice.signoff_includes()}
+Vsupply vdd 0 {vdd}
+Vacq acq_drive 0 pwl(0 {vdd} {release_at:.3e} {vdd} {release_at + 100e-12:.3e} 0)
+Racq acq_drive acq 100
+xlf vctrl nr 0 acq vdd lf
+.ic v(vctrl)={VMID} v(nr)={VMID}
+.options method=trap
+.control
+tran 0.1n {release_at + settle:.3e} 0 0.5n
+meas tran nr_before find v(nr) at={release_at - 1e-9:.3e}
+meas tran top_before find v(vctrl) at={release_at - 1e-9:.3e}
+let last = length(time) - 1
+let nr_after = v(nr)[last]
+let top_after = v(vctrl)[last]
+echo "nr_before = $&nr_before"
+echo "top_before = $&top_before"
+echo "nr_after = $&nr_after"
+echo "top_after = $&top_after"
 .endc
 .end
 """
 
 
-def read_filter(log):
-    values = spice.echoed(log, ("top_re", "top_im", "inner_re", "inner_im"))
-    return (complex(values["top_re"], values["top_im"]), complex(values["inner_re"], values["inner_im"]))
-
+def read_release(log, c1, c2):
+    """Charge (C) that the falling acq leaves on the filter, from both plates' moves."""
+    values = spice.echoed(log, ("nr_before", "top_before", "nr_after", "top_after"))
+    if abs(values["nr_after"] - values["top_after"]) > 1e-4:
+        raise spice.SimulationError("the plates had not settled together after the release")
+    return c1 * (values["nr_after"] - values["nr_before"]) + c2 * (values["top_after"] - values["top_before"])
 
 # pump
 
-def pump_deck(vdd, points=PUMP_POINTS):
+def pump_deck(vdd, points=PUMP_POINTS, boost=False):
     """Each leg's up and down current at vmid, and code 63's over vctrl; bias block included.
+    With boost set, BOOST_CODE's up and down follow with boost low and high.
 
     Every operating point of the pump takes about 0.9 s (each falls back on gmin
     stepping), so the 64 codes are composed from the six legs, and their shape in
@@ -99,6 +158,8 @@ alter Vdn dc = {dn}
 alter Vdnb dc = {vdd - dn}
 dc Vout {points[0]} {points[-1] + 0.001} {points[1] - points[0]:.4g}
 wrdata pump_{side}.txt i(Vout)""")
+    if boost:
+        steps += boost_steps(vdd)
     return f"""pump currents per leg
 {spice.signoff_includes()}
 Vdd vdd 0 {vdd}
@@ -145,48 +206,32 @@ def read_pump(folder, log, points=PUMP_POINTS):
     return result
 
 
-# hold follower
-
-def follower_deck(vdd, stop=2.5e-6, step_at=0.1e-6):
-    """cal held, hold stepped from the low tap to the high tap, into the loop filter."""
-    levels = {"en": 1, "cal": 1, "boost": 0, "acq": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1}
-    levels.update({f"code{bit}": (10 >> bit) & 1 for bit in range(6)})
-    return f"""hold follower step
-{spice.signoff_includes()}
-Vdd vdd 0 {vdd}
-{static_levels(vdd, levels)}
-{bias_lines()}
-Vib_reg vdd ib_reg 0
-xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost out cp
-Vsense out vctrl 0
-xlf vctrl nr 0 acq vdd lf
-.options method=trap
-.control
+def boost_steps(vdd):
+    """BOOST_CODE's up and down at vmid, boost low then high."""
+    steps = ["\n".join(f"alter Vcode{bit} dc = {vdd * ((BOOST_CODE >> bit) & 1)}" for bit in range(6))]
+    for boost in (0, 1):
+        steps.append(f"alter Vboost dc = {vdd * boost}")
+        for side, (up, dn) in (("up", (vdd, 0)), ("down", (0, vdd))):
+            steps.append(f"""alter Vup dc = {up}
+alter Vupb dc = {vdd - up}
+alter Vdn dc = {dn}
+alter Vdnb dc = {vdd - dn}
 op
-let tap_low = v(vctrl)
-echo "tap_low_v = $&tap_low"
-alter Vhold0 dc = {vdd}
-op
-let tap_mid = v(vctrl)
-echo "tap_mid_v = $&tap_mid"
-alter Vhold0 dc = 0
-alter @Vhold1[pwl] = [ 0 {vdd} 1 {vdd} ]
-op
-let tap_high = v(vctrl)
-echo "tap_high_v = $&tap_high"
-alter @Vhold1[pwl] = [ 0 0 {step_at} 0 {step_at + 1e-9} {vdd} ]
-tran 2n {stop} 0 5n
-write follower.raw v(vctrl) i(Vsense)
-.endc
-.end
-""", step_at
+let current = i(Vout)
+echo "{side}_boost{boost} = $&current\"""")
+    return steps
 
 
-def read_follower(folder, log, step_at):
-    values = spice.echoed(log, ("tap_low_v", "tap_mid_v", "tap_high_v"))
-    waves = spice.read_raw(Path(folder) / "follower.raw")
-    after = waves["time"] > step_at + 10e-9
-    return values, waves["v(vctrl)"][after], waves["i(vsense)"][after]
+def read_boost(log):
+    """Boosted over normal current at BOOST_CODE: each side's, and the mean's for the model."""
+    names = [f"{side}_boost{boost}" for side in ("up", "down") for boost in (0, 1)]
+    values = spice.echoed(log, names)
+    normal = {side: sign * values[f"{side}_boost0"] for side, sign in (("up", 1), ("down", -1))}
+    boosted = {side: sign * values[f"{side}_boost1"] for side, sign in (("up", 1), ("down", -1))}
+    if not all(current > 0 for current in (*normal.values(), *boosted.values())):
+        raise spice.SimulationError(f"code {BOOST_CODE} gives no current on one side, boosted or not")
+    return {"boost_up_ratio": boosted["up"] / normal["up"], "boost_down_ratio": boosted["down"] / normal["down"],
+            "boost_ratio": sum(boosted.values()) / sum(normal.values()), "boost_code": BOOST_CODE}
 
 
 # regulator
@@ -400,8 +445,9 @@ def read_vwin(folder, vdd):
     for node in ("hi", "lo"):
         sampled[node] = np.interp(clock + 5e-9, t, waves[f"v({node})"]) > vdd / 2
     vctrl = np.interp(clock, t, waves["v(vctrl)"])
-    sets = np.nonzero(sampled["hi"])[0]
-    clears = np.nonzero(~sampled["lo"])[0]
-    if sets.size == 0 or clears.size == 0 or sets[0] == 0 or clears[0] == 0:
+    # the first edge can still show the latches' power-up state, so reading starts at the second
+    sets = np.nonzero(sampled["hi"][1:])[0] + 1
+    clears = np.nonzero(~sampled["lo"][1:])[0] + 1
+    if sets.size == 0 or clears.size == 0 or sets[0] == 1 or clears[0] == 1:
         raise spice.SimulationError("window comparators did not change during the ramp")
     return float(vctrl[sets[0]]), float(vctrl[clears[0]])

@@ -39,3 +39,58 @@ bench takes each corner's taps from the model's parameters, with the code comput
 over the nominal 0.15 V span as the logic does (the pump's unit scales with vdd as
 the taps do, so Icp x Kvco / N holds). The same run then gave 0 failures at tt, ss
 and ff parameters, 181.5 CPU seconds.
+
+## Hops with opposite-temperature tables over 2 us with 25 acquisition pulses
+
+With the acquisition mode at 25 pump pulses, every one of the 90 hops at ss with tables
+calibrated at -40 C and run at 125 C failed its 2 us check: the longest took 2.460 us
+(10 to 13), against 0.84 us with the corner's own tables (`LOGIC_CASES=slow python3
+benches/logic.py` at commit ff26dbe, on the model's stand-in preset, boost and
+acquisition parameters). The model's own hop (model/hop.py at the same commit, 25
+pulses) gave 2.30 us for 9 to 10 and 2.34 us for 18 to 11. Swapping one field of the
+table at a time in the model's hop showed the cause. With the opposite table's bands and
+levels and the corner's own codes, 9 to 10 and 18 to 11 still took 2.02 us, while the
+corner's own levels with the opposite codes took 0.76 and 0.68 us. The stored level, up
+to 100 mV off the lock point at 125 C, was more than 25 pulses of acquisition could
+take up.
+
+Fix: the acquisition mode was lengthened to 48 pulses (0.96 us), as the model sized it.
+The longest ss hop with opposite tables is then 1.360 us (15 to 16), and 0.840 us with
+the corner's own (`signoff sim signoff/smitick.toml logic` at commit cbfd846, stand-in
+parameters).
+
+## Pump code against the DAC's measured step
+
+Calibration takes Kvco from the fb counts at levels 10 and 22 over their nominal span of
+0.15 V (12 steps of 12.5 mV), since the logic cannot know the DAC's real step. With the
+preset's measured parameters (merged at commit f52d472) the step is 12.89 mV at tt,
+15.30 mV at ss and 11.27 mV at ff, so the codes that calibration computes differ from
+the model's own table codes, which use the true Kvco. At ss they are 15 to 19 against
+19 to 23 (about 18% low), at ff 16 to 20 against 15 to 18 (about 11% high), and at tt
+within one (the logic's formula evaluated in python on the merged parameters against
+`p["table"]`). Icp x Kvco / N holds only if the pump's unit current tracks the DAC
+step, as it tracked the old taps through vdd. The logic bench expects the logic's own
+formula, so it does not flag this. Not fixed: the question of a shared reference for
+the pump's unit and the DAC step is with the analog, preset and model parts.
+
+## Hops to N = 9 at ss with tables from -40 C, on the measured preset
+
+With the preset's measured parameters (merged at commit f52d472) ten of the 90 hops at
+ss with tables calibrated at -40 C and run at 125 C missed 2 us: every hop into N = 9,
+2.44 to 2.60 us, and 9 to 10 at 2.02 us (`signoff sim signoff/smitick.toml logic` at
+commit eccf260). The other 80, and all 90 with the corner's own tables (longest
+1.100 us), met it. Calibration at -40 C stored band 5, code 8 and level 13 for N = 9,
+where the model's table holds band 4, code 13 and level 19. Level 16 sits at 0.743 V
+with the measured DAC at ss, against the model's vmid of 0.75 V, and N = 9 at -40 C lies
+close to the midpoint between bands 4 and 5 there, so the nearer-band rule kept band 5.
+At 125 C that band's lock point falls about 100 mV below the stored level.
+
+Two runs split the cause. In the model's hop (17 to 9 on the ss parameters, the other
+entries from its own opposite table) the model's entry settles in 1.219 us and the
+logic's in 2.500 us; the logic's band and level with the model's code take 1.899 us, and
+the model's band and level with the logic's code 1.621 us. In a scratch copy of the
+logic with the code scaled to the measured step (CODE_SCALE 392 in place of 320,
+`LOGIC_CASES=slow python3 benches/logic.py`) the hops into N = 9 still took 2.16 to
+2.32 us. So the band kept at -40 C, next to a band boundary, is the larger part, and the
+code's dependence on the DAC step (above) the rest. Not fixed: the band rule and the
+DAC's centre are fixed by the plan, and the row is listed in signoff/pending.

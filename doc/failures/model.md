@@ -4,7 +4,7 @@ Figures here come from the loop model (`signoff sim signoff/smitick.toml model
 --corner X`), whose parameters are the schematic block benches at that corner, unless
 a line says otherwise.
 
-## Hop settling misses 2 us at ss and tt
+## Hop settling missed 2 us with the hold follower
 
 | corner | own tables | tables from the opposite temperature |
 |---|---|---|
@@ -68,6 +68,63 @@ node that settles within the hold, and a preset level stored with each band (a D
 code or taps about 30 mV apart), with the logic's table widened to hold it. It is
 not built. The row stays listed with its best figure, 3.86 us at ss.
 
+## Hops with the preset onto nr: 25 pump pulses of acquisition were too short
+
+The fix for the hold follower is the preset leaf, which drives C1's plate nr to a
+5-bit level stored with each N, and an acquisition mode (pump x4, half of R shorted)
+when the loop closes. With the contract's first length of acquisition, 25 pump
+pulses, the hops with each corner's own tables took 0.58 us at ss, 0.80 us at tt and
+0.80 us at ff, but with tables from the opposite temperature extreme the longest took
+2.36 us at ss (17 to 11, tables from -40 C), 1.20 us at tt and 0.82 us at ff. These
+were python runs of `model.hop` on the committed parameters of commit 372d0c9, whose
+preset, boost and r_acq values were stand-ins (100 uA slew, 400 ohm switch, no offset,
+boost 4, R/2); the model bench at ss on the same stand-ins printed 2.36 us too.
+
+Cause, shown by model runs at ss with tables from -40 C (one change each, all 90
+hops, same parameters): the stored level of N = 11 is 0.775 V, 103 mV above its lock
+point at 125 C (0.672 V in band 5), and when boost and acq drop at 0.75 us C1 still
+holds part of that error, which the normal loop (1.14 to 1.34 MHz with the cold codes)
+then takes 1.6 us to remove.
+
+| change | longest hop |
+|---|---|
+| none | 2.36 us (17 to 11) |
+| levels set to each N's lock point at 125 C, codes cold | 0.78 us (15 to 12) |
+| codes from the 125 C gain, levels cold | 2.18 us (12 to 11) |
+| acquisition 35 pump pulses | 2.10 us (17 to 11) |
+| acquisition 40 | 1.90 us (17 to 11) |
+| acquisition 45 | 1.20 us (15 to 16) |
+| acquisition 48 | 1.24 us (15 to 16) |
+| acquisition 50 | 1.28 us (15 to 16) |
+| acquisition 60 | 1.44 us (17 to 11) |
+| acquisition 75 | 1.44 us (17 to 11) |
+
+So the stale level sets the time and the cold code hardly matters. At 48 pulses the
+other corners stayed under 1 us on the same stand-ins (tt 0.96 us with tables from
+125 C and 0.86 us with its own, ff 0.82 and 0.86 us, ss 0.58 us with its own).
+
+Fix: 48 pump pulses of acquisition (ACQ_CYCLES = 48, 0.96 us), taken by the logic as
+well. The model bench with every parameter measured (`signoff sim
+signoff/smitick.toml model --corner X`, commit 1e72c38, extracted ring, the other
+blocks schematic, the preset leaf of commit de766e8 and the filter's transmission-gate
+acquisition switch) gives:
+
+| corner | own tables | tables from the opposite extreme | longest hop's split |
+|---|---|---|---|
+| tt | 0.92 us (17 to 16) | 0.96 us (10 to 12, from 125 C) | handshake 0.042, band switch 0.022, preset 0.216, tail 0.680 us |
+| ss | 0.76 us (11 to 18) | 1.24 us (15 to 16, from -40 C) | handshake 0.040, band switch 0.020, preset 0.220, tail 0.960 us |
+| ff | 0.88 us (18 to 9) | 0.82 us (18 to 10, from 125 C) | handshake 0.054, band switch 0.017, preset 0.209, tail 0.600 us |
+
+The preset's measured slew (254 uA at ss, 387 uA at tt, 565 uA at ff) and switch
+(259, 171 and 107 ohm) settle nr well inside the preset window, so the tail after the
+loop closes holds the whole margin. The acquisition switch's release charge reads
+-0.18 fC at ss, +0.05 fC at tt and 0 at ff, at the release deck's resolution of about
+0.05 fC (seven printed digits of each plate). An earlier run at commit f8582ba, with
+the NMOS-only switch and the preset's first cut, gave 0.94, 1.24 and 0.88 us.
+A hop from tables of the opposite extreme starts its preset up to about 100 mV from
+the lock point, because the drift refresh keeps only the running entry's level
+current.
+
 ## The model departs 26.6% from the whole transistor lock at ss
 
 Against the whole transistor locks of the revised oscillator (`make lock-whole` at commit
@@ -97,15 +154,61 @@ settling run's behavioural oscillator and the transistor ring with its regulator
 not found. Not fixed: the model would carry the code write's charge, or the pump would
 stop sharing it (pump-code-write), and the oscillator side needs its own look.
 
+What the model would need to carry the code write. The pump of this revision (one
+shared cascode a side, the follower keeping only the dummy at out, the taps gone) has
+not had its code write measured, so the 20 mV and ten cycles above belong to the
+previous pump. The model would take three things from a short deck of its own at each
+corner (bias, pfd, cp, lf, vctrl at the lock point, ref and fb aligned, about 30
+reference cycles, well under a CPU minute): the dummy's offset from vctrl after
+writing code 0 to 20 and 10 to 20 and 20 to 10, fitted as a step that decays with one
+time constant; the charge each pulse carries onto vctrl for a given offset, which is
+the nup and ndn capacitance that the pfdcp bench already reports (c_nup_ff,
+c_ndn_ff) times that offset; and a check that the per-pulse charge so predicted
+matches the deck's net charge within 20%. In the model a code change would then start
+the decaying offset, and each pump pulse would add its charge to vctrl. To judge the
+result at ss it would need `make lock-whole` at ss (35 CPU minutes) and
+`benches/loop/agree_whole.py` against the model with and without the code write; that
+run was not made here. In a hop the code is written while cal holds the pump on its
+dummy, about ten reference cycles before the loop closes, which is about as long as
+the transient lasted on the previous pump.
+
 ## Bandwidth with tables from the opposite temperature
 
-The rows judge the bandwidth with each corner's own tables. With the band, code
-and lock point of tables calibrated at the opposite temperature (review case C2) the
-bench prints 2.56 to 2.79 MHz at tt, 1.19 to 1.37 MHz at ss (tables from -40 C) and
-3.38 to 3.76 MHz at ff (tables from 125 C), margin 60.4 deg or more. The ring's gain
-moves with temperature, so a code set cold is 30% short hot and a code set hot 60%
-long cold. A table recalibrated with temperature, or a pump unit that tracks the
-ring's gain, would be needed to hold 1.5 to 3 MHz there.
+Two project rows, bandwidth_opposite_min and bandwidth_opposite_max, judge the
+bandwidth with the band, code and level of tables calibrated at the opposite
+temperature extreme (review case C2) against the limits of the locked bandwidth
+rows. The model bench (`signoff sim signoff/smitick.toml model --corner X`, commit
+1e72c38, extracted ring, the other blocks schematic) gives 2.71 to 2.84 MHz at tt
+(tables from 125 C), 1.14 to 1.34 MHz at ss (tables from -40 C) and 3.55 to 3.83 MHz
+at ff (tables from 125 C), margin 60.2 deg or more. The stored code holds Icp x Kvco /
+N only at its calibration temperature, and the ring's gain falls with temperature.
+
+From the ring curves at both temperatures, at each N's lock point in every band
+that either table stores for it, Icp x R would need these coefficients for a code to
+hold Icp x Kvco / N at the other extreme (`tracking_tempco_*` of the model bench):
+
+| corner | temperatures | least | mean | largest |
+|---|---|---|---|---|
+| tt | 27 and 125 C | 2355 ppm/K | 2517 ppm/K | 2663 ppm/K |
+| ss | 125 and -40 C | 2374 ppm/K | 2608 ppm/K | 2982 ppm/K |
+| ff | -40 and 125 C | 2537 ppm/K | 2702 ppm/K | 2849 ppm/K |
+
+Had the pump carried the corner's mean coefficient, the opposite tables would give
+2.03 to 2.12 MHz at tt, 1.80 to 2.17 MHz at ss and 2.13 to 2.27 MHz at ff
+(`bw_opposite_tracked_*`), inside both rows. That figure assumes more than a
+coefficient, though. The logic sets code = round(k N / Kvco) from the gain it
+measures, so with a unit current that rises 2600 ppm/K the code calibrated at one
+temperature carries that temperature's unit current into the loop, and the own
+tables' bandwidth would move with the unit current itself (about +29% at 125 C and
+-16% at -40 C against 27 C). A circuit would need two things: a unit current of
+about vmid / R_rep x (1 + 0.0026 (T - 27 C)), for instance a PTAT part from the bias
+block's beta-multiplier mixed into the replica's reference (a pure PTAT current rises
+3300 ppm/K at 27 C, so about three quarters PTAT), and a calibration that measures
+the gain against the same unit, for example the Kvco count taken across DAC levels
+whose step is that current through a resistor of the string's kind. Neither is in the
+contract's blocks (the DAC hangs from a reference that does not follow vdd, and k is
+a constant in the logic), so the model does not carry the coefficient, and both rows
+stay listed in signoff/pending.
 
 ## No valid agreement figure at tt yet
 

@@ -125,6 +125,69 @@ A hop from tables of the opposite extreme starts its preset up to about 100 mV f
 the lock point, because the drift refresh keeps only the running entry's level
 current.
 
+## Hops on the table that the logic stores
+
+The figures above ran on a table the model built for itself: each entry's band the
+one whose crossing lay nearest vmid, its code from the true gain at the lock point and
+its level nearest the lock point. The logic calibrates otherwise (band search at DAC
+level 16, gain from the counts at levels 10 and 22 over the nominal 0.15 V), and its
+cocotb bench on that model found hops into N = 9 at ss with tables from -40 C taking
+2.44 to 2.60 us (logic bench, i14-logic f52d472). The model bench now builds both
+tables by the logic's rules on the corner's measured DAC (`model.calibration`, see
+model/README.md), and a hop presets the target's stored level moved by as many steps
+as the drift refresh has moved the running entry (`hop.target_level`), which is the
+logic's shared level shift.
+
+On the committed parameters of commit f89e640 (previous DAC, python runs of
+`hop.all_hops` and `linear.figures` with the new tables) the longest hops were 0.94 us
+at tt (own tables), 1.44 us at ss (18 to 9, tables from -40 C) and 0.86 us at ff. At ss
+the stored levels of the cold table sit up to 8 steps above the hot lock points, and
+the shift carries that down with the running entry: the hops into N = 9 took 0.64 us
+from 10 and 12, 0.94 us from 15 and 1.32 us from 18, whose band drifts least.
+
+The model bench on the current DAC of the preset leaf (i14-preset 30ac547, merged), the
+extracted ring and the other blocks schematic (`signoff sim signoff/smitick.toml model
+--corner X`, tt at commit 432d398, ss at 554fc86, ff at c394309, the same model code)
+gives:
+
+| corner | DAC step | own tables | tables from the opposite extreme | longest hop's split |
+|---|---|---|---|---|
+| tt | 12.86 mV | 0.94 us (17 to 13) | 0.92 us (13 to 14, from 125 C) | handshake 0.055, band switch 0.017, preset 0.209, tail 0.660 us |
+| ss | 15.56 mV | 0.84 us (13 to 14) | 1.42 us (12 to 17, from -40 C) | handshake 0.040, band switch 0.020, preset 0.200, tail 1.160 us |
+| ff | 11.19 mV | 0.86 us (18 to 9) | 0.82 us (9 to 10, from 125 C) | handshake 0.054, band switch 0.017, preset 0.209, tail 0.580 us |
+
+Every entry of every table calibrated without fail. hop_settling is met at each
+corner.
+
+## Bandwidth at ss with the logic's codes
+
+With the logic's codes the own tables' bandwidth at ss falls to 1.49 to 1.64 MHz
+against the 1.5 MHz of bandwidth_min (model bench at ss, commit 554fc86). tt gives 1.92
+to 2.12 MHz and ff 2.35 to 2.59 MHz, margin 62.8, 63.8 and 61.3 deg. The code divides
+the count difference over 12 DAC steps by the nominal 0.15 V, so it scales as
+12.5 mV over the real step: 20% low at ss, where the step is 15.56 mV, and 12% high at
+ff (11.19 mV). The model's own codes (true gain) gave 1.94 to 2.05 MHz at ss on the
+previous parameters.
+
+Looks, python on the parameters of that run (`model/params/ss.json`), the DAC moved
+about level 16 so that the band search reads the same point:
+
+| change | bandwidth over N at ss |
+|---|---|
+| none (step 15.56 mV) | 1.490 to 1.644 MHz |
+| step 15.30 mV (the previous DAC's) | 1.524 to 1.644 MHz |
+| step 15.0 mV | 1.549 to 1.685 MHz |
+| step 14.0 mV | 1.685 to 1.867 MHz |
+| step 12.5 mV | 1.890 to 2.102 MHz |
+| step as measured, codes scaled by 12.5 mV over it | 1.890 to 2.102 MHz |
+
+With a 12.5 mV step the longest hops at ss are 0.72 us (own) and 1.24 us (from -40 C).
+The cause is the DAC's step at ss against the logic's nominal span, shown by the runs
+above. Not fixed here: the fix lies in the preset (a step within about 3% of 12.5 mV
+at ss) or in the pump (a unit current that follows the DAC's step, so that the count
+difference over the nominal span still gives Icp x Kvco / N). The row stays listed in
+signoff/pending.
+
 ## The model departs 26.6% from the whole transistor lock at ss
 
 Against the whole transistor locks of the revised oscillator (`make lock-whole` at commit
@@ -177,11 +240,15 @@ the transient lasted on the previous pump.
 Two project rows, bandwidth_opposite_min and bandwidth_opposite_max, judge the
 bandwidth with the band, code and level of tables calibrated at the opposite
 temperature extreme (review case C2) against the limits of the locked bandwidth
-rows. The model bench (`signoff sim signoff/smitick.toml model --corner X`, commit
-1e72c38, extracted ring, the other blocks schematic) gives 2.71 to 2.84 MHz at tt
-(tables from 125 C), 1.14 to 1.34 MHz at ss (tables from -40 C) and 3.55 to 3.83 MHz
-at ff (tables from 125 C), margin 60.2 deg or more. The stored code holds Icp x Kvco /
-N only at its calibration temperature, and the ring's gain falls with temperature.
+rows. With the tables that the logic stores, the model bench (`signoff sim
+signoff/smitick.toml model --corner X`, tt at commit 432d398, ss at 554fc86, ff at
+c394309, extracted ring, the other blocks schematic, current DAC) gives 2.48 to 2.71 MHz
+at tt (tables from 125 C), 0.92 to 1.07 MHz at ss (tables from -40 C) and 3.97 to 4.68
+MHz at ff (tables from 125 C), margin 58.7 deg or more. The stored code holds Icp x
+Kvco / N only at its calibration temperature, and the ring's gain falls with
+temperature. The DAC step widens the spread (codes 20% low at ss and 12% high at ff,
+see above). On the model's own table of commit 1e72c38 (true gain, previous DAC) the
+figures were 2.71 to 2.84 MHz at tt, 1.14 to 1.34 MHz at ss and 3.55 to 3.83 MHz at ff.
 
 From the ring curves at both temperatures, at each N's lock point in every band
 that either table stores for it, Icp x R would need these coefficients for a code to
@@ -189,13 +256,14 @@ hold Icp x Kvco / N at the other extreme (`tracking_tempco_*` of the model bench
 
 | corner | temperatures | least | mean | largest |
 |---|---|---|---|---|
-| tt | 27 and 125 C | 2355 ppm/K | 2517 ppm/K | 2663 ppm/K |
-| ss | 125 and -40 C | 2374 ppm/K | 2608 ppm/K | 2982 ppm/K |
+| tt | 27 and 125 C | 2355 ppm/K | 2508 ppm/K | 2663 ppm/K |
+| ss | 125 and -40 C | 2340 ppm/K | 2595 ppm/K | 2982 ppm/K |
 | ff | -40 and 125 C | 2537 ppm/K | 2702 ppm/K | 2849 ppm/K |
 
 Had the pump carried the corner's mean coefficient, the opposite tables would give
-2.03 to 2.12 MHz at tt, 1.80 to 2.17 MHz at ss and 2.13 to 2.27 MHz at ff
-(`bw_opposite_tracked_*`), inside both rows. That figure assumes more than a
+1.87 to 2.03 MHz at tt, 1.40 to 1.66 MHz at ss and 2.34 to 2.69 MHz at ff
+(`bw_opposite_tracked_*`, the same runs); ss stays under 1.5 MHz by the DAC step's
+share (2.03 to 2.27 MHz on the model's own codes at commit 1e72c38). That figure assumes more than a
 coefficient, though. The logic sets code = round(k N / Kvco) from the gain it
 measures, so with a unit current that rises 2600 ppm/K the code calibrated at one
 temperature carries that temperature's unit current into the loop, and the own

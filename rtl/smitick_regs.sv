@@ -1,7 +1,8 @@
 // Register block on an APB-style port, clocked by ref_clk.
 // Holds control, the requested N, the sticky status flags, the band table that
 // calibration fills, the refresh keeps and software may rewrite, and the monitor's
-// threshold. A write of N outside 9 to 18 leaves N as it was and sets the illegal-N
+// threshold. When the refresh moves the running entry's level a step, every other
+// entry's level moves the same step, saturating at 0 and 31, and is marked stale. A write of N outside 9 to 18 leaves N as it was and sets the illegal-N
 // flag. A table entry holds band [2:0], code [8:3], level [13:9], fail [14] and
 // stale [15].
 module smitick_regs (
@@ -45,7 +46,8 @@ module smitick_regs (
     input  logic        level_write,
     input  logic [4:0]  new_level,
     input  logic        stale_clear,
-    input  logic        stale_others,
+    input  logic        shift_others,
+    input  logic        shift_up,
 
     // monitor
     output logic [7:0]  monitor_threshold,
@@ -85,6 +87,17 @@ module smitick_regs (
     assign cal_fail = |failed || trip_fail;
 
     assign table_entry = table_index < 4'd10 ? band_table[table_index] : 16'd0;
+
+    // shifted levels of the other entries, and the entry a bus write addresses
+    logic [4:0] shifted [10];
+    logic [9:0] bus_hit;
+    for (genvar i = 0; i < 10; i++) begin : entry
+        logic [4:0] stored;
+        assign bus_hit[i] = write && table_hit && table_address == 4'(i);
+        assign stored     = band_table[i][13:9];
+        assign shifted[i] = shift_up ? (stored == 5'd31 ? stored : stored + 1'b1)
+                                     : (stored == 5'd0 ? stored : stored - 1'b1);
+    end
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -142,17 +155,23 @@ module smitick_regs (
                 endcase
             end
 
-            // refresh, then calibration, win over a software write in the same cycle
+            // A software write keeps its entry whole: the refresh's move or shift of that
+            // entry in the same cycle is dropped, so no word mixes written and refreshed fields.
             for (int i = 0; i < 10; i++) begin
-                if (4'(i) == table_index) begin
-                    if (level_write)
-                        band_table[i][13:9] <= new_level;
-                    if (stale_clear)
-                        band_table[i][15] <= 1'b0;
-                end else if (stale_others) begin
-                    band_table[i][15] <= 1'b1;
+                if (!bus_hit[i]) begin
+                    if (4'(i) == table_index) begin
+                        if (level_write)
+                            band_table[i][13:9] <= new_level;
+                        if (stale_clear)
+                            band_table[i][15] <= 1'b0;
+                    end else if (shift_others) begin
+                        band_table[i][13:9] <= shifted[i];
+                        band_table[i][15]   <= 1'b1;
+                    end
                 end
             end
+
+            // calibration wins over both
             if (table_write && table_write_index < 4'd10)
                 band_table[table_write_index] <= table_write_entry;
         end

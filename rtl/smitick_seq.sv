@@ -4,7 +4,8 @@
 // requested N through a preset hop. A legal write of N hops to it; the loop opens
 // again for calibration only on a recalibration command, and clk_out is gated from
 // the start of any calibration until lock is claimed. While locked and idle it keeps
-// the running entry's level on the lock point from vwin's above flag.
+// the running entry's level on the lock point from vwin's above flag, and every other
+// entry's level moves the same step with it.
 module smitick_seq #(
     parameter int BIAS_CYCLES      = 32,
     // V0 settles through the divider's filter in about 10 us after en
@@ -42,7 +43,8 @@ module smitick_seq #(
     output logic        level_write,
     output logic [4:0]  new_level,
     output logic        stale_clear,
-    output logic        stale_others,
+    output logic        shift_others,
+    output logic        shift_up,
 
     // loop state
     output logic        enable,
@@ -193,7 +195,8 @@ module smitick_seq #(
 
     assign level_write  = move_up || move_down;
     assign new_level    = move_up ? entry_level + 1'b1 : entry_level - 1'b1;
-    assign stale_others = level_write;
+    assign shift_others = level_write;
+    assign shift_up     = move_up;
     assign stale_clear  = result_valid && result_up && !above && not_down;
 
     always_ff @(posedge clk or negedge rst_n) begin

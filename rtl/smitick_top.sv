@@ -83,7 +83,8 @@ module smitick_top (
     logic        level_write;
     logic [4:0]  new_level;
     logic        stale_clear;
-    logic        stale_others;
+    logic        shift_others;
+    logic        shift_up;
     logic [7:0]  monitor_threshold;
     logic [11:0] monitor_count;
     logic [11:0] monitor_total;
@@ -98,7 +99,7 @@ module smitick_top (
         .window_high(hi_sync), .window_low(lo_sync),
         .table_write, .table_write_index, .table_write_entry,
         .table_index, .table_entry, .trip_fail, .cal_fail,
-        .level_write, .new_level, .stale_clear, .stale_others,
+        .level_write, .new_level, .stale_clear, .shift_others, .shift_up,
         .monitor_threshold, .monitor_count, .monitor_total, .monitor_pass, .monitor_done
     );
 
@@ -124,7 +125,7 @@ module smitick_top (
         .hop_start(seq_hop_start), .hop_n(seq_hop_n), .hop_busy, .loop_closed,
         .table_index, .entry_fail(table_entry[14]),
         .entry_level(table_entry[13:9]), .trip, .above(above_sync),
-        .test_level, .test_half, .level_write, .new_level, .stale_clear, .stale_others,
+        .test_level, .test_half, .level_write, .new_level, .stale_clear, .shift_others, .shift_up,
         .enable(en), .open_loop, .lock_enable, .locked, .clk_gate
     );
 

@@ -69,6 +69,7 @@ class Bench:
         self.ref_cycles = 0
         self.fb_edges = 0
         self.band_override = None
+        self.above_override = None
         self.applied = None
         self.hold_fb = False
         # fb edge numbers of the latest divider and band changes
@@ -78,6 +79,7 @@ class Bench:
         self.last_fb_outputs = None
         self.watchers = []
         self.fb_watchers = []
+        self.fall_watchers = []
 
     async def reset(self):
         # a case that follows another starts in the ReadOnly phase of its last edge
@@ -136,9 +138,13 @@ class Bench:
             self.set("wide_in", int(self.sim.wide))
             self.set("hi_in", int(self.sim.hi))
             self.set("lo_in", int(self.sim.lo))
-            self.set("above_in", int(self.sim.above))
+            above = self.sim.above if self.above_override is None else self.above_override
+            self.set("above_in", int(above))
             for watcher in self.watchers:
                 watcher(outputs)
+        elif kind == "ref_fall":
+            for watcher in self.fall_watchers:
+                watcher()
         if self.band_override is not None:
             outputs["band"] = self.band_override
         if outputs != self.applied:

@@ -6,7 +6,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge
 
-from harness import (Bench, Checks, CONTROL, COUNT, N_REG, RESULT, STATUS, THRESHOLD,
+from harness import (Bench, Checks, CONTROL, COUNT, N_REG, RESULT, STATUS, TABLE, THRESHOLD,
                      CAL_DONE, CAL_FAIL, HOP_DONE, ILLEGAL_N, LOCKED, LOST, WINDOW_HIGH,
                      WINDOW_LOW, REF_HZ, band_range, drift, loop, params, slowed, value)
 from model import blocks
@@ -320,11 +320,15 @@ async def typical(dut):
     async def stale_case(checks):
         await stale(dut, checks, state["bench"], state["p"])
 
+    async def bus_write_case(checks):
+        await bus_write_shift(dut, checks, state["bench"], state["p"])
+
     async def drift_case(checks):
         await drift_to_edge(dut, checks, state["bench"])
 
     await run_cases(dut, [("cold_start_tt", cold), ("illegal_n", illegal), ("hops_tt", hop_all),
-                          ("loss_tt", loss_case), ("stale_tt", stale_case), ("drift_tt", drift_case)])
+                          ("loss_tt", loss_case), ("stale_tt", stale_case),
+                          ("bus_write_shift_tt", bus_write_case), ("drift_tt", drift_case)])
 
 
 @cocotb.test()
@@ -341,6 +345,13 @@ async def slow(dut):
         bench = state["bench"]
         bench.sim.retune(p)
         await bench.cycles(200)
+        # the running entry refreshes at 125 C, and the others follow its steps
+        checks.check(await bench.wait_status(LOCKED, LOCK_CYCLES), "locked at N = 9 at 125 C")
+        await bench.cycles(300)
+        shifted = await bench.table()
+        check_shift(checks, state["table"], shifted, 9 - 9)
+        dut._log.info("hops_ss_opposite: levels %s at -40 C, %s at 125 C",
+                      [entry["level"] for entry in state["table"]], [entry["level"] for entry in shifted])
         await hops(dut, checks, bench, state["table"], "hops_ss_opposite")
 
     async def recalibrate(checks):
@@ -425,8 +436,22 @@ async def refresh_rests(dut, checks, bench, p, n, band, label):
     dut._log.info("%s: level %d at lock point %.4f V", label, level, vctrl)
 
 
+def shifted_level(level, steps):
+    return min(max(level + steps, 0), 31)
+
+
+def check_shift(checks, before, after, running):
+    """The other entries moved with the running entry's steps and went stale if it moved."""
+    steps = after[running]["level"] - before[running]["level"]
+    wrong = [9 + i for i, (a, b) in enumerate(zip(before, after)) if i != running
+             and (b["level"] != shifted_level(a["level"], steps) or (steps and not b["stale"]))]
+    checks.check(not wrong, f"every other entry moved {steps:+d} steps with N = {9 + running}"
+                            f"{' and is stale' if steps else ''} (not: {wrong})")
+    return steps
+
+
 async def stale(dut, checks, bench, p):
-    """A drift moves the running entry, the others go stale, and a hop to one settles."""
+    """A drift moves the running entry, the others move with it and go stale, and a hop to one settles."""
     await bench.cycles(100)
     table = await bench.table()
     band = table[18 - 9]["band"]
@@ -442,8 +467,7 @@ async def stale(dut, checks, bench, p):
     checks.check(in_dead_band(p, moved[18 - 9]["level"], vctrl),
                  f"N = 18 level {moved[18 - 9]['level']} within a step of the lock point {vctrl:.4f} V")
     checks.check(not moved[18 - 9]["stale"], "running entry not stale")
-    others = [9 + i for i, entry in enumerate(moved) if i != 18 - 9 and not entry["stale"]]
-    checks.check(not others, f"every other entry stale (not: {others})")
+    check_shift(checks, table, moved, 18 - 9)
 
     settle, done, _, pulses = await timed_hop(bench, 9)
     checks.check(done and settle <= HOP_LIMIT, f"hop 18 to 9 from a stale level: settled in {settle * 1e6:.3f} us")
@@ -454,11 +478,88 @@ async def stale(dut, checks, bench, p):
     band9 = after[0]["band"]
     vctrl = lock_point(bench.sim.ring, 9, band9)
     checks.check(not after[0]["stale"], "N = 9's own refresh cleared its stale bit")
-    checks.check(after[0]["level"] != moved[0]["level"] and in_dead_band(p, after[0]["level"], vctrl),
+    checks.check(in_dead_band(p, after[0]["level"], vctrl),
                  f"N = 9 level {moved[0]['level']} refreshed to {after[0]['level']}, lock point {vctrl:.4f} V")
-    checks.check(after[18 - 9]["stale"], "N = 18 stale once N = 9 moved")
-    dut._log.info("stale_tt: N = 18 level %d to %d, hop to stale N = 9 settled in %.3f us, N = 9 level %d to %d",
-                  table[9]["level"], moved[9]["level"], settle * 1e6, moved[0]["level"], after[0]["level"])
+    steps = check_shift(checks, moved, after, 0)
+    checks.check(bool(after[18 - 9]["stale"]) == bool(steps),
+                 f"N = 18 {'stale' if after[18 - 9]['stale'] else 'fresh'} after N = 9 moved {steps:+d} steps")
+    dut._log.info("stale_tt: N = 18 level %d to %d, others shifted, hop to stale N = 9 settled in %.3f us, "
+                  "N = 9 level %d to %d", table[9]["level"], moved[9]["level"], settle * 1e6,
+                  moved[0]["level"], after[0]["level"])
+
+
+async def bus_write_shift(dut, checks, bench, p):
+    """Bus writes to the table while the refresh moves the running entry. The written entry
+    must take the written word whole; every other entry moves with the running one."""
+    regs = dut.dut.regs
+    running = await bench.read(N_REG) - 9
+    original = [await bench.read(TABLE + 4 * i) for i in range(10)]
+    other = (running + 5) % 10
+    seen = {"running": 0, "other": 0, "shifts": 0}
+    wrong = []
+    pending = {}
+
+    def before_edge():
+        pending.clear()
+        if not value(dut.dut.shift_others):
+            return
+        pending["words"] = [value(regs.band_table[i]) for i in range(10)]
+        pending["hit"] = value(regs.bus_hit)
+        pending["word"] = value(regs.pwdata)
+        pending["up"] = value(dut.dut.shift_up)
+        pending["new"] = value(dut.dut.new_level)
+
+    def after_edge(out):
+        if not pending:
+            return
+        seen["shifts"] += 1
+        words = [value(regs.band_table[i]) for i in range(10)]
+        for i, (old, new) in enumerate(zip(pending["words"], words)):
+            if pending["hit"] >> i & 1:
+                expected = pending["word"]
+                seen["running" if i == running else "other"] += 1
+            elif i == running:
+                expected = old & ~(31 << 9) | pending["new"] << 9
+            else:
+                level = shifted_level(old >> 9 & 31, 1 if pending["up"] else -1)
+                expected = old & ~(31 << 9) & 0x7FFF | level << 9 | 1 << 15
+            if new != expected:
+                wrong.append((i, f"{old:#06x}", f"{new:#06x}", f"{expected:#06x}"))
+
+    # Above held high walks the running level up a step every few cycles, and writes of the
+    # running entry's own word pull it back down, so it never reaches 31. The gaps between
+    # writes vary, since a fixed spacing locks onto the refresh's period.
+    bench.fall_watchers.append(before_edge)
+    bench.watchers.append(after_edge)
+    bench.above_override = 1
+    try:
+        for count in range(120):
+            index = running if count % 2 else other
+            await bench.write(TABLE + 4 * index, original[index])
+            await bench.cycles(count % 5)
+            if seen["running"] >= 2 and seen["other"] >= 2:
+                break
+    finally:
+        bench.above_override = None
+        bench.fall_watchers.remove(before_edge)
+        bench.watchers.remove(after_edge)
+
+    checks.check(seen["running"] >= 1 and seen["other"] >= 1,
+                 f"bus writes in a shift cycle: {seen['running']} to the running entry, "
+                 f"{seen['other']} to another, over {seen['shifts']} shifts")
+    checks.check(not wrong, f"table after a shift with a bus write (entry, before, after, expected): {wrong[:4]}")
+
+    # the refresh brings the running entry back, and the table is written back as it was
+    await bench.cycles(300)
+    table = await bench.table()
+    band = table[running]["band"]
+    vctrl = lock_point(bench.sim.ring, 9 + running, band)
+    checks.check(in_dead_band(p, table[running]["level"], vctrl),
+                 f"N = {9 + running} level {table[running]['level']} back within a step of the lock point")
+    for index in range(10):
+        await bench.write(TABLE + 4 * index, original[index])
+    dut._log.info("bus_write_shift_tt: %d shifts, %d with a write to the running entry, %d to another",
+                  seen["shifts"], seen["running"], seen["other"])
 
 
 @cocotb.test()

@@ -166,10 +166,14 @@ While locked and idle, the running entry's level follows its lock point. The com
 reference alternates each reference cycle between the up test, half-code 2L + trip + 1,
 and the down test, 2L + trip - 1, where L is the entry's level. Two up tests in a row
 with above high move L up one step, and two down tests in a row with above low move it
-down; between the two tests lies a dead band of a step. When the running entry moves,
-every other entry is marked stale, and an entry's stale bit clears once its own refresh
-finds the lock point inside the dead band. A hop to a stale entry is no different from
-any other hop, and the acquisition mode takes up the error.
+down; between the two tests lies a dead band of a step. When the running entry moves a
+step, every other entry's level moves the same step, saturating at 0 and 31, and is
+marked stale. A drift of temperature moves every lock point by roughly the same amount,
+so a hop finds its target's level already carried along with the running entry. For
+example, if the running entry climbs six steps while the die warms, an entry stored at
+level 13 then holds level 19. An entry's stale bit clears once its own
+refresh finds the lock point inside the dead band. A hop to a stale entry is no
+different from any other hop, and the acquisition mode takes up what error is left.
 
 The loop opens for calibration only at start-up and when CONTROL.recal is written, and
 clk_gate is low from then until lock. The window comparators never trigger calibration
@@ -208,8 +212,9 @@ sticky flag that is cleared by writing 1.
 | 0x20 + 4 x (N - 9) | stale | 15 | RW | 0 | the running entry has moved since this one was refreshed |
 
 Note that a write to CONTROL sets all three of its bits, so a measurement is started
-with 0x6 to keep mon_en high. A table entry reads 0x2054 after reset. Calibration, then
-the refresh, win over a software write to the same entry in the same cycle.
+with 0x6 to keep mon_en high. A table entry reads 0x2054 after reset. A software write
+to an entry in the same cycle as a refresh step keeps the written word whole, and that
+entry misses the step. Calibration wins over a software write in the same cycle.
 
 ## Loop design values
 

@@ -94,3 +94,22 @@ logic with the code scaled to the measured step (CODE_SCALE 392 in place of 320,
 2.32 us. So the band kept at -40 C, next to a band boundary, is the larger part, and the
 code's dependence on the DAC step (above) the rest. Not fixed: the band rule and the
 DAC's centre are fixed by the plan, and the row is listed in signoff/pending.
+
+## Hops into N = 9 at ss with -40 C tables: the shared level shift
+
+The refresh now carries every other entry's level along with the running entry's steps,
+saturating at 0 and 31, so the offset between a stored level and its lock point that a
+temperature drift leaves behind is taken up by the entry that is running. In the logic
+bench the case with tables from -40 C waits for lock at N = 9 after the change to 125 C
+and for the refresh to rest before the hops. N = 9 moved from level 13 to 4, and the
+other entries moved nine steps down with it (levels 13, 16, 18, 13, 15, 17, 19, 13, 15,
+16 calibrated, then 4, 7, 9, 4, 6, 8, 10, 4, 6, 7). All 90 hops then settled within
+2 us, the longest 1.540 us (9 to 17), against 2.02 to 2.60 us for the ten hops that
+missed before (`LOGIC_CASES=slow python3 benches/logic.py` at commit 521b406, measured
+preset parameters of commit f52d472).
+
+A software write to an entry in the cycle of a refresh step first lost its level field
+to the step, since the shift was written over the bus's word. The bus write now keeps
+its entry whole and that entry misses the step. With the old priority in a scratch copy,
+the bench's bus write case read entry 0 at 0x1e7b after writing 0x1c7b, and entry 5 at
+0xa085 after writing 0x9e85, and it passes with the new rule (commit 521b406).

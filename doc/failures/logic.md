@@ -108,8 +108,9 @@ other entries moved nine steps down with it (levels 13, 16, 18, 13, 15, 17, 19, 
 missed before (`LOGIC_CASES=slow python3 benches/logic.py` at commit 521b406, measured
 preset parameters of commit f52d472).
 
-A software write to an entry in the cycle of a refresh step first lost its level field
-to the step, since the shift was written over the bus's word. The bus write now keeps
-its entry whole and that entry misses the step. With the old priority in a scratch copy,
-the bench's bus write case read entry 0 at 0x1e7b after writing 0x1c7b, and entry 5 at
-0xa085 after writing 0x9e85, and it passes with the new rule (commit 521b406).
+The table's write port needs a rule for a software write in the cycle of a refresh
+step. The bus write keeps its entry whole, and that entry misses the step. In a scratch
+copy where the step was written over the bus's word, as the refresh once was, the
+bench's bus write case read entry 0 at 0x1e7b after writing 0x1c7b and entry 5 at
+0xa085 after writing 0x9e85, so a written word came back with a refreshed level. With
+the rule in place the case passes (commit 521b406).

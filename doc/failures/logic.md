@@ -92,8 +92,8 @@ the model's band and level with the logic's code 1.621 us. In a scratch copy of 
 logic with the code scaled to the measured step (CODE_SCALE 392 in place of 320,
 `LOGIC_CASES=slow python3 benches/logic.py`) the hops into N = 9 still took 2.16 to
 2.32 us. So the band kept at -40 C, next to a band boundary, is the larger part, and the
-code's dependence on the DAC step (above) the rest. Not fixed: the band rule and the
-DAC's centre are fixed by the plan, and the row is listed in signoff/pending.
+code's dependence on the DAC step (above) the rest. The band rule and the DAC's centre
+are fixed by the plan, and the hops were met by the shared level shift below.
 
 ## Hops into N = 9 at ss with -40 C tables: the shared level shift
 
@@ -114,3 +114,10 @@ copy where the step was written over the bus's word, as the refresh once was, th
 bench's bus write case read entry 0 at 0x1e7b after writing 0x1c7b and entry 5 at
 0xa085 after writing 0x9e85, so a written word came back with a refreshed level. With
 the rule in place the case passes (commit 521b406).
+
+The whole bench then met every check: 19 cases, 0 failures, no unknown output in the
+reset test, 404.1 CPU seconds (`signoff sim signoff/smitick.toml logic` at commit
+521b406, RTL against the loop model on the parameters of commit f52d472). The longest
+hop is 1.060 us at tt, 1.120 us at ss with the corner's own tables and 1.540 us with
+tables from -40 C. The RTL still has 644 flops (yosys with the slang frontend, generic
+synthesis, before and after), so the flow was not run again.

@@ -31,8 +31,9 @@ WINDOW = (0.55, 0.95)
 GAIN_STEP = 0.05
 # At the corner's own temperature the model runs the ring bench's staircase (0.55 to
 # 0.95 V in 0.05 V steps) for its own bands. The opposite temperature only feeds its
-# table, over fewer points.
-OPPOSITE_POINTS = (0.65, 0.7, 0.75, 0.8, 0.85)
+# table, over fewer points. 0.6 V is kept because the calibration's gain count at
+# level 10 falls near 0.63 V on the DAC at ss.
+OPPOSITE_POINTS = (0.6, 0.65, 0.7, 0.75, 0.8, 0.85)
 
 # Pump constant k of code = round(k x N / Kvco): it holds Icp x Kvco / N, and with it
 # the bandwidth, at every N.

@@ -147,8 +147,7 @@ from 10 and 12, 0.94 us from 15 and 1.32 us from 18, whose band drifts least.
 
 The model bench on the current DAC of the preset leaf (i14-preset 30ac547, merged), the
 extracted ring and the other blocks schematic (`signoff sim signoff/smitick.toml model
---corner X`, tt at commit 432d398, ss at 554fc86, ff at c394309, the same model code)
-gives:
+--corner X`, commit c29b6e4, each corner run once) gives:
 
 | corner | DAC step | own tables | tables from the opposite extreme | longest hop's split |
 |---|---|---|---|---|
@@ -162,7 +161,7 @@ corner.
 ## Bandwidth at ss with the logic's codes
 
 With the logic's codes the own tables' bandwidth at ss falls to 1.49 to 1.64 MHz
-against the 1.5 MHz of bandwidth_min (model bench at ss, commit 554fc86). tt gives 1.92
+against the 1.5 MHz of bandwidth_min (model bench at ss, commit c29b6e4). tt gives 1.92
 to 2.12 MHz and ff 2.35 to 2.59 MHz, margin 62.8, 63.8 and 61.3 deg. The code divides
 the count difference over 12 DAC steps by the nominal 0.15 V, so it scales as
 12.5 mV over the real step: 20% low at ss, where the step is 15.56 mV, and 12% high at
@@ -241,9 +240,9 @@ Two project rows, bandwidth_opposite_min and bandwidth_opposite_max, judge the
 bandwidth with the band, code and level of tables calibrated at the opposite
 temperature extreme (review case C2) against the limits of the locked bandwidth
 rows. With the tables that the logic stores, the model bench (`signoff sim
-signoff/smitick.toml model --corner X`, tt at commit 432d398, ss at 554fc86, ff at
-c394309, extracted ring, the other blocks schematic, current DAC) gives 2.48 to 2.71 MHz
-at tt (tables from 125 C), 0.92 to 1.07 MHz at ss (tables from -40 C) and 3.97 to 4.68
+signoff/smitick.toml model --corner X`, commit c29b6e4, extracted ring, the other
+blocks schematic, current DAC) gives 2.48 to 2.71 MHz at tt (tables from 125 C), 0.92
+to 1.09 MHz at ss (tables from -40 C) and 3.97 to 4.68
 MHz at ff (tables from 125 C), margin 58.7 deg or more. The stored code holds Icp x
 Kvco / N only at its calibration temperature, and the ring's gain falls with
 temperature. The DAC step widens the spread (codes 20% low at ss and 12% high at ff,
@@ -256,12 +255,12 @@ hold Icp x Kvco / N at the other extreme (`tracking_tempco_*` of the model bench
 
 | corner | temperatures | least | mean | largest |
 |---|---|---|---|---|
-| tt | 27 and 125 C | 2355 ppm/K | 2508 ppm/K | 2663 ppm/K |
-| ss | 125 and -40 C | 2340 ppm/K | 2595 ppm/K | 2982 ppm/K |
-| ff | -40 and 125 C | 2537 ppm/K | 2702 ppm/K | 2849 ppm/K |
+| tt | 27 and 125 C | 2250 ppm/K | 2496 ppm/K | 2664 ppm/K |
+| ss | 125 and -40 C | 2333 ppm/K | 2585 ppm/K | 2966 ppm/K |
+| ff | -40 and 125 C | 2519 ppm/K | 2703 ppm/K | 2850 ppm/K |
 
 Had the pump carried the corner's mean coefficient, the opposite tables would give
-1.87 to 2.03 MHz at tt, 1.40 to 1.66 MHz at ss and 2.34 to 2.69 MHz at ff
+1.88 to 2.03 MHz at tt, 1.40 to 1.70 MHz at ss and 2.34 to 2.69 MHz at ff
 (`bw_opposite_tracked_*`, the same runs); ss stays under 1.5 MHz by the DAC step's
 share (2.03 to 2.27 MHz on the model's own codes at commit 1e72c38). That figure assumes more than a
 coefficient, though. The logic sets code = round(k N / Kvco) from the gain it
@@ -329,7 +328,10 @@ end segments' slopes.
 Later: with the regulator back on its first cut, the ring bench's own staircase (0.55
 to 0.95 V in 0.05 V steps, every band) passed that check at tt, ss and ff in CI
 (commit f42ff58), so the model now reads the same staircase at the corner and
-shares those runs with the ring bench; the opposite temperature keeps 0.65 to 0.85 V.
+shares those runs with the ring bench. The opposite temperature ran 0.65 to 0.85 V
+until the logic's calibration entered the tables: its gain count at level 10 falls near
+0.63 V on the DAC at ss, so the opposite temperature now runs 0.6 to 0.85 V (commit
+c29b6e4), and the model bench ran through with it at tt, ss and ff.
 
 ## Hold follower fitted ten times too weak
 

@@ -100,8 +100,9 @@ driver's offset:
 | fail | | a gain that is not positive, or a level search that ends at 0 or 31 with the lock point more than half a step (gain / 6 counts) beyond it |
 
 The code assumes the nominal 0.15 V between levels 10 and 22 (k = 1.667e9, code 30 at
-1 GHz/V and N = 18), so it is high or low by the ratio of the measured DAC step to
-12.5 mV. Each entry also carries the stored band's lock point (`vctrl`) and its true
+1 GHz/V and N = 18), so it scales as 12.5 mV over the measured DAC step (20% low at
+ss, where the step is 15.6 mV). Counts saturate at 1023, as the logic's 10-bit
+register does. Each entry also carries the stored band's lock point (`vctrl`) and its true
 gain there (`kvco_hz_per_v`) on the curves it was calibrated on, and the gain the
 counts give (`kvco_counted_hz_per_v`). The bench measures every band whose count
 decides an N's choice at either temperature, and the opposite table's bands at the

@@ -92,5 +92,32 @@ the model's band and level with the logic's code 1.621 us. In a scratch copy of 
 logic with the code scaled to the measured step (CODE_SCALE 392 in place of 320,
 `LOGIC_CASES=slow python3 benches/logic.py`) the hops into N = 9 still took 2.16 to
 2.32 us. So the band kept at -40 C, next to a band boundary, is the larger part, and the
-code's dependence on the DAC step (above) the rest. Not fixed: the band rule and the
-DAC's centre are fixed by the plan, and the row is listed in signoff/pending.
+code's dependence on the DAC step (above) the rest. The band rule and the DAC's centre
+are fixed by the plan, and the hops were met by the shared level shift below.
+
+## Hops into N = 9 at ss with -40 C tables: the shared level shift
+
+The refresh now carries every other entry's level along with the running entry's steps,
+saturating at 0 and 31, so the offset between a stored level and its lock point that a
+temperature drift leaves behind is taken up by the entry that is running. In the logic
+bench the case with tables from -40 C waits for lock at N = 9 after the change to 125 C
+and for the refresh to rest before the hops. N = 9 moved from level 13 to 4, and the
+other entries moved nine steps down with it (levels 13, 16, 18, 13, 15, 17, 19, 13, 15,
+16 calibrated, then 4, 7, 9, 4, 6, 8, 10, 4, 6, 7). All 90 hops then settled within
+2 us, the longest 1.540 us (9 to 17), against 2.02 to 2.60 us for the ten hops that
+missed before (`LOGIC_CASES=slow python3 benches/logic.py` at commit 521b406, measured
+preset parameters of commit f52d472).
+
+The table's write port needs a rule for a software write in the cycle of a refresh
+step. The bus write keeps its entry whole, and that entry misses the step. In a scratch
+copy where the step was written over the bus's word, as the refresh once was, the
+bench's bus write case read entry 0 at 0x1e7b after writing 0x1c7b and entry 5 at
+0xa085 after writing 0x9e85, so a written word came back with a refreshed level. With
+the rule in place the case passes (commit 521b406).
+
+The whole bench then met every check: 19 cases, 0 failures, no unknown output in the
+reset test, 404.1 CPU seconds (`signoff sim signoff/smitick.toml logic` at commit
+521b406, RTL against the loop model on the parameters of commit f52d472). The longest
+hop is 1.060 us at tt, 1.120 us at ss with the corner's own tables and 1.540 us with
+tables from -40 C. The RTL still has 644 flops (yosys with the slang frontend, generic
+synthesis, before and after), so the flow was not run again.

@@ -121,3 +121,11 @@ reset test, 404.1 CPU seconds (`signoff sim signoff/smitick.toml logic` at commi
 hop is 1.060 us at tt, 1.120 us at ss with the corner's own tables and 1.540 us with
 tables from -40 C. The RTL still has 644 flops (yosys with the slang frontend, generic
 synthesis, before and after), so the flow was not run again.
+
+On the model parameters measured with the logic's own tables (model bench at commit
+c29b6e4, merged at commit 79adaa1) the bench met every check again: 0 failures, no
+unknown output, 315.8 CPU seconds (`signoff sim signoff/smitick.toml logic` at commit
+79adaa1). With tables from -40 C, N = 9 refreshed from level 14 to 6 at 125 C and the
+other entries followed (14, 17, 19, 15, 16, 18, 13, 15, 16, 17 calibrated, then 6, 9,
+11, 7, 8, 10, 5, 7, 8, 9). The longest hop is 1.140 us at tt (13 to 17), 1.100 us at ss
+with the corner's own tables (11 to 17) and 1.620 us with tables from -40 C (9 to 18).

@@ -14,8 +14,10 @@ module smitick_bandcal #(
     // above reaches us four edges after the reference changes (comparator, two flops)
     parameter int TRIP_WAIT     = 5,
     // round(CODE_SCALE / (c22 - c10)) = round(k x N / Kvco), with levels 10 and 22
-    // 0.15 V apart and k = 30 x 1 GHz/V / 18: 1.667e9 x WINDOW x 0.15 / 50e6 = 5 x WINDOW
-    parameter int CODE_SCALE    = 5 * WINDOW,
+    // nominally 0.15 V apart and k = 1.75e9: 1.75e9 x WINDOW x 0.15 / 50e6 = 5.25 x WINDOW.
+    // The DAC's step runs about 20% over nominal at ss, which lowers the codes by as
+    // much, so k sits 5% above the first loop's 1.667e9 to keep ss above 1.5 MHz.
+    parameter int CODE_SCALE    = 21 * WINDOW / 4,
     parameter int HOP_TIMEOUT   = 255
 ) (
     input  logic        clk,

@@ -69,7 +69,7 @@ def test_level_at_the_dac_ends_fails_beyond_half_a_step():
     near_bottom = [258 + index for index in range(32)]
     far_bottom = [259 + index for index in range(32)]
     assert calibration.calibrate(counter(bands, near_top)) | {"gain_counts": None} == \
-        {"band": 4, "code": 20, "level": 31, "fail": False, "gain_counts": None}
+        {"band": 4, "code": 21, "level": 31, "fail": False, "gain_counts": None}
     assert calibration.calibrate(counter(bands, far_top))["fail"]
     assert calibration.calibrate(counter(bands, near_bottom))["level"] == 0
     assert not calibration.calibrate(counter(bands, near_bottom))["fail"]
@@ -78,7 +78,7 @@ def test_level_at_the_dac_ends_fails_beyond_half_a_step():
 
 # pump code
 
-@pytest.mark.parametrize("gain, code", [(16, 20), (15, 21), (17, 19), (32, 10), (128, 3), (640, 1), (5, 63),
+@pytest.mark.parametrize("gain, code", [(16, 21), (15, 22), (17, 20), (32, 11), (128, 3), (640, 1), (5, 63),
                                         (0, 1), (-3, 1)])
 def test_pump_code_rounds_halves_up_and_clips(gain, code):
     assert calibration.pump_code(gain) == code
@@ -87,7 +87,7 @@ def test_pump_code_rounds_halves_up_and_clips(gain, code):
 def test_gain_from_the_counts_at_levels_10_and_22():
     bands = [50, 54, 58, 61, 66, 70, 74, 78]
     entry = calibration.calibrate(counter(bands, LEVELS_AROUND_14, gain_counts=(60, 92)))
-    assert entry["code"] == 10 and entry["gain_counts"] == [60, 92]
+    assert entry["code"] == 11 and entry["gain_counts"] == [60, 92]
     flat = calibration.calibrate(counter(bands, LEVELS_AROUND_14, gain_counts=(70, 70)))
     assert flat["code"] == 1 and flat["fail"]
     falling = calibration.calibrate(counter(bands, LEVELS_AROUND_14, gain_counts=(74, 58)))
@@ -136,7 +136,7 @@ def test_table_on_curves_with_a_known_band_code_and_level():
     # N = 12 (600 MHz): band 3 reaches it 0.2 of a step above level 14 (0.7275 V)
     curves = band_curves({3: 622.5e6})
     entry = calibration.table(curves, dac(), [12], REFERENCE)["12"]
-    assert (entry["band"], entry["code"], entry["level"], entry["fail"]) == (3, 20, 14, False)
+    assert (entry["band"], entry["code"], entry["level"], entry["fail"]) == (3, 21, 14, False)
     assert entry["gain_counts"] == [58, 74]
     assert entry["vctrl"] == pytest.approx(0.7275)
     assert entry["kvco_hz_per_v"] == pytest.approx(1e9)
@@ -164,7 +164,7 @@ def test_table_with_no_band_bracketing_n():
     entry = calibration.table(curves, dac(), [18], REFERENCE)["18"]
     assert entry["band"] == 7
     assert entry["vctrl"] == pytest.approx(0.79)
-    assert entry["level"] == 19 and entry["code"] == 29 and not entry["fail"]
+    assert entry["level"] == 19 and entry["code"] == 31 and not entry["fail"]
 
 
 def test_compared_bands_are_the_kept_one_and_the_one_below():

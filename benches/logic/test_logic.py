@@ -15,7 +15,7 @@ from settle import settle_time
 LMID = 16                        # calibration's middle level
 GAIN_STEPS = 6                   # Kvco from levels LMID - 6 and LMID + 6
 SPAN = 2 * GAIN_STEPS * 0.0125   # the logic divides by the levels' nominal span
-PUMP_K = 30 * 1e9 / 18           # code x Kvco / N held by calibration
+PUMP_K = 1.75e9                  # code x Kvco / N held by calibration (CODE_SCALE)
 CAL_CYCLES = 24000               # start-up, calibration of ten N and the trip code
 LOCK_CYCLES = 6000               # preset hop, acquisition and one 2048-cycle window
 HOP_DONE_CYCLES = 200            # write of N to hop_done

@@ -182,10 +182,24 @@ about level 16 so that the band search reads the same point:
 
 With a 12.5 mV step the longest hops at ss are 0.72 us (own) and 1.24 us (from -40 C).
 The cause is the DAC's step at ss against the logic's nominal span, shown by the runs
-above. Not fixed here: the fix lies in the preset (a step within about 3% of 12.5 mV
-at ss) or in the pump (a unit current that follows the DAC's step, so that the count
-difference over the nominal span still gives Icp x Kvco / N). The row stays listed in
-signoff/pending.
+above. The lasting fix lies in the preset (a step within about 3% of 12.5 mV at ss)
+or in the pump (a unit current that follows the DAC's step, so that the count
+difference over the nominal span still gives Icp x Kvco / N). Neither fits the time
+this revision had, so the calibration's gain constant k was raised 5%, from 1.667e9 to
+1.75e9 (CODE_SCALE from 5 x WINDOW to 21 x WINDOW / 4 in the RTL and in
+`model/calibration.py`), which centres the three corners' bands inside 1.5 to 3.0 MHz.
+Looks first, python on the parameters of commit c29b6e4 with the stored codes
+recomputed from their counts:
+
+| CODE_SCALE | tt | ss | ff | ss hops, own and from -40 C |
+|---|---|---|---|---|
+| 320 (5 x WINDOW) | 1.918 to 2.120 MHz | 1.490 to 1.644 MHz | 2.354 to 2.595 MHz | |
+| 336 | 2.054 to 2.263 MHz | 1.586 to 1.754 MHz | 2.490 to 2.761 MHz | 0.96 and 1.38 us |
+
+The model bench at commit 22263a3 then gave the same rows: 2.054 to 2.263 MHz at tt,
+1.586 to 1.754 MHz at ss and 2.490 to 2.761 MHz at ff, margin at least 61.4 deg, and
+longest hops of 0.92, 1.38 and 0.82 us. bandwidth_min is met. The opposite-table rows
+move the other way at ff (5.10 MHz against 4.68), and stay listed.
 
 ## The model departs 26.6% from the whole transistor lock at ss
 

@@ -364,11 +364,10 @@ Review of the oscillator revision
    * - O4
      - With 30% steps a hop starts far off frequency and misses 2 us.
      - erodes margin, likely blocks
-     - Calibration stores the tap nearest each N's lock point; at a hop the
-       pump's hold presets vctrl to it before the loop closes.
-     - ``logic`` bench (tap stored, preset applied, 90 hops) and ``model``
-       bench ``hop_max_us``. The preset does not move the filter's C1 node
-       (see the model's failure notes), so the row is pending.
+     - Calibration stores a DAC level for each N, and at a hop the preset leaf
+       drives C1's plate to it before the loop closes (S2).
+     - ``logic`` bench (level stored, preset applied, 90 hops) and ``model``
+       bench ``hop_max_us``, met at tt, ss and ff (see S2).
    * - O5
      - Regulator noise at the first loop's gain gives 8 to 12 ps against a
        5 ps line; V0 had no line.
@@ -422,6 +421,31 @@ from the review of the pump and preset revision and is answered here with S1.
      - ``make pfdcp-spread CORNER=ss``, which prints the mean, sigma, slope,
        residual and node capacitance; the offset above 2.2 mV is listed
        (``pump-offset``).
+   * - S2
+     - Hop settling 3.86 us at ss with tables from the opposite temperature and
+       2.72 us with its own. The hold follower drove vctrl, C1 followed only
+       through R, and three taps left up to 37 mV to the lock point.
+     - blocks rows
+     - The preset leaf drives C1's plate (nr) to a 5-bit DAC level stored with
+       each N, then the loop closes in an acquisition mode (pump current x4, half
+       of R shorted) for 48 pump pulses. Each entry's level is refreshed while its
+       N runs, and every other entry's level moves with it (P1, P2).
+     - ``model`` bench ``hop_max_us`` over all 90 hops with both tables: 0.92,
+       1.38 and 0.82 us at tt, ss and ff (commit 22263a3, extracted ring, the
+       other blocks schematic); ``logic`` bench, all 90 hops at ss with its own
+       tables and with tables calibrated at -40 C, longest 1.62 us (commit
+       79adaa1); ``make hop-whole`` (one hop on transistors, recorded in
+       ``doc/failures/model.md``).
+   * - S4
+     - With tables calibrated at the opposite temperature extreme the bandwidth
+       is 1.14 to 1.33 MHz at ss and 3.53 to 3.81 MHz at ff, and no row judged it.
+     - blocks a row once judged
+     - Project rows ``bandwidth_opposite_min`` and ``bandwidth_opposite_max``
+       judge it. The pump code does not follow Kvco's temperature change yet.
+       The model prints the coefficient of Icp x R that would (2400 to 3000
+       ppm/K) and the bandwidth it would give.
+     - ``model`` bench at tt, ss and ff: 0.963 MHz at ss and 5.10 MHz at ff,
+       listed in ``signoff/pending`` (commit 22263a3).
    * - S3
      - ``measurement/spice.py`` cached ngspice runs in ``build/cache`` and restored
        them across benches and fault copies.
@@ -446,3 +470,69 @@ from the review of the pump and preset revision and is answered here with S1.
        (known spur, drifting carrier with a steady tail, window choice in both
        orders, garbled edges); ``tests/test_loop_window.py`` (power by domain,
        the spur's lock guard on the cycles past the power window).
+
+Review of the pump and preset revision
+--------------------------------------
+
+The plan's revision for S1 and S2 was read against the specification, the netlists,
+the RTL and the model's parameters, with one operating point at ss. P4 is answered
+above with S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A drift follower comparing vctrl with the bare DAC tap walks the level by
+       the difference of the comparator's and driver's offsets and limit-cycles by
+       a step; a 64-cycle count is 0.75 of a step at ss; a DAC ratioed to vdd
+       moves about 21 mVpp with the ripple row's 50 mVpp.
+     - blocks a row
+     - The comparator's trip code is found once after calibration on the level
+       the driver set, so both offsets cancel. The refresh alternates tests half
+       a step either side (a dead band of a step) and moves after two agreeing
+       decisions. The level search counts 256 cycles and keeps the nearer of the
+       last two codes. The DAC hangs from the bias current into a
+       weak-inversion foot, not from vdd (vset moves 13.8 mV between 1.71 and
+       1.89 V at tt).
+     - ``logic`` bench, cases ``offsets_++`` to ``offsets_--`` with the
+       comparator at 3 sigma (10.5 mV) and the driver at 9 mV of each sign
+       (commit 79adaa1); ``vwin`` bench, 20 mismatch samples: 3.39, 3.51 and
+       3.43 mV sigma at tt, ss and ff (commit 10eb5cb); ``preset`` bench.
+   * - P2
+     - One shared drift cannot serve every entry: at ss the lock points of
+       N = 18, 9 and 10 move by -55, -96 and -114 mV from -40 to 125 C.
+     - blocks a row
+     - Each entry is refreshed while its own N runs; when it moves, every other
+       entry moves the same step and is marked stale, which halves the worst
+       stale error; the acquisition mode settles what is left. The model's
+       table follows the logic's calibration rules exactly.
+     - ``model`` bench hop rows with tables from the opposite extreme (above);
+       ``logic`` bench cases ``stale_tt``, ``hops_ss_opposite`` and
+       ``bus_write_shift_tt`` (commit 79adaa1); ``tests/test_calibration.py``.
+   * - P3
+     - An lvt transmission gate onto the filter, off with its driver side at a
+       rail, leaks 220 nA at ss and 125 C.
+     - blocks a row
+     - The driver reaches nr through a T-switch whose middle node is held at
+       vset while drive is low.
+     - ``preset`` bench ``preset_leak`` at 125 C over the window: 0.30 nA at tt,
+       ss and ff (commit 68eb90f); the loop bench's decks carry the preset leaf
+       with drive low.
+   * - P5
+     - 100 uA moves 57 pF by 0.15 V in 85.5 ns of slew alone and the switch adds
+       50 to 120 ns, so an 80 ns window cannot hold; the model's hops used 4
+       cycles while the logic held 8.
+     - erodes margin
+     - One window for plan, model and logic: 8 reference cycles after the
+       acknowledge. The driver's current limit is 255 to 652 uA (listed as
+       ``preset-peak`` against the plan's 100 uA).
+     - ``preset`` bench ``preset_settle``: 88.0, 87.4 and 84.9 ns at tt, ss and
+       ff against 160 (commit 68eb90f); the model prints the longest hop's
+       split (handshake, band switch, preset, tail: 0.039, 0.019, 0.202 and
+       1.120 us at ss, commit 22263a3).

@@ -175,6 +175,20 @@ level 13 then holds level 19. An entry's stale bit clears once its own
 refresh finds the lock point inside the dead band. A hop to a stale entry is no
 different from any other hop, and the acquisition mode takes up what error is left.
 
+### Hop timing
+
+The longest of the 90 hops at each corner, over the corner's own tables and tables
+calibrated at the opposite temperature extreme, splits as below. The figures come from
+the loop model (`signoff sim signoff/smitick.toml model --corner X`, commit 22263a3,
+ring extracted, the other blocks schematic). The tail runs from the loop's closing
+until the output stays within 0.1%.
+
+| corner | longest hop | handshake | band switch | preset | tail | total |
+|---|---|---|---|---|---|---|
+| tt | 13 to 14, tables from 125 C | 0.043 us | 0.024 us | 0.212 us | 0.640 us | 0.92 us |
+| ss | 9 to 18, tables from -40 C | 0.039 us | 0.019 us | 0.202 us | 1.120 us | 1.38 us |
+| ff | 9 to 10, tables from 125 C | 0.067 us | 0.023 us | 0.210 us | 0.520 us | 0.82 us |
+
 The loop opens for calibration only at start-up and when CONTROL.recal is written, and
 clk_gate is low from then until lock. The window comparators never trigger calibration
 by themselves. They only set the sticky win_hi and win_lo flags while the loop is

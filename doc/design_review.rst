@@ -90,9 +90,10 @@ margin* (a row can be met, but with less margin than the plan claims).
        (settling run and ten cycles on transistors started in lock); the whole
        lock is ``make lock-whole``, recorded in the README. CI's wall and CPU
        time are in the README: 28 and 30 minutes wall and 175.3 and 179.8 CPU
-       minutes in two runs of commit 8d551b9, under the 200 allowed. One code
-       has taken from 158.7 to 220.0 CPU minutes on this machine from hour to
-       hour (``doc/failures/ci.md``).
+       minutes in two runs of commit 8d551b9, under the 200 allowed; 44 minutes
+       and 223.5 CPU minutes for commit 26a45ad with the hop preset, over it
+       (pending ``ci-cpu``). One code has taken from 158.7 to 220.0 CPU minutes
+       on this machine from hour to hour (``doc/failures/ci.md``).
    * - R9
      - Counting statistics alone give 7.2% (1 sd) at 5 ps on 16 edges, about
        half the 15% linearity row.
@@ -464,9 +465,9 @@ from the review of the pump and preset revision and is answered here with S1.
        that drifts 100 ppm or less, and the check run keeps four in-lock cycles
        after the power window for it. The power window now comes ahead of the
        late check.
-     - ``loop`` bench at tt, ss and ff: 36.49, 40.22 and 34.00 dB over all 24
-       cycles, at 70, 17 and 69 ppm (CI runs of commit 8d551b9; the ff figure is
-       under the stretch bound, pending ``spur-ff``); ``tests/test_measure.py``
+     - ``loop`` bench at tt, ss and ff: 61.77, 68.83 and 59.05 dB over all 24
+       cycles (CI run of commit 26a45ad, with the window comparators on C1's
+       plate; 36.49, 40.22 and 34.00 dB in the CI runs of commit 8d551b9); ``tests/test_measure.py``
        (known spur, drifting carrier with a steady tail, window choice in both
        orders, garbled edges); ``tests/test_loop_window.py`` (power by domain,
        the spur's lock guard on the cycles past the power window).

@@ -359,3 +359,29 @@ its model bench 9.73, 6.57 and 7.05.
 A fourth run, of commit 37dfdfc (the check run's edge count written once, the same
 edges, and documents), took 27 minutes wall and 161.2 CPU minutes, with the same
 verdicts and values.
+
+## CI over 200 CPU minutes with the hop preset
+
+The CI run of commit 26a45ad (the preset leaf, the acquisition mode, the drift
+comparator and the logic's stored levels; fresh clone, empty HOME, 8 cores, nothing else
+running) took 44 minutes wall and 223.5 CPU minutes, over the 200 allowed, and exited 0
+with smitick OPEN on the two listed opposite-table bandwidth rows and the ring PASS.
+
+| bench | 26a45ad, tt / ss / ff | first run of 8d551b9 |
+|---|---|---|
+| loop | 29.42 / 27.50 / 33.22 | 21.60 / 20.40 / 23.75 |
+| flow | 25.88 | 17.42 |
+| logic | 5.64 | 1.75 |
+| fault logic_hop_same_edge (logic) | 8.20 | 1.66 |
+| preset (new) | 1.13 / 0.96 / 1.22 | - |
+| vwin (new) | 0.61 / 0.55 / 0.77 | - |
+
+The loop bench's whole deck now carries the preset leaf. Its first cut (a 65-unit string
+and a tree of transmission gates) doubled the deck's CPU, 133 s against 69 s for the same
+50 ns at tt, and was replaced by a current DAC that adds 7% (doc/failures/preset.md).
+The rest of the loop bench's rise, about 25% over 8d551b9, is not traced: the window
+comparators are larger, the filter has its acquisition switch, and the hour's load
+differs. The flow grew with the logic (644 flops against 567). The logic bench now runs
+all 90 hops at ss with both tables and the offset and stale cases, and its fault copy
+reruns the whole bench, although the tt hops alone catch the fault. Nothing was tried
+yet to bring the total back under 200; ci-cpu stands in signoff/pending.

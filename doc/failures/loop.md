@@ -323,3 +323,12 @@ the new instance line and the old leaf and stopped with "Too many parameters for
 subcircuit type lf" (`signoff sim signoff/smitick.toml loop --corner tt`, started at
 commit f084ac3).
 Fix: none in the bench; the level above is left alone while a loop run is under way.
+
+## Spur at ff after the comparators moved
+
+With the window comparators' input moved from vctrl to C1's plate (nr), where their
+kick lands on 50 pF instead of C2's 1.5 pF, the spur reads 61.77 dB at tt, 68.83 dB at ss
+and 59.05 dB at ff (loop bench in the CI run of commit 26a45ad). The ff figure is over the
+stretch row's 35 dB, so `spur-ff` left the pending list. The move was made for the
+larger above comparator (doc/failures/vwin.md); that the earlier 34.00 dB at ff came
+from the comparators' kick is likely but was not shown by a run at ff with them removed.

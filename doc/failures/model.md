@@ -158,6 +158,35 @@ extracted ring and the other blocks schematic (`signoff sim signoff/smitick.toml
 Every entry of every table calibrated without fail. hop_settling is met at each
 corner.
 
+## One hop on transistors beside the model
+
+`make hop-whole` runs the whole transistor deck (ring extracted, every other block
+schematic) through one hop from N = 18 to N = 13 at ss, with the hop's timing made by
+kit flops and two matched delay lines on a bench supply. It ran once, on the tree of
+commit 902bbbc (branch state before the calibration's gain constant moved; the preset
+leaf with its current DAC). Its entries come from the bench's own ring curves: band 7,
+code 20, level 14 for N = 18 and band 5, code 22, level 19 for N = 13.
+
+| | transistors | model, the same entries | model, its own table |
+|---|---|---|---|
+| band and code switched after the request | 0.076 us | 0.057 us | |
+| loop closed after the request | 0.280 us | 0.260 us | |
+| frequency error during the preset | +1.06 to +1.14% | +0.28 to +0.34% | |
+| largest error after the close | -6.18% | -3.84% | |
+| last period outside 0.1% ends | 0.540 us | 0.480 us | 0.520 us |
+
+The model's figures come from `model/params/ss.json` (model bench at commit 22263a3);
+its own table holds code 18 and 19 where the bench's entries hold 20 and 22. The
+transistor run stayed inside 0.1% from 0.540 us to 0.760 us after the request, when
+ngspice stopped with "timestep too small" on the branch of the source that drives acq
+(1.1195 us into the run). The acquisition mode was still on then, so the run did not
+reach acq's fall, and the bench printed no figures of its own: the trace above was read
+from the raw file that ngspice wrote before it stopped. The cause of the time-step
+failure is not found. The warm-up and hop decks took about 38 CPU minutes (the
+ngspice processes' own times), the ring curves not counted. During the preset the
+transistor run holds vctrl 7 mV above nr with the pump on its dummy, where the model
+holds them equal; the cause is not found.
+
 ## Bandwidth at ss with the logic's codes
 
 With the logic's codes the own tables' bandwidth at ss falls to 1.49 to 1.64 MHz

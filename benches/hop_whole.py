@@ -30,7 +30,6 @@ FREQUENCY_SPAN = 20e-9
 # the logic's hold after the acknowledge and its acquisition mode, in reference cycles
 HOLD_CYCLES = 8
 ACQUISITION_CYCLES = 48
-LEVELS = 32
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STANDARD_CELLS = PDK / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -46,13 +45,6 @@ def load_bench(name):
 def divider_bits(n):
     """p and s of pcount for N = 2P + s."""
     return n // 2, n % 2
-
-
-def level_for(vctrl, vset0, step):
-    """The DAC level nearest vctrl (the level search keeps the nearer code)."""
-    if not (np.isfinite(vctrl) and np.isfinite(vset0) and step > 0):
-        raise ValueError("level needs a finite vctrl and DAC origin and a positive step")
-    return int(np.clip(round((vctrl - vset0) / step), 0, LEVELS - 1))
 
 
 def pin_values(before, after, width):
@@ -86,17 +78,6 @@ def step_source(name, time, before, after, vdd):
         return f"V{name} {name}_drive 0 {vdd * before}"
     return (f"V{name} {name}_drive 0 pwl(0 {vdd * before} {time:.6e} {vdd * before} "
             f"{time + 100e-12:.6e} {vdd * after})")
-
-
-def reference_source(vdd, edges):
-    if not edges:
-        return f"Vref ref_source 0 {vdd}"
-    points = ["0", f"{vdd}"]
-    for edge in edges:
-        points += [f"{edge - 20e-12:.6e}", f"{vdd}", f"{edge + 20e-12:.6e}", "0",
-                   f"{edge + TREF / 2 - 20e-12:.6e}", "0", f"{edge + TREF / 2 + 20e-12:.6e}", f"{vdd}"]
-    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
-    return "Vref ref_source 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
 def flop(name, clock, data, out):
@@ -183,7 +164,7 @@ Vdd_mon vdd_mon 0 {vdd}
 
 * bench supply: reference driver, hop timing and the tile's clock root
 Vbench vbench 0 {vdd}
-{reference_source(vdd, edges)}
+{load_bench("loop").reference_source(vdd, edges)}
 xref_driver ref_source 0 0 vbench vbench ref_clk sky130_fd_sc_hd__inv_2
 
 {controls(vdd, start, target, request)}
@@ -265,7 +246,7 @@ def main():
             raise SystemExit(f"no calibrated band reaches N = {n}")
         entries[n] = {"n": n, "band": found["band"], "vctrl": found["vctrl"],
                       "code": lock.pump_code(found["kvco"], n),
-                      "level": level_for(found["vctrl"], dac["vset0_v"], dac["step_v"])}
+                      "level": lock.preset_level(found["vctrl"], dac["vset0_v"], dac["step_v"])}
     start, target = entries[N_FROM], entries[N_TO]
     vpreset = dac["vset0_v"] + start["level"] * dac["step_v"]
 

@@ -39,11 +39,17 @@ def pump_code(kvco, divider):
     return code
 
 
-def preset_level(vctrl):
-    """The preset level whose tap lies nearest vctrl, held to the DAC's range."""
-    if not math.isfinite(vctrl):
-        raise ValueError(f"vctrl {vctrl} is not a number")
-    level = int(round((vctrl - PRESET_VSET0) / PRESET_STEP))
+def preset_level(vctrl, vset0=PRESET_VSET0, step=PRESET_STEP):
+    """The preset level whose tap lies nearest vctrl, held to the DAC's range.
+
+    vset0 and step default to the DAC's nominal values; a bench that has measured its
+    DAC passes its own.
+    """
+    if not (math.isfinite(vctrl) and math.isfinite(vset0)):
+        raise ValueError(f"vctrl {vctrl} or the DAC's origin {vset0} is not a number")
+    if not step > 0:
+        raise ValueError(f"the DAC's step {step} must be positive")
+    level = int(round((vctrl - vset0) / step))
     return min(max(level, 0), PRESET_LEVELS - 1)
 
 

@@ -93,8 +93,9 @@ def hop(p, n_from, n_to, table=None, record=False):
     it does not within RUN_LIMIT.
 
     At the request the pump goes to its dummy and the preset drives nr to the target
-    entry's level, shifted as the refresh of the running entry has moved it; p and s change after the request has crossed into the fb domain,
-    band and code one fb edge later. PRESET_CYCLES after the acknowledge is seen the
+    entry's level, shifted as the refresh of the running entry has moved it. p and s
+    change after the request has crossed into the fb domain, band and code one fb edge
+    later. PRESET_CYCLES after the acknowledge is seen the
     loop closes in acquisition mode (boost and acq) for ACQ_CYCLES pump pulses.
     """
     table = p["table"] if table is None else table

@@ -2,9 +2,9 @@
 // Holds control, the requested N, the sticky status flags, the band table that
 // calibration fills, the refresh keeps and software may rewrite, and the monitor's
 // threshold. When the refresh moves the running entry's level a step, every other
-// entry's level moves the same step, saturating at 0 and 31, and is marked stale. A write of N outside 9 to 18 leaves N as it was and sets the illegal-N
-// flag. A table entry holds band [2:0], code [8:3], level [13:9], fail [14] and
-// stale [15].
+// entry's level moves the same step, saturating at 0 and 31, and is marked stale. A
+// write of N outside 9 to 18 leaves N as it was and sets the illegal-N flag. A table
+// entry holds band [2:0], code [8:3], level [13:9], fail [14] and stale [15].
 module smitick_regs (
     input  logic        clk,
     input  logic        rst_n,

@@ -55,16 +55,6 @@ def test_an_unsettled_empty_or_garbled_trace_raises(frequency):
         hop_whole.settle_after(times, frequency, TARGET)
 
 
-def test_level_is_the_nearest_code_and_stays_inside_the_dac():
-    assert hop_whole.level_for(0.75, 0.55, 0.0125) == 16
-    assert hop_whole.level_for(0.7563, 0.55, 0.0125) == 17
-    assert hop_whole.level_for(0.7562, 0.55, 0.0125) == 16
-    assert hop_whole.level_for(0.40, 0.55, 0.0125) == 0
-    assert hop_whole.level_for(1.20, 0.55, 0.0125) == 31
-    with pytest.raises(ValueError):
-        hop_whole.level_for(0.75, 0.55, -0.0125)
-
-
 def test_each_bus_bit_follows_its_change_node_with_the_right_sense():
     # 18 = P 9, s 0 to 13 = P 6, s 1
     assert hop_whole.divider_bits(18) == (9, 0)

@@ -40,6 +40,21 @@ def test_control_sources_code_written_late():
     assert "Vcode0 code0_drive 0 0.0" in lines
 
 
+def test_preset_level_on_a_measured_dac():
+    assert lock.preset_level(0.75, 0.55, 0.0125) == 16
+    assert lock.preset_level(0.7563, 0.55, 0.0125) == 17
+    assert lock.preset_level(0.7562, 0.55, 0.0125) == 16
+    # ss's DAC: 0.4757 V at level 0, 15.32 mV a step
+    assert lock.preset_level(0.69, 0.4757, 0.01532) == 14
+    assert lock.preset_level(0.40, 0.55, 0.0125) == 0
+    assert lock.preset_level(1.20, 0.55, 0.0125) == 31
+    for step in (-0.0125, 0.0):
+        with pytest.raises(ValueError):
+            lock.preset_level(0.75, 0.55, step)
+    with pytest.raises(ValueError):
+        lock.preset_level(0.75, float("nan"), 0.0125)
+
+
 def test_preset_level_nearest_tap():
     assert lock.preset_level(0.55) == 0
     assert lock.preset_level(0.7240) == 14

@@ -87,9 +87,11 @@ def flop(name, clock, data, out):
 def delay_line(name, source, out, delay, vdd):
     """out follows source delayed by delay, through a matched lossless line.
 
-    A chain of kit flops counting reference cycles doubled the deck's CPU, and the
-    count after the acknowledge is a whole number of reference periods, so a
-    delay of that many periods lands on the same reference edge.
+    The counts after the acknowledge are whole numbers of reference periods, so a
+    delay of that many periods lands on the same reference edge as a chain of 55
+    kit flops would, with far fewer devices in the deck. (The first version had
+    that chain; its slowness turned out to be the preset leaf's first cut, which
+    a 50 ns deck without the flops showed, so the chain's own cost is not known.)
     """
     return [f"E{name}_in {name}_in 0 {source} 0 1",
             f"R{name}_source {name}_in {name}_near 1k",

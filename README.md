@@ -84,62 +84,14 @@ The spur (a stretch row) is read over reference edges 0 to 24 of the check run a
 corner: 61.77 dB at tt, 68.83 dB at ss and 59.05 dB at ff. It was 36.49, 40.22 and
 34.00 dB at commit 8d551b9, before the window comparators' inputs moved from vctrl to
 C1's plate (nr), where their kick lands on 50 pF instead of 1.5 pF. The whole
-transistor locks of the revised oscillator, below, read 36.0 (tt), 39.4 (ss) and 33.7 dB
+transistor locks of the revised oscillator (`doc/verification.md`) read 36.0 (tt), 39.4 (ss) and 33.7 dB
 (ff) over their last 20 cycles, in lock (`make lock-whole`, commit 7749390, extracted
 ring; not a CI run).
 
-CI time: `.ci/run` ran once on a fresh clone of commit 26a45ad with an empty HOME, on 8
-cores with nothing else running, and exited 0 in 44 minutes and 223.5 CPU minutes,
-over the 200 that CI must stay under (`ci-cpu` in `signoff/pending`). Its 582 unit
-tests passed, it ended `SIGNOFF PASS` for the ring and `SIGNOFF OPEN` for smitick,
-with only the two listed opposite-table bandwidth rows failing, and the faults group
-reported its three faults caught (the layout fault, in the ring's configuration, was
-caught too).
-
-| CI run (commit) | run cache | wall | CPU | verdict |
-|---|---|---|---|---|
-| 26a45ad (hop preset) | none | 44 min | 223.5 min | smitick OPEN (bandwidth_opposite_min, bandwidth_opposite_max), ring PASS |
-| 37dfdfc (no figure changed since 8d551b9) | none | 27 min | 161.2 min | smitick OPEN (hop_settling), ring PASS |
-| 6706d03 (documents only since 8d551b9) | none | 29 min | 187.2 min | the same |
-| 8d551b9, second run | none | 30 min | 179.8 min | the same |
-| 8d551b9, first run | none | 28 min | 175.3 min | the same |
-| 7e9de50 (signoff -j 4) | none | 59 min | 231.4 min | the same |
-| c84a6f5 | none | 34 min | 203.2 min | the same |
-| 74992e4 | yes | 36 min | 203.3 min | smitick OPEN (static_phase_error, hop_settling), ring PASS |
-| 713a90d | yes | 38 min | 220.0 min | the same |
-| 7749390 | yes | 27 min | 158.7 min | the same |
-
-The same code has run from 158.7 to 220.0 CPU minutes on this machine from one hour to
-the next (doc/failures/ci.md). Against c84a6f5, commit 8d551b9 runs the pfdcp bench's
-capacitance probes only for `make pfdcp-spread`, and its check run reads power ahead of
-the late check, with no recovery cycles, so the run is 180 ns shorter.
-
-CPU by bench: `.ci/run` ends with each bench's CPU minutes at each corner, as the
-bench prints them (`cpu_s`, `cpu_seconds` or `cpu_min` in its `command.log`), fault
-copies included. Every bench simulates its own decks, and none reads another's runs.
-The figures below come from the CI run of commit 26a45ad, with the figures of the first
-CI run of commit 8d551b9 (before the hop preset) in the last column.
-
-| bench | tt | ss | ff | 8d551b9 (tt, ss, ff) | note |
-|---|---|---|---|---|---|
-| loop | 29.42 | 27.50 | 33.22 | 21.60, 20.40, 23.75 | settling run, warm-up and check run, with the model's lean block decks; the preset leaf is in the decks |
-| monitor | 12.89 | 12.76 | 13.16 | 13.59, 13.36, 13.81 | |
-| ring | 3.90 | 3.61 | 4.48 | 4.15, 3.83, 4.73 | |
-| model | 8.25 | 5.43 | 6.01 | 8.11, 5.34, 5.79 | jitter estimate at tt only |
-| ripple | 2.50 | 2.39 | 2.62 | 2.64, 2.49, 2.82 | |
-| pfdcp | 1.85 | 1.71 | 2.19 | 1.79, 1.41, 1.92 | 20 mismatch samples |
-| preset | 1.13 | 0.96 | 1.22 | - | new |
-| vwin | 0.61 | 0.55 | 0.77 | - | new, 20 mismatch samples |
-| pfd | 0.12 | 0.10 | 0.10 | 0.09, 0.10, 0.11 | |
-| pump_legs | 0.23 | 0.20 | 0.30 | 0.12, 0.09, 0.10 | |
-| flow | 25.88 | - | - | 17.42 | no corners; 644 flops against 567 |
-| logic | 5.64 | - | - | 1.75 | no corners; 90 hops at ss with both tables, offsets and stale cases |
-| ring_drawn (`signoff/ring.toml`) | 0.08 | 0.07 | 0.09 | 0.09, 0.09, 0.10 | |
-| fault pump_unit_half (pump_legs) | 0.32 | 0.35 | 0.46 | 0.11, 0.08, 0.09 | |
-| fault pfd_reset_removed (pfd) | 0.18 | 0.13 | 0.13 | 0.10, 0.10, 0.09 | |
-| fault logic_hop_same_edge (logic) | 8.20 | - | - | 1.66 | no corners; the whole logic bench |
-
-The benches' own figures add up to 221.7 of the run's 223.5 CPU minutes.
+CI time and CPU by bench: `.ci/run` ends with its wall and CPU minutes and with each
+bench's CPU minutes at each corner (`.ci/cpu_table.py`, from the `cpu_s`, `cpu_seconds`
+or `cpu_min` figure in each bench's `command.log`, fault copies included). The run
+history and the CPU by bench of each run are in `doc/failures/ci.md`.
 
 ![Tuning curves at tt](doc/tuning_tt.png) ![Lock at tt](doc/lock_tt.png)
 
@@ -147,95 +99,6 @@ The tuning curves are regenerated from the ring bench at tt on the extracted rin
 the lock transient from the loop bench's settling run at tt, both of the CI run
 of commit 26a45ad, by `doc/plots.py`; `doc/phase_noise.py` draws the model bench's jitter
 estimate at tt of the same run.
-
-## How the lock rows are made
-
-The whole transistor deck takes about 30 CPU minutes or more a corner to settle from the
-preset (`make lock-whole` at commit 7749390: 35.2, 32.4 and 37.5 CPU minutes a bench at
-tt, ss and ff, the three run at once, beside one loop bench for their first minutes),
-so CI uses the specification's two runs, and both are judged.
-
-- The settling run keeps the transistor detector, pump, filter, window comparators and
-  bias, and puts a behavioural oscillator and divider around them, fitted to the
-  corner's ring bench (the preset band's tuning curve with the regulator's DC transfer,
-  integrated as a phase, divided by 18). It starts from the N = 18 preset of the
-  corner's ring bench with the feedback 2.05 ns late and runs 100 reference cycles;
-  lock_phase_ps, lock_freq_ppm and settle_us come from its last 20.
-- The check run is the whole transistor deck, started in lock. A warm-up run of 250 ns
-  at the preset, with the pump code at 0 and the reference held low, keeps vctrl and
-  the filter's C1 node at the preset while the ring and regulator settle, and reads the
-  output frequency. vctrl then moves by one Newton step onto N x 50 MHz, and the check
-  run repeats the warm-up there. The warm-up is deterministic, and its feedback edges
-  at the new vctrl are the preset run's with every time scaled by the period (a
-  separate warm-up run at the new vctrl put its last feedback edge 4 ps from that
-  prediction at ff and 2 ps at tt, commit f42ff58). Nine cycles before the warm-up
-  ends, one reference edge clears the detector, the pump code is written, and the
-  reference then sits on each predicted feedback edge, so the loop runs in lock while
-  the pump settles from the code write, which pulls its dummy node off vctrl for about
-  ten cycles (doc/failures/pump.md). After the warm-up the reference keeps the
-  feedback's timeline in whole periods for 20 cycles, over which power is read, and
-  four more in lock. It then runs 300 ps before that timeline (the feedback late) for
-  the ten cycles of the late check, and steps back onto it (the feedback early, by
-  300 ps less what the late check left) for the ten cycles of the early check. The
-  spur is read over the longest window of ten or more of the 24 cycles in lock whose
-  carrier drifts 100 ppm or less, and gives no figure where none does. Every offset in the power
-  window must lie within 100 ps; the tile's clock root and the reference driver are on
-  bench supplies outside the IP's four domains. Each of the two checks fails the bench
-  unless all ten counts are N and the filter's net charge, C1 x dV(C1) + C2 x dV(vctrl),
-  has the correcting sign; a check that starts within 100 ps judges nothing and fails.
-
-The whole transistor lock stays a make target (`make lock-whole CORNER=X`: ring warmed
-up, feedback 2 ns late, 90 reference cycles). On the revised oscillator (extracted ring,
-the other blocks schematic) it ran at commit 7749390, the code of the CI runs above, at
-all three corners at once, and locked at each:
-
-| corner | lock phase, last 20 cycles | frequency error | settled by | counts | power (vdd, vdd_reg, vdd_clk, vdd_mon) | spur below carrier | CPU, lock runs (bench) |
-|---|---|---|---|---|---|---|---|
-| tt | 20.3 ps | 49.9 ppm | 1.02 us | 90 of 90 | 2.62 mW (0.183, 1.853, 0.581, 0.00001) | 36.0 dB | 31.8 min (35.2) |
-| ss | 58.8 ps | 90.4 ppm | 1.18 us | 90 of 90 | 2.18 mW (0.175, 1.479, 0.532, 0.0001) | 39.4 dB | 29.3 min (32.4) |
-| ff | 2.7 ps | 8.0 ppm | 0.90 us | 90 of 90 | 3.05 mW (0.199, 2.212, 0.638, 0.000002) | 33.7 dB | 33.6 min (37.5) |
-
-The bench's time includes the ring's tuning curves at the corner. With the bench over 30
-minutes at every corner and the lock runs near 30 at ss, the whole lock does not replace
-the two runs; in CI its lock runs would also take about 35 CPU minutes more (94.7 at
-the three corners against the two runs' 60.1 in the CI run of commit 7749390).
-
-The model against these runs (`python3 benches/loop/agree_whole.py RUN_FOLDER
-PARAMS_JSON`, with the loop bench's parameters from the CI run of commit 7749390): from
-each run's preset and first offset, the largest difference in phase error over its 90
-reference cycles, as a share of the 2 ns step, is 12.2% at tt, 26.6% at ss and 5.0% at
-ff. At ss that is over the 20% of the model_agreement row, which CI judges against the
-settling run (9.7% there). The whole run writes the pump code just before the step,
-which the model does not carry; that accounts for part of the difference, the rest is
-not found (doc/failures/model.md, model-agree-whole in `signoff/pending`).
-
-It ran earlier on the first oscillator (vreg = 1.4 x vctrl, binary bank, schematic
-ring) at the commits named below, on an earlier machine: tt and ss on netlists that
-also differ in the detector's ramp resistor (res_xhigh_po then, with the ramp started
-empty), ff on the netlists of the first oscillator's last revision. It locked at all
-three.
-
-| corner (commit) | lock phase, last 20 cycles | frequency error | settled by | counts | power (vdd, vdd_reg, vdd_clk, vdd_mon) | spur below carrier | CPU |
-|---|---|---|---|---|---|---|---|
-| tt (5d8a102) | 33.3 ps | 48.8 ppm | 1.04 us | 90 of 90 | 2.21 mW (0.176, 1.450, 0.580, 0.00001) | 32.3 dB | 39.5 min |
-| ss (bec56c2) | 66.0 ps | 77.4 ppm | 1.16 us | 90 of 90 | 2.34 mW (0.170, 1.634, 0.531, 0.0001) | 36.0 dB | 42.4 min |
-| ff (7b148f7) | 17.5 ps | 18.2 ppm | 0.94 us | 90 of 90 | 2.67 mW (0.191, 1.838, 0.638, 0.000002) | 29.0 dB | 55.9 min |
-
-The first oscillator's model against these runs (`python3 benches/loop/agree_whole.py
-RUN_FOLDER model/params/CORNER.json`, with the parameters generated at commit 979722f,
-outside CI): from each run's preset and first offset, the largest difference in phase error
-over its 90 reference cycles, as a share of the 2 ns step, is 14.1% at tt, 20.0% at
-ss and 10.0% at ff.
-
-At review the first loop's whole deck (3 us, KLU, 20 ps ceiling) locked at all three
-corners: tt 0.64 ps and 7.6 ppm over the last 20 cycles, ss 6.2 ps and 3.7 ppm, ff
-16.6 ps and 22 ppm, at 80 to 88 CPU minutes each.
-
-The 4.84 mW excess that the first loop's check run drew from vdd at ss was not `m=` in
-the bias block. With one supply a block (`benches/loop/trace.py`, ss) the detector alone
-drew 4.0 mW: its ramp resistor on res_xhigh_po let the operating point settle with the
-ramp node near +170 V. The resistor is now res_high_po, and the lock decks also start the
-ramp empty (`doc/failures/loop.md`, `doc/failures/pfd.md`).
 
 ## Getting started
 
@@ -378,15 +241,7 @@ minutes with two cores in that run (904 s wall).
 | smitick_fbcount, smitick_sync, smitick_reset_sync | feedback count in Gray code, synchronisers, reset synchronisers |
 | smitick_top | the top; `clk_gate` high lets `clk_out` run, and it stays low from reset through calibration |
 
-| address | register | contents |
-|---|---|---|
-| 0x00 | CONTROL | recal, mon_en, mon_start |
-| 0x04 | N | 9 to 18; any other value is refused (N keeps its value) and flags illegal_n |
-| 0x08 | STATUS | locked, lost, cal_fail, cal_done, hop_done, win_hi, win_lo, illegal_n; lost, win_hi, win_lo and illegal_n are sticky and cleared by writing 1 |
-| 0x0C | THRESHOLD | monitor threshold per burst |
-| 0x10 | RESULT | monitor total and pass |
-| 0x14 | COUNT | live monitor count |
-| 0x20 + 4 x (N - 9) | band table | band [2:0], code [8:3], level [13:9], fail [14] and stale [15] of each N, readable and writable |
+The registers are listed in the datasheet (`doc/datasheet.md`, Registers).
 
 Three rules from the second review of the plan bind it (`doc/design_review.rst`,
 cases C1 to C3). The window comparators only raise a status flag, qualified by lock,
@@ -432,50 +287,6 @@ to 25 MHz at 900 MHz.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-## Faults
-
-| fault | patch | caught by |
-|---|---|---|
-| pump_unit_half | `tests/faults/pump_unit_half.patch`: leg 4 of the pump carries 8 units instead of 16 | the `pump_legs` bench's pump_leg_weight row (each single-bit code's up and down current, less code 0's, within 10% of its binary weight at vctrl = 0.75 V; 0.84, 0.81 and 0.85% at tt, ss and ff on the revised pump in the CI run of commit c84a6f5, schematic); under the fault leg 4 reads 42.6 to 42.7% under its weight at every corner in that run |
-| logic_hop_same_edge | `tests/faults/logic_hop_same_edge.patch`: band and code change on the same fb edge as p and s | the logic bench |
-| ring_band_cap_open (`signoff/ring.toml`) | `tests/faults/ring_band_cap_open.patch`: the drawing script leaves out the via2 under group 1's MIM on out, so its bottom plate joins nothing; rebuilt by `make layout` | LVS of the drawn ring |
-| pfd_reset_removed | `tests/faults/pfd_reset_removed.patch`: the detector's hold and output gates reset from reset_n, ahead of the reset delay | the `pfd` bench's pfd_reset row (the detector's reset width from the model bench's detector deck, at least 150 ps; 280.8, 394.6 and 202.0 ps at tt, ss and ff in the CI run of commit c84a6f5, schematic); under the fault no up or dn pulse reaches half supply with aligned edges, and the row reads 0 ps at every corner in that run |
-
-## Crossings
-
-`make crossings` runs each block bench at slow and cold (ss, 1.71 V, -40 C), fast and
-hot (ff, 1.71 V, 125 C) and passives against transistors (ss with R and C low, ff with
-R and C high), and writes `doc/crossings.md`. Every block ran again at commit b1d8c55:
-bias, cp and the ring (its extraction, through the whole `ring` bench) in `SMITICK_JOBS=2
-make crossings`, which was stopped after those three to free the machine for CI, and the
-others in `SMITICK_JOBS=3 python3 benches/crossings.py --blocks
-reg,pfd,vwin,divider,div8,buf`; `python3 benches/crossings.py --table` wrote the table
-from both runs' logs. Every figure came out as in the earlier runs (regulator, buffer
-and ring at commit 6b4e1e2, the others at a456ab8 and cp at 986dcf6), and the same
-three runs failed. What missed is in `signoff/pending`:
-
-- ring: fast and hot the bench stopped, because vreg lags its DC value by 20.3 mV at
-  vctrl 0.95 V. At the other crossings the eight bands cover 67.8 to 1387 MHz (slow
-  and cold), 164.8 to 1306 MHz and 158.2 to 1942 MHz with 73 to 83% overlap, and
-  every N calibrates.
-- regulator: fast and hot the run stops at its loop-gain measure, which finds no
-  crossover; before that its log reads 26.7 mV error at 2.7 mA, 19.4 dB rejection at
-  1 MHz, 41.8 deg margin and 171 uA quiescent (222 uA at 2.7 mA); the table takes no
-  figure from a failed run. With ss devices and R and C low, 19.1 mV error,
-  36.5 deg, 25.1 dB and 164 uA; slow and cold it meets its plan but 54.4 deg of
-  margin. V0's noise at 1 MHz rises to 11.0 to 11.1 nV/rtHz hot (8.2 at tt).
-- buffer: it counts 450 MHz, 900 MHz and 2 GHz at every crossing; its disabled
-  current rises to 548 nA fast and hot.
-- pump: with one side on at code 63 the follower lets dummy part from vctrl by
-  1.03 to 1.11 V at the crossings (commit 322457f, cp crossings slow and cold and fast
-  and hot); up to down is 0.65% and 0.56% over the window, 3.89% and 1.29% at boost,
-  1.66% and 1.41% with one side on, and the follower's tail keeps 83.1 mV of headroom
-  slow and cold.
-- detector: a 2.5 ns phase error does not raise `wide` slow and cold.
-- window comparators: lo never trips slow and cold; the thresholds follow vdd.
-- bias, divider and div8 worked at every crossing; their off currents rise at 125 C
-  (bias 15 nA, div8 0.73 uA fast and hot), which the screen marks.
-
 ## What was not run
 
 - The pump's class AB follower (the repair of review row L8) was built and run, and
@@ -504,6 +315,8 @@ three runs failed. What missed is in `signoff/pending`:
 
 ## Documents
 
+- `doc/verification.md`: how the lock rows are made, the faults that the
+  configuration plants, the crossings and the latest whole transistor locks.
 - `doc/design_review.rst`: the review tables, findings R1 to R14, C1 to C3, L1 to L14
   and O1 to O5, each with the run or test that covers it.
 - `doc/failures/`: each design failure met, with its cause and fix, and each attempt

@@ -385,3 +385,60 @@ differs. The flow grew with the logic (644 flops against 567). The logic bench n
 all 90 hops at ss with both tables and the offset and stale cases, and its fault copy
 reruns the whole bench, although the tt hops alone catch the fault. Nothing was tried
 yet to bring the total back under 200; ci-cpu stands in signoff/pending.
+
+## CI run history
+
+This section was the README's record of CI time up to commit 26a45ad.
+
+CI time: `.ci/run` ran once on a fresh clone of commit 26a45ad with an empty HOME, on 8
+cores with nothing else running, and exited 0 in 44 minutes and 223.5 CPU minutes,
+over the 200 that CI must stay under (`ci-cpu` in `signoff/pending`). Its 582 unit
+tests passed, it ended `SIGNOFF PASS` for the ring and `SIGNOFF OPEN` for smitick,
+with only the two listed opposite-table bandwidth rows failing, and the faults group
+reported its three faults caught (the layout fault, in the ring's configuration, was
+caught too).
+
+| CI run (commit) | run cache | wall | CPU | verdict |
+|---|---|---|---|---|
+| 26a45ad (hop preset) | none | 44 min | 223.5 min | smitick OPEN (bandwidth_opposite_min, bandwidth_opposite_max), ring PASS |
+| 37dfdfc (no figure changed since 8d551b9) | none | 27 min | 161.2 min | smitick OPEN (hop_settling), ring PASS |
+| 6706d03 (documents only since 8d551b9) | none | 29 min | 187.2 min | the same |
+| 8d551b9, second run | none | 30 min | 179.8 min | the same |
+| 8d551b9, first run | none | 28 min | 175.3 min | the same |
+| 7e9de50 (signoff -j 4) | none | 59 min | 231.4 min | the same |
+| c84a6f5 | none | 34 min | 203.2 min | the same |
+| 74992e4 | yes | 36 min | 203.3 min | smitick OPEN (static_phase_error, hop_settling), ring PASS |
+| 713a90d | yes | 38 min | 220.0 min | the same |
+| 7749390 | yes | 27 min | 158.7 min | the same |
+
+The same code has run from 158.7 to 220.0 CPU minutes on this machine from one hour to
+the next (doc/failures/ci.md). Against c84a6f5, commit 8d551b9 runs the pfdcp bench's
+capacitance probes only for `make pfdcp-spread`, and its check run reads power ahead of
+the late check, with no recovery cycles, so the run is 180 ns shorter.
+
+CPU by bench: `.ci/run` ends with each bench's CPU minutes at each corner, as the
+bench prints them (`cpu_s`, `cpu_seconds` or `cpu_min` in its `command.log`), fault
+copies included. Every bench simulates its own decks, and none reads another's runs.
+The figures below come from the CI run of commit 26a45ad, with the figures of the first
+CI run of commit 8d551b9 (before the hop preset) in the last column.
+
+| bench | tt | ss | ff | 8d551b9 (tt, ss, ff) | note |
+|---|---|---|---|---|---|
+| loop | 29.42 | 27.50 | 33.22 | 21.60, 20.40, 23.75 | settling run, warm-up and check run, with the model's lean block decks; the preset leaf is in the decks |
+| monitor | 12.89 | 12.76 | 13.16 | 13.59, 13.36, 13.81 | |
+| ring | 3.90 | 3.61 | 4.48 | 4.15, 3.83, 4.73 | |
+| model | 8.25 | 5.43 | 6.01 | 8.11, 5.34, 5.79 | jitter estimate at tt only |
+| ripple | 2.50 | 2.39 | 2.62 | 2.64, 2.49, 2.82 | |
+| pfdcp | 1.85 | 1.71 | 2.19 | 1.79, 1.41, 1.92 | 20 mismatch samples |
+| preset | 1.13 | 0.96 | 1.22 | - | new |
+| vwin | 0.61 | 0.55 | 0.77 | - | new, 20 mismatch samples |
+| pfd | 0.12 | 0.10 | 0.10 | 0.09, 0.10, 0.11 | |
+| pump_legs | 0.23 | 0.20 | 0.30 | 0.12, 0.09, 0.10 | |
+| flow | 25.88 | - | - | 17.42 | no corners; 644 flops against 567 |
+| logic | 5.64 | - | - | 1.75 | no corners; 90 hops at ss with both tables, offsets and stale cases |
+| ring_drawn (`signoff/ring.toml`) | 0.08 | 0.07 | 0.09 | 0.09, 0.09, 0.10 | |
+| fault pump_unit_half (pump_legs) | 0.32 | 0.35 | 0.46 | 0.11, 0.08, 0.09 | |
+| fault pfd_reset_removed (pfd) | 0.18 | 0.13 | 0.13 | 0.10, 0.10, 0.09 | |
+| fault logic_hop_same_edge (logic) | 8.20 | - | - | 1.66 | no corners; the whole logic bench |
+
+The benches' own figures add up to 221.7 of the run's 223.5 CPU minutes.

@@ -332,3 +332,35 @@ and 59.05 dB at ff (loop bench in the CI run of commit 26a45ad). The ff figure i
 stretch row's 35 dB, so `spur-ff` left the pending list. The move was made for the
 larger above comparator (doc/failures/vwin.md); that the earlier 34.00 dB at ff came
 from the comparators' kick is likely but was not shown by a run at ff with them removed.
+
+## Whole transistor locks of earlier revisions
+
+These runs were the README's record before the revised oscillator's whole locks.
+
+It ran earlier on the first oscillator (vreg = 1.4 x vctrl, binary bank, schematic
+ring) at the commits named below, on an earlier machine: tt and ss on netlists that
+also differ in the detector's ramp resistor (res_xhigh_po then, with the ramp started
+empty), ff on the netlists of the first oscillator's last revision. It locked at all
+three.
+
+| corner (commit) | lock phase, last 20 cycles | frequency error | settled by | counts | power (vdd, vdd_reg, vdd_clk, vdd_mon) | spur below carrier | CPU |
+|---|---|---|---|---|---|---|---|
+| tt (5d8a102) | 33.3 ps | 48.8 ppm | 1.04 us | 90 of 90 | 2.21 mW (0.176, 1.450, 0.580, 0.00001) | 32.3 dB | 39.5 min |
+| ss (bec56c2) | 66.0 ps | 77.4 ppm | 1.16 us | 90 of 90 | 2.34 mW (0.170, 1.634, 0.531, 0.0001) | 36.0 dB | 42.4 min |
+| ff (7b148f7) | 17.5 ps | 18.2 ppm | 0.94 us | 90 of 90 | 2.67 mW (0.191, 1.838, 0.638, 0.000002) | 29.0 dB | 55.9 min |
+
+The first oscillator's model against these runs (`python3 benches/loop/agree_whole.py
+RUN_FOLDER model/params/CORNER.json`, with the parameters generated at commit 979722f,
+outside CI): from each run's preset and first offset, the largest difference in phase error
+over its 90 reference cycles, as a share of the 2 ns step, is 14.1% at tt, 20.0% at
+ss and 10.0% at ff.
+
+At review the first loop's whole deck (3 us, KLU, 20 ps ceiling) locked at all three
+corners: tt 0.64 ps and 7.6 ppm over the last 20 cycles, ss 6.2 ps and 3.7 ppm, ff
+16.6 ps and 22 ppm, at 80 to 88 CPU minutes each.
+
+The 4.84 mW excess that the first loop's check run drew from vdd at ss was not `m=` in
+the bias block. With one supply a block (`benches/loop/trace.py`, ss) the detector alone
+drew 4.0 mW: its ramp resistor on res_xhigh_po let the operating point settle with the
+ramp node near +170 V. The resistor is now res_high_po, and the lock decks also start the
+ramp empty (`doc/failures/loop.md`, `doc/failures/pfd.md`).

@@ -1,44 +1,73 @@
 .subckt cp vdd vss up upb dn dnb ib code0 code1 code2 code3 code4 code5 cal boost out
 
 * bias input
-XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA from the bias block, 1 uA a unit
-XMtail1 tail1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
-XMfeed vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
+* The diode has the Vsg of the preset's own ib diode (w=2 l=2 m=5), so ib_cp and ib_buf
+* leave the bias block at the same drain voltage: its outputs move 0.9% for each 0.1 V.
+XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=8 m=5 mult=5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 560 um2 a side with XMref: 0.45% sigma between the two
+XMref vref ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=8 m=5 mult=5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ ib copied one to one, sets every code's current
+XMfeed vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1 uA, one unit of XMib
+
+* local bias for the amplifiers, as the old ib diode
+XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, 1 uA a unit
+XMpbs pb vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=5 mult=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ five of Mbn
+XMtail1 tail1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
 
 * cascode gates
 XMbn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow: down source vds near 0.3 V
 XMbps vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA, as Mbn
 XMbp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ up source vsd near 0.2 V
 
-* supply divider, vmid 10 of 24 units from vss, 1.4 uA
-* res_high_po rather than xhigh_po: the xhigh_po model's voltage terms let a cold
-* operating point settle on a false solution with a negative tap.
-XRdiv0 dv1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv1 dv2 dv1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv2 dv3 dv2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv3 dv4 dv3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv4 dv5 dv4 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv5 dv6 dv5 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv6 dv7 dv6 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv7 dv8 dv7 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv8 dv9 dv8 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv9 vmid dv9 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv10 dv11 vmid vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv11 dv12 dv11 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv12 dv13 dv12 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv13 dv14 dv13 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv14 dv15 dv14 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv15 dv16 dv15 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv16 dv17 dv16 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv17 dv18 dv17 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv18 dv19 dv18 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv19 dv20 dv19 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv20 dv21 dv20 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv21 dv22 dv21 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv22 dv23 dv22 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRdiv23 vdd dv23 vss sky130_fd_pr__res_high_po w=0.35 l=50
+* replica reference, vref = ib x (Ra || Rb) + vbe x Ra / (Ra + Rb)
+* ib x res_high_po alone rises about 3000 ppm/K (bias block, -40 to 125 C), and Kvco
+* falls about 2600 ppm/K. The pnp's share, one part in eleven, takes the difference.
+XRa0 vref ra1 vss sky130_fd_pr__res_high_po w=0.69 l=20.12 $ Ra: 15 units, the replica's own
+XRa1 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa2 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa3 ra3 ra4 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa4 ra4 ra5 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa5 ra5 ra6 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa6 ra6 ra7 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa7 ra7 ra8 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa8 ra8 ra9 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa9 ra9 ra10 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa10 ra10 ra11 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa11 ra11 ra12 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa12 ra12 ra13 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa13 ra13 ra14 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRa14 ra14 vss vss sky130_fd_pr__res_high_po w=0.69 l=20.12
+XRb0 vref rb1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ Rb: 29 units
+XRb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb3 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb4 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb5 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb6 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb7 rb7 rb8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb8 rb8 rb9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb9 rb9 rb10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb10 rb10 rb11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb11 rb11 rb12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb12 rb12 rb13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb13 rb13 rb14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb14 rb14 rb15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb15 rb15 rb16 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb16 rb16 rb17 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb17 rb17 rb18 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb18 rb18 rb19 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb19 rb19 rb20 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb20 rb20 rb21 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb21 rb21 rb22 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb22 rb22 rb23 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb23 rb23 rb24 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb24 rb24 rb25 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb25 rb25 rb26 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb26 rb26 rb27 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb27 rb27 rb28 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb28 rb28 ve vss sky130_fd_pr__res_high_po w=0.35 l=50
+XMvbe ve pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
+XQvbe vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68 $ vbe near 0.65 V, falling about 1.8 mV/K
 
-* replica of the filter resistor, 15 units in series, 5 uA at vmid
+* replica of the filter resistor, 15 units in series, 5 uA at vref
 XRrep0 rtop rr1 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRrep1 rr1 rr2 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRrep2 rr2 rr3 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
@@ -60,7 +89,7 @@ XMrepc rtop vcp prepc vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45
 
 * replica amplifier
 XMa1p a1d rtop tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMa1m vbp vmid tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMa1m vbp vref tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMa1d a1d a1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa1o vbp a1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -277,7 +306,7 @@ XMdxp out pdd out vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203
 * Folded cascode for gain. Each mV between dummy and out moves about 0.02 fC a
 * cycle through nup and ndn. Between pulses the output also sinks the up to down
 * imbalance, so its offset carries that current over the pair's gm.
-XMftail ftail ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 uA: gm against the up to down imbalance
+XMftail ftail pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 uA: gm against the up to down imbalance
 XMfinp fnm out ftail ftail sky130_fd_pr__pfet_01v8_lvt w=18 l=1 m=2 mult=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ over twice the width at twice the current: the tail keeps its headroom slow and cold
 XMfinm fnp dummy ftail ftail sky130_fd_pr__pfet_01v8_lvt w=18 l=1 m=2 mult=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMfsinkp fnp vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA, 2 uA folded
@@ -288,7 +317,7 @@ XMfldp fldp fmir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0
 XMfldm fldm fmir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMflcp dummy vcp fldp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMflcm fmir vcp fldm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbff vbf ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
+XMbff vbf pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
 XMbf vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, compensates the follower
 
@@ -313,5 +342,7 @@ Ccw_pdo pdo vss 2f
 Ccw_pdd pdd vss 2f
 Ccw_fmir fmir vss 2f
 Ccw_rtop rtop vss 2f
-Ccw_vmid vmid vss 2f
+Ccw_vref vref vss 3f
+Ccw_ve ve vss 2f
+Ccw_pb pb vss 3f
 .ends

@@ -2,6 +2,7 @@
 """Pump legs against their binary weights, the boost ratio, and the filter's R in acquisition."""
 
 import importlib.util
+import math
 import os
 import sys
 from pathlib import Path
@@ -23,6 +24,10 @@ FILTER_STEP = 0.01
 RELEASE_AT = 20e-9
 RELEASE_EDGE = 100e-12
 RELEASE_SETTLE = 200e-9
+# unit current against temperature and supply, at one code
+UNIT_CODE = 30
+UNIT_TEMPERATURES = {"cold": -40, "room": 27, "hot": 125}
+UNIT_SUPPLIES = {"low": 1.71, "high": 1.89}
 
 
 def load_decks():
@@ -186,6 +191,93 @@ echo "acq_release_fc = $&release"
 """
 
 
+def unit_deck(vdd, vmid, temp, temperatures=UNIT_TEMPERATURES, supplies=UNIT_SUPPLIES, code=UNIT_CODE):
+    """Up and down at one code and the filter's R, at each temperature on vdd, then at each supply
+    on the corner's own temperature."""
+    cases = [(name, at, vdd) for name, at in temperatures.items()]
+    cases += [(name, temp, supply) for name, supply in supplies.items()]
+    steps = []
+    for name, at, supply in cases:
+        steps.append(f"option temp={at}")
+        steps.append(f"alter Vdd dc = {supply}")
+        for side, (up, dn) in (("up", (supply, 0)), ("down", (0, supply))):
+            steps.append("\n".join(f"alter Vcode{bit} dc = {supply * ((code >> bit) & 1)}" for bit in range(6)))
+            steps.append(f"""alter Vup dc = {up}
+alter Vupb dc = {supply - up}
+alter Vdn dc = {dn}
+alter Vdnb dc = {supply - dn}
+op
+let current = abs(i(Vout))
+let resistance = abs({FILTER_STEP}/i(Vacross))
+echo "{side}_{name} = $&current\"""")
+        steps.append(f'echo "r_{name} = $&resistance"')
+    code_lines = "\n".join(f"Vcode{bit} code{bit} 0 0" for bit in range(6))
+    return f"""pump unit against temperature and supply
+{spice.signoff_includes()}
+Vdd vdd 0 {vdd}
+Vcal cal 0 0
+Vboost boost 0 0
+xbias vdd 0 vdd ib_cp ib_reg ib_buf bias
+Vib_reg vdd ib_reg 0
+Vib_buf vdd ib_buf 0
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+{code_lines}
+xcp vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 cal boost out cp
+Vout out 0 {vmid}
+Vtop vctrl 0 {vmid}
+Efollow top_copy 0 vctrl 0 1
+Vacross top_copy nr {FILTER_STEP}
+xlf vctrl nr 0 vss_acq vdd lf
+Vacq vss_acq 0 0
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def log_tempco(first_temp, first_value, second_temp, second_value):
+    """Temperature coefficient (1/K) of a quantity from its values at two temperatures, logarithmic.
+
+    The same in either order: ln(value ratio) over the temperature difference.
+    """
+    values = (first_temp, first_value, second_temp, second_value)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError(f"temperatures and values must be finite numbers, not {values}")
+    if not (first_value > 0 and second_value > 0):
+        raise ValueError(f"values must be positive, not {first_value:g} and {second_value:g}")
+    if first_temp == second_temp:
+        raise ValueError(f"both values are at {first_temp:g} C")
+    return math.log(second_value / first_value) / (second_temp - first_temp)
+
+
+def unit_figures(values, temperatures=UNIT_TEMPERATURES, supplies=UNIT_SUPPLIES, code=UNIT_CODE):
+    """Unit current at each temperature and supply, the coefficient of unit x R from the coldest to
+    the hottest, and the unit's change from the lowest supply to the highest."""
+    units = {}
+    for name in list(temperatures) + list(supplies):
+        up, down = values[f"up_{name}"], values[f"down_{name}"]
+        if not (up > 0 and down > 0):
+            raise ValueError(f"no pump current at {name}: up {up:g} A, down {down:g} A")
+        units[name] = (up + down) / 2 / code
+    found = {f"unit_{name}_ua": unit * 1e6 for name, unit in units.items()}
+    for name in temperatures:
+        found[f"r_{name}_ohm"] = values[f"r_{name}"]
+    cold = min(temperatures, key=temperatures.get)
+    hot = max(temperatures, key=temperatures.get)
+    found["unit_tempco_ppm_k"] = 1e6 * log_tempco(
+        temperatures[cold], units[cold], temperatures[hot], units[hot])
+    found["unit_r_tempco_ppm_k"] = 1e6 * log_tempco(
+        temperatures[cold], units[cold] * values[f"r_{cold}"], temperatures[hot], units[hot] * values[f"r_{hot}"])
+    low = min(supplies, key=supplies.get)
+    high = max(supplies, key=supplies.get)
+    found["unit_vdd_change_pct"] = (units[high] / units[low] - 1) * 100
+    return found
+
+
 def main():
     started = spice.child_cpu_seconds()
     decks = load_decks()
@@ -201,6 +293,10 @@ def main():
     result.update(spice.echoed(log, ("r_ohm", "r_acq_low_ohm", "r_acq_high_ohm", "r_acq_err_pct")))
     log = spice.run(release_deck(vdd, decks.VMID), spice.work_folder() / "release", "release")
     result.update(spice.echoed(log, ("acq_release_fc",)))
+    log = spice.run(unit_deck(vdd, decks.VMID, float(os.environ["SIGNOFF_TEMP"])), spice.work_folder() / "unit", "unit")
+    names = [f"{side}_{name}" for name in list(UNIT_TEMPERATURES) + list(UNIT_SUPPLIES) for side in ("up", "down")]
+    names += [f"r_{name}" for name in UNIT_TEMPERATURES]
+    result.update(unit_figures(spice.echoed(log, names)))
     result["cpu_s"] = spice.child_cpu_seconds() - started
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

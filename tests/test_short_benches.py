@@ -111,6 +111,80 @@ def test_boost_without_a_normal_current_or_a_code_fails():
         pump_legs.boost_figures(values)
 
 
+# unit current against temperature and supply
+
+def test_tempco_of_a_known_exponential_in_either_order():
+    value = 1e-6 * np.exp(2600e-6 * 165)
+    assert pump_legs.log_tempco(-40, 1e-6, 125, value) == pytest.approx(2600e-6)
+    assert pump_legs.log_tempco(125, value, -40, 1e-6) == pytest.approx(2600e-6)
+
+
+def test_tempco_of_a_falling_value_is_negative():
+    assert pump_legs.log_tempco(27, 2.0, 125, 1.0) == pytest.approx(-np.log(2) / 98)
+
+
+def test_tempco_refuses_bad_inputs():
+    for arguments in ((27, 1.0, 27, 2.0), (27, 0.0, 125, 1.0), (27, 1.0, 125, -1.0),
+                      (27, float("nan"), 125, 1.0), (27, 1.0, "hot", 1.0)):
+        with pytest.raises(ValueError):
+            pump_legs.log_tempco(*arguments)
+
+
+def unit_values(unit=0.5e-6, tempco=2600e-6, resistance=10e3, r_tempco=500e-6, supply_change=0.0):
+    """Echoes of the unit deck: unit and R rising exponentially from 27 C, the supply moving the unit."""
+    values = {}
+    for name, temp in pump_legs.UNIT_TEMPERATURES.items():
+        current = unit * np.exp((tempco - r_tempco) * (temp - 27)) * pump_legs.UNIT_CODE
+        values[f"up_{name}"] = values[f"down_{name}"] = current
+        values[f"r_{name}"] = resistance * np.exp(r_tempco * (temp - 27))
+    values["up_low"] = values["down_low"] = unit * pump_legs.UNIT_CODE
+    values["up_high"] = values["down_high"] = unit * pump_legs.UNIT_CODE * (1 + supply_change)
+    return values
+
+
+def test_unit_figures_of_known_currents():
+    found = pump_legs.unit_figures(unit_values())
+    assert found["unit_room_ua"] == pytest.approx(0.5)
+    assert found["unit_r_tempco_ppm_k"] == pytest.approx(2600)
+    assert found["unit_tempco_ppm_k"] == pytest.approx(2100)
+    assert found["r_hot_ohm"] == pytest.approx(10e3 * np.exp(500e-6 * 98))
+    assert found["unit_vdd_change_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_a_doubled_unit_and_a_unit_that_follows_the_supply_are_seen():
+    assert pump_legs.unit_figures(unit_values(unit=1e-6))["unit_room_ua"] == pytest.approx(1.0)
+    found = pump_legs.unit_figures(unit_values(tempco=5200e-6, supply_change=0.11))
+    assert found["unit_r_tempco_ppm_k"] == pytest.approx(5200)
+    assert found["unit_vdd_change_pct"] == pytest.approx(11)
+
+
+def test_unit_tempco_takes_coldest_and_hottest_whatever_the_order():
+    reordered = {"hot": 125, "cold": -40, "room": 27}
+    found = pump_legs.unit_figures(unit_values(), temperatures=reordered)
+    assert found["unit_r_tempco_ppm_k"] == pytest.approx(2600)
+    found = pump_legs.unit_figures(unit_values(), supplies={"high": 1.89, "low": 1.71})
+    assert found["unit_vdd_change_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_unit_figures_with_a_dead_side_or_a_missing_echo_fail():
+    values = unit_values()
+    values["down_hot"] = 0.0
+    with pytest.raises(ValueError):
+        pump_legs.unit_figures(values)
+    values = unit_values()
+    del values["r_cold"]
+    with pytest.raises(KeyError):
+        pump_legs.unit_figures(values)
+
+
+def test_unit_deck_sets_each_temperature_and_supply(bench_environment):
+    deck = pump_legs.unit_deck(1.8, 0.75, 125.0)
+    assert deck.count("option temp=") == 5
+    assert "option temp=-40" in deck and "option temp=125.0" in deck
+    assert "alter Vdd dc = 1.71" in deck and "alter Vdd dc = 1.89" in deck
+    assert 'echo "up_cold = $&current"' in deck and 'echo "r_hot = $&resistance"' in deck
+
+
 # drift comparator offset
 
 def test_offset_of_a_search_that_saw_both_decisions():
@@ -143,6 +217,7 @@ def test_offset_deck_searches_vctrl_less_vset(bench_environment):
 def bench_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / f"{key}.spice").write_text("* stand-in\n")
         monkeypatch.setenv(key, str(tmp_path / f"{key}.spice"))
@@ -159,6 +234,8 @@ def pump_run(legs, idle=20e-12):
             return "r_ohm = 10000\nr_acq_low_ohm = 5010\nr_acq_high_ohm = 5200\nr_acq_err_pct = 4.0\n"
         if name == "release":
             return "acq_release_fc = -55\n"
+        if name == "unit":
+            return "\n".join(f"{key} = {value:.9e}" for key, value in unit_values(unit=0.4e-6).items()) + "\n"
         lines = []
         for code in (0, 1, 2, 4, 8, 16, 32):
             current = idle + sum(legs[bit] for bit in range(6) if (code >> bit) & 1)
@@ -180,6 +257,8 @@ def test_pump_bench_prints_its_figure(bench_environment, monkeypatch, capsys):
     assert float(printed["up_leg4_ua"]) == pytest.approx(4.0, rel=1e-4)
     assert float(printed["boost_ratio_err_pct"]) == pytest.approx(2.5)
     assert float(printed["r_acq_err_pct"]) == pytest.approx(4.0)
+    assert float(printed["unit_room_ua"]) == pytest.approx(0.4, rel=1e-4)
+    assert float(printed["unit_r_tempco_ppm_k"]) == pytest.approx(2600, rel=1e-4)
     assert (bench_environment / "pump" / "pump_up.txt").is_file()
 
 

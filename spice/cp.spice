@@ -2,8 +2,8 @@
 
 * bias input
 * The diode has the Vsg of the preset's own ib diode (w=2 l=2 m=5), so ib_cp and ib_buf
-* leave the bias block at the same drain voltage: its outputs move 0.9% for each 0.1 V.
-XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=8 m=5 mult=5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 560 um2 a side with XMref: 0.45% sigma between the two
+* leave the bias block at the same drain voltage: its outputs move about 1% for each 0.1 V.
+XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=8 m=5 mult=5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 560 um2 each with XMref: 0.54% sigma between the two (40 seeds, tt)
 XMref vref ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=8 m=5 mult=5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ ib copied one to one, sets every code's current
 XMfeed vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1 uA, one unit of XMib
 
@@ -35,7 +35,7 @@ XRa11 ra11 ra12 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRa12 ra12 ra13 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRa13 ra13 ra14 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRa14 ra14 vss vss sky130_fd_pr__res_high_po w=0.69 l=20.12
-XRb0 vref rb1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ Rb: 29 units
+XRb0 vref rb1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ Rb: 29 narrow units, about 1.55 Mohm in a third of the area of wide ones
 XRb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRb3 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -65,7 +65,7 @@ XRb26 rb26 rb27 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRb27 rb27 rb28 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRb28 rb28 ve vss sky130_fd_pr__res_high_po w=0.35 l=50
 XMvbe ve pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
-XQvbe vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68 $ vbe near 0.65 V, falling about 1.8 mV/K
+XQvbe vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68 $ 0.74 V at 27 C, falling 1.6 mV/K; within 3 mV over process
 
 * replica of the filter resistor, 15 units in series, 5 uA at vref
 XRrep0 rtop rr1 vss sky130_fd_pr__res_high_po w=0.69 l=20.12

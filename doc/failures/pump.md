@@ -452,3 +452,151 @@ With acq low at ss (125 C, 1.71 V) the filter draws 0.70 to 0.72 nA from nr and 
 to 0.24 nA from vctrl over the window, against 0.67 to 0.68 and 0.22 to 0.23 nA with
 the NMOS switch alone (scratch operating points of the filter, schematic), so the
 transmission gate and its dummies add 20 to 40 pA.
+
+## Unit current from the bias current
+The pump's unit was vmid / R_rep with vmid a res_high_po divider of vdd, so Icp x R held
+against the resistor corner but followed vdd (11.1% from 1.71 to 1.89 V) and had no
+useful temperature coefficient, while the preset's step comes from the bias block's
+current. The replica now forces its ten up units through R_rep onto vref, which a
+one-to-one copy of ib_cp makes across Ra, 15 units of R_rep's own kind and size. So the
+unit is ib times a resistor ratio, as the DAC's step will be, and the calibrated
+bandwidth goes as R / R_dac. A diode-connected pnp, fed 1 uA, adds about one part in
+eleven of its Vbe through Rb (29 units of w=0.35 res_high_po), for the reason below.
+The old ib diode stays as a local diode (pb) for the replica amplifier and the
+follower, fed 5 uA through vcn.
+
+### Coefficient of ib x res_high_po
+Measured first on the cells of commit 39931f2 with a scratch deck (bias block with its
+users' diodes, cp at code 30 with up on and out at 0.75 V, and an ideal copy of ib_cp
+into 15 units of w=0.69 l=20.12 res_high_po; schematic, vdd 1.8 V, one-thread ngspice):
+
+| corner | ib_cp at -40, 27, 125 C | ib x 15 units at -40, 27, 125 C | ln ratio / dT, -40 to 27, 27 to 125, -40 to 125 C |
+|---|---|---|---|
+| tt | 4.143, 5.032, 6.268 uA | 0.6046, 0.7549, 0.9958 V | +3315, +2825, +3024 ppm/K |
+| ss | 3.536, 4.301, 5.354 uA | 0.5779, 0.7227, 0.9528 V | +3338, +2820, +3030 ppm/K |
+| ff | 5.051, 6.142, 7.674 uA | 0.6391, 0.7989, 1.0569 V | +3332, +2856, +3049 ppm/K |
+
+The beta multiplier sits in moderate inversion (ib x Rs is about 72 mV), and its current
+times res_high_po rises about 3030 ppm/K over the full range, some 400 ppm/K more than
+the 2496 to 2703 ppm/K mean that the model bench asks for (tracking_tempco, in the
+model's failure notes). A copy of ib alone would leave a stored code 5 to 7% off in
+bandwidth at the other temperature extreme, so vref takes a share of the pnp's Vbe,
+which is 0.742 V at 27 C and falls 1.59 mV/K, within 3 mV over tt, ss and ff (scratch
+deck above on 250c27e). The share was set by hand from these figures and not
+searched. Changing the bias block was not needed, since the mix sits inside cp.
+
+### Mirror that copies ib
+The error between XMib and XMref scales every code. With the old diode's size
+(w=2 l=2 m=5) on both, 40 mismatch seeds at tt (scratch, the two devices alone, 5 uA)
+gave 2.37% sigma. Larger sizes at the same seeds:
+
+| XMib and XMref | sigma of the copy | Vsg at 5 uA, tt, one sample |
+|---|---|---|
+| w=2 l=2 m=5 | 2.37% | 1.15 V |
+| w=4 l=8 m=4 | 0.64% | 1.30 V |
+| w=8 l=8 m=5 | 0.60% | 1.20 V |
+| w=10 l=10 m=5 | 0.48% | 1.20 V |
+| w=14 l=8 m=5 (chosen) | 0.54% | 1.15 V |
+
+The diode's Vsg must stay that of the preset's own w=2 l=2 m=5 diode, because the bias
+block's outputs are plain single devices: ib_cp moves about 1% for each 0.1 V on its drain
+(scratch dc sweep, ss, -40 C, 1.71 V), so ib_cp and ib_buf only match while they sit at
+the same drain voltage. The longer candidates raise it by 50 to 150 mV.
+
+Over 20 seeds at tt (scratch, bias and cp together, code 30) the unit spreads 1.19%
+sigma against ib_cp on 250c27e, while ib_cp against ib_buf spreads 2.57%: the two
+outputs of the bias block, single w=4 l=2 devices, are now the larger term in the
+ratio of the pump's unit to the DAC's step. A 4 times larger replica amplifier pair
+only took the unit's share from 1.19 to 1.11%, so most of it is the ten replica units
+against the legs.
+
+### Results
+pump_legs bench (`signoff sim signoff/smitick.toml pump_legs --corner X`, schematic)
+on 39931f2 cells with the bench of a52abcb, and on a52abcb. Unit x R is from -40 to
+125 C at the corner's process and vdd, and the supply change at the corner's
+temperature.
+
+| figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| unit at -40, 27, 125 C (uA) | 0.511, 0.499, 0.475 | 0.426, 0.500, 0.601 | 0.431, 0.422, 0.401 | 0.354, 0.418, 0.505 | 0.621, 0.606, 0.580 | 0.529, 0.621, 0.745 |
+| unit x R coefficient | +81 ppm/K | +2614 ppm/K | +84 ppm/K | +2671 ppm/K | +102 ppm/K | +2591 ppm/K |
+| unit from 1.71 to 1.89 V | +11.13% | +4.98% | +11.11% | +4.13% | +11.18% | +5.77% |
+| up unit at the corner | 0.4998 uA | 0.5005 uA | 0.4016 uA | 0.5052 uA | 0.6217 uA | 0.5301 uA |
+| pump_leg_weight (at most 10%) | 0.83% | 0.84% | 0.79% | 0.83% | 0.84% | 0.81% |
+| pump_boost_ratio (at most 10%) | 1.62% | 1.66% | 1.00% | 2.27% | 2.14% | 1.25% |
+| filter_acq_resistance (at most 10%) | 1.68% | 1.68% | 2.68% | 2.68% | 0.98% | 0.98% |
+| up to down over the window, boosted code 32 | 1.68% | 1.75% | 2.20% | 9.41% | 1.87% | 0.88% |
+| CPU | 13.2 s | 18.3 s | 10.7 s | 16.8 s | 14.0 s | 23.3 s |
+
+The unit still moves about 5% with vdd, of which ib_cp itself moves 4.25% at tt
+(scratch deck above). The DAC's step will carry the same share, so it cancels in the
+calibrated bandwidth at the calibration supply.
+
+cp block bench (`signoff sim benches/blocks/blocks.toml cp --corner X` and
+`benches/blocks/crossings.toml`, schematic), 39931f2 against 250c27e (same cp as
+a52abcb):
+
+| figure | tt before | tt | ss before | ss | ff before | ff | slow-cold before | slow-cold | fast-hot before | fast-hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| unit (code 1) | 0.5029 uA | 0.5036 uA | 0.4082 uA | 0.5126 uA | 0.6256 uA | 0.5332 uA | 0.4362 uA | 0.3575 uA | 0.5291 uA | 0.7302 uA |
+| up and down at code 30 | 14.98, 14.97 uA | 15.00, 14.99 uA | 12.04, 12.03 uA | 15.14, 15.13 uA | 18.63, 18.62 uA | 15.89, 15.88 uA | 12.96, 12.92 uA | 10.63, 10.60 uA | 15.60, 15.55 uA | 21.58, 21.46 uA |
+| up to down over the window | 0.27% | 0.27% | 0.19% | 0.23% | 0.36% | 0.33% | 0.65% | 0.53% | 0.56% | 0.91% |
+| same, with boost | 1.23% | 1.28% | 1.51% | 7.16% | 1.43% | 0.87% | 3.89% | 2.83% | 1.29% | 6.67% |
+| boost ratio at code 30 | 3.947 | 3.946 | 3.964 | 3.937 | 3.934 | 3.955 | 3.852 | 3.912 | 3.962 | 3.934 |
+| residue | 0.023 fC | 0.025 fC | 0.23 fC | 0.18 fC | 0.13 fC | 0.14 fC | 0.15 fC | 0.12 fC | 0.031 fC | 0.013 fC |
+| follower offset, idle, code 63 | 1.44 mV | 1.57 mV | 1.10 mV | 1.50 mV | 1.85 mV | 1.64 mV | 5.11 mV | 3.32 mV | 0.90 mV | 2.25 mV |
+| follower tail headroom | 253 mV | 254 mV | 325 mV | 327 mV | 220 mV | 221 mV | 83.1 mV | 84.2 mV | 460 mV | 463 mV |
+| one side on, up to down | 0.50% | 0.52% | 0.43% | 0.46% | 0.62% | 0.60% | 1.66% | 1.27% | 1.41% | 1.27% |
+| pump supply, idle | 59.0 uA | 68.1 uA | 54.9 uA | 70.4 uA | 66.7 uA | 70.7 uA | 45.4 uA | 46.7 uA | 77.1 uA | 102.5 uA |
+| CPU | 136 s | 162 s | 121 s | 137 s | 144 s | 162 s | 76 s | 151 s | 104 s | 123 s |
+
+The same bench at tt with `--at vdd=1.71,1.89` gives a code-1 unit of 0.4764 and 0.5294 uA
+before (+11.1%) and 0.4913 and 0.5157 uA after (+4.97%), up to down over the window
+0.27% at both supplies, and with boost 3.05% at 1.71 V and 0.71% at 1.89 V (2.44% and
+0.79% before). Its follower and one-side figures are taken at 1.71 V in every run. CPU
+216 s before, 279 s after (two decks each).
+
+### Static phase error
+pfdcp bench (`signoff sim signoff/smitick.toml pfdcp --corner X --samples 20`, schematic,
+lock points of the model parameters in the tree), 39931f2 against 250c27e:
+
+| figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| mean, sigma | -8.8, 14.5 ps | -15.1, 18.2 ps | -4.2, 21.1 ps | -11.8, 23.5 ps | -4.9, 10.4 ps | -9.4, 14.8 ps |
+| mean - 3 sigma to mean + 3 sigma (at most 100 ps) | -52.3 to +34.8 ps | -69.8 to +39.6 ps | -67.6 to +59.1 ps | -82.3 to +58.8 ps | -35.9 to +26.2 ps | -53.7 to +34.9 ps |
+| offset_mv, mean and sigma | -0.36, 2.35 mV | -0.41, 2.98 mV | -0.33, 2.33 mV | -0.40, 2.93 mV | -0.33, 2.46 mV | -0.37, 3.03 mV |
+| slope_ua, mean and sigma | 9.42, 0.23 uA | 9.43, 0.65 uA | 7.54, 0.27 uA | 9.42, 0.51 uA | 12.83, 0.58 uA | 10.99, 0.71 uA |
+| correlation with slope_ua | 0.11 | 0.66 | -0.30 | 0.50 | -0.18 | 0.57 |
+| CPU, all samples | 159 s | 118 s | 163 s | 100 s | 158 s | 116 s |
+
+The row is met at every corner, with less margin. The nominal deck (`--samples 0`) gives
+-10.80 ps before and -11.00 ps after at tt, so the change lies in the samples. Every
+device added near the top of cp moves the mismatch draws of all that follow: the old
+cp with one idle pfet at its top gave -14.1 ps mean and 15.2 ps sigma at tt (scratch
+copy of 39931f2, same bench). The slope now carries the bias current's own 5.7% spread
+over mismatch, since the unit follows ib_cp while the bench holds the code, and the
+static phase error follows it. Whether the spread beyond the draw test comes from that
+was not run, so its cause is not found. In the loop, calibration would scale the code
+against the same spread.
+
+## Boosted up current short at the window top when hot
+With the unit rising 2100 ppm/K, a fixed boosted code carries more current hot: code 30
+with boost is 59.5 uA at ss and 84.3 uA at the fast-hot crossing, against 47.8 and 61.9
+uA before. At vctrl 0.95 V the up side then falls short: up to down over the window
+with boost reaches 7.16% at ss and 6.67% fast-hot in the cp bench, and 9.41% at ss at
+boosted code 32 in the pump_legs bench (tables above). An operating point of the
+pump_legs boost deck at ss (code 32, boost, up on, out at 0.95 V) puts nup at 1.334 V,
+0.38 V over out, with usum at 1.551 V, so the up steering switch drops enough to push
+the shared cascode and the up sources out of saturation. No row reads this figure, and
+the boost ratio at vctrl 0.75 V holds (pump_boost_ratio 2.27% at ss).
+
+| attempt | pump_legs, boosted code 32 over the window, ss | static phase error, mean - 3 sigma to mean + 3 sigma |
+|---|---|---|
+| 250c27e, up steering PMOS 1.4 um | 9.41% | tt -69.8 to +39.6 ps, ss -82.3 to +58.8 ps |
+| up steering PMOS (out and dummy) 2.8 um, its dummy 1.4 um (scratch copy of a52abcb) | 3.06% | tt -86.4 to +38.3 ps, ss -94.5 to +49.8 ps |
+
+The wider switch brings the window back but eats most of the static phase error's
+margin at ss (ff: -66.4 to +36.9 ps), so it was not kept, and the failure stays open.
+By estimate, not run, the codes that calibration sets fall as the unit rises, so the
+boosted current at a lock point stays near that of the old pump, and a boosted code of
+30 at 125 C lies above them.

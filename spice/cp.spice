@@ -35,7 +35,7 @@ XRa11 ra11 ra12 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRa12 ra12 ra13 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRa13 ra13 ra14 vss sky130_fd_pr__res_high_po w=0.69 l=20.12
 XRa14 ra14 vss vss sky130_fd_pr__res_high_po w=0.69 l=20.12
-XRb0 vref rb1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ Rb: 29 narrow units, about 1.55 Mohm in a third of the area of wide ones
+XRb0 vref rb1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ Rb: 29 narrow units, about 1.55 Mohm in a quarter of the area of wide ones
 XRb1 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRb2 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRb3 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=50

@@ -1,34 +1,34 @@
 .subckt preset vdd vss ib drive level0 level1 level2 level3 level4 half nr vset
 
 * reference diode for the bias block's ib_buf, 5 uA
-XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same five as the stand-ins on ib_buf
+XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same five as the stand-ins on ib_buf
 
 * string current, 2 uA
-XMdac split ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of the reference, as the old string had
+XMdac split ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of the reference, as the old string had
 
 * DAC: the 2 uA splits over 65 equal static devices on one source node, two straight into vset and binary groups
 * steered into vset or to the foot, so vset = foot + R x 2 uA x (2 + h) / 65 and the foot always carries 2 uA
-XMsp_base vset dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gates on the foot: split sits a Vsg above it, 0.25 V or more above the window top at ss, so every unit stays saturated; a longer unit slowed the high hop at ss from 97 to 140 ns (l=4)
-XMsp_half s_half dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsp_0 s_0 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsp_1 s_1 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsp_2 s_2 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsp_3 s_3 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsp_4 s_4 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_base vset dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gates on the foot: split sits a Vsg above it, 0.25 V or more above the window top at ss, so every unit stays saturated; a longer unit slowed the high hop at ss from 97 to 140 ns (l=4)
+XMsp_half s_half dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_0 s_0 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_1 s_1 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_2 s_2 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_3 s_3 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_4 s_4 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * steering switches: a group's current source does not care for their resistance, only for the headroom it costs
-XMsw_half vset half_b s_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one in parallel for every eight units; their gate charge is what a level change puts on vset
-XMsw_half_foot dn half s_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_0 vset level0_b s_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_0_foot dn level0 s_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_1 vset level1_b s_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_1_foot dn level1 s_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_2 vset level2_b s_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_2_foot dn level2 s_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_3 vset level3_b s_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_3_foot dn level3 s_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_4 vset level4_b s_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_4_foot dn level4 s_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_half vset half_b s_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one in parallel for every eight units; their gate charge is what a level change puts on vset
+XMsw_half_foot dn half s_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_0 vset level0_b s_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_0_foot dn level0 s_0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_1 vset level1_b s_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_1_foot dn level1 s_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_2 vset level2_b s_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_2_foot dn level2 s_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_3 vset level3_b s_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_3_foot dn level3 s_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_4 vset level4_b s_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_4_foot dn level4 s_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC resistor
 XRdac vset dn vss sky130_fd_pr__res_xhigh_po w=0.69 l=67.05 $ 65 string units and 1.2% more, for the current the 2 uA mirror loses with split 0.3 to 0.45 V below vdd
@@ -62,7 +62,7 @@ XMbp_n bp bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 XMbp bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS master
 
 * input pair and mirror
-XMtail tail bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, twice the master
+XMtail tail bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, twice the master
 XMin_p x vset tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and wide, so the tail source keeps its headroom at the window bottom
 XMin_n m vdrv tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMld m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror

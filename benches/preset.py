@@ -15,6 +15,10 @@ from measurement import spice  # noqa: E402
 
 LEVELS = 32
 LMID = 16
+# nr further than this from vset in the sampled DAC's sweep means the driver is not following
+FOLLOW_LIMIT = 0.05
+# the calibration's gain count, LMID -+ GAIN_STEPS in smitick_bandcal
+GAIN_LEVELS = (10, 22)
 BITS = ("level0", "level1", "level2", "level3", "level4")
 # C1 with its wiring and C2 seen through R
 C_NR = 57e-12
@@ -118,16 +122,35 @@ def worst_leak(currents):
 
 
 def step_error(vsets):
-    """Largest departure of one level step from the mean step, as a fraction of it."""
-    vsets = np.asarray(vsets, dtype=float)
-    if vsets.size != LEVELS:
-        raise ValueError(f"{vsets.size} levels given, {LEVELS} expected")
-    if not np.all(np.isfinite(vsets)):
-        raise ValueError("non-finite level")
+    """Largest departure of one level step from the mean step, as a fraction of it (LSB)."""
+    vsets = checked_levels(vsets)
     mean = (vsets[-1] - vsets[0]) / (LEVELS - 1)
     if not mean > 0:
         raise ValueError(f"levels fall or stand still: mean step {mean:.3g} V")
     return float(np.max(np.abs(np.diff(vsets) - mean)) / mean)
+
+
+def checked_levels(vsets):
+    vsets = np.asarray(vsets, dtype=float)
+    if vsets.shape != (LEVELS,):
+        raise ValueError(f"{vsets.size} levels given, {LEVELS} expected")
+    if not np.all(np.isfinite(vsets)):
+        raise ValueError("non-finite level")
+    return vsets
+
+
+def monotonic(vsets):
+    """Whether every level lies above the one below it."""
+    return bool(np.all(np.diff(checked_levels(vsets)) > 0))
+
+
+def gain_span(vsets, levels=GAIN_LEVELS):
+    """vset at the calibration's upper gain level less that at its lower one."""
+    low, high = levels
+    if not 0 <= low < high < LEVELS:
+        raise ValueError(f"gain levels {levels} outside 0 to {LEVELS - 1} or out of order")
+    vsets = checked_levels(vsets)
+    return float(vsets[high] - vsets[low])
 
 
 def nearest_level(vset0, step, target):
@@ -142,18 +165,23 @@ def bits(level):
     return [(level >> bit) & 1 for bit in range(len(BITS))]
 
 
-def instance(vdd, tag="", level=0, drive=0, half=0, waves=None, supply=None, force=None):
+def instance(vdd, tag="", level=0, drive=0, half=0, waves=None, supply=None, force=None, swept=False):
     """Bias block, the preset and its controls, nr on C_NR, or forced through 1 ohm to force volts
     or, with force="vset", to vset itself.
 
     waves maps a control (drive, level0 ...) to a source of its own in place of the static
-    level; supply moves vdd for the bias block and the preset together.
+    level; supply moves vdd for the bias block and the preset together. swept sets the level
+    bits from the voltage of a source Vcode, in volts a level, for a DC sweep.
     """
     supply = vdd if supply is None else supply
     sources = {"drive": f"{vdd * drive}", "half": f"{vdd * half}"}
     sources.update({name: f"{vdd * bit}" for name, bit in zip(BITS, bits(level))})
     sources.update(waves or {})
     level_lines = "\n".join(f"V{name}{tag} {name}{tag} 0 {sources[name]}" for name in BITS)
+    if swept:
+        level_lines = f"Vcode{tag} code{tag} 0 {level}\n" + "\n".join(
+            f"B{name}{tag} {name}{tag} 0 V = {vdd} * (floor((v(code{tag}) + 0.25) / {2 ** bit})"
+            f" - 2 * floor((v(code{tag}) + 0.25) / {2 ** (bit + 1)}))" for bit, name in enumerate(BITS))
     load = f"Cnr{tag} nr{tag} 0 {C_NR}"
     if force == "vset":
         load = f"Eforce{tag} force{tag} 0 vset{tag} 0 1\nRforce{tag} force{tag} nr{tag} 1"
@@ -331,6 +359,69 @@ def switch_figures(drive):
             "source_a": drive["source"]["current_a"], "sink_a": -drive["sink"]["current_a"]}
 
 
+# sampled DAC
+
+def dac_deck(vdd):
+    """One instance, its levels stepped by a DC sweep of the code, so that every level sees the
+    same mismatch sample and each point starts from the last.
+
+    Drive is high with nr on its capacitor, as the calibration holds it for its gain and level
+    counts. With drive low some samples' drivers settle with vdrv near a rail, and the off
+    T-switch then pulls vset through mid.
+    """
+    probes = {f"vset_{level}": f"sweep[{level}]" for level in range(LEVELS)}
+    probes["ib_a"] = "supply[0]"
+    probes["follow_v"] = "vecmax(abs(v(nr) - sweep))"
+    body = "\n".join(echo(name, expression) for name, expression in probes.items())
+    return f"""preset DAC levels
+{spice.signoff_includes()}{instance(vdd, drive=1, swept=True)}
+{OPTIONS}
+.control
+dc vcode 0 {LEVELS - 1} 1
+let sweep = v(vset)
+let supply = i(vib)
+let points = length(sweep)
+echo "points = $&points"
+{body}
+.endc
+.end
+"""
+
+
+def read_dac(log):
+    """vset at every level and the reference current from the sweep's log."""
+    names = [f"vset_{level}" for level in range(LEVELS)]
+    values = spice.echoed(log, ["points", "ib_a", "follow_v"] + names)
+    if values["points"] != LEVELS:
+        raise spice.SimulationError(f"the sweep has {values['points']:g} points, {LEVELS} expected")
+    vsets = [values[name] for name in names]
+    for level, voltage in enumerate(vsets):
+        if not believable(voltage):
+            raise spice.SimulationError(f"level {level}: vset = {voltage:.4g} V, a false solution")
+    if not values["follow_v"] < FOLLOW_LIMIT:
+        raise spice.SimulationError(f"nr lies {values['follow_v'] * 1e3:.3g} mV from vset: the driver does not follow")
+    return vsets, values["ib_a"]
+
+
+def dac_figures(vsets, ib):
+    if not ib > 0:
+        raise ValueError(f"reference current {ib:.3g} A")
+    span = gain_span(vsets)
+    return {"vset0_v": vsets[0], "step_mv": (vsets[-1] - vsets[0]) / (LEVELS - 1) * 1e3,
+            "worst_step_lsb": step_error(vsets), "monotonic": int(monotonic(vsets)),
+            "gain_span_mv": span * 1e3, "ib_ua": ib * 1e6, "gain_span_kohm": span / ib * 1e-3}
+
+
+def dac_main():
+    started = spice.child_cpu_seconds()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    log = spice.run(dac_deck(vdd), spice.work_folder() / "dac", "dac")
+    figures = dac_figures(*read_dac(log))
+    figures["cpu_s"] = spice.child_cpu_seconds() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 # model parameters
 
 def corner_settings(corner):
@@ -442,7 +533,12 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["--dac"]:
+            dac_main()
+        elif sys.argv[1:]:
+            raise ValueError(f"unknown arguments {sys.argv[1:]}; the only one is --dac")
+        else:
+            main()
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"preset bench failed: {error}", file=sys.stderr)
         sys.exit(1)

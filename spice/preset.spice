@@ -1,20 +1,17 @@
 .subckt preset vdd vss ib drive level0 level1 level2 level3 level4 half nr vset
 
-* reference diode for the bias block's ib_buf, 5 uA
-XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same five as the stand-ins on ib_buf
+* reference diode for the bias block's ib_buf, 5 uA, as 161 DAC units
+XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=161 mult=161 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ every unit a copy of one of these, so the DAC is ib x 65 / 161 with no mirror of its own; 20 um is the kit's longest single device
 
-* string current, 2 uA
-XMdac split ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units of the reference, as the old string had
-
-* DAC: the 2 uA splits over 65 equal static devices on one source node, two straight into vset and binary groups
-* steered into vset or to the foot, so vset = foot + R x 2 uA x (2 + h) / 65 and the foot always carries 2 uA
-XMsp_base vset dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gates on the foot: split sits a Vsg above it, 0.25 V or more above the window top at ss, so every unit stays saturated; a longer unit slowed the high hop at ss from 97 to 140 ns (l=4)
-XMsp_half s_half dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsp_0 s_0 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsp_1 s_1 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsp_2 s_2 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsp_3 s_3 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsp_4 s_4 dn split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DAC: 65 equal units from vdd, gates on ib, two straight into vset and binary groups
+* steered into vset or to the foot, so vset = foot + R x ib x (2 + h) / 161 and the foot always carries all 65
+XMsp_base vset ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion: about 1.3 V of Vsg at 31 nA, 1.4 to 2.1% sigma a unit from the kit's threshold mismatch, against 15% for the 0.42 x 1 units on a shared source
+XMsp_half s_half ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_0 s_0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_1 s_1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_2 s_2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_3 s_3 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp_4 s_4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * steering switches: a group's current source does not care for their resistance, only for the headroom it costs
 XMsw_half vset half_b s_half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one in parallel for every eight units; their gate charge is what a level change puts on vset
@@ -31,10 +28,15 @@ XMsw_4 vset level4_b s_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad
 XMsw_4_foot dn level4 s_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC resistor
-XRdac vset dn vss sky130_fd_pr__res_xhigh_po w=0.69 l=67.05 $ 65 string units and 1.2% more, for the current the 2 uA mirror loses with split 0.3 to 0.45 V below vdd
+XRdac vset dn vss sky130_fd_pr__res_high_po w=0.69 l=436 $ the filter's kind, so the step is the bias current through res_high_po; the length keeps the step of the res_xhigh_po DAC at tt
 
 * foot: weak-inversion diode whose falling Vgs offsets the rising I x R, so the window's middle holds over temperature
 XMfoot dn dn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ carries every unit whatever the code, so its Vgs does not depend on h
+
+* driver reference, 0.5 uA: a quarter of the foot into one unit of the old ib diode
+* The driver's legs stay off ib, whose strong-inversion Vsg moves their currents 4 to 1 over temperature.
+XMnd ibd dn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMibd ibd ibd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 x 2 at the old diode's 1 uA a square less half, so the legs below keep their tracking
 
 * control inverters
 XMinv_drive_n drive_b drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -53,9 +55,9 @@ XMinv_level4_n level4_b level4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 XMinv_level4_p level4_b level4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * driver bias: a trickle while drive is low keeps the driver following vset, and drive adds about eighty times as much
-XMmh_1 mh ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, 40 um long: about 0.05 uA, always on; the output pair stands at some 15 times this when drive is low
-XMmh_2 bm ib mh vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMmd bm ib ms vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 4 to 5 uA while drive is high; a small gate, so that switching it barely moves ib and the string current
+XMmh_1 mh ibd vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=20 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ two in series, 40 um long: about 0.05 uA, always on; the output pair stands at some 15 times this when drive is low
+XMmh_2 bm ibd mh vdd sky130_fd_pr__pfet_01v8 w=5.4 l=20 ad=1.566 as=1.566 pd=11.38 ps=11.38
+XMmd bm ibd ms vdd sky130_fd_pr__pfet_01v8 w=2.55 l=0.5 ad=0.7395 as=0.7395 pd=5.68 ps=5.68 $ 4 to 5 uA while drive is high; a small gate, so that switching it barely moves ibd
 XMms ms drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch for the drive leg
 XMbn bm bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master diode; sinks below copy it one to one
 XMbp_n bp bm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -100,4 +102,5 @@ Ccw_mid mid vss 5f
 Ccw_vdrv vdrv vss 5f
 Ccw_x x vss 2f
 Ccw_y y vss 2f
+Ccw_ibd ibd vss 2f
 .ends

@@ -274,3 +274,117 @@ def test_model_parameters_from_stand_in_points(monkeypatch, tmp_path):
     assert found["slew_a"] == pytest.approx(250e-6)
     assert found["offset_v"] == pytest.approx(0.9e-3)
     assert found["idle_leak_a"] == pytest.approx(-30e-12)
+
+
+# sampled DAC
+
+EVEN = 0.55 + 0.0125 * np.arange(32)
+
+
+def test_an_even_dac_rises_and_spans_twelve_steps():
+    assert preset.monotonic(EVEN)
+    assert preset.gain_span(EVEN) == pytest.approx(12 * 0.0125)
+
+
+def test_a_step_twice_as_long_in_the_gain_span_is_caught():
+    steps = np.full(31, 0.0125)
+    steps[15] = 0.025
+    levels = 0.55 + np.concatenate([[0], np.cumsum(steps)])
+    assert preset.gain_span(levels) == pytest.approx(13 * 0.0125)
+    assert preset.step_error(levels) == pytest.approx((0.025 - 0.4 / 31) / (0.4 / 31))
+    assert preset.step_error(levels) > 0.9
+
+
+@pytest.mark.parametrize("where", [3, 27])
+def test_one_falling_step_is_not_monotonic_at_either_end(where):
+    levels = EVEN.copy()
+    levels[where + 1] = levels[where] - 1e-4
+    assert not preset.monotonic(levels)
+    assert preset.monotonic(levels[::-1]) is False
+
+
+def test_a_level_that_stands_still_is_not_monotonic():
+    levels = EVEN.copy()
+    levels[9] = levels[8]
+    assert not preset.monotonic(levels)
+
+
+def test_the_worst_step_is_picked_in_either_order():
+    short, long_ = np.full(31, 0.0125), np.full(31, 0.0125)
+    short[4], long_[4] = 0.010, 0.018
+    for first, second in ((short, long_), (long_, short)):
+        steps = first.copy()
+        steps[20] = second[4]
+        levels = 0.55 + np.concatenate([[0], np.cumsum(steps)])
+        mean = steps.sum() / 31
+        assert preset.step_error(levels) == pytest.approx((0.018 - mean) / mean)
+
+
+def test_the_gain_span_takes_levels_10_and_22_in_order():
+    levels = EVEN.copy()
+    levels[22] += 0.005
+    levels[10] -= 0.002
+    assert preset.gain_span(levels) == pytest.approx(0.157)
+    assert preset.gain_span(levels, (0, 31)) == pytest.approx(31 * 0.0125)
+    with pytest.raises(ValueError):
+        preset.gain_span(levels, (22, 10))
+    with pytest.raises(ValueError):
+        preset.gain_span(levels, (10, 32))
+
+
+@pytest.mark.parametrize("measure", ["monotonic", "gain_span", "step_error"])
+def test_short_or_garbled_levels_are_refused(measure):
+    function = getattr(preset, measure)
+    with pytest.raises(ValueError):
+        function(EVEN[:31])
+    spoiled = EVEN.copy()
+    spoiled[12] = np.nan
+    with pytest.raises(ValueError):
+        function(spoiled)
+    with pytest.raises(ValueError):
+        function([])
+
+
+def test_dac_figures_from_known_levels():
+    figures = preset.dac_figures(list(EVEN), 5e-6)
+    assert figures["vset0_v"] == pytest.approx(0.55)
+    assert figures["step_mv"] == pytest.approx(12.5)
+    assert figures["worst_step_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["monotonic"] == 1
+    assert figures["gain_span_mv"] == pytest.approx(150)
+    assert figures["gain_span_kohm"] == pytest.approx(30)
+    with pytest.raises(ValueError):
+        preset.dac_figures(list(EVEN), 0.0)
+
+
+def test_the_sweep_log_is_read_and_checked():
+    log = (CASES / "dac_sweep.log").read_text()
+    vsets, ib = preset.read_dac(log)
+    assert len(vsets) == 32 and vsets[0] == pytest.approx(0.536329) and vsets[31] == pytest.approx(0.934905)
+    assert ib == pytest.approx(5.05315e-6)
+    with pytest.raises(spice.SimulationError, match="vset_31"):
+        preset.read_dac(log.replace("vset_31 = ", "vset_31 := "))
+    with pytest.raises(spice.SimulationError, match="points"):
+        preset.read_dac(log.replace("points = 32", "points = 31"))
+    with pytest.raises(spice.SimulationError, match="false solution"):
+        preset.read_dac(log.replace("vset_7 = ", "vset_7 = -"))
+    with pytest.raises(spice.SimulationError, match="follow"):
+        preset.read_dac(log.replace("follow_v = ", "follow_v = 1"))
+
+
+def test_the_sweep_deck_steps_one_instance(monkeypatch, tmp_path):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / f"{key}.spice").write_text("* stand-in\n")
+        monkeypatch.setenv(key, str(tmp_path / f"{key}.spice"))
+    deck = preset.dac_deck(1.8)
+    assert deck.count(" preset\n") == 1
+    assert "dc vcode 0 31 1" in deck and "Vdrive drive 0 1.8" in deck
+    # level 5 is 00101: bit 0 from floor((5.25) / 1) - 2 floor(5.25 / 2) = 1
+    assert "Blevel2 level2 0 V = 1.8 * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))" in deck
+
+
+def test_the_bench_refuses_unknown_arguments(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "preset.py"), "--dca"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "= " not in result.stdout

@@ -5,7 +5,7 @@ XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=161 mult=161 ad=0.1218 
 
 * DAC: 65 equal units from vdd, gates on ib, two straight into vset and binary groups
 * steered into vset or to the foot, so vset = foot + R x ib x (2 + h) / 161 and the foot always carries all 65
-XMsp_base vset ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion: about 1.3 V of Vsg at 31 nA, 1.4 to 2.1% sigma a unit from the kit's threshold mismatch, against 15% for the 0.42 x 1 units on a shared source
+XMsp_base vset ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion: about 1.1 V of Vsg at 31 nA, 1.4 to 2.1% sigma a unit from the kit's threshold mismatch, against 15% for the 0.42 x 1 units on a shared source
 XMsp_half s_half ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsp_0 s_0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsp_1 s_1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -172,3 +172,73 @@ T-switch loads vset through mid: at 125 C an nr held 19 mV from vset pulled the 
 by 2.5 mV (a tenth of the difference), so the bench now reads each level with nr held at
 vset, as the refresh holds it. The bench reads every level from one run with one instance
 a level in place of the 64 taps; its CPU is 33 to 48 s a corner.
+
+## The DAC's units did not hold under mismatch
+The 65 units of the current DAC were pfet_01v8 of 0.42 x 1 um at about 31 nA, in
+moderate inversion, on a shared source fed by a 2 uA mirror of ib. With the kit's
+threshold mismatch (5.856 mV um for pfet_01v8) each unit spread about 15%, and the
+mirror's pair (XMib and XMdac, 20 and 8 um2, gm/Id of 10 to 12 /V) about 2.4% more on the
+whole span. The groups also carried m= without mult=, so a mismatch run gave each group one
+unit's sigma. With mult= beside every m= (commit a25dc0d), the sweep of the sampled DAC bench
+below, run as a scratch copy on that netlist at tt with 20 seeds, gave a worst step of
+2.18 LSB (median 0.63), 2 parts of 20 not monotonic and a span from level 10 to 22 that
+spread 6.8% against the current into ib (schematic).
+
+Fix: the units copy ib itself. XMib becomes 161 units of 0.42 x 20 um (20 um is the
+longest single device the kit's pfet_01v8 bins allow), and the 65 DAC units are the same
+device with their sources on vdd and their gates on ib, so the DAC carries ib x 65 / 161
+with no mirror of its own. At 31 nA a unit runs at gm/Id of 7 to 10 /V, so it spreads
+1.4 to 2.1% (ss at 125 C to ff at -40 C); the span's sigma is about 0.3 of a unit's. A wider
+unit of the same length barely helps (1.62% against 1.70% at tt for 0.84 um), and two in
+series would double the devices. The resistor becomes one res_high_po of 0.69 x 436 um
+(205 kohm). The units now leave about 0.8 V of headroom at the window top, against the
+shared source's 0.1 V at ff and 1.71 V.
+
+ib's new Vsg has a smaller temperature coefficient than the old diode's, which moved the
+driver's legs on ib 4 to 1 over temperature (XMmd 1.2 uA at ss, -40 C, 5.6 uA at 125 C, from
+an ideal 5 uA into the new diode, scratch decks). So the legs moved to a reference of their
+own, ibd: a copy of a quarter of the foot's current (0.5 uA) into one 2 x 2 um unit of the old
+diode, with XMmd widened to 2.55 um and the trickle legs to 5.4 um to keep their currents
+(43 nA trickle at tt). This adds 0.5 uA to the idle current: with ff devices at 125 C and
+1.71 V it reads 6.65 uA against 5.86 uA before (preset bench, `--corner ff --at temp=125
+--at vdd=1.71`, commit e641527), a point outside the sign-off corners.
+
+Figures, preset bench (`signoff sim signoff/smitick.toml preset --corner X`, schematic),
+before at commit 39931f2 and after at commit e641527:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| vset0 (level 0), V | 0.53514 | 0.53633 | 0.47583 | 0.47717 | 0.57545 | 0.57651 |
+| step, mV | 12.858 | 12.857 | 15.555 | 15.877 | 11.193 | 11.160 |
+| level 31, V | 0.93374 | 0.93490 | 0.95805 | 0.96935 | 0.92242 | 0.92248 |
+| dac_step_error_pct | 0.94 | 0.69 | 2.05 | 1.03 | 0.65 | 0.46 |
+| vset_supply_mv | 13.8 | 11.6 | 12.5 | 12.3 | 24.3 | 11.3 |
+| settle_ns | 88.0 | 90.5 | 87.4 | 100.6 | 84.9 | 63.1 |
+| leak_nr_na | 0.303 | 0.303 | 0.302 | 0.302 | 0.303 | 0.303 |
+| idle_ua | 2.76 | 3.27 | 3.07 | 3.59 | 2.77 | 3.31 |
+| cpu_s | 53.8 | 38.4 | 53.0 | 26.2 | 37.9 | 48.3 |
+
+Sampled DAC bench (`signoff sim signoff/smitick.toml preset_dac --corner X --samples 20`,
+commit e641527, schematic):
+
+| corner | worst step, LSB, worst and median | monotonic | span, median | span over ib, sigma/mean | span in mV, sigma/mean |
+|---|---|---|---|---|---|
+| tt | 0.141, 0.069 | 20 of 20 | 149.2 mV, 30.64 kohm | 0.57% | 6.0% |
+| ss | 0.117, 0.058 | 20 of 20 | 185.0 mV, 36.33 kohm | 0.48% | 5.1% |
+| ff | 0.173, 0.093 | 20 of 20 | 128.8 mV, 25.85 kohm | 0.70% | 6.5% |
+
+Each corner's 20 samples took 10 to 24 s of ngspice CPU. Outside the sign-off corners the
+levels read 0.59113 to 0.88784 V (step 9.571 mV) with ss devices at -40 C and 0.47091 to
+1.0381 V (18.298 mV) with ff devices at 125 C, against 0.58637 to 0.86990 V and 0.46860 to
+0.99901 V before (preset bench with `--at temp=-40` and `--at temp=125`, same commits). Every
+stored level of the model's tables at commit 39931f2 lies between 0.656 and 0.816 V.
+
+The span in mV spreads as much as the bias block's own current (6.0% at tt, 6.6% at ff),
+which the pump's unit shares, so the row judges the span per unit of the current into ib.
+
+With drive low, some samples' drivers settle with vdrv near a rail (0.01 V against a vset of
+0.565 V, tt, seed 2, scratch operating point on commit e641527; the old DAC at the same seed
+shows the same). The off T-switch then pulls vset through mid, and the same sweep with drive
+low read a worst step of 0.65 LSB at tt. The bench sweeps with drive high, as the
+calibration holds the preset for its counts, and refuses a sweep in which nr leaves vset by
+more than 50 mV. The cause of the driver's state is not found.

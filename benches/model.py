@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measurement import bands, spice  # noqa: E402
-from model import blocks, calibration, fit, hop, linear, loop as edge_loop  # noqa: E402
+from model import blocks, calibration, fit, hop, linear, loop as edge_loop, params  # noqa: E402
 
 REFERENCE = 50e6
 DIVIDERS = range(9, 19)
@@ -38,6 +38,10 @@ OPPOSITE_POINTS = (0.6, 0.65, 0.7, 0.75, 0.8, 0.85)
 # Pump constant k of code = round(k x N / Kvco): it holds Icp x Kvco / N, and with it
 # the bandwidth, at every N.
 PUMP_CONSTANT = 30e9 / 18
+
+# 3 sigma of the calibration's gain span (DAC level 22 less level 10), from the 1.5%
+# sigma that the preset's sampled row allows
+GAIN_SPAN_SPREAD = 3 * 0.015
 
 # bands measured first; the others are predicted from them and measured where needed
 FIRST_BANDS = (3, 5)
@@ -146,9 +150,9 @@ def ring_curves(folder, temps, corner_temp, dividers, first_bands, compared=None
     """Tuning curves at each temperature for the bands that the dividers use at any of them.
 
     The bands used at the opposite temperature are measured at the corner's own too,
-    so that a table calibrated there can run here. compared(curves), when given, names
-    the bands whose counts decide the calibration's choice on those curves; they are
-    measured too.
+    so that a table calibrated there can run here. compared(curves, temp), when given,
+    names the bands whose counts decide the calibration's choice on those curves at that
+    temperature; they are measured too.
     """
     ring = load_module("ring_bench", ROOT / "benches" / "ring.py")
     measured = {temp: {} for temp in temps}
@@ -203,7 +207,7 @@ def ring_curves(folder, temps, corner_temp, dividers, first_bands, compared=None
                     more = True
         if not more and compared is not None:
             # the calibration's choice is read from measured curves only
-            decided = {temp: compared(every_band(measured[temp])) for temp in temps}
+            decided = {temp: compared(every_band(measured[temp]), temp) for temp in temps}
             for temp in temps:
                 extra = (decided[temp] | (set().union(*decided.values()) if temp == temps[0] else set()))
                 extra -= set(measured[temp])
@@ -239,7 +243,7 @@ def block_parameters(folder, vdd, lean=False):
     """Filter, pump, detector, divider, regulator, preset and window from their decks."""
     jobs, steps, filter_runs = block_jobs(folder, vdd, lean)
     names = list(jobs)
-    logs = dict(zip(names, spice.run_many([jobs[name] for name in names], workers=2)))
+    logs = dict(zip(names, spice.run_many([jobs[name] for name in names])))
 
     # R, C1 and C2 with acq low; R again with acq high at each level, vmid's for the model
     points = decks.read_filter(logs["filter"], filter_runs)
@@ -266,10 +270,60 @@ def block_parameters(folder, vdd, lean=False):
         return p
     p["filter"]["acq_release_c"] = decks.read_release(logs["release"], p["filter"]["c1_f"], p["filter"]["c2_f"])
     p["pump"].update(decks.read_boost(logs["pump"]))
-    p["preset"] = preset_bench.model_parameters(corner(), folder / "preset")
+    p["preset"] = preset_parameters(folder, corner(), corner()["temp"])
     high, low = decks.read_vwin(folder / "vwin", vdd)
     above = comparator.offsets(spice.echoed(logs["above"], ()))
     p["vwin"] = {"hi_v": high, "lo_v": low, "above_offset_v": above["above_offset_mid_mv"] / 1e3}
+    return p
+
+
+def preset_parameters(folder, here, temp):
+    """The preset's model parameters at temp, as its own decks measure them, and the time
+    constant with which vset follows a level change."""
+    tag = "" if temp == here["temp"] else f"_{temp:g}"
+    with temperature(folder, temp, here["temp"]):
+        values = dict(preset_bench.model_parameters({**here, "temp": temp}, folder / f"preset{tag}"))
+        instance = preset_bench.instance(here["vdd"], level=decks.VSET_LEVELS[0],
+                                         waves=decks.vset_waves(here["vdd"]), force="vset")
+        spice.run(decks.vset_deck(instance, preset_bench.OPTIONS), folder / f"vset{tag}", "vset")
+    values["vset_tau_s"] = decks.vset_settling(*decks.read_vset(folder / f"vset{tag}"))
+    return values
+
+
+def own_curves(p):
+    """{band: (vctrl, f_hz)} of every band in p's ring, measured or predicted."""
+    return {int(band): (curve["vctrl"], curve["f_hz"]) for band, curve in p["ring"]["bands"].items()}
+
+
+def calibrated(p, curves, dividers, temp):
+    """The logic's table on these curves and p's DAC; every band it keeps must be measured
+    and must reach its N."""
+    found = calibration.table(curves, p, dividers, REFERENCE, GAIN_STEP)
+    measured = set(p["ring"]["measured_bands"]) if "measured_bands" in p["ring"] else set(curves)
+    unmeasured = sorted({entry["band"] for entry in found.values()} - measured)
+    unreached = [n for n, entry in found.items() if entry["vctrl"] is None]
+    if unmeasured:
+        raise spice.SimulationError(f"the calibration at {temp:g} C keeps bands {unmeasured}, not measured")
+    if unreached:
+        raise spice.SimulationError(f"the band calibrated at {temp:g} C for N = {unreached} does not reach it")
+    return found
+
+
+def tables(p, curves, temps, dividers):
+    """Ring curves and band tables at both temperatures into p.
+
+    Each temperature's table is calibrated on the DAC measured at that temperature
+    (preset, preset_opposite), as the hardware calibrates on its DAC where it stands;
+    at a hop the stored level is a code, which presets on the DAC of the temperature
+    the loop runs at.
+    """
+    for key, temp in (("", temps[0]), ("_opposite", temps[1])):
+        p[f"ring{key}"] = as_band_table(curves[temp], temp)
+        dac = params.on_dac(p, p[f"preset{key}"])
+        p[f"table{key}"] = calibrated({**dac, "ring": p[f"ring{key}"]}, every_band(curves[temp]), dividers, temp)
+    stale = sorted({entry["band"] for entry in p["table_opposite"].values()} - set(curves[temps[0]]))
+    if stale:
+        raise spice.SimulationError(f"bands {stale} of the opposite table were not measured at {temps[0]:g} C")
     return p
 
 
@@ -312,6 +366,8 @@ def build(folder, lean=False):
          "window": {"low": WINDOW[0], "high": WINDOW[1], "vmid": VMID},
          "pump_constant_hz": PUMP_CONSTANT}
     p.update(block_parameters(folder, here["vdd"], lean))
+    if not lean:
+        p["preset_opposite"] = preset_parameters(folder, here, temps[1])
     if lean:
         curves = ring_curves(folder, temps, here["temp"], dividers, LOOP_FIRST_BANDS)
         p["ring"] = as_band_table(curves[temps[0]], temps[0])
@@ -322,22 +378,11 @@ def build(folder, lean=False):
             raise spice.SimulationError(f"no measured band reaches N = {missing} at {temps[0]:g} C")
         return p
 
-    # tables as the logic's calibration stores them, at each temperature on this corner's DAC
+    # tables as the logic's calibration stores them, each on its own temperature's DAC
+    dacs = {temps[0]: p, temps[1]: params.on_dac(p, p["preset_opposite"])}
     curves = ring_curves(folder, temps, here["temp"], dividers, FIRST_BANDS,
-                         lambda found: calibration.compared_bands(found, p, dividers, REFERENCE))
-    for key, temp in (("", temps[0]), ("_opposite", temps[1])):
-        p[f"ring{key}"] = as_band_table(curves[temp], temp)
-        p[f"table{key}"] = calibration.table(every_band(curves[temp]), p, dividers, REFERENCE, GAIN_STEP)
-        unmeasured = sorted({entry["band"] for entry in p[f"table{key}"].values()} - set(curves[temp]))
-        unreached = [n for n, entry in p[f"table{key}"].items() if entry["vctrl"] is None]
-        if unmeasured:
-            raise spice.SimulationError(f"the calibration at {temp:g} C keeps bands {unmeasured}, not measured")
-        if unreached:
-            raise spice.SimulationError(f"the band calibrated at {temp:g} C for N = {unreached} does not reach it")
-    stale = sorted({entry["band"] for entry in p["table_opposite"].values()} - set(curves[temps[0]]))
-    if stale:
-        raise spice.SimulationError(f"bands {stale} of the opposite table were not measured at {temps[0]:g} C")
-    return p
+                         lambda found, temp: calibration.compared_bands(found, dacs[temp], dividers, REFERENCE))
+    return tables(p, curves, temps, dividers)
 
 
 # figures
@@ -368,11 +413,13 @@ def loop_figures(p):
     figures["crossover_n18_mhz"] = rows[18]["crossover_hz"] / 1e6
     figures["peaking_max_db"] = max(row["peaking_db"] for row in rows.values())
 
-    # codes and bands from tables calibrated at the opposite temperature
+    # codes and bands from tables calibrated at the opposite temperature on its DAC
     least, largest, margin = linear.extremes(linear.figures(p, DIVIDERS, p["table_opposite"]))
     figures["bw_opposite_min_mhz"] = least / 1e6
     figures["bw_opposite_max_mhz"] = largest / 1e6
     figures["pm_opposite_min_deg"] = margin
+
+    figures.update(span_figures(p))
 
     # The coefficient of Icp x R that would let a stored code follow Kvco, from the
     # ring curves at both temperatures, and the opposite tables' bandwidth had the
@@ -387,6 +434,31 @@ def loop_figures(p):
     least, largest, _ = linear.extremes(linear.figures(tracked, DIVIDERS, p["table_opposite"]))
     figures["bw_opposite_tracked_min_mhz"] = least / 1e6
     figures["bw_opposite_tracked_max_mhz"] = largest / 1e6
+    return figures
+
+
+def span_tables(p, spread=GAIN_SPAN_SPREAD, dividers=DIVIDERS):
+    """The corner's own tables calibrated with the gain span spread high and low:
+    {"high": table, "low": table}."""
+    curves = own_curves(p)
+    found = {}
+    for label, sign in (("high", 1), ("low", -1)):
+        dac = params.on_dac(p, calibration.spread_dac(p["preset"], 1 + sign * spread))
+        found[label] = calibrated(dac, curves, dividers, p["ring"]["temp"])
+    return found
+
+
+def span_figures(p, spread=GAIN_SPAN_SPREAD, dividers=DIVIDERS):
+    """Least bandwidth with the gain span high (codes low) and largest with it low."""
+    found = span_tables(p, spread, dividers)
+    figures = {}
+    for label in ("high", "low"):
+        rows = linear.figures(p, dividers, found[label])
+        least, largest, margin = linear.extremes(rows)
+        figures[f"bw_span_{label}_min_mhz"] = least / 1e6
+        figures[f"bw_span_{label}_max_mhz"] = largest / 1e6
+        figures[f"pm_span_{label}_min_deg"] = margin
+    figures["gain_span_spread_pct"] = spread * 100
     return figures
 
 
@@ -475,6 +547,10 @@ def model_bench():
                "fb_delay_ps": p["divider"]["delay_s"] * 1e12, "preset_slew_ua": p["preset"]["slew_a"] * 1e6,
                "preset_switch_ohm": p["preset"]["r_switch_ohm"], "preset_offset_mv": p["preset"]["offset_v"] * 1e3,
                "preset_leak_na": p["preset"]["idle_leak_a"] * 1e9, "pump_boost_ratio": p["pump"]["boost_ratio"],
+               "preset_step_mv": p["preset"]["step_v"] * 1e3,
+               "preset_opposite_step_mv": p["preset_opposite"]["step_v"] * 1e3,
+               "vset_tau_ns": p["preset"]["vset_tau_s"] * 1e9,
+               "vset_opposite_tau_ns": p["preset_opposite"]["vset_tau_s"] * 1e9,
                "filter_r_acq_kohm": p["filter"]["r_acq"] / 1e3,
                "filter_acq_release_fc": p["filter"]["acq_release_c"] * 1e15,
                **{f"filter_r_acq_{level.replace('.', 'p')}_kohm": r / 1e3

@@ -1,5 +1,7 @@
 """Block equations of the loop, each from its own block bench."""
 
+import math
+
 import numpy as np
 
 
@@ -124,7 +126,8 @@ class Preset:
 
     vset(h) = vset0 + h step / 2 at half-code h = 2 level + half. With drive high the
     driver settles nr onto vset plus its offset through the switch resistance, its
-    current limited to slew_a; with drive low nr only sees the idle leakage.
+    current limited to slew_a; with drive low nr only sees the idle leakage. vset_tau_s,
+    where given, is the time constant with which the tap follows a code change.
     """
 
     def __init__(self, p):
@@ -135,11 +138,19 @@ class Preset:
         self.r_switch = preset["r_switch_ohm"]
         self.offset = preset["offset_v"]
         self.idle_leak = preset["idle_leak_a"]
+        self.tau = preset.get("vset_tau_s", 0.0)
 
     def vset(self, level, half=0):
         if not (0 <= level <= 31 and half in (0, 1)):
             raise ValueError(f"level = {level}, half = {half} is not a 5-bit level and a 1-bit half")
         return self.vset0 + (2 * level + half) * self.step / 2
+
+    def settling(self, start, level, half, elapsed):
+        """The tap elapsed seconds after it left start for the code (level, half)."""
+        target = self.vset(level, half)
+        if not self.tau:
+            return target
+        return target + (start - target) * math.exp(-elapsed / self.tau)
 
     def level(self, vctrl):
         """The driven level nearest vctrl, as the logic's level search keeps it."""

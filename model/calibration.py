@@ -153,3 +153,19 @@ def compared_bands(curves, p, dividers=range(9, 19), reference=50e6):
                             BAND_COUNT, WINDOW)
         wanted |= {band for band in (high - 1, high) if 0 <= band < BAND_COUNT}
     return wanted
+
+
+def spread_dac(preset, factor):
+    """The preset's parameters with the DAC's step factor times its own about LMID.
+
+    The gain span (level LMID + GAIN_STEPS less LMID - GAIN_STEPS) is then factor times
+    the measured one, and the band search's level stays where it was.
+    """
+    if not factor > 0:
+        raise ValueError(f"span factor {factor} is not positive")
+    spread = dict(preset)
+    middle = preset["vset0_v"] + LMID * preset["step_v"]
+    spread["step_v"] = preset["step_v"] * factor
+    spread["vset0_v"] = middle - LMID * spread["step_v"]
+    return spread
+

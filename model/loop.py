@@ -122,6 +122,8 @@ class Loop:
         self.vwin = (p["vwin"]["hi_v"], p["vwin"]["lo_v"]) if p.get("vwin") else (math.inf, -math.inf)
         self.above_offset = p["vwin"].get("above_offset_v", 0.0) if p.get("vwin") else 0.0
 
+        self.time = 0.0
+        self._vset_start = None
         self.p_bits, self.s_bit = blocks.program(n)
         self.band = band
         self.code = code
@@ -130,8 +132,8 @@ class Loop:
         self.ring.curve(band)
         self.count = blocks.divide_count(self.p_bits, self.s_bit)
         self.controls(cal=cal, drive=drive, level=level, half=half, boost=boost, acq=acq)
+        self._vset_start = None
 
-        self.time = 0.0
         self.z = np.array([vctrl, vctrl, vctrl, 0.0])
         f0 = float(self.ring.frequency(band, vctrl))
         self.phase = self.count - f0 * (self.tref + phase - self.fb_delay)
@@ -187,6 +189,16 @@ class Loop:
         return float(self.ring.frequency(self.band, self.z[2] + self._vctrl_noise))
 
     @property
+    def vset(self):
+        """The DAC's tap, on its way to the present code since the last code change."""
+        if self.preset is None:
+            raise ValueError("these parameters carry no preset")
+        if self._vset_start is None:
+            return self.preset.vset(self.level, self.half)
+        since, start = self._vset_start
+        return self.preset.settling(start, self.level, self.half, self.time - since)
+
+    @property
     def n(self):
         return self.count
 
@@ -212,6 +224,8 @@ class Loop:
             new_half = self.half if half is None else int(half)
             if not (0 <= new_level <= 31 and new_half in (0, 1)):
                 raise ValueError(f"level = {new_level}, half = {new_half} is not a 5-bit level and a 1-bit half")
+            if self.preset is not None and (new_level, new_half) != (self.level, self.half):
+                self._vset_start = (self.time, self.vset)
             self.level, self.half = new_level, new_half
         if drive is not None:
             if drive and self.preset is None:
@@ -232,11 +246,15 @@ class Loop:
         """Run the ring on another parameter set's curves from now on.
 
         params.opposite(p) gives the same corner at its other temperature extreme,
-        so a table calibrated at one extreme can be run at the other.
+        so a table calibrated at one extreme can be run at the other. The preset's DAC
+        moves with it where other carries one.
         """
         ring = blocks.Ring(other)
         ring.curve(self.band)
         self.ring = ring
+        if self.preset is not None and other.get("preset"):
+            self.preset = blocks.Preset(other)
+            self._vset_start = None
 
     # one interval
 
@@ -259,10 +277,11 @@ class Loop:
         return Drive(r, conductance, conductance * target, pump), False
 
     def _above(self):
-        """vwin's third comparator: nr above the DAC tap plus the comparator's offset."""
+        """vwin's third comparator: nr above the DAC tap, as far as it has settled, plus the
+        comparator's offset."""
         if self.preset is None:
             return 0
-        return int(self.z[0] > self.preset.vset(self.level, self.half) + self.above_offset)
+        return int(self.z[0] > self.vset + self.above_offset)
 
     def _advance(self, t_end):
         """Advance to t_end, or to the divider's terminal count if it comes first.

@@ -47,15 +47,24 @@ def load(corner):
 def opposite(p):
     """The same corner at its opposite temperature extreme.
 
-    The ring's tuning curves and the band table are those measured at the other
-    extreme (ring_opposite, table_opposite); every other block keeps its own.
+    The ring's tuning curves, the band table and the preset's DAC are those measured
+    at the other extreme (ring_opposite, table_opposite, preset_opposite); every other
+    block keeps its own.
     """
-    if "ring_opposite" not in p or "table_opposite" not in p:
-        raise ValueError("parameters hold no opposite-temperature curves")
+    missing = [key for key in ("ring_opposite", "table_opposite", "preset_opposite") if key not in p]
+    if missing:
+        raise ValueError(f"parameters hold no {', '.join(missing)}")
     other = copy.deepcopy(p)
-    other["ring"], other["ring_opposite"] = p["ring_opposite"], p["ring"]
-    other["table"], other["table_opposite"] = p["table_opposite"], p["table"]
+    for key in ("ring", "table", "preset"):
+        other[key], other[f"{key}_opposite"] = p[f"{key}_opposite"], p[key]
     return check(other)
+
+
+def on_dac(p, preset):
+    """p with another preset DAC, every other block shared."""
+    other = dict(p)
+    other["preset"] = preset
+    return other
 
 
 def table_entry(p, n):

@@ -11,8 +11,10 @@ module smitick_bandcal #(
     // in about 250 ns, and the regulator follows within a few cycles
     parameter int SETTLE        = 24,
     parameter int TRIP_PRESET   = 32,
-    // above reaches us four edges after the reference changes (comparator, two flops)
-    parameter int TRIP_WAIT     = 5,
+    // above reaches us four edges after the reference changes (comparator, two flops),
+    // so the decision read was sampled TRIP_WAIT - 3 cycles (240 ns) after the code change:
+    // vset moves 25 to 45 ns a time constant and a search step jumps it up to 50 mV
+    parameter int TRIP_WAIT     = 15,
     // round(CODE_SCALE / (c22 - c10)) = round(k x N / Kvco), with levels 10 and 22
     // nominally 0.15 V apart and k = 1.75e9: 1.75e9 x WINDOW x 0.15 / 50e6 = 5.25 x WINDOW.
     // The DAC's step runs about 20% over nominal at ss, which lowers the codes by as

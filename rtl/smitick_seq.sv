@@ -11,7 +11,9 @@ module smitick_seq #(
     // V0 settles through the divider's filter in about 10 us after en
     parameter int REGULATOR_CYCLES = 512,
     // edges from a change of the comparator's reference to its result at above
-    parameter int ABOVE_LATENCY    = 4
+    parameter int ABOVE_LATENCY    = 4,
+    // cycles each refresh test code is held; vset settles in about 25 to 45 ns a level
+    parameter int REFRESH_HOLD     = 6
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -165,32 +167,39 @@ module smitick_seq #(
         end
     end
 
-    // Refresh. The comparator's reference alternates each cycle between the up test
-    // 2L + trip + 1 and the down test 2L + trip - 1 (half-codes, L the entry's level).
-    // A test's type and validity travel down a pipe that matches above's latency, so
-    // each result is read against the test that made it. Two up results in a row move
-    // L up a step, two down results move it down; in between lies the dead band.
-    // A move voids the tests still in flight, which were made against the old level.
-    logic                     refreshing;
-    logic [ABOVE_LATENCY-1:0] test_up;
-    logic [ABOVE_LATENCY-1:0] test_valid;
-    logic                     up_seen;
-    logic                     down_seen;
-    logic                     not_down;
-    logic                     move_up;
-    logic                     move_down;
-    logic signed [7:0]        test_code;
-    logic                     result_up;
-    logic                     result_valid;
+    // Refresh. The comparator's reference takes the up test 2L + trip + 1 and the down
+    // test 2L + trip - 1 in turn (half-codes, L the entry's level), each held for
+    // REFRESH_HOLD cycles, because vset needs several cycles to settle on a code change.
+    // Only the decision sampled in a hold's last cycle is judged: it reaches above
+    // ABOVE_LATENCY - 1 edges after the code has changed again, so it is read at that
+    // count of the next hold, against the type of the hold before. Two up results in a
+    // row move L up a step, two down results move it down; in between lies the dead
+    // band. A move restarts the hold on the new level and voids the judgement pending.
+    localparam int HOLD_BITS = $clog2(REFRESH_HOLD);
+
+    logic                 refreshing;
+    logic                 test_up;
+    logic [HOLD_BITS-1:0] hold;
+    logic                 pending;
+    logic                 up_seen;
+    logic                 down_seen;
+    logic                 not_down;
+    logic                 hold_end;
+    logic                 move_up;
+    logic                 move_down;
+    logic signed [7:0]    test_code;
+    logic                 result_up;
+    logic                 result_valid;
 
     assign refreshing   = lock_enable && locked;
-    assign result_up    = test_up[ABOVE_LATENCY-1];
-    assign result_valid = test_valid[ABOVE_LATENCY-1] && refreshing;
+    assign hold_end     = hold == HOLD_BITS'(REFRESH_HOLD - 1);
+    assign result_up    = !test_up;
+    assign result_valid = pending && refreshing && hold == HOLD_BITS'(ABOVE_LATENCY - 2);
     assign move_up      = result_valid && result_up && above && up_seen && entry_level != 5'd31;
     assign move_down    = result_valid && !result_up && !above && down_seen && entry_level != 5'd0;
 
     assign test_code  = $signed({2'd0, entry_level, 1'b0}) + $signed({{2{trip[5]}}, trip})
-                        + (test_up[0] ? 8'sd1 : -8'sd1);
+                        + (test_up ? 8'sd1 : -8'sd1);
     assign {test_level, test_half} = test_code < 0 ? 6'd0 : test_code > 63 ? 6'd63 : 6'(test_code);
 
     assign level_write  = move_up || move_down;
@@ -201,21 +210,28 @@ module smitick_seq #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            test_up    <= '0;
-            test_valid <= '0;
-            up_seen    <= 1'b0;
-            down_seen  <= 1'b0;
-            not_down   <= 1'b0;
+            test_up   <= 1'b0;
+            hold      <= '0;
+            pending   <= 1'b0;
+            up_seen   <= 1'b0;
+            down_seen <= 1'b0;
+            not_down  <= 1'b0;
         end else if (!refreshing || level_write) begin
-            test_up    <= {test_up[ABOVE_LATENCY-2:0], !test_up[0]};
-            test_valid <= {{(ABOVE_LATENCY-1){1'b0}}, refreshing};
-            up_seen    <= 1'b0;
-            down_seen  <= 1'b0;
-            not_down   <= 1'b0;
+            hold      <= '0;
+            pending   <= 1'b0;
+            up_seen   <= 1'b0;
+            down_seen <= 1'b0;
+            not_down  <= 1'b0;
         end else begin
-            test_up    <= {test_up[ABOVE_LATENCY-2:0], !test_up[0]};
-            test_valid <= {test_valid[ABOVE_LATENCY-2:0], 1'b1};
+            if (hold_end) begin
+                test_up <= !test_up;
+                hold    <= '0;
+                pending <= 1'b1;
+            end else begin
+                hold <= hold + 1'b1;
+            end
             if (result_valid) begin
+                pending <= 1'b0;
                 if (result_up) begin
                     up_seen <= above;
                 end else begin

@@ -35,6 +35,8 @@ def synthetic(reference=50e6, c2=C2, regulator_hz=400e6, fb_delay=0.2e-9, slew=1
         "vwin": {"hi_v": 0.92, "lo_v": 0.58, "above_offset_v": 0.0},
         "preset": {"vset0_v": 0.55, "step_v": 0.0125, "slew_a": slew, "r_switch_ohm": 400.0,
                    "offset_v": 0.0, "idle_leak_a": 0.0},
+        "preset_opposite": {"vset0_v": 0.55, "step_v": 0.0125, "slew_a": slew, "r_switch_ohm": 400.0,
+                            "offset_v": 0.0, "idle_leak_a": 0.0},
         "table": table,
         "table_opposite": copy.deepcopy(table),
     }
@@ -428,9 +430,15 @@ def test_worst_hop_in_either_order():
 def test_params_check_and_opposite():
     p = synthetic()
     p["ring_opposite"] = {"temp": 125, "bands": {"6": {"vctrl": [0.5, 1.0], "f_hz": [1e8, 2e8]}}}
+    p["preset_opposite"]["step_v"] = 0.015
     other = params.opposite(p)
     assert other["ring"]["temp"] == 125
     assert other["ring_opposite"]["temp"] == 27
+    assert other["preset"]["step_v"] == 0.015 and other["preset_opposite"]["step_v"] == 0.0125
+    assert params.opposite(other)["preset"]["step_v"] == 0.0125
+    del p["preset_opposite"]
+    with pytest.raises(ValueError):
+        params.opposite(p)
     broken = synthetic()
     del broken["pump"]
     with pytest.raises(ValueError):

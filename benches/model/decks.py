@@ -451,3 +451,83 @@ def read_vwin(folder, vdd):
     if sets.size == 0 or clears.size == 0 or sets[0] == 1 or clears[0] == 1:
         raise spice.SimulationError("window comparators did not change during the ramp")
     return float(vctrl[sets[0]]), float(vctrl[clears[0]])
+
+
+# preset tap
+
+# vset after a level change with drive low and nr on vset, 16 to 15 and back, so that
+# every bit switches
+VSET_LEVELS = (16, 15)
+VSET_EDGES = (20e-9, 320e-9)
+VSET_STOP = 620e-9
+# the tap's value before and after a change is the mean of this much before the next edge
+VSET_TAIL = 40e-9
+VSET_FLAT = 0.3e-3
+
+
+def level_bits(level):
+    if not 0 <= level <= 31:
+        raise ValueError(f"level {level} outside 0 to 31")
+    return [(level >> bit) & 1 for bit in range(5)]
+
+
+def vset_waves(vdd, levels=VSET_LEVELS, edges=VSET_EDGES):
+    """level0 to level4 sources: levels[0], levels[1] from edges[0], levels[0] again from edges[1]."""
+    waves = {}
+    for bit, (first, second) in enumerate(zip(*(level_bits(level) for level in levels))):
+        points = [(0, first), (edges[0], first), (edges[0] + 0.1e-9, second),
+                  (edges[1], second), (edges[1] + 0.1e-9, first)]
+        waves[f"level{bit}"] = "pwl(" + " ".join(f"{t:.4g} {vdd * bit_value:g}" for t, bit_value in points) + ")"
+    return waves
+
+
+def vset_deck(instance, options, stop=VSET_STOP):
+    """The preset leaf and its bias block as instance gives them, with the level bits stepping."""
+    return f"""preset tap after a level change, drive low
+{spice.signoff_includes()}{instance}
+{options}
+.control
+set filetype=binary
+tran 0.2n {stop:.4g} 0 0.2n
+write vset.raw v(vset)
+.endc
+.end
+"""
+
+
+def read_vset(folder):
+    waves = spice.read_raw(Path(folder) / "vset.raw")
+    return waves["time"], waves["v(vset)"]
+
+
+def vset_settling(time, vset, edges=VSET_EDGES, stop=VSET_STOP, tail=VSET_TAIL):
+    """vset's time constant after a level change: from the edge until vset stays within
+    1/e of the step from its final value, the larger of the two changes."""
+    time = np.asarray(time, dtype=float)
+    vset = np.asarray(vset, dtype=float)
+    if time.shape != vset.shape or time.size < 10 or time[-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError("the tap's run is short or malformed")
+    ends = list(edges[1:]) + [stop]
+    starts = [edges[0]] + list(edges[1:])
+    before = edges[0]
+    taus = []
+    for edge, end in zip(starts, ends):
+        initial_window = (time >= before - tail) & (time < before)
+        final_window = (time >= end - tail) & (time <= end)
+        for window in (initial_window, final_window):
+            if np.count_nonzero(window) < 3 or np.ptp(vset[window]) > VSET_FLAT:
+                raise spice.SimulationError(f"vset is not settled in the {tail * 1e9:g} ns before "
+                                            f"{(before if window is initial_window else end) * 1e9:g} ns")
+        initial = vset[initial_window].mean()
+        final = vset[final_window].mean()
+        step = final - initial
+        if abs(step) < 1e-3:
+            raise spice.SimulationError(f"vset moved {step * 1e3:.3g} mV on the level change at {edge * 1e9:g} ns")
+        span = (time >= edge) & (time <= end)
+        outside = np.nonzero(np.abs(vset[span] - final) > abs(step) / np.e)[0]
+        if outside.size == 0:
+            raise spice.SimulationError(f"vset had already settled at the edge {edge * 1e9:g} ns")
+        taus.append(float(time[span][outside[-1]] - edge))
+        before = end
+    return max(taus)
+

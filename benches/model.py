@@ -286,7 +286,7 @@ def preset_parameters(folder, here, temp):
         instance = preset_bench.instance(here["vdd"], level=decks.VSET_LEVELS[0],
                                          waves=decks.vset_waves(here["vdd"]), force="vset")
         spice.run(decks.vset_deck(instance, preset_bench.OPTIONS), folder / f"vset{tag}", "vset")
-    values["vset_tau_s"] = decks.vset_settling(*decks.read_vset(folder / f"vset{tag}"))
+    values["vset_tau_s"], values["vset_wobble_v"] = decks.vset_settling(*decks.read_vset(folder / f"vset{tag}"))
     return values
 
 
@@ -551,6 +551,8 @@ def model_bench():
                "preset_opposite_step_mv": p["preset_opposite"]["step_v"] * 1e3,
                "vset_tau_ns": p["preset"]["vset_tau_s"] * 1e9,
                "vset_opposite_tau_ns": p["preset_opposite"]["vset_tau_s"] * 1e9,
+               "vset_wobble_mv": p["preset"]["vset_wobble_v"] * 1e3,
+               "vset_opposite_wobble_mv": p["preset_opposite"]["vset_wobble_v"] * 1e3,
                "filter_r_acq_kohm": p["filter"]["r_acq"] / 1e3,
                "filter_acq_release_fc": p["filter"]["acq_release_c"] * 1e15,
                **{f"filter_r_acq_{level.replace('.', 'p')}_kohm": r / 1e3

@@ -460,9 +460,11 @@ def read_vwin(folder, vdd):
 VSET_LEVELS = (16, 15)
 VSET_EDGES = (20e-9, 320e-9)
 VSET_STOP = 620e-9
-# the tap's value before and after a change is the mean of this much before the next edge
-VSET_TAIL = 40e-9
-VSET_FLAT = 0.3e-3
+# The tap's value before and after a change is its mean over this much before the next
+# edge. The idle driver can fall into a limit cycle after a level change that moves the
+# tap by a few mV (preset of commit a276744), so the tail is about one of its periods
+# and its peak-to-peak is returned beside the time constant.
+VSET_TAIL = 120e-9
 
 
 def level_bits(level):
@@ -501,33 +503,34 @@ def read_vset(folder):
 
 
 def vset_settling(time, vset, edges=VSET_EDGES, stop=VSET_STOP, tail=VSET_TAIL):
-    """vset's time constant after a level change: from the edge until vset stays within
-    1/e of the step from its final value, the larger of the two changes."""
+    """vset's time constant after a level change, the larger of the two changes, and the
+    largest peak-to-peak in the tails: (tau, wobble).
+
+    The time constant runs from the edge to vset's first crossing of 1 - 1/e of the
+    way from its value before the change to its mean over the tail.
+    """
     time = np.asarray(time, dtype=float)
     vset = np.asarray(vset, dtype=float)
     if time.shape != vset.shape or time.size < 10 or time[-1] < stop * (1 - 1e-6):
         raise spice.SimulationError("the tap's run is short or malformed")
+    if not np.all(np.isfinite(vset)):
+        raise spice.SimulationError("the tap's run holds non-finite values")
     ends = list(edges[1:]) + [stop]
-    starts = [edges[0]] + list(edges[1:])
-    before = edges[0]
-    taus = []
-    for edge, end in zip(starts, ends):
-        initial_window = (time >= before - tail) & (time < before)
-        final_window = (time >= end - tail) & (time <= end)
-        for window in (initial_window, final_window):
-            if np.count_nonzero(window) < 3 or np.ptp(vset[window]) > VSET_FLAT:
-                raise spice.SimulationError(f"vset is not settled in the {tail * 1e9:g} ns before "
-                                            f"{(before if window is initial_window else end) * 1e9:g} ns")
-        initial = vset[initial_window].mean()
-        final = vset[final_window].mean()
+    initial = float(np.interp(edges[0], time, vset))
+    taus, wobble = [], 0.0
+    for edge, end in zip(edges, ends):
+        window = (time >= end - tail) & (time <= end)
+        if np.count_nonzero(window) < 3 or end - tail <= edge:
+            raise spice.SimulationError(f"no tail of {tail * 1e9:g} ns after the edge at {edge * 1e9:g} ns")
+        final = float(vset[window].mean())
+        wobble = max(wobble, float(np.ptp(vset[window])))
         step = final - initial
         if abs(step) < 1e-3:
             raise spice.SimulationError(f"vset moved {step * 1e3:.3g} mV on the level change at {edge * 1e9:g} ns")
         span = (time >= edge) & (time <= end)
-        outside = np.nonzero(np.abs(vset[span] - final) > abs(step) / np.e)[0]
-        if outside.size == 0:
-            raise spice.SimulationError(f"vset had already settled at the edge {edge * 1e9:g} ns")
-        taus.append(float(time[span][outside[-1]] - edge))
-        before = end
-    return max(taus)
-
+        reached = np.nonzero((vset[span] - initial) / step >= 1 - 1 / np.e)[0]
+        if reached.size == 0:
+            raise spice.SimulationError(f"vset never came 1 - 1/e of the way after {edge * 1e9:g} ns")
+        taus.append(float(time[span][reached[0]] - edge))
+        initial = final
+    return max(taus), wobble

@@ -15,7 +15,7 @@ BENCH = ROOT / "benches" / "logic"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = ("cold_start_tt", "illegal_n", "hops_tt", "loss_tt", "stale_tt", "bus_write_shift_tt", "drift_tt",
          "cold_start_ss_opposite", "hops_ss_opposite", "cold_start_ss", "hops_ss", "cold_start_ff",
-         "offsets_++", "offsets_+-", "offsets_-+", "offsets_--", "cal_fail_tt",
+         "offsets_++", "offsets_+-", "offsets_-+", "offsets_--", "steady_tt", "cal_fail_tt",
          "monitor_endless_burst", "monitor_pass_fail")
 
 

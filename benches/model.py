@@ -423,7 +423,9 @@ def loop_figures(p):
 
     # The coefficient of Icp x R that would let a stored code follow Kvco, from the
     # ring curves at both temperatures, and the opposite tables' bandwidth had the
-    # pump carried this corner's mean of it. No circuit carries it yet.
+    # pump carried this corner's mean of it on top of the measured blocks. The DAC's
+    # own step at each temperature already enters the opposite codes, so the figure
+    # counts any coefficient the measured pump carries twice.
     tempco = list(linear.tracking_tempco(p, DIVIDERS).values())
     mean = sum(tempco) / len(tempco)
     figures["tracking_tempco_min_ppm_k"] = min(tempco) * 1e6

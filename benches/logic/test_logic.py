@@ -562,6 +562,82 @@ async def bus_write_shift(dut, checks, bench, p):
                   seen["shifts"], seen["running"], seen["other"])
 
 
+STEADY_CYCLES = 10000
+# the held refresh keeps its test codes this many cycles (REFRESH_HOLD is 6)
+HOLD_RANGE = (4, 6)
+
+
+def dead_band_position(p, n, trip):
+    """Where N's lock point lies in the dead band of the level that contains it, in
+    half-steps from the dead band's centre as the comparator sees it (the band is +-1)."""
+    preset = p["preset"]
+    vctrl = p["table"][str(n)]["vctrl"]
+    half = preset["step_v"] / 2
+    code = (vctrl - p["vwin"]["above_offset_v"] - preset["vset0_v"]) / half - trip
+    level = min(max(round(code / 2), 0), 31)
+    return code - 2 * level
+
+
+def steady_divider(p, trip, limit=0.75):
+    """The N whose lock point lies farthest from its dead band's centre within limit of it.
+
+    An alternating test code lets vset swing only a fraction of its half-step, which
+    shrinks the dead band and moves such a level, while a held code does not."""
+    position = {n: abs(dead_band_position(p, n, trip)) for n in range(9, 19)}
+    inside = {n: value for n, value in position.items() if value <= limit}
+    return max(inside or position, key=(inside or position).get), position
+
+
+@cocotb.test()
+async def steady(dut):
+    """Constant temperature: the refresh holds every level for 10,000 locked cycles."""
+    p = params.load("tt")
+
+    async def case(checks):
+        tau = p["preset"].get("vset_tau_s", 0.0)
+        checks.check(tau > 0, f"the model's tap follows a code change with its measured time constant ({tau:.3g} s)")
+        trip = min(trip_expected(p))
+        n, position = steady_divider(p, trip)
+        dut._log.info("steady_tt: N = %d, lock points %s half-steps from their dead bands' centres",
+                      n, {key: round(value, 2) for key, value in position.items()})
+        state = {}
+        await cold_start(dut, checks, p, n, state, "steady_tt")
+        bench = state["bench"]
+        await bench.cycles(500)
+        await bench.write(STATUS, LOST)
+        before = await bench.table()
+
+        moves = []
+        codes = []
+        bench.watchers.append(lambda out: (moves.append(bench.ref_cycles) if value(dut.dut.shift_others) else None,
+                                           codes.append((out["level"], out["half"]))))
+        await bench.cycles(STEADY_CYCLES)
+        bench.watchers.pop()
+        after = await bench.table()
+
+        runs, length = [], 1
+        for previous, code in zip(codes, codes[1:]):
+            if code == previous:
+                length += 1
+            else:
+                runs.append(length)
+                length = 1
+        held = runs[1:]
+        checks.check(len(codes) >= STEADY_CYCLES, f"{len(codes)} locked reference cycles watched")
+        checks.check(not moves, f"no level move over {STEADY_CYCLES} cycles ({len(moves)} moves, first at {moves[:3]})")
+        checks.check(held and HOLD_RANGE[0] <= min(held) and max(held) <= HOLD_RANGE[1],
+                     f"test codes held {min(held) if held else None} to {max(held) if held else None} cycles")
+        checks.check([entry["level"] for entry in after] == [entry["level"] for entry in before],
+                     "table levels unchanged")
+        checks.check(not after[n - 9]["stale"], "running entry not stale")
+        status = await bench.status()
+        checks.check(status & LOCKED and not status & LOST, f"lock held throughout ({status:#x})")
+        dut._log.info("steady_tt: level %d held over %d cycles, %d moves, holds of %s cycles",
+                      after[n - 9]["level"], STEADY_CYCLES, len(moves), sorted(set(held)))
+
+    await run_cases(dut, [("steady_tt", case)])
+
+
 @cocotb.test()
 async def cal_fail(dut):
     async def case(checks):

@@ -13,7 +13,8 @@ module smitick_seq #(
     // edges from a change of the comparator's reference to its result at above
     parameter int ABOVE_LATENCY    = 4,
     // cycles each refresh test code is held; vset settles in about 25 to 45 ns a level
-    parameter int REFRESH_HOLD     = 6
+    parameter int REFRESH_HOLD     = 6,
+    parameter int OVERDRIVE        = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -175,6 +176,10 @@ module smitick_seq #(
     // count of the next hold, against the type of the hold before. Two up results in a
     // row move L up a step, two down results move it down; in between lies the dead
     // band. A move restarts the hold on the new level and voids the judgement pending.
+    // The first OVERDRIVE cycles of a hold put the code a step further out, so that vset
+    // reaches the test code from outside the dead band: what it has not settled then
+    // widens the band a little, where an approach from inside would leave a gap between
+    // neighbouring levels' bands and the level would hunt across it.
     localparam int HOLD_BITS = $clog2(REFRESH_HOLD);
 
     logic                 refreshing;
@@ -199,7 +204,8 @@ module smitick_seq #(
     assign move_down    = result_valid && !result_up && !above && down_seen && entry_level != 5'd0;
 
     assign test_code  = $signed({2'd0, entry_level, 1'b0}) + $signed({{2{trip[5]}}, trip})
-                        + (test_up ? 8'sd1 : -8'sd1);
+                        + (test_up ? 8'sd1 : -8'sd1)
+                        + (hold < HOLD_BITS'(OVERDRIVE) ? (test_up ? 8'sd2 : -8'sd2) : 8'sd0);
     assign {test_level, test_half} = test_code < 0 ? 6'd0 : test_code > 63 ? 6'd63 : 6'(test_code);
 
     assign level_write  = move_up || move_down;

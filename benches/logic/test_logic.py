@@ -563,7 +563,8 @@ async def bus_write_shift(dut, checks, bench, p):
 
 
 STEADY_CYCLES = 10000
-# the held refresh keeps its test codes this many cycles (REFRESH_HOLD is 6)
+# the refresh holds each test code this many cycles after its overdrive (REFRESH_HOLD 6,
+# OVERDRIVE 2)
 HOLD_RANGE = (4, 6)
 
 
@@ -578,14 +579,13 @@ def dead_band_position(p, n, trip):
     return code - 2 * level
 
 
-def steady_divider(p, trip, limit=0.75):
-    """The N whose lock point lies farthest from its dead band's centre within limit of it.
+def steady_divider(p, trip):
+    """The N whose lock point lies farthest from its dead band's centre, nearest an edge.
 
-    An alternating test code lets vset swing only a fraction of its half-step, which
-    shrinks the dead band and moves such a level, while a held code does not."""
+    A tap that has not settled when the comparator decides shrinks the dead band from
+    an approach inside it, and a lock point near the edge then moves its level."""
     position = {n: abs(dead_band_position(p, n, trip)) for n in range(9, 19)}
-    inside = {n: value for n, value in position.items() if value <= limit}
-    return max(inside or position, key=(inside or position).get), position
+    return max(position, key=position.get), position
 
 
 @cocotb.test()
@@ -610,19 +610,21 @@ async def steady(dut):
         moves = []
         codes = []
         bench.watchers.append(lambda out: (moves.append(bench.ref_cycles) if value(dut.dut.shift_others) else None,
-                                           codes.append((out["level"], out["half"]))))
+                                           codes.append(2 * out["level"] + out["half"])))
         await bench.cycles(STEADY_CYCLES)
         bench.watchers.pop()
         after = await bench.table()
 
+        # runs of one half-code; the first is cut by the watch's start
         runs, length = [], 1
         for previous, code in zip(codes, codes[1:]):
             if code == previous:
                 length += 1
             else:
-                runs.append(length)
+                runs.append((previous, length))
                 length = 1
-        held = runs[1:]
+        centre = 2 * after[n - 9]["level"] + signed6(value(dut.dut.trip))
+        held = [length for code, length in runs[1:] if abs(code - centre) == 1]
         checks.check(len(codes) >= STEADY_CYCLES, f"{len(codes)} locked reference cycles watched")
         checks.check(not moves, f"no level move over {STEADY_CYCLES} cycles ({len(moves)} moves, first at {moves[:3]})")
         checks.check(held and HOLD_RANGE[0] <= min(held) and max(held) <= HOLD_RANGE[1],
@@ -632,8 +634,9 @@ async def steady(dut):
         checks.check(not after[n - 9]["stale"], "running entry not stale")
         status = await bench.status()
         checks.check(status & LOCKED and not status & LOST, f"lock held throughout ({status:#x})")
-        dut._log.info("steady_tt: level %d held over %d cycles, %d moves, holds of %s cycles",
-                      after[n - 9]["level"], STEADY_CYCLES, len(moves), sorted(set(held)))
+        dut._log.info("steady_tt: level %d held over %d cycles, %d moves, test codes held %s cycles, "
+                      "runs of %s cycles", after[n - 9]["level"], STEADY_CYCLES, len(moves), sorted(set(held)),
+                      sorted({length for _, length in runs[1:]}))
 
     await run_cases(dut, [("steady_tt", case)])
 

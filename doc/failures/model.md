@@ -320,6 +320,79 @@ contract's blocks (the DAC hangs from a reference that does not follow vdd, and 
 a constant in the logic), so the model does not carry the coefficient, and both rows
 stay listed in signoff/pending.
 
+## Opposite-temperature tables were calibrated on the wrong DAC
+
+The figures above came from tables of both temperature extremes built on the corner's
+own DAC, measured at the corner's temperature. The hardware calibrates on its DAC at
+the calibration temperature, and the DAC's step rises with temperature about as fast
+as the ring's gain falls, so the count that sets the code (fb edges over levels 10 to
+22) nearly holds. The model bench now runs the preset's own model decks at the
+opposite temperature too, builds that temperature's table on that DAC, and presets
+the stored level (a DAC code) on the corner's own DAC at a hop. The DAC steps it
+measured (model bench at commit 6c45baf, schematic, ring extracted):
+
+| corner | own temperature | step | opposite temperature | step |
+|---|---|---|---|---|
+| tt | 27 C | 12.86 mV | 125 C | 16.16 mV |
+| ss | 125 C | 15.56 mV | -40 C | 9.14 mV |
+| ff | -40 C | 11.19 mV | 125 C | 17.11 mV |
+
+With the opposite tables on their own DAC the rows are met at every corner:
+
+| corner | bw_opposite_min | bw_opposite_max | before (corner's DAC, commit 22263a3) | pm_opposite_min |
+|---|---|---|---|---|
+| tt | 2.073 MHz | 2.298 MHz | 2.62 to 2.84 MHz | 62.7 deg |
+| ss | 1.638 MHz | 2.035 MHz | 0.963 to 1.16 MHz | 63.2 deg |
+| ff | 2.631 MHz | 2.852 MHz | 4.33 to 5.10 MHz | 61.3 deg |
+
+The same runs give bw_min and bw_max of 2.054 and 2.263 MHz at tt, 1.586 and 1.754 MHz
+at ss and 2.490 and 2.761 MHz at ff, and hop_max of 0.900, 1.260 and 0.840 us (the
+longest with tables from -40 C at ss). The runs took 7.8, 5.2 and 5.5 CPU minutes at
+tt, ss and ff (the ff run's parameters carry "-dirty" for an uncommitted comment and
+the logic bench's new case, neither read by the model bench). The bench's
+bw_opposite_tracked figures now put a temperature coefficient on top of codes that
+already carry the DAC's, so they no longer stand for a design.
+
+## Bandwidth with the gain span at 3 sigma
+
+The calibration takes Kvco from the count over DAC levels 10 to 22, so the DAC's
+mismatch spread of that span enters every code. Two rows judge the corner's own
+tables calibrated on a DAC whose span is 4.5% high (3 sigma of the preset's sampled
+row's 1.5% limit, the codes low) and 4.5% low (the codes high). The spread is applied
+as a step scaled about level 16, so the band search is unchanged. Both rows are met
+(model bench at commit 6c45baf):
+
+| corner | bw_span_high_min | bw_span_low_max |
+|---|---|---|
+| tt | 1.945 MHz | 2.352 MHz |
+| ss | 1.507 MHz | 1.786 MHz |
+| ff | 2.445 MHz | 2.852 MHz |
+
+The least at ss has 0.4% of margin. It rests on the sampled row holding the span's
+sigma at 1.5%, which a separate bench judges. At the spreads the review measured on
+the preset of commit c268eca (4.7, 3.6 and 6.0% at tt, ss and ff, 1 sigma) the same
+functions on these parameters give 1.396 MHz at ss (span 10.8% high) and 3.551 MHz at
+ff (18% low), both missed, and 1.804 to 2.669 MHz at tt (`span_figures` of the model
+bench with those spreads on model/params of commit cd7c7fe, model only).
+
+## The tap's settling, and its wobble
+
+The comparator in vwin sees vset, whose DAC output settles through about 211 kohm, so
+the model now moves the tap after a code change with a time constant that the model
+bench measures: the preset leaf with drive low and nr held at vset, the level stepped
+16 to 15 and back (every bit switches). The time constant is taken to the first
+crossing of 1 - 1/e of the step: 50.1 ns at tt (32.1 ns at 125 C), 28.7 ns at ss
+(43.6 ns at -40 C) and 24.5 ns at ff (18.7 ns at 125 C), commit 6c45baf.
+
+After the change the tap does not settle. With the preset of commit a276744 the idle
+driver falls into a limit cycle of about 125 ns: vdrv swings 1.14 V peak to peak and
+vset 7.6 mV (scratch transient at tt, nominal devices, 2.5 us after a change from 16
+to 15, the same with nr on 57 pF or forced at 0.735 V, so nr's load is not its cause).
+The bench prints it as vset_wobble_mv: 7.6 mV at tt, 7.3 mV at ss and 8.0 mV at ff,
+against a half step of 6.4 mV at tt. The model leaves the wobble out, so the logic
+bench's refresh sees a cleaner tap than the circuit gives. The cause inside the
+driver is not found.
+
 ## No valid agreement figure at tt yet
 
 The loop bench (`python3 benches/model.py --loop`) was run at tt in a copy of the

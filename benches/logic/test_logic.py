@@ -257,6 +257,21 @@ def check_hop_edges(checks, edges, entry, label):
     checks.check(steps == expected, f"{label}: edges to p and s, band, close {steps}, expected {expected}")
 
 
+async def settled_table(bench, tries=10, gap=100):
+    """The table once two reads gap cycles apart agree, or None.
+
+    The table is read one entry at a time over 30 cycles, so a refresh step taken during
+    a read would leave the entries before it unshifted and those after it shifted."""
+    last = await bench.table()
+    for _ in range(tries):
+        await bench.cycles(gap)
+        table = await bench.table()
+        if table == last:
+            return table
+        last = table
+    return None
+
+
 async def hops(dut, checks, bench, table, label, follow_table=True):
     """All 90 hops; returns the longest settling (seconds)."""
     sequence = hop_sequence(await bench.read(N_REG))
@@ -264,7 +279,9 @@ async def hops(dut, checks, bench, table, label, follow_table=True):
                  "hop list covers all 90 ordered pairs")
     bench.same_edge_changes = 0
     await bench.write(STATUS, LOST)
-    before = await bench.table()
+    before = await settled_table(bench)
+    checks.check(before is not None, "the table holds still before the hops")
+    before = before or await bench.table()
     slowest_done = 0
     longest = (0.0, None, None)
     for source, n in zip(sequence, sequence[1:]):

@@ -78,7 +78,8 @@ each step the refresh gives the running entry moves every other entry the same w
 running entry's refreshed level less its stored one. The refreshed level is the one
 whose driven nr lies nearest the running entry's lock point here, as the half-step
 dead band leaves it once the logic holds each test code long enough for the tap to
-settle (six reference cycles, of which the last decision is judged). With a table from this corner the shift is 0 or one step; with
+settle (six reference cycles, the first two a step further out, and only the last
+decision judged). With a table from this corner the shift is 0 or one step; with
 one from the opposite extreme it carries the drift of the running entry
 (`hop.target_level`). A hop has settled
 when every feedback period's mean frequency has stayed within 0.1% of N x 50 MHz for

@@ -129,3 +129,44 @@ unknown output, 315.8 CPU seconds (`signoff sim signoff/smitick.toml logic` at c
 other entries followed (14, 17, 19, 15, 16, 18, 13, 15, 16, 17 calibrated, then 6, 9,
 11, 7, 8, 10, 5, 7, 8, 9). The longest hop is 1.140 us at tt (13 to 17), 1.100 us at ss
 with the corner's own tables (11 to 17) and 1.620 us with tables from -40 C (9 to 18).
+
+## The refresh judged a tap that had not settled
+
+While locked, the refresh alternated its test code every reference cycle, so vset
+jumped a step every 20 ns and the comparator decided on a tap that had covered only a
+fraction of the jump. The model now carries the tap's settling (a time constant of
+50.1 ns at tt, measured by the model bench at commit 6c45baf), and the logic bench has
+a case at constant temperature, steady_tt: cold start at tt, 500 cycles, then 10,000
+locked reference cycles that must pass without a level move, with each test code held
+4 to 6 cycles. On the old refresh (rtl/smitick_seq.sv and rtl/smitick_bandcal.sv of
+commit 39931f2 in a scratch copy, `LOGIC_CASES=steady python3 benches/logic.py`, model
+parameters of commit cd7c7fe) the case at N = 11, whose lock point lies 0.70 half-steps
+from its dead band's centre, moved the level 1250 times in the 10,000 cycles (the
+level hunted between 13 and 14), with every code held one cycle.
+
+The first fix held each test code six cycles and judged only the decision sampled in
+the last cycle of each hold, read three edges into the next hold against the type of
+the hold before. The trip search now waits 15 cycles after a code change, so the
+decision it reads was sampled 240 ns after the change (it was 40 ns). On this refresh
+the whole logic bench met steady_tt at N = 11 but missed 47 checks (`signoff sim
+signoff/smitick.toml logic --corner tt`, commit cd7c7fe, 350.6 CPU seconds): in hops_ss
+46 hops found the target's level moved since the table was read, and offsets_++ left
+its level hunting between 20 and 21 after the drift. A scratch run of steady_tt at
+N = 16, whose lock point lies 0.91 half-steps from its centre, moved the level 303
+times. The cause is the approach from inside: after 120 ns the tap still lacks about
+9% of its jump, and because the up test is reached from the down test and the other
+way round, each test decides as if its code were nearer the centre. The dead band
+shrinks to about 0.82 half-steps a side, a gap opens between neighbouring levels'
+bands, and a lock point in the gap moves the level both ways.
+
+Fix: the first two cycles of each six-cycle hold put the code a step further out
+(2L + trip + 3 before the up test, 2L + trip - 3 before the down test), so the tap
+reaches each test code from outside and its shortfall widens the dead band a little
+instead. The same scratch run at N = 16 then held level 19 with no move over the
+10,000 cycles, each test code held 4 cycles after its 2 cycles of overdrive (commit
+69a0301). The refresh now has 641 flops in the logic where it had 644 (yosys with
+the slang frontend, generic synthesis): a 3-bit hold counter and a pending flag take
+the place of the two 4-bit pipes. The longer trip wait changed no trip code in these
+runs (trip code 1 in each). The model leaves out the tap's wobble of about 7.6 mV
+after a level change (preset of commit a276744, see the loop model's failure notes),
+against which no hold length helps.

@@ -141,21 +141,22 @@ locked reference cycles that must pass without a level move, with each test code
 4 to 6 cycles. On the old refresh (rtl/smitick_seq.sv and rtl/smitick_bandcal.sv of
 commit 39931f2 in a scratch copy, `LOGIC_CASES=steady python3 benches/logic.py`, model
 parameters of commit cd7c7fe) the case at N = 11, whose lock point lies 0.70 half-steps
-from its dead band's centre, moved the level 1250 times in the 10,000 cycles (the
-level hunted between 13 and 14), with every code held one cycle.
+from its dead band's centre, moved the level 1250 times in the 10,000 cycles, with
+every code held one cycle.
 
 The first fix held each test code six cycles and judged only the decision sampled in
 the last cycle of each hold, read three edges into the next hold against the type of
 the hold before. The trip search now waits 15 cycles after a code change, so the
 decision it reads was sampled 240 ns after the change (it was 40 ns). On this refresh
 the whole logic bench met steady_tt at N = 11 but missed 47 checks (`signoff sim
-signoff/smitick.toml logic --corner tt`, commit cd7c7fe, 350.6 CPU seconds): in hops_ss
-46 hops found the target's level moved since the table was read, and offsets_++ left
-its level hunting between 20 and 21 after the drift. A scratch run of steady_tt at
-N = 16, whose lock point lies 0.91 half-steps from its centre, moved the level 303
-times. The cause is the approach from inside: after 120 ns the tap still lacks about
-9% of its jump, and because the up test is reached from the down test and the other
-way round, each test decides as if its code were nearer the centre. The dead band
+signoff/smitick.toml logic --corner tt`, commit cd7c7fe, 350.6 CPU seconds): offsets_++
+left its level hunting between 20 and 21 after the drift, and in hops_ss 46 hops found
+the target's level one step below the table read before the hops (see below). A
+scratch run of steady_tt at N = 16, whose lock point lies 0.91 half-steps from its
+centre, moved the level 303 times. The cause is the approach from inside: after 120
+ns the tap still lacks about 9% of its jump, and because the up test is reached from
+the down test and the other way round, each test decides as if its code were nearer
+the centre. The dead band
 shrinks to about 0.82 half-steps a side, a gap opens between neighbouring levels'
 bands, and a lock point in the gap moves the level both ways.
 
@@ -164,9 +165,29 @@ Fix: the first two cycles of each six-cycle hold put the code a step further out
 reaches each test code from outside and its shortfall widens the dead band a little
 instead. The same scratch run at N = 16 then held level 19 with no move over the
 10,000 cycles, each test code held 4 cycles after its 2 cycles of overdrive (commit
-69a0301). The refresh now has 641 flops in the logic where it had 644 (yosys with
-the slang frontend, generic synthesis): a 3-bit hold counter and a pending flag take
-the place of the two 4-bit pipes. The longer trip wait changed no trip code in these
-runs (trip code 1 in each). The model leaves out the tap's wobble of about 7.6 mV
+69a0301), and offsets_++ met every check in the whole bench on the same commit.
+
+hops_ss still missed 46 checks there, the same as before the fix. The hop case reads
+its reference table one entry at a time over 30 cycles, and at ss the running entry
+(N = 9, just recalibrated) took one refresh step during that read: entries
+for N = 9 to 13 were read before the step and N = 14 to 18 after it, so every hop into
+9 to 13 found its level one below the reference, and the table at the end differed
+from it for exactly those five entries. The held refresh takes its first step after
+lock later than the old one, which passed this case; when the old one stepped was not
+checked. The case now takes its
+reference once two reads 100 cycles apart agree, and the whole bench met every check:
+20 cases, 0 failures, no unknown output in the reset test, 336.1 CPU seconds (`signoff
+sim signoff/smitick.toml logic --corner tt`, commit 3967ce9, model parameters of commit
+cd7c7fe). steady_tt ran at N = 16 (0.91 half-steps from its centre) and held level 19
+for the 10,000 cycles. The longest hop is 1.120 us at tt, 1.080 us at ss with the
+corner's own tables and 1.360 us with tables from -40 C.
+
+The logic has 641 flops where it had 644: a 3-bit hold counter and a pending flag take
+the place of the two 4-bit pipes, and the overdrive adds none (yosys with the slang
+frontend, generic synthesis, before and after; 641 in the flow, `signoff sim
+signoff/smitick.toml flow --corner tt` at commit 69a0301, setup slack 0.253 ns at
+ss_100C_1v60 and 2.360 ns at ff_n40C_1v95, hold slack 0.404 and 0.113 ns, 1132.8 CPU
+seconds). The longer trip wait changed no trip code in these runs (trip code 1 in
+each). The model leaves out the tap's wobble of about 7.6 mV
 after a level change (preset of commit a276744, see the loop model's failure notes),
 against which no hold length helps.

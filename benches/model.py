@@ -299,7 +299,7 @@ def calibrated(p, curves, dividers, temp):
     """The logic's table on these curves and p's DAC; every band it keeps must be measured
     and must reach its N."""
     found = calibration.table(curves, p, dividers, REFERENCE, GAIN_STEP)
-    measured = set(p["ring"]["measured_bands"]) if "measured_bands" in p["ring"] else set(curves)
+    measured = set(p["ring"]["measured_bands"])
     unmeasured = sorted({entry["band"] for entry in found.values()} - measured)
     unreached = [n for n, entry in found.items() if entry["vctrl"] is None]
     if unmeasured:

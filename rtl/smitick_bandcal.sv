@@ -13,7 +13,7 @@ module smitick_bandcal #(
     parameter int TRIP_PRESET   = 32,
     // above reaches us four edges after the reference changes (comparator, two flops),
     // so the decision read was sampled TRIP_WAIT - 3 cycles (240 ns) after the code change:
-    // vset moves 25 to 45 ns a time constant and a search step jumps it up to 50 mV
+    // vset's time constant is 19 to 50 ns, and a search step jumps it up to 50 mV
     parameter int TRIP_WAIT     = 15,
     // round(CODE_SCALE / (c22 - c10)) = round(k x N / Kvco), with levels 10 and 22
     // nominally 0.15 V apart and k = 1.75e9: 1.75e9 x WINDOW x 0.15 / 50e6 = 5.25 x WINDOW.

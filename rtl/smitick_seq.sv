@@ -12,7 +12,8 @@ module smitick_seq #(
     parameter int REGULATOR_CYCLES = 512,
     // edges from a change of the comparator's reference to its result at above
     parameter int ABOVE_LATENCY    = 4,
-    // cycles each refresh test code is held; vset settles in about 25 to 45 ns a level
+    // cycles of each refresh test, the first OVERDRIVE of them a step further out; vset
+    // follows a code change with a time constant of 19 to 50 ns
     parameter int REFRESH_HOLD     = 6,
     parameter int OVERDRIVE        = 2
 ) (

@@ -348,8 +348,9 @@ With the opposite tables on their own DAC the rows are met at every corner:
 The same runs give bw_min and bw_max of 2.054 and 2.263 MHz at tt, 1.586 and 1.754 MHz
 at ss and 2.490 and 2.761 MHz at ff, and hop_max of 0.900, 1.260 and 0.840 us (the
 longest with tables from -40 C at ss). The runs took 7.8, 5.2 and 5.5 CPU minutes at
-tt, ss and ff (the ff run's parameters carry "-dirty" for an uncommitted comment and
-the logic bench's new case, neither read by the model bench). The bench's
+tt, ss and ff. The ff run was repeated at commit 0641cdc (5.3 CPU minutes), where only
+comments and the logic bench had changed, and gave the same parameters, which are the
+committed ones. The bench's
 bw_opposite_tracked figures now put a temperature coefficient on top of codes that
 already carry the DAC's, so they no longer stand for a design.
 

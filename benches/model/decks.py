@@ -462,7 +462,7 @@ VSET_EDGES = (20e-9, 320e-9)
 VSET_STOP = 620e-9
 # The tap's value before and after a change is its mean over this much before the next
 # edge. The idle driver can fall into a limit cycle after a level change that moves the
-# tap by a few mV (preset of commit a276744), so the tail is about one of its periods
+# tap by a few mV (preset of commit 68eb90f), so the tail is about one of its periods
 # and its peak-to-peak is returned beside the time constant.
 VSET_TAIL = 120e-9
 

@@ -189,5 +189,5 @@ signoff/smitick.toml flow --corner tt` at commit 69a0301, setup slack 0.253 ns a
 ss_100C_1v60 and 2.360 ns at ff_n40C_1v95, hold slack 0.404 and 0.113 ns, 1132.8 CPU
 seconds). The longer trip wait changed no trip code in these runs (trip code 1 in
 each). The model leaves out the tap's wobble of about 7.6 mV
-after a level change (preset of commit a276744, see the loop model's failure notes),
+after a level change (preset of commit 68eb90f, see the loop model's failure notes),
 against which no hold length helps.

@@ -385,7 +385,7 @@ bench measures: the preset leaf with drive low and nr held at vset, the level st
 crossing of 1 - 1/e of the step: 50.1 ns at tt (32.1 ns at 125 C), 28.7 ns at ss
 (43.6 ns at -40 C) and 24.5 ns at ff (18.7 ns at 125 C), commit 6c45baf.
 
-After the change the tap does not settle. With the preset of commit a276744 the idle
+After the change the tap does not settle. With the preset of commit 68eb90f the idle
 driver falls into a limit cycle of about 125 ns: vdrv swings 1.14 V peak to peak and
 vset 7.6 mV (scratch transient at tt, nominal devices, 2.5 us after a change from 16
 to 15, the same with nr on 57 pF or forced at 0.735 V, so nr's load is not its cause).

@@ -257,6 +257,21 @@ def check_hop_edges(checks, edges, entry, label):
     checks.check(steps == expected, f"{label}: edges to p and s, band, close {steps}, expected {expected}")
 
 
+async def settled_table(bench, tries=10, gap=100):
+    """The table once two reads gap cycles apart agree, or None.
+
+    The table is read one entry at a time over 30 cycles, so a refresh step taken during
+    a read would leave the entries before it unshifted and those after it shifted."""
+    last = await bench.table()
+    for _ in range(tries):
+        await bench.cycles(gap)
+        table = await bench.table()
+        if table == last:
+            return table
+        last = table
+    return None
+
+
 async def hops(dut, checks, bench, table, label, follow_table=True):
     """All 90 hops; returns the longest settling (seconds)."""
     sequence = hop_sequence(await bench.read(N_REG))
@@ -264,7 +279,9 @@ async def hops(dut, checks, bench, table, label, follow_table=True):
                  "hop list covers all 90 ordered pairs")
     bench.same_edge_changes = 0
     await bench.write(STATUS, LOST)
-    before = await bench.table()
+    before = await settled_table(bench)
+    checks.check(before is not None, "the table holds still before the hops")
+    before = before or await bench.table()
     slowest_done = 0
     longest = (0.0, None, None)
     for source, n in zip(sequence, sequence[1:]):
@@ -560,6 +577,85 @@ async def bus_write_shift(dut, checks, bench, p):
         await bench.write(TABLE + 4 * index, original[index])
     dut._log.info("bus_write_shift_tt: %d shifts, %d with a write to the running entry, %d to another",
                   seen["shifts"], seen["running"], seen["other"])
+
+
+STEADY_CYCLES = 10000
+# the refresh holds each test code this many cycles after its overdrive (REFRESH_HOLD 6,
+# OVERDRIVE 2)
+HOLD_RANGE = (4, 6)
+
+
+def dead_band_position(p, n, trip):
+    """Where N's lock point lies in the dead band of the level that contains it, in
+    half-steps from the dead band's centre as the comparator sees it (the band is +-1)."""
+    preset = p["preset"]
+    vctrl = p["table"][str(n)]["vctrl"]
+    half = preset["step_v"] / 2
+    code = (vctrl - p["vwin"]["above_offset_v"] - preset["vset0_v"]) / half - trip
+    level = min(max(round(code / 2), 0), 31)
+    return code - 2 * level
+
+
+def steady_divider(p, trip):
+    """The N whose lock point lies farthest from its dead band's centre, nearest an edge.
+
+    A tap that has not settled when the comparator decides shrinks the dead band from
+    an approach inside it, and a lock point near the edge then moves its level."""
+    position = {n: abs(dead_band_position(p, n, trip)) for n in range(9, 19)}
+    return max(position, key=position.get), position
+
+
+@cocotb.test()
+async def steady(dut):
+    """Constant temperature: the refresh holds every level for 10,000 locked cycles."""
+    p = params.load("tt")
+
+    async def case(checks):
+        tau = p["preset"].get("vset_tau_s", 0.0)
+        checks.check(tau > 0, f"the model's tap follows a code change with its measured time constant ({tau:.3g} s)")
+        trip = min(trip_expected(p))
+        n, position = steady_divider(p, trip)
+        dut._log.info("steady_tt: N = %d, lock points %s half-steps from their dead bands' centres",
+                      n, {key: round(value, 2) for key, value in position.items()})
+        state = {}
+        await cold_start(dut, checks, p, n, state, "steady_tt")
+        bench = state["bench"]
+        await bench.cycles(500)
+        await bench.write(STATUS, LOST)
+        before = await bench.table()
+
+        moves = []
+        codes = []
+        bench.watchers.append(lambda out: (moves.append(bench.ref_cycles) if value(dut.dut.shift_others) else None,
+                                           codes.append(2 * out["level"] + out["half"])))
+        await bench.cycles(STEADY_CYCLES)
+        bench.watchers.pop()
+        after = await bench.table()
+
+        # runs of one half-code; the first is cut by the watch's start
+        runs, length = [], 1
+        for previous, code in zip(codes, codes[1:]):
+            if code == previous:
+                length += 1
+            else:
+                runs.append((previous, length))
+                length = 1
+        centre = 2 * after[n - 9]["level"] + signed6(value(dut.dut.trip))
+        held = [length for code, length in runs[1:] if abs(code - centre) == 1]
+        checks.check(len(codes) >= STEADY_CYCLES, f"{len(codes)} locked reference cycles watched")
+        checks.check(not moves, f"no level move over {STEADY_CYCLES} cycles ({len(moves)} moves, first at {moves[:3]})")
+        checks.check(held and HOLD_RANGE[0] <= min(held) and max(held) <= HOLD_RANGE[1],
+                     f"test codes held {min(held) if held else None} to {max(held) if held else None} cycles")
+        checks.check([entry["level"] for entry in after] == [entry["level"] for entry in before],
+                     "table levels unchanged")
+        checks.check(not after[n - 9]["stale"], "running entry not stale")
+        status = await bench.status()
+        checks.check(status & LOCKED and not status & LOST, f"lock held throughout ({status:#x})")
+        dut._log.info("steady_tt: level %d held over %d cycles, %d moves, test codes held %s cycles, "
+                      "runs of %s cycles", after[n - 9]["level"], STEADY_CYCLES, len(moves), sorted(set(held)),
+                      sorted({length for _, length in runs[1:]}))
+
+    await run_cases(dut, [("steady_tt", case)])
 
 
 @cocotb.test()

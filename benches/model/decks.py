@@ -451,3 +451,86 @@ def read_vwin(folder, vdd):
     if sets.size == 0 or clears.size == 0 or sets[0] == 1 or clears[0] == 1:
         raise spice.SimulationError("window comparators did not change during the ramp")
     return float(vctrl[sets[0]]), float(vctrl[clears[0]])
+
+
+# preset tap
+
+# vset after a level change with drive low and nr on vset, 16 to 15 and back, so that
+# every bit switches
+VSET_LEVELS = (16, 15)
+VSET_EDGES = (20e-9, 320e-9)
+VSET_STOP = 620e-9
+# The tap's value before and after a change is its mean over this much before the next
+# edge. The idle driver can fall into a limit cycle after a level change that moves the
+# tap by a few mV (preset of commit 68eb90f), so the tail is about one of its periods
+# and its peak-to-peak is returned beside the time constant.
+VSET_TAIL = 120e-9
+
+
+def level_bits(level):
+    if not 0 <= level <= 31:
+        raise ValueError(f"level {level} outside 0 to 31")
+    return [(level >> bit) & 1 for bit in range(5)]
+
+
+def vset_waves(vdd, levels=VSET_LEVELS, edges=VSET_EDGES):
+    """level0 to level4 sources: levels[0], levels[1] from edges[0], levels[0] again from edges[1]."""
+    waves = {}
+    for bit, (first, second) in enumerate(zip(*(level_bits(level) for level in levels))):
+        points = [(0, first), (edges[0], first), (edges[0] + 0.1e-9, second),
+                  (edges[1], second), (edges[1] + 0.1e-9, first)]
+        waves[f"level{bit}"] = "pwl(" + " ".join(f"{t:.4g} {vdd * bit_value:g}" for t, bit_value in points) + ")"
+    return waves
+
+
+def vset_deck(instance, options, stop=VSET_STOP):
+    """The preset leaf and its bias block as instance gives them, with the level bits stepping."""
+    return f"""preset tap after a level change, drive low
+{spice.signoff_includes()}{instance}
+{options}
+.control
+set filetype=binary
+tran 0.2n {stop:.4g} 0 0.2n
+write vset.raw v(vset)
+.endc
+.end
+"""
+
+
+def read_vset(folder):
+    waves = spice.read_raw(Path(folder) / "vset.raw")
+    return waves["time"], waves["v(vset)"]
+
+
+def vset_settling(time, vset, edges=VSET_EDGES, stop=VSET_STOP, tail=VSET_TAIL):
+    """vset's time constant after a level change, the larger of the two changes, and the
+    largest peak-to-peak in the tails: (tau, wobble).
+
+    The time constant runs from the edge to vset's first crossing of 1 - 1/e of the
+    way from its value before the change to its mean over the tail.
+    """
+    time = np.asarray(time, dtype=float)
+    vset = np.asarray(vset, dtype=float)
+    if time.shape != vset.shape or time.size < 10 or time[-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError("the tap's run is short or malformed")
+    if not np.all(np.isfinite(vset)):
+        raise spice.SimulationError("the tap's run holds non-finite values")
+    ends = list(edges[1:]) + [stop]
+    initial = float(np.interp(edges[0], time, vset))
+    taus, wobble = [], 0.0
+    for edge, end in zip(edges, ends):
+        window = (time >= end - tail) & (time <= end)
+        if np.count_nonzero(window) < 3 or end - tail <= edge:
+            raise spice.SimulationError(f"no tail of {tail * 1e9:g} ns after the edge at {edge * 1e9:g} ns")
+        final = float(vset[window].mean())
+        wobble = max(wobble, float(np.ptp(vset[window])))
+        step = final - initial
+        if abs(step) < 1e-3:
+            raise spice.SimulationError(f"vset moved {step * 1e3:.3g} mV on the level change at {edge * 1e9:g} ns")
+        span = (time >= edge) & (time <= end)
+        reached = np.nonzero((vset[span] - initial) / step >= 1 - 1 / np.e)[0]
+        if reached.size == 0:
+            raise spice.SimulationError(f"vset never came 1 - 1/e of the way after {edge * 1e9:g} ns")
+        taus.append(float(time[span][reached[0]] - edge))
+        initial = final
+    return max(taus), wobble

@@ -50,6 +50,12 @@ VSET_BELIEVABLE = (0.3, 1.3)
 # model parameters: nr this far from vset for the current limit, and this far for the switch
 SLEW_PROBE = 0.2
 SWITCH_PROBE = 0.01
+# vset with drive low after a level change, 15 to 16 and back, so that every bit switches
+IDLE_LEVELS = (15, 16)
+IDLE_EDGES = (20e-9, 340e-9)
+IDLE_STOP = 660e-9
+# the wobble is vset's peak-to-peak over this window after each edge
+IDLE_WINDOW = (100e-9, 300e-9)
 
 
 # measurement
@@ -108,6 +114,32 @@ def rising_edge(time, wave, level):
         raise ValueError(f"no rising edge through {level:g}")
     k = crossings[0]
     return time[k] + (level - wave[k]) / (wave[k + 1] - wave[k]) * (time[k + 1] - time[k])
+
+
+def window_wobble(time, wave, edges, window=IDLE_WINDOW):
+    """Peak-to-peak of wave over window after each edge, as a list in the edges' order."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 3:
+        raise ValueError("time and wave must be equal arrays of three points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise ValueError("non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    start, stop = window
+    if not 0 <= start < stop:
+        raise ValueError(f"window {window} is empty or starts before the edge")
+    if not edges:
+        raise ValueError("no edges")
+    wobbles = []
+    for edge in edges:
+        if edge < time[0] or edge + stop > time[-1]:
+            raise ValueError(f"the window after {edge:.3g} s runs outside {time[0]:.3g} to {time[-1]:.3g} s")
+        inside = (time >= edge + start) & (time <= edge + stop)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError(f"fewer than three samples in the window after {edge:.3g} s")
+        wobbles.append(float(np.ptp(wave[inside])))
+    return wobbles
 
 
 def worst_leak(currents):
@@ -333,6 +365,41 @@ def read_steps(folder, vdd, codes, finals=None):
     return times, releases
 
 
+def idle_waves(vdd, levels=IDLE_LEVELS, edges=IDLE_EDGES):
+    """level0 to level4 sources: levels[0], levels[1] from edges[0], levels[0] again from edges[1]."""
+    waves = {}
+    for name, first, second in zip(BITS, bits(levels[0]), bits(levels[1])):
+        points = [(0, first), (edges[0], first), (edges[0] + 0.1e-9, second),
+                  (edges[1], second), (edges[1] + 0.1e-9, first)]
+        waves[name] = "pwl(" + " ".join(f"{t:.4g} {vdd * bit:g}" for t, bit in points) + ")"
+    return waves
+
+
+def idle_deck(vdd):
+    """Drive low with nr held at vset, as the refresh holds it, and the level stepping."""
+    return f"""preset idle after a level change
+{spice.signoff_includes()}{instance(vdd, level=IDLE_LEVELS[0], waves=idle_waves(vdd), force="vset")}
+{OPTIONS}
+.control
+set filetype=binary
+tran {STEP_MAX} {IDLE_STOP}
+write idle.raw v(vset) v(xpreset.vdrv)
+.endc
+.end
+"""
+
+
+def read_idle(folder):
+    """vset's wobble after each of the idle run's level changes."""
+    data = spice.read_raw(Path(folder) / "idle.raw")
+    time, vset = data["time"], data["v(vset)"]
+    if time[-1] < IDLE_STOP * (1 - 1e-6):
+        raise spice.SimulationError(f"the idle run ends at {time[-1]:.4g} s, before {IDLE_STOP:.4g} s")
+    if not (believable(vset[0]) and believable(vset[-1])):
+        raise spice.SimulationError(f"idle run: vset from {vset[0]:.4g} to {vset[-1]:.4g} V, a false solution")
+    return window_wobble(time, vset, IDLE_EDGES)
+
+
 def drive_points(vset):
     """Drive high at level 16 with nr forced: the switch at a small current, and the limit each way."""
     probes = {"current_a": "i(vforce)", "drop_v": "v(xpreset.vdrv)-v(nr)", "vset": "v(vset)"}
@@ -365,16 +432,22 @@ def dac_deck(vdd):
     """One instance, its levels stepped by a DC sweep of the code, so that every level sees the
     same mismatch sample and each point starts from the last.
 
-    Drive is high with nr on its capacitor, as the calibration holds it for its gain and level
-    counts. With drive low some samples' drivers settle with vdrv near a rail, and the off
-    T-switch then pulls vset through mid.
+    The first sweep has drive high with nr on its capacitor, as the calibration holds it for
+    its gain and level counts. The second has drive low with nr held at vset through Rhold,
+    as the refresh holds it while locked; Rhold stands open in the first.
     """
     probes = {f"vset_{level}": f"sweep[{level}]" for level in range(LEVELS)}
     probes["ib_a"] = "supply[0]"
     probes["follow_v"] = "vecmax(abs(v(nr) - sweep))"
+    idle = {f"idle_vset_{level}": f"idle[{level}]" for level in range(LEVELS)}
+    idle["idle_follow_v"] = "vecmax(abs(v(xpreset.vdrv) - idle))"
+    idle["idle_mid_v"] = "vecmax(abs(v(xpreset.mid) - idle))"
     body = "\n".join(echo(name, expression) for name, expression in probes.items())
+    idle_body = "\n".join(echo(name, expression) for name, expression in idle.items())
     return f"""preset DAC levels
 {spice.signoff_includes()}{instance(vdd, drive=1, swept=True)}
+Ehold hold 0 vset 0 1
+Rhold hold nr 1e15
 {OPTIONS}
 .control
 dc vcode 0 {LEVELS - 1} 1
@@ -383,13 +456,20 @@ let supply = i(vib)
 let points = length(sweep)
 echo "points = $&points"
 {body}
+alter vdrive = 0
+alter rhold = 1
+dc vcode 0 {LEVELS - 1} 1
+let idle = v(vset)
+let idle_points = length(idle)
+echo "idle_points = $&idle_points"
+{idle_body}
 .endc
 .end
 """
 
 
 def read_dac(log):
-    """vset at every level and the reference current from the sweep's log."""
+    """vset at every level and the reference current from the sweep's log, drive high."""
     names = [f"vset_{level}" for level in range(LEVELS)]
     values = spice.echoed(log, ["points", "ib_a", "follow_v"] + names)
     if values["points"] != LEVELS:
@@ -401,6 +481,23 @@ def read_dac(log):
     if not values["follow_v"] < FOLLOW_LIMIT:
         raise spice.SimulationError(f"nr lies {values['follow_v'] * 1e3:.3g} mV from vset: the driver does not follow")
     return vsets, values["ib_a"]
+
+
+def read_idle_dac(log):
+    """vset at every level with drive low, and the farthest that the idle driver's output or
+    mid lies from vset over the sweep."""
+    names = [f"idle_vset_{level}" for level in range(LEVELS)]
+    values = spice.echoed(log, ["idle_points", "idle_follow_v", "idle_mid_v"] + names)
+    if values["idle_points"] != LEVELS:
+        raise spice.SimulationError(f"the idle sweep has {values['idle_points']:g} points, {LEVELS} expected")
+    vsets = [values[name] for name in names]
+    for level, voltage in enumerate(vsets):
+        if not believable(voltage):
+            raise spice.SimulationError(f"level {level} with drive low: vset = {voltage:.4g} V, a false solution")
+    follow = max(values["idle_follow_v"], values["idle_mid_v"])
+    if not math.isfinite(follow):
+        raise spice.SimulationError(f"the idle driver's distance from vset is {follow}")
+    return vsets, follow
 
 
 def dac_figures(vsets, ib):
@@ -417,6 +514,10 @@ def dac_main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     log = spice.run(dac_deck(vdd), spice.work_folder() / "dac", "dac")
     figures = dac_figures(*read_dac(log))
+    idle, follow = read_idle_dac(log)
+    figures["idle_worst_step_lsb"] = step_error(idle)
+    figures["idle_monotonic"] = int(monotonic(idle))
+    figures["idle_follow_mv"] = follow * 1e3
     figures["cpu_s"] = spice.child_cpu_seconds() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -505,6 +606,13 @@ def main():
         figures[f"settle_{tag}_ns"] = seconds * 1e9
         figures[f"release_{tag}_mv"] = releases[tag] * 1e3
     figures["settle_ns"] = max(times.values()) * 1e9
+
+    # vset with drive low after a level change
+    spice.run(idle_deck(vdd), folder / "idle", "idle")
+    up, down = read_idle(folder / "idle")
+    figures["vset_idle_wobble_up_mv"] = up * 1e3
+    figures["vset_idle_wobble_down_mv"] = down * 1e3
+    figures["vset_idle_wobble_mv"] = max(up, down) * 1e3
 
     # switch, current limit, and hold leakage at 125 C with vset placed by the DAC at that temperature
     hot_levels = levels_from({"levels": found["hot"]})

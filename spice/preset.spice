@@ -82,24 +82,30 @@ XMnd1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 
 XMnd2 nb2 nb2 nb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMnds nb2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output pair, about eight masters standing; no compensation capacitor, since the switch's resistance in series with C1 gives the loop its zero
+* output pair, about eight masters standing; with drive high the switch's resistance in series with C1 gives the loop its zero
 XMop vdrv x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the diodes' W/L
 XMon vdrv y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* T-switch: driver to mid to nr while drive is high; mid held at vset while drive is low, so the off half into nr has almost no voltage across it
+* idle compensation: the same zero with drive low, from a small copy of switch and C1
+* Without it the trickle loop has -34 to -40 deg of margin and rings at about 8 MHz.
+XRcomp vdrv comp vss sky130_fd_pr__res_high_po w=0.69 l=41 $ 20 kohm: a larger R puts the pole with vdrv's own 0.2 pF under the 2.5 to 3.3 MHz crossover
+XCcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF: 45 to 51 deg idle margin; with drive high it is 20 kohm against C1's 170 ohm and barely loads the hop
+
+* T-switch: driver to mid to nr while drive is high; mid held at the idle driver's vset while drive is low, so the off half into nr has almost no voltage across it
 XMs1n vdrv drive mid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ off nr, so wide
 XMs1p vdrv drive_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ the PMOS carries the window top, where the NMOS has 0.2 V of overdrive
 XMs2n mid drive nr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrower than S1 to keep junction area off nr
 XMs2p mid drive_b nr vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29.0 as=29.0 pd=200.58 ps=200.58
 XMs2d nr drive nr vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ as wide as S2's PMOS, source and drain on nr: takes back most of the charge S2 leaves on nr when drive falls (3.1 mV at the window top, ss, without it)
-XMs3n mid drive_b vset vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ carries junction leakage only
-XMs3p mid drive vset vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs3n mid drive_b vdrv vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ from the idle driver, not vset: mid's 0.2 pF of junctions on vset's 205 kohm made a 50 ns tail
+XMs3p mid drive vdrv vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 Ccw_vset vset vss 20f
 Ccw_nr nr vss 10f
 Ccw_mid mid vss 5f
 Ccw_vdrv vdrv vss 5f
+Ccw_comp comp vss 2f
 Ccw_x x vss 2f
 Ccw_y y vss 2f
 Ccw_ibd ibd vss 2f

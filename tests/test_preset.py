@@ -104,6 +104,116 @@ def test_rising_edge_is_interpolated_and_needed():
         preset.rising_edge(time, np.array([1.8, 1.8, 0, 0]), 0.9)
 
 
+# vset's wobble with drive low
+
+def idle_wave(amplitude=0.25e-3, after=(), stop=660e-9, points=6601):
+    """vset settling after each edge with tau 8 ns, plus a 125 ns sine of amplitude for 310 ns
+    from each time listed in after."""
+    time = np.linspace(0, stop, points)
+    wave = np.full_like(time, 0.7297)
+    for edge, step in zip(preset.IDLE_EDGES, (12.85e-3, -12.85e-3)):
+        wave = wave + np.where(time >= edge, step * (1 - np.exp(-(time - edge) / 8e-9)), 0.0)
+    for edge in after:
+        ringing = (time >= edge) & (time < edge + 310e-9)
+        wave = wave + np.where(ringing, amplitude * np.sin(2 * np.pi * (time - edge) / 125e-9), 0.0)
+    return time, wave
+
+
+def test_a_ring_has_twice_its_amplitude_as_wobble():
+    time, wave = idle_wave(after=preset.IDLE_EDGES)
+    up, down = preset.window_wobble(time, wave, preset.IDLE_EDGES)
+    assert up == pytest.approx(0.5e-3, rel=2e-3) and down == pytest.approx(0.5e-3, rel=2e-3)
+    time, wave = idle_wave(amplitude=0.5e-3, after=preset.IDLE_EDGES)
+    assert preset.window_wobble(time, wave, preset.IDLE_EDGES)[0] == pytest.approx(1e-3, rel=2e-3)
+
+
+def test_a_settled_tap_has_almost_no_wobble():
+    time, wave = idle_wave()
+    # the 8 ns tail has 12.85 mV x exp(-12.5) left at 100 ns
+    assert max(preset.window_wobble(time, wave, preset.IDLE_EDGES)) < 1e-7
+
+
+def test_each_edge_gets_its_own_window_in_order():
+    first, second = preset.IDLE_EDGES
+    for after, expected in (((second,), [0.0, 0.5e-3]), ((first,), [0.5e-3, 0.0])):
+        time, wave = idle_wave(after=after)
+        found = preset.window_wobble(time, wave, preset.IDLE_EDGES)
+        assert found == pytest.approx(expected, abs=2e-6)
+    # a ring that starts after the second edge's window but before the run's end
+    time, wave = idle_wave(after=(second + 305e-9,))
+    assert max(preset.window_wobble(time, wave, preset.IDLE_EDGES)) < 1e-6
+
+
+def test_the_window_counts_from_the_edge():
+    time = np.linspace(0, 660e-9, 6601)
+    _, second = preset.IDLE_EDGES
+    for start, stop, inside in ((40e-9, 60e-9, False), (140e-9, 160e-9, True), (305e-9, 315e-9, False)):
+        wave = np.where((time > second + start) & (time < second + stop), 0.75 + 1e-3, 0.75)
+        found = preset.window_wobble(time, wave, (second,))[0]
+        assert found == pytest.approx(1e-3 if inside else 0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("spoil", ["nan", "short", "backwards", "unequal", "late edge", "no edges",
+                                   "empty window", "sparse"])
+def test_garbled_idle_waves_are_refused(spoil):
+    time, wave = idle_wave()
+    edges, window = preset.IDLE_EDGES, preset.IDLE_WINDOW
+    if spoil == "nan":
+        wave[3000] = np.nan
+    elif spoil == "short":
+        time, wave = time[:2], wave[:2]
+    elif spoil == "backwards":
+        time = time[::-1].copy()
+    elif spoil == "unequal":
+        wave = wave[:-1]
+    elif spoil == "late edge":
+        edges = (20e-9, 400e-9)
+    elif spoil == "no edges":
+        edges = ()
+    elif spoil == "empty window":
+        window = (300e-9, 100e-9)
+    elif spoil == "sparse":
+        time, wave = np.array([0.0, 200e-9, 660e-9]), np.array([0.73, 0.74, 0.73])
+    with pytest.raises(ValueError):
+        preset.window_wobble(time, wave, edges, window)
+
+
+def idle_raw(path, stop=660e-9, vset_shift=0.0):
+    time, wave = idle_wave(after=(preset.IDLE_EDGES[1],), stop=stop, points=round(stop / 0.1e-9) + 1)
+    write_binary_raw(path, ["time", "v(vset)", "v(xpreset.vdrv)"],
+                     list(zip(time, wave + vset_shift, wave - 2e-3)))
+
+
+def test_the_idle_run_is_read_from_its_raw_file(tmp_path):
+    idle_raw(tmp_path / "idle.raw")
+    up, down = preset.read_idle(tmp_path)
+    assert up == pytest.approx(0.0, abs=1e-6) and down == pytest.approx(0.5e-3, rel=2e-3)
+
+
+def test_a_missing_short_or_false_idle_raw_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        preset.read_idle(tmp_path)
+    idle_raw(tmp_path / "idle.raw", stop=600e-9)
+    with pytest.raises(spice.SimulationError, match="ends"):
+        preset.read_idle(tmp_path)
+    idle_raw(tmp_path / "idle.raw", vset_shift=-0.6)
+    with pytest.raises(spice.SimulationError, match="false solution"):
+        preset.read_idle(tmp_path)
+
+
+def test_the_idle_deck_steps_15_to_16_and_back_with_nr_on_vset(monkeypatch, tmp_path):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / f"{key}.spice").write_text("* stand-in\n")
+        monkeypatch.setenv(key, str(tmp_path / f"{key}.spice"))
+    deck = preset.idle_deck(1.8)
+    assert deck.count(" preset\n") == 1
+    assert "Eforce force 0 vset 0 1" in deck and "Vdrive drive 0 0" in deck
+    assert f"tran {preset.STEP_MAX} {preset.IDLE_STOP}" in deck
+    # 15 is 01111 and 16 is 10000
+    assert "Vlevel0 level0 0 pwl(0 1.8 2e-08 1.8 2.01e-08 0 3.4e-07 0 3.401e-07 1.8)" in deck
+    assert "Vlevel4 level4 0 pwl(0 0 2e-08 0 2.01e-08 1.8 3.4e-07 1.8 3.401e-07 0)" in deck
+
+
 # leakage and steps
 
 def test_the_largest_leak_is_picked_in_either_order():
@@ -369,7 +479,27 @@ def test_the_sweep_log_is_read_and_checked():
     with pytest.raises(spice.SimulationError, match="false solution"):
         preset.read_dac(log.replace("vset_7 = ", "vset_7 = -"))
     with pytest.raises(spice.SimulationError, match="follow"):
-        preset.read_dac(log.replace("follow_v = ", "follow_v = 1"))
+        preset.read_dac(log.replace("\nfollow_v = ", "\nfollow_v = 1"))
+
+
+def test_the_idle_sweep_is_read_with_the_larger_distance():
+    log = (CASES / "dac_sweep.log").read_text()
+    vsets, follow = preset.read_idle_dac(log)
+    assert len(vsets) == 32 and vsets[0] == pytest.approx(0.536329) and vsets[31] == pytest.approx(0.934905)
+    assert follow == pytest.approx(0.00171034)
+    # the larger of the output's and mid's distance, in either order
+    for vdrv, mid in (("0.0123", "0.0012"), ("0.0012", "0.0123")):
+        changed = log.replace("idle_follow_v = 0.00171033", f"idle_follow_v = {vdrv}")
+        changed = changed.replace("idle_mid_v = 0.00171034", f"idle_mid_v = {mid}")
+        assert preset.read_idle_dac(changed)[1] == pytest.approx(0.0123)
+    with pytest.raises(spice.SimulationError, match="idle_vset_31"):
+        preset.read_idle_dac(log.replace("idle_vset_31 = ", "idle_vset_31 := "))
+    with pytest.raises(spice.SimulationError, match="points"):
+        preset.read_idle_dac(log.replace("idle_points = 32", "idle_points = 31"))
+    with pytest.raises(spice.SimulationError, match="false solution"):
+        preset.read_idle_dac(log.replace("idle_vset_7 = ", "idle_vset_7 = -"))
+    with pytest.raises(spice.SimulationError, match="idle_mid_v"):
+        preset.read_idle_dac(log.replace("idle_mid_v = ", "idle_mid_v := "))
 
 
 def test_the_sweep_deck_steps_one_instance(monkeypatch, tmp_path):
@@ -378,7 +508,12 @@ def test_the_sweep_deck_steps_one_instance(monkeypatch, tmp_path):
         monkeypatch.setenv(key, str(tmp_path / f"{key}.spice"))
     deck = preset.dac_deck(1.8)
     assert deck.count(" preset\n") == 1
-    assert "dc vcode 0 31 1" in deck and "Vdrive drive 0 1.8" in deck
+    assert deck.count("dc vcode 0 31 1") == 2 and "Vdrive drive 0 1.8" in deck
+    # drive low and nr on vset only for the second sweep
+    assert "Rhold hold nr 1e15" in deck
+    second = deck.index("dc vcode", deck.index("dc vcode") + 1)
+    assert deck.index("alter vdrive = 0") < second and deck.index("alter rhold = 1") < second
+    assert deck.index("echo \"vset_31") < second < deck.index("echo \"idle_vset_0")
     # level 5 is 00101: bit 0 from floor((5.25) / 1) - 2 floor(5.25 / 2) = 1
     assert "Blevel2 level2 0 V = 1.8 * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))" in deck
 

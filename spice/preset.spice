@@ -88,8 +88,8 @@ XMon vdrv y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 
 * idle compensation: the same zero with drive low, from a small copy of switch and C1
 * Without it the trickle loop has -34 to -40 deg of margin and rings at about 8 MHz.
-XRcomp vdrv comp vss sky130_fd_pr__res_high_po w=0.69 l=41 $ 20 kohm: a larger R puts the pole with vdrv's own 0.2 pF under the 2.5 to 3.3 MHz crossover
-XCcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF: 45 to 51 deg idle margin; with drive high it is 20 kohm against C1's 170 ohm and barely loads the hop
+XRcomp vdrv comp vss sky130_fd_pr__res_high_po w=0.69 l=41 $ 20 kohm; with drive high it stands beside the switch's 100 to 260 ohm and barely loads the hop
+XCcomp comp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF: 42 to 54 deg idle margin at a 2.5 to 3 MHz crossover, against 34 to 47 deg for 40 kohm with 2 or 3 pF
 
 * T-switch: driver to mid to nr while drive is high; mid held at the idle driver's vset while drive is low, so the off half into nr has almost no voltage across it
 XMs1n vdrv drive mid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ off nr, so wide
@@ -97,7 +97,7 @@ XMs1p vdrv drive_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=3
 XMs2n mid drive nr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrower than S1 to keep junction area off nr
 XMs2p mid drive_b nr vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29.0 as=29.0 pd=200.58 ps=200.58
 XMs2d nr drive nr vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ as wide as S2's PMOS, source and drain on nr: takes back most of the charge S2 leaves on nr when drive falls (3.1 mV at the window top, ss, without it)
-XMs3n mid drive_b vdrv vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ from the idle driver, not vset: mid's 0.2 pF of junctions on vset's 205 kohm made a 50 ns tail
+XMs3n mid drive_b vdrv vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ from the idle driver, not vset: with mid's junctions on vset's 205 kohm vset followed a level change in 28 to 53 ns, against 8 to 20 ns
 XMs3p mid drive vdrv vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads

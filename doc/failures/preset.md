@@ -242,3 +242,106 @@ shows the same). The off T-switch then pulls vset through mid, and the same swee
 low read a worst step of 0.65 LSB at tt. The bench sweeps with drive high, as the
 calibration holds the preset for its counts, and refuses a sweep in which nr leaves vset by
 more than 50 mV. The cause of the driver's state is not found.
+
+## The idle driver oscillated, and vset with it
+With drive low, the state while the loop is locked and the refresh compares nr with vset,
+the driver runs on its trickle and C1 hangs off the open switch, so the zero that the
+switch's resistance gives with C1 is gone. The trickle loop was unstable at every corner.
+With the loop broken at the gate of XMin_n, the loop gain crossed over at 11.2 to 15.0 MHz
+with a phase margin of -33.4 to -39.8 deg at levels 0, 16 and 31 at tt, ss and ff, against
+51.6 to 84.0 deg with drive high (scratch AC decks on the netlist of commit 00c1478,
+schematic). After a level change the driver fell into a limit cycle of about 125 ns with
+vdrv swinging 1.15 V peak to peak, and vset wobbled by 6.9 mV (scratch transient at tt,
+level 15 to 16 with nr on 57 pF, 300 to 600 ns after the edge). The preset bench's new
+figure gave 6.83, 6.55 and 7.30 mV at tt, ss and ff on the same netlist (bench of commit
+cecef94 run on the netlist of commit 00c1478).
+
+Most of the wobble reached vset through the gate of the input pair. With XMin_p's gate on
+an ideal copy of vset, vdrv still swung 1.15 V but vset moved only 0.52 mV (1.09 mV from 100
+to 300 ns), while with S1 removed vset still moved 10.0 mV (scratch transients at tt). The
+path of the remaining half millivolt was not traced.
+
+The railed drivers of the sampled sweep had the same cause. With drive low and nr held at
+vset, 14 to 16 of the 32 points of tt seed 2's sweep failed Newton and source stepping, and
+ngspice found them by its transient operating point. On the unstable loop that run ends
+wherever the limit cycle stands, so vdrv read anything from -0.016 to 1.14 V and the
+off T-switch pulled vset (worst step 0.48 LSB). Operating points of the same sample found
+by Newton at levels 0, 2, 4, 8 and 16 had vdrv within 10.6 mV of vset, and its loop margin
+at level 3 was -36.1 deg (scratch decks, netlist of commit 00c1478). On the same netlist the
+bench's drive-low sweep put the driver up to 948 mV from vset in 7 of 20 samples at tt,
+with a worst step of 0.60 LSB (`signoff sim signoff/smitick.toml preset_dac --corner tt
+--samples 20`, bench of commit cecef94). No second stable state of the class AB loop was
+found: once the loop was stable, no sample at any corner left vset by more than 25 mV.
+
+Fix: the idle loop gets its own zero, 20 kohm of res_high_po in series with a 5 pF MIM from
+vdrv to vss. With drive high the branch stands beside the switch's 100 to 260 ohm and C1,
+and the drive-high margins rose by 0.3 to 0.6 deg (55.0 and 77.4 deg at tt, levels 0 and 31). A second
+change was needed for the tail. Compensated, vset still followed a level change with
+mid's junctions on its 205 kohm through S3, with a time constant of 37.3, 53.5 and 28.1 ns
+at tt, ss and ff, and moved 0.89, 2.31 and 0.34 mV from 100 to 300 ns after the edge. S3 now
+holds mid from vdrv, which the idle driver keeps at vset, so vset carries only its wire,
+the steering switches and the input gate. Each change was also removed with the other in
+place:
+
+| netlist | idle margin, tt ss ff | vset 100 to 300 ns after 15 to 16 | tt seed 2, drive low: farthest vdrv, worst step |
+|---|---|---|---|
+| commit 00c1478 | -33.4 to -39.8 deg | 5.1 mV, limit cycle (tt) | 713 mV, 0.48 LSB |
+| S3 on vdrv, no RC | not run | 5.7 mV, limit cycle (tt) | 769 mV, 1.14 LSB |
+| RC, S3 on vset | 47.1 to 53.7 deg (ideal R and C) | 0.89, 2.31, 0.34 mV | 10.6 mV, 0.061 LSB |
+| RC, S3 on vdrv (kept) | 42.1 to 53.6 deg | 0.046, 0.055, 0.066 mV | 10.7 mV, 0.060 LSB |
+
+The figures are from scratch decks (AC loop gain at levels 0, 16 and 31, transients with nr
+on 57 pF, the bench's drive-low sweep) on the netlists of commits 00c1478 and cecef94 and
+edits of them, schematic. Other sizes of the compensation, margins at levels 0 and 31 over
+tt, ss and ff with S3 on vdrv and ideal parts, or at tt and level 16 with S3 on vset:
+
+| compensation | idle margin |
+|---|---|
+| 50 to 400 fF from x to vdd and from y to vss, S3 on vset | -16 to +8.9 deg; the drive-high margin fell from 73.5 to 15 to 40 deg |
+| 10 kohm, 2 pF, S3 on vset | 10.6 deg |
+| 20 kohm, 2 pF, S3 on vset | 26.9 deg |
+| 40 kohm, 1 pF, S3 on vset | 27.1 deg |
+| 80 kohm, 1 pF, S3 on vset | 33.2 deg |
+| 40 kohm, 2 pF, S3 on vset | 43.9 deg |
+| 30 kohm, 2 pF | 30.1 to 37.2 deg |
+| 40 kohm, 2 pF | 34.3 to 40.1 deg |
+| 50 kohm, 2 pF | 34.6 to 39.2 deg |
+| 30 kohm, 3 pF | 40.3 to 46.3 deg |
+| 40 kohm, 3 pF | 41.9 to 47.1 deg |
+| 20 kohm, 5 pF (kept) | 44.8 to 51.2 deg, 42.1 to 53.6 deg with the kit's parts |
+
+With the kit's parts vset now follows a level change with a time constant of 11.3, 19.7 and
+8.3 ns at tt, ss and ff, and the tail of the model bench's tap deck holds within 0.046,
+0.037 and 0.058 mV (scratch runs of that deck on commit cecef94). Under mismatch the idle
+driver stands up to 24.6 mV from vset (tt, ss and ff, seed 20), so mid faces nr across the
+off S2 with that offset. The leakage into nr was not run under mismatch.
+
+The ff low hop now reads 86.7 ns against 63.1 ns. Its waveform is the same within 1 mV:
+at 90 ns it rings 2.0 to 2.1 mV above its final value against 1.9 mV before, so it leaves
+the 2 mV band about 20 ns later (scratch hop decks at ff on each of the netlists above).
+
+Figures, preset bench (`signoff sim signoff/smitick.toml preset --corner X`) before at commit
+00c1478 and after at commit a59adf1, and sampled DAC bench (`signoff sim signoff/smitick.toml
+preset_dac --corner X --samples 20 -j 2`) before at commit 00c1478 and after at commit
+a59adf1, schematic:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| vset_idle_wobble_mv | 6.83 | 0.143 | 6.55 | 0.185 | 7.30 | 0.136 |
+| settle_ns (low, high) | 90.5 (90.5, 68.4) | 88.3 (88.3, 70.7) | 100.6 (81.1, 100.6) | 103.1 (81.9, 103.1) | 63.1 (63.1, 45.4) | 86.7 (86.7, 47.5) |
+| release_low_mv, release_high_mv | -0.40, 0.80 | -0.40, 0.79 | -0.55, 1.08 | -0.55, 1.07 | -0.49, 0.64 | -0.48, 0.63 |
+| leak_nr_na | 0.303 | 0.303 | 0.302 | 0.302 | 0.303 | 0.303 |
+| idle_ua | 3.27 | 3.27 | 3.59 | 3.59 | 3.31 | 3.31 |
+| cpu_s | 41.7 | 38.8 | 24.0 | 25.0 | 50.7 | 48.4 |
+| worst step, LSB, drive high | 0.141 | 0.141 | 0.117 | 0.115 | 0.173 | 0.173 |
+| worst step, LSB, drive low | 0.605 | 0.141 | | 0.116 | | 0.174 |
+| idle_follow_mv, worst sample | 948 (7 of 20 over 50) | 24.5 | | 24.6 | | 23.7 |
+| span over ib, sigma/mean | 0.575% | 0.575% | 0.477% | 0.477% | 0.705% | 0.698% |
+
+The old bench had no wobble or drive-low figures, so those before figures come from the
+bench of commit cecef94 run on the netlist of commit 00c1478 (ss and ff of the DAC bench were
+not run so). The drive-low sweep raises the DAC bench's
+ngspice CPU, summed over the 20 samples, from 10.7, 9.9 and 24.3 s to 58.6, 39.1 and
+35.9 s at tt, ss and ff, mostly in the samples whose drive-low points fall back on the
+transient operating point. The leaf gains one resistor, one MIM and two nodes (comp and the resistor's
+inner one), in the whole loop deck as well, whose CPU was not run.

@@ -303,9 +303,7 @@ def guess(level):
 
 def level_points(levels=range(LEVELS), temp=None):
     """One instance a level in a single run, drive low with nr held at vset, as the refresh
-    holds it near the level; the idle current is read on level 0's. With drive low the off
-    T-switch loads vset through mid, so an nr held elsewhere pulls the level (about a tenth
-    of the difference at 125 C)."""
+    holds it near the level; the idle current is read on level 0's."""
     probes = {f"vset_{level}": f"v(vset_{level})" for level in levels}
     probes.update({"idle_supply_a": f"-i(vdd_{levels[0]})", "ib_a": f"i(vib_{levels[0]})"})
     copies = {f"_{level}": {"level": level, "force": "vset"} for level in levels}

@@ -314,7 +314,10 @@ With the kit's parts vset now follows a level change with a time constant of 11.
 8.3 ns at tt, ss and ff, and the tail of the model bench's tap deck holds within 0.046,
 0.037 and 0.058 mV (scratch runs of that deck on commit cecef94). Under mismatch the idle
 driver stands up to 24.6 mV from vset (tt, ss and ff, seed 20), so mid faces nr across the
-off S2 with that offset. The leakage into nr was not run under mismatch.
+off S2 with that offset. The leakage into nr was not run under mismatch. With nr held at
+0.90 or 0.99 V and vset at level 31 (0.969 V, ss, 125 C), vset moved by under 0.01 mV on the
+netlists of commits 00c1478 and cecef94 alike (scratch operating points), so the pull through
+mid noted in the section on the current DAC no longer shows.
 
 The ff low hop now reads 86.7 ns against 63.1 ns. Its waveform is the same within 1 mV:
 at 90 ns it rings 2.0 to 2.1 mV above its final value against 1.9 mV before, so it leaves

@@ -191,36 +191,37 @@ XMbsi5_n boost5 boostb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XMbsi5_p boost5 boostb5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Boost legs repeat each code leg three times more, so boost gives four times the
-* current on both sides from the same unit devices and biases.
+* current on both sides from the same unit devices and biases. They end on their own
+* summing nodes (busum, bdsum), with a cascode and steering switches of their own.
 * boost leg 0, 3 units
 XMbu0 pbu0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbus0 usum boostb0 pbu0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbds0 dsum boost0 nbd0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbus0 busum boostb0 pbu0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds0 bdsum boost0 nbd0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbd0 nbd0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boost leg 1, 6 units
 XMbu1 pbu1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbus1 usum boostb1 pbu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbds1 dsum boost1 nbd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbus1 busum boostb1 pbu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds1 bdsum boost1 nbd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbd1 nbd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boost leg 2, 12 units
 XMbu2 pbu2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbus2 usum boostb2 pbu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbds2 dsum boost2 nbd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbus2 busum boostb2 pbu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds2 bdsum boost2 nbd2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbd2 nbd2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boost leg 3, 24 units
 XMbu3 pbu3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbus3 usum boostb3 pbu3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbds3 dsum boost3 nbd3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbus3 busum boostb3 pbu3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds3 bdsum boost3 nbd3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbd3 nbd3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boost leg 4, 48 units
 XMbu4 pbu4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbus4 usum boostb4 pbu4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbds4 dsum boost4 nbd4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbus4 busum boostb4 pbu4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds4 bdsum boost4 nbd4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbd4 nbd4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boost leg 5, 96 units
 XMbu5 pbu5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbus5 usum boostb5 pbu5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbds5 dsum boost5 nbd5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbus5 busum boostb5 pbu5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbds5 bdsum boost5 nbd5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbd5 nbd5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shared cascodes
@@ -321,6 +322,84 @@ XMbff vbf pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 XMbf vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, compensates the follower
 
+* boost path
+* Placed last, so that the devices above keep their mismatch draws.
+* At boost code 32, hot, the whole boosted current through Muc and the 1.4 um
+* switches dropped 0.38 V at vctrl 0.95 V, taking Muc and the up sources out of
+* saturation. Each boost path carries three quarters of it through three copies of
+* the code path's cascode and switches, so it drops what the code path does.
+XMbuc bnup vcp busum vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 m=3 mult=3 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ three of Muc
+XMbdc bndn vcn bdsum vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 m=3 mult=3 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ three of Mdc
+
+* boost steering gates
+* The boost switches follow the code path's gates only while boost is high. Otherwise
+* bnup and bndn sit on dummy and nothing on out moves, so the locked pump sees only a
+* minimum gate input on each of its eight steering nets.
+XMboostb_n boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMboostb_p boostb boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbnuo_g_n1 bnuo_b nuo bnuo_g_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbnuo_g_n2 bnuo_g_x boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbnuo_g_p1 bnuo_b nuo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbnuo_g_p2 bnuo_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbnuo_i_n bnuo bnuo_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbnuo_i_p bnuo bnuo_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMbpuo_g_p1 bpuo_g_x boostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpuo_g_p2 bpuo_b puo bpuo_g_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpuo_g_n1 bpuo_b puo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpuo_g_n2 bpuo_b boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpuo_i_n bpuo bpuo_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbpuo_i_p bpuo bpuo_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMbnud_g_p1 bnud_g_x boostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbnud_g_p2 bnud_b nud bnud_g_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbnud_g_n1 bnud_b nud vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbnud_g_n2 bnud_b boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbnud_i_n bnud bnud_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbnud_i_p bnud bnud_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMbpud_g_n1 bpud_b pud bpud_g_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpud_g_n2 bpud_g_x boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpud_g_p1 bpud_b pud vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpud_g_p2 bpud_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpud_i_n bpud bpud_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbpud_i_p bpud bpud_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMbndo_g_n1 bndo_b ndo bndo_g_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbndo_g_n2 bndo_g_x boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbndo_g_p1 bndo_b ndo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbndo_g_p2 bndo_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbndo_i_n bndo bndo_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbndo_i_p bndo bndo_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMbpdo_g_p1 bpdo_g_x boostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpdo_g_p2 bpdo_b pdo bpdo_g_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpdo_g_n1 bpdo_b pdo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpdo_g_n2 bpdo_b boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpdo_i_n bpdo bpdo_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbpdo_i_p bpdo bpdo_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMbndd_g_p1 bndd_g_x boostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbndd_g_p2 bndd_b ndd bndd_g_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbndd_g_n1 bndd_b ndd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbndd_g_n2 bndd_b boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbndd_i_n bndd bndd_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbndd_i_p bndd bndd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMbpdd_g_n1 bpdd_b pdd bpdd_g_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpdd_g_n2 bpdd_g_x boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpdd_g_p1 bpdd_b pdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpdd_g_p2 bpdd_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbpdd_i_n bpdd bpdd_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbpdd_i_p bpdd bpdd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* boost steering switches, three of the code path's each
+XMbuon bnup bnuo out vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 m=3 mult=3 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMbuop bnup bpuo out vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 m=3 mult=3 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMbudn bnup bnud dummy vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 m=3 mult=3 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMbudp bnup bpud dummy vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 m=3 mult=3 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMbdon out bndo bndn vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 m=3 mult=3 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMbdop out bpdo bndn vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 m=3 mult=3 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMbddn dummy bndd bndn vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 m=3 mult=3 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMbddp dummy bpdd bndn vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 m=3 mult=3 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMbuxn out bnud out vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 m=3 mult=3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ half size, cancels Mbuon
+XMbuxp out bpud out vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 m=3 mult=3 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMbdxn out bndd out vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 m=3 mult=3 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMbdxp out bpdd out vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 m=3 mult=3 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
 * wire loads
 Ccw_out out vss 5f
 Ccw_dummy dummy vss 3f
@@ -345,4 +424,17 @@ Ccw_rtop rtop vss 2f
 Ccw_vref vref vss 3f
 Ccw_ve ve vss 2f
 Ccw_pb pb vss 3f
+Ccw_busum busum vss 3f
+Ccw_bdsum bdsum vss 3f
+Ccw_bnup bnup vss 3f
+Ccw_bndn bndn vss 3f
+Ccw_boostb boostb vss 2f
+Ccw_bnuo bnuo vss 2f
+Ccw_bpuo bpuo vss 2f
+Ccw_bnud bnud vss 2f
+Ccw_bpud bpud vss 2f
+Ccw_bndo bndo vss 2f
+Ccw_bpdo bpdo vss 2f
+Ccw_bndd bndd vss 2f
+Ccw_bpdd bpdd vss 2f
 .ends

@@ -121,8 +121,8 @@ run those benches at one corner (`CORNER=tt` by default), `make logic` runs the 
 `make flow` takes the logic through the stock OpenROAD flow (`$FLOW_HOME`),
 `make params` regenerates the model parameters that the logic bench reads,
 `make lock-whole` runs the whole transistor lock, `make crossings` runs the block
-benches at the crossings, and `make blocks BLOCK=cp` runs one block bench (bias, cp,
-reg, pfd, vwin, divider, div8, buf, ring_ideal).
+benches at the crossings, and `make blocks BLOCK=cp` runs one block bench (bias, bias_match,
+cp, reg, pfd, vwin, divider, div8, buf, ring_ideal).
 The short `pfd` and `pump_legs` benches, which the detector and pump faults are aimed
 at, take a few CPU seconds a corner (`make pfd`, `make pump-legs`).
 `make pfdcp-spread CORNER=ss` runs the pfdcp bench's 20 samples and then reports the
@@ -158,14 +158,14 @@ supply pins (vdd, vdd_reg, vdd_clk, vdd_mon) so that a bench can book each domai
 
 | block | file | circuit | figures at tt, schematic unless marked extracted: the block bench's tt run in `make crossings` (commit a456ab8, `doc/crossings.md`) unless a bench and commit are named |
 |---|---|---|---|
-| bias | spice/bias.spice | beta multiplier with start-up | ib_cp 5.03 uA, ib_reg 10.06 uA (8.29 at -40 C, 12.54 at 125 C), own supply 10.1 uA, starts in 0.92 us on a 1 us ramp |
+| bias | spice/bias.spice | beta multiplier with start-up; ib_cp and ib_buf from matched five-by-five stacks on a diode of their own | ib_cp and ib_buf 5.04 uA, 0.37% sigma between them over 20 samples, ib_reg 10.06 uA (8.29 at -40 C, 12.54 at 125 C), own supply 15.1 uA, ib_cp within 90% 1.18 us into a 1 us ramp (`bias` and `bias_match` block benches, commit 8e4ca31) |
 | reg | spice/reg.spice | complementary input pair folded into one cascode, PMOS pass 150/0.2 um, 40 pF MIM on vreg; a divider of 28 kohm units (G = 1 + 5/50) split capacitively, with a filtered offset current out of its middle node (`reg_offset`) giving V0 | G 1.108, V0 383.8 mV, worst error 0.41 mV, -3 dB 43.7 MHz at 0.2 mA, 42.4 dB rejection at 1 MHz, 21.5 nV/rtHz at 1 MHz of which V0 8.2, 119.6 uA quiescent (145.9 at 2.7 mA); phase margin 48.1 deg at 0.2 mA (listed) (`reg` block bench, commit c186166) |
 | ring | spice/ring.spice, layout/ring.tcl | three lvt inverters (3 x 8 um PMOS, 2 x 8 um NMOS, L = 0.35 um), a static decoder on vreg, and on every node seven MIM groups of 232 down to 77 fF, each through an NMOS switch, its bank node held at vreg by a 0.42/2 um lvt PMOS while off | extracted: 150 to 1580 MHz over the window, overlap 76.6%, steps 1.25, Kvco 1.70 GHz/V at N = 18, 0.924 mA from vreg at 900 MHz (`ring` bench, commit 6b4e1e2) |
 | buf | spice/buf.spice | MIM-coupled self-biased restorer, enable gate, inverter chain | 0.493 mW at 900 MHz into clkbuf_16 plus 50 fF (`ring` bench, commit 6b4e1e2); 254 ps from the ring's rising edge to clk_hs and 50.5% duty at 900 MHz on a 1.0 V swing (`buf` block bench, commit 0f8f766) |
 | presc23 | spice/presc23.spice | TSPC divide by 2 or 3 | with pcount: all N = 9 to 18 exact, counts to 4.25 GHz |
 | pcount | spice/pcount.spice | 4-bit TSPC down counter with load, P outside 4 to 9 decoded to 4 or 9 | P = 2 runs as 4, P = 12 as 9; fb 218 ps after the input edge; 112 uA with presc23 at 900 MHz |
 | pfd | spice/pfd.spice | nine-gate NAND detector, reset delay on MIMs, ramp timer for wide on res_high_po | reset 282 ps (202 ps at ff, 396 ps at ss), wide set at 2.5 ns and clear at 1.5 ns, up to upb skew 6.7 ps, 38 uA |
-| cp | spice/cp.spice | steered pump with dummy switches, six binary legs joined on one summing node and one shared cascode a side, so nup and ndn carry about 9 fF each; unit vmid / R_rep mirrored to 0.5 uA; a boost leg of three times each code leg's units for the acquisition mode; follower on 16 uA that keeps dummy at out | unit 0.503 uA, up to down mismatch 0.27% (1.23% at boost), boost ratio 3.947 at code 30, residue 0.023 fC, follower headroom 253 mV (83.1 mV slow and cold), 59.0 uA idle (`cp` block bench, commit 322457f) |
+| cp | spice/cp.spice | steered pump with dummy switches, six binary legs joined on one summing node and one shared cascode a side, so nup and ndn carry about 9 fF each; unit 0.5 uA from a replica that forces ten up units onto ib x res_high_po with a pnp's share; boost legs of three times each code leg's units for the acquisition mode, with a cascode and steering switches of their own that sit on dummy while boost is low; follower on 16 uA that keeps dummy at out | unit 0.505 uA, up to down mismatch 0.27% (0.30% at boost), boost ratio 4.000 at code 30, residue 0.075 fC, follower headroom 254 mV (83.7 mV slow and cold), 68.2 uA idle (`cp` block bench, commit 85df8d9) |
 | lf | spice/lf.spice | 10 kohm of res_high_po in two halves of two parallel units, C1 50 pF and C2 1.5 pF on stacked MIMs, C1's plate nr brought out for the preset; a transmission gate (30 um lvt NMOS, 60 um lvt PMOS) with half-size dummies on a local inverter shorts the half on nr's side while acq is high | R with acq high within 1.7% of R/2 over the window (2.7% at ss, 4.9% slow and cold), under 0.2 fC left on the filter as acq falls (`pump_legs` bench, commit ae87670) |
 | vwin | spice/vwin.spice | two StrongARM comparators on a poly divider of vdd, and a third (above) against the preset's vset with eight times the pair area | thresholds 0.920 and 0.580 V; kick 271 uV on a 50 pF node (61 uV before the above comparator), so smitick_analog connects its vctrl input to C1's plate nr; 10.5 uA; above offset -1.84 mV mean and 3.39 mV sigma over 20 samples (`vwin` bench and block bench, commit 322457f) |
 | preset | spice/preset.spice | a 2 uA copy of the bias current steered in binary groups of 65 equal PMOS units into one res_xhigh_po on a weak-inversion foot, so vset = foot + R x 2 uA x (2 + h) / 65 for half-step h and does not follow vdd; a two-stage class AB driver onto C1's plate nr through a T-switch whose middle is held at vset while drive is low | levels 0 and 31 at 0.535 and 0.934 V (0.476 to 0.958 V at ss, 0.575 to 0.922 V at ff), 88.0 ns to settle 57 pF within 2 mV (87.4 at ss, 84.9 at ff), 0.30 nA into nr at 125 C, 2.76 uA idle, vset moves 13.8 mV from 1.71 to 1.89 V (`preset` bench, commit 68eb90f) |

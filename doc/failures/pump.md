@@ -594,9 +594,108 @@ the boost ratio at vctrl 0.75 V holds (pump_boost_ratio 2.27% at ss).
 |---|---|---|
 | 250c27e, up steering PMOS 1.4 um | 9.41% | tt -69.8 to +39.6 ps, ss -82.3 to +58.8 ps |
 | up steering PMOS (out and dummy) 2.8 um, its dummy 1.4 um (scratch copy of a52abcb) | 3.06% | tt -86.4 to +38.3 ps, ss -94.5 to +49.8 ps |
+| boost legs on a cascode and switches of their own (85df8d9, below) | 0.48% | tt -32.8 to +36.9 ps, ss -39.7 to +46.2 ps |
 
 The wider switch brings the window back but eats most of the static phase error's
 margin at ss (ff: -66.4 to +36.9 ps), so it was not kept, and the failure stays open.
 By estimate, not run, the codes that calibration sets fall as the unit rises, so the
 boosted current at a lock point stays near that of the old pump, and a boosted code of
 30 at 125 C lies above them.
+
+### Boost path of its own
+The boost legs now end on their own summing nodes (busum, bdsum) and reach out through
+three copies of the code path's cascode and steering switches (XMbuc, XMbdc, XMbuon to
+XMbddp, m=3 mult=3), so each path drops what the code path drops at the same code. The
+boost switches take their gates from the code path's eight steering nets through a
+NAND or NOR with boost and an inverter. While boost is low, bnup and bndn sit on dummy
+and the boost switches to out stay off, so the locked pump sees only one minimum gate
+input more on each steering net, on both sides. The new devices are placed last in the
+subcircuit, so that every device above keeps its mismatch draws.
+
+pump_legs bench (`signoff sim signoff/smitick.toml pump_legs --corner X`, schematic),
+ebf19df against 85df8d9 (bias block of 8e4ca31 in both of the latter's runs):
+
+| figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| up to down over the window, boosted code 32 | 1.75% | 0.31% | 9.41% | 0.48% | 0.88% | 0.35% |
+| pump_boost_ratio (at most 10%) | 1.66% | 0.03% | 2.27% | 0.26% | 1.25% | 0.01% |
+| pump_leg_weight (at most 10%) | 0.84% | 0.85% | 0.83% | 0.86% | 0.81% | 0.81% |
+| filter_acq_resistance (at most 10%) | 1.68% | 1.68% | 2.68% | 2.68% | 0.98% | 0.98% |
+| unit at -40, 27, 125 C (uA) | 0.426, 0.500, 0.601 | 0.429, 0.501, 0.598 | 0.354, 0.418, 0.505 | 0.359, 0.421, 0.504 | 0.529, 0.621, 0.745 | 0.531, 0.620, 0.737 |
+| unit x R coefficient | +2614 ppm/K | +2537 ppm/K | +2671 ppm/K | +2581 ppm/K | +2591 ppm/K | +2505 ppm/K |
+| unit from 1.71 to 1.89 V | +4.98% | +4.17% | +4.13% | +3.49% | +5.77% | +4.78% |
+| CPU | 20.3 s | 27.2 s | 17.7 s | 23.7 s | 26.8 s | 30.1 s |
+
+The coefficient and the supply change follow the bias block's new outputs (bias
+failure notes, "Match between ib_cp and ib_buf").
+
+cp block bench (`signoff sim benches/blocks/blocks.toml cp --corner X`, schematic),
+ebf19df against 85df8d9:
+
+| figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| unit (code 1) | 0.5036 uA | 0.5046 uA | 0.5126 uA | 0.5092 uA | 0.5332 uA | 0.5348 uA |
+| up and down at code 30 | 15.00, 14.99 uA | 15.03, 15.02 uA | 15.14, 15.13 uA | 15.14, 15.12 uA | 15.89, 15.88 uA | 15.94, 15.93 uA |
+| up to down over the window | 0.27% | 0.27% | 0.23% | 0.27% | 0.33% | 0.33% |
+| same, with boost | 1.28% | 0.30% | 7.16% | 0.47% | 0.87% | 0.33% |
+| boost ratio at code 30 | 3.946 | 4.000 | 3.937 | 3.997 | 3.955 | 4.000 |
+| residue | 0.025 fC | 0.075 fC | 0.18 fC | 0.21 fC | 0.14 fC | 0.057 fC |
+| leakage into out, idle | 51 pA | 63 pA | 1023 pA | 1219 pA | 56 pA | 70 pA |
+| follower offset, idle, code 63 | 1.57 mV | 1.56 mV | 1.50 mV | 1.50 mV | 1.64 mV | 1.61 mV |
+| follower tail headroom | 254 mV | 254 mV | 327 mV | 328 mV | 221 mV | 220 mV |
+| one side on, up to down | 0.52% | 0.52% | 0.46% | 0.53% | 0.60% | 0.59% |
+| pump supply, idle | 68.1 uA | 68.2 uA | 70.4 uA | 70.4 uA | 70.7 uA | 70.9 uA |
+| CPU | 159 s | 199 s | 124 s | 196 s | 159 s | 211 s |
+
+The extra 0.2 nA of leakage at ss and 125 C is worth about 0.3 ps of static phase
+error at 15 uA. Its source was not run apart, so its cause is not found.
+
+At the crossings (`signoff sim benches/blocks/crossings.toml cp --corner X`, schematic),
+ebf19df against 85df8d9:
+
+| figure | slow-cold before | slow-cold | fast-hot before | fast-hot |
+|---|---|---|---|---|
+| up and down at code 30 | 10.63, 10.60 uA | 10.78, 10.75 uA | 21.58, 21.46 uA | 21.58, 21.27 uA |
+| up to down over the window | 0.53% | 0.52% | 0.91% | 1.95% |
+| same, with boost | 2.83% | 0.52% | 6.67% | 4.77% |
+| boost ratio at code 30 | 3.912 | 4.000 | 3.934 | 3.950 |
+| one side on, up to down | 1.27% | 1.24% | 1.27% | 2.75% |
+| residue | 0.12 fC | 0.087 fC | 0.013 fC | 0.073 fC |
+| CPU | 155 s | 180 s | 127 s | 159 s |
+
+Fast and hot, down now reads short. The bench holds one side on, so the idle side's
+current goes through dummy, which the follower cannot hold: at vctrl 0.75 V with down
+on, dummy stands at 1.535 V, and bndn with it. The boost path's off PMOS switch on the
+out side (XMbdop) then leaks from bndn into out, and with it and XMbuop taken out of a
+copy of the bench's deck (nominal, fast-hot, down on, boost low) down came back from 21.26 to
+21.45 uA, the figure before. With boost high, down on and vctrl 0.95 V, dummy stands at
+1.665 V, and the dummy-side PMOS switches, now four times as wide on each side, leak
+into out: without XMbddp down rose from 83.43 to 84.39 uA (85.25 uA before). Both
+happen only while one side is held on long enough for dummy to leave out, which is the
+follower's open case (pump-follower in the pending list), so this is kept open as
+pump-boost-fast-hot.
+
+### Static phase error with the new bias outputs and boost path
+pfdcp bench (`signoff sim signoff/smitick.toml pfdcp --corner X --samples 20 -j 2`,
+schematic), mean - 3 sigma to mean + 3 sigma (limit +-100 ps), with mean and sigma:
+
+| commit | tt | ss | ff |
+|---|---|---|---|
+| ebf19df | -69.8 to +39.6 ps (-15.1, 18.2) | -82.3 to +58.8 ps (-11.8, 23.5) | -53.7 to +34.9 ps (-9.4, 14.8) |
+| 8e4ca31, bias outputs only | -38.5 to +27.7 ps (-5.4, 11.0) | -44.0 to +42.7 ps (-0.7, 14.4) | -32.2 to +25.3 ps (-3.4, 9.6) |
+| 85df8d9, with the boost path | -32.8 to +36.9 ps (+2.1, 11.6) | -39.7 to +46.2 ps (+3.2, 14.3) | -23.0 to +34.2 ps (+5.6, 9.5) |
+| CPU, all samples, in that order | 122, 111, 124 s | 111, 110, 119 s | 111, 122, 136 s |
+
+The bias block's new devices come before the pump in the netlist, so they move every
+pump device's mismatch draws, and the gain at 8e4ca31 is mostly a new draw: with
+`--seed 2` at tt the three commits give -63.7 to +42.3 ps (mean -10.7, sigma 17.7),
+-66.0 to +42.0 ps (-12.0, 18.0) and -57.5 to +49.9 ps (-3.8, 17.9), CPU 109, 111 and
+125 s. The boost path's devices are placed last in the pump, so 8e4ca31 and 85df8d9
+share their draws (the offsets match sample for sample), and the boost path moves the
+mean by +7.5 ps at tt (+8.2 ps with seed 2), +3.9 ps at ss and +9.0 ps at ff. That shift
+comes from the eight gate inputs that the boost gates add to the steering nets: with
+those inputs tied to the level that boost low gives, the run at tt returned to -38.5 to
++27.6 ps (scratch copy of 85df8d9, CPU 128 s), while taking the boost legs back onto
+usum and dsum left it at -32.8 to +37.3 ps (scratch copy, CPU 123 s). Since the means
+were negative, the shift brings every bound nearer zero than at ebf19df, and the row
+is met with more margin at every corner.

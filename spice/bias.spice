@@ -29,7 +29,7 @@ XMm_2 ms1 vm ms2 vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 m=5 mult=5 ad=1.334 as=1.
 XMm_3 ms2 vm ms3 vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 m=5 mult=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
 XMm_4 ms3 vm ms4 vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 m=5 mult=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
 XMm_5 ms4 vm vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 m=5 mult=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
-XMcp_1 ib_cp vm cps1 vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 m=5 mult=5 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ 5 uA, 0.39% sigma against ib_buf (20 seeds, tt)
+XMcp_1 ib_cp vm cps1 vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 m=5 mult=5 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ 5 uA, 0.37% sigma against ib_buf (20 seeds, tt)
 XMcp_2 cps1 vm cps2 vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 m=5 mult=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
 XMcp_3 cps2 vm cps3 vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 m=5 mult=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
 XMcp_4 cps3 vm cps4 vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 m=5 mult=5 ad=1.334 as=1.334 pd=9.78 ps=9.78

@@ -2,7 +2,8 @@
 
 * bias input
 * The diode has the Vsg of the preset's own ib diode (w=2 l=2 m=5), so ib_cp and ib_buf
-* leave the bias block at the same drain voltage: its outputs move about 1% for each 0.1 V.
+* leave the bias block at the same drain voltage, though its stacked outputs move only
+* about 0.25% for each 0.1 V.
 XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=8 m=5 mult=5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 560 um2 each with XMref: 0.54% sigma between the two (40 seeds, tt)
 XMref vref ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=8 m=5 mult=5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ ib copied one to one, sets every code's current
 XMfeed vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1 uA, one unit of XMib

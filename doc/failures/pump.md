@@ -690,7 +690,9 @@ The bias block's new devices come before the pump in the netlist, so they move e
 pump device's mismatch draws, and the gain at 8e4ca31 is mostly a new draw: with
 `--seed 2` at tt the three commits give -63.7 to +42.3 ps (mean -10.7, sigma 17.7),
 -66.0 to +42.0 ps (-12.0, 18.0) and -57.5 to +49.9 ps (-3.8, 17.9), CPU 109, 111 and
-125 s. The boost path's devices are placed last in the pump, so 8e4ca31 and 85df8d9
+125 s. At ss and ff with `--seed 2`, ebf19df gives -75.3 to +61.4 ps and
+-49.8 to +34.9 ps, and 85df8d9 (run on dffb697, which changes comments only) -69.5
+to +61.5 ps and -41.1 to +41.6 ps, CPU 96 and 108 s against 117 and 132 s. The boost path's devices are placed last in the pump, so 8e4ca31 and 85df8d9
 share their draws (the offsets match sample for sample), and the boost path moves the
 mean by +7.5 ps at tt (+8.2 ps with seed 2), +3.9 ps at ss and +9.0 ps at ff. That shift
 comes from the eight gate inputs that the boost gates add to the steering nets: with

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: cocotb cases against the loop model, and the Icarus reset test."""
 
+import argparse
 import json
 import os
 import re
@@ -17,6 +18,8 @@ CASES = ("cold_start_tt", "illegal_n", "hops_tt", "loss_tt", "stale_tt", "bus_wr
          "cold_start_ss_opposite", "hops_ss_opposite", "cold_start_ss", "hops_ss", "cold_start_ff",
          "offsets_++", "offsets_+-", "offsets_-+", "offsets_--", "cal_fail_tt",
          "monitor_endless_burst", "monitor_pass_fail")
+# the cocotb test that runs each selectable case, with the cases before it in that test
+TEST_OF_CASE = {"hops_tt": "typical"}
 
 
 def signoff_inputs():
@@ -54,7 +57,7 @@ def reset_test(work):
     return int(found.group(1))
 
 
-def cocotb_cases(work):
+def cocotb_cases(work, tests=None):
     from cocotb_tools.runner import get_runner
 
     results = work / "checks.jsonl"
@@ -64,7 +67,7 @@ def cocotb_cases(work):
                  build_dir=work / "sim", build_args=["-g2012"], always=True)
     # the runner hands our sys.path to the simulator's Python
     sys.path[:0] = [str(BENCH), str(ROOT)]
-    xml = runner.test(test_module="test_logic", testcase=os.environ.get("LOGIC_CASES"), hdl_toplevel="tb_logic", build_dir=work / "sim",
+    xml = runner.test(test_module="test_logic", testcase=tests, hdl_toplevel="tb_logic", build_dir=work / "sim",
                       test_dir=work, seed=1, extra_env={"LOGIC_RESULTS": str(results)})
 
     outcome = {}
@@ -80,7 +83,21 @@ def cocotb_cases(work):
     return outcome, checks
 
 
-def main():
+def selected(cases):
+    """The cases named on the command line, checked, and the cocotb tests that run them."""
+    if cases is None:
+        return CASES, None
+    names = [name.strip() for name in cases.split(",") if name.strip()]
+    unknown = [name for name in names if name not in TEST_OF_CASE]
+    if not names or unknown:
+        raise SystemExit(f"--cases {cases!r}: name one or more of {', '.join(TEST_OF_CASE)}")
+    return tuple(names), sorted({TEST_OF_CASE[name] for name in names})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cases", help="run only the cocotb tests that hold these cases, with commas between them")
+    required, tests = selected(parser.parse_args(argv).cases)
     signoff_inputs()
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -88,10 +105,11 @@ def main():
 
     print(model_source())
 
-    outcome, checks = cocotb_cases(work)
+    outcome, checks = cocotb_cases(work, tests)
     failures = 0
     missed = []
-    for case in CASES:
+    # the named cases must run; every case that ran is judged
+    for case in [name for name in CASES if name in required or name in checks]:
         record = checks.get(case)
         if record is None:
             print(f"case {case}: FAIL, did not run")

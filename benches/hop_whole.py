@@ -30,6 +30,9 @@ FREQUENCY_SPAN = 20e-9
 # the logic's hold after the acknowledge and its acquisition mode, in reference cycles
 HOLD_CYCLES = 8
 ACQUISITION_CYCLES = 48
+# bits of the counter of reference edges after the acknowledge: the run ends about
+# 100 edges after the request
+COUNTER_BITS = 7
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STANDARD_CELLS = PDK / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -56,17 +59,18 @@ def pin_values(before, after, width):
     return kinds
 
 
-def driven_pins(names, kinds, change, change_n, vdd):
-    """Sources behind 100 ohm for a bus whose bits change with the change node."""
-    lines = []
-    for name, kind in zip(names, kinds):
-        if kind in ("low", "high"):
-            lines.append(f"V{name} {name}_drive 0 {vdd if kind == 'high' else 0}")
-        else:
-            source = change if kind == "rise" else change_n
-            lines.append(f"E{name} {name}_drive 0 {source} 0 1")
-        lines.append(f"R{name} {name}_drive {name} 100")
-    return lines
+def driven_pins(names, kinds, change, change_n):
+    """Kit buffers driving a bus whose bits change with the change node.
+
+    A bit that holds is driven from the bench supply or ground, one that rises from
+    change and one that falls from change_n, so every pin sees a kit cell's own edge.
+    """
+    sources = {"low": "0", "high": "vbench", "rise": change, "fall": change_n}
+    return [driver(name, sources[kind]) for name, kind in zip(names, kinds)]
+
+
+def driver(pin, source):
+    return f"x{pin}_driver {source} 0 0 vbench vbench {pin} sky130_fd_sc_hd__buf_2"
 
 
 def bus(prefix, width):
@@ -75,29 +79,32 @@ def bus(prefix, width):
 
 def step_source(name, time, before, after, vdd):
     if time is None:
-        return f"V{name} {name}_drive 0 {vdd * before}"
-    return (f"V{name} {name}_drive 0 pwl(0 {vdd * before} {time:.6e} {vdd * before} "
+        return f"V{name} {name} 0 {vdd * before}"
+    return (f"V{name} {name} 0 pwl(0 {vdd * before} {time:.6e} {vdd * before} "
             f"{time + 100e-12:.6e} {vdd * after})")
 
 
-def flop(name, clock, data, out):
-    return f"x{name} {clock} {data} reset_n 0 0 vbench vbench {out} sky130_fd_sc_hd__dfrtp_1"
+def flop(name, clock, data, out, reset="reset_n"):
+    return f"x{name} {clock} {data} {reset} 0 0 vbench vbench {out} sky130_fd_sc_hd__dfrtp_1"
 
 
-def delay_line(name, source, out, delay, vdd):
-    """out follows source delayed by delay, through a matched lossless line.
+def gate(name, cell, inputs, out):
+    return f"x{name} {' '.join(inputs)} 0 0 vbench vbench {out} sky130_fd_sc_hd__{cell}"
 
-    The counts after the acknowledge are whole numbers of reference periods, so a
-    delay of that many periods lands on the same reference edge as a chain of 55
-    kit flops would, with far fewer devices in the deck. (The first version had
-    that chain; its slowness turned out to be the preset leaf's first cut, which
-    a 50 ns deck without the flops showed, so the chain's own cost is not known.)
+
+def cycle_counter(width=COUNTER_BITS):
+    """Reference edges since the acknowledge: a ripple counter of kit flops, held in reset until then.
+
+    The count reads k just after the k-th rising edge of ref_clk that follows the
+    acknowledge's own, and settles within a few gate delays of that edge.
     """
-    return [f"E{name}_in {name}_in 0 {source} 0 1",
-            f"R{name}_source {name}_in {name}_near 1k",
-            f"T{name} {name}_near 0 {name}_far 0 Z0=1k TD={delay:.6e}",
-            f"R{name}_load {name}_far 0 1k",
-            f"E{name}_out {out} 0 {name}_far 0 2"]
+    lines = []
+    clock = "ref_clk"
+    for bit in range(width):
+        lines.append(f"xcount{bit} {clock} count{bit}_n acknowledged 0 0 vbench vbench count{bit} count{bit}_n "
+                     "sky130_fd_sc_hd__dfrbp_1")
+        clock = f"count{bit}_n"
+    return lines
 
 
 def hop_logic(vdd, request, close_loop):
@@ -107,10 +114,14 @@ def hop_logic(vdd, request, close_loop):
     and s on the next fb edge and band and code on the one after, which is also the
     acknowledge, and bring that back to ref through three more. The loop closes
     HOLD_CYCLES reference periods later in the acquisition mode, which drops
-    ACQUISITION_CYCLES - 0.5 periods after the close, on a falling edge.
+    ACQUISITION_CYCLES - 0.5 periods after the close, on a falling edge. Both come
+    from the counter of reference edges since the acknowledge, each decoded one count
+    early and taken on the edge itself by a flop on ref_clk.
     """
+    if (HOLD_CYCLES, ACQUISITION_CYCLES, COUNTER_BITS) != (8, 48, 7):
+        raise ValueError("the counter's decoding is written for a hold of 8 and an acquisition of 48 cycles")
     lines = ["* hop timing", f"Vreset reset_n 0 pwl(0 0 1n 0 1.1n {vdd})",
-             step_source("request", request, 0, 1, vdd).replace("_drive", ""),
+             step_source("request", request, 0, 1, vdd),
              flop("sync1", "fb", "request", "sync1"),
              flop("sync2", "fb", "sync1", "sync2"),
              flop("divider_go", "fb", "sync2", "divider_go"),
@@ -118,38 +129,47 @@ def hop_logic(vdd, request, close_loop):
              flop("ack1", "ref_clk", "band_go", "ack1"),
              flop("ack2", "ref_clk", "ack1", "ack2"),
              flop("ack3", "ref_clk", "ack2", "acknowledged")]
-    lines += delay_line("hold", "acknowledged", "closed", HOLD_CYCLES * TREF, vdd)
-    lines += delay_line("acquire", "closed", "acquire_done", (ACQUISITION_CYCLES - 0.5) * TREF, vdd)
+    lines += cycle_counter()
+    lines += [
+        "* count 7 or more: the loop closes on the eighth edge",
+        gate("seven", "and3_1", ["count0", "count1", "count2"], "seven"),
+        gate("from_seven", "or4_1", ["seven", "count3", "count4", "count5"], "from_seven"),
+        gate("hold_over", "or2_1", ["from_seven", "count6"], "hold_over"),
+        flop("closed", "ref_clk", "hold_over", "closed", reset="acknowledged"),
+        "* count 55 or more: acquisition ends on the falling edge after the 55th",
+        gate("low_bits", "or2_1", ["count3", "seven"], "low_bits"),
+        gate("from_55", "and3_1", ["count5", "count4", "low_bits"], "from_55"),
+        gate("acquisition_over", "or2_1", ["from_55", "count6"], "acquisition_over"),
+        "xacquire_done ref_clk acquisition_over acknowledged 0 0 vbench vbench acquire_done "
+        "sky130_fd_sc_hd__dfrtn_1"]
     lines += ["xdivider_n divider_go 0 0 vbench vbench divider_go_n sky130_fd_sc_hd__inv_1",
               "xband_n band_go 0 0 vbench vbench band_go_n sky130_fd_sc_hd__inv_1",
-              # open from the request until the hold ends, and through the warm-up
+              "xrequest_n request 0 0 vbench vbench request_n sky130_fd_sc_hd__inv_1",
+              "* open from the request until the hold ends, and through the warm-up",
               "xhop_open closed request 0 0 vbench vbench hop_open sky130_fd_sc_hd__and2b_1",
-              step_source("warm", close_loop, 1, 0, vdd).replace("_drive", ""),
+              step_source("warm", close_loop, 1, 0, vdd),
               "xopen warm hop_open 0 0 vbench vbench open sky130_fd_sc_hd__or2_1",
               "xacquire acquire_done closed 0 0 vbench vbench acquire sky130_fd_sc_hd__and2b_1",
-              "Ecal cal_drive 0 open 0 1", "Rcal cal_drive cal 100",
-              "Edrive drive_drive 0 open 0 1", "Rdrive drive_drive drive 100",
-              "Eboost boost_drive 0 acquire 0 1", "Rboost boost_drive boost 100",
-              "Eacq acq_drive 0 acquire 0 1", "Racq acq_drive acq 100"]
+              driver("cal", "open"), driver("drive", "open"),
+              driver("boost", "acquire"), driver("acq", "acquire")]
     return lines
 
 
-def controls(vdd, start, target, request):
-    """Register outputs: the start entry until the hop moves each bus to the target's."""
-    lines = ["* register outputs behind 100 ohm"]
+def controls(start, target):
+    """Register outputs, each a kit buffer: the start entry until the hop moves each bus to the target's."""
+    lines = ["* register outputs"]
     for name, level in (("en", 1), ("mon_en", 0), ("strobe", 0), ("half", 0)):
-        lines += [f"V{name} {name}_drive 0 {vdd * level}", f"R{name} {name}_drive {name} 100"]
+        lines.append(driver(name, "vbench" if level else "0"))
     p_from, s_from = divider_bits(start["n"])
     p_to, s_to = divider_bits(target["n"])
     lines += driven_pins(bus("p", 4) + ["s"], pin_values(p_from | s_from << 4, p_to | s_to << 4, 5),
-                         "divider_go", "divider_go_n", vdd)
+                         "divider_go", "divider_go_n")
     band_from = sum(bit << index for index, bit in enumerate(band_pins(start["band"])))
     band_to = sum(bit << index for index, bit in enumerate(band_pins(target["band"])))
     lines += driven_pins(bus("band", 3) + bus("code", 6),
                          pin_values(band_from | start["code"] << 3, band_to | target["code"] << 3, 9),
-                         "band_go", "band_go_n", vdd)
-    for bit, (old, new) in enumerate(zip(lock.bits(start["level"], 5), lock.bits(target["level"], 5))):
-        lines += [step_source(f"level{bit}", request, old, new, vdd), f"Rlevel{bit} level{bit}_drive level{bit} 100"]
+                         "band_go", "band_go_n")
+    lines += driven_pins(bus("level", 5), pin_values(start["level"], target["level"], 5), "request", "request_n")
     return "\n".join(lines)
 
 
@@ -169,7 +189,7 @@ Vbench vbench 0 {vdd}
 {load_bench("loop").reference_source(vdd, edges)}
 xref_driver ref_source 0 0 vbench vbench ref_clk sky130_fd_sc_hd__inv_2
 
-{controls(vdd, start, target, request)}
+{controls(start, target)}
 {chr(10).join(hop_logic(vdd, request, close_loop))}
 
 xpll vdd vdd_reg vdd_clk vdd_mon 0 en ref_clk p0 p1 p2 p3 s band0 band1 band2

@@ -61,7 +61,32 @@ def test_each_bus_bit_follows_its_change_node_with_the_right_sense():
     assert hop_whole.divider_bits(13) == (6, 1)
     kinds = hop_whole.pin_values(9, 6, 4)
     assert kinds == ["fall", "rise", "rise", "fall"]
-    lines = hop_whole.driven_pins(["p0", "p1"], kinds[:2], "go", "go_n", 1.8)
-    assert "Ep0 p0_drive 0 go_n 0 1" in lines
-    assert "Ep1 p1_drive 0 go 0 1" in lines
+    lines = hop_whole.driven_pins(["p0", "p1"], kinds[:2], "go", "go_n")
+    assert lines == ["xp0_driver go_n 0 0 vbench vbench p0 sky130_fd_sc_hd__buf_2",
+                     "xp1_driver go 0 0 vbench vbench p1 sky130_fd_sc_hd__buf_2"]
+    held = hop_whole.driven_pins(["band0", "band1"], ["high", "low"], "go", "go_n")
+    assert held[0].startswith("xband0_driver vbench ") and held[1].startswith("xband1_driver 0 ")
     assert hop_whole.pin_values(5, 5, 3) == ["high", "low", "high"]
+
+
+def test_every_control_pin_is_driven_by_one_kit_buffer():
+    start = {"n": 18, "band": 7, "code": 20, "level": 14}
+    target = {"n": 13, "band": 5, "code": 22, "level": 19}
+    lines = hop_whole.controls(start, target).splitlines() + hop_whole.hop_logic(1.71, 1e-6, 2e-7)
+    pins = (["en", "mon_en", "strobe", "half", "s", "cal", "boost", "acq", "drive"]
+            + [f"p{bit}" for bit in range(4)] + [f"band{bit}" for bit in range(3)]
+            + [f"code{bit}" for bit in range(6)] + [f"level{bit}" for bit in range(5)])
+    for pin in pins:
+        drivers = [line for line in lines if line.split()[-2:-1] == [pin]]
+        assert len(drivers) == 1 and drivers[0].endswith("sky130_fd_sc_hd__buf_2"), pin
+    assert not [line for line in lines if line[:1] in "ERV" and line.split()[1] in pins]
+
+
+def test_level_bits_change_with_the_request():
+    start = {"n": 18, "band": 7, "code": 20, "level": 14}
+    target = {"n": 13, "band": 5, "code": 22, "level": 19}
+    lines = hop_whole.controls(start, target).splitlines()
+    # 14 = 01110, 19 = 10011
+    sources = {line.split()[-2]: line.split()[1] for line in lines if line.startswith("xlevel")}
+    assert sources == {"level0": "request", "level1": "vbench", "level2": "request_n",
+                       "level3": "request_n", "level4": "request"}

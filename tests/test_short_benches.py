@@ -131,10 +131,21 @@ def test_offset_missing_from_the_log_fails():
 
 def test_offset_deck_searches_vctrl_less_vset(bench_environment):
     deck = vwin.deck(1.8)
-    # vset = vctrl - trial: a decision above lowers the upper bound
-    assert "let level = 0.75 - trial" in deck
+    # vctrl = vset + trial: a decision above lowers the upper bound
+    assert "let vctrl_trial = vset_level + trial" in deck
     assert "let high = trial" in deck.split("if decision > 0.9")[1].split("else")[0]
     assert "Xdut vdd_vwin 0 en clk vctrl vset hi lo above vwin" in deck
+    # vset from the preset leaf at level 16 (10000), drive low, nr on the comparator's input
+    assert "xpreset vdd_vwin 0 ib_buf drive level0 level1 level2 level3 level4 half vctrl vset preset" in deck
+    assert "Vlevel4 level4 0 1.8" in deck and "Vlevel0 level0 0 0" in deck
+    assert "Vdrive drive 0 0" in deck and "\nVset " not in deck
+
+
+def test_a_false_dac_level_fails():
+    assert vwin.level_vset({"mid_vset_v": 0.748}) == 0.748
+    for values in ({"mid_vset_v": -0.8}, {"mid_vset_v": 1.6}, {}):
+        with pytest.raises(ValueError):
+            vwin.level_vset(values)
 
 
 # benches on a stand-in run

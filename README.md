@@ -437,7 +437,7 @@ to 25 MHz at 900 MHz.
 | fault | patch | caught by |
 |---|---|---|
 | pump_unit_half | `tests/faults/pump_unit_half.patch`: leg 4 of the pump carries 8 units instead of 16 | the `pump_legs` bench's pump_leg_weight row (each single-bit code's up and down current, less code 0's, within 10% of its binary weight at vctrl = 0.75 V; 0.84, 0.81 and 0.85% at tt, ss and ff on the revised pump in the CI run of commit c84a6f5, schematic); under the fault leg 4 reads 42.6 to 42.7% under its weight at every corner in that run |
-| logic_hop_same_edge | `tests/faults/logic_hop_same_edge.patch`: band and code change on the same fb edge as p and s | the logic bench |
+| logic_hop_same_edge | `tests/faults/logic_hop_same_edge.patch`: band and code change on the same fb edge as p and s | the `logic_hops` bench's logic_hops row (`python3 benches/logic.py --cases hops_tt`: the cocotb test with the tt cold start and the 90 tt hops, 0 failed checks); under the fault 89 checks fail (`signoff sim signoff/smitick.toml logic_hops --corner tt` on a copy of commit d3865ce with the patch applied, 64.9 CPU seconds, against 61.7 on the product) |
 | ring_band_cap_open (`signoff/ring.toml`) | `tests/faults/ring_band_cap_open.patch`: the drawing script leaves out the via2 under group 1's MIM on out, so its bottom plate joins nothing; rebuilt by `make layout` | LVS of the drawn ring |
 | pfd_reset_removed | `tests/faults/pfd_reset_removed.patch`: the detector's hold and output gates reset from reset_n, ahead of the reset delay | the `pfd` bench's pfd_reset row (the detector's reset width from the model bench's detector deck, at least 150 ps; 280.8, 394.6 and 202.0 ps at tt, ss and ff in the CI run of commit c84a6f5, schematic); under the fault no up or dn pulse reaches half supply with aligned edges, and the row reads 0 ps at every corner in that run |
 

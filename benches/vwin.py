@@ -14,9 +14,11 @@ from measurement import lock, spice  # noqa: E402
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # vctrl at the window's middle; the window's ends cost twice the CPU over again
 POINTS = {"mid": 0.75}
-# vctrl - vset searched over +-SPAN, halved STEPS times (0.08 mV at the end)
-SPAN = 0.04
-STEPS = 10
+# vctrl - vset searched over +-SPAN, halved STEPS times (0.2 mV at the end). The kick of
+# the comparator's input pair on the DAC's own vset puts the trip some 80 mV below the
+# level at tt, beyond the +-40 mV that served an ideal vset.
+SPAN = 0.2
+STEPS = 11
 PERIOD = 20e-9
 EDGE = 50e-12
 # the clock rises at CLOCK_AT; above is read READ_AFTER later, before the clock falls
@@ -43,12 +45,18 @@ def deck(vdd, points=POINTS, span=SPAN, steps=STEPS, level=LEVEL):
     preset = load_preset_bench()
     searches = []
     for name, vctrl in points.items():
+        # an operating point's vectors go with its plot, so vset is carried over in a variable
         searches.append(f"""alter Vctrl dc = {vctrl}
 op
 let start = v(vset)
-alter Vctrl dc = $&start
+set start_v = $&start
+destroy all
+alter Vctrl dc = $start_v
 op
-let vset_level = v(vset)
+let settled = v(vset)
+set vset_v = $&settled
+destroy all
+let vset_level = $vset_v
 echo "{name}_vset_v = $&vset_level"
 let low = {-span}
 let high = {span}

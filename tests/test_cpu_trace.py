@@ -18,13 +18,15 @@ run
 write check.raw
 .endc
 """
-USAGE_LOG = """Total analysis time (seconds) = 61.2
-Transient time (seconds) = 60.9
+USAGE_LOG = """Total iterations = 52802
 Transient iterations = 51234
 Circuit Equations = 2101
 Transient timepoints = 12001
 Accepted timepoints = 11000
 Rejected timepoints = 1001
+Total analysis time (seconds) = 61.2
+Transient analysis time = 60.9
+Transient load time = 40.1
 """
 
 

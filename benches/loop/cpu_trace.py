@@ -68,15 +68,15 @@ Rload vreg vss 700
 Bout out vss V=v(vreg)*(0.5+0.5*tanh(10*sin(2*pi*900e6*time)))
 .ends""",
 }
-# vreg of the regulator's stand-in, near the locked loop's at tt
-VREG = 1.2
+# vreg of the regulator's stand-in: the locked loop's at tt
+VREG = 1.187
 # blocks that go together: the monitor's three cells
 GROUPS = {"monitor": ("div8", "mlatch", "edet")}
 CELL_OF_INSTANCE = {"xreg": "reg", "xring": "ring", "xbias": "bias", "xpfd": "pfd", "xcp": "cp", "xlf": "lf", "xvwin": "vwin", "xpreset": "preset",
                     "xdiv8": "div8", "xmlatch": "mlatch", "xedet": "edet"}
-USAGE = re.compile(r"^\s*(Total analysis time|Transient time|Transient iterations|Transient timepoints|"
-                   r"Accepted timepoints|Rejected timepoints|Circuit Equations)\s*(?:\(seconds\))?\s*=\s*([0-9.eE+-]+)",
-                   re.MULTILINE)
+USAGE_NAMES = ("Total analysis time", "Transient analysis time", "Transient load time", "Total iterations",
+               "Transient iterations", "Transient timepoints", "Rejected timepoints", "Circuit Equations")
+USAGE = re.compile(rf"^\s*({'|'.join(USAGE_NAMES)})\s*(?:\(seconds\))?\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
 
 
 def analog_level(replaced, text=None, vreg=VREG):
@@ -116,9 +116,7 @@ def traced_deck(check_deck, replaced, tstop):
 def usage(log):
     """ngspice's usage figures from a log; every one must be there."""
     found = {name: float(value) for name, value in USAGE.findall(log)}
-    names = ("Total analysis time", "Transient time", "Transient iterations", "Transient timepoints",
-             "Accepted timepoints", "Rejected timepoints", "Circuit Equations")
-    missing = [name for name in names if name not in found]
+    missing = [name for name in USAGE_NAMES if name not in found]
     if missing:
         raise ValueError(f"the log has no {', '.join(missing)}")
     return found
@@ -149,10 +147,11 @@ def main():
     for block in sys.argv[4:]:
         replaced = () if block == "none" else GROUPS.get(block, (block,))
         found = run(out / block, traced_deck(check, replaced, tstop))
-        print(f"{block}: cpu_s = {found['cpu_s']:.1f}, points = {found['Transient timepoints']:.0f}, "
-              f"accepted = {found['Accepted timepoints']:.0f}, rejected = {found['Rejected timepoints']:.0f}, "
-              f"iterations = {found['Transient iterations']:.0f}, equations = {found['Circuit Equations']:.0f}",
-              flush=True)
+        print(f"{block}: cpu_s = {found['cpu_s']:.1f}, transient_s = {found['Transient analysis time']:.1f}, "
+              f"load_s = {found['Transient load time']:.1f}, points = {found['Transient timepoints']:.0f}, "
+              f"rejected = {found['Rejected timepoints']:.0f}, iterations = {found['Transient iterations']:.0f}, "
+              f"operating_point_iterations = {found['Total iterations'] - found['Transient iterations']:.0f}, "
+              f"equations = {found['Circuit Equations']:.0f}", flush=True)
 
 
 if __name__ == "__main__":

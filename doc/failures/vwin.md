@@ -49,3 +49,33 @@ Fix: smitick_analog connects vwin's vctrl input to nr, C1's plate, where the kic
 on 50 pF. Between pump pulses nr and vctrl agree. With that, the filter's transmission
 gate and the preset leaf's first cut, the loop bench at tt reads the spur at 61.77 dB
 (commit 75d856a, same command), the hi and lo comparators' kick having left vctrl too.
+
+## Kick of the above comparator on the DAC's vset
+The vwin bench now takes vset from the preset leaf itself: the bias block feeds the
+preset's ib, the preset holds level 16 with drive low, and its nr is the comparator's
+vctrl input, held by a source as C1 holds it. The search runs against vset's operating
+point with nr at vset. Over 20 mismatch samples (`signoff sim signoff/smitick.toml vwin
+--corner X --samples 20 -j 1`, commit 967f6af, schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| mean (row above_offset_mean, within 12.5 mV) | -66.9 mV | -79.6 mV | -60.5 mV |
+| sigma (row above_offset_sigma, at most 6 mV) | 7.88 mV | 8.71 mV | 7.11 mV |
+| range | -83.7 to -50.7 mV | -97.6 to -62.4 mV | -75.3 to -45.6 mV |
+| vset at level 16, mean and sigma | 0.737 V, 22.7 mV | 0.721 V, 22.2 mV | 0.750 V, 23.6 mV |
+| correlation of offset with vset | -0.76 | -0.79 | -0.76 |
+| bench CPU, 20 samples | 77.7 s | 68.9 s | 114.6 s |
+
+Cause: when the clock rises, the above pair's tail falls and the pair's channel charge
+is drawn from its gates. vctrl sits on 50 pF, but vset is the DAC's resistor node. In a
+transient of tt sample 1's deck with vctrl at vset (scratch copy of the bench deck),
+vset fell from 0.7246 V to 0.6363 V 0.24 ns after the clock edge and was still 51 mV
+low at 13 ns, when above is read, so the comparator decides against a level 50 to 90 mV
+under the static one. With vset on an ideal source the same comparator spread 3.39 mV
+at tt around a mean of -1.84 mV (the table in "Above comparator offset"). The search's
+span had to grow from 40 to 200 mV to bracket the trip.
+
+Not fixed. Both rows miss at every corner. The trip code's search covers 16 half codes
+either side, about 100 mV at the DAC's nominal step, so the worst sample at ss (-97.6 mV) lies at its end. A
+smaller kick needs vset buffered or held on a larger capacitance at the comparator, or
+a smaller pair with its larger offset; any of them changes vwin or the preset leaf.

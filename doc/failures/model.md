@@ -187,6 +187,37 @@ ngspice processes' own times), the ring curves not counted. During the preset th
 transistor run holds vctrl 7 mV above nr with the pump on its dummy, where the model
 holds them equal; the cause is not found.
 
+The time-step failure is gone since the bench drives every control pin of the analog
+level from a kit buffer (sky130_fd_sc_hd__buf_2) fed by the hop's flops and gates, with
+the hold and the acquisition mode timed by a ripple counter of kit flops that counts
+reference edges from the acknowledge, in place of the sources behind 100 ohm and the two
+delay lines. A scratch deck of that timing alone at tt put the close 7.994 reference
+periods after the acknowledge and acq's fall 47.498 periods after the close. Which of the
+two changes removed the failure is not known, since only the changed bench ran.
+
+`make hop-whole` then ran to its end at ss (commit 81b37ca, the same entries as above, one
+ngspice process at a time): 47.6 CPU minutes for the bench, of which the hop deck's 2.36 us
+took 2339 s and the warm-up 321 s.
+
+| | transistors (81b37ca) | model, the same entries |
+|---|---|---|
+| band and code switched after the request | 0.077 us | |
+| loop closed after the request | 0.280 us | |
+| frequency error during the preset | +0.96 to +1.13% | |
+| largest error after the close | -6.12% | |
+| last period outside 0.1% before acq falls ends | 0.540 us | |
+| acq and boost fall | 1.230 us | |
+| error after acq falls | up to +0.224% | |
+| last period outside 0.1% ends (hop_us, model_hop_us) | 1.280 us | 0.520 us |
+
+The model's figure comes from `model/params/ss.json` (model bench at commit 22263a3).
+The transistor run stays within 0.1% from 0.540 us until the acquisition mode ends.
+When acq and boost fall, vctrl steps up by 2.4 mV (0.7719 to 0.7743 V) while nr holds, so
+about 3.6 fC lands on C2, and the output runs up to 0.224% fast for three feedback
+periods, from 1.240 to 1.280 us after the request. The model's frequency moves by
+-0.0075% there. Where the charge comes from is not found: boost and acq fall together, and the pump's
+boost release and the filter's acq switch were not run apart.
+
 ## Bandwidth at ss with the logic's codes
 
 With the logic's codes the own tables' bandwidth at ss falls to 1.49 to 1.64 MHz

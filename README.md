@@ -491,10 +491,12 @@ three runs failed. What missed is in `signoff/pending`:
   crossings` was not run again on the revised pump, filter, window or the preset leaf;
   the pump's crossings come from the cp block bench at slow and cold and fast and hot
   alone (doc/failures/pump.md).
-- `make hop-whole` (one hop on transistors, N = 18 to 13 at ss) ran once and stopped
-  on a time-step failure 0.76 us after the request, after the output had settled within
-  0.1% at 0.540 us; its figures are in doc/failures/model.md and signoff/pending
-  (`hop-whole`).
+- `make hop-whole` (one hop on transistors, N = 18 to 13 at ss, every control pin from a
+  kit buffer) ran to its end at commit 81b37ca in 47.6 CPU minutes: the output stays
+  within 0.1% from 0.540 us after the request until the acquisition mode ends, then runs
+  0.224% fast for three feedback periods, so its figure is 1.280 us against the model's
+  0.520 us; its figures are in doc/failures/model.md and signoff/pending
+  (`hop-acq-release`).
 - The loop bench at ss and ff ran only in CI on the preset revision.
 - No transistor run starts the regulator from `en`: the benches start from its DC
   solution, so V0's 6 to 10 us settling after `en` is seen only on the `reg` block bench.

@@ -385,3 +385,56 @@ differs. The flow grew with the logic (644 flops against 567). The logic bench n
 all 90 hops at ss with both tables and the offset and stale cases, and its fault copy
 reruns the whole bench, although the tt hops alone catch the fault. Nothing was tried
 yet to bring the total back under 200; ci-cpu stands in signoff/pending.
+
+## The loop bench's CPU by block
+
+The loop bench's whole transistor deck was traced at tt outside CI, on the check deck of
+`signoff sim signoff/smitick.toml loop --corner tt` at commit 39931f2 (extracted ring,
+the other blocks schematic). `python3 benches/loop/cpu_trace.py CHECK_DECK 100 OUT BLOCK
+...` runs its first 100 ns (46 ns of warm-up, then about three reference cycles in lock)
+once as it is and once with each block on an ideal stand-in that holds its outputs
+where the loop has them, and reads ngspice's `rusage`. The runs went one after another
+beside other work, the load at 5 to 7 on 8 cores.
+
+| stand-in for | kit devices out | CPU s, first and second run | equations | time points | iterations |
+|---|---|---|---|---|---|
+| none (the deck as it is) | 0 | 67.0, 64.6 (a third run: 59.0 s of analysis) | 6073 | 5051 | 21335 |
+| cp | 232 | 48.7 | 4940 | 5051 | 21333 |
+| monitor (div8, mlatch, edet) | 100 | 53.7, 47.3 | 5525 | 5051 | 21186 |
+| preset | 68 | 65.7, 49.3 | 5708 | 5051 | 21340 |
+| vwin | 95 | 59.5, 59.1 | 5574 | 5051 | 21311 |
+| pfd | 155 | 63.0 | 5286 | 5051 | 21225 |
+| ring (behavioural clock) | 120 | 66.2 | 5555 | 5051 | 21349 |
+| reg (vreg held at 1.187 V) | 155 | 74.2 | 5630 | 5051 | 21256 |
+| bias | 24 | 77.4 | 5956 | 5051 | 21349 |
+| lf (ideal R and C) | 16 | 60.9 | 6028 | 5051 | 21337 |
+
+Every run took the same 5051 time points with none rejected and 4.2 Newton iterations a
+point, whatever block was replaced: the step sits at its 20 ps ceiling throughout, and no
+block costs step control or convergence. Of the whole deck's 55 s of transient analysis,
+40 s is device evaluation and 6.5 s factoring, so a block costs about its share of the
+deck's 1,200 kit instances (1,006 of them MOSFETs). The CPU figures are not that
+steady: the unchanged deck took 64.6 and 67.0 s in two runs and the preset's stand-in
+49.3 and 65.7 s, and the bias and reg stand-ins read more than the deck itself, so a
+single run's difference under about 15 s is within the spread, and the counts are the
+better guide. The blocks that cost the
+most are the pump (232 devices, 19%), pcount (187), the detector and the regulator (155
+each) and the ring (120). Since the first CI run of commit 8d551b9 the deck gained 136
+devices, 13%: the preset leaf (68), the window comparators (27 more), the pump's boost
+legs (30 more) and the filter's acq switch (11). The rest of that run's rise, 21.6 to
+29.4 CPU minutes at tt, is the hour: the same code as in the CI run of 26a45ad took
+22.3 CPU minutes at tt here (run below).
+
+Attempts, each a whole `signoff sim signoff/smitick.toml loop --corner tt` with
+SMITICK_JOBS=1, every printed figure compared with the run of commit 39931f2 (22.29 CPU
+minutes, settling run beside the warm-up):
+
+23. The idle monitor cut to div8's clock gate and first inverter in the warm-up and check
+    decks, mlatch and edet left out (a scratch copy of commit 39931f2 with the settling run
+    and warm-up one at a time): 15.30 CPU minutes, the check run 572 s against 849 s.
+    The trace puts the monitor's share near 7%, and the load was lower, so most of the
+    difference is the hour. power_vdd_mon_mw fell from 7.60e-06 to 7.34e-07 (the removed
+    devices' leakage), power_mw from 2.67032 to 2.67031, check_window_freq_ppm moved from
+    1.89993 to 1.90098, the spur, charges, phase and end figures by up to 3.7e-05 of
+    their value, and the settling run's figures and agree_pct were the same. Not kept:
+    the monitor's own figure and the total power change.

@@ -427,8 +427,7 @@ def lock_runs(folder, vdd, preset, curve):
     controls = lock.control_sources(vdd, band_pins, code, P, S, level=lock.preset_level(vpreset))
     tstop = 5e-9 + SETTLING_CYCLES * TREF
     settling = (settling_deck(vdd, curve, controls, vpreset, tstop), folder / "settling", "settling")
-    # one deck at a time under SMITICK_JOBS=1, as CI runs every bench
-    with ThreadPoolExecutor(max_workers=min(2, max(1, int(os.environ.get("SMITICK_JOBS", "2"))))) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         settling_done = pool.submit(spice.run, *settling)
         preset_run = pool.submit(warm_up, folder / "warm", vdd, band_pins, vpreset, "warm")
         settling_done.result()

@@ -239,7 +239,7 @@ def block_parameters(folder, vdd, lean=False):
     """Filter, pump, detector, divider, regulator, preset and window from their decks."""
     jobs, steps, filter_runs = block_jobs(folder, vdd, lean)
     names = list(jobs)
-    logs = dict(zip(names, spice.run_many([jobs[name] for name in names])))
+    logs = dict(zip(names, spice.run_many([jobs[name] for name in names], workers=2)))
 
     # R, C1 and C2 with acq low; R again with acq high at each level, vmid's for the model
     points = decks.read_filter(logs["filter"], filter_runs)

@@ -438,3 +438,20 @@ minutes, settling run beside the warm-up):
     1.89993 to 1.90098, the spur, charges, phase and end figures by up to 3.7e-05 of
     their value, and the settling run's figures and agree_pct were the same. Not kept:
     the monitor's own figure and the total power change.
+24. The settling run, the warm-up and the model's block decks one at a time under
+    SMITICK_JOBS=1, as CI asks of every bench (commit c9f7b16): 16.71 CPU minutes, every
+    printed figure the same as at commit 39931f2. The unchanged code run again an hour
+    later (a copy of commit d3865ce, whose loop bench is that of 39931f2) took 15.82 CPU
+    minutes with the same figures, its check run 592 s against 849 s in the first run and
+    658 s one at a time. The saving is not shown against the hour's spread of 15.8 to
+    22.3 CPU minutes for one code, so the change was taken out again (commit 1ed268c).
+
+No cut that changes no figure was found in the loop bench: its figures repeat exactly
+from run to run, every deck change moved some figure, and its CPU is the 20 ps step
+times its devices. The logic fault moved to a short bench instead: the `logic_hops` bench
+(`python3 benches/logic.py --cases hops_tt`, the cocotb test holding the tt cold start and
+the 90 tt hops) took 61.7 CPU seconds with 0 failures on the product and 64.9 s with 89
+failures on a copy of commit d3865ce with the fault's patch applied (`signoff sim
+signoff/smitick.toml logic_hops --corner tt`), against 8.20 CPU minutes for the fault's
+rerun of the whole logic bench in the CI run of 26a45ad. The new bench also runs in CI,
+so the two come to about 2.1 CPU minutes in place of 8.2. No CI run was made since.

@@ -430,10 +430,10 @@ SMITICK_JOBS=1, every printed figure compared with the run of commit 39931f2 (22
 minutes, settling run beside the warm-up):
 
 23. The idle monitor cut to div8's clock gate and first inverter in the warm-up and check
-    decks, mlatch and edet left out (a scratch copy of commit 39931f2 with the settling run
-    and warm-up one at a time): 15.30 CPU minutes, the check run 572 s against 849 s.
-    The trace puts the monitor's share near 7%, and the load was lower, so most of the
-    difference is the hour. power_vdd_mon_mw fell from 7.60e-06 to 7.34e-07 (the removed
+    decks, mlatch and edet left out (a scratch copy of commit 967f6af, whose loop bench is
+    that of 39931f2, with the settling run and warm-up one at a time): 15.30 CPU minutes,
+    the check run 572 s against 849 s. By its device count the monitor is about 8% of the
+    deck, and the load was lower, so most of the difference is the hour. power_vdd_mon_mw fell from 7.60e-06 to 7.34e-07 (the removed
     devices' leakage), power_mw from 2.67032 to 2.67031, check_window_freq_ppm moved from
     1.89993 to 1.90098, the spur, charges, phase and end figures by up to 3.7e-05 of
     their value, and the settling run's figures and agree_pct were the same. Not kept:

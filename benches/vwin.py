@@ -15,8 +15,8 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.re
 # vctrl at the window's middle; the window's ends cost twice the CPU over again
 POINTS = {"mid": 0.75}
 # vctrl - vset searched over +-SPAN, halved STEPS times (0.2 mV at the end). The kick of
-# the comparator's input pair on the DAC's own vset puts the trip some 80 mV below the
-# level at tt, beyond the +-40 mV that served an ideal vset.
+# the comparator's input pair on the DAC's own vset puts the trip 45 to 100 mV below the
+# level, beyond the +-40 mV that served an ideal vset.
 SPAN = 0.2
 STEPS = 11
 PERIOD = 20e-9

@@ -537,3 +537,111 @@ above with S1.
        ff against 160 (commit 68eb90f); the model prints the longest hop's
        split (handshake, band switch, preset, tail: 0.039, 0.019, 0.202 and
        1.120 us at ss, commit 22263a3).
+
+Review of the hop preset as built
+---------------------------------
+
+The landed hop preset (commit c268eca) was read against its netlists, RTL and model
+bench, with one scratch mismatch run of the preset alone at tt, ss and ff (32 levels by
+operating points, 20 seeds a corner). Figures below are schematic unless marked; the
+ring is extracted wherever a bench lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 25 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The model bench built the tables of both temperature extremes on the
+       corner's own DAC, while the hardware calibrates on the DAC at the
+       calibration temperature, whose step rises about 0.26%/K. The listed
+       opposite-table bandwidths (0.963 MHz at ss, 5.10 MHz at ff) were
+       computed on preset voltages and codes that the hardware does not make.
+     - a row judged on a wrong case
+     - The model bench measures the preset at the opposite temperature too,
+       builds that table on that DAC, and presets on the corner's own DAC at
+       hop time; the model's retune swaps the DAC with the ring.
+     - ``model`` bench ``bandwidth_opposite_min`` and ``_max``: 1.970 to
+       2.162 MHz at tt, 2.139 to 2.539 MHz at ss, 2.029 to 2.271 MHz at ff
+       (commit 00c1478, with the pump and DAC below);
+       ``tests/test_model_dacs.py``, two DACs of unequal steps in both orders,
+       three of which fail with the old behaviour put back.
+   * - H2
+     - The DAC's 0.42 x 1 um units (31 nA, moderate inversion) reached
+       1.35, 1.03 and 1.71 LSB of step error, 1, 0 and 2 parts of 20 were not
+       monotonic, and the gain span from level 10 to 22 spread 4.7, 3.6 and
+       6.0% (1 sigma), against 5.7% of margin on bandwidth_min at ss.
+     - blocks a row under mismatch
+     - Each unit is a copy of the reference diode's own 0.42 x 20 um device
+       (strong inversion, 1.4 to 2.1% a unit) with no mirror of its own, into
+       one res_high_po resistor. The model judges the bandwidth with the span
+       at 3 sigma of the sampled row's limit (4.5%) of each sign.
+     - ``preset_dac`` bench, 20 samples: worst step 0.141, 0.115 and 0.173 LSB
+       at tt, ss and ff, every sample monotonic, span per ib 0.575, 0.477 and
+       0.698% sigma over mean (commit a59adf1); the span in mV spreads 5.1 to
+       6.5% with the bias current's own spread (stretch row); ``model`` bench
+       ``bandwidth_span_high_min`` and ``bandwidth_span_low_max``: 1.948 and
+       2.356 MHz at tt, 1.930 and 2.322 at ss, 2.064 and 2.443 at ff (commit
+       00c1478).
+   * - H3
+     - ``m=`` without ``mult=`` on the preset's kit devices gave a 32-unit group
+       one unit's sigma in a mismatch run.
+     - a sample run would be wrong
+     - ``mult=`` beside every ``m=`` (commit a25dc0d).
+     - the sampled ``preset_dac`` bench above.
+   * - H4
+     - The refresh's test code alternated every reference cycle, so vset swung
+       only 0.2 to 0.4 of its half step before the comparator decided, and the
+       trip search read the comparator 40 ns after a code change. The vwin
+       bench drove vset from an ideal source.
+     - erodes margin, may block a row
+     - Each test code is held six cycles, the first two one step further out so
+       that vset reaches it from outside the dead band, and only the last
+       decision is judged; the trip search reads 240 ns after a change. The
+       idle driver, which oscillated with drive low (-33 to -40 deg), is
+       compensated, and mid is held from its output. The vwin bench takes vset
+       from the preset leaf.
+     - ``logic`` bench case ``steady_tt``, 10,000 locked cycles with no level
+       move (commit 3967ce9); ``preset`` bench ``vset_idle_wobble_mv``: 0.143,
+       0.185 and 0.136 mV at tt, ss and ff against 6.83, 6.55 and 7.30 before
+       (commit a59adf1); ``vwin`` bench on the preset's vset: the above
+       comparator's kick pulls vset about 88 mV (commit 967f6af), listed under
+       ``above_offset_sigma`` and ``above_offset_mean`` until its fix lands.
+   * - H5
+     - The calibrated bandwidth went as Icp x R / Vstep with Icp = vmid / R_rep
+       (a fraction of vdd) and Vstep from the bias current through
+       res_xhigh_po, so at ss the codes came out 20% low.
+     - erodes margin
+     - The pump's unit is ib_cp through res_high_po, with a pnp's share in the
+       replica's reference that brings unit x R to Kvco's coefficient; the
+       DAC's step is ib_buf through res_high_po. ib_cp and ib_buf leave the
+       bias block from five-by-five stacks on a diode of their own.
+     - ``pump_legs`` bench: unit 0.500 uA at tt, unit x R +2614 ppm/K (commit
+       a52abcb), +2537 ppm/K with the stacked outputs (commit 8e4ca31);
+       ``bias_match`` block bench: ib_cp over ib_buf 0.37% sigma against 2.58%
+       (commit 2f656ec); ``model`` bench ``bandwidth_min`` and ``_max``: 2.058 to
+       2.220 MHz at tt, 1.979 to 2.205 at ss, 2.129 to 2.271 at ff against
+       1.586 to 1.754 at ss before (commit 00c1478). The DAC's step still rises
+       2820 to 3070 ppm/K, the bias current's own, and is listed as
+       ``dac-step-tempco``.
+   * - H6
+     - CI took 223.5 CPU minutes against 200, the logic fault reran the whole
+       logic bench, and the whole-deck hop stopped on a time step 0.76 us
+       after the request.
+     - breaks a budget
+     - The logic fault is aimed at the ``logic_hops`` bench (the tt cold start
+       and 90 hops, about a minute). The loop deck's CPU was traced by block;
+       it follows the device count at the 20 ps step ceiling, and no cut that
+       leaves its figures as they are was found. The hop bench drives every
+       control pin through kit buffers and times the hold and acquisition with a
+       kit counter of reference edges.
+     - ``logic_hops`` bench: 0 failures, 89 under the fault (commit d3865ce);
+       doc/failures/ci.md, "The loop bench's CPU by block"; ``make
+       hop-whole`` at ss ran to its end in 47.6 CPU minutes: 1.280 us against
+       the model's 0.520 us, the acquisition's end kicking the output 0.224%
+       fast (commit 81b37ca, listed as ``hop-acq-release``); CI's CPU in
+       ``ci-cpu``.

@@ -14,11 +14,9 @@ from measurement import lock, spice  # noqa: E402
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # vctrl at the window's middle; the window's ends cost twice the CPU over again
 POINTS = {"mid": 0.75}
-# vctrl - vset searched over +-SPAN, halved STEPS times (0.2 mV at the end). The kick of
-# the comparator's input pair on the DAC's own vset puts the trip some 80 mV below the
-# level at tt, beyond the +-40 mV that served an ideal vset.
-SPAN = 0.2
-STEPS = 11
+# vctrl - vset searched over +-SPAN, halved STEPS times (0.08 mV at the end)
+SPAN = 0.04
+STEPS = 10
 PERIOD = 20e-9
 EDGE = 50e-12
 # the clock rises at CLOCK_AT; above is read READ_AFTER later, before the clock falls

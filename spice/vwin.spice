@@ -86,12 +86,12 @@ XMN45 pre_bias pre_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 
 XMN46 pre_tail pre_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; twice the reference, wide for headroom at the window bottom
 XMN47 pre_n vctrl pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; sixteen times the pair area of hi and lo, for the offset; twice that would slow vset by a further cycle
 XMN48 pre_p vset pre_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP48 pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long diode loads in strong inversion against the pair in weak, so the gain holds near 5 whatever the current
+XMP48 pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long diode loads in strong inversion against the pair in weak, so the gain holds near 5 whatever the current (4.8 to 5.7 from 0.48 to 0.95 V, tt, ss, ff)
 XMP49 pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * above comparator, pre_p against pre_n
 XMN32 above_tail clock vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN33 above_left pre_p above_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half the old pair's area: the preamplifier's gain of 4.5 to 5 divides its offset, and its gate is the preamplifier's load
+XMN33 above_left pre_p above_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half the old pair's area: the preamplifier's gain of 4.8 to 5.7 divides its offset, and its gate is the preamplifier's load
 XMN34 above_right pre_n above_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN35 above_set_n above_reset_n above_left vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN36 above_reset_n above_set_n above_right vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

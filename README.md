@@ -167,7 +167,7 @@ supply pins (vdd, vdd_reg, vdd_clk, vdd_mon) so that a bench can book each domai
 | pfd | spice/pfd.spice | nine-gate NAND detector, reset delay on MIMs, ramp timer for wide on res_high_po | reset 282 ps (202 ps at ff, 396 ps at ss), wide set at 2.5 ns and clear at 1.5 ns, up to upb skew 6.7 ps, 38 uA |
 | cp | spice/cp.spice | steered pump with dummy switches, six binary legs joined on one summing node and one shared cascode a side, so nup and ndn carry about 9 fF each; unit vmid / R_rep mirrored to 0.5 uA; a boost leg of three times each code leg's units for the acquisition mode; follower on 16 uA that keeps dummy at out | unit 0.503 uA, up to down mismatch 0.27% (1.23% at boost), boost ratio 3.947 at code 30, residue 0.023 fC, follower headroom 253 mV (83.1 mV slow and cold), 59.0 uA idle (`cp` block bench, commit 322457f) |
 | lf | spice/lf.spice | 10 kohm of res_high_po in two halves of two parallel units, C1 50 pF and C2 1.5 pF on stacked MIMs, C1's plate nr brought out for the preset; a transmission gate (30 um lvt NMOS, 60 um lvt PMOS) with half-size dummies on a local inverter shorts the half on nr's side while acq is high | R with acq high within 1.7% of R/2 over the window (2.7% at ss, 4.9% slow and cold), under 0.2 fC left on the filter as acq falls (`pump_legs` bench, commit ae87670) |
-| vwin | spice/vwin.spice | two StrongARM comparators on a poly divider of vdd, and a third (above) against the preset's vset with eight times the pair area | thresholds 0.920 and 0.580 V; kick 271 uV on a 50 pF node (61 uV before the above comparator), so smitick_analog connects its vctrl input to C1's plate nr; 10.5 uA; above offset -1.84 mV mean and 3.39 mV sigma over 20 samples (`vwin` bench and block bench, commit 322457f) |
+| vwin | spice/vwin.spice | two StrongARM comparators on a poly divider of vdd, and a third (above) against the preset's vset behind a preamplifier (gain about 5), so its kick stays off the DAC's node | thresholds 0.922 and 0.580 V; kick 69 uV on a 50 pF node, and smitick_analog connects its vctrl input to C1's plate nr; 11.4 uA with the clock running; above offset on the preset's own vset +0.48 mV mean and 3.87 mV sigma over 20 samples at tt (`vwin` bench at commit c6b2d36 and block bench at commit 6c66094, schematic) |
 | preset | spice/preset.spice | a 2 uA copy of the bias current steered in binary groups of 65 equal PMOS units into one res_xhigh_po on a weak-inversion foot, so vset = foot + R x 2 uA x (2 + h) / 65 for half-step h and does not follow vdd; a two-stage class AB driver onto C1's plate nr through a T-switch whose middle is held at vset while drive is low | levels 0 and 31 at 0.535 and 0.934 V (0.476 to 0.958 V at ss, 0.575 to 0.922 V at ff), 88.0 ns to settle 57 pF within 2 mV (87.4 at ss, 84.9 at ff), 0.30 nA into nr at 125 C, 2.76 uA idle, vset moves 13.8 mV from 1.71 to 1.89 V (`preset` bench, commit 68eb90f) |
 | div8 | spice/div8.spice | gated input, three TSPC toggle stages | 8.889 ns out at 900 MHz, 44.8 uA on, 2.2 nA off |
 | mlatch | spice/mlatch.spice | StrongARM with precharged inner nodes, NOR latch | slowest decision 674 ps after the strobe (monitor bench) |

@@ -79,3 +79,68 @@ Not fixed. Both rows miss at every corner. The trip code's search covers 16 half
 either side, about 100 mV at the DAC's nominal step, so the worst sample at ss (-97.6 mV) lies at its end. A
 smaller kick needs vset buffered or held on a larger capacitance at the comparator, or
 a smaller pair with its larger offset; any of them changes vwin or the preset leaf.
+
+## Kick on the DAC's vset removed by a preamplifier
+On the netlist of the merge commit 641e7f4 the offset on the preset's own vset had grown
+further. Over 20 mismatch samples (`signoff sim signoff/smitick.toml vwin --corner X
+--samples 20 -j 2`, schematic) it read -102.1, -101.6 and -103.4 mV mean and 4.80, 4.62
+and 4.86 mV sigma at tt, ss and ff, so the mean sat at the end of the trip code's reach.
+In a scratch transient of ff sample 1 with nr at vset, vset fell from 0.747 to 0.610 V
+1.1 ns after the clock edge, rose 34 mV over its level after the falling edge and in the
+periodic state stood 60 mV low at each read. The latch decides within the first
+nanosecond, so it is the dip at the edge that counts, not what is left when above is read.
+
+Three ways of keeping the kick off the DAC's node were weighed.
+
+| attempt | run | figure |
+|---|---|---|
+| compare nr with the idle driver's vdrv (on its 20 kohm and 5 pF) | scratch copy of the bench deck, ff sample 1, preset with vdrv as a port | vdrv falls 54 mV 0.22 ns after the edge; the offset against the DAC's vset is -45.4 mV, against -101.1 mV on vset |
+| sampling capacitor held from vset during the decision | not run | vset would have to charge it through 205 kohm every cycle: 1 pF is a 205 ns time constant, longer than a refresh hold of 120 ns |
+| preamplifier, ideal 1 uA tail, latch pair of hi's size | same scratch deck, ff sample 1 | vset moves 0.5 mV at the edge; offset +14.7 mV, the preamplifier's outputs at 0.55 V |
+| preamplifier on the kit's tail and reference, lvt loads, pair w=4 l=1, latch pair w=2 l=1 | 20 samples, tt and ss (netlist of commit 6c66094 with that pair) | mean +0.19 and +0.25 mV, sigma 5.14 and 5.28 mV |
+| the same with the pair at w=8 l=1 (kept) | 20 samples, commit 6c66094 | mean +0.51, +0.52 and +0.59 mV, sigma 3.88, 4.05 and 3.87 mV |
+
+The driver's output is no refuge. The trip code is found with nr left where the driver
+set it and the test codes on the idle driver, so reading vdrv in both the search and the
+refresh would cancel the idle driver's offset as the logic intends. But vdrv is a small
+node too, since its 5 pF sits behind 20 kohm, and it would have needed a new port on
+the preset leaf.
+
+With the preamplifier the sigma is its own pair's. Operating points of 8 ss samples gave
+the preamplifier alone 5.0 mV rms of offset at w=4 l=1 and 3.7 mV at w=8 l=1, while
+loads of four times the area gave 4.9 mV (no sample moved by more than 1.1 mV). The wider pair
+loads vset more. After a level step (16 to 15, ss sample 1, clock running) vset was
+28.4, 14.7, 7.0, 3.1 and 1.1% of the step from its final value 20, 40, 60, 80 and 100 ns
+later, against 19.1, 8.4, 3.3, 1.0 and 0% with w=4 l=1. So the wide pair costs about one
+reference cycle, and a refresh hold of six cycles still ends within 0.2% of a step. The
+first decision from an operating point, which the bench judges, and the fifth of five
+periodic ones differ by 1.0 mV (tt sample 1, w=4 l=1) and 1.2 mV (ff sample 2, w=8 l=1),
+in the same direction. The trip code is searched under the same periodic clock, so this
+shift cancels too.
+
+Fix: a differential pair (lvt, w=8 l=1) with long lvt diode loads ahead of the above
+latch, whose own pair is now w=2 l=1 on the preamplifier's outputs. The tail is twice a
+reference diode that draws about 0.5 uA through 300 um of res_xhigh_po, and en switches
+the reference. The gain is 4.8 to 5.7 with the inputs from 0.48 to 0.95 V at tt, ss and
+ff (nominal operating points). vwin's ports, the hi and lo comparators and
+smitick_analog are unchanged. The vwin bench's span is back to +-40 mV in 10 halvings.
+
+| figure | before (commit 641e7f4) | after (commit c6b2d36) |
+|---|---|---|
+| above_offset_mean, tt, ss, ff | -102.1, -101.6, -103.4 mV | +0.48, +0.50, +0.61 mV |
+| above_offset_sigma, tt, ss, ff | 4.80, 4.62, 4.86 mV | 3.87, 4.02, 3.88 mV |
+| offset range, tt | -110.6 to -95.2 mV | -4.80 to +6.99 mV |
+| vwin bench CPU, 20 samples with signoff, tt, ss, ff | 71.5, 64.4, 108.5 s | 98.4, 82.1, 121.0 s |
+| block bench at tt: vhi, vlo | 0.92174, 0.58015 V | 0.92186, 0.58021 V |
+| block bench at tt: kick on the 50 pF node | 272.3 uV | 69.3 uV |
+| block bench at tt: supply current with the clock running, and with en low | 10.54 uA, 3.13 nA | 11.41 uA, 3.59 nA |
+| block bench CPU at tt | 68.5 s | 75.6 s |
+| static current, clock stopped, inputs at 0.75 V, tt, ss, ff | 2.04, 1.74, 2.51 uA | 3.66, 3.15, 4.47 uA |
+| kit devices, wire loads | 95, 8 | 103, 12 |
+
+The offset figures come from `signoff sim signoff/smitick.toml vwin --corner X --samples
+20 -j 2`, the block bench figures from `signoff sim benches/blocks/blocks.toml vwin
+--corner tt` (after on commit 6c66094, whose netlist is the same but for comments), and the
+static currents from scratch operating points on nominal models, all on the schematic.
+The bench CPU is the user time of the whole signoff command. The loop bench, whose spur row
+reads the kick on nr and whose whole deck now carries five more nodes, was not run.

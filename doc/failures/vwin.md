@@ -116,7 +116,10 @@ reference cycle, and a refresh hold of six cycles still ends within 0.2% of a st
 first decision from an operating point, which the bench judges, and the fifth of five
 periodic ones differ by 1.0 mV (tt sample 1, w=4 l=1) and 1.2 mV (ff sample 2, w=8 l=1),
 in the same direction. The trip code is searched under the same periodic clock, so this
-shift cancels too.
+shift cancels too. Over the window the offset hardly moves: ss sample 1 reads -4.79,
+-4.79 and -4.98 mV at levels 0, 16 and 31 (vset 0.477, 0.726 and 0.958 V), and ff sample 1
+-4.41 mV at levels 0, 2 and 29 (0.576 to 0.887 V), in scratch copies of the bench deck at
+those levels on the kept netlist.
 
 Fix: a differential pair (lvt, w=8 l=1) with long lvt diode loads ahead of the above
 latch, whose own pair is now w=2 l=1 on the preamplifier's outputs. The tail is twice a

@@ -168,7 +168,7 @@ supply pins (vdd, vdd_reg, vdd_clk, vdd_mon) so that a bench can book each domai
 | cp | spice/cp.spice | steered pump with dummy switches, six binary legs joined on one summing node and one shared cascode a side, so nup and ndn carry about 9 fF each; unit 0.5 uA from a replica that forces ten up units onto ib x res_high_po with a pnp's share; boost legs of three times each code leg's units for the acquisition mode, with a cascode and steering switches of their own that sit on dummy while boost is low; follower on 16 uA that keeps dummy at out | unit 0.505 uA, up to down mismatch 0.27% (0.30% at boost), boost ratio 4.000 at code 30, residue 0.075 fC, follower headroom 254 mV (83.7 mV slow and cold), 68.2 uA idle (`cp` block bench, commit 85df8d9) |
 | lf | spice/lf.spice | 10 kohm of res_high_po in two halves of two parallel units, C1 50 pF and C2 1.5 pF on stacked MIMs, C1's plate nr brought out for the preset; a transmission gate (30 um lvt NMOS, 60 um lvt PMOS) with half-size dummies on a local inverter shorts the half on nr's side while acq is high | R with acq high within 1.7% of R/2 over the window (2.7% at ss, 4.9% slow and cold), under 0.2 fC left on the filter as acq falls (`pump_legs` bench, commit ae87670) |
 | vwin | spice/vwin.spice | two StrongARM comparators on a poly divider of vdd, and a third (above) against the preset's vset behind a preamplifier (gain about 5), so its kick stays off the DAC's node | thresholds 0.922 and 0.580 V; kick 69 uV on a 50 pF node, and smitick_analog connects its vctrl input to C1's plate nr; 11.4 uA with the clock running; above offset on the preset's own vset +0.48 mV mean and 3.87 mV sigma over 20 samples at tt (`vwin` bench at commit c6b2d36 and block bench at commit 6c66094, schematic) |
-| preset | spice/preset.spice | a 2 uA copy of the bias current steered in binary groups of 65 equal PMOS units into one res_xhigh_po on a weak-inversion foot, so vset = foot + R x 2 uA x (2 + h) / 65 for half-step h and does not follow vdd; a two-stage class AB driver onto C1's plate nr through a T-switch whose middle is held at vset while drive is low | levels 0 and 31 at 0.535 and 0.934 V (0.476 to 0.958 V at ss, 0.575 to 0.922 V at ff), 88.0 ns to settle 57 pF within 2 mV (87.4 at ss, 84.9 at ff), 0.30 nA into nr at 125 C, 2.76 uA idle, vset moves 13.8 mV from 1.71 to 1.89 V (`preset` bench, commit 68eb90f) |
+| preset | spice/preset.spice | 65 PMOS units, each a copy of the reference diode's own 0.42 x 20 um device (161 of them on ib_buf), steered in binary groups into one res_high_po on a weak-inversion foot, so vset = foot + R x ib x (2 + h) / 161 for half-step h and does not follow vdd; a two-stage class AB driver, compensated by 20 kohm and 5 pF for drive low, onto C1's plate nr through a T-switch whose middle is held from the driver while drive is low | levels 0 and 31 at 0.536 and 0.935 V at tt (12.86 mV a step; 9.57 to 15.88 mV at ss from -40 to 125 C), 88.3 ns to settle 57 pF within 2 mV (103.1 at ss, 86.7 at ff), 0.30 nA into nr at 125 C, 3.27 uA idle, vset still within 0.15 mV 100 to 300 ns after a level change with drive low, vset moves 11.6 mV from 1.71 to 1.89 V (`preset` bench, commits e641527 and a59adf1); over 20 samples every part monotonic, worst step 0.17 LSB (`preset_dac` bench, commit a59adf1) |
 | div8 | spice/div8.spice | gated input, three TSPC toggle stages | 8.889 ns out at 900 MHz, 44.8 uA on, 2.2 nA off |
 | mlatch | spice/mlatch.spice | StrongARM with precharged inner nodes, NOR latch | slowest decision 674 ps after the strobe (monitor bench) |
 | edet | spice/edet.spice | master-slave flip-flop and XNOR | no missed edge (monitor bench) |

@@ -145,5 +145,8 @@ The offset figures come from `signoff sim signoff/smitick.toml vwin --corner X -
 20 -j 2`, the block bench figures from `signoff sim benches/blocks/blocks.toml vwin
 --corner tt` (after on commit 6c66094, whose netlist is the same but for comments), and the
 static currents from scratch operating points on nominal models, all on the schematic.
-The bench CPU is the user time of the whole signoff command. The loop bench, whose spur row
-reads the kick on nr and whose whole deck now carries five more nodes, was not run.
+The bench CPU is the user time of the whole signoff command. The loop bench at tt (`signoff
+sim signoff/smitick.toml loop --corner tt`, commit 3a906ad, schematic apart from the
+extracted ring) reads the reference spur at 68.77 dB below the carrier, lock at 11.36 ps and
+5.56 ppm and 2.688 mW, in 1050.5 s of user CPU (920 s of wall time). The loop bench was not
+run before the change on this machine, nor at ss and ff.

@@ -60,14 +60,8 @@ IDLE_WINDOW = (100e-9, 300e-9)
 
 # measurement
 
-def settling_time(time, wave, edge, band=SETTLE_BAND, final=None):
-    """Seconds from edge until wave stays within band of its final value.
-
-    final is the settled value where one is known (an operating point); otherwise it
-    is the mean of the last FINAL_WINDOW, which must hold within FINAL_FLAT. A wave
-    that starts inside the band never stepped, and one that ends outside it never
-    settled; both are refused.
-    """
+def checked_wave(time, wave):
+    """time and wave as float arrays, refused unless equal, finite and time rising."""
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.shape != wave.shape or time.size < 3:
@@ -76,6 +70,18 @@ def settling_time(time, wave, edge, band=SETTLE_BAND, final=None):
         raise ValueError("non-finite samples")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time does not increase")
+    return time, wave
+
+
+def settling_time(time, wave, edge, band=SETTLE_BAND, final=None):
+    """Seconds from edge until wave stays within band of its final value.
+
+    final is the settled value where one is known (an operating point); otherwise it
+    is the mean of the last FINAL_WINDOW, which must hold within FINAL_FLAT. A wave
+    that starts inside the band never stepped, and one that ends outside it never
+    settled; both are refused.
+    """
+    time, wave = checked_wave(time, wave)
     if not time[0] <= edge < time[-1] - FINAL_WINDOW:
         raise ValueError(f"edge at {edge:.3g} s leaves no settled tail in {time[0]:.3g} to {time[-1]:.3g} s")
     tail = time >= time[-1] - FINAL_WINDOW
@@ -118,14 +124,7 @@ def rising_edge(time, wave, level):
 
 def window_wobble(time, wave, edges, window=IDLE_WINDOW):
     """Peak-to-peak of wave over window after each edge, as a list in the edges' order."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.shape != wave.shape or time.size < 3:
-        raise ValueError("time and wave must be equal arrays of three points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise ValueError("non-finite samples")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
+    time, wave = checked_wave(time, wave)
     start, stop = window
     if not 0 <= start < stop:
         raise ValueError(f"window {window} is empty or starts before the edge")

@@ -472,10 +472,11 @@ def test_phase_step_on_measured_parameters_follows_the_linear_view(corner):
     p = params.load(corner)
     # the preset's idle leak sets a standing offset that the linear view leaves out
     p["preset"]["idle_leak_a"] = 0.0
-    # At the design bandwidth: the logic's code runs up to 20% off it with the DAC's
-    # step, and the linear view's Tref / 2 for the detector departs more as it rises.
+    # At the calibrated code, which holds the design bandwidth now that the pump's unit
+    # and the DAC's step share one current; the linear view's Tref / 2 for the detector
+    # departs more as the bandwidth rises.
     entry = p["table"]["18"]
-    code = round(p["pump_constant_hz"] * 18 / entry["kvco_hz_per_v"])
+    code = entry["code"]
     step = 50e-12
     sim = loop.Loop(p, n=18, band=entry["band"], code=code, vctrl=entry["vctrl"], phase=step)
     while len(sim.ref_edges) < 150:

@@ -232,12 +232,18 @@ entry misses the step. Calibration wins over a software write in the same cycle.
 
 ## Loop design values
 
-The loop is a type-II, third-order charge-pump loop. The pump's unit current is vmid / R,
-taken from a replica of the filter resistor, so Icp x R holds against the resistor's
-corner and temperature. The pump code is code = round(1.667e9 x N / Kvco), which keeps
-Icp x Kvco / N and with it the bandwidth nearly constant over N. The plan asks for 1.85
-to 2.5 MHz of closed-loop bandwidth and at least 57 deg of margin over N and corners,
-inside the specification's 1.5 to 3 MHz and 55 deg.
+The loop is a type-II, third-order charge-pump loop. The pump's unit current is the bias
+block's ib_cp through res_high_po, the filter resistor's kind, with a pnp's share in the
+replica's reference, and the preset DAC's step is ib_buf through res_high_po. Calibration
+sets code = round(CODE_SCALE / (c22 - c10)) from the fb counts at DAC levels 22 and 10,
+so the code goes as N / (Kvco x Vstep) and the calibrated bandwidth as Icp x R / Vstep,
+a ratio of resistors of one kind and of two matched bias outputs (0.37% sigma between
+them, `bias_match` block bench at commit 2f656ec). The unit times R rises 2537 ppm/K at
+tt (`pump_legs` bench at commit 8e4ca31) as Kvco falls, so a code stored at one
+temperature extreme still holds the bandwidth at the other; the DAC's step rises 2820 to
+3070 ppm/K, the bias current's own (`dac-step-tempco` in `signoff/pending`). The plan
+asks for 1.85 to 2.5 MHz of closed-loop bandwidth and at least 57 deg of margin over N
+and corners, inside the specification's 1.5 to 3 MHz and 55 deg.
 
 The values below come from two sources. The block values are in the model parameters
 `model/params/CORNER.json`, written by the `model` bench (`signoff sim
@@ -252,12 +258,12 @@ figures are from the `reg` block bench at commit c186166 (schematic, tt).
 | filter R | 10.00 kohm | 11.86 kohm | 8.43 kohm |
 | filter C1 | 50.0 pF | 55.8 pF | 44.4 pF |
 | filter C2 | 1.50 pF | 1.69 pF | 1.33 pF |
-| pump unit current | 0.500 uA | 0.402 uA | 0.622 uA |
-| calibration taps (vmid - 0.075, vmid, vmid + 0.075 V, scaled with vdd) | 0.675, 0.750, 0.825 V | 0.641, 0.712, 0.784 V | 0.709, 0.787, 0.866 V |
+| pump unit current | 0.504 uA | 0.508 uA | 0.534 uA |
+| preset DAC, level 0 and step | 0.536 V, 12.85 mV | 0.477 V, 15.88 mV | 0.576 V, 11.15 mV |
 | window comparator thresholds, hi and lo | 0.925, 0.581 V | 0.878, 0.559 V | 0.973, 0.609 V |
 | detector reset pulse | 281 ps | 395 ps | 202 ps |
 | feedback divider delay | 220 ps | 291 ps | 172 ps |
-| N = 18 lock point: band, vctrl, Kvco, code | 6, 0.724 V, 1.70 GHz/V, 18 | 7, 0.689 V, 1.49 GHz/V, 20 | 5, 0.708 V, 1.91 GHz/V, 16 |
+| N = 18 lock point: band, vctrl, Kvco, code, level | 6, 0.724 V, 1.70 GHz/V, 18, 15 | 7, 0.689 V, 1.49 GHz/V, 17, 13 | 5, 0.708 V, 1.91 GHz/V, 19, 12 |
 | closed-loop bandwidth over N = 9 to 18 | 2.01 to 2.13 MHz | 1.93 to 2.04 MHz | 2.12 to 2.25 MHz |
 | least phase margin over N | 63.1 deg | 63.4 deg | 61.3 deg |
 | open-loop crossover at N = 18 | 1.35 MHz | 1.23 MHz | 1.43 MHz |
@@ -265,8 +271,8 @@ figures are from the `reg` block bench at commit c186166 (schematic, tt).
 
 The regulator maps vreg = V0 + G x vctrl with G = 1.108 and V0 = 383.8 mV at tt. V0
 rises by 0.71 mV/K, so that a band calibrated at one temperature extreme still reaches
-its N at the other. The control window is 0.55 to 0.95 V with vmid = 0.75 V at 1.8 V,
-and the calibration taps scale with vdd.
+its N at the other. The control window is 0.55 to 0.95 V with vmid = 0.75 V, and the
+preset's levels do not follow vdd.
 
 The band table that the model computes for each corner is what calibration stores. At
 tt it reads as follows (model parameters above, with bandwidth and margin from the `model`

@@ -512,3 +512,19 @@ failures on a copy of commit d3865ce with the fault's patch applied (`signoff si
 signoff/smitick.toml logic_hops --corner tt`), against 8.20 CPU minutes for the fault's
 rerun of the whole logic bench in the CI run of 26a45ad. The new bench also runs in CI,
 so the two come to about 2.1 CPU minutes in place of 8.2. No CI run was made since.
+
+## CI run of the matched DAC and shared pump current
+
+`.ci/run` ran once on a fresh clone of commit 97d5285 with an empty HOME and nothing
+else running on the 8 cores. It took 25 minutes wall and 182.3 CPU minutes, under the
+200 allowed, and exited 0: 660 unit tests passed, and both configurations ended
+SIGNOFF PASS (smitick 43 of 43 spec items, its three faults caught; the ring 5 of 5).
+By bench (CPU minutes, tt / ss / ff): loop 20.22 / 18.73 / 21.69, monitor 11.08 /
+10.95 / 11.10, model 8.19 / 5.51 / 6.23, flow 18.74, logic 5.69, logic_hops 0.90,
+vwin 2.25 / 1.50 / 2.84 and preset_dac 1.14 / 0.61 / 0.93 (20 samples each). Against
+the run of commit 26a45ad the logic fault's copy moved to the short logic_hops bench;
+the rest of the drop is largely the hour, since the loop deck's figures and devices
+did not shrink. A second run was not made before the session ended, so ci-cpu stays
+listed. doc/datasheet.py stopped on the sampled preset_dac rows (it reads 'tt sample
+1' as a corner), so the datasheet's generated sections still carry the run of commit
+26a45ad.

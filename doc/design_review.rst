@@ -377,6 +377,12 @@ Review of the oscillator revision
      - ``model`` bench jitter by source at tt, with V0 as its own line: V0
        8.2 nV/rtHz at 1 MHz, regulator and V0 together 9.4 ps against 8 (pending
        ``jitter-budget-lines``), 10.65 ps in all (commit 6b4e1e2).
+   * - O6
+     - After a short reset the bypass timer stays charged, the filter short
+       never fires, and V0 settles in 30.6 us at tt against a 10.24 us wait.
+     - erodes margin
+     - None.
+     - Scratch start-up runs (commit 4c4286f), pending ``reg-start``.
 
 Review of the first full sign-off
 ---------------------------------

@@ -8,7 +8,8 @@
 // entry's level moves the same step with it.
 module smitick_seq #(
     parameter int BIAS_CYCLES      = 32,
-    // V0 settles through the divider's filter in about 10 us after en
+    // from a cold en V0 settles through the offset's filter in about 8 us at tt, later at ss;
+    // after a short reset the filter's bypass does not fire and it settles slower still
     parameter int REGULATOR_CYCLES = 512,
     // edges from a change of the comparator's reference to its result at above
     parameter int ABOVE_LATENCY    = 4,

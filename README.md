@@ -308,8 +308,11 @@ to 25 MHz at 900 MHz.
   0.520 us; its figures are in doc/failures/model.md and signoff/pending
   (`hop-acq-release`).
 - The loop bench at ss and ff ran only in CI on the preset revision.
-- No transistor run starts the regulator from `en`: the benches start from its DC
-  solution, so V0's 6 to 10 us settling after `en` is seen only on the `reg` block bench.
+- No transistor run of the loop starts the regulator from `en`: the benches start from
+  its DC solution, so V0's settling after a cold `en`, which outlasts the sequencer's
+  wait at ss, is seen only on the `reg` block bench. After a short reset V0 takes two
+  to four times as long as the wait, which only scratch runs show
+  (`doc/failures/reg.md`).
 - Only the ring is drawn; every other block is simulated from its schematic.
 - The flow's GDS is not checked by DRC or LVS; only the router's violation count is
   judged.

@@ -137,19 +137,24 @@ The analog block has no pin for clk_gate. The tile gates its own clock root with
 ## Operation
 
 After rst_n is released, the sequencer asserts en, waits 32 reference cycles for the
-bias and 512 more (10.24 us) for the regulator, whose V0 settles through a filter in
-about 10 us. It then calibrates all ten N with the loop held open (cal high) and the
-preset driving the filter's nr node to a DAC level. For each N, a binary search at level
-16 finds the band whose frequency lies nearest N x 50 MHz over a 64-cycle feedback count,
-and Kvco is measured from counts at levels 10 and 22 (0.15 V apart), which gives the pump
-code. A binary search of the level on a 256-cycle count then finds the lock point, and
-the nearer of the two levels around it is kept. An N whose lock point lies more than half
-a step beyond either end of the DAC is marked failed. Last, the driver sets nr to level
-16 and lets go, and a binary search of the comparator's reference in half steps finds
-where above falls. The difference from level 16 is the trip code, which holds both the
-driver's and the comparator's offsets, so the refresh below cancels them. The sequencer
-then hops to the N in the N register (18 after reset) and raises clk_gate once lock is
-claimed.
+bias and 512 more (10.24 us) for the regulator. From a cold enable V0 settles through a
+filter in about 8 us at tt, and at ss only after this wait (`reg` block bench, commit
+c186166, schematic). After a short reset, with en low for a few microseconds or less,
+the filter's bypass does not fire and V0 takes two to four times as long to settle
+(scratch start-up runs at tt, ss and ff, commit 4c4286f, schematic). The first entries
+are then calibrated on a vreg that is still low, and they can store a faster band and a
+lower pump code than after a cold enable. The sequencer then calibrates all ten N with
+the loop held open (cal high) and the preset driving the filter's nr node to a DAC
+level. For each N, a binary search at level 16 finds the band whose frequency lies
+nearest N x 50 MHz over a 64-cycle feedback count, and Kvco is measured from counts at
+levels 10 and 22 (0.15 V apart), which gives the pump code. A binary search of the level
+on a 256-cycle count then finds the lock point, and the nearer of the two levels around
+it is kept. An N whose lock point lies more than half a step beyond either end of the
+DAC is marked failed. Last, the driver sets nr to level 16 and lets go, and a binary
+search of the comparator's reference in half steps finds where above falls. The
+difference from level 16 is the trip code, which holds both the driver's and the
+comparator's offsets, so the refresh below cancels them. The sequencer then hops to the
+N in the N register (18 after reset) and raises clk_gate once lock is claimed.
 
 A write of a legal N starts a hop. At the request the pump goes to its dummy and the
 preset drives nr to the entry's level. The new p and s are applied on the third fb edge

@@ -161,8 +161,40 @@ V0 settles through R2 and the 9.1 pF across it (about 1.3 us). The gate filter o
 offset (2 Mohm, 2 pF) is shorted by a pulse derived from en, first about 1 us long: the
 diode was still rising when the pulse ended, and vreg came within 2 mV of its final value
 10.9 us after en (block bench, tt, t_2mv_us). With the pulse lengthened to about 2.5 us
-it is 7.9 us at tt and 10.4 us at ss. The sequencer waits 32 reference cycles for the
-regulator, which V0 does not meet.
+it is 7.9 us at tt and 10.4 us at ss. These figures, and the row in the table below,
+are measured against vreg's mean 11.5 to 12 us after en, and at ss V0 has not settled
+by then. The sequencer now waits 512 reference cycles (10.24 us) for the regulator.
+
+### Slow return after a short reset
+The sequencer drives en low only while rst_n is low, so a reset pulse of a running tile
+takes en low for a short time. The bypass timer (XRdelay and XCdelay, 2 Mohm and
+1.8 pF) discharges only through its own 2 Mohm into en, so after a short en low the
+timer node is still high, late stays high and the filter short (XMbypass) never fires.
+I0's gate, grounded by XMi0_off while en was low, then recharges through the 2 Mohm and
+1.8 pF filter alone.
+
+We ran a scratch copy of the block bench's start-up: reg and bias, the bench's 985 ohm
+and 200 fF stand-in, vctrl held at 0.75 V, en rising at 10 ns, low for 0.2 us at 60 us,
+and the run to 110 us (commit 4c4286f, schematic). vreg is judged against its own mean
+55 to 59 us after the cold en, and 100 to 110 us for the return. Calibration starts 544
+reference cycles (10.88 us) after en rises. When en returns, the timer node still stands
+at 1.72 V at tt, 1.65 V at ss and 1.78 V at ff, and the bypass gate (fast) stays at 0 V.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| cold en: within 2 mV of settled | 8.15 us | 15.5 us | 5.86 us |
+| cold en: vreg when calibration starts | -0.5 mV | -5.6 mV | -0.1 mV |
+| 0.2 us low: within 2 mV of settled | 30.6 us | 37.5 us | 23.3 us |
+| 0.2 us low: vreg when calibration starts | -142.9 mV | -230.8 mV | -70.9 mV |
+| 0.2 us low, timer cleared while en is low | 7.36 us | 15.4 us | not run |
+
+The cause is shown by the last row. A copy of reg_offset with a 0.5/0.15 um NMOS from
+the timer node to vss, gated by en_b, returns as fast as a cold enable, and the deck as
+built (the copy taken out again) gives the third row. The circuit is not changed, and
+the NMOS is not in the netlist. The calibration that follows a short reset was not run
+on the RTL here, so what it stores is not measured. A vreg that is 70 to 230 mV low
+slows the ring, so its first entries can take a faster band and a lower pump code than
+after a cold enable. Listed as `reg-start`.
 
 ### Where the offset regulator stands
 Block bench at commit c186166 (`signoff sim benches/blocks/blocks.toml reg --corner tt`,
@@ -184,7 +216,7 @@ temperature is read at each corner's process and supply.
 | noise at 1 MHz: all, V0, the rest | V0 10 nV/rtHz | 21.5, 8.2, 19.9 nV/rtHz | 25.7, 7.6, 24.5 nV/rtHz | 19.0, 9.3, 16.5 nV/rtHz |
 | quiescent at 0.2 and 1.4 mA; at 2.7 mA | 150 uA | 119.6; 145.9 uA | 123.4; 161.9 uA | 125.7; 151.2 uA |
 | clamp, vctrl at 1.1 V | above the top | 1.505 V | 1.597 V | 1.469 V |
-| within 2 mV after en | | 7.9 us | 10.4 us | 5.9 us |
+| within 2 mV of vreg 11.5 to 12 us after en | | 7.9 us | 10.4 us | 5.9 us |
 
 G rises to 1.121 at 125 C at tt and to 1.137 with ff devices at 125 C. The cause is not
 found; the suspect is I0 growing with fb through the sinks' output conductance. That hot

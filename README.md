@@ -321,8 +321,9 @@ to 25 MHz at 900 MHz.
 
 - `doc/verification.md`: how the lock rows are made, the faults that the
   configuration plants, the crossings and the latest whole transistor locks.
-- `doc/design_review.rst`: the review tables, findings R1 to R14, C1 to C3, L1 to L14
-  and O1 to O5, each with the run or test that covers it.
+- `doc/design_review.rst`: the review tables, findings R1 to R14, C1 to C3, L1 to L14,
+  O1 to O6 and the S, P and H rows of the later reviews, each with the run or test that
+  covers it.
 - `doc/failures/`: each design failure met, with its cause and fix, and each attempt
   at a missed row.
 - `doc/datasheet.md`: the IP's datasheet (pins, registers, operating conditions, loop

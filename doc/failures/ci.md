@@ -528,3 +528,17 @@ did not shrink. A second run was not made before the session ended, so ci-cpu st
 listed. doc/datasheet.py stopped on the sampled preset_dac rows (it reads 'tt sample
 1' as a corner), so the datasheet's generated sections still carry the run of commit
 26a45ad.
+
+## CI run of the regulator start-up documents
+
+`.ci/run` ran once on a fresh clone of commit e8b2e66 with an empty HOME and nothing
+else running on the 8 cores. After commit 97d5285 only documents, signoff/pending and
+one RTL comment changed, so every bench ran the same decks. It exited 0 in 34 minutes
+wall and 229.0 CPU minutes, over the 200 allowed: 660 unit tests passed, and both
+configurations ended SIGNOFF PASS (smitick 43 of 43 spec items, its three faults
+caught; the ring 5 of 5). By bench (CPU minutes, tt / ss / ff): loop 28.38 / 26.28 /
+30.82, monitor 13.60 / 13.66 / 13.32, model 9.95 / 6.70 / 7.42, flow 22.38, logic
+7.03, logic_hops 1.07, vwin 2.34 / 1.81 / 3.24 and preset_dac 1.33 / 0.70 / 0.97
+(20 samples each). Every bench took about 1.2 to 1.4 times its CPU of the run of
+97d5285. The cause of that spread is not found, and no change was made for it. ci-cpu
+stays listed.

@@ -540,5 +540,5 @@ caught; the ring 5 of 5). By bench (CPU minutes, tt / ss / ff): loop 28.38 / 26.
 30.82, monitor 13.60 / 13.66 / 13.32, model 9.95 / 6.70 / 7.42, flow 22.38, logic
 7.03, logic_hops 1.07, vwin 2.34 / 1.81 / 3.24 and preset_dac 1.33 / 0.70 / 0.97
 (20 samples each). Each bench took 1.04 to 1.42 times its CPU of the run of 97d5285,
-the loop bench 1.40 to 1.42. The cause of that spread is not found, and no change was made for it. ci-cpu
-stays listed.
+the loop bench 1.40 to 1.42. The cause of that spread is not found, and no change was
+made for it. ci-cpu stays listed.

@@ -166,8 +166,8 @@ are measured against vreg's mean 11.5 to 12 us after en, and at ss V0 has not se
 by then. The sequencer now waits 512 reference cycles (10.24 us) for the regulator.
 
 ### Slow return after a short reset
-The sequencer drives en low only while rst_n is low, so a reset pulse of a running tile
-takes en low for a short time. The bypass timer (XRdelay and XCdelay, 2 Mohm and
+The sequencer drives en low only in reset and on the first clock after it, so a reset
+pulse of a running tile takes en low for a short time. The bypass timer (XRdelay and XCdelay, 2 Mohm and
 1.8 pF) discharges only through its own 2 Mohm into en, so after a short en low the
 timer node is still high, late stays high and the filter short (XMbypass) never fires.
 I0's gate, grounded by XMi0_off while en was low, then recharges through the 2 Mohm and
@@ -190,8 +190,8 @@ at 1.72 V at tt, 1.65 V at ss and 1.78 V at ff, and the bypass gate (fast) stays
 
 The cause is shown by the last row. A copy of reg_offset with a 0.5/0.15 um NMOS from
 the timer node to vss, gated by en_b, returns as fast as a cold enable, and the deck as
-built (the copy taken out again) gives the third row. The circuit is not changed, and
-the NMOS is not in the netlist. The calibration that follows a short reset was not run
+built (the copy taken out again) gives the third row. No fix is taken: the circuit is
+not changed, and the NMOS is not in the netlist. The calibration that follows a short reset was not run
 on the RTL here, so what it stores is not measured. A vreg that is 70 to 230 mV low
 slows the ring, so its first entries can take a faster band and a lower pump code than
 after a cold enable. Listed as `reg-start`.

@@ -382,7 +382,7 @@ Review of the oscillator revision
        never fires, and V0 settles in 30.6 us at tt against a 10.24 us wait.
      - erodes margin
      - None.
-     - Scratch start-up runs (commit 4c4286f), pending ``reg-start``.
+     - Scratch start-up runs (commit 4c4286f, schematic), ``reg-start``.
 
 Review of the first full sign-off
 ---------------------------------

@@ -312,10 +312,10 @@ to 25 MHz at 900 MHz.
   (`hop-acq-release`).
 - The loop bench at ss and ff ran only in CI on the preset revision.
 - No transistor run of the loop starts the regulator from `en`: the benches start from
-  its DC solution, so V0's settling is seen only on the `reg` block bench and in scratch
-  copies of its start-up (schematic, `doc/failures/reg.md`). After a cold `en` it outlasts the
-  sequencer's wait at ss, and after a short reset it takes two to four times as long as
-  the wait.
+  its DC solution, so V0's settling is seen only on the `reg` block bench and in
+  scratch copies of its start-up (schematic, `doc/failures/reg.md`). After a cold `en`
+  it outlasts the sequencer's wait at ss, and after a short reset it takes two to four
+  times as long as the wait.
 - Only the ring is drawn; every other block is simulated from its schematic.
 - The flow's GDS is not checked by DRC or LVS; only the router's violation count is
   judged.

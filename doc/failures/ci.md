@@ -542,3 +542,10 @@ caught; the ring 5 of 5). By bench (CPU minutes, tt / ss / ff): loop 28.38 / 26.
 (20 samples each). Each bench took 1.04 to 1.42 times its CPU of the run of 97d5285,
 the loop bench 1.40 to 1.42. The cause of that spread is not found, and no change was
 made for it. ci-cpu stays listed.
+
+A second run, on a fresh clone of commit f58d2bb (documents only after e8b2e66), also
+exited 0 with both configurations at SIGNOFF PASS and the same results table, in 37
+minutes wall and 239.4 CPU minutes. Its loop bench took 28.97 / 28.23 / 33.34, monitor
+14.07 / 14.28 / 14.02, model 10.19 / 6.56 / 7.52 and flow 23.73. Nothing else ran
+during it but a few document edits and commits in another clone. Two runs of the same
+decks now give 229.0 and 239.4 CPU minutes, both over the 200 allowed.
